@@ -1,0 +1,26 @@
+* guetra_stage64: one GUETRA stage of weight 64 LSB: residue generator, event triggers and decision,
+* and the 64-unit line (guetra_line64). The seven stage files are identical but for the line.
+* Ports: din bin clr kin dout bout kout z e idle vbn vbp VDD VSS
+*   din   in   input pulse (width w); dout out: residue |w - W|
+*   bin   in   previous stage's bit; bout out: this stage's bit (z | e & (bin ? not neg : not pos))
+*   clr   in   clear; kin in: kill from the previous stage (a zero there); internal clear = clr | kin
+*   kout  out  kin | z: a zero here holds every later stage clear
+*   z, e  out  zero / event, exactly one per started stage, set until clear
+*   idle  out  high when no node of the stage is set (s, a, b, f, pos, neg, e, z, line output)
+*   vbn, vbp   the unit cells' starving bias
+* A parent: decks include spice/guetra_line64.spice and its chains; guetra_resgen, guetra_trig,
+* guetra_unit come from the configuration's library.
+.subckt guetra_stage64 din bin clr kin dout bout kout z e idle vbn vbp VDD VSS
+* internal clear: clr or kill (or2_4: it drives the clear of every unit of the line)
+xclr clr kin VSS VSS VDD VDD clri sky130_fd_sc_hd__or2_4
+xrg din dd clri s a b f dout pos neg VDD VSS guetra_resgen
+xline s dd clri vbn vbp VDD VSS guetra_line64
+xtr pos neg a b bin clri z e bout VDD VSS guetra_trig
+* kill chain
+xko kin z VSS VSS VDD VDD kout sky130_fd_sc_hd__or2_1
+* idle = no node set
+xi1 s a b f VSS VSS VDD VDD n1 sky130_fd_sc_hd__nor4_1
+xi2 pos neg e z VSS VSS VDD VDD n2 sky130_fd_sc_hd__nor4_1
+xi3 dd VSS VSS VDD VDD n3 sky130_fd_sc_hd__inv_1
+xi4 n1 n2 n3 VSS VSS VDD VDD idle sky130_fd_sc_hd__and3_1
+.ends guetra_stage64
