@@ -40,7 +40,7 @@ logic-reset:
 CORNERS := tt ss_cold ff_hot
 codes: rtl
 	@for b in code_fine code_coarse; do for c in $(CORNERS); do \
-	  $(SIGNOFF) sim signoff/long/guetra_codes.toml $$b --corner $$c; done; done
+	  GUETRA_JOBS=4 $(SIGNOFF) sim signoff/long/guetra_codes.toml $$b --corner $$c; done; done
 
 # Every configuration, whole; only SIGNOFF PASS is signed off, SIGNOFF OPEN means all that
 # failed is listed in signoff/pending.  Anything else fails.

@@ -36,7 +36,10 @@ LINK_LOCK = threading.Lock()
 # The transient's step, which ngspice also takes as its largest: the edges are resolved by its error
 # control, and an idle converter between conversions needs no finer grid
 TSTEP_NS = 2
-JOBS = int(os.environ.get("GUETRA_JOBS", "2"))
+# ngspice runs at once inside one bench: each whole-converter run takes about 3.8 GB, and signoff
+# already runs benches side by side, so a bench runs its conversions one after another unless
+# GUETRA_JOBS says otherwise (`make codes` outside CI uses more)
+JOBS = int(os.environ.get("GUETRA_JOBS", "1"))
 
 
 class BenchError(Exception):
@@ -302,9 +305,9 @@ def convert_once(sim_dir, name, width_ns, rng, vdd):
     return caps[0][1], caps[0][2]
 
 
-def parallel(jobs):
-    """Run (function, args) jobs, JOBS at a time, one ngspice thread each; results in order."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, JOBS)) as pool:
+def parallel(jobs, at_once=None):
+    """Run (function, args) jobs, JOBS (or at_once) at a time, one ngspice thread each; results in order."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, at_once or JOBS)) as pool:
         futs = [pool.submit(f, *a) for f, a in jobs]
         return [f.result() for f in futs]
 
@@ -397,8 +400,9 @@ def bench_power(args, sim_dir, vdd):
     print(f"lsb_ns = {lsb * 1e9:.5f}")
     # widths whose conversions end on e7, so no zero holds later stages idle (every line runs)
     widths = [126.5, 0.5]
+    # the two trains side by side: the power row runs at tt alone, so two runs fit beside the rest
     results = parallel([(power_train, (sim_dir, f"power_{k}", w * lsb * 1e9, vdd))
-                        for k, w in enumerate(widths)])
+                        for k, w in enumerate(widths)], at_once=2)
     for w, (tot, parts) in zip(widths, results):
         split = " ".join(f"{p} {v:.2f}" for p, v in parts.items())
         print(f"# width {w} LSB: {tot:.2f} uW ({split})")

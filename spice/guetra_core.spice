@@ -7,6 +7,8 @@
 *
 * Supply split for the power bench: each group of blocks takes VDD through a 0 V source that only
 * measures its current (a wire electrically; a schematic-level probe, not part of any drawn block).
+* Internal nets are named apart from the ports in more than case (bit6, not b6): SPICE names are
+* case-blind, so an internal b6 would be the port B6 itself.
 * Estimated wire loads: Cw_* (schematic only) stand for the routing and junctions of the glue nets
 * between blocks, about 0.2 fF/um over the estimated run plus the pins they reach.
 .subckt guetra_core TIN RANGE IREF CLR B6 B5 B4 B3 B2 B1 B0 OVR DONE BUSY VDD VSS
@@ -23,13 +25,13 @@ xbias IREF rng vbn vbp vdd_bias VSS guetra_bias
 xfront TIN RANGE CLR d0 rng busy_i fidle vdd_front VSS guetra_front
 
 * the seven stages, MSB first; bin of stage 1 is 1 (the input is positive), kin of stage 1 is 0
-xs1 d0 vdd_stages CLR VSS d1 b6 k1 z1 e1 idle1 vbn vbp vdd_stages VSS guetra_stage64
-xs2 d1 b6 CLR k1 d2 b5 k2 z2 e2 idle2 vbn vbp vdd_stages VSS guetra_stage32
-xs3 d2 b5 CLR k2 d3 b4 k3 z3 e3 idle3 vbn vbp vdd_stages VSS guetra_stage16
-xs4 d3 b4 CLR k3 d4 b3 k4 z4 e4 idle4 vbn vbp vdd_stages VSS guetra_stage8
-xs5 d4 b3 CLR k4 d5 b2 k5 z5 e5 idle5 vbn vbp vdd_stages VSS guetra_stage4
-xs6 d5 b2 CLR k5 d6 b1 k6 z6 e6 idle6 vbn vbp vdd_stages VSS guetra_stage2
-xs7 d6 b1 CLR k6 d7 b0 k7 z7 e7 idle7 vbn vbp vdd_stages VSS guetra_stage1
+xs1 d0 vdd_stages CLR VSS d1 bit6 k1 z1 e1 idle1 vbn vbp vdd_stages VSS guetra_stage64
+xs2 d1 bit6 CLR k1 d2 bit5 k2 z2 e2 idle2 vbn vbp vdd_stages VSS guetra_stage32
+xs3 d2 bit5 CLR k2 d3 bit4 k3 z3 e3 idle3 vbn vbp vdd_stages VSS guetra_stage16
+xs4 d3 bit4 CLR k3 d4 bit3 k4 z4 e4 idle4 vbn vbp vdd_stages VSS guetra_stage8
+xs5 d4 bit3 CLR k4 d5 bit2 k5 z5 e5 idle5 vbn vbp vdd_stages VSS guetra_stage4
+xs6 d5 bit2 CLR k5 d6 bit1 k6 z6 e6 idle6 vbn vbp vdd_stages VSS guetra_stage2
+xs7 d6 bit1 CLR k6 d7 bit0 k7 z7 e7 idle7 vbn vbp vdd_stages VSS guetra_stage1
 * d7, the sub-LSB residue, is dropped; it sees the input of an eighth stage so stage 7 is loaded like the others
 xd7load d7 VSS VSS vdd_glue vdd_glue d7_nc sky130_fd_sc_hd__inv_1
 
@@ -37,18 +39,18 @@ xd7load d7 VSS VSS vdd_glue vdd_glue d7_nc sky130_fd_sc_hd__inv_1
 xdone z1 z2 z3 z4 z5 z6 z7 e7 idle1 idle2 idle3 idle4 idle5 idle6 idle7 fidle CLR done_i vdd_done VSS guetra_done
 
 * OVR: every stage's bit is 1 with no zero before the last stage, i.e. every event positive
-xovr1 b6 b5 b4 b3 VSS VSS vdd_glue vdd_glue ovr_a sky130_fd_sc_hd__and4_1
-xovr2 b2 b1 b0 VSS VSS vdd_glue vdd_glue ovr_b sky130_fd_sc_hd__and3_1
+xovr1 bit6 bit5 bit4 bit3 VSS VSS vdd_glue vdd_glue ovr_a sky130_fd_sc_hd__and4_1
+xovr2 bit2 bit1 bit0 VSS VSS vdd_glue vdd_glue ovr_b sky130_fd_sc_hd__and3_1
 xovr3 ovr_a ovr_b VSS VSS vdd_glue vdd_glue ovr_i sky130_fd_sc_hd__and2_1
 
 * output drivers: the bits, OVR, DONE and BUSY leave the block to the capture logic's pins
-xob6 b6 VSS VSS vdd_glue vdd_glue B6 sky130_fd_sc_hd__buf_2
-xob5 b5 VSS VSS vdd_glue vdd_glue B5 sky130_fd_sc_hd__buf_2
-xob4 b4 VSS VSS vdd_glue vdd_glue B4 sky130_fd_sc_hd__buf_2
-xob3 b3 VSS VSS vdd_glue vdd_glue B3 sky130_fd_sc_hd__buf_2
-xob2 b2 VSS VSS vdd_glue vdd_glue B2 sky130_fd_sc_hd__buf_2
-xob1 b1 VSS VSS vdd_glue vdd_glue B1 sky130_fd_sc_hd__buf_2
-xob0 b0 VSS VSS vdd_glue vdd_glue B0 sky130_fd_sc_hd__buf_2
+xob6 bit6 VSS VSS vdd_glue vdd_glue B6 sky130_fd_sc_hd__buf_2
+xob5 bit5 VSS VSS vdd_glue vdd_glue B5 sky130_fd_sc_hd__buf_2
+xob4 bit4 VSS VSS vdd_glue vdd_glue B4 sky130_fd_sc_hd__buf_2
+xob3 bit3 VSS VSS vdd_glue vdd_glue B3 sky130_fd_sc_hd__buf_2
+xob2 bit2 VSS VSS vdd_glue vdd_glue B2 sky130_fd_sc_hd__buf_2
+xob1 bit1 VSS VSS vdd_glue vdd_glue B1 sky130_fd_sc_hd__buf_2
+xob0 bit0 VSS VSS vdd_glue vdd_glue B0 sky130_fd_sc_hd__buf_2
 xoovr ovr_i VSS VSS vdd_glue vdd_glue OVR sky130_fd_sc_hd__buf_2
 xodone done_i VSS VSS vdd_glue vdd_glue DONE sky130_fd_sc_hd__buf_2
 xobusy busy_i VSS VSS vdd_glue vdd_glue BUSY sky130_fd_sc_hd__buf_2
@@ -67,13 +69,13 @@ Cw_k3 k3 VSS 3f
 Cw_k4 k4 VSS 3f
 Cw_k5 k5 VSS 3f
 Cw_k6 k6 VSS 3f
-Cw_b6 b6 VSS 5f
-Cw_b5 b5 VSS 5f
-Cw_b4 b4 VSS 5f
-Cw_b3 b3 VSS 5f
-Cw_b2 b2 VSS 5f
-Cw_b1 b1 VSS 5f
-Cw_b0 b0 VSS 5f
+Cw_b6 bit6 VSS 5f
+Cw_b5 bit5 VSS 5f
+Cw_b4 bit4 VSS 5f
+Cw_b3 bit3 VSS 5f
+Cw_b2 bit2 VSS 5f
+Cw_b1 bit1 VSS 5f
+Cw_b0 bit0 VSS 5f
 Cw_z1 z1 VSS 5f
 Cw_z2 z2 VSS 5f
 Cw_z3 z3 VSS 5f

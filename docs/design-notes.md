@@ -78,3 +78,24 @@ benches named), never from a layout or the model unless said.
    same form makes a zero always report 1, the fix for the late-trigger case of the second review.
 6. **Bench timing noise.** With the default tolerances and a 100 ps step, ngspice's edge times moved
    by up to 55 ps from run to run. Fix in the dead_zone bench: chgtol=1e-16, reltol=5e-4.
+
+## Whole converter (guetra_core)
+
+1. **Every bit stuck at 0.** The core's internal bit nets were named b6..b0 and its ports B6..B0;
+   SPICE names are case-blind, so each output buffer had its input tied to its own output, a latch
+   that held 0 against the stage. Seen in a one-conversion run at tt (64 LSB: stage 1 gave e1 and
+   the bits never rose on the pins). Fix: internal nets bit6..bit0; every subcircuit was then
+   checked by a script for an internal net that equals a port but for case (none left).
+2. **LSB 7% long inside the converter.** The unit was trimmed to 1.00 ns in short lines, but in
+   the converter the 64-unit line of stage 1 took 69.0 ns at tt (about 1.075 ns a unit), and the
+   slope of a 64- and a 1-unit line sharing one bias read 1.119 ns: the lines' switching kicks the
+   lightly decoupled vbn, more so the fewer units load it. Fix in this cut: the starved nodes'
+   MOS capacitors from L = 0.42 to 0.35 um, so the converter's LSB comes near 1.00 ns at tt (the
+   8-unit line of the lsb_ratio bench reads 0.953 ns fine, 3.70 ns coarse, ratio 3.89). The cause
+   (vbn's decoupling against its settling time) is still open.
+3. **Simulation cost.** One conversion of the transistor-level converter takes about 13 minutes and
+   3.8 GB in ngspice (about 4,300 devices with the kit's per-instance models; 2,100 time points for
+   a 64-LSB conversion). The d_cosim harness doubles the time points; a CLK through a kit buffer and
+   a 0.5 ns step cap added more. Taken: CLK straight into the capture logic's bridge (it reaches no
+   transistor), a 2 ns step cap with the edges left to ngspice's error control, runs that stop at
+   VALID, and the code-error benches (48 conversions) outside CI (`make codes`).
