@@ -5,8 +5,8 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# whole-converter runs take 3.8 GB of ngspice each: five at a time fit the 24 GB machines
-SIGNOFF_JOBS ?= 5
+# whole-converter runs take 3.8 GB of ngspice each (the power bench runs two): four at a time fit 24 GB
+SIGNOFF_JOBS ?= 4
 CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/guetra_capture.vvp

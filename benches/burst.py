@@ -17,8 +17,8 @@ Figures:
 import os
 
 import guetra_meas as gm
-from converter import (NOMINAL_LSB_NS, T_FIRST_NS, BenchError, converter_deck, measure_lsb,
-                       pulses, read_wave, write_and_run)
+from converter import (NOMINAL_LSB_NS, T_FIRST_NS, BenchError, case_lines, converter_deck,
+                       measure_lsb, pulses, read_wave, write_and_run)
 
 PERIOD_NS = {"fine": 500.0, "coarse": 2000.0}
 RANGE_GAP_NS = 1200.0
@@ -26,22 +26,16 @@ RANGE_GAP_NS = 1200.0
 
 def read_burst_cases(path):
     cases = []
-    if not os.path.isfile(path):
-        raise BenchError(f"cases file {path} is missing")
-    with open(path) as fh:
-        for k, ln in enumerate(fh, 1):
-            body = ln.split("#", 1)[0].split()
-            if not body:
-                continue
-            if body[0] not in PERIOD_NS or len(body) < 2:
-                raise BenchError(f"{path}:{k}: expected `fine|coarse WIDTH_NS`, got {ln.strip()}")
-            try:
-                width = float(body[1])
-            except ValueError as exc:
-                raise BenchError(f"{path}:{k}: not a width: {body[1]}") from exc
-            if width <= 0:
-                raise BenchError(f"{path}:{k}: a width must be positive")
-            cases.append((body[0], width))
+    for k, body in case_lines(path):
+        if body[0] not in PERIOD_NS or len(body) < 2:
+            raise BenchError(f"{path}:{k}: expected `fine|coarse WIDTH_NS`, got {' '.join(body)}")
+        try:
+            width = float(body[1])
+        except ValueError as exc:
+            raise BenchError(f"{path}:{k}: not a width: {body[1]}") from exc
+        if width <= 0:
+            raise BenchError(f"{path}:{k}: a width must be positive")
+        cases.append((body[0], width))
     if not cases:
         raise BenchError(f"{path} holds no pulses")
     return cases

@@ -312,19 +312,25 @@ def parallel(jobs, at_once=None):
         return [f.result() for f in futs]
 
 
-def read_cases(path):
-    vals = []
+def case_lines(path):
+    """(line number, fields) of each line of a cases file that is not blank or a comment."""
     if not os.path.isfile(path):
         raise BenchError(f"cases file {path} is missing")
     with open(path) as fh:
         for k, ln in enumerate(fh, 1):
-            ln = ln.split("#", 1)[0].strip()
-            if not ln:
-                continue
-            try:
-                vals.append(float(ln))
-            except ValueError as exc:
-                raise BenchError(f"{path}:{k}: not a width: {ln}") from exc
+            fields = ln.split("#", 1)[0].split()
+            if fields:
+                yield k, fields
+
+
+def read_cases(path):
+    """Widths in LSB, one a line."""
+    vals = []
+    for k, fields in case_lines(path):
+        try:
+            vals.append(float(fields[0]))
+        except ValueError as exc:
+            raise BenchError(f"{path}:{k}: not a width: {fields[0]}") from exc
     if not vals:
         raise BenchError(f"{path} holds no widths")
     return vals

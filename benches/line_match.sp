@@ -21,8 +21,8 @@ guetra line match: 64-unit line against the six lower lines and one unit cell in
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VRF rng 0 0
-VCLR clrs 0 PWL(0 {vdd} 0.9u {vdd} 0.9001u 0)
-VIN ins 0 PWL(0 0 1u 0 1.0001u {vdd})
+VCLR clrs 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+VIN ins 0 PWL(0 0 30n 0 30.1n {vdd})
 XBC clrs VSS VSS VDD VDD clr sky130_fd_sc_hd__buf_4
 XB1 ins VSS VSS VDD VDD inb sky130_fd_sc_hd__inv_1
 XB2 inb VSS VSS VDD VDD in sky130_fd_sc_hd__inv_2
@@ -46,8 +46,8 @@ XOB outb VSS VSS VDD VDD obb sky130_fd_sc_hd__inv_1
 .save v(VDD) v(in) v(outa) v(outb)
 .control
 set num_threads=1
-tran 0.5n 1.2u 0.99u
-meas tran vdv find v(VDD) at=1u
+tran 1n 260n
+meas tran vdv find v(VDD) at=25n
 let vh = vdv/2
 meas tran tin when v(in)=vh rise=1
 meas tran ta when v(outa)=vh rise=1

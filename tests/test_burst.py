@@ -86,22 +86,25 @@ def test_schedule_waits_for_the_bias_after_a_range_change():
     assert change_t > starts[2] + 200.0
 
 
-def test_case_readers_refuse_garbled_files(tmp_path):
+@pytest.mark.parametrize("reader,text", [
+    (burst.read_burst_cases, "fine 5\nmedium 7\n"),
+    (burst.read_burst_cases, "fine -1\n"),
+    (burst.read_burst_cases, "# nothing\n"),
+    (burst.read_burst_cases, "fine\n"),
+    (converter.read_cases, "2.5\nabc\n"),
+    (converter.read_cases, "\n# only a comment\n"),
+])
+def test_case_readers_refuse_garbled_files(tmp_path, reader, text):
     p = tmp_path / "c.txt"
-    p.write_text("fine 5\nmedium 7\n")
+    p.write_text(text)
     with pytest.raises(converter.BenchError):
-        burst.read_burst_cases(str(p))
-    p.write_text("fine -1\n")
-    with pytest.raises(converter.BenchError):
-        burst.read_burst_cases(str(p))
-    p.write_text("# nothing\n")
-    with pytest.raises(converter.BenchError):
-        burst.read_burst_cases(str(p))
-    p.write_text("2.5\nabc\n")
-    with pytest.raises(converter.BenchError):
-        converter.read_cases(str(p))
-    with pytest.raises(converter.BenchError):
-        converter.read_cases(str(tmp_path / "absent.txt"))
+        reader(str(p))
+
+
+def test_case_readers_refuse_a_missing_file(tmp_path):
+    for reader in (burst.read_burst_cases, converter.read_cases):
+        with pytest.raises(converter.BenchError):
+            reader(str(tmp_path / "absent.txt"))
 
 
 def test_the_project_cases_read():
