@@ -208,7 +208,7 @@ def pulses(starts_widths_ns, edge_ns=0.1):
 
 
 def converter_deck(title, sim_dir, tin_points, range_points, tstop_ns, wave_file, saves, extra=(),
-                   stop_at_valid=False):
+                   stop_at_valid=False, currents=()):
     deck = header(title, sim_dir) + [
         ".option num_threads=1",
         "* the converter's supply, measured for power; the bench's drivers have their own",
@@ -233,7 +233,7 @@ def converter_deck(title, sim_dir, tin_points, range_points, tstop_ns, wave_file
         "* estimated wire loads of the pins",
         "Cw_tin TIN 0 5f", "Cw_done DONE 0 5f", "Cw_clr CLR 0 5f",
         *harness_lines(sim_dir),
-        ".save " + " ".join(f"v({s})" for s in saves),
+        ".save " + " ".join(f"v({s})" for s in saves) + "".join(f" {c}" for c in currents),
         f".tran {TSTEP_NS}n {tstop_ns:.1f}n",
         ".control",
         "set num_threads=1",
@@ -389,15 +389,18 @@ def power_train(sim_dir, name, width_ns, vdd):
     saves = ["valid", "TIN"]
     deck = converter_deck(f"GUETRA power, fine, 2 MS/s, {width_ns:.3f} ns", sim_dir,
                           pulses([(s, width_ns) for s in starts]), [(0, 0)], t1 + 5,
-                          f"{name}.txt", saves, extra=meas)
+                          f"{name}.txt", saves, extra=meas,
+                          currents=["i(Vdd)"] + [f"i(v.xcore.vi_{p})" for p in SUPPLY_PARTS])
     text = write_and_run(sim_dir, name, deck)
     wave = read_wave(os.path.join(sim_dir, f"{name}.txt"), saves)
     ncap = len(gm.captures(wave, vdd))
     if ncap != POWER_PERIODS:
         raise BenchError(f"{name}: {ncap} captures in a train of {POWER_PERIODS}")
-    # ngspice's current through a source flows from its + node inward: supply current is -i
+    # ngspice gives a source's current from its + node through it to its - node: the supply Vdd
+    # (+ at VDD, - at ground) reads minus the current it delivers, while each 0 V meter in the core
+    # (+ at VDD, - at the group's supply) reads the group's current as it is
     total = -printed(text, "i_total") * vdd * 1e6
-    parts = {p: -printed(text, f"i_{p}") * vdd * 1e6 for p in SUPPLY_PARTS}
+    parts = {p: printed(text, f"i_{p}") * vdd * 1e6 for p in SUPPLY_PARTS}
     return total, parts
 
 
@@ -442,7 +445,11 @@ def main():
         else:
             import burst
             burst.bench_burst(args, sim_dir, vdd)
-    except (BenchError, gm.MeasureError) as exc:
+    except Exception as exc:
+        # the burst module imports this file as `converter`, a second copy of this __main__ with its
+        # own BenchError: both copies' errors (and any other) end here, as a failed bench
+        if type(exc).__name__ not in ("BenchError", "MeasureError"):
+            raise
         print(f"converter.py {args.bench}: {exc}", file=sys.stderr)
         return 1
     return 0

@@ -40,7 +40,29 @@ Blocks, one subcircuit a file in `spice/`: `guetra_bias`, `guetra_unit`, `guetra
 
 ## Results
 
-RESULTS_TABLE
+All figures below are from the schematic (no block is drawn yet; nothing is from an extracted layout
+or the model). "CI run" is `signoff run -j 4 signoff/guetra.toml` from `make test` in a clean clone
+(`.ci/run`, 56 minutes on 8 cores); "make codes" is the target that runs the code-error benches outside CI. The list of
+what is open, with reasons, is `signoff/pending`.
+
+| row | limit | tt | ss_cold | ff_hot | run | status |
+|---|---|---|---|---|---|---|
+| lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.886 | 3.669 | 4.375 | CI run | unmet at ss_cold and ff_hot |
+| dead_zone, ns (guetra_stage8) | at most 0.7 | 0.191 | 0.275 | 0.153 | CI run | met on the schematic; the stage is not drawn yet |
+| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 2.13 | - | - | CI run | unmet |
+| completion, ns after TIN falls (127 LSB) | at most 300 | 6.66 | -3.24 | -0.19 | CI run | met by signoff; at ss_cold and ff_hot DONE came before TIN fell, the input being over range there (design notes, whole converter 4) |
+| power, uW (fine, 2 MS/s, 126.5 and 0.5 LSB) | at most 60 | not measured | - | - | CI run | the split's currents were not saved; mended, not rerun through CI |
+| function_tt, burst code error in LSB | at most 2.0 | timed out | - | - | CI run | not measured: the burst took over 25 minutes of ngspice |
+| function, burst failures | 0 | timed out | timed out | timed out | CI run | not measured |
+| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | not run | not run | not run | make codes | bench outside CI, not run yet |
+| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | not run | not run | not run | make codes | bench outside CI, not run yet |
+| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI run | met |
+| enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
+
+Block figures that no row reads (same CI run, dead_zone bench): at every corner exactly one of z
+and e at all 68 sweep points, no kout runt, no bit error; residue width error 22 to 30 ps; stage 8
+weight error -9.5 to +8.3 ps; stage delay 0.73 to 1.38 ns.
+
 
 ## Sign-off
 

@@ -29,7 +29,9 @@ benches named), never from a layout or the model unless said.
 7. **Bias settling over 1 us.** With 0.4 pF of decoupling, 1.2-1.8 us. Cut to 75 fF: still 1.77 us
    after power-up at tt (0.98 us back to fine, 1.10 us to coarse). Open.
 8. **Line matching.** line_match sigma 1.14 LSB at tt over 30 samples (limit 0.5), about 10% sigma
-   a unit. Cause: the starvers (1.05 um2 each) run near weak inversion at the bias's finger current,
+   a unit; 2.13 LSB in the CI run of the final cut, whose bench releases the clear 20 ns after
+   power-up rather than 0.9 us (its LSB spread 25% over the samples, which also suggests samples
+   whose bias had not settled: to be checked). Cause: the starvers (1.05 um2 each) run near weak inversion at the bias's finger current,
    so their current follows threshold mismatch almost exponentially. Matching needs more gate area
    or more overdrive; the area on vbn is bounded by the settling time and the current by the 4 uA
    static budget. Open: starvers of several um2 in strong inversion with a faster bias.
@@ -98,4 +100,11 @@ benches named), never from a layout or the model unless said.
    a 64-LSB conversion). The d_cosim harness doubles the time points; a CLK through a kit buffer and
    a 0.5 ns step cap added more. Taken: CLK straight into the capture logic's bridge (it reaches no
    transistor), a 2 ns step cap with the edges left to ngspice's error control, runs that stop at
-   VALID, and the code-error benches (48 conversions) outside CI (`make codes`).
+   VALID, and the code-error benches (36 conversions) outside CI (`make codes`). Eight conversions
+   side by side ran the machine out of memory (the kernel killed ngspice): CI runs signoff with
+   four jobs, and a bench runs its conversions one after another.
+4. **Completion measured before TIN fell.** The completion bench's 127-LSB input, in LSB from the
+   slope of a 64- and a 1-unit line on one bias, was over range at ss_cold and ff_hot: DONE came
+   3.24 ns and 0.19 ns before TIN fell. The lines of the LSB deck load vbn with fewer units than the
+   converter does, so they kick it more and read a longer LSB. Open: measure the LSB on a bias
+   loaded as in the converter, or from the converter itself.

@@ -9,23 +9,23 @@ from an extracted layout or the model. "Not run" means what it says.
 
 | id | case | test or run that shows it | run? | result |
 |---|---|---|---|---|
-| R1 | a zero flag formed while the trigger decides: runts on DONE and the kill line | `dead_zone` bench (stage 8, input minus weight swept from -1.5 to +1.5 ns, both values of bin, bisection of the dead-zone and zero-zone edges, fine points at the zero-zone edges): prints `one_hot_points`, `min_kout_pulse_ns`; burst case 63.75 ns | dead_zone at tt, ss_cold, ff_hot (block bench); burst: see README | exactly one of z and e at all 68 points of each corner; no kout runt (shortest kout pulse 1.15 ns at ss_cold); whole-converter cases: see README |
-| R2 | integer widths (64.0, 100.0) read 96 and 0 | `dead_zone` prints `bit_errors` (bout against the rule at every point, a zero counted as 1); burst case 64.0 ns; code_fine widths 64.0 and 100.0 LSB | dead_zone at three corners; code_fine: see README | bit_errors = 0 at every corner; a one-conversion run of 64.0 LSB at tt (no capture logic) ended on z7 with every stage resolved |
-| R3 | long TIN gives several VALIDs | burst: over-range 200 ns fine and, in the handshake bench, a TIN still high after an over-range end and a second pulse inside a conversion | handshake bench at three corners; burst: see README | handshake: one VALID a pulse (5 of 5), nothing started by the extra edges, at every corner |
-| R4 | RANGE edge then a coarse conversion before the bias settles; RANGE inside a conversion | `bias.sp` (settling after power-up and a RANGE change, loaded by unit cells); burst's RANGE change without a reset; the capture logic's reset test (a RANGE change holds CLR 1 us) | bias.sp at tt; reset test; burst: see README | settling 1.77 us after power-up and 1.10 us to coarse at tt: over the 1 us budget (design-notes, unit and bias 7); reset test passes |
+| R1 | a zero flag formed while the trigger decides: runts on DONE and the kill line | `dead_zone` bench (stage 8, input minus weight swept from -1.5 to +1.5 ns, both values of bin, bisection of the dead-zone and zero-zone edges, fine points at the zero-zone edges): prints `one_hot_points`, `min_kout_pulse_ns`; burst case 64.0 ns (stage 1 at its zero) | dead_zone at tt, ss_cold, ff_hot (block bench); burst: see README | exactly one of z and e at all 68 points of each corner; no kout runt (shortest kout pulse 1.15 ns at ss_cold); whole-converter cases: see README |
+| R2 | integer widths (64.0, 100.0) read 96 and 0 | `dead_zone` prints `bit_errors` (bout against the rule at every point, a zero counted as 1); burst case 64.0 ns; code_fine widths 64.0 and 100.0 LSB | dead_zone at three corners; code_fine: see README | bit_errors = 0 at every corner; a one-conversion run of 64 LSB (at the LSB the lines' slope gave) at tt, with the capture logic, read 67 before the LSB trim (design notes, whole converter 2): no zero in stage 1 there, since the converter's LSB was 7% long |
+| R3 | long TIN gives several VALIDs | burst: over-range 200 ns fine and, in the handshake bench (run by `signoff sim signoff/guetra.toml handshake`; no row reads it), a TIN still high after an over-range end and a second pulse inside a conversion | handshake bench at three corners; burst: see README | handshake: one VALID a pulse (5 of 5), nothing started by the extra edges, at every corner |
+| R4 | RANGE edge then a coarse conversion before the bias settles; RANGE inside a conversion | `bias.sp` (run by `signoff sim`, no row reads it; settling after power-up and a RANGE change, loaded by unit cells); burst's RANGE change without a reset; the capture logic's reset test (a RANGE change holds CLR 1 us) | bias.sp at tt; reset test; burst: see README | settling 1.77 us after power-up and 1.10 us to coarse at tt: over the 1 us budget (design-notes, unit and bias 7); reset test passes |
 | R5 | DONE falls one gate after CLR: a partial clear | handshake bench prints `done_after_clr_ns`, `done_after_idle_ns` | three corners | DONE falls 0.96 to 1.78 ns after CLR and 0.54 to 1.18 ns after the last idle report; the planted fault that shortens the clear is not built yet |
 | R6 | stuck state hangs the core; IREF missing | capture logic's reset test (DONE held high across reset; watchdog with no DONE); whole-converter benches start from a reset | reset test in Icarus; the IREF-off burst is not run | reset test: no unknown output, CLR held until DONE falls, TIMEOUT with no VALID |
-| R7 | delay ratio moves with the trip point | `unit.sp`, `lsb_ratio` in both ranges at three corners | yes | lsb_ratio 3.96 (tt), 3.75 (ss_cold), 4.38 (ff_hot): outside 3.80 to 4.20 at the extremes (pending) |
+| R7 | delay ratio moves with the trip point | `unit.sp`, `lsb_ratio` in both ranges at three corners | yes | lsb_ratio 3.886 (tt), 3.669 (ss_cold), 4.375 (ff_hot): outside 3.80 to 4.20 at the extremes (pending) |
 | R8 | power undercounted | `power` bench, with the split by supply group beside the total | see README | see README |
-| R9 | dead zone grows at ss_cold | `dead_zone` on the schematic at ss_cold | yes | 0.191 ns (tt), 0.275 ns (ss_cold), 0.153 ns (ff_hot) against 0.30 / 0.6 budgets and the 0.7 ns limit |
-| R10 | line-end effects add up along the path | dummy driver and load on every line; the a path replicates the driver; `dead_zone` prints `weight_err_ps` | dead_zone at three corners; the per-line sweep of W = 1 to 64 is not run; the model run with a 0.1 LSB weight error is not built | stage 8 weight error +4.5 ps (tt), +11.7 ps (ss_cold), -9.9 ps (ff_hot) |
+| R9 | dead zone grows at ss_cold | `dead_zone` on the schematic at ss_cold | yes | 0.191 ns (tt), 0.275 ns (ss_cold), 0.153 ns (ff_hot) against 0.30 / 0.6 budgets and the 0.7 ns limit; residue error 22 to 30 ps |
+| R10 | line-end effects add up along the path | dummy driver and load on every line; the a path replicates the driver; `dead_zone` prints `weight_err_ps` | dead_zone at three corners; the per-line sweep of W = 1 to 64 is not run; the model run with a 0.1 LSB weight error is not built | stage 8 weight error +3.2 ps (tt), +8.3 ps (ss_cold), -9.5 ps (ff_hot) |
 | R11 | fixed widths clip at a corner's LSB | every whole-converter bench measures its corner's LSB first (slope of the 64- and 1-unit lines) and prints it | yes | printed as lsb_ns beside each figure |
 
 ## Cases of the second review
 
 | id | case | status |
 |---|---|---|
-| S1 | a stage grants z with its bit at 0 (late NOR or AND phase at the dead-zone edge) | fixed: bout = z OR (e AND latched bit), so a zero always reports 1 and a killed or idle stage reports 0. The dead_zone bench bisects the zero-zone edge to 6 ps and runs points 4 ps either side for both values of bin: no point at any corner had z granted with a trigger set, and the bit rule held at every point. DONE's bundling delay starts after the stage's z/e; the fine sweep across one dead-zone edge in the whole converter is not run. |
+| S1 | a stage grants z with its bit at 0 (late NOR or AND phase at the dead-zone edge) | fixed: bout = z OR (e AND latched bit), so a zero always reports 1 and a killed or idle stage reports 0. The dead_zone bench bisects the zero-zone edge to 6 ps and runs points 4 ps either side for both values of bin: in the CI run of the final cut one point at ss_cold had z granted with a trigger already set (the case itself), and its bit read 1; the bit rule held at every point of every corner (bit_errors = 0). DONE's bundling delay starts after the stage's z/e; the fine sweep across one dead-zone edge in the whole converter is not run. |
 | S2 | a RANGE change while idle is ignored until after the next conversion | fixed in the capture logic: it takes RANGE, and when the synchronised RANGE differs from the range last settled and the core is not busy, it holds CLR for 1 us (100 cycles), so the core takes the new range at once on a settling bias. The reset test shows the hold; the burst changes range without a reset. The bias itself settles in 1.10 to 1.77 us at tt, over the 1 us (pending). |
 | S3 | the front end re-arms during a conversion; a second TIN edge corrupts the code | fixed: ARM sets only while CLR, TIN and BUSY are all low. The handshake bench sends a second pulse inside a conversion: it starts nothing, at three corners. The burst does not carry that case (each whole-converter conversion costs about 13 minutes of ngspice). |
 | S4 | code benches are not told to use the extracted weight-8 stage | already handled in the configuration: guetra_stage8 is a library cell of signoff/guetra.toml, so once its layout key is set every bench that includes it (lsb_ratio, dead_zone, and the whole-converter benches through their cell lists) simulates the extracted stage. The layout is not drawn yet. |
