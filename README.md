@@ -51,7 +51,7 @@ what is open, with reasons, is `signoff/pending`.
 | dead_zone, ns (guetra_stage8) | at most 0.7 | 0.191 | 0.275 | 0.153 | CI run | met on the schematic; the stage is not drawn yet |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 2.13 | - | - | CI run | unmet |
 | completion, ns after TIN falls (127 LSB) | at most 300 | 6.66 | -3.24 | -0.19 | CI run | met by signoff; at ss_cold and ff_hot DONE came before TIN fell, the input being over range there (design notes, whole converter 4) |
-| power, uW (fine, 2 MS/s, 126.5 and 0.5 LSB) | at most 60 | not measured | - | - | CI run | the split's currents were not saved; mended, not rerun through CI |
+| power, uW (fine, 2 MS/s, 126.5 and 0.5 LSB) | at most 60 | not measured | - | - | CI run | the split's currents were not saved; mended, a rerun at tt hit the bench's 25-minute limit |
 | function_tt, burst code error in LSB | at most 2.0 | timed out | - | - | CI run | not measured: the burst took over 25 minutes of ngspice |
 | function, burst failures | 0 | timed out | timed out | timed out | CI run | not measured |
 | code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | not run | not run | not run | make codes | bench outside CI, not run yet |
