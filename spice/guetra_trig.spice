@@ -115,11 +115,17 @@ XMb3a b_k bin VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 XMb3b b_k tn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb4a bitd binb b_k VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb4b bitd tp b_k VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMgnna gopen g1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ latch open until either grant
-XMgnnb gopen g2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMgnpa gopen g1 gn_m VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMgnpb gn_m g2 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xbl bitd gopen VSS VSS VDD VDD bq sky130_fd_sc_hd__dlxtp_1  $ bitOut latch (kit)
+* The latch closes on the held grant (e or z) through a kit delay gate: the bit (one gate after the
+* trigger) then leads the closing by the request, mutex, grant latch and delay (about 0.5 ns more than
+* the kit latch's setup at ss_cold). Closed straight by g1/g2 it had 0.13 ns of setup at tt and kept
+* its old 1 on negative events (design notes). bq itself follows bitd through the open latch, so the
+* bit is no later; only the closing is.
+XMgnna gopen e VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ latch open until either held grant
+XMgnnb gopen z VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMgnpa gopen e gn_m VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMgnpb gn_m z VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+xgd gopen VSS VSS VDD VDD gopend sky130_fd_sc_hd__dlygate4sd1_1  $ kit delay gate: the closing's margin over the latch's setup
+xbl bitd gopend VSS VSS VDD VDD bq sky130_fd_sc_hd__dlxtp_1  $ bitOut latch (kit)
 * bout = z | (e & bq): a zero always reports bit 1 (z is set-only, no race); 0 while neither grant (idle, killed)
 xbo e bq z VSS VSS VDD VDD bout sky130_fd_sc_hd__a21o_1  $ kit glue
 .ends guetra_trig
