@@ -1,12 +1,33 @@
 // GUETRA capture logic: four-phase handshake with the asynchronous core,
-// capture register, two-flop synchroniser into CLK, and the BUSY watchdog.
+// capture register, two-flop synchroniser into CLK, BUSY watchdog, the core's
+// range register with its settle hold (V5), and the reset hold (V6).
+// Every flop is four-state (logic) with an asynchronous reset on RST_N (V9).
 //
 // Core side (no clock): DONE rising clocks B and OVR into the capture
 // register and flips the capture toggle; ACK = DONE while the toggle differs
 // from its copy taken at the last DONE fall, so ACK rises one flop delay after
-// DONE (after the capture) and falls with DONE. CLR = ACK | reset | reset hold
-// | watchdog clear. The reset hold keeps CLR high after RST_N rises until the
-// synchronised DONE is low, so the core leaves reset wholly clear (R6).
+// DONE (after the capture) and falls with DONE.
+//
+// CLR = reset | ACK | reset hold | settle hold | watchdog clear.
+//
+// Range register RNG: the core's RANGE. It changes only inside a settle hold
+// (CLR high) and is followed by at least SETTLE_HOLD_CYCLES of CLR, so no
+// conversion runs on a bias that is still moving. A settle hold starts
+//   - on DONE rising, when a range change is pending: the hold request flips
+//     on the same DONE edge as the capture toggle, so the hold is high as
+//     soon as ACK is, and CLR never drops between ACK and the hold; or
+//   - at once when the core is idle (BUSY and DONE low, synchronised) and
+//     the synchronised RANGE_REQ differs from RNG.
+// Inside a hold RNG takes RANGE_REQ one clock or more after CLR rose, and
+// the count restarts whenever RNG changes; the hold ends SETTLE_HOLD_CYCLES
+// after the last change. A TIN edge during the hold starts nothing: the
+// front end ignores edges while CLR is high.
+// A TIN that arrives while an idle hold is starting (within the two-flop
+// latency of BUSY) is cleared with no VALID: change RANGE between pulses.
+//
+// Reset hold: after RST_N rises, CLR stays high for SETTLE_HOLD_CYCLES (the
+// bias settles from power-up) and until the synchronised DONE is low, so the
+// core leaves reset wholly clear (R6, V6).
 //
 // CLK side: the toggle crosses through two flops; when the synchronised toggle
 // changes, CODE and OVR_Q are loaded from the capture register (stable since
@@ -14,12 +35,6 @@
 // Watchdog: BUSY (synchronised) for more than WATCH_CYCLES clocks raises CLR
 // and TIMEOUT; the clear ends once BUSY and DONE are low; TIMEOUT stays high
 // until the next good capture or reset.
-//
-// RANGE: the core takes RANGE only while CLR is high (R4), and its bias needs
-// 1 us to settle after a change. When the synchronised RANGE differs from the
-// range last settled and the core is not busy, CLR is held for SETTLE_CYCLES
-// (1 us at 100 MHz), so the core takes the new range at once and converts only
-// on a settled bias. While reset holds CLR, the settled range follows RANGE.
 `timescale 1ns / 10ps
 
 module guetra_capture (
@@ -29,109 +44,140 @@ module guetra_capture (
     input  logic [6:0] b,
     input  logic       ovr,
     input  logic       busy,
-    input  logic       range_sel,
+    input  logic       range_req,
     output logic       clr,
+    output logic       rng,
     output logic [6:0] code,
     output logic       ovr_q,
     output logic       valid,
     output logic       timeout
 );
-    // 40 clock cycles plus the coarse full scale (508 ns = 51 cycles at 100 MHz).
-    localparam int WATCH_CYCLES = 40 + 51;
-    // 1 us at 100 MHz: the bias's settling time after a RANGE change (R4).
-    localparam int SETTLE_CYCLES = 100;
+    localparam int CLK_PERIOD_NS = 10;              // 100 MHz CLK
+    // Bias settling at ss_cold, after a RANGE change or power-up. 2000 ns is the
+    // architecture's limit; replace it by the bias's measured figure.
+    localparam int BIAS_SETTLE_NS = 2000;
+    // Every hold lasts 1.5x the settling: 300 cycles for 2 us.
+    localparam int SETTLE_HOLD_CYCLES = (3 * BIAS_SETTLE_NS + 2 * CLK_PERIOD_NS - 1) / (2 * CLK_PERIOD_NS);
+    // Watchdog: 1.5x the coarse full scale (127 x 4 ns) at the longest LSB, +15%
+    // over corners and +3 sigma (5% each) die to die, plus 40 cycles:
+    // 1.5 x 508 x 1.15 x 1.15 = 1008 ns = 101 cycles, 141 in all.
+    localparam int COARSE_FS_NS = 508;
+    localparam int WATCH_CYCLES = 40 + (3 * COARSE_FS_NS * 115 * 115 + 2 * 10000 * CLK_PERIOD_NS - 1)
+                                       / (2 * 10000 * CLK_PERIOD_NS);
+    localparam int SW = $clog2(SETTLE_HOLD_CYCLES + 1);
+    localparam int WW = $clog2(WATCH_CYCLES + 1);
 
-    logic       rst;
+    logic rst;
     assign rst = !rst_n;
 
-    // ---- core side: capture register, toggle, ACK ----
-    // Two-state in simulation: these flops see no clock during reset, and a
-    // simulator may start RST_N low with no edge for their asynchronous reset
-    // to act on (ngspice's d_cosim does), so they start at 0 as the reset
-    // leaves them. Synthesis gives them the same asynchronous reset.
-    bit   [6:0] cap_b;
-    bit         cap_ovr;
-    bit         tog;       // flipped at each capture (DONE rising)
-    bit         tog_seen;  // copy of tog taken at each DONE fall
-    logic       ack;
+    // ---- core side: capture register, toggle, ACK, hold request ----
+    logic [6:0] cap_b;
+    logic       cap_ovr;
+    logic       tog;        // flipped at each capture (DONE rising)
+    logic       tog_seen;   // copy of tog taken at each DONE fall
+    logic       hold_req;   // flipped on DONE rising when a range change is pending
+    logic       hold_ack;   // CLK side: set equal to hold_req when the hold ends
+    logic       rng_pend;   // CLK side: RANGE_REQ differs from RNG, no hold running
+    logic       ack, hold_done_side;
 
     always_ff @(posedge done or negedge rst_n) begin
         if (!rst_n) begin
-            cap_b   <= '0;
-            cap_ovr <= 1'b0;
-            tog     <= 1'b0;
+            cap_b    <= '0;
+            cap_ovr  <= 1'b0;
+            tog      <= 1'b0;
+            hold_req <= 1'b0;
         end else begin
             cap_b   <= b;
             cap_ovr <= ovr;
             tog     <= !tog;
+            if (rng_pend) hold_req <= !hold_req;
         end
     end
 
     always_ff @(negedge done or negedge rst_n) begin
         if (!rst_n) tog_seen <= 1'b0;
-        else     tog_seen <= tog;
+        else        tog_seen <= tog;
     end
 
     assign ack = done && (tog != tog_seen);
+    // high from the DONE edge that asked for it until the CLK side ends the hold
+    assign hold_done_side = hold_req != hold_ack;
 
     // ---- clock side ----
-    logic       tog_s1, tog_s2, tog_s3;     // synchroniser and its previous value
-    logic       done_s1, done_s2;           // DONE, synchronised, for the reset hold
-    logic       busy_s1, busy_s2;           // BUSY, synchronised, for the watchdog
-    logic       rst_hold;                   // CLR held after reset until DONE is low
-    logic       wd_clr;                     // watchdog's clear
-    logic [6:0] wd_count;
-    logic       range_s1, range_s2;         // RANGE, synchronised
-    logic       rng_settled;                // the range the core holds, settled
-    logic       rng_clr;                    // CLR held while the bias settles
-    logic [6:0] rng_count;
+    logic          tog_s1, tog_s2, tog_s3;   // synchroniser and its previous value
+    logic          req_s1, req_s2;           // hold request, synchronised
+    logic          done_s1, done_s2;         // DONE, synchronised
+    logic          busy_s1, busy_s2;         // BUSY, synchronised
+    logic          range_s1, range_s2;       // RANGE_REQ, synchronised
+    logic          rst_hold;                 // reset hold
+    logic          idle_hold;                // settle hold started while idle
+    logic [SW-1:0] settle_count;             // cycles since RNG last changed, inside a hold
+    logic          wd_clr;                   // watchdog's clear
+    logic [WW-1:0] wd_count;
+    logic          holding, settled, req_hold;
+
+    assign req_hold = req_s2 != hold_ack;
+    assign holding  = rst_hold || idle_hold || req_hold;
+    assign settled  = (settle_count == SW'(SETTLE_HOLD_CYCLES)) && (range_s2 == rng);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            {tog_s1, tog_s2, tog_s3}   <= '0;
-            {done_s1, done_s2}         <= 2'b11;  // DONE taken as high until seen low
-            {busy_s1, busy_s2}         <= '0;
-            rst_hold <= 1'b1;
-            wd_clr   <= 1'b0;
-            wd_count <= '0;
-            {range_s1, range_s2} <= '0;
-            rng_settled <= 1'b0;
-            rng_clr     <= 1'b0;
-            rng_count   <= '0;
-            code     <= '0;
-            ovr_q    <= 1'b0;
-            valid    <= 1'b0;
-            timeout  <= 1'b0;
+            {tog_s1, tog_s2, tog_s3} <= '0;
+            {req_s1, req_s2}         <= '0;
+            {done_s1, done_s2}       <= 2'b11;  // DONE taken as high until seen low
+            {busy_s1, busy_s2}       <= '0;
+            {range_s1, range_s2}     <= '0;
+            rst_hold     <= 1'b1;
+            idle_hold    <= 1'b0;
+            hold_ack     <= 1'b0;
+            rng_pend     <= 1'b0;
+            rng          <= 1'b0;
+            settle_count <= '0;
+            wd_clr       <= 1'b0;
+            wd_count     <= '0;
+            code         <= '0;
+            ovr_q        <= 1'b0;
+            valid        <= 1'b0;
+            timeout      <= 1'b0;
         end else begin
-            tog_s1  <= tog;
-            tog_s2  <= tog_s1;
-            tog_s3  <= tog_s2;
-            done_s1 <= done;
-            done_s2 <= done_s1;
-            busy_s1 <= busy;
-            busy_s2 <= busy_s1;
-
-            range_s1 <= range_sel;
+            tog_s1   <= tog;
+            tog_s2   <= tog_s1;
+            tog_s3   <= tog_s2;
+            req_s1   <= hold_req;
+            req_s2   <= req_s1;
+            done_s1  <= done;
+            done_s2  <= done_s1;
+            busy_s1  <= busy;
+            busy_s2  <= busy_s1;
+            range_s1 <= range_req;
             range_s2 <= range_s1;
 
-            // RANGE change: hold CLR while the bias settles, once no conversion runs.
-            if (rst_hold) begin
-                rng_settled <= range_s2;
-            end else if (rng_clr) begin
-                if (rng_count == 7'(SETTLE_CYCLES - 1)) begin
-                    rng_clr     <= 1'b0;
-                    rng_settled <= range_s2;
-                    rng_count   <= '0;
-                end else begin
-                    rng_count <= rng_count + 7'd1;
+            // Range register and settle count: RNG moves only while a hold has
+            // held CLR for a clock already; each change restarts the count.
+            if (holding) begin
+                if (range_s2 != rng) begin
+                    rng          <= range_s2;
+                    settle_count <= '0;
+                end else if (!settled) begin
+                    settle_count <= settle_count + 1'b1;
                 end
-            end else if (range_s2 != rng_settled && !busy_s2 && !done_s2) begin
-                rng_clr   <= 1'b1;
-                rng_count <= '0;
+            end else begin
+                settle_count <= '0;
+            end
+            rng_pend <= (range_s2 != rng) && !holding;
+
+            // Reset hold: the bias settles, then DONE must be low.
+            if (rst_hold && settled && !done_s2) rst_hold <= 1'b0;
+
+            // Settle hold started while idle, and its end.
+            if (idle_hold) begin
+                if (settled) idle_hold <= 1'b0;
+            end else if (!holding && !busy_s2 && !done_s2 && !wd_clr && (range_s2 != rng)) begin
+                idle_hold <= 1'b1;
             end
 
-            // Reset hold: released two clocks after RST_N, once DONE is low.
-            if (rst_hold && !done_s2) rst_hold <= 1'b0;
+            // Settle hold asked for on DONE: ends by making hold_ack equal to the request.
+            if (req_hold && settled) hold_ack <= req_s2;
 
             // Capture crossing: one VALID per DONE rising.
             valid <= 1'b0;
@@ -147,11 +193,11 @@ module guetra_capture (
                 wd_count <= '0;
                 if (!busy_s2 && !done_s2) wd_clr <= 1'b0;
             end else if (busy_s2) begin
-                if (wd_count == 7'(WATCH_CYCLES - 1)) begin
+                if (wd_count == WW'(WATCH_CYCLES - 1)) begin
                     wd_clr  <= 1'b1;
                     timeout <= 1'b1;
                 end else begin
-                    wd_count <= wd_count + 7'd1;
+                    wd_count <= wd_count + 1'b1;
                 end
             end else begin
                 wd_count <= '0;
@@ -159,5 +205,5 @@ module guetra_capture (
         end
     end
 
-    assign clr = ack || rst || rst_hold || wd_clr || rng_clr;
+    assign clr = rst || ack || rst_hold || idle_hold || hold_done_side || wd_clr;
 endmodule
