@@ -1,7 +1,7 @@
 # GUETRA: build, demo and tests.
 #   make           converts a short burst at typical and prints the codes
 #   make test      unit tests of the measurement code, then signoff run on every configuration
-#   make rtl       compiles the capture logic for ngspice's d_cosim (Icarus)
+#   make rtl       compiles the capture logic and its bench wrapper (with CLK) for ngspice's d_cosim
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -17,9 +17,9 @@ all: demo
 
 rtl: $(VVP)
 
-$(VVP): rtl/guetra_capture.sv
+$(VVP): rtl/guetra_capture.sv benches/lib/capture_cosim_top.sv
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -o $@ $<
+	iverilog -g2012 -s guetra_capture_cosim_top -o $@ benches/lib/capture_cosim_top.sv rtl/guetra_capture.sv
 
 demo: rtl
 	$(SIGNOFF) sim signoff/guetra.toml burst --corner tt

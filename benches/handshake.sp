@@ -1,138 +1,274 @@
-GUETRA handshake: front end, completion detector and capture logic (d_cosim) with stage stand-ins
-* Shows, at one corner: the first conversion after reset completes with the right code;
-* d0 width against TIN for a 5 ns and a 0.2 ns pulse (stretched to >= 0.5 ns); DONE -> CLR
-* (ACK) delay; DONE falls only after CLR rises and every idle report is high; one VALID per
-* pulse; DONE at least 1.2 ns after z1 (bits settle within 1 ns, 200 ps margin);
-* a TIN pulse during reset, a second pulse inside a conversion and a TIN still high
-* after an over-range conversion start nothing.
-*
-* Stage stand-in (bench only): "ended" = busy AND NOT d0, delayed by eight dlygate4sd3
-* (about 3 ns, a stage chain's tail), clocks a flop that sets z1 until clr; idle1 = NOT z1
-* delayed by one dlygate4sd3 (a clear that takes time). e7 = busy AND fs, where fs is a
-* window that stands for full scale during the long (over-range) pulse. Bits are a fixed
-* code, 1011001 = 89, from tie cells; the checks are of the handshake, not of conversion.
+GUETRA handshake on real stages: front end, the last three stages (weights 4, 2, 1), completion detector, bias and capture logic (d_cosim)
+* What it shows, at one corner (run at tt and ss_cold):
+*   - reset: RST_N high for 1 ns, low 1-30 ns (the flops' asynchronous reset needs that edge), then
+*     released; the reset hold keeps CLR high for the logic's settle hold (3 us); a TIN pulse in
+*     reset and one inside the reset hold start nothing;
+*   - five conversions on real stages: P1 5.5 ns, P2 0.2 ns (stretched to >= 0.5 ns, code 0),
+*     P3 2.5 ns with a second 1 ns pulse inside its conversion (starts nothing), P4 40 ns (over
+*     range: 7 with OVR; the still-high TIN starts nothing), P5 3.5 ns. One VALID per pulse; each
+*     code within 1 of floor(width / LSB), the LSB measured in P1 from stage 5's and stage 7's
+*     lines (s to dd; the slope of 4 and 1 units removes the line's fixed overhead);
+*   - ACK (DONE to CLR) delay; DONE at least 1.2 ns after e7 (bundling); DONE falls only after
+*     CLR rose (done_after_clr_ns) and after every idle report is high;
+*   - at each CLR fall (the reset hold's end and the five ACKs), every state node listed below is
+*     at its idle level within 10% of VDD (restore_failures, restore_worst_pct): the lines' inner
+*     nodes (each unit's starved node a, each unit output, the dummy driver and load), the resgen's
+*     latches and C-element (s, a, b, their latch nodes, ab/cb, f, pn/nn, pos/neg), the trigger
+*     latches, replica latch and mutex (posf/negf, tp/tn/tr and their qb, r1/r2, g1/g2, e, z), and
+*     the front end's busy latch and stretch.
+* The stages are the core's stages 5 to 7 (weights 4, 2, 1), wired as in guetra_core; the missing
+* MSB stages' completion flags are tied low and their idle reports high, so the code is 3 bits
+* (B2..B0) and OVR is the AND of those bits, as in the core. RANGE comes from the logic's range
+* register (rng) through the front end's latch; range_req is tied low (fine).
 .option num_threads=1
+.include spice/guetra_line4.spice
+.include spice/guetra_line2.spice
+.include spice/guetra_line1.spice
+.include spice/guetra_stage4.spice
+.include spice/guetra_stage2.spice
+.include spice/guetra_stage1.spice
 .include benches/lib/capture_cosim.sp
 
 vdd vdd 0 {vdd}
+Iref vdd iref dc 1u
 
 * ---- stimulus, each through a kit inverter pair (real edges, real source impedance)
-* TIN: during reset 10-15 ns; P1 5 ns at 100; P2 0.2 ns at 200; P3 5 ns at 300 with a
-* second 1 ns pulse at 306.5 (inside its conversion); P4 40 ns at 400 (over range, ends
-* by full scale at 420); P5 3 ns at 500.
 vtin tins 0 pwl(0 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0
-+ 100n 0 100.05n {vdd} 105.0n {vdd} 105.05n 0
-+ 200n 0 200.05n {vdd} 200.2n {vdd} 200.25n 0
-+ 300n 0 300.05n {vdd} 305n {vdd} 305.05n 0 306.5n 0 306.55n {vdd} 307.5n {vdd} 307.55n 0
-+ 400n 0 400.05n {vdd} 440n {vdd} 440.05n 0
-+ 500n 0 500.05n {vdd} 503n {vdd} 503.05n 0)
++ 1000n 0 1000.05n {vdd} 1005n {vdd} 1005.05n 0
++ 3200n 0 3200.05n {vdd} 3205.55n {vdd} 3205.6n 0
++ 3300n 0 3300.05n {vdd} 3300.25n {vdd} 3300.3n 0
++ 3400n 0 3400.05n {vdd} 3402.55n {vdd} 3402.6n 0 3404n 0 3404.05n {vdd} 3405.05n {vdd} 3405.1n 0
++ 3500n 0 3500.05n {vdd} 3540.05n {vdd} 3540.1n 0
++ 3600n 0 3600.05n {vdd} 3603.55n {vdd} 3603.6n 0)
 xtin1 tins 0 0 vdd vdd tinx sky130_fd_sc_hd__inv_1
 xtin2 tinx 0 0 vdd vdd tin sky130_fd_sc_hd__inv_2
-vclk clks 0 pulse(0 {vdd} 2n 50p 50p 4.95n 10n)
-xclk1 clks 0 0 vdd vdd clkx sky130_fd_sc_hd__inv_1
-xclk2 clkx 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-vrst rsts 0 pwl(0 0 30n 0 30.1n {vdd})
-xrst1 rsts 0 0 vdd vdd rstx sky130_fd_sc_hd__inv_1
-xrst2 rstx 0 0 vdd vdd rst_n sky130_fd_sc_hd__inv_1
-vfs fss 0 pwl(0 0 420n 0 420.05n {vdd} 432n {vdd} 432.05n 0)
-xfs1 fss 0 0 vdd vdd fsx sky130_fd_sc_hd__inv_1
-xfs2 fsx 0 0 vdd vdd fs sky130_fd_sc_hd__inv_1
-* tie levels for the fixed bits, RANGE (fine) and unused flags
+* RST_N: high 0-1 ns (an edge for the flops' asynchronous reset), low to 30 ns, then high
+vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 30n 0 30.1n {vdd})
+* tie levels
 xhi 0 0 0 vdd vdd hi sky130_fd_sc_hd__inv_1
 xlo hi 0 0 vdd vdd lo sky130_fd_sc_hd__inv_1
 
 * ---- the blocks under test
-xfront tin lo clr d0 rng busy fidle vdd 0 guetra_front
-xdone z1 lo lo lo lo lo lo e7 idle1 hi hi hi hi hi idle7 fidle clr done vdd 0 guetra_done
-xcap clk rst_n done hi lo hi hi lo lo hi lo busy lo clr code6 code5 code4 code3 code2 code1 code0
+xbias iref rngc vbn vbp vdd 0 guetra_bias
+xfront tin rng clr d0 rngc busy fidle vdd 0 guetra_front
+xs5 d0 vdd clr lo d5 bit2 k5 z5 e5 idle5 vbn vbp vdd 0 guetra_stage4
+xs6 d5 bit2 clr k5 d6 bit1 k6 z6 e6 idle6 vbn vbp vdd 0 guetra_stage2
+xs7 d6 bit1 clr k6 d7 bit0 k7 z7 e7 idle7 vbn vbp vdd 0 guetra_stage1
+xd7load d7 0 0 vdd vdd d7_nc sky130_fd_sc_hd__inv_1
+xdone lo lo lo lo z5 z6 z7 e7 hi hi hi hi idle5 idle6 idle7 fidle clr done vdd 0 guetra_done
+xovr bit2 bit1 bit0 0 0 vdd vdd ovr_i sky130_fd_sc_hd__and3_1
+xob2 bit2 0 0 vdd vdd b2 sky130_fd_sc_hd__buf_2
+xob1 bit1 0 0 vdd vdd b1 sky130_fd_sc_hd__buf_2
+xob0 bit0 0 0 vdd vdd b0 sky130_fd_sc_hd__buf_2
+xoovr ovr_i 0 0 vdd vdd ovr sky130_fd_sc_hd__buf_2
+xcap rst_n done lo lo lo lo b2 b1 b0 ovr busy lo clr rng code6 code5 code4 code3 code2 code1 code0
 + ovr_q valid timeout vdd 0 guetra_capture_cosim
+* estimated wire loads of the glue nets, as in guetra_core
+cw_d0 d0 0 3f
+cw_d5 d5 0 3f
+cw_d6 d6 0 3f
+cw_k5 k5 0 3f
+cw_k6 k6 0 3f
+cw_b2 bit2 0 5f
+cw_b1 bit1 0 5f
+cw_b0 bit0 0 5f
+cw_z5 z5 0 5f
+cw_z6 z6 0 5f
+cw_z7 z7 0 5f
+cw_e7 e7 0 5f
+cw_clr clr 0 20f
+cw_vbn vbn 0 50f
+cw_vbp vbp 0 50f
 
-* ---- d0 load: the weight-64 stage's input, a kit gate input and its wire
-xd0load d0 0 0 vdd vdd d0l sky130_fd_sc_hd__inv_2
-cd0 d0 0 2f
-cd0l d0l 0 1f
-
-* ---- stage stand-in (bench only)
-xd0b d0 0 0 vdd vdd d0b sky130_fd_sc_hd__inv_1
-xend busy d0b 0 0 vdd vdd ended sky130_fd_sc_hd__and2_1
-xe1 ended 0 0 vdd vdd en1 sky130_fd_sc_hd__dlygate4sd3_1
-xe2 en1 0 0 vdd vdd en2 sky130_fd_sc_hd__dlygate4sd3_1
-xe3 en2 0 0 vdd vdd en3 sky130_fd_sc_hd__dlygate4sd3_1
-xe4 en3 0 0 vdd vdd en4 sky130_fd_sc_hd__dlygate4sd3_1
-xe5 en4 0 0 vdd vdd en5 sky130_fd_sc_hd__dlygate4sd3_1
-xe6 en5 0 0 vdd vdd en6 sky130_fd_sc_hd__dlygate4sd3_1
-xe7 en6 0 0 vdd vdd en7 sky130_fd_sc_hd__dlygate4sd3_1
-xe8 en7 0 0 vdd vdd en8 sky130_fd_sc_hd__dlygate4sd3_1
-xclrb clr 0 0 vdd vdd clrb sky130_fd_sc_hd__inv_1
-xz1 en8 hi clrb 0 0 vdd vdd z1 sky130_fd_sc_hd__dfrtp_1
-xi1a z1 0 0 vdd vdd z1b sky130_fd_sc_hd__inv_1
-xi1b z1b 0 0 vdd vdd idle1 sky130_fd_sc_hd__dlygate4sd3_1
-xe7g busy fs 0 0 vdd vdd e7 sky130_fd_sc_hd__and2_1
-xi7 e7 0 0 vdd vdd idle7 sky130_fd_sc_hd__inv_1
-cz1 z1 0 1f
-ce7 e7 0 1f
-
-.save v(vdd) v(tin) v(d0) v(busy) v(fidle) v(z1) v(e7) v(idle1) v(done) v(clr) v(valid) v(timeout)
-+ v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0) v(ovr_q) v(rst_n)
-.tran 20p 560n
-
+.save v(vdd) v(tin) v(rst_n) v(clr) v(done) v(fidle) v(idle5) v(idle6) v(idle7) v(e7) v(valid)
++ v(timeout) v(code2) v(code1) v(code0) v(ovr_q) v(vbn)
+.save v(xs5.xline.xc.x1.mid) v(xs5.xline.xc.mid) v(xs5.xline.xc.x2.mid) v(xs5.dd) v(xs5.xline.nc_ld)
++ v(xs5.xline.c0) v(xs5.s) v(xs5.xrg.se) v(xs5.xrg.a1e) v(xs5.xrg.ax) v(xs5.xrg.ay) v(xs5.a)
++ v(xs5.b) v(xs5.xrg.ab) v(xs5.f) v(xs5.pos) v(xs5.neg) v(xs5.xtr.posf) v(xs5.xtr.negf)
++ v(xs5.xtr.tp) v(xs5.xtr.tn) v(xs5.xtr.tr) v(xs5.xtr.r1) v(xs5.xtr.r2) v(xs5.xtr.g1) v(xs5.xtr.g2)
++ v(z5) v(e5) v(xs6.xline.xc.mid) v(xs6.dd) v(xs6.xline.nc_ld) v(xs6.xline.c0) v(xs6.s)
++ v(xs6.xrg.se) v(xs6.xrg.a1e) v(xs6.xrg.ax) v(xs6.xrg.ay) v(xs6.a) v(xs6.b) v(xs6.xrg.ab) v(xs6.f)
++ v(xs6.pos) v(xs6.neg) v(xs6.xtr.posf) v(xs6.xtr.negf) v(xs6.xtr.tp) v(xs6.xtr.tn) v(xs6.xtr.tr)
++ v(xs6.xtr.r1) v(xs6.xtr.r2) v(xs6.xtr.g1) v(xs6.xtr.g2) v(z6) v(e6) v(xs7.dd)
++ v(xs7.xline.nc_ld) v(xs7.xline.c0) v(xs7.s) v(xs7.xrg.se) v(xs7.xrg.a1e) v(xs7.xrg.ax)
++ v(xs7.xrg.ay) v(xs7.a) v(xs7.b) v(xs7.xrg.ab) v(xs7.f) v(xs7.pos) v(xs7.neg) v(xs7.xtr.posf)
++ v(xs7.xtr.negf) v(xs7.xtr.tp) v(xs7.xtr.tn) v(xs7.xtr.tr) v(xs7.xtr.r1) v(xs7.xtr.r2)
++ v(xs7.xtr.g1) v(xs7.xtr.g2) v(z7) v(e7) v(xfront.s) v(xfront.sd1) v(xfront.sdel) v(busy)
++ v(d0) v(xs5.xline.xc.x1.x1.x1.a) v(xs5.xline.xc.x1.x2.x1.a) v(xs5.xline.xc.x2.x1.x1.a)
++ v(xs5.xline.xc.x2.x2.x1.a) v(xs5.xline.xld.a) v(xs5.xline.dn) v(xs5.xrg.qbs) v(xs5.xrg.qba1)
++ v(xs5.xrg.qba) v(xs5.xrg.qbb) v(xs5.xrg.cb) v(xs5.xrg.pn) v(xs5.xrg.nn) v(xs5.xtr.qbtp)
++ v(xs5.xtr.qbtn) v(xs5.xtr.qbtr) v(xs5.xtr.qbe) v(xs5.xtr.qbz) v(xs5.xtr.g1b) v(xs5.xtr.g2b)
++ v(xs6.xline.xc.x1.x1.a) v(xs6.xline.xc.x2.x1.a) v(xs6.xline.xld.a) v(xs6.xline.dn) v(xs6.xrg.qbs)
++ v(xs6.xrg.qba1) v(xs6.xrg.qba) v(xs6.xrg.qbb) v(xs6.xrg.cb) v(xs6.xrg.pn) v(xs6.xrg.nn)
++ v(xs6.xtr.qbtp) v(xs6.xtr.qbtn) v(xs6.xtr.qbtr) v(xs6.xtr.qbe) v(xs6.xtr.qbz) v(xs6.xtr.g1b)
++ v(xs6.xtr.g2b) v(xs7.xline.xc.x1.a) v(xs7.xline.xld.a) v(xs7.xline.dn) v(xs7.xrg.qbs)
++ v(xs7.xrg.qba1) v(xs7.xrg.qba) v(xs7.xrg.qbb) v(xs7.xrg.cb) v(xs7.xrg.pn) v(xs7.xrg.nn)
++ v(xs7.xtr.qbtp) v(xs7.xtr.qbtn) v(xs7.xtr.qbtr) v(xs7.xtr.qbe) v(xs7.xtr.qbz) v(xs7.xtr.g1b)
++ v(xs7.xtr.g2b) v(xfront.sx)
+* the time step is bounded by the truncation error and the logic's events; tmax 1 ns keeps the
+* 3.7 us run from taking 20 ps steps through the idle reset hold
+.tran 0.1n 3700n 0 1n
 
 .control
 set num_threads=1
 run
+rusage all
 let half = mean(v(vdd)) / 2
+let vddv = mean(v(vdd))
 * measures: each one is used below, so a missing one voids the run
-meas tran w_tin1 trig v(tin) val=$&half rise=1 td=90n targ v(tin) val=$&half fall=1 td=90n
-meas tran w_d01 trig v(d0) val=$&half rise=1 td=90n targ v(d0) val=$&half fall=1 td=90n
-meas tran w_tin2 trig v(tin) val=$&half rise=1 td=190n targ v(tin) val=$&half fall=1 td=190n
-meas tran w_d02 trig v(d0) val=$&half rise=1 td=190n targ v(d0) val=$&half fall=1 td=190n
-meas tran t_ack trig v(done) val=$&half rise=1 td=90n targ v(clr) val=$&half rise=1 td=90n
-meas tran t_bundle trig v(z1) val=$&half rise=1 td=90n targ v(done) val=$&half rise=1 td=90n
-meas tran t_done_fall when v(done)=$&half fall=1 td=90n
-meas tran t_clr_rise when v(clr)=$&half rise=1 td=90n
-meas tran t_idle_rise when v(idle1)=$&half rise=1 td=90n
-meas tran t_valid1 when v(valid)=$&half rise=1 td=90n
-meas tran t_clr_end when v(clr)=$&half fall=1 td=30n
-meas tran code_first_6 find v(code6) at=150n
-meas tran code_first_5 find v(code5) at=150n
-meas tran code_first_4 find v(code4) at=150n
-meas tran code_first_3 find v(code3) at=150n
-meas tran code_first_2 find v(code2) at=150n
-meas tran code_first_1 find v(code1) at=150n
-meas tran code_first_0 find v(code0) at=150n
-meas tran code_first_pre find v(code6) at=99n
-* rising edges of a node: 0/1 vector, then count the 0->1 steps
+meas tran w_tin1 trig v(tin) val=$&half rise=1 td=3150n targ v(tin) val=$&half fall=1 td=3150n
+meas tran w_d01 trig v(d0) val=$&half rise=1 td=3150n targ v(d0) val=$&half fall=1 td=3150n
+meas tran w_d02 trig v(d0) val=$&half rise=1 td=3250n targ v(d0) val=$&half fall=1 td=3250n
+meas tran w_d03 trig v(d0) val=$&half rise=1 td=3350n targ v(d0) val=$&half fall=1 td=3350n
+meas tran w_d05 trig v(d0) val=$&half rise=1 td=3550n targ v(d0) val=$&half fall=1 td=3550n
+meas tran t_s5 when v(xs5.s)=$&half rise=1 td=3150n
+meas tran t_dd5 when v(xs5.dd)=$&half rise=1 td=3150n
+meas tran t_s7 when v(xs7.s)=$&half rise=1 td=3150n
+meas tran t_dd7 when v(xs7.dd)=$&half rise=1 td=3150n
+meas tran t_ack trig v(done) val=$&half rise=1 td=3150n targ v(clr) val=$&half rise=1 td=3150n
+meas tran t_bundle trig v(e7) val=$&half rise=1 td=3150n targ v(done) val=$&half rise=1 td=3150n
+meas tran t_done_fall when v(done)=$&half fall=1 td=3150n
+meas tran t_clr_rise when v(clr)=$&half rise=1 td=3150n
+meas tran t_idle5 when v(idle5)=$&half rise=1 td=3150n
+meas tran t_idle6 when v(idle6)=$&half rise=1 td=3150n
+meas tran t_idle7 when v(idle7)=$&half rise=1 td=3150n
+meas tran t_reset_end when v(clr)=$&half fall=1 td=30n
+* codes after each conversion, from the CODE and OVR_Q bridges
+let pk = vector(5) * 100n + 3290n
+let codes = vector(5)
+let ovrs = vector(5)
+let j = 0
+while j < 5
+  let tj = pk[j]
+  meas tran c2 find v(code2) at=$&tj
+  meas tran c1 find v(code1) at=$&tj
+  meas tran c0 find v(code0) at=$&tj
+  meas tran co find v(ovr_q) at=$&tj
+  let codes[j] = (c2 gt half) * 4 + (c1 gt half) * 2 + (c0 gt half)
+  let ovrs[j] = co gt half
+  let j = j + 1
+end
+* edge counts: 0/1 vector, then the 0->1 steps
 let n = length(time)
 let bv = v(valid) gt half
 let bd = v(d0) gt half
 let bt = v(timeout) gt half
+let bc = v(clr) gt half
 let valid_count = mean(bv[1,n-1] gt bv[0,n-2]) * (n-1)
 let d0_count = mean(bd[1,n-1] gt bd[0,n-2]) * (n-1)
 let timeout_count = mean(bt) * n
-let code_first = (code_first_6 gt half)*64 + (code_first_5 gt half)*32 + (code_first_4 gt half)*16 + (code_first_3 gt half)*8 + (code_first_2 gt half)*4 + (code_first_1 gt half)*2 + (code_first_0 gt half)
-let code_before = (code_first_pre gt half)*64
+let clr_falls = mean(bc[0,n-2] gt bc[1,n-1]) * (n-1)
+* the corner's LSB: stage 5's line is 4 units, stage 7's 1 unit, both with the same overhead
+let lsb_ns = ((t_dd5 - t_s5) - (t_dd7 - t_s7)) / 3 * 1e9
+let wd = vector(5)
+let wd[0] = w_d01 * 1e9
+let wd[1] = w_d02 * 1e9
+let wd[2] = w_d03 * 1e9
+let wd[3] = 1000
+let wd[4] = w_d05 * 1e9
+let expect = floor(wd / lsb_ns)
+let expect[3] = 7
+let code_err = abs(codes - expect)
+let code_err_max = vecmax(code_err)
+let ovr_err = abs(ovrs - (vector(5) eq 3))
 let d0_err_ps = (w_d01 - w_tin1) * 1e12
 let d0_short_ns = w_d02 * 1e9
-let tin_short_ns = w_tin2 * 1e9
 let ack_delay_ns = t_ack * 1e9
 let bundle_ns = t_bundle * 1e9
 let done_after_clr_ns = (t_done_fall - t_clr_rise) * 1e9
-let done_after_idle_ns = (t_done_fall - t_idle_rise) * 1e9
-let reset_release_ns = t_clr_end * 1e9
-let valid_after_done_ns = (t_valid1 - t_clr_rise) * 1e9
-let failures = abs(valid_count - 5) + abs(d0_count - 5) + (timeout_count gt 0) + (code_first ne 89) + (code_before ne 0) + (abs(d0_err_ps) gt 20) + (d0_short_ns lt 0.5) + (ack_delay_ns gt 5) + (bundle_ns lt 1.2) + (done_after_clr_ns le 0) + (done_after_idle_ns lt 0)
+let t_idle_last = max(t_idle5, max(t_idle6, t_idle7))
+let done_after_idle_ns = (t_done_fall - t_idle_last) * 1e9
+let reset_release_ns = t_reset_end * 1e9
+* ---- restore check at each CLR fall: the time point just before the crossing
+let nclr = 6
+let kidx = vector(6)
+let j = 0
+while j < 6
+  let jf = j + 1
+  meas tran tcf when v(clr)=$&half fall=$&jf td=30n
+  let kidx[j] = mean(time lt tcf) * n - 1
+  let j = j + 1
+end
+set lownodes = ( xs5.xline.xc.x1.mid xs5.xline.xc.mid xs5.xline.xc.x2.mid xs5.dd xs5.xline.nc_ld xs5.xline.c0 xs5.s xs5.xrg.se )
+set lownodes = ( $lownodes xs5.xrg.a1e xs5.xrg.ax xs5.xrg.ay xs5.a xs5.b xs5.xrg.ab xs5.f xs5.pos )
+set lownodes = ( $lownodes xs5.neg xs5.xtr.posf xs5.xtr.negf xs5.xtr.tp xs5.xtr.tn xs5.xtr.tr xs5.xtr.r1 xs5.xtr.r2 )
+set lownodes = ( $lownodes xs5.xtr.g1 xs5.xtr.g2 z5 e5 xs6.xline.xc.mid xs6.dd xs6.xline.nc_ld xs6.xline.c0 )
+set lownodes = ( $lownodes xs6.s xs6.xrg.se xs6.xrg.a1e xs6.xrg.ax xs6.xrg.ay xs6.a xs6.b xs6.xrg.ab )
+set lownodes = ( $lownodes xs6.f xs6.pos xs6.neg xs6.xtr.posf xs6.xtr.negf xs6.xtr.tp xs6.xtr.tn xs6.xtr.tr )
+set lownodes = ( $lownodes xs6.xtr.r1 xs6.xtr.r2 xs6.xtr.g1 xs6.xtr.g2 z6 e6 xs7.dd xs7.xline.nc_ld )
+set lownodes = ( $lownodes xs7.xline.c0 xs7.s xs7.xrg.se xs7.xrg.a1e xs7.xrg.ax xs7.xrg.ay xs7.a xs7.b )
+set lownodes = ( $lownodes xs7.xrg.ab xs7.f xs7.pos xs7.neg xs7.xtr.posf xs7.xtr.negf xs7.xtr.tp xs7.xtr.tn )
+set lownodes = ( $lownodes xs7.xtr.tr xs7.xtr.r1 xs7.xtr.r2 xs7.xtr.g1 xs7.xtr.g2 z7 e7 xfront.s )
+set lownodes = ( $lownodes xfront.sd1 xfront.sdel busy d0 )
+set highnodes = ( xs5.xline.xc.x1.x1.x1.a xs5.xline.xc.x1.x2.x1.a xs5.xline.xc.x2.x1.x1.a xs5.xline.xc.x2.x2.x1.a xs5.xline.xld.a xs5.xline.dn xs5.xrg.qbs xs5.xrg.qba1 )
+set highnodes = ( $highnodes xs5.xrg.qba xs5.xrg.qbb xs5.xrg.cb xs5.xrg.pn xs5.xrg.nn xs5.xtr.qbtp xs5.xtr.qbtn xs5.xtr.qbtr )
+set highnodes = ( $highnodes xs5.xtr.qbe xs5.xtr.qbz xs5.xtr.g1b xs5.xtr.g2b xs6.xline.xc.x1.x1.a xs6.xline.xc.x2.x1.a xs6.xline.xld.a xs6.xline.dn )
+set highnodes = ( $highnodes xs6.xrg.qbs xs6.xrg.qba1 xs6.xrg.qba xs6.xrg.qbb xs6.xrg.cb xs6.xrg.pn xs6.xrg.nn xs6.xtr.qbtp )
+set highnodes = ( $highnodes xs6.xtr.qbtn xs6.xtr.qbtr xs6.xtr.qbe xs6.xtr.qbz xs6.xtr.g1b xs6.xtr.g2b xs7.xline.xc.x1.a xs7.xline.xld.a )
+set highnodes = ( $highnodes xs7.xline.dn xs7.xrg.qbs xs7.xrg.qba1 xs7.xrg.qba xs7.xrg.qbb xs7.xrg.cb xs7.xrg.pn xs7.xrg.nn )
+set highnodes = ( $highnodes xs7.xtr.qbtp xs7.xtr.qbtn xs7.xtr.qbtr xs7.xtr.qbe xs7.xtr.qbz xs7.xtr.g1b xs7.xtr.g2b xfront.sx )
+let restore_failures = 0
+let restore_worst_pct = 0
+set worst_node = none
+foreach nd $lownodes
+  let vn = v($nd)
+  let j = 0
+  while j < 6
+    let kk = kidx[j]
+    let dev = vn[kk] / vddv * 100
+    if dev > restore_worst_pct
+      let restore_worst_pct = dev
+      set worst_node = $nd
+    end
+    if dev > 10
+      let restore_failures = restore_failures + 1
+    end
+    let j = j + 1
+  end
+end
+foreach nd $highnodes
+  let vn = v($nd)
+  let j = 0
+  while j < 6
+    let kk = kidx[j]
+    let dev = (vddv - vn[kk]) / vddv * 100
+    if dev > restore_worst_pct
+      let restore_worst_pct = dev
+      set worst_node = $nd
+    end
+    if dev > 10
+      let restore_failures = restore_failures + 1
+    end
+    let j = j + 1
+  end
+end
+let failures = abs(valid_count - 5) + abs(d0_count - 5) + (timeout_count gt 0) + abs(clr_falls - 6) + (code_err_max gt 1) + vecmax(ovr_err) + (abs(d0_err_ps) gt 20) + (d0_short_ns lt 0.5) + (ack_delay_ns gt 5) + (bundle_ns lt 1.2) + (done_after_clr_ns le 0) + (done_after_idle_ns lt 0) + (restore_failures gt 0) + (lsb_ns le 0)
+* codes, expected codes and OVR of P1..P5 (a table, not figures)
+let j = 0
+while j < 5
+  let jp = j + 1
+  let cj = codes[j]
+  let ej = expect[j]
+  let oj = ovrs[j]
+  let wj = wd[j]
+  echo "P$&jp: d0 $&wj ns, code $&cj, expected $&ej, ovr $&oj"
+  let j = j + 1
+end
+echo "worst restored node: $worst_node"
+echo "lsb_ns = $&lsb_ns"
 echo "valid_count = $&valid_count"
 echo "d0_count = $&d0_count"
-echo "code_first = $&code_first"
+echo "clr_falls = $&clr_falls"
+echo "code_err_max = $&code_err_max"
 echo "d0_err_ps = $&d0_err_ps"
 echo "d0_short_ns = $&d0_short_ns"
-echo "tin_short_ns = $&tin_short_ns"
 echo "ack_delay_ns = $&ack_delay_ns"
 echo "bundle_ns = $&bundle_ns"
 echo "done_after_clr_ns = $&done_after_clr_ns"
 echo "done_after_idle_ns = $&done_after_idle_ns"
-echo "valid_after_ack_ns = $&valid_after_done_ns"
 echo "reset_release_ns = $&reset_release_ns"
+echo "restore_failures = $&restore_failures"
+echo "restore_worst_pct = $&restore_worst_pct"
 echo "failures = $&failures"
 .endc
 .end
