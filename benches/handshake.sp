@@ -222,6 +222,8 @@ foreach nd $lownodes
     end
     if dev > 10
       let restore_failures = restore_failures + 1
+      let jc = j + 1
+      echo "not restored: $nd at clear $&jc, $&dev % of VDD from idle"
     end
     let j = j + 1
   end
@@ -238,6 +240,8 @@ foreach nd $highnodes
     end
     if dev > 10
       let restore_failures = restore_failures + 1
+      let jc = j + 1
+      echo "not restored: $nd at clear $&jc, $&dev % of VDD from idle"
     end
     let j = j + 1
   end
