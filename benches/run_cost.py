@@ -51,7 +51,7 @@ def parse_netlist(texts):
     """Returns (subckts, top): subckts maps a lower-case name to its element lines."""
     subckts = {}
     top = []
-    stack = []
+    stack = []   # (name, lines or None for a redefinition that ngspice ignores)
     for text in texts:
         for line in logical_lines(text):
             low = line.lower()
@@ -59,8 +59,11 @@ def parse_netlist(texts):
                 parts = low.split()
                 if len(parts) < 2:
                     raise CostError(f"a .subckt with no name: {line!r}")
-                stack.append(parts[1])
-                subckts.setdefault(parts[1], [])
+                if parts[1] in subckts or any(name == parts[1] for name, _ in stack):
+                    stack.append((parts[1], None))   # ngspice keeps the first definition
+                else:
+                    subckts[parts[1]] = []
+                    stack.append((parts[1], subckts[parts[1]]))
                 continue
             if low.startswith(".ends"):
                 if not stack:
@@ -69,9 +72,12 @@ def parse_netlist(texts):
                 continue
             if low.startswith("."):
                 continue
-            (subckts[stack[-1]] if stack else top).append(low)
+            if not stack:
+                top.append(low)
+            elif stack[-1][1] is not None:
+                stack[-1][1].append(low)
     if stack:
-        raise CostError(f"unterminated .subckt {stack[-1]}")
+        raise CostError(f"unterminated .subckt {stack[-1][0]}")
     return subckts, top
 
 

@@ -53,6 +53,17 @@ def test_count_kit_cells_in_a_separate_text():
     assert run_cost.count_devices(subckts, top) == 4
 
 
+def test_redefinition_is_ignored_as_ngspice_does():
+    cells = ".subckt inv a y\nXp y a v v sky130_fd_pr__pfet_01v8\nXn y a 0 0 sky130_fd_pr__nfet_01v8\n.ends\n"
+    again = ".subckt inv a y\nXp y a v v sky130_fd_pr__pfet_01v8\nXq y a v v sky130_fd_pr__pfet_01v8\n" \
+            "Xn y a 0 0 sky130_fd_pr__nfet_01v8\n.ends\n"
+    deck = "t\nx1 a b inv\n"
+    subckts, top = run_cost.parse_netlist([cells, again, deck])
+    assert run_cost.count_devices(subckts, top) == 2
+    subckts, top = run_cost.parse_netlist([again, cells, deck])
+    assert run_cost.count_devices(subckts, top) == 3
+
+
 def test_unknown_subcircuit_fails():
     subckts, top = run_cost.parse_netlist(["t\nX1 a b nosuch\n"])
     with pytest.raises(run_cost.CostError):
