@@ -1,52 +1,29 @@
 * guetra_unit: non-inverting current-starved unit delay (one LSB).
-* A rising step on `in` (the conversion edge) reaches `out` one unit later. The lines carry a step,
-* held high until clear, so only the rising edge is starved. Two starved nodes (R7), both NMOS-starved:
-*   a: idle high, falls on `in` rising (starver on vbn); sensed by x = NOR(a, clr), rises
-*   c: idle high, falls on x rising (starver on vbn); sensed by a plain inverter: out rises
-* Each sensing gate has a trip point set by its own devices, not by the starving current, so 4x less
-* current gives 4x the ramp time. The switch sits on the node side, so the starver's drain (ma, mc)
-* returns to 0 V after each edge and no net charge kicks vbn; the trip points lie below VDD - Vt(switch),
-* where the switch is linear, so its current-dependent VGS does not move the delay.
-* vbp is not used here (see the design notes: a PMOS-starved node with a node-side switch moved the
-* delay ratio to 3.4, and a rail-side switch kicks vbp); the port is kept for the architecture's pin list.
-* clr (active high) forces x low: c is restored high through mp_c, out goes low; the next unit's `in`
-* falls with this out and restores a through mp_a.
+* A rising step on `in` (the conversion edge) reaches `out` one unit later; the lines carry a step, held
+* high until clear, so only the rising edge is starved. One starved node a, NMOS-starved (R7):
+*   a idles high (restore PMOS, gate in). When in rises, the switch connects the starver's drain s to m,
+*   the cascode's source; the cascode holds m and s (V3), so a falls at the starver's current from just
+*   below VDD (the charge-sharing step onto m and s) to the trip point of out = NOR(a, clr).
+* The NOR's trip point is set by its own devices, not by the current, so 4x less current is 4x the ramp.
+* vbn is the starver's gate bias; vbp carries the cascode's gate bias (made by guetra_bias), so that s sits
+* near the bias fingers' own drain voltage.
+* clr (active high) forces out low; the next unit's in falls with it and restores its a.
 .subckt guetra_unit in out clr vbn vbp VDD VSS
-* ---- starved node a ----
-* restore and keeper of a while in is low; L=0.6 keeps its off-leakage at ff_hot (125 C) far below the
-* coarse starving current (with L=0.15 the leak slowed coarse and moved the ratio to 5.2 at ff_hot)
-XMPA a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* node-side switch, lvt: stays linear at the trip point down to ss_cold (VDD - Vt well above the trip)
-XMNA a in ma VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* NMOS starver: 5 fingers equal to the bias diode finger (0.42/0.5), 1.05 um2: fingers of the
-* diode's own width, since one 2.1 um device moved the delay by 8% (narrow-width effect)
-XSA1 ma vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSA2 ma vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSA3 ma vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSA4 ma vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSA5 ma vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* a's capacitance (MOS cap, inverted over a's swing): trims the unit delay to 1.00 ns at tt inside the
-* converter (L = 0.35; the 8-unit line of the lsb_ratio bench then reads 0.95 ns, see design notes)
-XCA VSS a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- sense a: x = NOR(a, clr); strong series PMOS for a fast rising x (the critical edge) ----
-XMPX1 xp clr VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMPX2 x a xp VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNX1 x a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMNX2 x clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- starved node c ----
-* restore and keeper of c while x is low (waiting, and at clear); L=0.6 for low leakage, as mp_a
-XMPC c x VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.6 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* node-side switch, lvt, as for a
-XMNC c x mc VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* starver of c: 5 fingers 0.42/0.5, as for a
-XSC1 mc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSC2 mc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSC3 mc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSC4 mc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XSC5 mc vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* c's capacitance, as a's
-XCC VSS c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- sense c: out = not c, strong PMOS for the rising out; drives the next unit's in (two small gates) ----
-XMPO out c VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMNO out c VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* restore and keeper of a while in is low; L=0.35 keeps its off-leakage at 125 C far below the coarse current
+XMP a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cascode on the node side (finger 0.45/0.5, as the bias cascode): holds m, hence the starver's drain s
+* through the closed switch, near the bias fingers' drain (V3); idle, it isolates a from m and s, so the
+* switch's charge-sharing step takes only the small m and s charge, not a's
+XMK a vbp m VSS sky130_fd_pr__nfet_01v8 w=1.35 l=0.5 nf=3 ad=0.2 as=0.2 pd=2.5 ps=2.5
+* switch, lvt, between the cascode and the starver: its source sits at the starver's drain (a few hundred
+* mV), so with in high it is deep in the linear region and adds no current-dependent VGS
+XMS m in s VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* starver: 3 fingers of 0.45/1.8, identical to the bias's reference fingers (mirror ratio 3, so 3 uA fine,
+* 0.75 uA coarse); 2.43 um2 in strong inversion on fine (V2)
+XMN s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=1.35 l=1.8 nf=3 ad=0.2 as=0.2 pd=2.5 ps=2.5
+* out = NOR(a, clr): series PMOS 0.84/0.15 for a quick rising out (the edge that starts the next unit)
+XPC xp clr VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XPA out a xp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+XNA out a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNC out clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends guetra_unit
