@@ -43,6 +43,13 @@ the worktree's root, schematic only; cost figures are ngspice's `rusage all` as 
   holds state across the clear. At tt the same check reads 0.1% at worst. Fix (for the resgen's
   owner, not made here): a weaker keeper (longer L) or a keeper cut by the set path, then rerun
   the handshake at ss_cold. The bench fails at ss_cold until then (restore_failures = 30).
+  Reproduced on the C-element alone (its eight devices copied from guetra_resgen, a and b from
+  sources, 3 fF on ab, 30 ns; scratch deck, not kept): with both keepers 0.42/1.0, cb ends at
+  0.452 V at ss -40 C 1.62 V and 0.328 V at sf -40 C 1.62 V (stuck), and restores at fs, ff 125 C
+  1.98 V and tt. Both keepers at L = 2.0 already restore at ss; at L = 4.0 ab falls 0.57 ns after
+  a and b at ss_cold (1.0 ns at fs -40 C) and rises 0.31 ns after the second input at ss_cold
+  (0.15 ns with L = 1.0). No other node of the three stages or the front end failed the 10% check
+  at ss_cold, so no longer clear is needed from guetra_done.
 - The first handshake deck named the stage's `z` and `e` as inner nodes (`xs5.z`); they are ports and
   take the deck's net names (`z5`): ngspice's "RHS invalid" error voided the run. Fixed.
 - `run_cost.py` first counted 5,153 devices on the handshake deck: the kit cells file repeats some
