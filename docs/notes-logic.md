@@ -66,3 +66,22 @@ the worktree's root, schematic only; cost figures are ngspice's `rusage all` as 
 - d_cosim's output delay is 0: the RTL's DONE-to-CLR gates (about 1 ns at tt, 2 ns slow once
   synthesised) are not in `ack_delay_ns` (0.21 ns at tt, 0.30 ns at ss_cold: bridges, dac edge and
   kit buffer only).
+
+## Cost of the harness (handshake deck at tt, 1,273 devices, one thread, plain ngspice with signoff's start-up file)
+Same deck and stimulus, 3.7 us (3 us of it the reset hold), four runs side by side on the shared
+machine (so the seconds are loaded-machine figures; the points and iterations are not):
+
+| variant | time points | rejected | iterations | analysis s | memory MB |
+|---|---|---|---|---|---|
+| logic, CLK made in Icarus (this harness) | 7,078 | 903 | 23,553 | 196 | 1,030 |
+| logic, CLK a zero-width pulse in Icarus (rising edges only) | 7,051 | 883 | 23,426 | 242 | 1,030 |
+| logic, CLK an analog PULSE through adc_bridge (the first cut's harness) | 19,220 | 970 | 74,907 | 679 | 1,049 |
+| no logic: CLR = a reset pulse or DONE through kit gates | 4,352 | 115 | 14,549 | 121 | 955 |
+
+Where the points go (accepted points by window, from a saved time vector): idle stretches cost the
+same with and without the logic (the 1 ns tmax sets the step; the clock's events add no points
+there), while the 510 ns holding the five conversions took 2,716 points with the logic against 937
+without. The remaining cost of the logic is in the conversions, where its bridges switch (CLR, VALID,
+the code bits; 100 ps dac edges) and the 10 ps adc edges of DONE, BUSY and the bits; halving the
+clock's events changed nothing. The event-domain clock cut the harness's cost from 4.4x the points
+of the no-logic run (analog clock) to 1.6x.
