@@ -1,7 +1,7 @@
 GUETRA power-up: the whole core and the capture logic from VDD = 0, reset, then the first conversion
 * V6: VDD and IREF ramp from 0 (uic: every node, latch and the bias start at 0 V), RST_N is released
 * soon after, while the bias is still starting, and TIN pulses of 40.4 ns (40.4 LSB at the nominal
-* 1 ns LSB, fine range) come every 500 ns (2 MS/s) from 0.5 us on. The reset hold keeps CLR high
+* 1 ns LSB, fine range) come every 500 ns (2 MS/s) from 0.25 us on. The reset hold keeps CLR high
 * for the logic's settle hold (3 us, 1.5x the bias's settling) and until DONE is low, so every
 * pulse inside it starts nothing; the first pulse after it converts. The first code must be within
 * 1 of floor(width / LSB), the LSB measured in that conversion from stage 1's and stage 7's lines
@@ -36,8 +36,9 @@ vdd vdd 0 pwl(0 0 1n 0 101n {vdd})
 Iref vdd iref pwl(0 0 1n 0 101n 1u)
 * RST_N: an edge at 1 ns for the asynchronous reset, released at 150 ns
 vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 150n 0 150.1n {vdd})
-* TIN: 40.4 ns pulses every 500 ns from 500 ns, through a kit inverter pair on VDD
-vtin tins 0 pulse(0 {vdd} 500n 50p 50p 40.35n 500n 7)
+* TIN: 40.4 ns pulses every 500 ns from 250 ns, through a kit inverter pair on VDD; the reset hold ends
+* near 3.16 us, so the pulse at 3.25 us is the first to convert (it ends within 127 LSB + 7 stages)
+vtin tins 0 pulse(0 {vdd} 250n 50p 50p 40.35n 500n 7)
 xtin1 tins 0 0 vdd vdd tinx sky130_fd_sc_hd__inv_1
 xtin2 tinx 0 0 vdd vdd tin sky130_fd_sc_hd__inv_2
 * tie low for range_req (fine)
@@ -51,7 +52,7 @@ xcap rst_n done b6 b5 b4 b3 b2 b1 b0 ovr busy lo clr rng code6 code5 code4 code3
 .save v(vdd) v(tin) v(rst_n) v(clr) v(done) v(busy) v(valid) v(timeout) v(ovr_q)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xcore.d0) v(xcore.vbn) v(xcore.xs1.s) v(xcore.xs1.dd) v(xcore.xs7.s) v(xcore.xs7.dd)
-.tran 0.1n 3650n 0 1n uic
+.tran 0.1n 3550n 0 1n uic
 
 .control
 set num_threads=1
@@ -71,7 +72,7 @@ meas tran t_s7 when v(xcore.xs7.s)=$&half rise=1 td=$&td_conv
 meas tran t_dd7 when v(xcore.xs7.dd)=$&half rise=1 td=$&td_conv
 meas tran t_valid when v(valid)=$&half rise=1 td=$&td_conv
 meas tran vbn_rel find v(xcore.vbn) at=$&t_release
-meas tran vbn_end find v(xcore.vbn) at=3640n
+meas tran vbn_end find v(xcore.vbn) at=3540n
 let tq = t_valid + 15n
 meas tran c6 find v(code6) at=$&tq
 meas tran c5 find v(code5) at=$&tq
