@@ -154,10 +154,10 @@ let bv = v(valid) gt half
 let bd = v(d0) gt half
 let bt = v(timeout) gt half
 let bc = v(clr) gt half
-let valid_count = mean(bv[1,n-1] gt bv[0,n-2]) * (n-1)
-let d0_count = mean(bd[1,n-1] gt bd[0,n-2]) * (n-1)
-let timeout_count = mean(bt) * n
-let clr_falls = mean(bc[0,n-2] gt bc[1,n-1]) * (n-1)
+let valid_count = floor(mean(bv[1,n-1] gt bv[0,n-2]) * (n-1) + 0.5)
+let d0_count = floor(mean(bd[1,n-1] gt bd[0,n-2]) * (n-1) + 0.5)
+let timeout_count = floor(mean(bt) * n + 0.5)
+let clr_falls = floor(mean(bc[0,n-2] gt bc[1,n-1]) * (n-1) + 0.5)
 * the corner's LSB: stage 5's line is 4 units, stage 7's 1 unit, both with the same overhead
 let lsb_ns = ((t_dd5 - t_s5) - (t_dd7 - t_s7)) / 3 * 1e9
 let wd = vector(5)

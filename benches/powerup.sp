@@ -87,8 +87,8 @@ let ovr_first = co gt half
 let n = length(time)
 let bv = v(valid) gt half
 let bt = v(timeout) gt half
-let valid_count = mean(bv[1,n-1] gt bv[0,n-2]) * (n-1)
-let timeout_count = mean(bt) * n
+let valid_count = floor(mean(bv[1,n-1] gt bv[0,n-2]) * (n-1) + 0.5)
+let timeout_count = floor(mean(bt) * n + 0.5)
 let lsb_ns = ((t_dd1 - t_s1) - (t_dd7 - t_s7)) / 63 * 1e9
 let width_ns = w_d0 * 1e9
 let code_expected = floor(width_ns / lsb_ns)

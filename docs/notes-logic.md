@@ -50,6 +50,13 @@ the worktree's root, schematic only; cost figures are ngspice's `rusage all` as 
   a and b at ss_cold (1.0 ns at fs -40 C) and rises 0.31 ns after the second input at ss_cold
   (0.15 ns with L = 1.0). No other node of the three stages or the front end failed the 10% check
   at ss_cold, so no longer clear is needed from guetra_done.
+  With the 8-device unit merged the failure is the same, and also at the reset's end (clear 1): the
+  C-element's two states with a = b = 0 are both stable there, and the initial operating point picks
+  the wrong one (restore_failures = 36). The same handshake deck at ss_cold with both keepers at
+  L = 4.0 (edited in a scratch copy of the run folder, not in spice/) restored every node:
+  restore_failures = 0, worst 0.39% of VDD (xs5.xrg.cb), every other check met.
+- The deck's edge counts came out as 5 + 9e-16 (a mean times a length): a failure sum of 8.9e-16
+  printed in the keeper run above. Counts are rounded now (floor of x + 0.5).
 - The first handshake deck named the stage's `z` and `e` as inner nodes (`xs5.z`); they are ports and
   take the deck's net names (`z5`): ngspice's "RHS invalid" error voided the run. Fixed.
 - `run_cost.py` first counted 5,153 devices on the handshake deck: the kit cells file repeats some
