@@ -65,6 +65,16 @@ the worktree's root, schematic only; cost figures are ngspice's `rusage all` as 
 - ngspice's default maximum step is the print step: `.tran 20p 3700n` would take 20 ps steps through
   the 3 us reset hold. The decks give tmax = 1 ns.
 
+## Power-up (whole core, 8-device unit merged)
+- First run at tt stopped at 3.65 us before the first VALID: with the new unit the core's LSB is
+  1.30 ns (stage 1's and stage 7's lines, s to dd), so the conversion and its VALID ran past the
+  window; a failed measure then voided the figures. The first accepted pulse now comes at 3.25 us
+  and the run stops at 3.55 us.
+- tt (3,179 devices, 616 s of analysis, 5,891 time points, 705 rejected, 2.42 GB): the reset hold
+  released CLR 3,005 ns after RST_N rose, the pulse came 95 ns later, one VALID, no TIMEOUT, but the
+  first code was 37 against 31 expected (d0 40.41 ns, LSB 1.302 ns): code_err = 6, failures = 1.
+  vbn at the release was 0.78% under its value at 3.54 us.
+
 ## Known limits
 - An idle range change races with a TIN that arrives within the two-flop latency of BUSY: that pulse
   is cleared with no VALID and no TIMEOUT. The controller should change RANGE between pulses.
