@@ -4,8 +4,9 @@ GUETRA power-up: the whole core and the capture logic from VDD = 0, reset, then 
 * 1 ns LSB, fine range) come every 500 ns (2 MS/s) from 0.25 us on. The reset hold keeps CLR high
 * for the logic's settle hold (3 us, 1.5x the bias's settling) and until DONE is low, so every
 * pulse inside it starts nothing; the first pulse after it converts. The first code must be within
-* 1 of floor(width / LSB), the LSB measured in that conversion from stage 1's and stage 7's lines
-* (s to dd: 64 and 1 units with the same overhead, so the slope removes it). Prints expected and
+* 1 of floor(width / LSB), the LSB measured in that conversion from stage 1's and stage 2's lines
+* (s to dd: 64 and 32 units with the same overhead, so the slope removes it). Both stages start for
+* any width under 64 LSB; stage 7 does not when a zero in an earlier stage kills it (ss_cold, 40.4 ns). Prints expected and
 * got, the CLR release time, vbn's distance from its final value at the release, one VALID and no
 * TIMEOUT. A whole-converter run: devices, sim_s, time points and memory come from the post script.
 *
@@ -51,7 +52,7 @@ xcap rst_n done b6 b5 b4 b3 b2 b1 b0 ovr busy lo clr rng code6 code5 code4 code3
 
 .save v(vdd) v(tin) v(rst_n) v(clr) v(done) v(busy) v(valid) v(timeout) v(ovr_q)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xcore.d0) v(xcore.vbn) v(xcore.xs1.s) v(xcore.xs1.dd) v(xcore.xs7.s) v(xcore.xs7.dd)
++ v(xcore.d0) v(xcore.vbn) v(xcore.xs1.s) v(xcore.xs1.dd) v(xcore.xs2.s) v(xcore.xs2.dd)
 .tran 0.1n 3550n 0 1n uic
 
 .control
@@ -68,8 +69,8 @@ meas tran w_d0 trig v(xcore.d0) val=$&half rise=1 td=$&td_conv targ v(xcore.d0) 
 meas tran t_tin when v(tin)=$&half rise=1 td=$&td_conv
 meas tran t_s1 when v(xcore.xs1.s)=$&half rise=1 td=$&td_conv
 meas tran t_dd1 when v(xcore.xs1.dd)=$&half rise=1 td=$&td_conv
-meas tran t_s7 when v(xcore.xs7.s)=$&half rise=1 td=$&td_conv
-meas tran t_dd7 when v(xcore.xs7.dd)=$&half rise=1 td=$&td_conv
+meas tran t_s2 when v(xcore.xs2.s)=$&half rise=1 td=$&td_conv
+meas tran t_dd2 when v(xcore.xs2.dd)=$&half rise=1 td=$&td_conv
 meas tran t_valid when v(valid)=$&half rise=1 td=$&td_conv
 meas tran vbn_rel find v(xcore.vbn) at=$&t_release
 meas tran vbn_end find v(xcore.vbn) at=3540n
@@ -89,7 +90,7 @@ let bv = v(valid) gt half
 let bt = v(timeout) gt half
 let valid_count = floor(mean(bv[1,n-1] gt bv[0,n-2]) * (n-1) + 0.5)
 let timeout_count = floor(mean(bt) * n + 0.5)
-let lsb_ns = ((t_dd1 - t_s1) - (t_dd7 - t_s7)) / 63 * 1e9
+let lsb_ns = ((t_dd1 - t_s1) - (t_dd2 - t_s2)) / 32 * 1e9
 let width_ns = w_d0 * 1e9
 let code_expected = floor(width_ns / lsb_ns)
 let code_err = abs(code_first - code_expected)
