@@ -74,6 +74,12 @@ the worktree's root, schematic only; cost figures are ngspice's `rusage all` as 
   released CLR 3,005 ns after RST_N rose, the pulse came 95 ns later, one VALID, no TIMEOUT, but the
   first code was 37 against 31 expected (d0 40.41 ns, LSB 1.302 ns): code_err = 6, failures = 1.
   vbn at the release was 0.78% under its value at 3.54 us.
+- ss_cold: release 3,005 ns after RST_N, one VALID, no TIMEOUT, first code 36 (0100100: a zero in
+  an earlier stage killed stage 7), so stage 7's line never started and the LSB measure failed:
+  the figures that rest on it (expected code, failures) were void. Stage 1's line alone gives
+  87.26 ns for 64 units plus its overhead, about 1.36 ns a unit, so about 29 was expected: the
+  same +6 to +7 LSB as at tt. vbn was within 0.2% of its end value at the release. The bench now
+  takes the LSB from stages 1 and 2 (64 and 32 units), which start for any width under 64 LSB.
 
 ## Known limits
 - An idle range change races with a TIN that arrives within the two-flop latency of BUSY: that pulse
