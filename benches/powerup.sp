@@ -7,7 +7,8 @@ GUETRA power-up: the whole core and the capture logic from VDD = 0, reset, then 
 * 1 of floor(width / LSB), the LSB measured in that conversion from stage 1's and stage 2's lines
 * (s to dd: 64 and 32 units with the same overhead, so the slope removes it). Both stages start for
 * any width under 64 LSB; stage 7 does not when a zero in an earlier stage kills it (ss_cold, 40.4 ns). Prints expected and
-* got, the CLR release time, vbn's distance from its final value at the release, one VALID and no
+* got, the CLR release time, how far vbn and vbp still move between the release and the first TIN
+* (the conversion itself kicks them, so the reference is taken before it), one VALID and no
 * TIMEOUT. A whole-converter run: devices, sim_s, time points and memory come from the post script.
 *
 * RST_N is driven high for 1 ns at t = 0 and then low (the flops' asynchronous reset needs that
@@ -52,7 +53,7 @@ xcap rst_n done b6 b5 b4 b3 b2 b1 b0 ovr busy lo clr rng code6 code5 code4 code3
 
 .save v(vdd) v(tin) v(rst_n) v(clr) v(done) v(busy) v(valid) v(timeout) v(ovr_q)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
-+ v(xcore.d0) v(xcore.vbn) v(xcore.xs1.s) v(xcore.xs1.dd) v(xcore.xs2.s) v(xcore.xs2.dd)
++ v(xcore.vbp) v(xcore.d0) v(xcore.vbn) v(xcore.xs1.s) v(xcore.xs1.dd) v(xcore.xs2.s) v(xcore.xs2.dd)
 .tran 0.1n 3550n 0 1n uic
 
 .control
@@ -72,8 +73,11 @@ meas tran t_dd1 when v(xcore.xs1.dd)=$&half rise=1 td=$&td_conv
 meas tran t_s2 when v(xcore.xs2.s)=$&half rise=1 td=$&td_conv
 meas tran t_dd2 when v(xcore.xs2.dd)=$&half rise=1 td=$&td_conv
 meas tran t_valid when v(valid)=$&half rise=1 td=$&td_conv
+let t_pre = t_tin - 1n
 meas tran vbn_rel find v(xcore.vbn) at=$&t_release
-meas tran vbn_end find v(xcore.vbn) at=3540n
+meas tran vbn_pre find v(xcore.vbn) at=$&t_pre
+meas tran vbp_rel find v(xcore.vbp) at=$&t_release
+meas tran vbp_pre find v(xcore.vbp) at=$&t_pre
 let tq = t_valid + 15n
 meas tran c6 find v(code6) at=$&tq
 meas tran c5 find v(code5) at=$&tq
@@ -96,7 +100,8 @@ let code_expected = floor(width_ns / lsb_ns)
 let code_err = abs(code_first - code_expected)
 let release_after_rst_ns = (t_release - t_rst) * 1e9
 let tin_after_release_ns = (t_tin - t_release) * 1e9
-let vbn_err_pct = (vbn_rel - vbn_end) / vbn_end * 100
+let vbn_drift_pct = (vbn_pre - vbn_rel) / vbn_pre * 100
+let vbp_drift_pct = (vbp_pre - vbp_rel) / vbp_pre * 100
 let failures = (code_err gt 1) + ovr_first + abs(valid_count - 1) + (timeout_count gt 0) + (release_after_rst_ns lt 3000) + (lsb_ns le 0)
 echo "first conversion: d0 $&width_ns ns, LSB $&lsb_ns ns, expected $&code_expected, got $&code_first"
 echo "lsb_ns = $&lsb_ns"
@@ -107,7 +112,8 @@ echo "code_err = $&code_err"
 echo "valid_count = $&valid_count"
 echo "release_after_rst_ns = $&release_after_rst_ns"
 echo "tin_after_release_ns = $&tin_after_release_ns"
-echo "vbn_err_pct = $&vbn_err_pct"
+echo "vbn_drift_pct = $&vbn_drift_pct"
+echo "vbp_drift_pct = $&vbp_drift_pct"
 echo "failures = $&failures"
 .endc
 .end
