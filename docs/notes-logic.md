@@ -80,6 +80,20 @@ the worktree's root, schematic only; cost figures are ngspice's `rusage all` as 
   87.26 ns for 64 units plus its overhead, about 1.36 ns a unit, so about 29 was expected: the
   same +6 to +7 LSB as at tt. vbn was within 0.2% of its end value at the release. The bench now
   takes the LSB from stages 1 and 2 (64 and 32 units), which start for any width under 64 LSB.
+- Settled start, same deck at tt with VDD and IREF constant from an operating point (scratch copy of
+  the run folder, plain ngspice with signoff's start-up file; 790 s, 5,936 points): first code 35
+  against 29 expected (LSB 1.379 ns). So the +6 LSB error is the converter's at this width, not the
+  power-up's; it is for the stages' owners (weights or replica trim with the new unit), and the
+  code benches should show it too.
+- The same comparison shows the power-up is not settled at the release at tt: vbn at the release
+  is the same in both runs (0.75071 and 0.75073 V), yet stage 1's 64-unit line takes 84.9 ns after
+  the ramp against 89.9 ns from the settled start (5.6% faster units), so another bias node (vbp,
+  the new unit's cascode gate, is the likely one; not saved in those runs) is still moving 3 us
+  after RST_N. The bench's own check cannot see this (it measures the LSB inside the same
+  conversion); it now prints vbn's and vbp's drift from the release to the first TIN. The bias's
+  measured settling from power-up should set BIAS_SETTLE_NS.
+- The first vbn figure (release against 3.54 us) read -0.78% after the ramp and -0.88% from a settled
+  start: the conversion itself moves vbn, so a reference taken after it is no reference.
 
 ## Known limits
 - An idle range change races with a TIN that arrives within the two-flop latency of BUSY: that pulse
