@@ -88,10 +88,19 @@ the worktree's root, schematic only; cost figures are ngspice's `rusage all` as 
 - The same comparison shows the power-up is not settled at the release at tt: vbn at the release
   is the same in both runs (0.75071 and 0.75073 V), yet stage 1's 64-unit line takes 84.9 ns after
   the ramp against 89.9 ns from the settled start (5.6% faster units), so another bias node (vbp,
-  the new unit's cascode gate, is the likely one; not saved in those runs) is still moving 3 us
-  after RST_N. The bench's own check cannot see this (it measures the LSB inside the same
+  the new unit's cascode gate, was the first suspect; not saved in those runs) is still moving 3 us
+  after RST_N. The ss_cold rerun below saw vbn and vbp move by 0.0001% and 0.002% between the release
+  and the first TIN, so the bias's two outputs are settled there; the next suspect is the unit's
+  inner nodes (between switch, cascode and starver), which start at 0 V under uic and which the clear
+  does not drive (not shown). The bench's own check cannot see this (it measures the LSB inside the same
   conversion); it now prints vbn's and vbp's drift from the release to the first TIN. The bias's
   measured settling from power-up should set BIAS_SETTLE_NS.
+- ss_cold rerun with the LSB from stages 1 and 2 (3,179 devices, 616 s, 5,611 points, 625 rejected,
+  2.42 GB): release 3,005 ns after RST_N, one VALID, no TIMEOUT, first code 36 against 40 expected,
+  LSB 0.997 ns: code_err = 4, failures = 1. The two lines disagree: stage 1's 64 units took 87.3 ns
+  (1.36 ns a unit with the overhead) and stage 2's 32 units 55.3 ns (1.73 ns a unit), stage 2's
+  line running while stage 1's still ran (V3's interaction, or the lines' weights): for the stages'
+  and bias's owners. vbn_drift_pct = 0.0001, vbp_drift_pct = -0.002.
 - The first vbn figure (release against 3.54 us) read -0.78% after the ramp and -0.88% from a settled
   start: the conversion itself moves vbn, so a reference taken after it is no reference.
 
