@@ -11,7 +11,7 @@ CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/guetra_capture.vvp
 
-.PHONY: all demo rtl test unit logic-reset signoff pending codes clean
+.PHONY: all demo rtl test unit logic-reset signoff pending codes crossings clean
 
 all: demo
 
@@ -56,6 +56,19 @@ signoff: rtl
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
+
+# Crossings, outside CI: each block's shortest bench at the crossings of the specification's ranges
+# (benches/crossings/guetra_crossings.toml: slow and cold at 1.62 V, fast and hot at 1.62 V, and the
+# passives against the transistors), XJOBS runs at a time, one ngspice thread each. The log keeps every
+# figure, failures too; they are recorded with this command in docs/long-runs.md.
+XCONFIG := benches/crossings/guetra_crossings.toml
+XBENCHES := unit lsb_ratio dead_zone bias handshake
+XCORNERS := x_ss_cold,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high
+XJOBS ?= 4
+crossings: rtl
+	@mkdir -p build/crossings
+	$(SIGNOFF) sim $(XCONFIG) $(XBENCHES) --corner $(XCORNERS) -j $(XJOBS) --out build/crossings/run 2>&1 | \
+	  tee build/crossings/crossings.log
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"
