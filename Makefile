@@ -5,13 +5,13 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# whole-converter runs take 3.8 GB of ngspice each (the power bench runs two): four at a time fit 24 GB
+# whole-converter benches run one ngspice process each unless GUETRA_JOBS says more; four at a time
 SIGNOFF_JOBS ?= 4
 CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/guetra_capture.vvp
 
-.PHONY: all demo rtl test unit logic-reset signoff pending codes clean
+.PHONY: all demo rtl test unit logic-reset signoff pending clean
 
 all: demo
 
@@ -23,7 +23,7 @@ $(VVP): rtl/guetra_capture.sv
 
 demo: rtl
 	$(SIGNOFF) sim signoff/guetra.toml burst --corner tt
-	@grep -h '^#' build/signoff/guetra.sim.burst/spec/burst/tt/command.log || true
+	@grep -h '^#\|^failures\|^code_error_lsb\|^devices\|^sim_s' build/signoff/guetra.sim.burst/spec/burst/tt/command.log || true
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -34,13 +34,6 @@ logic-reset:
 	iverilog -g2012 -o build/tests/capture_reset_tb.vvp tests/capture_reset_tb.sv rtl/guetra_capture.sv
 	vvp -n build/tests/capture_reset_tb.vvp | tee build/tests/capture_reset.log
 	@grep -q '^failures = 0$$' build/tests/capture_reset.log && grep -q '^unknown_outputs = 0$$' build/tests/capture_reset.log
-
-# The code-error benches, too long for CI: 8 fine and 4 coarse conversions at each corner.
-# Their figures are recorded in docs/long-runs.md by hand from the lines this prints.
-CORNERS := tt ss_cold ff_hot
-codes: rtl
-	@for b in code_fine code_coarse; do for c in $(CORNERS); do \
-	  GUETRA_JOBS=4 $(SIGNOFF) sim signoff/long/guetra_codes.toml $$b --corner $$c; done; done
 
 # Every configuration, whole; only SIGNOFF PASS is signed off, SIGNOFF OPEN means all that
 # failed is listed in signoff/pending.  Anything else fails.

@@ -1,126 +1,120 @@
-"""The burst bench of GUETRA: back-to-back conversions in both ranges at their rates, from a reset,
-through the capture logic, on the transistor-level converter.  Called by converter.py.
+#!/usr/bin/env python3
+"""burst: back-to-back conversions from a reset, through the capture logic, in both ranges at their rates.
 
-The cases file lists one pulse a line: `RANGE WIDTH_NS [note]`, RANGE fine or coarse.  Pulses follow
-each other at the range's rate (500 ns fine, 2 us coarse); where the range changes, RANGE moves after
-the previous conversion and the next pulse waits RANGE_GAP_NS, which covers the capture logic's 1 us clear while the bias
-settles.
+    burst.py --cases tests/cases/burst.txt
 
-Figures:
-- failures: pulses with no capture or with more than one, watchdog time-outs, an over-range pulse
-  not read as 127 with OVR, a pulse in range flagged OVR, and pairs of pulses of one range whose codes
-  go down while their widths go up.
-- code_error_lsb: the largest distance of a code from the ideal code at the nominal LSB (1 ns fine,
-  4 ns coarse), floor(width / LSB) clipped to 127.
+A calibration process (a clear deck) measures the corner's fine and coarse LSB on the converter
+itself; then one transient of the converter with the capture logic acting through d_cosim converts
+every pulse of the cases file (tests/cases/burst.txt: `RANGE WIDTH_LSB [OFFSET_NS [TAG]]`), fine
+pulses 500 ns apart (2 MS/s), coarse 2 us apart (500 kS/s).  Where RANGE is asked to change between
+pulses, it changes after the previous conversion and the next pulse waits for the logic's settle
+hold.  A `toggle` pulse has RANGE asked to change 20 ns after it starts, inside its conversion; an
+`after_ack` pulse starts 20 ns after the previous conversion's ACK (CLR rising), which the bench
+places from an estimate of when that conversion ends; the interval actually met is printed.
+Prints failures, code_error_lsb (from floor(width / nominal LSB)), devices, sim_s and peak_mb.
 """
 
+import argparse
 import os
+import re
+import sys
 
+import guetra_deck as gd
 import guetra_meas as gm
-from converter import (NOMINAL_LSB_NS, T_FIRST_NS, BenchError, case_lines, converter_deck,
-                       measure_lsb, pulses, read_wave, write_and_run)
 
 PERIOD_NS = {"fine": 500.0, "coarse": 2000.0}
-RANGE_GAP_NS = 1200.0
+CLK_NS = 10.0              # the capture logic's clock (100 MHz)
+STAGE_NS = 3.0             # a stage's own delay at most (architecture's budget), for the estimates
+ACK_NS = 5.0               # ACK within 5 ns of DONE
+T_RST_HIGH_NS = 1.0        # rst_n high from power-up for 1 ns: an edge for the asynchronous reset
+T_RST_LOW_NS = 30.0        # then low until here
 
 
-def read_burst_cases(path):
-    cases = []
-    for k, body in case_lines(path):
-        if body[0] not in PERIOD_NS or len(body) < 2:
-            raise BenchError(f"{path}:{k}: expected `fine|coarse WIDTH_NS`, got {' '.join(body)}")
-        try:
-            width = float(body[1])
-        except ValueError as exc:
-            raise BenchError(f"{path}:{k}: not a width: {body[1]}") from exc
-        if width <= 0:
-            raise BenchError(f"{path}:{k}: a width must be positive")
-        cases.append((body[0], width))
-    if not cases:
-        raise BenchError(f"{path} holds no pulses")
-    return cases
+def rtl_cycles(*names, default):
+    """A localparam of the capture logic (the first of names found), in clock cycles."""
+    text = gd.read(os.path.join(gd.ROOT, "rtl", "guetra_capture.sv"))
+    for n in names:
+        m = re.search(rf"localparam\s+(?:int\s+)?{n}\s*=\s*([0-9 +*]+);", text)
+        if m:
+            return int(eval(m.group(1), {"__builtins__": {}}))  # noqa: S307 (digits, + and * only)
+    return default
 
 
-def schedule(cases):
-    """Start times of the pulses, the RANGE level's change points and the end of the record (ns)."""
-    starts, range_pts = [], [(0.0, cases[0][0] == "coarse")]
-    t = T_FIRST_NS
-    prev = cases[0][0]
-    for rng, width in cases:
-        if rng != prev:
-            # RANGE moves once the previous conversion and its handshake are surely over
-            last_start, last_width = starts[-1], cases[len(starts) - 1][1]
-            change = last_start + max(last_width, 130 * NOMINAL_LSB_NS[prev]) + 100.0
-            range_pts.append((change, rng == "coarse"))
-            t = max(t, change + RANGE_GAP_NS)
-            prev = rng
-        starts.append(t)
-        t += max(PERIOD_NS[rng], width + 300.0)
-    # the record ends once the last conversion and its capture are surely over
-    last_rng, last_width = cases[-1]
-    end = starts[-1] + max(last_width, 130 * NOMINAL_LSB_NS[last_rng]) * 1.15 + 150.0
-    return starts, range_pts, end
+def schedule(cases, lsb_ns, settle_ns, first_ns):
+    """The pulses (dicts for gm.judge_burst), RANGE points asked for and the record's end (ns)."""
+    pulses, range_pts = [], [(0.0, cases[0]["range"] == "coarse")]
+    asked, t = cases[0]["range"], first_ns
+    for c in cases:
+        if c["tag"] == "after_ack":
+            if c["range"] != asked:
+                raise gd.BenchError("an after_ack pulse must be in the range asked for last")
+            start = pulses[-1]["ack_est"] + 20.0
+        else:
+            if c["range"] != asked:
+                change = pulses[-1]["end_est"] + 100.0
+                range_pts.append((change, c["range"] == "coarse"))
+                t = max(t, change + settle_ns + 300.0)
+                asked = c["range"]
+            start = t
+        lsb = lsb_ns[c["range"]]
+        width_ns = c["lsb"] * lsb + c["offset_ns"]
+        end_est = start + gm.conversion_end_lsb(width_ns / lsb) * lsb + 7 * STAGE_NS
+        p = dict(range=c["range"], start_ns=start, width_ns=width_ns, width_lsb=width_ns / lsb,
+                 tag=c["tag"], end_est=end_est, ack_est=end_est + ACK_NS)
+        pulses.append(p)
+        t = start + max(PERIOD_NS[c["range"]], end_est - start + 150.0)
+        if c["tag"] == "toggle":
+            asked = "fine" if c["range"] == "coarse" else "coarse"
+            range_pts.append((start + 20.0, asked == "coarse"))
+        if c["tag"] in ("toggle", "after_ack"):
+            t = max(t, p["ack_est"] + settle_ns + 300.0)
+    return pulses, range_pts, pulses[-1]["end_est"] + 300.0
 
 
-def judge(cases, starts, caps, timeouts, lsb_corner):
-    """Failures and the largest code error, from the captures (time, code, ovr) of a burst."""
-    failures = 0
-    notes = []
-    worst = 0.0
-    got = []
-    for k, (rng, width) in enumerate(cases):
-        end = starts[k + 1] if k + 1 < len(starts) else float("inf")
-        mine = [c for c in caps if starts[k] < c[0] <= end]
-        if len(mine) != 1:
-            failures += 1
-            notes.append(f"pulse {k} ({rng} {width} ns): {len(mine)} captures")
-            got.append(None)
-            continue
-        _, code, ovr = mine[0]
-        got.append(code)
-        ideal = gm.ideal_code(width / NOMINAL_LSB_NS[rng])
-        worst = max(worst, abs(code - ideal))
-        over = width / lsb_corner[rng] > 128.0
-        inside = width / lsb_corner[rng] < 126.0
-        if over and (code != 127 or ovr != 1):
-            failures += 1
-            notes.append(f"pulse {k} ({rng} {width} ns) is over range, read {code} ovr {ovr}")
-        if inside and ovr == 1:
-            failures += 1
-            notes.append(f"pulse {k} ({rng} {width} ns) is in range, flagged OVR")
-    failures += len(timeouts)
-    if timeouts:
-        notes.append(f"{len(timeouts)} watchdog time-outs")
-    for rng in PERIOD_NS:
-        pts = sorted((w, c) for (r, w), c in zip(cases, got) if r == rng and c is not None)
-        for (w1, c1), (w2, c2) in zip(pts, pts[1:]):
-            if w2 > w1 and c2 < c1:
-                failures += 1
-                notes.append(f"{rng}: {w1} ns reads {c1} but {w2} ns reads {c2}")
-    return failures, worst, got, notes
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--cases", required=True)
+    args = ap.parse_args()
+
+    def body():
+        sim_dir = gd.env("SIGNOFF_DIR")
+        v = gd.vdd()
+        cases = gm.read_burst_cases(args.cases)
+        ranges = sorted({c["range"] for c in cases}, key=["fine", "coarse"].index)
+        cal_lines, devices = gd.clear_deck("GUETRA burst: the corner's LSB", ranges, [])
+        cal = gd.run_deck(sim_dir, "burst_lsb", cal_lines)
+        lsb_ns = {r: gd.calibrated_lsb(cal, r) * 1e9 for r in ranges}
+        for r, x in lsb_ns.items():
+            print(f"lsb_{r}_ns = {x:.5f}")
+        settle_ns = rtl_cycles("SETTLE_CYCLES", default=100) * CLK_NS
+        hold_ns = rtl_cycles("RESET_HOLD_CYCLES", "RESET_CYCLES", "RST_HOLD_CYCLES", default=5) * CLK_NS
+        pulses, range_pts, tstop = schedule(cases, lsb_ns, settle_ns, T_RST_LOW_NS + hold_ns + 200.0)
+        saves = ["valid", "timeout", "ovr_q", "TIN", "RANGE", "DONE", "CLR"] + [f"code{k}" for k in range(6, -1, -1)]
+        lines, _, ports = gd.logic_deck("GUETRA burst through the capture logic", sim_dir,
+                                        [(p["start_ns"], p["width_ns"]) for p in pulses], range_pts,
+                                        (T_RST_HIGH_NS, T_RST_LOW_NS), tstop, saves, "burst.txt")
+        run = gd.run_deck(sim_dir, "burst", lines)
+        w = gd.wave(sim_dir, "burst", saves)
+        caps = [(t * 1e9, c, o) for t, c, o in gm.captures(w, v, flag="ovr_q")]
+        timeouts = gm.crossings(w["time"], w["timeout"], v / 2)
+        acks = [x * 1e9 for x in gm.crossings(w["time"], w["CLR"], v / 2, rising=True)]
+        failures, worst, got, notes = gm.judge_burst(pulses, caps, timeouts)
+        for p, c in zip(pulses, got):
+            print(f"# {p['range']:6s} {p['width_lsb']:8.3f} LSB {p['width_ns']:9.3f} ns at {p['start_ns']:8.1f} ns "
+                  f"{p['tag']:9s} -> {c}")
+            if p["tag"] == "after_ack":
+                before = [a for a in acks if a < p["start_ns"]]
+                if before:
+                    print(f"# after_ack: TIN rose {p['start_ns'] - before[-1]:.1f} ns after the last CLR rise")
+        for n in notes:
+            print(f"# {n}")
+        print(f"conversions = {len(pulses)}")
+        print(f"failures = {failures}")
+        print(f"code_error_lsb = {worst:.3f}")
+        gd.print_cost(devices, [cal, run])
+
+    return gd.main_guard("burst.py", body)
 
 
-def bench_burst(args, sim_dir, vdd):
-    cases = read_burst_cases(args.cases)
-    lsb = {"fine": measure_lsb(sim_dir, "fine") * 1e9}
-    if any(r == "coarse" for r, _ in cases):
-        lsb["coarse"] = measure_lsb(sim_dir, "coarse") * 1e9
-    for r, v in lsb.items():
-        print(f"lsb_{r}_ns = {v:.5f}")
-    starts, range_pts, tstop = schedule(cases)
-    saves = ["valid", "timeout", "ovr_q", "TIN", "RANGE", "DONE", "CLR"] + [f"code{k}" for k in range(6, -1, -1)]
-    deck = converter_deck("GUETRA burst of conversions in both ranges", sim_dir,
-                          pulses(list(zip(starts, [w for _, w in cases]))), range_pts, tstop,
-                          "burst.txt", saves)
-    write_and_run(sim_dir, "burst", deck)
-    wave = read_wave(os.path.join(sim_dir, "burst.txt"), saves)
-    caps = [(t * 1e9, c, o) for t, c, o in gm.captures(wave, vdd, flag="ovr_q")]
-    timeouts = gm.crossings(wave["time"], wave["timeout"], vdd / 2)
-    failures, worst, got, notes = judge(cases, starts, caps, timeouts, lsb)
-    for (r, w), c in zip(cases, got):
-        print(f"# {r:6s} {w:9.3f} ns -> {c}")
-    for n in notes:
-        print(f"# failure: {n}")
-    print(f"conversions = {len(cases)}")
-    print(f"failures = {failures}")
-    print(f"code_error_lsb = {worst:.3f}")
+if __name__ == "__main__":
+    sys.exit(main())

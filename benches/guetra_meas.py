@@ -164,3 +164,255 @@ def lsb_from_lines(delay_long, units_long, delay_short, units_short):
     if not (delay_long > delay_short > 0):
         raise MeasureError(f"line delays {delay_long:g} and {delay_short:g} are not ordered and positive")
     return (delay_long - delay_short) / (units_long - units_short)
+
+
+# ---------------------------------------------------------------- ngspice output
+
+def printed_value(text, name):
+    """The value printed once as `name = number`; missing, repeated or not a number is an error."""
+    import re
+    vals = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)\s*$", text, re.M)
+    if len(vals) != 1:
+        raise MeasureError(f"expected one printed {name}, found {len(vals)}")
+    try:
+        val = float(vals[0])
+    except ValueError as exc:
+        raise MeasureError(f"{name} = {vals[0]} is not a number") from exc
+    if math.isnan(val) or math.isinf(val):
+        raise MeasureError(f"{name} is {val}")
+    return val
+
+
+def ngspice_failed(text):
+    """True when ngspice's output shows an error, a failed measure or an interrupted analysis."""
+    import re
+    return bool(re.search(r"simulation interrupted|^\s*error|fatal|failed!|timestep too small", text,
+                          re.I | re.M))
+
+
+def peak_rss_mb(text):
+    """Peak resident memory in MB from /usr/bin/time -v's report; missing is an error."""
+    import re
+    m = re.findall(r"Maximum resident set size \(kbytes\):\s*(\d+)", text)
+    if len(m) != 1:
+        raise MeasureError(f"expected one peak memory line from /usr/bin/time -v, found {len(m)}")
+    return int(m[0]) / 1024.0
+
+
+# ---------------------------------------------------------------- the converter's own LSB
+
+def lsb_from_stage_lines(s64, dd64, s1, dd1):
+    """The LSB from stage 1's line (64 units) and stage 7's line (1 unit), each timed from s to dd in
+    one conversion: (t64 - t1) / 63, free of the overhead the two lines share."""
+    for name, a, b in (("stage 1", s64, dd64), ("stage 7", s1, dd1)):
+        if not (b > a >= 0):
+            raise MeasureError(f"{name}'s line: dd at {b:g} s does not follow s at {a:g} s")
+    return lsb_from_lines(dd64 - s64, 64, dd1 - s1, 1)
+
+
+# ---------------------------------------------------------------- codes at the core's pins
+
+def codes_at_done(wave, vdd, bits=("B6", "B5", "B4", "B3", "B2", "B1", "B0"), flag="OVR",
+                  done="DONE", clr="CLR", settle=0.3e-9):
+    """Each conversion that DONE announces: a list of (time of DONE rising, code, OVR).
+
+    The bits are read settle seconds after DONE rises and again just before CLR next rises (or at
+    the record's end); they must agree, as DONE is bundled with them and they hold until clear."""
+    t = wave[_time_name(wave)]
+    for n in (done, clr):
+        if n not in wave:
+            raise MeasureError(f"no column {n} in the waveform")
+    clr_rises = crossings(t, wave[clr], vdd / 2, rising=True)
+    out = []
+    for td in crossings(t, wave[done], vdd / 2, rising=True):
+        later = [c for c in clr_rises if c > td]
+        hold_end = (later[0] - 0.2e-9) if later else t[-1]
+        first = min(td + settle, t[-1])
+        if hold_end < first:
+            raise MeasureError(f"CLR rose {hold_end - td:g} s after DONE, before the bits could be read")
+        code = decode_word(wave, list(bits), first, vdd)
+        ovr = decode_word(wave, [flag], first, vdd)
+        if (code, ovr) != (decode_word(wave, list(bits), hold_end, vdd), decode_word(wave, [flag], hold_end, vdd)):
+            raise MeasureError(f"the bits changed between DONE at {td:g} s and the clear")
+        out.append((td, code, ovr))
+    return out
+
+
+def one_conversion(wave, vdd, tin="TIN"):
+    """(code, ovr, t_done - t_tin_fall) of a record holding one TIN pulse and one DONE."""
+    t = wave[_time_name(wave)]
+    if tin not in wave:
+        raise MeasureError(f"no column {tin} in the waveform")
+    falls = crossings(t, wave[tin], vdd / 2, rising=False)
+    caps = codes_at_done(wave, vdd)
+    if len(falls) != 1 or len(caps) != 1:
+        raise MeasureError(f"{len(falls)} TIN falls and {len(caps)} DONE rises, one each expected")
+    td, code, ovr = caps[0]
+    return code, ovr, td - falls[0]
+
+
+def completion_failures(t_done_s, code, ovr, min_code=125):
+    """Why a completion run fails, as a list of reasons (empty when it passes): DONE before TIN fell,
+    OVR set, or a code under min_code."""
+    out = []
+    if t_done_s <= 0:
+        out.append(f"DONE came {-t_done_s * 1e9:.3f} ns before TIN fell")
+    if ovr:
+        out.append("OVR is set")
+    if code < min_code:
+        out.append(f"code {code} is under {min_code}")
+    return out
+
+
+def fit_gain_failure(gain, tolerance=0.02):
+    """Why a best-fit gain fails (a string), or None within tolerance of 1."""
+    if math.isnan(gain) or abs(gain - 1.0) > tolerance:
+        return f"fit gain {gain:.4f} is not within {tolerance:.0%} of 1: the widths were not in the converter's LSB"
+    return None
+
+
+def power_split(total_uw, parts_uw, tolerance=0.02):
+    """The parts' sum and whether it meets the total within tolerance; a missing or negative part or
+    a total that is not positive is an error."""
+    if not parts_uw:
+        raise MeasureError("no parts in the power split")
+    if not total_uw > 0:
+        raise MeasureError(f"total power {total_uw} uW is not positive")
+    for k, v in parts_uw.items():
+        if v is None or math.isnan(v) or v < 0:
+            raise MeasureError(f"part {k} reads {v} uW")
+    s = sum(parts_uw.values())
+    return s, abs(s - total_uw) <= tolerance * total_uw
+
+
+# ---------------------------------------------------------------- the conversion's timing (ideal)
+
+def conversion_end_lsb(width_lsb, weights=(64, 32, 16, 8, 4, 2, 1)):
+    """When an ideal converter ends, in LSB after TIN rises: each stage starts at the first of its
+    input's end and its line's end, and the last started stage ends at the second.  A bench uses it
+    to place an edge just after a conversion; it leaves out the stages' own delays."""
+    if width_lsb < 0 or math.isnan(width_lsb):
+        raise MeasureError(f"width {width_lsb} LSB is not a pulse width")
+    start, resid = 0.0, width_lsb
+    for w in weights:
+        a, b = start + resid, start + w
+        if resid == w or w == weights[-1]:
+            return max(a, b)
+        start, resid = min(a, b), abs(resid - w)
+    return start
+
+
+# ---------------------------------------------------------------- cases files
+
+def case_lines(path):
+    """(line number, fields) of each line of a cases file that is not blank or a comment."""
+    try:
+        with open(path) as fh:
+            text = fh.read()
+    except OSError as exc:
+        raise MeasureError(f"cannot read cases file {path}: {exc}") from exc
+    for k, ln in enumerate(text.splitlines(), 1):
+        fields = ln.split("#", 1)[0].split()
+        if fields:
+            yield k, fields
+
+
+def read_widths(path, lo=0.0, hi=130.0):
+    """Widths in LSB, one a line; each must lie in (lo, hi]; none at all is an error."""
+    vals = []
+    for k, fields in case_lines(path):
+        try:
+            w = float(fields[0])
+        except ValueError as exc:
+            raise MeasureError(f"{path}:{k}: not a width: {fields[0]}") from exc
+        if len(fields) != 1 or not (lo < w <= hi):
+            raise MeasureError(f"{path}:{k}: expected one width in ({lo}, {hi}] LSB")
+        vals.append(w)
+    if not vals:
+        raise MeasureError(f"{path} holds no widths")
+    return vals
+
+
+BURST_TAGS = ("", "toggle", "after_ack")
+
+
+def read_burst_cases(path):
+    """Burst pulses, one a line: `RANGE WIDTH_LSB [OFFSET_NS [TAG]]`: RANGE fine or coarse, the width in
+    LSB of that range at the corner plus OFFSET_NS; TAG `toggle` (RANGE is asked to change inside this
+    conversion) or `after_ack` (this pulse comes 20 ns after the previous one's ACK)."""
+    cases = []
+    for k, f in case_lines(path):
+        if f[0] not in ("fine", "coarse") or not 2 <= len(f) <= 4:
+            raise MeasureError(f"{path}:{k}: expected `fine|coarse WIDTH_LSB [OFFSET_NS [TAG]]`")
+        try:
+            width, offset = float(f[1]), float(f[2]) if len(f) > 2 else 0.0
+        except ValueError as exc:
+            raise MeasureError(f"{path}:{k}: not a number in {' '.join(f)}") from exc
+        tag = f[3] if len(f) > 3 else ""
+        if tag not in BURST_TAGS or width <= 0:
+            raise MeasureError(f"{path}:{k}: a positive width and a tag among {BURST_TAGS[1:]} expected")
+        cases.append({"range": f[0], "lsb": width, "offset_ns": offset, "tag": tag})
+    if not cases:
+        raise MeasureError(f"{path} holds no pulses")
+    if cases[0]["tag"] == "after_ack":
+        raise MeasureError(f"{path}: the first pulse can't follow an ACK")
+    return cases
+
+
+# ---------------------------------------------------------------- the burst's judgement
+
+NOMINAL_LSB_NS = {"fine": 1.0, "coarse": 4.0}
+
+
+def judge_burst(pulses, caps, timeouts, lag_ns=50.0):
+    """Failures and the largest code error of a burst.
+
+    pulses: dicts with range, start_ns, width_ns, width_lsb (in the corner's measured LSB), tag and,
+    for the RANGE the conversion runs in, conv_range.  caps: (time_ns, code, ovr) of each VALID.
+    A capture belongs to the last pulse that started lag_ns before it (VALID comes that long after
+    DONE at most, and no conversion ends sooner).
+    A pulse must give exactly one capture before the next pulse starts (an `after_ack` pulse may
+    give none: the settle hold may ignore it); over range (above 128 LSB) it must read 127 with OVR,
+    in range (under 126 LSB) without OVR.  An `after_ack` pulse that is captured must read within
+    1 LSB of its ideal code at the measured LSB.  Codes of one range must not go down as widths go
+    up.  code_error is the largest distance from floor(width / nominal LSB), clipped to 127.
+    Returns (failures, worst, codes, notes)."""
+    failures, worst, got, notes = 0, 0.0, [], []
+    for k, p in enumerate(pulses):
+        end = pulses[k + 1]["start_ns"] + lag_ns if k + 1 < len(pulses) else float("inf")
+        mine = [c for c in caps if p["start_ns"] + lag_ns < c[0] <= end]
+        label = f"pulse {k} ({p['range']} {p['width_ns']:.3f} ns, {p['width_lsb']:.2f} LSB{' ' + p['tag'] if p['tag'] else ''})"
+        if p["tag"] == "after_ack" and not mine:
+            got.append(None)
+            notes.append(f"{label}: ignored (allowed)")
+            continue
+        if len(mine) != 1:
+            failures += 1
+            notes.append(f"failure: {label}: {len(mine)} captures")
+            got.append(None)
+            continue
+        _, code, ovr = mine[0]
+        got.append(code)
+        rng = p.get("conv_range", p["range"])
+        ideal = ideal_code(p["width_ns"] / NOMINAL_LSB_NS[rng])
+        worst = max(worst, abs(code - ideal))
+        if p["width_lsb"] > 128.0 and (code != 127 or ovr != 1):
+            failures += 1
+            notes.append(f"failure: {label} is over range, read {code} ovr {ovr}")
+        if p["width_lsb"] < 126.0 and ovr == 1:
+            failures += 1
+            notes.append(f"failure: {label} is in range, flagged OVR")
+        if p["tag"] == "after_ack" and abs(code - ideal_code(p["width_lsb"])) > 1:
+            failures += 1
+            notes.append(f"failure: {label} read {code} with VALID, a wrong code")
+    if timeouts:
+        failures += len(timeouts)
+        notes.append(f"failure: {len(timeouts)} watchdog time-outs")
+    for rng in NOMINAL_LSB_NS:
+        pts = sorted((p["width_ns"], c) for p, c in zip(pulses, got)
+                     if p.get("conv_range", p["range"]) == rng and c is not None)
+        for (w1, c1), (w2, c2) in zip(pts, pts[1:]):
+            if w2 > w1 and c2 < c1:
+                failures += 1
+                notes.append(f"failure: {rng}: {w1:.3f} ns reads {c1} but {w2:.3f} ns reads {c2}")
+    return failures, worst, got, notes

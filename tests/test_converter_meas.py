@@ -1,0 +1,259 @@
+"""Short tests of the whole-converter measurements (benches/guetra_meas.py) and the deck module's
+device count (benches/guetra_deck.py): known answers, both orders where a worst is picked, and
+missing or garbled input that must fail."""
+
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import guetra_deck as gd  # noqa: E402
+import guetra_meas as gm  # noqa: E402
+
+VDD = 1.8
+BITS = ["B6", "B5", "B4", "B3", "B2", "B1", "B0"]
+
+
+# ---- ngspice output
+
+def test_printed_value_once_and_only_once():
+    assert gm.printed_value("x = 1\nlsb_fine_s = 1.02346E-09\n", "lsb_fine_s") == pytest.approx(1.02346e-9)
+    with pytest.raises(gm.MeasureError):
+        gm.printed_value("a = 1\na = 2\n", "a")
+    with pytest.raises(gm.MeasureError):
+        gm.printed_value("b = 1\n", "a")
+    with pytest.raises(gm.MeasureError):
+        gm.printed_value("a = failed\n", "a")
+
+
+def test_ngspice_failed_sees_errors_and_failed_measures():
+    assert not gm.ngspice_failed("No. of Data Rows : 12\nlsb = 1e-9\n")
+    assert gm.ngspice_failed(" meas tran w1 trig v(a) val=0.9 rise=1 failed!\n")
+    assert gm.ngspice_failed("Error: measure  w1  trig(TARG) : out of interval\n")
+    assert gm.ngspice_failed("doAnalyses: TRAN:  Timestep too small; time = 1e-9\n")
+
+
+def test_peak_rss_in_megabytes_and_missing_fails():
+    assert gm.peak_rss_mb("\tMaximum resident set size (kbytes): 2621440\n") == pytest.approx(2560.0)
+    with pytest.raises(gm.MeasureError):
+        gm.peak_rss_mb("no report\n")
+
+
+# ---- the converter's own LSB
+
+def test_lsb_from_stage_lines_known_answer():
+    # 64 units of 1.05 ns and 1 unit, each line with 0.4 ns of overhead, s set at different times
+    s64, s1 = 30e-9, 160e-9
+    lsb = gm.lsb_from_stage_lines(s64, s64 + 64 * 1.05e-9 + 0.4e-9, s1, s1 + 1.05e-9 + 0.4e-9)
+    assert lsb == pytest.approx(1.05e-9)
+
+
+def test_lsb_from_stage_lines_refuses_swapped_edges_and_lines():
+    with pytest.raises(gm.MeasureError):   # dd before s
+        gm.lsb_from_stage_lines(100e-9, 30e-9, 160e-9, 161.4e-9)
+    with pytest.raises(gm.MeasureError):   # stage 7's line longer than stage 1's: lines swapped
+        gm.lsb_from_stage_lines(160e-9, 161.4e-9, 30e-9, 97.6e-9)
+
+
+# ---- codes at the core's pins
+
+def _record(code, ovr=0, t_tin=(30e-9, 130e-9), t_done=140e-9, t_clr=None, change_at=None):
+    """Rows of a record: TIN high between t_tin, DONE from t_done, bits hold code (MSB first) from
+    just before DONE; CLR rises at t_clr; a bit flips at change_at if given."""
+    times = sorted({0, 20e-9, t_tin[0], t_tin[0] + 0.1e-9, t_tin[1], t_tin[1] + 0.1e-9, t_done - 0.5e-9,
+                    t_done, t_done + 0.1e-9, 300e-9} | ({t_clr, t_clr + 0.1e-9} if t_clr else set())
+                   | ({change_at, change_at + 0.1e-9} if change_at else set()))
+    rows = []
+    for t in times:
+        tin = VDD if t_tin[0] + 0.05e-9 < t <= t_tin[1] + 0.05e-9 else 0.0
+        done = VDD if t > t_done else 0.0
+        clr = VDD if (t_clr and t > t_clr) else 0.0
+        c = code if t >= t_done - 0.5e-9 else 0
+        if change_at and t > change_at:
+            c ^= 1
+        bits = [VDD * ((c >> k) & 1) for k in range(6, -1, -1)]
+        rows.append([t, tin, done, clr, VDD * ovr if t >= t_done - 0.5e-9 else 0.0] + bits)
+    return rows
+
+
+def _wave(tmp_path, rows):
+    p = tmp_path / "w.txt"
+    p.write_text("time v(TIN) v(DONE) v(CLR) v(OVR) " + " ".join(f"v({b})" for b in BITS) + "\n"
+                 + "\n".join(" ".join(f"{x:.9e}" for x in r) for r in rows) + "\n")
+    data = gm.read_wrdata(p)
+    return {"time": data["time"], **{k[2:-1]: v for k, v in data.items() if k.startswith("v(")}}
+
+
+def test_one_conversion_reads_code_msb_first_and_done_after_tin_fall(tmp_path):
+    # 100 = 1100100 (LSB first it would read 19)
+    code, ovr, t_done = gm.one_conversion(_wave(tmp_path, _record(100)), VDD)
+    assert (code, ovr) == (100, 0)
+    assert t_done == pytest.approx(140.05e-9 - 130.05e-9, abs=0.02e-9)
+
+
+def test_one_conversion_done_before_tin_falls_is_negative(tmp_path):
+    _, _, t_done = gm.one_conversion(_wave(tmp_path, _record(127, ovr=1, t_tin=(30e-9, 200e-9))), VDD)
+    assert t_done < -50e-9
+
+
+def test_codes_at_done_refuses_bits_that_move_before_the_clear(tmp_path):
+    with pytest.raises(gm.MeasureError):
+        gm.codes_at_done(_wave(tmp_path, _record(100, t_clr=250e-9, change_at=200e-9)), VDD)
+    caps = gm.codes_at_done(_wave(tmp_path, _record(100, t_clr=250e-9)), VDD)
+    assert [c[1] for c in caps] == [100]
+
+
+def test_one_conversion_without_done_fails(tmp_path):
+    rows = _record(100)
+    for r in rows:
+        r[2] = 0.0
+    with pytest.raises(gm.MeasureError):
+        gm.one_conversion(_wave(tmp_path, rows), VDD)
+
+
+def test_completion_failures_each_reason():
+    assert gm.completion_failures(20e-9, 126, 0) == []
+    assert len(gm.completion_failures(-0.19e-9, 126, 0)) == 1
+    assert len(gm.completion_failures(20e-9, 127, 1)) == 1
+    assert len(gm.completion_failures(20e-9, 124, 0)) == 1
+    assert len(gm.completion_failures(-3e-9, 127, 1)) == 2
+
+
+def test_fit_gain_failure_both_sides():
+    assert gm.fit_gain_failure(1.0) is None
+    assert gm.fit_gain_failure(0.985) is None
+    assert gm.fit_gain_failure(0.97) is not None
+    assert gm.fit_gain_failure(1.03) is not None
+    assert gm.fit_gain_failure(2.0) is not None
+
+
+def test_power_split_sum_and_tolerance():
+    s, ok = gm.power_split(40.0, {"bias": 7.0, "stages": 30.0, "iref": 1.8, "glue": 1.0})
+    assert s == pytest.approx(39.8) and ok
+    s, ok = gm.power_split(40.0, {"bias": 7.0, "stages": 30.0})
+    assert not ok
+    with pytest.raises(gm.MeasureError):
+        gm.power_split(40.0, {})
+    with pytest.raises(gm.MeasureError):
+        gm.power_split(-40.0, {"bias": 7.0})
+    with pytest.raises(gm.MeasureError):
+        gm.power_split(40.0, {"bias": -7.0, "stages": 47.0})
+
+
+def test_conversion_end_known_answers():
+    assert gm.conversion_end_lsb(64.0) == pytest.approx(64.0)     # zero in stage 1
+    assert gm.conversion_end_lsb(100.0) == pytest.approx(112.0)   # the architecture's example, zero in stage 5
+    assert gm.conversion_end_lsb(100.5) == pytest.approx(114.0)
+    assert gm.conversion_end_lsb(200.0) == pytest.approx(200.0)   # over range: when TIN falls
+    with pytest.raises(gm.MeasureError):
+        gm.conversion_end_lsb(-1)
+
+
+# ---- cases files
+
+def test_read_widths(tmp_path):
+    p = tmp_path / "c.txt"
+    p.write_text("# widths\n2.37\n64.0  # zero\n\n118.71\n")
+    assert gm.read_widths(p) == [2.37, 64.0, 118.71]
+    for bad in ("2.37 5\n", "x\n", "# none\n", "200\n"):
+        p.write_text(bad)
+        with pytest.raises(gm.MeasureError):
+            gm.read_widths(p)
+    with pytest.raises(gm.MeasureError):
+        gm.read_widths(tmp_path / "absent.txt")
+
+
+def test_project_cases_hold_the_integer_widths():
+    root = os.path.join(os.path.dirname(__file__), "cases")
+    fine = gm.read_widths(os.path.join(root, "code_fine.txt"))
+    coarse = gm.read_widths(os.path.join(root, "code_coarse.txt"))
+    assert len(fine) == 8 and len(coarse) == 4
+    assert 64.0 in fine and 100.0 in fine
+    assert all(2 <= w <= 120 for w in fine + coarse)
+    burst = gm.read_burst_cases(os.path.join(root, "burst.txt"))
+    assert {c["tag"] for c in burst} >= {"toggle", "after_ack"}
+
+
+def test_read_burst_cases(tmp_path):
+    p = tmp_path / "b.txt"
+    p.write_text("fine 64.0\nfine 64.0 -0.3\ncoarse 90.5 0 toggle\nfine 40.5 0 after_ack # V5\n")
+    cases = gm.read_burst_cases(p)
+    assert [c["offset_ns"] for c in cases] == [0.0, -0.3, 0.0, 0.0]
+    assert [c["tag"] for c in cases] == ["", "", "toggle", "after_ack"]
+    for bad in ("medium 64\n", "fine x\n", "fine 64 0 sideways\n", "fine 40 0 after_ack\n", "fine -3\n", ""):
+        p.write_text(bad)
+        with pytest.raises(gm.MeasureError):
+            gm.read_burst_cases(p)
+
+
+# ---- the burst's judgement
+
+def _pulse(rng, start, width_ns, lsb_ns, tag=""):
+    return dict(range=rng, start_ns=start, width_ns=width_ns, width_lsb=width_ns / lsb_ns, tag=tag)
+
+
+def test_judge_burst_clean_run():
+    pulses = [_pulse("fine", 100, 64.0, 1.0), _pulse("fine", 600, 200.0, 1.0), _pulse("coarse", 2000, 149.2, 4.0)]
+    caps = [(180, 64, 0), (820, 127, 1), (2200, 37, 0)]
+    failures, worst, got, _ = gm.judge_burst(pulses, caps, [])
+    assert (failures, got) == (0, [64, 127, 37])
+    assert worst == pytest.approx(0.0)
+
+
+def test_judge_burst_worst_code_error_in_both_orders():
+    pulses = [_pulse("fine", 100, 64.0, 1.0), _pulse("fine", 600, 100.0, 1.0)]
+    for caps in ([(180, 64, 0), (750, 97, 0)], [(180, 61, 0), (750, 100, 0)]):
+        failures, worst, _, _ = gm.judge_burst(pulses, caps, [])
+        assert worst == pytest.approx(3.0)
+        assert failures == 0
+
+
+def test_judge_burst_counts_missing_double_overrange_and_monotonicity():
+    pulses = [_pulse("fine", 100, 64.0, 1.0), _pulse("fine", 600, 200.0, 1.0), _pulse("fine", 1100, 80.0, 1.0)]
+    # pulse 0 captured twice, pulse 1 over range read without OVR
+    caps = [(180, 64, 0), (190, 64, 0), (820, 127, 0), (1200, 80, 0)]
+    failures, _, _, notes = gm.judge_burst(pulses, caps, [])
+    assert failures == 2, notes
+    # pulse 2 (80 ns) reads less than pulse 0 (64 ns)
+    failures, _, _, notes = gm.judge_burst(pulses, [(180, 64, 0), (820, 127, 1), (1200, 50, 0)], [])
+    assert failures == 1, notes
+    failures, _, _, _ = gm.judge_burst(pulses, [(180, 64, 0), (820, 127, 1)], [5e-6])
+    assert failures == 2   # pulse 2 not captured, one time-out
+
+
+def test_judge_burst_after_ack_may_be_ignored_but_not_wrong():
+    base = [_pulse("coarse", 100, 362.0, 4.0, "toggle")]
+    ignored = base + [_pulse("fine", 500, 40.5, 1.0, "after_ack")]
+    failures, _, got, _ = gm.judge_burst(ignored, [(490, 90, 0)], [])
+    assert failures == 0 and got == [90, None]
+    failures, _, _, _ = gm.judge_burst(ignored, [(490, 90, 0), (600, 40, 0)], [])
+    assert failures == 0
+    failures, _, _, _ = gm.judge_burst(ignored, [(490, 90, 0), (600, 10, 0)], [])
+    assert failures == 1
+
+
+# ---- the deck module's device count
+
+def test_count_devices_expands_levels_and_continuations():
+    text = """
+.subckt unit a b
+XM1 a b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42
++ l=0.15
+XM2 a b VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15
+.ends
+.subckt pair a b
+X1 a m unit
+X2 m b unit
+C1 a 0 1f
+.ends
+.subckt top a b
+X1 a m pair
+X2 m b pair
+X3 a b unit
+M9 a b 0 0 nmos
+.ends
+"""
+    assert gd.count_devices(text, "top") == 2 * 2 * 2 + 2 + 1
+    with pytest.raises(gd.BenchError):
+        gd.count_devices(text + "\n.subckt bad a\nX1 a nowhere\n.ends\n", "bad")
