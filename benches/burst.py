@@ -30,14 +30,28 @@ T_RST_HIGH_NS = 1.0        # rst_n high from power-up for 1 ns: an edge for the 
 T_RST_LOW_NS = 30.0        # then low until here
 
 
-def rtl_cycles(*names, default):
-    """A localparam of the capture logic (the first of names found), in clock cycles."""
+def rtl_params():
+    """The capture logic's integer localparams that plain arithmetic gives (SystemVerilog's integer
+    division), each from the ones before it."""
     text = gd.read(os.path.join(gd.ROOT, "rtl", "guetra_capture.sv"))
-    for n in names:
-        m = re.search(rf"localparam\s+(?:int\s+)?{n}\s*=\s*([0-9 +*]+);", text)
-        if m:
-            return int(eval(m.group(1), {"__builtins__": {}}))  # noqa: S307 (digits, + and * only)
-    return default
+    text = re.sub(r"//[^\n]*", "", text)
+    vals = {}
+    for name, expr in re.findall(r"localparam\s+(?:int\s+)?(\w+)\s*=\s*([^;]+);", text):
+        if re.fullmatch(r"[\w\s+\-*/()]+", expr):
+            try:
+                vals[name] = int(eval(expr.replace("/", "//"), {"__builtins__": {}}, dict(vals)))  # noqa: S307
+            except (NameError, SyntaxError, ZeroDivisionError):
+                pass
+    return vals
+
+
+def hold_ns(params):
+    """The settle hold (and reset hold) of the capture logic in ns; the older logic's SETTLE_CYCLES."""
+    clk = params.get("CLK_PERIOD_NS", CLK_NS)
+    for name in ("SETTLE_HOLD_CYCLES", "SETTLE_CYCLES"):
+        if name in params:
+            return params[name] * clk
+    raise gd.BenchError("rtl/guetra_capture.sv names no SETTLE_HOLD_CYCLES")
 
 
 def schedule(cases, lsb_ns, settle_ns, first_ns):
@@ -86,9 +100,10 @@ def main():
         lsb_ns = {r: gd.calibrated_lsb(cal, r) * 1e9 for r in ranges}
         for r, x in lsb_ns.items():
             print(f"lsb_{r}_ns = {x:.5f}")
-        settle_ns = rtl_cycles("SETTLE_CYCLES", default=100) * CLK_NS
-        hold_ns = rtl_cycles("RESET_HOLD_CYCLES", "RESET_CYCLES", "RST_HOLD_CYCLES", default=5) * CLK_NS
-        pulses, range_pts, tstop = schedule(cases, lsb_ns, settle_ns, T_RST_LOW_NS + hold_ns + 200.0)
+        # the reset hold and the settle hold after a RANGE change last as long (rtl/guetra_capture.sv)
+        settle_ns = hold_ns(rtl_params())
+        print(f"# the capture logic's settle and reset hold: {settle_ns:.0f} ns")
+        pulses, range_pts, tstop = schedule(cases, lsb_ns, settle_ns, T_RST_LOW_NS + settle_ns + 200.0)
         saves = ["valid", "timeout", "ovr_q", "TIN", "RANGE", "DONE", "CLR"] + [f"code{k}" for k in range(6, -1, -1)]
         lines, _, ports = gd.logic_deck("GUETRA burst through the capture logic", sim_dir,
                                         [(p["start_ns"], p["width_ns"]) for p in pulses], range_pts,

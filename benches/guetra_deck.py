@@ -270,7 +270,7 @@ def conversion_control(conv, k):
 
 def calibration_control(rng):
     """.control lines of the calibration run of range rng: an over-range pulse; prints the four edge
-    times as cal_RNG_NAME = seconds and defines lsb_RNG in the control language."""
+    times as edge_RNG_NAME = seconds and defines lsb_RNG in the control language."""
     w = CAL_WIDTH_NOMINAL_LSB * NOMINAL_LSB_NS[rng]
     tstop = T_PULSE_NS + 140 * NOMINAL_LSB_NS[rng] * 1.3 + 30
     out = [f"* ---- calibration of the {rng} range: stage 1's and stage 7's lines, s to dd",
@@ -282,7 +282,7 @@ def calibration_control(rng):
            "rusage time"]
     for key, node in CAL_NODES.items():
         out += [f"meas tran cal_{rng}_{key} when v({node})=$vhalf rise=1",
-                f'echo "cal_{rng}_{key} = $&cal_{rng}_{key}"']
+                f'echo "edge_{rng}_{key} = $&cal_{rng}_{key}"']
     out += [f"let lsb_{rng} = ((cal_{rng}_dd64 - cal_{rng}_s64) - (cal_{rng}_dd1 - cal_{rng}_s1)) / 63",
             f'set lsb_{rng}_v = "$&lsb_{rng}"',
             f'echo "lsb_{rng}_s = $lsb_{rng}_v"']
@@ -451,7 +451,7 @@ def parallel(jobs, at_once=None):
 def calibrated_lsb(run, rng):
     """The LSB of range rng in seconds from a clear deck's calibration run, checked against the
     value the deck's own control language used for its widths."""
-    t = {k: run.printed(f"cal_{rng}_{k}") for k in CAL_NODES}
+    t = {k: run.printed(f"edge_{rng}_{k}") for k in CAL_NODES}
     lsb = gm.lsb_from_stage_lines(t["s64"], t["dd64"], t["s1"], t["dd1"])
     used = run.printed(f"lsb_{rng}_s")
     if abs(used - lsb) > 2e-5 * lsb:  # the control language keeps six digits
@@ -477,7 +477,10 @@ def wave(sim_dir, name, saves):
 def print_cost(devices, runs):
     """The bench's ngspice cost: device count, summed elapsed seconds, the largest memory."""
     for r in runs:
-        print(f"# run {r.name}: {r.elapsed_s:.1f} s, peak {r.peak_mb:.0f} MB")
+        stats = {k: re.findall(rf"^{k}\s*=\s*(\S+)", r.text, re.M) for k in
+                 ("Circuit Equations", "Transient timepoints", "Rejected timepoints", "Transient iterations")}
+        more = ", ".join(f"{k.lower()} {v[-1]}" for k, v in stats.items() if v)
+        print(f"# run {r.name}: {r.elapsed_s:.1f} s, peak {r.peak_mb:.0f} MB{', ' + more if more else ''}")
     print(f"devices = {devices}")
     print(f"sim_s = {sum(r.elapsed_s for r in runs):.1f}")
     print(f"peak_mb = {max(r.peak_mb for r in runs):.0f}")
