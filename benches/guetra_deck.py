@@ -35,9 +35,10 @@ ROOT = os.getcwd()
 WEIGHTS = [1, 2, 4, 8, 16, 32, 64]
 NOMINAL_LSB_NS = {"fine": 1.0, "coarse": 4.0}
 BITS = ["B6", "B5", "B4", "B3", "B2", "B1", "B0"]
-# calibration pulse: over range at any corner (200 nominal LSB against a corner LSB within +/- 15%), so
-# every stage's event is positive, no stage sees a zero and stage 7's line runs
-CAL_WIDTH_NOMINAL_LSB = 200.0
+# calibration pulse: over range for any LSB up to 3x nominal (a first cut of the 8-device unit read 1.78x
+# in the converter, so a margin for +/- 15% over corners was not enough), so every stage's event is
+# positive, no stage sees a zero and stage 7's line runs before TIN falls
+CAL_WIDTH_NOMINAL_LSB = 400.0
 T_CLR_NS = 10.0            # CLR from the bench, high from the operating point until here
 T_PULSE_NS = 30.0          # first TIN rising edge of a clear deck, once the front end has armed
 # The transient's largest step; edges are resolved by ngspice's error control.  Measured: see
@@ -272,7 +273,7 @@ def calibration_control(rng):
     """.control lines of the calibration run of range rng: an over-range pulse; prints the four edge
     times as edge_RNG_NAME = seconds and defines lsb_RNG in the control language."""
     w = CAL_WIDTH_NOMINAL_LSB * NOMINAL_LSB_NS[rng]
-    tstop = T_PULSE_NS + 140 * NOMINAL_LSB_NS[rng] * 1.3 + 30
+    tstop = T_PULSE_NS + w + 10
     out = [f"* ---- calibration of the {rng} range: stage 1's and stage 7's lines, s to dd",
            f"alter @vrange[dc] = {'$vhi' if rng == 'coarse' else '0'}",
            f"alter @vtin[pwl] = [ 0 0 {T_PULSE_NS}n 0 {T_PULSE_NS + 0.1}n $vhi {T_PULSE_NS + w}n $vhi "
