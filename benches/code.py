@@ -28,8 +28,8 @@ def run_group(sim_dir, rng, group):
     lsb = gd.calibrated_lsb(run, rng)
     codes = {}
     for (k, w), conv in zip(group, convs):
-        code, ovr, _ = gm.one_conversion(gd.wave(sim_dir, conv.name, SAVES), gd.vdd())
-        codes[k] = (code, ovr)
+        r = gm.read_conversion(gd.wave(sim_dir, conv.name, SAVES), gd.vdd())
+        codes[k] = (r["code"], r["ovr"], r["late"])
     return run, devices, lsb, codes
 
 
@@ -52,18 +52,25 @@ def main():
         for r in results:
             codes.update(r[3])
         print(f"lsb_ns = {lsbs[0] * 1e9:.5f}")
+        bad = []
         for k, w in indexed:
-            print(f"# width {w:8.3f} LSB -> code {codes[k][0]:3d} ovr {codes[k][1]}")
-            if codes[k][1]:
-                raise gd.BenchError(f"width {w} LSB is in range but flagged OVR")
+            code, ovr, late = codes[k]
+            print(f"# width {w:8.3f} LSB -> code {code:3d} ovr {ovr}{'  NOT SETTLED AT DONE: ' + late if late else ''}")
+            if ovr:
+                bad.append(f"width {w} LSB is in range but flagged OVR")
+            if late:
+                bad.append(f"width {w} LSB: bits not settled when DONE rose ({late})")
+        # the codes as the core holds them once settled; a late bit is a failure of its own below
         gain, offset, worst = gm.best_fit(widths, [codes[k][0] for k, _ in indexed])
         print(f"fit_gain = {gain:.5f}")
         print(f"fit_offset_lsb = {offset:.4f}")
         print(f"err_lsb = {worst:.4f}")
         gd.print_cost(results[0][1], [r[0] for r in results])
-        bad = gm.fit_gain_failure(gain)
+        gain_bad = gm.fit_gain_failure(gain)
+        if gain_bad:
+            bad.append(gain_bad)
         if bad:
-            raise gd.BenchError(bad)
+            raise gd.BenchError("; ".join(bad))
 
     return gd.main_guard("code.py", body)
 

@@ -240,15 +240,39 @@ def codes_at_done(wave, vdd, bits=("B6", "B5", "B4", "B3", "B2", "B1", "B0"), fl
 
 def one_conversion(wave, vdd, tin="TIN"):
     """(code, ovr, t_done - t_tin_fall) of a record holding one TIN pulse and one DONE."""
+    r = read_conversion(wave, vdd, tin)
+    if r["late"]:
+        raise MeasureError(f"the bits were not settled when DONE rose: {r['late']}")
+    return r["code"], r["ovr"], r["t_done"]
+
+
+def read_conversion(wave, vdd, tin="TIN", settle=0.3e-9):
+    """A record holding one TIN pulse and one DONE, read leniently: a dict with t_done (DONE rising
+    minus TIN falling), code and ovr as held just before the record ends or CLR rises again, and late:
+    why the bits were not what they settle to settle seconds after DONE rose (empty when they were).
+    No TIN fall, no DONE or more than one of either, or bits garbled where they settle, is an error."""
     t = wave[_time_name(wave)]
-    if tin not in wave:
-        raise MeasureError(f"no column {tin} in the waveform")
+    for n in (tin, "DONE", "CLR"):
+        if n not in wave:
+            raise MeasureError(f"no column {n} in the waveform")
     falls = crossings(t, wave[tin], vdd / 2, rising=False)
-    caps = codes_at_done(wave, vdd)
-    if len(falls) != 1 or len(caps) != 1:
-        raise MeasureError(f"{len(falls)} TIN falls and {len(caps)} DONE rises, one each expected")
-    td, code, ovr = caps[0]
-    return code, ovr, td - falls[0]
+    dones = crossings(t, wave["DONE"], vdd / 2, rising=True)
+    if len(falls) != 1 or len(dones) != 1:
+        raise MeasureError(f"{len(falls)} TIN falls and {len(dones)} DONE rises, one each expected")
+    td = dones[0]
+    later = [c for c in crossings(t, wave["CLR"], vdd / 2, rising=True) if c > td]
+    hold_end = (later[0] - 0.2e-9) if later else t[-1]
+    if hold_end < td + settle:
+        raise MeasureError("CLR rose before the bits could be read")
+    bits = ["B6", "B5", "B4", "B3", "B2", "B1", "B0"]
+    code = decode_word(wave, bits, hold_end, vdd)
+    ovr = decode_word(wave, ["OVR"], hold_end, vdd)
+    try:
+        early = (decode_word(wave, bits, td + settle, vdd), decode_word(wave, ["OVR"], td + settle, vdd))
+        late = "" if early == (code, ovr) else f"read {early[0]} ovr {early[1]} at DONE, {code} ovr {ovr} later"
+    except MeasureError as exc:
+        late = f"at DONE: {exc}"
+    return {"t_done": td - falls[0], "code": code, "ovr": ovr, "late": late}
 
 
 def completion_failures(t_done_s, code, ovr, min_code=125):

@@ -257,3 +257,13 @@ M9 a b 0 0 nmos
     assert gd.count_devices(text, "top") == 2 * 2 * 2 + 2 + 1
     with pytest.raises(gd.BenchError):
         gd.count_devices(text + "\n.subckt bad a\nX1 a nowhere\n.ends\n", "bad")
+
+
+def test_read_conversion_reports_a_late_bit_and_keeps_the_settled_code(tmp_path):
+    r = gm.read_conversion(_wave(tmp_path, _record(100, change_at=145e-9)), VDD)
+    assert r["code"] == 101 and r["ovr"] == 0      # 100 with its LSB flipped after DONE
+    assert "100" in r["late"]
+    r = gm.read_conversion(_wave(tmp_path, _record(100)), VDD)
+    assert (r["code"], r["late"]) == (100, "")
+    with pytest.raises(gm.MeasureError):
+        gm.one_conversion(_wave(tmp_path, _record(100, change_at=145e-9)), VDD)
