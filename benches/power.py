@@ -18,8 +18,11 @@ import guetra_deck as gd
 import guetra_meas as gm
 
 PERIOD_NS = 500.0          # 2 MS/s
-WIDTH_LSB = 126.5
-SAVES = ["TIN", "DONE", "CLR", "OVR"] + gd.BITS
+# in range with a margin (126.5 LSB read over range in the second conversion of a train on the
+# 8-device unit: the LSB of a conversion that follows another is shorter than the calibrated one), and
+# no integer: no stage sees a zero, so every line runs
+WIDTH_LSB = 120.5
+SAVES = ["TIN", "DONE", "CLR", "OVR"] + gd.BITS + list(gd.CAL_NODES.values())
 
 
 def core_meters():
@@ -48,12 +51,16 @@ def main():
                                        currents=list(probes.values()))
         run = gd.run_deck(sim_dir, "power", lines)
         lsb = gd.calibrated_lsb(run, "fine")
-        caps = gm.codes_at_done(gd.wave(sim_dir, conv.name, SAVES), v)
+        w = gd.wave(sim_dir, conv.name, SAVES)
+        caps = gm.codes_at_done(w, v)
         print(f"lsb_ns = {lsb * 1e9:.5f}")
-        print(f"# codes {[c for _, c, _ in caps]}, OVR {[o for _, _, o in caps]}")
-        if len(caps) != len(starts) or any(o for _, _, o in caps):
-            raise gd.BenchError(f"{len(caps)} conversions read (OVR {[o for _, _, o in caps]}), "
-                                f"{len(starts)} in range expected")
+        print(f"# codes {[c for _, c, _ in caps]}, OVR {[o for _, _, o in caps]} for {WIDTH_LSB} LSB")
+        # each conversion's own LSB, from its stage 1 and stage 7 lines (the calibration's LSB is
+        # that of a conversion from the operating point)
+        edges = {k: gm.crossings(w["time"], w[n], v / 2) for k, n in gd.CAL_NODES.items()}
+        for j in range(min(len(e) for e in edges.values())):
+            own = gm.lsb_from_stage_lines(*(edges[k][j] for k in ("s64", "dd64", "s1", "dd1")))
+            print(f"# conversion {j}: its own LSB {own * 1e9:.5f} ns")
         # a supply source reads minus the current it delivers; a 0 V meter from VDD to a block reads
         # the block's current as it is
         total = -run.printed("i_total") * v * 1e6
@@ -66,6 +73,9 @@ def main():
         gd.print_cost(devices, [run])
         if not ok:
             raise gd.BenchError(f"the parts add up to {s:.3f} uW against a total of {total:.3f} uW (> 2%)")
+        if len(caps) != len(starts) or any(o for _, _, o in caps):
+            raise gd.BenchError(f"{len(caps)} conversions read (OVR {[o for _, _, o in caps]}), "
+                                f"{len(starts)} in range expected: the input was not in range")
 
     return gd.main_guard("power.py", body)
 

@@ -34,7 +34,8 @@ Using Time-Domain Subtraction", Sections II and III.
 Blocks, one subcircuit a file in `spice/`: `guetra_bias`, `guetra_unit`, `guetra_chainW` and
 `guetra_lineW` (W = 1 to 64), `guetra_resgen`, `guetra_trig`, `guetra_stageW`, `guetra_front`,
 `guetra_done`, `guetra_core`. The capture logic is `rtl/guetra_capture.sv`. Benches are in
-`benches/` (plain ngspice decks, and `converter.py` for the whole-converter runs), test inputs in
+`benches/` (plain ngspice decks; `guetra_deck.py` writes the whole-converter decks, and one short
+script a bench runs them: `completion.py`, `power.py`, `burst.py`, `code.py`), test inputs in
 `tests/cases/`, design notes in `docs/design-notes.md`, the project's review table in
 `docs/review.md`.
 
@@ -42,7 +43,7 @@ Blocks, one subcircuit a file in `spice/`: `guetra_bias`, `guetra_unit`, `guetra
 
 All figures below are from the schematic (no block is drawn yet; nothing is from an extracted layout
 or the model). "CI run" is `signoff run -j 4 signoff/guetra.toml` from `make test` in a clean clone
-(`.ci/run`, 56 minutes on 8 cores); "make codes" is the target that runs the code-error benches outside CI. The list of
+(`.ci/run`, 56 minutes on 8 cores). The list of
 what is open, with reasons, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
