@@ -49,3 +49,25 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
 | completion (first cut, 4-device-per-finger unit) | old | calibration only: lsb 1.128 ns | (not printed: the run stopped at the duplicate echo) | 289 s for setup, calibration and one conversion; 3.83 GB |
 | completion | 8-device unit | lsb_ns 1.77348, code 125, t_done_ns 6.047 | 3153 | 124.4 s (calibration run 57 s, conversion 52 s); 2.34 GB |
 | completion.py --width-lsb 140 (over range, by hand with signoff's environment) | 8-device unit | code 127 OVR 1, t_done_ns -17.466: FAILS ("DONE came 17.466 ns before TIN fell; OVR is set"), exit 1 | 3153 | 116.4 s; 2.34 GB |
+
+## Converter failures the benches found on the 8-device unit (tt, schematic)
+
+7. code_fine: widths under 64 LSB (17.61, 33.29, 47.83) read 127 with OVR; 2.37 and 64.0 have bits
+   that move after DONE; 79.47 has B4 at 1.18 V when DONE rises; 100.0 reads 98, 118.71 reads 119.
+   Traced at 17.61 LSB (a deck saving stage 1's inner nodes): stage 1 sees its NOR event correctly
+   (neg 62.00 ns, tn 62.27 ns, e1 granted 62.51 ns), but the bit reads 1.  In guetra_trig, bitd (tn
+   through the AOI22) falls at 62.35 ns and gopen (tn through the mutex, g1 at 62.48 ns) closes the
+   kit bitOut latch (dlxtp_1) at 62.48 ns: 0.13 ns of setup, too little for the latch, which keeps its
+   old 1 (bq never falls).  Every negative event whose bit should be 0 can read 1.  Cause: the bit
+   and the latch's closing come from the same trigger by paths of nearly equal delay.  Fix (for the
+   trig's owner): delay the latch's closing past bitd by at least the latch's setup at ss_cold, or
+   latch tn/tp themselves.
+8. The LSB of a conversion that follows another is shorter than that of a conversion from the
+   operating point: in the power train (126.5 LSB, 500 ns apart) the first read 124, the second DONE
+   came 29 ns before TIN fell, with OVR (195 ns against 231 ns from TIN rising to DONE).  The
+   calibration's LSB (from the operating point) then does not hold inside a burst.  The power bench
+   now prints each conversion's own LSB from its stage 1 and stage 7 lines.
+9. The 8-device unit reads 1.773 ns an LSB inside the converter at tt (stage 1's line 113.6 ns s to
+   dd), against 1.04 ns in the 8-unit line: the widths follow (they are in the measured LSB), but
+   the burst's code error is taken at the nominal 1 ns and 4 ns (the locked row's words), so it
+   can't be met until the converter's LSB is near nominal.
