@@ -51,7 +51,12 @@ JOBS = max(1, int(os.environ.get("GUETRA_JOBS", "1")))
 LINK_LOCK = threading.Lock()
 # kit cells that the benches themselves use (drivers of TIN, RANGE, CLR and reset)
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1",
-               "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4"]
+               "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_4", "sky130_fd_sc_hd__or2_4",
+               "sky130_fd_sc_hd__and2_1"]
+# a logic deck's power-on clear: the capture logic's outputs are unknown (dac_bridge's out_undef, VDD/2)
+# at the operating point, and the whole converter's operating point did not converge with CLR and
+# RANGE at VDD/2; the bench holds CLR high and RANGE low until here, then the logic alone drives them
+T_POR_NS = 20.0
 
 
 class BenchError(Exception):
@@ -358,7 +363,7 @@ def harness_lines(sim_dir):
 
 # the harness's ports and the deck's nets; RANGE is the core's pin, range_req what the bench asks
 HARNESS_NETS = {"clk": "clk", "rst_n": "rst_n", "done": "DONE", "ovr": "OVR", "busy": "BUSY",
-                "range_sel": "RANGE", "range_req": "range_req", "rng": "RANGE", "clr": "CLR",
+                "range_sel": "RANGE", "range_req": "range_req", "rng": "rng_h", "clr": "clr_h",
                 "ovr_q": "ovr_q", "valid": "valid", "timeout": "timeout", "vdd": "VDDB", "vss": "VSS",
                 **{f"b{k}": f"B{k}" for k in range(7)}, **{f"code{k}": f"code{k}" for k in range(7)}}
 
@@ -378,15 +383,24 @@ def logic_deck(title, sim_dir, tin_ns, range_ns, reset_ns, tstop_ns, saves, wave
     rst_hi, rst_low_until = reset_ns
     rst = [(0.0, 1), (rst_hi, 1), (rst_hi + 0.1, 0), (rst_low_until, 0), (rst_low_until + 0.1, 1)] \
         if rst_hi > 0 else [(0.0, 0), (rst_low_until, 0), (rst_low_until + 0.1, 1)]
+    rpts = list(range_ns) if range_ns[0][0] == 0 else [(0.0, range_ns[0][1])] + list(range_ns)
     lines += core_lines() + [
         f"Vtin tin_src 0 PWL({pwl_values(pulse_points(tin_ns), '{vdd}')})",
         "* what the user asks for on RANGE, through a kit buffer",
-        f"Vrange range_src 0 PWL({pwl_values([(0.0, range_ns[0][1])] + list(range_ns), '{vdd}')})",
+        f"Vrange range_src 0 PWL({pwl_values(rpts, '{vdd}')})",
         f"xrange range_src VSS VSS VDDB VDDB {asked} sky130_fd_sc_hd__buf_1",
         "* reset with an edge, through a kit buffer",
         f"Vrst rst_src 0 PWL({pwl_values(rst, '{vdd}')})",
         "xrst rst_src VSS VSS VDDB VDDB rst_n sky130_fd_sc_hd__buf_1",
     ]
+    lines += [
+        "* power-on clear of the bench: CLR = the logic's clr or por; RANGE = the logic's rng and not por",
+        f"Vpor por 0 PWL(0 {{vdd}} {T_POR_NS}n {{vdd}} {T_POR_NS + 0.1}n 0)",
+        "xporclr clr_h por VSS VSS VDDB VDDB CLR sky130_fd_sc_hd__or2_4",
+    ]
+    if new_harness:
+        lines += ["xporn por VSS VSS VDDB VDDB por_n sky130_fd_sc_hd__inv_1",
+                  "xporrng rng_h por_n VSS VSS VDDB VDDB RANGE sky130_fd_sc_hd__and2_1"]
     if "clk" in [p.lower() for p in ports]:
         lines += ["* the old harness takes an analog CLK (100 MHz)",
                   "Vclk clk 0 PULSE(0 {vdd} 3n 100p 100p 4.9n 10n)"]
