@@ -71,3 +71,22 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
    dd), against 1.04 ns in the 8-unit line: the widths follow (they are in the measured LSB), but
    the burst's code error is taken at the nominal 1 ns and 4 ns (the locked row's words), so it
    can't be met until the converter's LSB is near nominal.
+10. code_coarse at tt: in all four conversions B1 crosses VDD/2 11 ps before DONE does and is still at
+    1.18 to 1.34 V 0.3 ns after DONE: no bundling margin on stage 6's bit (the architecture asks for at
+    least 200 ps at the fast corner).  The fine run shows the same at 2.37 LSB.  The capture logic
+    takes B on DONE rising, so such a code is not captured intact.  The settled codes (6, 86, 95, 119
+    for 5.43, 41.77, 86.29, 119.61 LSB) fit with a gain of 0.891, err_lsb 28.7: the coarse range is
+    wrong as well as late (41.77 LSB reads 86: the bit race of note 7).
+
+## Cost (tt, 8-device unit, one thread)
+
+- 3153 kit device instances in the core (the first cut: about 4,300), 17,533 circuit equations.
+- One ngspice process: setup and parse about 15 s; the calibration run 57 s (fine) including its
+  operating point; each fine conversion about 50 s including its operating point (completion: 52 s;
+  code_fine: 8 conversions and the calibration in 442 s); each coarse conversion about 75 s
+  (code_coarse: 4 conversions and the calibration in 375 s, 2,713 time points).  Several runs in one
+  process save the 15 s of setup a run.
+- Peak memory 2.34 GB a process (the first cut: 3.83 GB in the same deck).
+- Budget "a fine conversion at tt <= 5 min and <= 2.5 GB on one thread": met (about 50 s, 2.34 GB).
+- The first cut, in the same clear deck with KLU: calibration run 132 s, the whole process 289 s
+  (not the 13 to 17 min a conversion once measured with SPARSE, an analog clock and the capture logic).
