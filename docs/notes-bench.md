@@ -81,7 +81,13 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
 ## Cost (tt, 8-device unit, one thread)
 
 - 3153 kit device instances in the core (the first cut: about 4,300), 17,533 circuit equations.
-- One ngspice process: setup and parse about 15 s; the calibration run 57 s (fine) including its
+- From `rusage all` of the completion process (124 s in all): subcircuit expansion 14.6 s, parsing
+  5.4 s, analysis 109 s of which transient 94.4 s and the two operating points about 15 s.  So a
+  further run in the same process costs its operating point (about 7.5 s) where a further process
+  would cost 20 s of setup more; one long transient with every pulse would save the operating points
+  but make each conversion follow another, and the LSB of a conversion that follows another is 11%
+  short on this core (note 8): the code benches keep one run a width, as the locked rows describe.
+- One ngspice process: setup and parse about 20 s; the calibration run 57 s (fine) including its
   operating point; each fine conversion about 50 s including its operating point (completion: 52 s;
   code_fine: 8 conversions and the calibration in 442 s); each coarse conversion about 75 s
   (code_coarse: 4 conversions and the calibration in 375 s, 2,713 time points).  Several runs in one
