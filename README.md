@@ -51,12 +51,12 @@ what is open, with reasons, is `signoff/pending`.
 | lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.886 | 3.669 | 4.375 | CI run | unmet at ss_cold and ff_hot |
 | dead_zone, ns (guetra_stage8) | at most 0.7 | 0.191 | 0.275 | 0.153 | CI run | met on the schematic; the stage is not drawn yet |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 2.13 | - | - | CI run | unmet |
-| completion, ns after TIN falls (127 LSB) | at most 300 | 6.66 | -3.24 | -0.19 | CI run | met by signoff; at ss_cold and ff_hot DONE came before TIN fell, the input being over range there (design notes, whole converter 4) |
-| power, uW (fine, 2 MS/s, 126.5 and 0.5 LSB) | at most 60 | not measured | - | - | CI run | the split's currents were not saved; mended, a rerun at tt hit the bench's 25-minute limit |
-| function_tt, burst code error in LSB | at most 2.0 | timed out | - | - | CI run | not measured: the burst took over 25 minutes of ngspice |
-| function, burst failures | 0 | timed out | timed out | timed out | CI run | not measured |
-| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | not run | not run | not run | make codes | bench outside CI, not run yet |
-| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | not run | not run | not run | make codes | bench outside CI, not run yet |
+| completion, ns after TIN falls (127 LSB) | at most 300 | 6.047 | not run | not run | signoff sim, 8-device unit | met at tt (code 125, LSB 1.773 ns measured in the same run); an over-range 140-LSB input fails the bench as it must (-17.5 ns, OVR) |
+| power, uW (fine, 2 MS/s, 120.5 LSB) | at most 60 | 36.36 | - | - | signoff sim, 8-device unit | not measured: the split adds up, but the second conversion read OVR (its own LSB 11% short), so the bench fails its in-range check |
+| function_tt, burst code error in LSB | at most 2.0 | see pending | - | - | - | the LSB is 1.773 ns against the nominal 1 ns the row reads |
+| function, burst failures | 0 | see pending | not run | not run | - | - |
+| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 39.1 (bench fails) | not run | not run | signoff sim, 8-device unit | unmet: under 64 LSB reads 127 with OVR, bits not settled at DONE (design notes) |
+| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 28.7 (bench fails) | not run | not run | signoff sim, 8-device unit | unmet: B1 not settled at DONE, fit gain 0.891 |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI run | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
