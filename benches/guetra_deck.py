@@ -139,7 +139,10 @@ def count_devices(text, top):
             continue
         low = s.lower()
         if low.startswith(".subckt"):
+            # ngspice keeps the first of repeated definitions ("redefinition ... ignored")
             cur = low.split()[1]
+            if cur in body:
+                cur = "#ignored"
             body[cur] = []
         elif low.startswith(".ends"):
             cur = None

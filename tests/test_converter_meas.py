@@ -267,3 +267,21 @@ def test_read_conversion_reports_a_late_bit_and_keeps_the_settled_code(tmp_path)
     assert (r["code"], r["late"]) == (100, "")
     with pytest.raises(gm.MeasureError):
         gm.one_conversion(_wave(tmp_path, _record(100, change_at=145e-9)), VDD)
+
+
+def test_count_devices_keeps_the_first_of_repeated_definitions():
+    text = """
+.subckt cell a
+XM1 a a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+.subckt top a
+X1 a cell
+.ends
+.subckt cell a
+XM1 a a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+XM2 a a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
+.ends
+"""
+    assert gd.count_devices(text, "top") == 1
+    first_two = text.replace(".subckt cell a\nXM1", ".subckt cell a\nXM0 a a 0 0 sky130_fd_pr__pfet_01v8 w=1 l=1\nXM1", 1)
+    assert gd.count_devices(first_two, "top") == 2
