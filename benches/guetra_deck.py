@@ -44,6 +44,8 @@ T_PULSE_NS = 30.0          # first TIN rising edge of a clear deck, once the fro
 # The transient's largest step; edges are resolved by ngspice's error control.  Measured: see
 # docs/notes-bench.md
 TMAX_NS = float(os.environ.get("GUETRA_TMAX_NS", "2"))
+# ngspice's truncation-error tolerance (its default 7; XSPICE decks run at 1)
+TRTOL = os.environ.get("GUETRA_TRTOL", "")
 SIM_TIMEOUT_S = int(os.environ.get("GUETRA_SIM_TIMEOUT_S", "3000"))
 # ngspice processes at once inside one bench (each whole-converter run takes its own memory, and
 # signoff runs benches side by side): one unless GUETRA_JOBS says otherwise
@@ -203,7 +205,7 @@ def core_lines(range_net="RANGE"):
     """The supplies, the reference, the TIN driver and the converter instance.  The converter's VDD
     also feeds IREF, through a 0 V meter (i_iref) so the power bench can split the reference off."""
     return [
-        ".option klu",
+        ".option klu" + (f" trtol={float(TRTOL):g}" if TRTOL else ""),
         "* the converter's supply, measured for power; the bench's drivers have their own (VDDB)",
         "Vdd VDD 0 {vdd}",
         "Vddb VDDB 0 {vdd}",
