@@ -96,3 +96,23 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
 - Budget "a fine conversion at tt <= 5 min and <= 2.5 GB on one thread": met (about 50 s, 2.34 GB).
 - The first cut, in the same clear deck with KLU: calibration run 132 s, the whole process 289 s
   (not the 13 to 17 min a conversion once measured with SPARSE, an analog clock and the capture logic).
+
+## The transient's largest step decides the LSB (the most important note)
+
+11. The whole-converter decks took the transient's step (and so ngspice's largest step) from the first
+    cut: 2 ns.  The completion bench at tt on the 8-device unit, by hand with signoff's environment,
+    with nothing changed but GUETRA_TMAX_NS:
+
+    | tmax | lsb_ns (calibration) | code of 127 of those LSB | t_done_ns | process s |
+    |---|---|---|---|---|
+    | 2 ns | 1.77348 | 125 | 6.047 | 124 |
+    | 1 ns | 1.16405 | 103 | 26.512 | 157 |
+    | 0.5 ns | 1.24064 | 111 | 18.504 | 207 |
+    | 0.25 ns | 1.22496 | 111 | 21.883 | 279 |
+
+    At 5 ns the bits were not settled at DONE.  The LSB moves by 45% between 2 ns and 0.25 ns and
+    converges only below about 0.5 ns: ngspice's error control (trtol 7) takes long steps over the
+    starved node's linear ramp and misses where the sensing NOR trips.  So every whole-converter
+    figure above taken at 2 ns (notes 5, 7 to 10 and the runs' table) is a figure of the step, not of
+    the circuit, and must be taken again at a step that has converged.  The unit helper's benches use
+    0.02 to 0.1 ns.  The XSPICE (logic) decks run at trtol 1, which ngspice forces for 'A' devices.
