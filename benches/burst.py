@@ -95,7 +95,9 @@ def main():
         v = gd.vdd()
         cases = gm.read_burst_cases(args.cases)
         ranges = sorted({c["range"] for c in cases}, key=["fine", "coarse"].index)
-        cal_lines, devices = gd.clear_deck("GUETRA burst: the corner's LSB", ranges, [])
+        # the calibration with the numerics of the logic deck it serves (trtol 1, its largest step)
+        cal_lines, devices = gd.clear_deck("GUETRA burst: the corner's LSB", ranges, [],
+                                           tmax_ns=gd.LOGIC_TMAX_NS, trtol=1)
         cal = gd.run_deck(sim_dir, "burst_lsb", cal_lines)
         lsb_ns = {r: gd.calibrated_lsb(cal, r) * 1e9 for r in ranges}
         for r, x in lsb_ns.items():

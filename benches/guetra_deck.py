@@ -35,16 +35,20 @@ ROOT = os.getcwd()
 WEIGHTS = [1, 2, 4, 8, 16, 32, 64]
 NOMINAL_LSB_NS = {"fine": 1.0, "coarse": 4.0}
 BITS = ["B6", "B5", "B4", "B3", "B2", "B1", "B0"]
-# calibration pulse: over range for any LSB up to 3x nominal (a first cut of the 8-device unit read 1.78x
-# in the converter, so a margin for +/- 15% over corners was not enough), so every stage's event is
-# positive, no stage sees a zero and stage 7's line runs before TIN falls
-CAL_WIDTH_NOMINAL_LSB = 400.0
+# calibration pulse: over range for any LSB up to 1.9x nominal (the 8-device unit reads 1.22 ns at tt
+# at a converged step; a margin of +/- 15% over corners alone was not enough), so every stage's event
+# is positive, no stage sees a zero and stage 7's line runs before TIN falls
+CAL_WIDTH_NOMINAL_LSB = 250.0
 T_CLR_NS = 10.0            # CLR from the bench, high from the operating point until here
 T_PULSE_NS = 30.0          # first TIN rising edge of a clear deck, once the front end has armed
-# The transient's largest step; edges are resolved by ngspice's error control.  Measured: see
-# docs/notes-bench.md
-TMAX_NS = float(os.environ.get("GUETRA_TMAX_NS", "2"))
-# ngspice's truncation-error tolerance (its default 7; XSPICE decks run at 1)
+# The transient's largest step.  ngspice's error control (trtol 7) takes long steps over a starved
+# node's linear ramp: the LSB read 1.773 ns at 2 ns, 1.164 at 1 ns, 1.241 at 0.5 ns and 1.225 at
+# 0.25 ns (completion at tt, docs/notes-bench.md 11), so clear decks run at 0.25 ns.
+TMAX_NS = float(os.environ.get("GUETRA_TMAX_NS", "0.25"))
+# Logic decks run at trtol 1 (ngspice forces it for XSPICE devices), which resolves the ramps at a 2 ns
+# largest step (1.2407 ns, as 0.5 ns at trtol 7); their calibration runs with the same numerics
+LOGIC_TMAX_NS = float(os.environ.get("GUETRA_LOGIC_TMAX_NS", "2"))
+# ngspice's truncation-error tolerance for clear decks (its default 7 unless set)
 TRTOL = os.environ.get("GUETRA_TRTOL", "")
 SIM_TIMEOUT_S = int(os.environ.get("GUETRA_SIM_TIMEOUT_S", "3000"))
 # ngspice processes at once inside one bench (each whole-converter run takes its own memory, and
@@ -201,11 +205,11 @@ def pulse_points(starts_widths_ns, edge_ns=0.1):
     return pts
 
 
-def core_lines(range_net="RANGE"):
+def core_lines(range_net="RANGE", trtol=None):
     """The supplies, the reference, the TIN driver and the converter instance.  The converter's VDD
     also feeds IREF, through a 0 V meter (i_iref) so the power bench can split the reference off."""
     return [
-        ".option klu" + (f" trtol={float(TRTOL):g}" if TRTOL else ""),
+        ".option klu" + (f" trtol={float(trtol or TRTOL):g}" if (trtol or TRTOL) else ""),
         "* the converter's supply, measured for power; the bench's drivers have their own (VDDB)",
         "Vdd VDD 0 {vdd}",
         "Vddb VDDB 0 {vdd}",
@@ -254,7 +258,7 @@ def _let(var, a_ns, b, lsb):
     return f"let {var} = {a_ns:.6g}e-9 + {b:.6g} * ${lsb}"
 
 
-def conversion_control(conv, k):
+def conversion_control(conv, k, tmax):
     """.control lines that set the sources of conversion k, run it and write its record."""
     lsb = f"lsb_{conv.rng}_v"
     out = [f"* ---- run {k}: {conv.name} ({conv.rng})",
@@ -272,14 +276,14 @@ def conversion_control(conv, k):
     out += [_let("tstop", conv.tstop[0], conv.tstop[1], lsb),
             f"alter @vtin[pwl] = [ {' '.join(tin)} ]",
             f"alter @vclr[pwl] = [ {' '.join(clr)} ]",
-            f"tran {TMAX_NS}n $&tstop",
+            f"tran {tmax:g}n $&tstop",
             "rusage time",
             f"wrdata {conv.name}.txt " + " ".join(f"v({s})" for s in conv.saves),
             *conv.meas]
     return out
 
 
-def calibration_control(rng):
+def calibration_control(rng, tmax):
     """.control lines of the calibration run of range rng: an over-range pulse; prints the four edge
     times as edge_RNG_NAME = seconds and defines lsb_RNG in the control language."""
     w = CAL_WIDTH_NOMINAL_LSB * NOMINAL_LSB_NS[rng]
@@ -289,7 +293,7 @@ def calibration_control(rng):
            f"alter @vtin[pwl] = [ 0 0 {T_PULSE_NS}n 0 {T_PULSE_NS + 0.1}n $vhi {T_PULSE_NS + w}n $vhi "
            f"{T_PULSE_NS + w + 0.1}n 0 ]",
            f"alter @vclr[pwl] = [ 0 $vhi {T_CLR_NS}n $vhi {T_CLR_NS + 0.1}n 0 ]",
-           f"tran {TMAX_NS}n {tstop:.1f}n",
+           f"tran {tmax:g}n {tstop:.1f}n",
            "rusage time"]
     for key, node in CAL_NODES.items():
         out += [f"meas tran cal_{rng}_{key} when v({node})=$vhalf rise=1",
@@ -300,14 +304,15 @@ def calibration_control(rng):
     return out
 
 
-def clear_deck(title, ranges, conversions, extra_saves=(), currents=()):
+def clear_deck(title, ranges, conversions, extra_saves=(), currents=(), tmax_ns=None, trtol=None):
     """A deck that calibrates each range in ranges, then runs each Conversion.  Returns (lines,
-    devices)."""
+    devices).  tmax_ns and trtol default to TMAX_NS and TRTOL."""
+    tmax = tmax_ns or TMAX_NS
     v = vdd()
     lines, devices = header(title, with_harness=False)
     saves = sorted({s for c in conversions for s in c.saves} | set(CAL_NODES.values())
                    | set(extra_saves), key=str.lower)
-    lines += core_lines() + [
+    lines += core_lines(trtol=trtol) + [
         "* RANGE and CLR from the bench, through kit cells (the capture logic is not in this deck)",
         "Vtin tin_src 0 PWL(0 0 1n 0)",
         "Vrange range_src 0 DC 0",
@@ -324,11 +329,11 @@ def clear_deck(title, ranges, conversions, extra_saves=(), currents=()):
         f"set vhalf = {v / 2}",
     ]
     for rng in ranges:
-        lines += calibration_control(rng)
+        lines += calibration_control(rng, tmax)
     for k, conv in enumerate(conversions):
         if conv.rng not in ranges:
             raise BenchError(f"{conv.name}: its range {conv.rng} is not calibrated in this deck")
-        lines += conversion_control(conv, k)
+        lines += conversion_control(conv, k, tmax)
     lines += ["rusage all", ".endc", ".end"]
     return lines, devices
 
@@ -412,7 +417,7 @@ def logic_deck(title, sim_dir, tin_ns, range_ns, reset_ns, tstop_ns, saves, wave
     lines += hlines + [
         "xcap " + " ".join(nets) + " guetra_capture_cosim",
         ".save " + " ".join(f"v({s})" for s in saves),
-        f".tran {TMAX_NS}n {tstop_ns:.1f}n",
+        f".tran {LOGIC_TMAX_NS:g}n {tstop_ns:.1f}n",
         ".control",
         "set num_threads=1",
         "run",
