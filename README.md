@@ -51,12 +51,12 @@ what is open, with reasons, is `signoff/pending`.
 | lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.886 | 3.669 | 4.375 | CI run | unmet at ss_cold and ff_hot |
 | dead_zone, ns (guetra_stage8) | at most 0.7 | 0.191 | 0.275 | 0.153 | CI run | met on the schematic; the stage is not drawn yet |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 2.13 | - | - | CI run | unmet |
-| completion, ns after TIN falls (127 LSB) | at most 300 | 6.047 | not run | not run | signoff sim, 8-device unit | met at tt (code 125, LSB 1.773 ns measured in the same run); an over-range 140-LSB input fails the bench as it must (-17.5 ns, OVR) |
-| power, uW (fine, 2 MS/s, 120.5 LSB) | at most 60 | 36.36 | - | - | signoff sim, 8-device unit | not measured: the split adds up, but the second conversion read OVR (its own LSB 11% short), so the bench fails its in-range check |
-| function_tt, burst code error in LSB | at most 2.0 | see pending | - | - | - | the LSB is 1.773 ns against the nominal 1 ns the row reads |
+| completion, ns after TIN falls (127 LSB) | at most 300 | 21.9 (bench fails: code 111) | not run | not run | by hand, 8-device unit, 0.25 ns step | unmet: a 127-LSB input reads 111 (LSB 1.225 ns measured in the same run); the 2 ns step's 6.0 ns and code 125 were a figure of the step |
+| power, uW (fine, 2 MS/s, 120.5 LSB) | at most 60 | 36.36 at a 2 ns step | - | - | signoff sim, 8-device unit | not measured at a converged step (docs/notes-bench.md 11) |
+| function_tt, burst code error in LSB | at most 2.0 | see pending | - | - | - | the fine LSB is 1.22 ns at tt against the nominal 1 ns the row reads |
 | function, burst failures | 0 | see pending | not run | not run | - | - |
-| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 39.1 (bench fails) | not run | not run | signoff sim, 8-device unit | unmet: under 64 LSB reads 127 with OVR, bits not settled at DONE (design notes) |
-| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 28.7 (bench fails) | not run | not run | signoff sim, 8-device unit | unmet: B1 not settled at DONE, fit gain 0.891 |
+| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | see docs/notes-bench.md | not run | not run | signoff sim, 8-device unit | the 2 ns step's 39.1 is not a figure of the circuit; rerun at 0.25 ns |
+| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 28.7 at a 2 ns step | not run | not run | signoff sim, 8-device unit | not a figure of the circuit (2 ns step); not rerun |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI run | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
