@@ -109,6 +109,8 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
     | 1 ns | 1.16405 | 103 | 26.512 | 157 |
     | 0.5 ns | 1.24064 | 111 | 18.504 | 207 |
     | 0.25 ns | 1.22496 | 111 | 21.883 | 279 |
+    | 2 ns, trtol 1 | 1.24069 | 109 | 22.470 | 371 |
+    | 0.1 ns | (stopped unfinished to free a slot) | | | |
 
     At 5 ns the bits were not settled at DONE.  The LSB moves by 45% between 2 ns and 0.25 ns and
     converges only below about 0.5 ns: ngspice's error control (trtol 7) takes long steps over the
@@ -116,3 +118,11 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
     figure above taken at 2 ns (notes 5, 7 to 10 and the runs' table) is a figure of the step, not of
     the circuit, and must be taken again at a step that has converged.  The unit helper's benches use
     0.02 to 0.1 ns.  The XSPICE (logic) decks run at trtol 1, which ngspice forces for 'A' devices.
+    Fix: clear decks run at 0.25 ns (GUETRA_TMAX_NS); the burst's logic deck at 2 ns with the trtol 1
+    that XSPICE forces, and its calibration with the same numerics (GUETRA_LOGIC_TMAX_NS, trtol 1),
+    so the LSB it sets its widths in is the one its own deck reads.  Whether 0.25 ns has fully
+    converged is not shown (0.5 and 0.25 ns differ by 1.3% in the LSB; the 0.1 ns run was not
+    finished).  The calibration pulse is now 250 nominal LSB (over range up to 1.9x nominal).
+    Also: the code of a 127-LSB input (111 at 0.25 ns) does not follow from the LSB the calibration
+    reads in the same process (1.225 ns): either the converter's codes are wrong or a conversion's
+    LSB differs from the calibration's; the code bench at 0.25 ns will tell which.
