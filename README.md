@@ -55,7 +55,7 @@ what is open, with reasons, is `signoff/pending`.
 | power, uW (fine, 2 MS/s, 120.5 LSB) | at most 60 | 36.36 at a 2 ns step | - | - | signoff sim, 8-device unit | not measured at a converged step (docs/notes-bench.md 11) |
 | function_tt, burst code error in LSB | at most 2.0 | see pending | - | - | - | the fine LSB is 1.22 ns at tt against the nominal 1 ns the row reads |
 | function, burst failures | 0 | see pending | not run | not run | - | - |
-| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | see docs/notes-bench.md | not run | not run | signoff sim, 8-device unit | the 2 ns step's 39.1 is not a figure of the circuit; rerun at 0.25 ns |
+| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 36.2 (fit gain 0.052: bench fails) | not run | not run | signoff sim, 8-device unit, 0.25 ns step | unmet: the codes are not monotonic in the width |
 | code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 28.7 at a 2 ns step | not run | not run | signoff sim, 8-device unit | not a figure of the circuit (2 ns step); not rerun |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI run | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |

@@ -126,3 +126,14 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
     Also: the code of a 127-LSB input (111 at 0.25 ns) does not follow from the LSB the calibration
     reads in the same process (1.225 ns): either the converter's codes are wrong or a conversion's
     LSB differs from the calibration's; the code bench at 0.25 ns will tell which.
+12. code_fine at tt at 0.25 ns (signoff sim): LSB 1.22496 ns; codes 60, 109, 123, 125, 95, 84, 94, 103
+    for 2.37, 17.61, 33.29, 47.83, 64.0, 79.47, 100.0, 118.71 LSB; every bit settled at DONE, no OVR;
+    fit_gain 0.0523, err_lsb 36.2: the converter does not convert (the codes are not monotonic in the
+    width).  The bench fails on the gain.  Cost: 943.6 s for the calibration and eight conversions
+    (about 100 s a conversion, 10,109 time points in the last run), 2.34 GB, 3153 devices.  The 2 ns
+    run's story of note 7 (the bit latch's 0.13 ns of setup) was read at a step that had not
+    converged and is not confirmed; the trig's bit timing should be looked at again at 0.25 ns or
+    less, beside the stages' residues.
+13. burst at tt at trtol 1 and 2 ns (shortened case list, eight conversions, one RANGE change): its
+    calibration read lsb_fine 1.24069 ns and lsb_coarse 3.94650 ns (ratio 3.18); see the report for
+    whether its transient finished within the 30 minutes.
