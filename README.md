@@ -52,7 +52,7 @@ what is open, with reasons, is `signoff/pending`.
 | dead_zone, ns (guetra_stage8) | at most 0.7 | 0.191 | 0.275 | 0.153 | CI run | met on the schematic; the stage is not drawn yet |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 2.13 | - | - | CI run | unmet |
 | completion, ns after TIN falls (127 LSB) | at most 300 | 21.9 (bench fails: code 111) | not run | not run | by hand, 8-device unit, 0.25 ns step | unmet: a 127-LSB input reads 111 (LSB 1.225 ns measured in the same run); the 2 ns step's 6.0 ns and code 125 were a figure of the step |
-| power, uW (fine, 2 MS/s, 120.5 LSB) | at most 60 | 36.36 at a 2 ns step | - | - | signoff sim, 8-device unit | not measured at a converged step (docs/notes-bench.md 11) |
+| power, uW (fine, 2 MS/s, 120.5 LSB) | at most 60 | 35.38 | - | - | signoff sim, 8-device unit, 0.25 ns step | met at tt (bias 4.00, stages 27.88, front 0.74, done 0.66, glue 0.31, IREF 1.80 uW; the split adds up) |
 | function_tt, burst code error in LSB | at most 2.0 | see pending | - | - | - | the fine LSB is 1.22 ns at tt against the nominal 1 ns the row reads |
 | function, burst failures | 0 | see pending | not run | not run | - | - |
 | code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 36.2 (fit gain 0.052: bench fails) | not run | not run | signoff sim, 8-device unit, 0.25 ns step | unmet: the codes are not monotonic in the width |

@@ -137,3 +137,7 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
 13. burst at tt at trtol 1 and 2 ns (shortened case list, eight conversions, one RANGE change): its
     calibration read lsb_fine 1.24069 ns and lsb_coarse 3.94650 ns (ratio 3.18); see the report for
     whether its transient finished within the 30 minutes.
+14. power at tt at 0.25 ns (signoff sim): p_uw 35.377 (iref 1.800, bias 4.002, front 0.735, stages
+    27.875, done 0.655, glue 0.310; the parts add up to the total), codes 110 and 108 for 120.5 LSB
+    (no OVR); each conversion's own LSB 1.22118 and 1.16517 ns: the second, 500 ns after the first,
+    is 4.6% short (note 8's effect, smaller at a converged step).  456.7 s, 2.34 GB, 3153 devices.
