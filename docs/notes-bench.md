@@ -135,8 +135,10 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
     converged and is not confirmed; the trig's bit timing should be looked at again at 0.25 ns or
     less, beside the stages' residues.
 13. burst at tt at trtol 1 and 2 ns (shortened case list, eight conversions, one RANGE change): its
-    calibration read lsb_fine 1.24069 ns and lsb_coarse 3.94650 ns (ratio 3.18); see the report for
-    whether its transient finished within the 30 minutes.
+    calibration read lsb_fine 1.24069 ns and lsb_coarse 3.94650 ns (ratio 3.18); its transient (11.8 us,
+    2 ns, trtol 1) had not finished when signoff stopped the bench at 30 minutes (about 23 minutes of
+    transient after the calibration).  The burst needs a cheaper run: fewer RANGE changes (each
+    costs the 3 us settle hold), or the row's bench split in two.
 14. power at tt at 0.25 ns (signoff sim): p_uw 35.377 (iref 1.800, bias 4.002, front 0.735, stages
     27.875, done 0.655, glue 0.310; the parts add up to the total), codes 110 and 108 for 120.5 LSB
     (no OVR); each conversion's own LSB 1.22118 and 1.16517 ns: the second, 500 ns after the first,
