@@ -34,7 +34,8 @@ Using Time-Domain Subtraction", Sections II and III.
 Blocks, one subcircuit a file in `spice/`: `guetra_bias`, `guetra_unit`, `guetra_chainW` and
 `guetra_lineW` (W = 1 to 64), `guetra_resgen`, `guetra_trig`, `guetra_stageW`, `guetra_front`,
 `guetra_done`, `guetra_core`. The capture logic is `rtl/guetra_capture.sv`. Benches are in
-`benches/` (plain ngspice decks, and `converter.py` for the whole-converter runs), test inputs in
+`benches/` (plain ngspice decks; `guetra_deck.py` writes the whole-converter decks, and one short
+script a bench runs them: `completion.py`, `power.py`, `burst.py`, `code.py`), test inputs in
 `tests/cases/`, design notes in `docs/design-notes.md`, the project's review table in
 `docs/review.md`.
 
@@ -42,7 +43,7 @@ Blocks, one subcircuit a file in `spice/`: `guetra_bias`, `guetra_unit`, `guetra
 
 All figures below are from the schematic (no block is drawn yet; nothing is from an extracted layout
 or the model). "CI run" is `signoff run -j 4 signoff/guetra.toml` from `make test` in a clean clone
-(`.ci/run`, 56 minutes on 8 cores); "make codes" is the target that runs the code-error benches outside CI. The list of
+(`.ci/run`, 56 minutes on 8 cores). The list of
 what is open, with reasons, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
@@ -50,12 +51,12 @@ what is open, with reasons, is `signoff/pending`.
 | lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.886 | 3.669 | 4.375 | CI run | unmet at ss_cold and ff_hot |
 | dead_zone, ns (guetra_stage8) | at most 0.7 | 0.191 | 0.275 | 0.153 | CI run | met on the schematic; the stage is not drawn yet |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 2.13 | - | - | CI run | unmet |
-| completion, ns after TIN falls (127 LSB) | at most 300 | 6.66 | -3.24 | -0.19 | CI run | met by signoff; at ss_cold and ff_hot DONE came before TIN fell, the input being over range there (design notes, whole converter 4) |
-| power, uW (fine, 2 MS/s, 126.5 and 0.5 LSB) | at most 60 | not measured | - | - | CI run | the split's currents were not saved; mended, a rerun at tt hit the bench's 25-minute limit |
-| function_tt, burst code error in LSB | at most 2.0 | timed out | - | - | CI run | not measured: the burst took over 25 minutes of ngspice |
-| function, burst failures | 0 | timed out | timed out | timed out | CI run | not measured |
-| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | not run | not run | not run | make codes | bench outside CI, not run yet |
-| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | not run | not run | not run | make codes | bench outside CI, not run yet |
+| completion, ns after TIN falls (127 LSB) | at most 300 | 21.9 (bench fails: code 111) | not run | not run | by hand, 8-device unit, 0.25 ns step | unmet: a 127-LSB input reads 111 (LSB 1.225 ns measured in the same run); the 2 ns step's 6.0 ns and code 125 were a figure of the step |
+| power, uW (fine, 2 MS/s, 120.5 LSB) | at most 60 | 35.38 | - | - | signoff sim, 8-device unit, 0.25 ns step | met at tt (bias 4.00, stages 27.88, front 0.74, done 0.66, glue 0.31, IREF 1.80 uW; the split adds up) |
+| function_tt, burst code error in LSB | at most 2.0 | see pending | - | - | - | the fine LSB is 1.22 ns at tt against the nominal 1 ns the row reads |
+| function, burst failures | 0 | see pending | not run | not run | - | - |
+| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 36.2 (fit gain 0.052: bench fails) | not run | not run | signoff sim, 8-device unit, 0.25 ns step | unmet: the codes are not monotonic in the width |
+| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 28.7 at a 2 ns step | not run | not run | signoff sim, 8-device unit | not a figure of the circuit (2 ns step); not rerun |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI run | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
