@@ -1,34 +1,41 @@
 * guetra_bias: starving bias (vbn) and the units' cascode gate bias (vbp), from IREF = 1 uA (from outside).
 * IREF's node is vbn, the gate of the reference array: four identical fingers of 0.45/1.8 (the unit
-* starver's finger), 1 on fine (rng=0), 4 on coarse (rng=1), so every unit starver (3 such fingers)
-* carries 3 uA on fine and 0.75 uA on coarse: 4.00x by identical fingers, no trim by width (V7).
-* A cascode (gate vbp, finger 0.45/0.5 as the unit's cascode) holds the fingers' common drain d near the
-* units' starver drains, so the mirror ratio does not move with RANGE (R4). IREF's diode carries 1 uA
-* in both ranges. Finger switches are series NMOS in the drains (no DC across them), so every finger's
-* gate load stays on vbn in both ranges. In a layout the four fingers are common-centroid (V8).
-* vbp: a replica of the switched array (1 uA in both ranges) feeds a PMOS mirror into a long diode.
-* Static: 1 (IREF) + 1 (replica) + 1 (vbp diode) = 3 uA.
+* starver's device), 1 on fine (rng=0), 4 on coarse (rng=1), so every unit starver (3 such devices) carries
+* 3 uA on fine and 0.75 uA on coarse: 4.00x by identical fingers, no trim by width (V7). IREF's diode carries
+* 1 uA in both ranges (R4). In a layout the four fingers are common-centroid (V8).
+* Each finger has its own cascode (0.45/0.5, gate vbp), the unit cascode's finger at the same current a
+* finger, so each reference finger's drain sits where a unit starver's drain sits, in both ranges. Fingers
+* 2..4 are switched in by series NMOS above their cascodes (no DC across the switches).
+* vbp, the units' cascode gate (carried on the vbp port): a replica of 2 fixed fingers plus 1 finger switched
+* in on coarse (2 uA fine, 0.75 uA coarse) through a PMOS mirror into a long NMOS diode. vbp falls on coarse
+* by less than the unit cascode's VGS does, so the starver's drain sits at about 0.40 V fine and 0.2-0.3 V
+* coarse at tt: the lower drain on coarse takes less charge from a at the switch's charge-sharing step,
+* which makes up for the sense gate's trip point lying higher on coarse's slower ramp (design notes).
+* Static: 1 (IREF) + 2 (replica) + 2 (vbp diode) = 5 uA fine, 2.5 uA coarse.
 .subckt guetra_bias IREF rng vbn vbp VDD VSS
 * ---- reference array ----
-XMC IREF vbp d VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XF1 d vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XMC1 IREF vbp d1 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XF1 d1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XS2 IREF rng c2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC2 c2 vbp d2 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF2 d2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XS2 d2 rng d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3 IREF rng c3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC3 c3 vbp d3 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF3 d3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XS3 d3 rng d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4 IREF rng c4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMC4 c4 vbp d4 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF4 d4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XS4 d4 rng d VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* IREF's node is vbn
+* vbn is IREF's node through an always-on NMOS (a few kohm, no DC)
 XRN IREF VDD vbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- vbp: replica array (1 uA in both ranges) into a PMOS mirror, then a long NMOS diode ----
+* ---- vbp: replica fingers (two fixed, one switched in on coarse) into a PMOS mirror (1:1), then a long
+* NMOS diode: vbp about 1.19 V fine at tt ----
 XR1 pg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XR1B pg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XR2 r2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XT2 r2 rng pg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR3 r3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XT3 r3 rng pg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XR4 r4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XT4 r4 rng pg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPM vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMV vbp vbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* PMOS mirror 1:1, 2/1 (long for a quiet, matched copy)
+XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPM vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* long diode (0.9/16, strong inversion): vbp = its VGS at 2 uA fine, 0.75 uA coarse
+XMV vbp vbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=16 ad=0.261 as=0.261 pd=2.38 ps=2.38
 .ends guetra_bias
