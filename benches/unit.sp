@@ -4,7 +4,7 @@ guetra unit delay, fine and coarse, on units with real neighbours (middle of an 
 * window_*_v: on unit 3's starved node a, from a's level 0.1 ns (fine) or 0.4 ns (coarse) after its in
 * crosses VDD/2 (after the switch's charge-sharing step) to a's level when its out crosses VDD/2 (the trip).
 * istarve_*_ua: a bench-only copy of a unit's starver and cascode (gate vbn, vbp) with its drain at VDD/2.
-* unit_devices: device instances in spice/guetra_unit.spice (lines starting with X).
+* unit_devices: kit device instances in spice/guetra_unit.spice (lines naming a sky130_fd_pr device).
 .option num_threads=1 klu
 .include spice/guetra_chain1.spice
 .include spice/guetra_chain2.spice
@@ -84,6 +84,7 @@ echo "trip_coarse_v = $&act"
 echo "istarve_fine_ua = $&isf"
 echo "istarve_coarse_ua = $&isc"
 echo "istarve_ratio = $&irt"
-shell awk '/^X/ {n++} END {print "unit_devices = " n}' $ROOT/spice/guetra_unit.spice
+set nd = `grep -c sky130_fd_pr__ $ROOT/spice/guetra_unit.spice`
+echo "unit_devices = $nd"
 .endc
 .end

@@ -1,0 +1,69 @@
+line_kick: the 32-unit line alone, then beside a running 64-unit line, both on one guetra_bias (V3)
+* Two copies of the same circuit, each with its own guetra_bias (IREF = 1 uA, fine) carrying a guetra_line32,
+* a guetra_line64 and the rest of the converter's load on vbn and vbp (37 of its 134 units: their starvers'
+* and cascodes' gates, idle, as one kit device each with nf fingers of the unit's finger width), so each bias
+* sees the converter's load. In copy A the 64-unit line stays idle; in copy B its input rises 10 ns before
+* the 32-unit line's, so it runs through the whole of the 32-unit line's run.
+* Delay of the 32-unit line: from its chain input (after the dummy driver, c0) to its out, at VDD/2.
+* Figures: delay32_alone_ns, delay32_beside_ns, kick_pct = 100 (beside - alone) / alone (V3: |kick_pct| <= 0.3).
+.option num_threads=1 klu
+.include spice/guetra_chain1.spice
+.include spice/guetra_chain2.spice
+.include spice/guetra_chain4.spice
+.include spice/guetra_chain8.spice
+.include spice/guetra_chain16.spice
+.include spice/guetra_chain32.spice
+.include spice/guetra_chain64.spice
+.include spice/guetra_line32.spice
+.include spice/guetra_line64.spice
+VDD VDD 0 {vdd}
+VSS VSS 0 0
+VRF rng 0 0
+VCLR clrs 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
+* the 32-unit line's input at 40 ns; the 64-unit line's (copy B only) at 30 ns
+VIN ins 0 PWL(0 0 40n 0 40.1n {vdd})
+VIN64 ins64 0 PWL(0 0 30n 0 30.1n {vdd})
+XBC clrs VSS VSS VDD VDD clr sky130_fd_sc_hd__buf_4
+XB1 ins VSS VSS VDD VDD inb sky130_fd_sc_hd__inv_1
+XB2 inb VSS VSS VDD VDD in sky130_fd_sc_hd__inv_2
+XB3 ins64 VSS VSS VDD VDD inb64 sky130_fd_sc_hd__inv_1
+XB4 inb64 VSS VSS VDD VDD in64 sky130_fd_sc_hd__inv_2
+Cw1 clr 0 4f
+Cw2 in 0 2f
+Cw3 in64 0 2f
+* copy A: the 64-unit line idle (input held low)
+I1 VDD irefa 1u
+XBA irefa rng vbna vbpa VDD VSS guetra_bias
+XA32 in outa clr vbna vbpa VDD VSS guetra_line32
+XA64 VSS oa64 clr vbna vbpa VDD VSS guetra_line64
+XLNA VSS vbna VSS VSS sky130_fd_pr__nfet_01v8 w=49.95 l=1.8 nf=111 ad=14.5 as=14.5 pd=130 ps=130
+XLKA VDD vbpa mka VSS sky130_fd_pr__nfet_01v8 w=49.95 l=0.5 nf=111 ad=14.5 as=14.5 pd=130 ps=130
+* copy B: the 64-unit line running
+I2 VDD irefb 1u
+XBB irefb rng vbnb vbpb VDD VSS guetra_bias
+XB32 in outb clr vbnb vbpb VDD VSS guetra_line32
+XB64 in64 ob64 clr vbnb vbpb VDD VSS guetra_line64
+XLNB VSS vbnb VSS VSS sky130_fd_pr__nfet_01v8 w=49.95 l=1.8 nf=111 ad=14.5 as=14.5 pd=130 ps=130
+XLKB VDD vbpb mkb VSS sky130_fd_pr__nfet_01v8 w=49.95 l=0.5 nf=111 ad=14.5 as=14.5 pd=130 ps=130
+.save v(VDD) v(xa32.c0) v(outa) v(xb32.c0) v(outb) v(in64) v(ob64) v(vbna) v(vbnb)
+.control
+set num_threads=1
+tran 0.1n 110n
+meas tran vdv find v(VDD) at=25n
+let vh = vdv/2
+meas tran ta0 when v(xa32.c0)=vh rise=1
+meas tran ta1 when v(outa)=vh rise=1
+meas tran tb0 when v(xb32.c0)=vh rise=1
+meas tran tb1 when v(outb)=vh rise=1
+meas tran t64 when v(ob64)=vh rise=1
+* the 64-unit line must still be running when the 32-unit line ends
+let late = (t64-tb1)*1e9
+let da = (ta1-ta0)*1e9
+let db = (tb1-tb0)*1e9
+let kp = 100*(db-da)/da
+echo "delay32_alone_ns = $&da"
+echo "delay32_beside_ns = $&db"
+echo "kick_pct = $&kp"
+echo "line64_after_ns = $&late"
+.endc
+.end
