@@ -45,10 +45,10 @@ XB32 in outb clr vbnb vbpb VDD VSS guetra_line32
 XB64 in64 ob64 clr vbnb vbpb VDD VSS guetra_line64
 XLNB VSS vbnb VSS VSS sky130_fd_pr__nfet_01v8 w=49.95 l=1.8 nf=111 ad=14.5 as=14.5 pd=130 ps=130
 XLKB VDD vbpb mkb VSS sky130_fd_pr__nfet_01v8 w=49.95 l=0.5 nf=111 ad=14.5 as=14.5 pd=130 ps=130
-.save v(VDD) v(xa32.c0) v(outa) v(xb32.c0) v(outb) v(in64) v(ob64) v(vbna) v(vbnb)
+.save v(VDD) v(xa32.c0) v(outa) v(xb32.c0) v(outb) v(in64) v(ob64) v(vbna) v(vbnb) v(vbpa) v(vbpb)
 .control
 set num_threads=1
-tran 0.1n 110n
+tran 0.1n 130n
 meas tran vdv find v(VDD) at=25n
 let vh = vdv/2
 meas tran ta0 when v(xa32.c0)=vh rise=1
@@ -61,6 +61,16 @@ let late = (t64-tb1)*1e9
 let da = (ta1-ta0)*1e9
 let db = (tb1-tb0)*1e9
 let kp = 100*(db-da)/da
+* how far vbn and vbp of copy B move from copy A's while the 32-unit line runs (diagnostics)
+let dvn = v(vbnb)-v(vbna)
+let dvp = v(vbpb)-v(vbpa)
+meas tran dvnmax max dvn from=40n to=tb1
+meas tran dvnmin min dvn from=40n to=tb1
+meas tran dvpmin min dvp from=40n to=tb1
+let dvnm = 1000*max(abs(dvnmax), abs(dvnmin))
+let dvpm = 1000*dvpmin
+echo "vbn_shift_mv = $&dvnm"
+echo "vbp_shift_mv = $&dvpm"
 echo "delay32_alone_ns = $&da"
 echo "delay32_beside_ns = $&db"
 echo "kick_pct = $&kp"

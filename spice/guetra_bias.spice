@@ -38,4 +38,8 @@ XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.5
 XPM vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * long diode (0.9/16, strong inversion): vbp = its VGS at 2 uA fine, 0.75 uA coarse
 XMV vbp vbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=16 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* vbp decoupling (kit MOS capacitor, about 3 pF): a fired unit's cascode sits with its source and drain at 0 V
+* and takes about 3.7 fC of channel charge from vbp until the clear; without it a running 64-unit line pulled
+* vbp down and slowed a 32-unit line beside it by 27%
+XCP VSS vbp VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
 .ends guetra_bias

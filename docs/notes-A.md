@@ -1,0 +1,45 @@
+# Notes: unit, bias and lines (guetra_unit, guetra_bias, lines)
+
+Design failures met while rebuilding the unit to 10 devices and the bias to identical fingers. Figures are
+schematic runs at the corner named: `signoff sim` where the bench is in `signoff/guetra.toml`, otherwise
+plain ngspice runs of scratch decks in build/scratch (not committed) with the same kit header.
+
+1. **Charge sharing swallowed the window.** Unit delay 0.135 ns (not starved) with the switch on the node
+   side of the cascode (a - switch - m - cascode - s - starver). Idle, m and s sat at 0 V; m's and s's
+   capacitance (an nf=3 cascode and an nf=3 starver, about as large as a's) took a below the trip point at
+   the switch's step. Fix: cascode on the node side, switch below it (a - cascode - m - switch - s -
+   starver). Idle, the cascode keeps a apart from m and s, and m precharges to about vbp - Vt.
+2. **Starver in triode on fine.** With vbp 0.94 V the starver's drain sat at 0.12 V (fine): ratio 2.07.
+   Fix: a longer vbp diode (vbp about 1.19 V fine at tt) and a three-finger cascode at the bias cascode's
+   current a finger.
+3. **Reference fingers in triode on coarse.** One bias cascode carried IREF (1 uA) in both ranges while the
+   unit cascode's current fell 4x, so on coarse the fingers' drain fell to 0.09 V (triode) when vbp followed
+   the range. Fix: one cascode per reference finger (each at the unit cascode finger's current), switches
+   above the cascodes.
+4. **Mirror 3.81x at ss_cold, 4.13x at ff_hot, 4.00x at tt (one nf=3 starver against single-finger
+   reference devices).** The kit scales a device's corner threshold shift by (0.035*7/w + 0.965) of its
+   total width w, so a 1.35 um nf=3 device and a 0.45 um finger shift differently off tt. Fix: the starver
+   is three separate 0.45/1.8 devices, identical to the reference fingers: 3.99-4.00x at tt, ss_cold and
+   ff_hot (probe at VDD/2). This is why the unit has 10 instances, not 8.
+5. **Delay ratio against current ratio: the sense gate's trip point moves with the slope.** With the current
+   ratio at 4.00, out = NOR(a, clr) crosses VDD/2 at a = 0.74 V on fine and 0.83 V on coarse at tt (0.44 and
+   0.59 V at ss_cold): the gate's output needs a time to swing, over which a fine ramp moves further. On its
+   own this makes coarse short (ratio below 4). A plain inverter with an lvt clr pull-up on a did not
+   sharpen it at ss_cold and leaked into a at ff_hot (coarse not finished in 40 ns); reverted. A feedback
+   NMOS (a pulled down by out) did not change the tt ratio (4.26 against 4.26, stiff bias).
+6. **Sharing charge depends on the starver's drain level.** The charge that m and s take from a at the
+   switch's step is C(m,s) x V(s); C(m,s) is about a's own capacitance. With vbp fixed the coarse drain sat
+   higher (less cascode VGS) and the ratio fell to 3.40 (stiff bias, tt); with vbp following the range 4x
+   it rose to 4.26; replica 2x: 3.86. Chosen: replica of 2 fixed fingers plus 1 switched in on coarse
+   (2.67x): 3.99 at tt, 3.72 at ss_cold, 4.38 at ff_hot (stiff bias, 8-unit line). The corner spread comes
+   from item 5 (the trip shift is largest at ss_cold). Open.
+7. **Kicks on vbn: the starver's channel charge.** An idle starver is in triode (drain at 0 V); a running
+   one is saturated, with a third less channel charge, which goes onto vbn. Per running unit that is about
+   2/(3N) of the current with N units on vbn, whatever the sizes (the charge and the gm both follow the
+   overdrive): 21 mV on a bias loaded by one 8-unit line (20% of the current), about 0.5% a running unit
+   with the converter's 134 units. The cascode removes only the drain-swing part. More decoupling would cut
+   it but the bias already takes 2.1-2.3 us to settle after power-up with the converter's load (no decap):
+   the two targets pull against each other with IREF = 1 uA. Open.
+8. **A bench's bias load sets its LSB.** The unit and lsb_ratio benches gave each bias one 8-unit line, so
+   their kicks were 13x the converter's: ratio 4.63 (unit bench) against 4.26 with the biases held stiff.
+   lsb_ratio now loads each bias with the rest of the converter's starver and cascode gates (V4).
