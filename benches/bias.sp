@@ -4,7 +4,8 @@ guetra bias: power-up and RANGE-change settling of vbn/vbp with about 140 units 
 * cascode (vbp) and starver (vbn) in series, drain at VDD/2. A unit's delay goes as 1/I, so settled =
 * |I/I_final - 1| < 0.5% (the probe carries both vbn's and vbp's settling).
 * Times: power-up at 0 (fine), RANGE 0->1 at 3 us (coarse), 1->0 at 6 us (fine). settle_fine_ns is the worse of
-* power-up and the return to fine; each is measured from its own event.
+* power-up and the return to fine; each is measured from its own event, against the settled value before
+* the next event (power-up against the final fine value at 8.95 us).
 .option num_threads=1 klu
 .include spice/guetra_chain1.spice
 .include spice/guetra_chain2.spice
@@ -43,7 +44,7 @@ let in = -i(vpn)
 meas tran inf1 find in at=2.95u
 meas tran inc find in at=5.95u
 meas tran inf2 find in at=8.95u
-let en1 = abs(in/inf1-1)
+let en1 = abs(in/inf2-1)
 let en2 = abs(in/inc-1)
 let en3 = abs(in/inf2-1)
 meas tran tn1 when en1=0.005 cross=last from=20n to=2.99u

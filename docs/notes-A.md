@@ -43,3 +43,15 @@ plain ngspice runs of scratch decks in build/scratch (not committed) with the sa
 8. **A bench's bias load sets its LSB.** The unit and lsb_ratio benches gave each bias one 8-unit line, so
    their kicks were 13x the converter's: ratio 4.63 (unit bench) against 4.26 with the biases held stiff.
    lsb_ratio now loads each bias with the rest of the converter's starver and cascode gates (V4).
+9. **A fired unit's cascode kicked vbp for the whole conversion (line_kick +27%).** Idle, the cascode's
+   source m floats up to about vbp - Vt and its channel is nearly empty; once the unit has fired, a, m and s
+   sit at 0 V until the clear and the cascode (gate at vbp) is fully inverted: about 3.7 fC of channel
+   charge a unit (nf=3, 1.35/0.5), taken from vbp. Each fired unit adds to it, so a running 64-unit line
+   pulled vbp down and slowed a 32-unit line beside it by 27% (tt, no vbp decoupling). A kit MOS capacitor
+   on vbp (about 3 pF) cut it to +1.4% (vbp -38 mV, vbn +2 mV). Still over the 0.3% target. A single
+   0.42/0.15 cascode takes a tenth of the charge (vbp -10 mV, -1.0% with 1.9 pF) but changes the unit's
+   sharing and delay (0.60 ns, ratio 4.56 on a stiff bias), so it was not taken in this cut. Open.
+10. **Switch above the cascode (a - switch - m - cascode - s - starvers).** This keeps the idle and the fired
+   cascode alike (m and s at 0 V in both), so no lasting vbp kick, but a's window collapsed (0.29 V fine,
+   unit 0.20 ns): m follows a and s charges from 0 V through the inverted cascode, all from a's charge.
+   Reverted.
