@@ -6,12 +6,12 @@
 * Each finger has its own cascode (0.45/0.5, gate vbp), the unit cascode's finger at the same current a
 * finger, so each reference finger's drain sits where a unit starver's drain sits, in both ranges. Fingers
 * 2..4 are switched in by series NMOS above their cascodes (no DC across the switches).
-* vbp, the units' cascode gate (carried on the vbp port): a replica of 2 fixed fingers plus 1 finger switched
-* in on coarse (2 uA fine, 0.75 uA coarse) through a PMOS mirror into a long NMOS diode. vbp falls on coarse
-* by less than the unit cascode's VGS does, so the starver's drain sits at about 0.40 V fine and 0.2-0.3 V
-* coarse at tt: the lower drain on coarse takes less charge from a at the switch's charge-sharing step,
-* which makes up for the sense gate's trip point lying higher on coarse's slower ramp (design notes).
-* Static: 1 (IREF) + 2 (replica) + 2 (vbp diode) = 5 uA fine, 2.5 uA coarse.
+* vbp, the units' cascode gate (carried on the vbp port): one replica finger (1 uA fine, 0.25 uA coarse, the
+* current of a unit cascode finger) through a PMOS mirror into a long NMOS diode, so vbp follows the range.
+* The starver's drain sits at about 0.31 V fine and 0.18 V coarse at tt: the lower drain on coarse takes less
+* charge from a at the switch's charge-sharing step, which makes up for the sense gate's trip point lying
+* higher on coarse's slower ramp (design notes).
+* Static: 1 (IREF) + 1 (replica) + 1 (vbp diode) = 3 uA fine, 1.5 uA coarse.
 .subckt guetra_bias IREF rng vbn vbp VDD VSS
 * ---- reference array ----
 XMC1 IREF vbp d1 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
@@ -27,17 +27,14 @@ XMC4 c4 vbp d4 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1
 XF4 d4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 * vbn is IREF's node through an always-on NMOS (a few kohm, no DC)
 XRN IREF VDD vbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- vbp: replica fingers (two fixed, one switched in on coarse) into a PMOS mirror (1:1), then a long
-* NMOS diode: vbp about 1.19 V fine at tt ----
+* ---- vbp: one replica finger into a PMOS mirror (1:1), then a long NMOS diode: vbp about 1.19 V fine,
+* 0.87 V coarse at tt ----
 XR1 pg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XR1B pg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XR2 r2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XT2 r2 rng pg VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * PMOS mirror 1:1, 2/1 (long for a quiet, matched copy)
-XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPM vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* long diode (0.9/16, strong inversion): vbp = its VGS at 2 uA fine, 0.75 uA coarse
-XMV vbp vbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.9 l=16 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XPM vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* long diode (0.42/16, strong inversion): vbp = its VGS at 1 uA fine, 0.25 uA coarse
+XMV vbp vbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * vbp decoupling (kit MOS capacitor, about 3 pF): a fired unit's cascode sits with its source and drain at 0 V
 * and takes about 3.7 fC of channel charge from vbp until the clear; without it a running 64-unit line pulled
 * vbp down and slowed a 32-unit line beside it by 27%
