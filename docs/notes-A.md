@@ -55,3 +55,30 @@ plain ngspice runs of scratch decks in build/scratch (not committed) with the sa
    cascode alike (m and s at 0 V in both), so no lasting vbp kick, but a's window collapsed (0.29 V fine,
    unit 0.20 ns): m follows a and s charges from 0 V through the inverted cascode, all from a's charge.
    Reverted.
+11. **line_match read +-1 LSB in some samples from the time step alone.** With `tran 1n 260n` ngspice
+   stepped 1-5 ns between the lines' edges and `meas ... when` interpolated across them: 30 samples gave
+   sigma 0.49 LSB, with samples at -0.97 and +0.96 LSB and every unit of a 64-unit line reading 1.00 ns.
+   Rerun of one such sample with the step held to 0.1 ns: unit delays 0.83-1.09 ns. Fix: the bench holds
+   the step to 0.1 ns.
+12. **Units slow down along a conversion (vbp droop, the fired cascodes of item 9).** In that rerun
+   (line_match, one bias, about 140 units, 3 pF on vbp) vbp fell from 1.148 V to 1.040 V between 29 ns and
+   90 ns as units fired, and the 64-unit line's units went from about 0.85 ns at its start to about 1.0 ns at
+   its end. The unit's delay depends on vbp through the starver's drain level and m's precharge (the
+   sharing charge of item 6). This moves every weight with what has fired before it. Open, and the first
+   thing to fix: the cascode must sit in the same state idle and fired (or take its gate charge from a
+   stiff node), or the unit must lose its dependence on vbp.
+13. **A cascode of 0.42/0.15 with a MOS capacitor on a and a 3-device NOR (9 + 1 devices).** It takes a
+   tenth of the fired charge, but read 4.16 (tt), 3.99 (ss_cold), 4.90 (ff_hot) on a stiff bias, fine 1.28 ns.
+   Not taken; the ff_hot coarse delay (6.3 ns) is not understood yet.
+14. **Ratio spread over the corners set by the restore PMOS.** With the restore PMOS at L=0.35 the ratio on a
+   stiff bias read 3.72 (ss_cold), 3.99 (tt), 4.38 (ff_hot); at L=1 (same replica) 3.57, 3.75, 3.83, and with
+   vbp following the range 4x (one replica finger) 3.75, 3.96, 3.98. Its channel charge, left on a as in
+   rises, lifts a's start (windows 1.2-1.6 V); why that evens out the corners is not yet understood. Taken
+   (L=1, one replica finger): lsb_ratio 4.004 (tt), 3.778 (ss_cold, under 3.80), 4.022 (ff_hot), but the
+   fine LSB rose to 1.23 ns at tt (target 1.00): a's capacitance or the window still has to come down.
+15. **line_match with the time step held (design of items 1-12, restore PMOS L=0.35, 2.67x replica).**
+   30 samples at tt: sigma 0.53 LSB (limit 0.5, target 0.35), msb_minus_rest -2.24..-0.28 LSB, lsb_ns
+   0.89..1.15 ns, sigma 0.060 ns (about 6%, target 5%). The earlier 0.49 LSB and 1% were time-step
+   artefacts. Besides the reference finger (0.81 um2), the delay's dependence on vbp (items 6, 12) makes the
+   vbp generator's mismatch (replica finger, PMOS mirror, long diode) an LSB error. Not rerun on the final
+   design.
