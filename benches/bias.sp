@@ -53,16 +53,31 @@ meas tran tn3 when en3=0.005 cross=last from=6u to=8.99u
 meas tran vpin find v(iref) at=8.95u
 meas tran ib avg i(vddb) from=8.5u to=8.95u
 meas tran ibc avg i(vddb) from=5.5u to=5.95u
+* each settling time counts only if the probe is inside the band at the end of its window (a last crossing
+* on the way out of the band is no settling); otherwise the figure is not printed, which fails the run
+meas tran e1end find en1 at=2.95u
+meas tran e2end find en2 at=5.95u
+meas tran e3end find en3 at=8.95u
 let spu = (tn1-10n)*1e9
 let sbf = (tn3-6u)*1e9
 let sc = (tn2-3u)*1e9
-let sf = max(spu, sbf)
 let st = max(-ib, -ibc)*1e6
+let e1p = 100*e1end
 echo "iref_pin_v = $&vpin"
 echo "static_ua = $&st"
-echo "settle_powerup_ns = $&spu"
-echo "settle_to_fine_ns = $&sbf"
-echo "settle_to_coarse_ns = $&sc"
-echo "settle_fine_ns = $&sf"
+echo "powerup_error_at_2950ns_pct = $&e1p"
+if e1end < 0.005
+  echo "settle_powerup_ns = $&spu"
+end
+if e3end < 0.005
+  echo "settle_to_fine_ns = $&sbf"
+end
+if e2end < 0.005
+  echo "settle_to_coarse_ns = $&sc"
+end
+if (e1end < 0.005) & (e3end < 0.005)
+  let sf = max(spu, sbf)
+  echo "settle_fine_ns = $&sf"
+end
 .endc
 .end

@@ -82,3 +82,10 @@ plain ngspice runs of scratch decks in build/scratch (not committed) with the sa
    artefacts. Besides the reference finger (0.81 um2), the delay's dependence on vbp (items 6, 12) makes the
    vbp generator's mismatch (replica finger, PMOS mirror, long diode) an LSB error. Not rerun on the final
    design.
+16. **The bias bench read a power-up settling that had not happened.** `cross=last` found the last crossing of
+   the 0.5% band, which at ss_cold was on the way out of it (1.92 us): the probe was still 3.5% high at
+   2.95 us, against the final value. Two causes: the power-up figure was taken against the value at 2.95 us
+   (itself unsettled), and nothing checked that the probe was inside the band at the window's end. Fix: the
+   final fine value is the reference, the bench prints the error at 2.95 us, and a settling time is printed
+   only when the probe ends inside the band (else the figure is missing and the run fails). The slow part is
+   vbp: 3 pF charged from a 1 uA mirror (about 3.6 us of slewing alone).
