@@ -10,10 +10,11 @@
 * the starver's drain near the bias fingers' drain while a falls, so the drain does not swing with a (V3).
 * clr (active high) forces out low; the next unit's in falls with it and restores its a.
 .subckt guetra_unit in out clr vbn vbp VDD VSS
-* restore and keeper of a while in is low. L=1: its off-leakage at 125 C stays far below the coarse current,
-* and its channel charge, left on a as in rises, lifts a's start by the same charge in both ranges; with
-* L=0.35 the delay ratio spread 3.72-4.38 over the corners (stiff bias), with L=1 3.75-3.98 (design notes)
-XMP a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* restore and keeper of a while in is low. L=0.75: its off-leakage at 125 C stays far below the coarse current,
+* and its channel charge, left on a as in rises, lifts a's start by the same charge in both ranges; the delay
+* ratio's spread over the corners follows this L (lsb_ratio: L=0.35 3.73-4.31, L=0.75 3.83-4.15, L=1
+* 3.78-4.02 with a 1.23 ns LSB; design notes)
+XMP a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cascode, three fingers of 0.45/0.5 (the bias's cascode finger, at the same current a finger): idle, it
 * holds m near vbp - Vt and keeps a apart from m and s
 XMK a vbp m VSS sky130_fd_pr__nfet_01v8 w=1.35 l=0.5 nf=3 ad=0.2 as=0.2 pd=2.5 ps=2.5
