@@ -12,7 +12,7 @@
 .subckt guetra_unit in out clr vbn vbp VDD VSS
 * restore and keeper of a while in is low. L=0.75: its off-leakage at 125 C stays far below the coarse current,
 * and its channel charge, left on a as in rises, lifts a's start by the same charge in both ranges; the delay
-* ratio's spread over the corners follows this L (lsb_ratio: L=0.35 3.73-4.31, L=0.75 3.83-4.15, L=1
+* ratio's spread over the corners follows this L (lsb_ratio: L=0.35 3.73-4.31 with the earlier replica, L=0.75 3.83-4.15, L=1
 * 3.78-4.02 with a 1.23 ns LSB; design notes)
 XMP a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cascode, three fingers of 0.45/0.5 (the bias's cascode finger, at the same current a finger): idle, it

@@ -89,3 +89,7 @@ plain ngspice runs of scratch decks in build/scratch (not committed) with the sa
    final fine value is the reference, the bench prints the error at 2.95 us, and a settling time is printed
    only when the probe ends inside the band (else the figure is missing and the run fails). The slow part is
    vbp: 3 pF charged from a 1 uA mirror (about 3.6 us of slewing alone).
+17. **Final restore PMOS length.** lsb_ratio (each bias loaded as in the converter) with one replica finger:
+   L=1: 4.004 / 3.778 / 4.022 (tt / ss_cold / ff_hot), fine LSB 1.23 ns at tt; L=0.8: 4.101 / 3.821 / 4.147,
+   1.13 ns; L=0.75: 4.095 / 3.832 / 4.145, 1.12 ns; L=0.7: 4.119 / 3.848 / 4.195, 1.10 ns. Taken: L=0.75.
+   The fine LSB is still 12% long at tt (target 1.00 ns +-2%), and the row's margins are 0.03-0.06.
