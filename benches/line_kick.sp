@@ -46,6 +46,7 @@ XB64 in64 ob64 clr vbnb vbpb VDD VSS guetra_line64
 XLNB VSS vbnb VSS VSS sky130_fd_pr__nfet_01v8 w=49.95 l=1.8 nf=111 ad=14.5 as=14.5 pd=130 ps=130
 XLKB VDD vbpb mkb VSS sky130_fd_pr__nfet_01v8 w=49.95 l=0.5 nf=111 ad=14.5 as=14.5 pd=130 ps=130
 .save v(VDD) v(xa32.c0) v(outa) v(xb32.c0) v(outb) v(in64) v(ob64) v(vbna) v(vbnb) v(vbpa) v(vbpb)
+.save v(xb64.c0) v(xb64.xc.x1.mid) v(xb64.xc.mid) v(xb64.xc.x2.mid)
 .control
 set num_threads=1
 tran 0.1n 130n
@@ -75,5 +76,25 @@ echo "delay32_alone_ns = $&da"
 echo "delay32_beside_ns = $&db"
 echo "kick_pct = $&kp"
 echo "line64_after_ns = $&late"
+* droop along the running 64-unit line (copy B): vbp before it starts and when it ends, and the mean unit
+* delay of each quarter of it (units 1-16, 17-32, 33-48, 49-64)
+meas tran q0 when v(xb64.c0)=vh rise=1
+meas tran q1 when v(xb64.xc.x1.mid)=vh rise=1
+meas tran q2 when v(xb64.xc.mid)=vh rise=1
+meas tran q3 when v(xb64.xc.x2.mid)=vh rise=1
+meas tran vp0 find v(vbpb) at=29n
+meas tran vp1 find v(vbpb) at=t64
+let droop = 1000*(vp1-vp0)
+let u1 = (q1-q0)/16*1e9
+let u2 = (q2-q1)/16*1e9
+let u3 = (q3-q2)/16*1e9
+let u4 = (t64-q3)/16*1e9
+let uspread = 100*(u4-u1)/u1
+echo "vbp_droop64_mv = $&droop"
+echo "unit_q1_ns = $&u1"
+echo "unit_q2_ns = $&u2"
+echo "unit_q3_ns = $&u3"
+echo "unit_q4_ns = $&u4"
+echo "unit_q4_vs_q1_pct = $&uspread"
 .endc
 .end

@@ -3,7 +3,7 @@
 * starver's device), 1 on fine (rng=0), 4 on coarse (rng=1), so every unit starver (3 such devices) carries
 * 3 uA on fine and 0.75 uA on coarse: 4.00x by identical fingers, no trim by width (V7). IREF's diode carries
 * 1 uA in both ranges (R4). In a layout the four fingers are common-centroid (V8).
-* Each finger has its own cascode (0.45/0.5, gate vbp), the unit cascode's finger at the same current a
+* Each finger has its own cascode (0.45/0.18, gate vbp), the unit cascode's finger at the same current a
 * finger, so each reference finger's drain sits where a unit starver's drain sits, in both ranges. Fingers
 * 2..4 are switched in by series NMOS above their cascodes (no DC across the switches).
 * vbp, the units' cascode gate (carried on the vbp port): one replica finger (1 uA fine, 0.25 uA coarse, the
@@ -14,16 +14,16 @@
 * Static: 1 (IREF) + 1 (replica) + 1 (vbp diode) = 3 uA fine, 1.5 uA coarse.
 .subckt guetra_bias IREF rng vbn vbp VDD VSS
 * ---- reference array ----
-XMC1 IREF vbp d1 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XMC1 IREF vbp d1 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF1 d1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XS2 IREF rng c2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC2 c2 vbp d2 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XMC2 c2 vbp d2 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF2 d2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XS3 IREF rng c3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC3 c3 vbp d3 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XMC3 c3 vbp d3 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF3 d3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XS4 IREF rng c4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMC4 c4 vbp d4 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.5 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XMC4 c4 vbp d4 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF4 d4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 * vbn is IREF's node through an always-on NMOS (a few kohm, no DC)
 XRN IREF VDD vbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

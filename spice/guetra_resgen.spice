@@ -51,8 +51,8 @@ XMr1n axm ax VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMr1p axm ax VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
 XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weaker PMOS: dd comes from a unit's out stage driven by a starved ramp (230 ps edge at tt), so ay is slowed to give the a latch the same delay (trimmed to weight error ~0, fine, tt)
 XMr2p ay axm VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
-XMrln ay_nc ay VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the dummy load unit's input gates on dd: its switch (lvt 0.42/0.15) and restore PMOS (0.42/0.75)
-XMrlp ay_nc ay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMrln ay_nc ay VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the dummy load unit's input gates on dd: its switch (lvt 0.42/0.15) and restore PMOS (0.42/1.35)
+XMrlp ay_nc ay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrl2 ay VSS VSS VDD VDD ay_nc2 sky130_fd_sc_hd__inv_1  $ copy of the stage's idle sense (inv_1) on dd
 * a: the a path's end latch, same as the b latch (set by ay after s)
 XManx qba ay a_m VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the b latch (set)

@@ -1,4 +1,4 @@
-* guetra_unit: non-inverting current-starved unit delay (one LSB), 10 device instances.
+* guetra_unit: non-inverting current-starved unit delay (one LSB), 11 device instances.
 * A rising step on `in` (the conversion edge) reaches `out` one unit later; the lines carry a step, held high
 * until clear, so only the rising edge is starved. One starved node a, NMOS-starved (R7):
 *   a idles high (restore PMOS, gate in). When in rises, the switch joins the starver's drain s to m, the
@@ -9,15 +9,19 @@
 * vbn is the starvers' gate bias. vbp carries the cascode's gate bias (made by guetra_bias): the cascode holds
 * the starver's drain near the bias fingers' drain while a falls, so the drain does not swing with a (V3).
 * clr (active high) forces out low; the next unit's in falls with it and restores its a.
+* The 11th device (XMQ) keeps the charge on vbp the same however many units have fired (design notes): without
+* it vbp drooped about 100 mV over a conversion and units slowed from about 0.85 to 1.0 ns along a 64-unit line.
 .subckt guetra_unit in out clr vbn vbp VDD VSS
-* restore and keeper of a while in is low. L=0.75: its off-leakage at 125 C stays far below the coarse current,
-* and its channel charge, left on a as in rises, lifts a's start by the same charge in both ranges; the delay
-* ratio's spread over the corners follows this L (lsb_ratio: L=0.35 3.73-4.31 with the earlier replica, L=0.75 3.83-4.15, L=1
-* 3.78-4.02 with a 1.23 ns LSB; design notes)
-XMP a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.75 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* cascode, three fingers of 0.45/0.5 (the bias's cascode finger, at the same current a finger): idle, it
-* holds m near vbp - Vt and keeps a apart from m and s
-XMK a vbp m VSS sky130_fd_pr__nfet_01v8 w=1.35 l=0.5 nf=3 ad=0.2 as=0.2 pd=2.5 ps=2.5
+* restore and keeper of a while in is low. L=1.35: its gate is most of the previous unit's out load and its
+* channel charge, left on a as in rises, lifts a's start; together they set the delay ratio's level over the
+* corners and the fine LSB (lsb_ratio: L=1.2 4.04-4.13 at 0.93 ns, L=1.35 3.97-4.05 at 1.00 ns, L=1.5
+* 3.89-3.97 at 1.08 ns; design notes). Its off-leakage at 125 C stays far below the coarse current.
+XMP a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* cascode, one 0.45/0.18 finger at the starvers' 3 uA (the bias's cascode fingers are the same device at
+* 1 uA): idle, it holds m near vbp - Vt and keeps a apart from m and s. Short and single: a fired unit's
+* cascode is fully inverted until the clear, and its channel charge (taken from vbp) is a tenth of the
+* earlier 1.35/0.5 nf=3 device's; with a single finger the delay ratio moves 0.1 over the corners, not 0.4
+XMK a vbp m VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 * switch, lvt, between the cascode and the starvers: its source sits at the starvers' drain (0.2-0.4 V),
 * so with in high it is deep in the linear region and adds no current-dependent VGS
 XMS m in s VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -28,10 +32,16 @@ XMS m in s VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMN1 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XMN2 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XMN3 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-* out = NOR(a, clr). The clr PMOS is wide (it loads only clr) so the a-side PMOS (0.84, a's load) sees a
-* stiff source and out rises quickly (the edge that starts the next unit); minimum NMOS
-XPC xp clr VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPA out a xp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* out = NOR(a, clr). Minimum a-side devices (0.42/0.15 each): the a-side gates are a's load, and a wider
+* PMOS slowed the unit more (a's capacitance) than its higher trip point saved. The clr PMOS is wide (it
+* loads only clr) so the a-side PMOS sees a stiff source and out rises quickly (the edge that starts the
+* next unit)
+XPC xp clr VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPA out a xp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNA out a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNC out clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* charge keeper of vbp: a copy of the cascode (gate vbp), source and drain on out. Idle, out is low and its
+* channel is full while the cascode's is nearly empty; fired, out is high and its channel empties onto vbp
+* as the cascode's fills from vbp, so vbp carries the same charge however many units have fired
+XMQ out vbp out VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 .ends guetra_unit
