@@ -32,7 +32,7 @@ XL3 VSS o3 VDD vbn vbp VDD VSS guetra_line32
 XL4 VSS o4 VDD vbn vbp VDD VSS guetra_line8
 * probe (bench only): one unit's cascode (gate vbp) and starver (gate vbn), drain held at VDD/2
 VPN pn 0 {vdd/2}
-XPK pn vbp ps VSS sky130_fd_pr__nfet_01v8 w=1.35 l=0.5 nf=3 ad=0.2 as=0.2 pd=2.5 ps=2.5
+XPK pn vbp ps VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XPN1 ps vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XPN2 ps vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XPN3 ps vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48

@@ -43,5 +43,5 @@ XNC out clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd
 * charge keeper of vbp: a copy of the cascode (gate vbp), source and drain on out. Idle, out is low and its
 * channel is full while the cascode's is nearly empty; fired, out is high and its channel empties onto vbp
 * as the cascode's fills from vbp, so vbp carries the same charge however many units have fired
-XMQ out vbp out VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XMQ out vbp out VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends guetra_unit
