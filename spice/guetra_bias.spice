@@ -3,8 +3,8 @@
 * starver's device), 1 on fine (rng=0), 4 on coarse (rng=1), so every unit starver (3 such devices) carries
 * 3 uA on fine and 0.75 uA on coarse: 4.00x by identical fingers, no trim by width (V7). IREF's diode carries
 * 1 uA in both ranges (R4). In a layout the four fingers are common-centroid (V8).
-* Each finger has its own cascode (0.45/0.18, gate vbp), the unit cascode's finger at the same current a
-* finger, so each reference finger's drain sits where a unit starver's drain sits, in both ranges. Fingers
+* Each finger has its own cascode (0.45/0.18, gate vbp), the unit's cascode device (which carries 3 uA to
+* the finger's 1 uA), so each reference finger's drain sits a little above a unit starver's drain. Fingers
 * 2..4 are switched in by series NMOS above their cascodes (no DC across the switches).
 * vbp, the units' cascode gate (carried on the vbp port): one replica finger (1 uA fine, 0.25 uA coarse, the
 * current of a unit cascode finger) through a PMOS mirror into a long NMOS diode, so vbp follows the range.
@@ -35,8 +35,10 @@ XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.5
 XPM vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long diode (0.42/16, strong inversion): vbp = its VGS at 1 uA fine, 0.25 uA coarse
 XMV vbp vbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* vbp decoupling (kit MOS capacitor, about 3 pF): a fired unit's cascode sits with its source and drain at 0 V
-* and takes about 3.7 fC of channel charge from vbp until the clear; without it a running 64-unit line pulled
-* vbp down and slowed a 32-unit line beside it by 27%
-XCP VSS vbp VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=19 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* vbp: a small kit MOS capacitor (3x3 um, about 0.07 pF) against coupling; the units' own gates on vbp are
+* most of its capacitance. A fired unit's cascode takes channel charge from vbp until the clear, but the unit's
+* keeper (XMQ) gives the same charge back, so no large decap is needed: a 64-unit line moves vbp by about
+* +5 mV with this one (+0.6 mV with the earlier 20x19 um, about 3 pF), and the small one lets vbp follow
+* IREF at power-up (bias at tt: 2.18 us against 2.64 us with 10x10 um and not settled in 2.95 us with 20x19)
+XCP VSS vbp VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends guetra_bias
