@@ -93,3 +93,51 @@ plain ngspice runs of scratch decks in build/scratch (not committed) with the sa
    L=1: 4.004 / 3.778 / 4.022 (tt / ss_cold / ff_hot), fine LSB 1.23 ns at tt; L=0.8: 4.101 / 3.821 / 4.147,
    1.13 ns; L=0.75: 4.095 / 3.832 / 4.145, 1.12 ns; L=0.7: 4.119 / 3.848 / 4.195, 1.10 ns. Taken: L=0.75.
    The fine LSB is still 12% long at tt (target 1.00 ns +-2%), and the row's margins are 0.03-0.06.
+
+## Second round (vbp droop, fine LSB, ratio)
+
+Figures are `signoff sim signoff/guetra.toml BENCH --corner C` runs, of the committed files or of copies of the
+worktree in build/ (not committed) that differ only in the sizes named.
+
+18. **The vbp droop fixed by a keeper on out (11th device).** A copy of the cascode (gate vbp) with source and
+   drain on out: idle, out is low and its channel full while the cascode's is nearly empty; fired, out is high
+   and its channel empty while the cascode's is full. With the 1.35/0.5 nf=3 cascode and an equal keeper,
+   line_kick (tt) printed vbp +9 mV over a running 64-unit line (over-compensated: the keeper's source and
+   drain both swing the full 1.8 V through their overlaps) and unit delays 1.195 / 1.175 / 1.182 / 1.200 ns
+   for its four quarters (before: about 0.85 to 1.0 ns, vbp -100 mV). No 10-device answer was found in the
+   time: the unit now has 11 instances (budget 10).
+19. **The keeper's load on out cost the ratio.** lsb_ratio at tt fell from 4.095 to 3.817 and the fine LSB rose
+   from 1.12 to 1.23 ns: the keeper's channel charge flows into out while out rises from 0 to vbp - Vt, which
+   is the part of the edge that starts the next unit (a fixed delay, the same in both ranges). A keeper with
+   its gate on VDD read the same (3.81), so it is the load, not vbp. Fix: a short cascode (and keeper) takes
+   less charge and loads out less: L=0.25 (bias cascodes too) 4.02 at tt, fine 1.02 ns, but 3.67 (ss_cold) to
+   4.29 (ff_hot).
+20. **A single cascode finger evens the corners.** With the cascode at 0.45/0.18 in one finger (3 uA, against
+   the bias finger's 1 uA through the same device) the ratio read 4.19 / 4.14 / 4.20 (ss_cold / tt / ff_hot,
+   restore L=1.2, NOR PMOS 1.2) against 3.91 / 4.04 / 4.14 for two fingers (0.9/0.18 nf=2) and a wider spread
+   for three; why the corner spread collapses is not yet understood.
+21. **The NOR's a-side PMOS: narrower is faster.** 0.84 -> 0.6 -> 0.42 wide: fine LSB 1.04 -> 0.94 -> 0.93 ns
+   (tt, restore L=1.2) and the ratio fell slightly: a's capacitance (the PMOS's gate with its Miller swing)
+   outweighs the higher trip point of a wider PMOS (1.68 wide read 1.37 ns). The clr PMOS (which loads only clr)
+   went from 2 to 4 um so the series pair stays stiff.
+22. **Restore PMOS length sets the ratio's level.** With the single 0.45/0.18 cascode and a minimum NOR,
+   lsb_ratio (ss_cold / tt / ff_hot, fine LSB at tt): L=1.2 4.08 / 4.04 / 4.13, 0.93 ns; L=1.35 4.03 / 3.97
+   / 4.05, 1.00 ns; L=1.5 3.97 / 3.89 / 3.94, 1.08 ns. Its gate is most of the previous unit's out load (a
+   delay that does not scale with the current, which pulls the ratio down) and its drain is on a. Taken:
+   L=1.35. The resgen a-path replica of the dummy load's restore PMOS follows (0.42/1.35).
+23. **Keeper size.** With the short cascode, an equal keeper (0.45/0.18) gave vbp +3.6 mV over the 64-unit
+   line; 0.45/0.15 +1.7 mV; 0.42/0.15 +0.6 mV (3 pF vbp decap in all three). Taken 0.42/0.15.
+24. **line_kick is now set by vbn, not vbp.** With vbp balanced, kick_pct read -0.80% (the 32-unit line faster
+   beside the running 64-unit line; vbn +1.6 mV). The earlier +0.67% was the vbp droop (slower) partly
+   cancelling this. Cause: the running unit's starvers go from triode (drain at 0 V, idle and fired) to
+   saturation (drain at 0.2-0.4 V), so their gate charge drops while a unit runs (item 7); with two lines
+   running at once vbn carries two units' worth. A 20x19 um MOS capacitor on vbn halved it (-0.42%, vbn
+   +0.74 mV) but slows the bias's settling, whose power-up figure is already over 2 us. Open: target 0.3%.
+25. **vbp decap no longer needed for the droop; it slowed power-up.** bias at tt with the new unit: 20x19 um
+   (3 pF) never settled within 2.95 us of power-up (2.1% off); 10x10 um 2.64 us; 3x3 um 2.18 us. Taken 3x3 um.
+   line_kick with it: vbp +4.7 mV over the 64-unit line, quarters 0.971 / 0.955 / 0.957 / 0.964 ns, kick
+   -0.95%. What is left of the power-up time is vbn: IREF (1 uA) charging the converter's starver gates
+   (about 2.7 pF to 0.7 V, about 1.9 us). Open: target 2 us needs a start-up boost or less vbn capacitance.
+26. **a starts above VDD.** The unit bench (tt) prints a's start at 1.97 V fine and 2.12 V coarse: the long
+   restore PMOS's gate-drain charge kicks a up as in rises (the drain-well junction is then forward biased by
+   up to 0.3 V on coarse). Windows 1.56 V fine, 1.44 V coarse. Not yet looked into.
