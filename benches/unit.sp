@@ -34,12 +34,12 @@ XBCR iref_c rngc vbn_c vbp_c VDD VSS guetra_bias
 XLC in outc clr vbn_c vbp_c VDD VSS guetra_line8
 * starver probes (bench only): a unit's cascode and starver, drain held at VDD/2
 VPF pf 0 {vdd/2}
-XPKF pf vbp_f psf VSS sky130_fd_pr__nfet_01v8 w=1.35 l=0.5 nf=3 ad=0.2 as=0.2 pd=2.5 ps=2.5
+XPKF pf vbp_f psf VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XPNF1 psf vbn_f VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XPNF2 psf vbn_f VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XPNF3 psf vbn_f VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 VPC pc 0 {vdd/2}
-XPKC pc vbp_c psc VSS sky130_fd_pr__nfet_01v8 w=1.35 l=0.5 nf=3 ad=0.2 as=0.2 pd=2.5 ps=2.5
+XPKC pc vbp_c psc VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XPNC1 psc vbn_c VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XPNC2 psc vbn_c VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XPNC3 psc vbn_c VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
