@@ -2,8 +2,9 @@ line_kick: the 32-unit line alone, then beside a running 64-unit line, both on o
 * Two copies of the same circuit, each with its own guetra_bias (IREF = 1 uA, fine) carrying a guetra_line32,
 * a guetra_line64 and the rest of the converter's load on vbn and vbp (37 of its 134 units: their starvers'
 * and cascodes' gates, and the gates of their vbp keepers, idle with out low, as one kit device each with nf
-* fingers of the unit's finger width), so each bias sees the converter's load. In copy A the 64-unit line stays idle; in copy B its input rises 10 ns before
-* the 32-unit line's, so it runs through the whole of the 32-unit line's run.
+* fingers of the unit's finger width), so each bias sees the converter's load. In copy A the 64-unit line
+* stays idle; in copy B its input rises 10 ns before the 32-unit line's, so it runs through the whole of the
+* 32-unit line's run.
 * Delay of the 32-unit line: from its chain input (after the dummy driver, c0) to its out, at VDD/2.
 * Figures: delay32_alone_ns, delay32_beside_ns, kick_pct = 100 (beside - alone) / alone (V3: |kick_pct| <= 0.3).
 .option num_threads=1 klu
