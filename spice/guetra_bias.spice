@@ -7,10 +7,11 @@
 * the finger's 1 uA), so each reference finger's drain sits a little above a unit starver's drain. Fingers
 * 2..4 are switched in by series NMOS above their cascodes (no DC across the switches).
 * vbp, the units' cascode gate (carried on the vbp port): one replica finger (1 uA fine, 0.25 uA coarse, the
-* current of a unit cascode finger) through a PMOS mirror into a long NMOS diode, so vbp follows the range.
-* The starver's drain sits at about 0.31 V fine and 0.18 V coarse at tt: the lower drain on coarse takes less
-* charge from a at the switch's charge-sharing step, which makes up for the sense gate's trip point lying
-* higher on coarse's slower ramp (design notes).
+* current of a reference finger) through a PMOS mirror into a long NMOS diode, so vbp follows the range.
+* The starver's drain then sits lower on coarse, where it takes less charge from a at the switch's
+* charge-sharing step, which makes up for the sense gate's trip point lying higher on coarse's slower ramp
+* (design notes; the drain levels were measured with the earlier 1.35/0.5 nf=3 cascode, 0.31 V fine and
+* 0.18 V coarse at tt, and not again with the 0.45/0.18 one).
 * Static: 1 (IREF) + 1 (replica) + 1 (vbp diode) = 3 uA fine, 1.5 uA coarse.
 .subckt guetra_bias IREF rng vbn vbp VDD VSS
 * ---- reference array ----
