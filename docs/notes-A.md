@@ -141,3 +141,11 @@ worktree in build/ (not committed) that differ only in the sizes named.
 26. **a starts above VDD.** The unit bench (tt) prints a's start at 1.97 V fine and 2.12 V coarse: the long
    restore PMOS's gate-drain charge kicks a up as in rises (the drain-well junction is then forward biased by
    up to 0.3 V on coarse). Windows 1.56 V fine, 1.44 V coarse. Not yet looked into.
+27. **The benches' model of the converter's idle vbp load was stale.** lsb_ratio and line_kick drew the other
+   units' cascodes as 1.35/0.5 nf=3 devices (about 3.4x the gate area of one 0.45/0.18) and had no keepers,
+   whose channels are full while a unit is idle. Redrawn as a unit has it. lsb_ratio moved by under 0.003
+   (3.979 / 4.049 / 4.046 at tt / ss_cold / ff_hot, fine LSB 0.998 ns at tt); line_kick -0.97%, vbp +4.9 mV
+   over the 64-unit line, quarters 0.971 / 0.955 / 0.957 / 0.963 ns.
+28. **Ratio at the crossings is thinner.** lsb_ratio at ff 1.98 V -40 C read 3.861 (fine LSB 1.135 ns) and at
+   ss 1.62 V 125 C 3.984 (0.838 ns): cold lowers the ratio in both processes. The fine LSB spans 0.838 to
+   1.135 ns over the five points run (-16% to +14% of tt's), at the edge of the +/-15% budget on the hot side.
