@@ -149,3 +149,8 @@ worktree in build/ (not committed) that differ only in the sizes named.
 28. **Ratio at the crossings is thinner.** lsb_ratio at ff 1.98 V -40 C read 3.861 (fine LSB 1.135 ns) and at
    ss 1.62 V 125 C 3.984 (0.838 ns): cold lowers the ratio in both processes. The fine LSB spans 0.838 to
    1.135 ns over the five points run (-16% to +14% of tt's), at the edge of the +/-15% budget on the hot side.
+29. **vbn decap against the kick: the settling pays.** A 40x19 um MOS capacitor on vbn (about 6 pF; scratch copy,
+   not committed): line_kick -0.37% (vbn +0.48 mV), but the bias bench at tt was still 79% off 2.95 us after
+   power-up, and took 2.84 us to return to fine (1.36 us without). Not taken. The kick needs a unit whose
+   starvers hold the same gate charge running and idle, or a bias with more gm on vbn at the same static
+   current.
