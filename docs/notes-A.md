@@ -154,3 +154,8 @@ worktree in build/ (not committed) that differ only in the sizes named.
    power-up, and took 2.84 us to return to fine (1.36 us without). Not taken. The kick needs a unit whose
    starvers hold the same gate charge running and idle, or a bias with more gm on vbn at the same static
    current.
+30. **line_match on the second-round unit (tt, 30 samples, time step held).** sigma 0.487 LSB (limit 0.5,
+   target 0.35), msb_minus_rest -2.87..-0.87 LSB, lsb_ns 0.855..1.092 (sigma 0.055 ns, about 5.8%; V8 target
+   5%). Against item 15 (0.53 LSB, 6%) little changed: the vbp droop was common to both paths; the spread is
+   mismatch (reference finger, vbp generator, and now the short 0.45/0.18 cascode, whose threshold spread is
+   larger than the 1.35/0.5 device's). Not yet split by source.
