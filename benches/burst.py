@@ -3,21 +3,30 @@
 
     burst.py --cases tests/cases/burst.txt
 
-A calibration process (a clear deck) measures the corner's fine and coarse LSB on the converter
-itself; then one transient of the converter with the capture logic acting through d_cosim converts
-every pulse of the cases file (tests/cases/burst.txt: `RANGE WIDTH_LSB [OFFSET_NS [TAG]]`), fine
-pulses 500 ns apart (2 MS/s), coarse 2 us apart (500 kS/s).  Where RANGE is asked to change between
-pulses, it changes after the previous conversion and the next pulse waits for the logic's settle
-hold.  A `toggle` pulse has RANGE asked to change 20 ns after it starts, inside its conversion; an
-`after_ack` pulse starts 20 ns after the previous conversion's ACK (CLR rising), which the bench
-places from an estimate of when that conversion ends; the interval actually met is printed.
-Prints failures, code_error_lsb (from floor(width / nominal LSB)), devices, sim_s and peak_mb.
+Calibration processes (clear decks, one a range) measure the corner's fine and coarse LSB on the
+converter itself.  The cases file (tests/cases/burst.txt: `RANGE WIDTH_LSB [OFFSET_NS [TAG]]`) is cut
+into independent sequences by `sequence NAME` lines; each sequence is one transient of the converter
+with the capture logic acting through d_cosim, from its own reset (so each pays the logic's reset
+hold), in its own ngspice process; GUETRA_JOBS processes run at once, and a sequence starts as soon
+as the calibrations of its ranges are done.  Fine pulses follow 500 ns apart (2 MS/s), coarse 2 us
+apart (500 kS/s).  Where RANGE is asked to change between pulses, it changes after the previous
+conversion and the next pulse waits for the logic's settle hold.  A `toggle` pulse has RANGE asked to
+change 20 ns after it starts, inside its conversion; an `after_ack` pulse starts 20 ns after the
+previous conversion's ACK (CLR rising), which the bench places from an estimate of when that
+conversion ends; the interval actually met is printed.  Each sequence is judged on its own; the
+failures and the worst code error are combined, and codes of one range must not go down as widths go
+up over every sequence together.
+Prints failures, code_error_lsb (from floor(width / nominal LSB)), devices, sim_s (summed over the
+processes) and peak_mb.
 """
 
 import argparse
+import concurrent.futures
 import os
 import re
 import sys
+import threading
+import time
 
 import guetra_deck as gd
 import guetra_meas as gm
@@ -94,41 +103,74 @@ def main():
         sim_dir = gd.env("SIGNOFF_DIR")
         v = gd.vdd()
         cases = gm.read_burst_cases(args.cases)
+        seqs = gm.burst_sequences(cases)
         ranges = sorted({c["range"] for c in cases}, key=["fine", "coarse"].index)
-        # the calibration with the numerics of the logic deck it serves (trtol 1, its largest step)
-        cal_lines, devices = gd.clear_deck("GUETRA burst: the corner's LSB", ranges, [],
-                                           tmax_ns=gd.LOGIC_TMAX_NS, trtol=1)
-        cal = gd.run_deck(sim_dir, "burst_lsb", cal_lines)
-        lsb_ns = {r: gd.calibrated_lsb(cal, r) * 1e9 for r in ranges}
-        for r, x in lsb_ns.items():
-            print(f"lsb_{r}_ns = {x:.5f}")
         # the reset hold and the settle hold after a RANGE change last as long (rtl/guetra_capture.sv)
         settle_ns = hold_ns(rtl_params())
         print(f"# the capture logic's settle and reset hold: {settle_ns:.0f} ns")
-        pulses, range_pts, tstop = schedule(cases, lsb_ns, settle_ns, T_RST_LOW_NS + settle_ns + 200.0)
+        slots = threading.Semaphore(gd.JOBS)   # ngspice processes at once
         saves = ["valid", "timeout", "ovr_q", "TIN", "RANGE", "DONE", "CLR"] + [f"code{k}" for k in range(6, -1, -1)]
-        lines, _, ports = gd.logic_deck("GUETRA burst through the capture logic", sim_dir,
+
+        def ngspice(name, lines):
+            with slots:
+                return gd.run_deck(sim_dir, name, lines)
+
+        def calibrate(rng):
+            # one range a process, with the numerics of the logic decks it serves (trtol 1, their step)
+            lines, devices = gd.clear_deck(f"GUETRA burst: the corner's {rng} LSB", [rng], [],
+                                           tmax_ns=gd.LOGIC_TMAX_NS, trtol=1)
+            run = ngspice(f"burst_lsb_{rng}", lines)
+            return run, devices, gd.calibrated_lsb(run, rng) * 1e9
+
+        def sequence(name, seq_cases, cal):
+            lsb_ns = {r: cal[r].result()[2] for r in {c["range"] for c in seq_cases}}
+            pulses, range_pts, tstop = schedule(seq_cases, lsb_ns, settle_ns, T_RST_LOW_NS + settle_ns + 200.0)
+            lines, _, _ = gd.logic_deck(f"GUETRA burst through the capture logic, sequence {name}", sim_dir,
                                         [(p["start_ns"], p["width_ns"]) for p in pulses], range_pts,
-                                        (T_RST_HIGH_NS, T_RST_LOW_NS), tstop, saves, "burst.txt")
-        run = gd.run_deck(sim_dir, "burst", lines)
-        w = gd.wave(sim_dir, "burst", saves)
-        caps = [(t * 1e9, c, o) for t, c, o in gm.captures(w, v, flag="ovr_q")]
-        timeouts = gm.crossings(w["time"], w["timeout"], v / 2)
-        acks = [x * 1e9 for x in gm.crossings(w["time"], w["CLR"], v / 2, rising=True)]
-        failures, worst, got, notes = gm.judge_burst(pulses, caps, timeouts)
-        for p, c in zip(pulses, got):
-            print(f"# {p['range']:6s} {p['width_lsb']:8.3f} LSB {p['width_ns']:9.3f} ns at {p['start_ns']:8.1f} ns "
-                  f"{p['tag']:9s} -> {c}")
-            if p["tag"] == "after_ack":
-                before = [a for a in acks if a < p["start_ns"]]
-                if before:
-                    print(f"# after_ack: TIN rose {p['start_ns'] - before[-1]:.1f} ns after the last CLR rise")
-        for n in notes:
+                                        (T_RST_HIGH_NS, T_RST_LOW_NS), tstop, saves, f"burst_{name}.txt")
+            run = ngspice(f"burst_{name}", lines)
+            w = gd.wave(sim_dir, f"burst_{name}", saves)
+            caps = [(t * 1e9, c, o) for t, c, o in gm.captures(w, v, flag="ovr_q")]
+            timeouts = gm.crossings(w["time"], w["timeout"], v / 2)
+            acks = [x * 1e9 for x in gm.crossings(w["time"], w["CLR"], v / 2, rising=True)]
+            return pulses, caps, timeouts, acks, run, tstop
+
+        t0 = time.monotonic()
+        with concurrent.futures.ThreadPoolExecutor(max_workers=len(ranges) + len(seqs)) as pool:
+            cal = {r: pool.submit(calibrate, r) for r in ranges}
+            futs = [(name, pool.submit(sequence, name, sc, cal)) for name, sc in seqs]
+            cals = {r: f.result() for r, f in cal.items()}
+            done = [(name, f.result()) for name, f in futs]
+        wall = time.monotonic() - t0
+        for r, (_, _, lsb) in cals.items():
+            print(f"lsb_{r}_ns = {lsb:.5f}")
+        failures, worst, all_pulses, all_got = 0, 0.0, [], []
+        for name, (pulses, caps, timeouts, acks, run, tstop) in done:
+            f, wst, got, notes = gm.judge_burst(pulses, caps, timeouts, monotonic=False)
+            failures, worst = failures + f, max(worst, wst)
+            all_pulses += pulses
+            all_got += got
+            print(f"# sequence {name}: {len(pulses)} conversions, {tstop / 1000:.2f} us from its reset, "
+                  f"{f} failures")
+            for p, c in zip(pulses, got):
+                print(f"# {name}: {p['range']:6s} {p['width_lsb']:8.3f} LSB {p['width_ns']:9.3f} ns at "
+                      f"{p['start_ns']:8.1f} ns {p['tag']:9s} -> {c}")
+                if p["tag"] == "after_ack":
+                    before = [a for a in acks if a < p["start_ns"]]
+                    if before:
+                        print(f"# {name}: after_ack: TIN rose {p['start_ns'] - before[-1]:.1f} ns after the last CLR rise")
+            for n in notes:
+                print(f"# {name}: {n}")
+        # codes of one range must not go down as widths go up, over every sequence together
+        mono = gm.monotonic_failures(all_pulses, all_got)
+        for n in mono:
             print(f"# {n}")
-        print(f"conversions = {len(pulses)}")
+        failures += len(mono)
+        print(f"conversions = {len(all_pulses)}")
         print(f"failures = {failures}")
         print(f"code_error_lsb = {worst:.3f}")
-        gd.print_cost(devices, [cal, run])
+        print(f"# wall time of the bench's ngspice runs: {wall:.1f} s, {gd.JOBS} at once")
+        gd.print_cost(cals[ranges[0]][1], [c[0] for c in cals.values()] + [d[1][4] for d in done])
 
     return gd.main_guard("burst.py", body)
 

@@ -8,6 +8,7 @@ read, rather than returning a zero or an empty answer.
 """
 
 import math
+import re
 
 
 class MeasureError(Exception):
@@ -363,9 +364,17 @@ BURST_TAGS = ("", "toggle", "after_ack")
 def read_burst_cases(path):
     """Burst pulses, one a line: `RANGE WIDTH_LSB [OFFSET_NS [TAG]]`: RANGE fine or coarse, the width in
     LSB of that range at the corner plus OFFSET_NS; TAG `toggle` (RANGE is asked to change inside this
-    conversion) or `after_ack` (this pulse comes 20 ns after the previous one's ACK)."""
-    cases = []
+    conversion) or `after_ack` (this pulse comes 20 ns after the previous one's ACK).  A line
+    `sequence NAME` starts an independent sequence (its own reset, its own ngspice process); the
+    pulses before any such line form the sequence `main`.  Each case carries its sequence's name."""
+    cases, seq, names = [], "main", []
     for k, f in case_lines(path):
+        if f[0] == "sequence":
+            if len(f) != 2 or not re.fullmatch(r"[a-z0-9_]+", f[1]) or f[1] in names:
+                raise MeasureError(f"{path}:{k}: expected `sequence NAME` (a new lower-case name)")
+            seq = f[1]
+            names.append(seq)
+            continue
         if f[0] not in ("fine", "coarse") or not 2 <= len(f) <= 4:
             raise MeasureError(f"{path}:{k}: expected `fine|coarse WIDTH_LSB [OFFSET_NS [TAG]]`")
         try:
@@ -375,12 +384,23 @@ def read_burst_cases(path):
         tag = f[3] if len(f) > 3 else ""
         if tag not in BURST_TAGS or width <= 0:
             raise MeasureError(f"{path}:{k}: a positive width and a tag among {BURST_TAGS[1:]} expected")
-        cases.append({"range": f[0], "lsb": width, "offset_ns": offset, "tag": tag})
+        if tag == "after_ack" and (not cases or cases[-1]["seq"] != seq):
+            raise MeasureError(f"{path}:{k}: the first pulse of a sequence can't follow an ACK")
+        cases.append({"range": f[0], "lsb": width, "offset_ns": offset, "tag": tag, "seq": seq})
     if not cases:
         raise MeasureError(f"{path} holds no pulses")
-    if cases[0]["tag"] == "after_ack":
-        raise MeasureError(f"{path}: the first pulse can't follow an ACK")
+    for name in names:
+        if not any(c["seq"] == name for c in cases):
+            raise MeasureError(f"{path}: sequence {name} holds no pulses")
     return cases
+
+
+def burst_sequences(cases):
+    """[(name, cases)] in the order the sequences first appear."""
+    out = {}
+    for c in cases:
+        out.setdefault(c["seq"], []).append(c)
+    return list(out.items())
 
 
 # ---------------------------------------------------------------- the burst's judgement
@@ -388,7 +408,7 @@ def read_burst_cases(path):
 NOMINAL_LSB_NS = {"fine": 1.0, "coarse": 4.0}
 
 
-def judge_burst(pulses, caps, timeouts, lag_ns=50.0):
+def judge_burst(pulses, caps, timeouts, lag_ns=50.0, monotonic=True):
     """Failures and the largest code error of a burst.
 
     pulses: dicts with range, start_ns, width_ns, width_lsb (in the corner's measured LSB), tag and,
@@ -399,7 +419,8 @@ def judge_burst(pulses, caps, timeouts, lag_ns=50.0):
     give none: the settle hold may ignore it); over range (above 128 LSB) it must read 127 with OVR,
     in range (under 126 LSB) without OVR.  An `after_ack` pulse that is captured must read within
     1 LSB of its ideal code at the measured LSB.  Codes of one range must not go down as widths go
-    up.  code_error is the largest distance from floor(width / nominal LSB), clipped to 127.
+    up (monotonic=False leaves that to the caller, who judges several sequences together).
+    code_error is the largest distance from floor(width / nominal LSB), clipped to 127.
     Returns (failures, worst, codes, notes)."""
     failures, worst, got, notes = 0, 0.0, [], []
     for k, p in enumerate(pulses):
@@ -432,11 +453,18 @@ def judge_burst(pulses, caps, timeouts, lag_ns=50.0):
     if timeouts:
         failures += len(timeouts)
         notes.append(f"failure: {len(timeouts)} watchdog time-outs")
+    mono = monotonic_failures(pulses, got) if monotonic else []
+    return failures + len(mono), worst, got, notes + mono
+
+
+def monotonic_failures(pulses, got):
+    """One note a pair of pulses of one range whose codes go down as the widths go up (codes None are
+    left out); the burst's sequences are judged one by one, then all together with this."""
+    notes = []
     for rng in NOMINAL_LSB_NS:
         pts = sorted((p["width_ns"], c) for p, c in zip(pulses, got)
                      if p.get("conv_range", p["range"]) == rng and c is not None)
         for (w1, c1), (w2, c2) in zip(pts, pts[1:]):
             if w2 > w1 and c2 < c1:
-                failures += 1
                 notes.append(f"failure: {rng}: {w1:.3f} ns reads {c1} but {w2:.3f} ns reads {c2}")
-    return failures, worst, got, notes
+    return notes

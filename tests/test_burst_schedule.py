@@ -59,6 +59,20 @@ def test_rtl_settle_hold_from_localparams(tmp_path, monkeypatch):
 
 def test_project_burst_cases_schedule():
     cases = gm.read_burst_cases(os.path.join(os.path.dirname(__file__), "cases", "burst.txt"))
-    pulses, _, _ = burst.schedule(cases, LSB, 3000.0, 3230.0)
+    seqs = gm.burst_sequences(cases)
+    assert len(seqs) >= 2
+    pulses = []
+    for _, sc in seqs:
+        p, _, end = burst.schedule(sc, LSB, 3000.0, 3230.0)
+        assert len(p) == len(sc)
+        # each sequence, from its own reset, ends within 8 us: the burst's critical path in CI
+        assert end < 8000.0
+        pulses += p
     assert len(pulses) == len(cases)
     assert any(p["width_lsb"] > 128 for p in pulses)
+    # every case kept: stage 1's zero and the sweep around it, over range, the toggle and after_ack,
+    # a coarse conversion after the settle hold of the RANGE change
+    assert {(c["range"], c["lsb"], c["offset_ns"], c["tag"]) for c in cases} >= {
+        ("fine", 64.0, 0.0, ""), ("fine", 64.0, -0.3, ""), ("fine", 64.0, 0.3, ""), ("fine", 200.0, 0.0, ""),
+        ("fine", 40.5, 0.0, "toggle"), ("coarse", 20.5, 0.0, "after_ack"), ("coarse", 37.3, 0.0, ""),
+        ("coarse", 100.0, 0.0, "")}

@@ -187,6 +187,23 @@ def test_read_burst_cases(tmp_path):
             gm.read_burst_cases(p)
 
 
+def test_read_burst_cases_sequences(tmp_path):
+    p = tmp_path / "b.txt"
+    p.write_text("fine 64.0\nsequence two\ncoarse 90.5 0 toggle\nfine 40.5 0 after_ack\n"
+                 "sequence three # from its own reset\ncoarse 100\n")
+    cases = gm.read_burst_cases(p)
+    assert [c["seq"] for c in cases] == ["main", "two", "two", "three"]
+    seqs = gm.burst_sequences(cases)
+    assert [(n, [c["lsb"] for c in cs]) for n, cs in seqs] == [("main", [64.0]), ("two", [90.5, 40.5]),
+                                                               ("three", [100.0])]
+    # an after_ack can't open a sequence; a name is given once, lower case, and holds pulses
+    for bad in ("fine 64\nsequence b\nfine 40 0 after_ack\n", "sequence a\nfine 1\nsequence a\nfine 2\n",
+                "sequence\nfine 1\n", "sequence A\nfine 1\n", "fine 1\nsequence empty\n"):
+        p.write_text(bad)
+        with pytest.raises(gm.MeasureError):
+            gm.read_burst_cases(p)
+
+
 # ---- the burst's judgement
 
 def _pulse(rng, start, width_ns, lsb_ns, tag=""):
@@ -285,3 +302,21 @@ XM2 a a 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1
     assert gd.count_devices(text, "top") == 1
     first_two = text.replace(".subckt cell a\nXM1", ".subckt cell a\nXM0 a a 0 0 sky130_fd_pr__pfet_01v8 w=1 l=1\nXM1", 1)
     assert gd.count_devices(first_two, "top") == 2
+
+
+def test_monotonic_failures_across_sequences():
+    # each sequence alone is monotonic; together 80 ns reads less than 64 ns
+    a = [_pulse("fine", 100, 64.0, 1.0)]
+    b = [_pulse("fine", 100, 80.0, 1.0), _pulse("coarse", 600, 400.0, 4.0)]
+    fa, _, ga, _ = gm.judge_burst(a, [(180, 64, 0)], [], monotonic=False)
+    fb, _, gb, _ = gm.judge_burst(b, [(190, 50, 0), (900, 100, 0)], [], monotonic=False)
+    assert (fa, fb) == (0, 0)
+    assert len(gm.monotonic_failures(a + b, ga + gb)) == 1
+    # in the other order of the sequences, and with the codes the right way round, as well
+    assert len(gm.monotonic_failures(b + a, gb + ga)) == 1
+    assert gm.monotonic_failures(a + b, [64, 81, 100]) == []
+    # a code missing (None) is left out, not read as zero
+    assert gm.monotonic_failures(a + b, [64, None, 100]) == []
+    # judge_burst alone still counts a pair within its pulses
+    f, _, _, notes = gm.judge_burst(a + [_pulse("fine", 300, 80.0, 1.0)], [(180, 64, 0), (400, 50, 0)], [])
+    assert f == 1, notes
