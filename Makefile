@@ -5,8 +5,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# whole-converter benches run one ngspice process each unless GUETRA_JOBS says more; four at a time
-SIGNOFF_JOBS ?= 4
+# CI on 8 cores and 23 GB (docs/notes-bench.md, "CI time"): three benches at a time, and each
+# whole-converter bench runs GUETRA_JOBS ngspice processes of about 2.4 GB side by side (the burst's
+# five processes, two calibrations then three sequences, fit in three)
+SIGNOFF_JOBS ?= 3
+GUETRA_JOBS ?= 3
+export GUETRA_JOBS
 CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/guetra_capture.vvp
