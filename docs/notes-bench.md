@@ -143,3 +143,31 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
     27.875, done 0.655, glue 0.310; the parts add up to the total), codes 110 and 108 for 120.5 LSB
     (no OVR); each conversion's own LSB 1.22118 and 1.16517 ns: the second, 500 ns after the first,
     is 4.6% short (note 8's effect, smaller at a converged step).  456.7 s, 2.34 GB, 3153 devices.
+
+## Second round: the whole-converter benches inside CI's time
+
+After merging main (the trig's bit latch now closes on the held grant through a kit delay gate; the
+resgen's C-element keepers at L = 4).  Runs are `signoff sim signoff/guetra.toml BENCH --corner tt`
+with GUETRA_JOBS set as said, one thread an ngspice process; wall time from /usr/bin/time around
+signoff; at most three ngspice processes of this part at once, beside the other helpers' runs (the
+machine's load was 7 to 10 ngspice processes, so every time here is a loaded machine's).
+
+15. code_fine at tt, GUETRA_JOBS=3 (three processes, each calibrating, then 3, 3 and 2 widths):
+    6 min 57 s wall, sim_s 1152.9 (415.9, 414.6 and 322.5 s), 2375 MB a process, 3209 devices,
+    17,841 equations, 3471 to 4601 time points a process with 98 to 137 rejected.  So a process
+    costs about 136 s (setup about 20 s and the calibration) plus about 93 s a width: GUETRA_JOBS=2
+    would take about 8.5 min wall (17 core-min), 3 about 7 min (19 core-min), 4 about 5.4 min
+    (21.5 core-min).  The three processes read the same LSB, 1.22499 ns (the split keeps the LSB).
+    Codes after the trig fix: 60 62 62 62 62 92 90 104 for 2.37 17.61 33.29 47.83 64.0 79.47 100.0
+    118.71 LSB, no OVR, every bit settled at DONE; fit_gain 0.39432, err_lsb 14.65: the bench fails
+    on the gain.  The converter still does not convert: every width from 17.61 to 64.0 LSB reads 62
+    (stage 1 gives 0 and then 0111110 whatever the residue), and 100.0 reads less than 79.47.  For
+    the stages' owners; the bench is not the cause (the same LSB in every process, the gain check
+    acting as it should).
+16. Where the burst's time went (the 30-minute timeout of note 13): its calibration, both ranges in
+    one process at trtol 1 and a 2 ns step, took 451 s (4,652 time points of which 1,405 rejected,
+    25,981 iterations); the transient of 11.8 us then ran past the remaining 23 minutes.  In this
+    round each range calibrates in its own process, side by side: fine 177.7 s (290 ns; 2,245 points,
+    709 rejected, 11,680 iterations; matrix load 134.6 s of 169.2 s of analysis: the device models,
+    not the solver, take the time), coarse 205.4 s (1,040 ns; 2,469 points, 733 rejected).  LSB at tt
+    after the trig fix: fine 1.23994 ns (1.24069 before), coarse in the table below.
