@@ -171,3 +171,34 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
     709 rejected, 11,680 iterations; matrix load 134.6 s of 169.2 s of analysis: the device models,
     not the solver, take the time), coarse 205.4 s (1,040 ns; 2,469 points, 733 rejected).  LSB at tt
     after the trig fix: fine 1.23994 ns (1.24069 before), coarse in the table below.
+17. The burst in three sequences (tests/cases/burst.txt, `sequence NAME` lines; benches/burst.py runs
+    each from its own reset in its own process, GUETRA_JOBS at once, and a sequence starts as soon as
+    the calibrations of its ranges are done).  Every case of the first round is kept:
+    - zero (fine, 5.30 us from its reset): 64.0, 64.0 - 0.3 ns, 64.0 + 0.3 ns, 200.0 LSB, 500 ns apart;
+    - toggle (fine, then coarse; 7.64 us): 40.5 LSB with RANGE asked coarse 20 ns into it, 20.5 coarse
+      LSB 20 ns after its ACK, 37.3 coarse LSB after the settle hold of that RANGE change;
+    - coarse (RANGE asked coarse through the reset hold; 5.88 us): 100.0, then 37.3 coarse LSB 2 us later.
+    Each sequence pays the logic's 3 us reset hold; toggle pays the 3 us settle hold too (both are the
+    RTL's: SETTLE_HOLD_CYCLES = 300 at 10 ns).  Failures and code errors are summed and maximised over
+    the sequences, and the codes of one range are checked for monotonicity over all of them together
+    (gm.monotonic_failures; judge_burst takes monotonic=False for a sequence).
+18. Burst at tt with GUETRA_JOBS=3 (started 06:07:10): the two calibrations ran side by side (3.5 min
+    wall, note 16), then the three sequences side by side from 06:10:40.  The zero sequence (5.30 us)
+    was still running after 21 minutes, so the idle time with the capture logic acting costs about
+    4 minutes a microsecond of record at tt on this loaded machine, against about 1.7 minutes a
+    microsecond for the calibration's converting record (290 ns in 178 s); the toggle sequence
+    (7.64 us) could not end inside the bench's 30-minute time-out and was stopped by hand (its
+    ngspice, by id) to free the slot for code_coarse.  Results of zero and coarse: see note 19.
+    Where the time goes: the reset and settle holds are idle for the converter (CLR high, nothing
+    moves), yet the capture logic's 100 MHz CLK, made inside the d_cosim wrapper
+    (benches/lib/capture_cosim_top.sv, `always #5 clk = !clk`), is an event every 5 ns; each event is
+    a breakpoint for ngspice, which forces a time point and cuts the next step, so a microsecond of
+    hold costs several hundred time points of the whole 17,841-equation matrix (matrix load, the
+    device models, is 80% of the analysis: note 16).  So the burst's cost is set by its holds (3 us a
+    sequence, 6 us for toggle), not by its conversions, and no split of the cases shortens a hold.
+    Not tried for want of time: (a) a wrapper whose clock is stopped while the logic only counts a
+    hold (the count then jumps by the elapsed cycles: a change of the bench's harness, not of the
+    RTL, but the hold's length must stay the RTL's); (b) starting the sequences' transients before the
+    calibrations end (their first 3 us need no LSB) by stopping the transient at the reset hold's end
+    and sourcing the pulses' `alter` lines when the calibration has written them.  Either is needed
+    before the burst fits 12 to 15 minutes.
