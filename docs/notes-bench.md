@@ -182,23 +182,28 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
     RTL's: SETTLE_HOLD_CYCLES = 300 at 10 ns).  Failures and code errors are summed and maximised over
     the sequences, and the codes of one range are checked for monotonicity over all of them together
     (gm.monotonic_failures; judge_burst takes monotonic=False for a sequence).
-18. Burst at tt with GUETRA_JOBS=3 (started 06:07:10): the two calibrations ran side by side (3.5 min
-    wall, note 16), then the three sequences side by side from 06:10:40.  The zero sequence (5.30 us)
-    was still running after 21 minutes, so the idle time with the capture logic acting costs about
-    4 minutes a microsecond of record at tt on this loaded machine, against about 1.7 minutes a
-    microsecond for the calibration's converting record (290 ns in 178 s); the toggle sequence
-    (7.64 us) could not end inside the bench's 30-minute time-out and was stopped by hand (its
-    ngspice, by id) to free the slot for code_coarse.  Results of zero and coarse: see note 19.
-    Where the time goes: the reset and settle holds are idle for the converter (CLR high, nothing
-    moves), yet the capture logic's 100 MHz CLK, made inside the d_cosim wrapper
-    (benches/lib/capture_cosim_top.sv, `always #5 clk = !clk`), is an event every 5 ns; each event is
-    a breakpoint for ngspice, which forces a time point and cuts the next step, so a microsecond of
-    hold costs several hundred time points of the whole 17,841-equation matrix (matrix load, the
-    device models, is 80% of the analysis: note 16).  So the burst's cost is set by its holds (3 us a
-    sequence, 6 us for toggle), not by its conversions, and no split of the cases shortens a hold.
-    Not tried for want of time: (a) a wrapper whose clock is stopped while the logic only counts a
-    hold (the count then jumps by the elapsed cycles: a change of the bench's harness, not of the
-    RTL, but the hold's length must stay the RTL's); (b) starting the sequences' transients before the
-    calibrations end (their first 3 us need no LSB) by stopping the transient at the reset hold's end
-    and sourcing the pulses' `alter` lines when the calibration has written them.  Either is needed
-    before the burst fits 12 to 15 minutes.
+18. Burst at tt with GUETRA_JOBS=3 (signoff sim, started 06:07:10): the two calibrations ran side by
+    side (3.5 min wall, note 16), then the three sequences side by side from 06:10:40.  signoff
+    stopped the bench at its 30-minute time-out: FAILS, no figure (function_tt not measured).  At
+    that time zero (5.30 us) had run 26.5 minutes and coarse (5.88 us) 26 minutes, neither finished;
+    toggle (7.64 us) had been stopped by hand (its ngspice, by id) after 20.6 minutes, when it was
+    clear it could not end inside the time-out, to free a slot for code_coarse.  Memory 2.45 GB a
+    sequence process, 2.43 GB a calibration.  So a microsecond of record with the capture logic
+    acting costs more than 5 minutes at tt (at trtol 1 and a 2 ns largest step), against about
+    1.7 minutes a microsecond for the calibration's converting record (290 ns in 178 s) and 2.9 for
+    the powerup deck (3.55 us in 616 s of analysis, 1 ns largest step, notes-logic.md).  No sequence
+    printed its `rusage all`, so the split between holds and conversions is not measured.
+    Likely cause (not shown): the reset and settle holds are idle for the converter (CLR high),
+    yet the capture logic's 100 MHz CLK, made inside the d_cosim wrapper
+    (benches/lib/capture_cosim_top.sv, `always #5 clk = !clk`), is an event every 5 ns, and each
+    event forces a time point of the whole 17,841-equation matrix, whose device-model load is 80% of
+    the analysis (note 16).  If so, the burst's cost is set by its holds (3 us a sequence, 6 us for
+    toggle), not by its conversions, and no split of the cases shortens a hold: the longest
+    sequence (toggle) alone needs more than 40 minutes at tt, and the burst cannot fit 12 to 15
+    minutes by splitting alone.
+    Next steps, not tried for want of time: (a) measure one sequence's `rusage all` and its time
+    points inside and outside the holds (a 3.3 us deck with the reset hold only, beside the zero
+    deck); (b) a harness whose clock costs no time points while the logic only counts a hold (the
+    hold's length in ns must stay the RTL's); (c) start the sequences before the calibrations end
+    (their first 3 us need no LSB): stop the transient at the reset hold's end and source the pulses'
+    `alter` lines once the calibration has written them.
