@@ -5,11 +5,11 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# CI on 8 cores and 23 GB (docs/notes-bench.md, "CI time"): three benches at a time, and each
-# whole-converter bench runs GUETRA_JOBS ngspice processes of about 2.4 GB side by side (the burst's
-# five processes, two calibrations then three sequences, fit in three)
-SIGNOFF_JOBS ?= 3
-GUETRA_JOBS ?= 3
+# CI on 8 cores and 23 GB (docs/notes-bench.md, "CI time"): four benches at a time, and each
+# whole-converter bench runs GUETRA_JOBS ngspice processes of about 2.4 GB side by side, so at most
+# eight whole-converter processes (about 19.6 GB) run at once
+SIGNOFF_JOBS ?= 4
+GUETRA_JOBS ?= 2
 export GUETRA_JOBS
 CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -199,7 +199,7 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
     event forces a time point of the whole 17,841-equation matrix, whose device-model load is 80% of
     the analysis (note 16).  If so, the burst's cost is set by its holds (3 us a sequence, 6 us for
     toggle), not by its conversions, and no split of the cases shortens a hold: the longest
-    sequence (toggle) alone needs more than 40 minutes at tt, and the burst cannot fit 12 to 15
+    sequence (toggle, 7.64 us) alone would need more than 38 minutes at tt, and the burst cannot fit 12 to 15
     minutes by splitting alone.
     Next steps, not tried for want of time: (a) measure one sequence's `rusage all` and its time
     points inside and outside the holds (a 3.3 us deck with the reset hold only, beside the zero
@@ -207,3 +207,29 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
     hold's length in ns must stay the RTL's); (c) start the sequences before the calibrations end
     (their first 3 us need no LSB): stop the transient at the reset hold's end and source the pulses'
     `alter` lines once the calibration has written them.
+20. CI time (`make test`: `signoff run -j SIGNOFF_JOBS signoff/guetra.toml` at tt, ss_cold and
+    ff_hot; 8 cores, 23 GB).  The Makefile now sets SIGNOFF_JOBS = 4 and exports GUETRA_JOBS = 2: at
+    most 4 x 2 = 8 whole-converter processes of about 2.45 GB (19.6 GB) at once.  Estimate in
+    core-minutes a corner at tt (measured runs of this round and the first; the small benches from
+    the times of their run files in the other worktrees, tt; ss_cold and ff_hot not measured for the
+    whole converter, taken as tt):
+
+    | bench | core-min a corner | wall at tt | source |
+    |---|---|---|---|
+    | lsb_ratio, unit, bias | 0.2 + 1.5 + 0.7 | under 2 min | run files |
+    | dead_zone | 3 to 8.5 | same | run files (179 to 512 s) |
+    | handshake | about 3 | same | run file at ss_cold (190 s) |
+    | line_match (30 samples, tt only) | about 55 | about 55 / jobs | run files (about 110 s a sample) |
+    | powerup | about 10.5 | same | notes-logic (616 s analysis; 628 s at ss_cold) |
+    | completion | 4.7 | same | first round (279 s) |
+    | power | 7.6 | same | first round (457 s) |
+    | code_fine | 17 (G=2), 19.2 (G=3) | 8.5 (G=2), 7.0 (G=3) | note 15 |
+    | code_coarse | see note 19 | | note 19 |
+    | burst | more than 90 | more than 45 | note 18 (calibrations 6.4 core-min; three sequences of more than 26 min each) |
+
+    Without the burst: about 78 core-min a corner (with code_coarse at about 25), 235 for the three
+    corners, plus 55 for line_match: about 290 core-min, 36 minutes on 8 cores if packed perfectly.
+    The burst adds more than 270 core-min and a critical path of more than 45 minutes a corner
+    (toggle), so CI does not fit 60 minutes with the burst as it is: unmet.  The burst's time-out is
+    35 minutes, code_fine's 15, code_coarse's 25 (signoff/guetra.toml); the burst will hit its
+    time-out until its holds cost less (note 18, next steps).
