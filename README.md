@@ -43,7 +43,7 @@ script a bench runs them: `completion.py`, `power.py`, `burst.py`, `code.py`), t
 
 All figures below are from the schematic (no block is drawn yet; nothing is from an extracted layout
 or the model). "CI run" is `signoff run -j 4 signoff/guetra.toml` from `make test` in a clean clone
-(`.ci/run`, 56 minutes on 8 cores). The list of
+(`.ci/run`, 56 minutes on 8 cores, before the whole-converter benches were in it; `make test` now runs `signoff run -j 4` with GUETRA_JOBS=2, estimate in docs/notes-bench.md 20). The list of
 what is open, with reasons, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
@@ -53,9 +53,9 @@ what is open, with reasons, is `signoff/pending`.
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 2.13 | - | - | CI run | unmet |
 | completion, ns after TIN falls (127 LSB) | at most 300 | 21.9 (bench fails: code 111) | not run | not run | by hand, 8-device unit, 0.25 ns step | unmet: a 127-LSB input reads 111 (LSB 1.225 ns measured in the same run); the 2 ns step's 6.0 ns and code 125 were a figure of the step |
 | power, uW (fine, 2 MS/s, 120.5 LSB) | at most 60 | 35.38 | - | - | signoff sim, 8-device unit, 0.25 ns step | met at tt (bias 4.00, stages 27.88, front 0.74, done 0.66, glue 0.31, IREF 1.80 uW; the split adds up) |
-| function_tt, burst code error in LSB | at most 2.0 | see pending | - | - | - | the fine LSB is 1.22 ns at tt against the nominal 1 ns the row reads |
+| function_tt, burst code error in LSB | at most 2.0 | timed out (30 min) | - | - | signoff sim, three sequences side by side | not measured (see pending) |
 | function, burst failures | 0 | see pending | not run | not run | - | - |
-| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 36.2 (fit gain 0.052: bench fails) | not run | not run | signoff sim, 8-device unit, 0.25 ns step | unmet: the codes are not monotonic in the width |
+| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 14.65 (fit gain 0.394: bench fails) | not run | not run | signoff sim, 8-device unit, 0.25 ns step, after the trig fix | unmet: 17.61 to 64.0 LSB all read 62 |
 | code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 28.7 at a 2 ns step | not run | not run | signoff sim, 8-device unit | not a figure of the circuit (2 ns step); not rerun |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI run | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
