@@ -43,7 +43,7 @@ script a bench runs them: `completion.py`, `power.py`, `burst.py`, `code.py`), t
 
 All figures below are from the schematic (no block is drawn yet; nothing is from an extracted layout
 or the model). "CI run" is `signoff run -j 4 signoff/guetra.toml` from `make test` in a clean clone
-(`.ci/run`, 56 minutes on 8 cores, before the whole-converter benches were in it; `make test` now runs `signoff run -j 4` with GUETRA_JOBS=2, estimate in docs/notes-bench.md 20). The list of
+(`.ci/run`, 56 minutes on 8 cores; `make test` now exports GUETRA_JOBS=2 beside `-j 4`: the estimate of the whole run is in docs/notes-bench.md 20). The list of
 what is open, with reasons, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
