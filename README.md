@@ -56,7 +56,7 @@ what is open, with reasons, is `signoff/pending`.
 | function_tt, burst code error in LSB | at most 2.0 | timed out (30 min) | - | - | signoff sim, three sequences side by side | not measured (see pending) |
 | function, burst failures | 0 | see pending | not run | not run | - | - |
 | code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 14.65 (fit gain 0.394: bench fails) | not run | not run | signoff sim, 8-device unit, 0.25 ns step, after the trig fix | unmet: 17.61 to 64.0 LSB all read 62 |
-| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 28.7 at a 2 ns step | not run | not run | signoff sim, 8-device unit | not a figure of the circuit (2 ns step); not rerun |
+| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 10.21 (fit gain 0.525: bench fails) | not run | not run | signoff sim, 8-device unit, 0.25 ns step, after the trig fix | unmet: 5.43 and 41.77 LSB both read 58 |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI run | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 

@@ -207,6 +207,14 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
     hold's length in ns must stay the RTL's); (c) start the sequences before the calibrations end
     (their first 3 us need no LSB): stop the transient at the reset hold's end and source the pulses'
     `alter` lines once the calibration has written them.
+19. code_coarse at tt, GUETRA_JOBS=1 (one process: only one slot of this part's three was free;
+    signoff sim, 0.25 ns step): 13 min 55 s wall, sim_s 834.3, 2377 MB, 3209 devices, 14,167 time
+    points (176 rejected), 57,307 iterations.  Analysis: the calibration 235.6 s, then 147.5, 141.2,
+    145.5 and 156.4 s a conversion.  So a process costs about 244 s plus about 148 s a width:
+    GUETRA_JOBS=2 would take about 9 min wall (18 core-min), 4 about 6.5 min (26 core-min).  LSB
+    3.85034 ns; codes 58 58 85 117 for 5.43 41.77 86.29 119.61 LSB, no OVR, every bit settled at DONE;
+    fit_gain 0.52519, err_lsb 10.21: the bench fails on the gain (5.43 and 41.77 LSB both read 58,
+    the coarse range shows the fine range's fault of note 15).
 20. CI time (`make test`: `signoff run -j SIGNOFF_JOBS signoff/guetra.toml` at tt, ss_cold and
     ff_hot; 8 cores, 23 GB).  The Makefile now sets SIGNOFF_JOBS = 4 and exports GUETRA_JOBS = 2: at
     most 4 x 2 = 8 whole-converter processes of about 2.45 GB (19.6 GB) at once.  Estimate in
@@ -224,7 +232,7 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
     | completion | 4.7 | same | first round (279 s) |
     | power | 7.6 | same | first round (457 s) |
     | code_fine | 17 (G=2), 19.2 (G=3) | 8.5 (G=2), 7.0 (G=3) | note 15 |
-    | code_coarse | see note 19 | | note 19 |
+    | code_coarse | 13.9 (G=1), 18 (G=2) | 13.9 (G=1), about 9 (G=2) | note 19 |
     | burst | more than 90 | more than 45 | note 18 (calibrations 6.4 core-min; three sequences of more than 26 min each) |
 
     Without the burst: about 78 core-min a corner (with code_coarse at about 25), 235 for the three
