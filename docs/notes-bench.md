@@ -235,8 +235,9 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
     | code_coarse | 13.9 (G=1), 18 (G=2) | 13.9 (G=1), about 9 (G=2) | note 19 |
     | burst | more than 90 | more than 45 | note 18 (calibrations 6.4 core-min; three sequences of more than 26 min each) |
 
-    Without the burst: about 78 core-min a corner (with code_coarse at about 25), 235 for the three
-    corners, plus 55 for line_match: about 290 core-min, 36 minutes on 8 cores if packed perfectly.
+    Without the burst (dead_zone at 6, code_fine 17 and code_coarse 18 at G=2): about 69 core-min a
+    corner, 208 for the three corners, plus 55 for line_match: about 263 core-min, 33 minutes on 8
+    cores if packed perfectly (longest single bench: code_coarse, about 9 minutes at tt).
     The burst adds more than 270 core-min and a critical path of more than 45 minutes a corner
     (toggle), so CI does not fit 60 minutes with the burst as it is: unmet.  The burst's time-out is
     35 minutes, code_fine's 15, code_coarse's 25 (signoff/guetra.toml); the burst will hit its
