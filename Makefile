@@ -5,8 +5,12 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# whole-converter benches run one ngspice process each unless GUETRA_JOBS says more; four at a time
+# CI on 8 cores and 23 GB (docs/notes-bench.md, "CI time"): four benches at a time, and each
+# whole-converter bench runs GUETRA_JOBS ngspice processes of about 2.4 GB side by side, so at most
+# eight whole-converter processes (about 19.6 GB) run at once
 SIGNOFF_JOBS ?= 4
+GUETRA_JOBS ?= 2
+export GUETRA_JOBS
 CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/guetra_capture.vvp

@@ -143,3 +143,102 @@ cost is ngspice's elapsed time and peak resident memory from /usr/bin/time -v, o
     27.875, done 0.655, glue 0.310; the parts add up to the total), codes 110 and 108 for 120.5 LSB
     (no OVR); each conversion's own LSB 1.22118 and 1.16517 ns: the second, 500 ns after the first,
     is 4.6% short (note 8's effect, smaller at a converged step).  456.7 s, 2.34 GB, 3153 devices.
+
+## Second round: the whole-converter benches inside CI's time
+
+After merging main (the trig's bit latch now closes on the held grant through a kit delay gate; the
+resgen's C-element keepers at L = 4).  Runs are `signoff sim signoff/guetra.toml BENCH --corner tt`
+with GUETRA_JOBS set as said, one thread an ngspice process; wall time from /usr/bin/time around
+signoff; at most three ngspice processes of this part at once, beside the other helpers' runs (the
+machine's load was 7 to 10 ngspice processes, so every time here is a loaded machine's).
+
+15. code_fine at tt, GUETRA_JOBS=3 (three processes, each calibrating, then 3, 3 and 2 widths):
+    6 min 57 s wall, sim_s 1152.9 (415.9, 414.6 and 322.5 s), 2375 MB a process, 3209 devices,
+    17,841 equations, 3471 to 4601 time points a process with 98 to 137 rejected.  So a process
+    costs about 136 s (setup about 20 s and the calibration) plus about 93 s a width: GUETRA_JOBS=2
+    would take about 8.5 min wall (17 core-min), 3 about 7 min (19 core-min), 4 about 5.4 min
+    (21.5 core-min).  The three processes read the same LSB, 1.22499 ns (the split keeps the LSB).
+    Codes after the trig fix: 60 62 62 62 62 92 90 104 for 2.37 17.61 33.29 47.83 64.0 79.47 100.0
+    118.71 LSB, no OVR, every bit settled at DONE; fit_gain 0.39432, err_lsb 14.65: the bench fails
+    on the gain.  The converter still does not convert: every width from 17.61 to 64.0 LSB reads 62
+    (stage 1 gives 0 and then 0111110 whatever the residue), and 100.0 reads less than 79.47.  For
+    the stages' owners; the bench is not the cause (the same LSB in every process, the gain check
+    acting as it should).
+16. Where the burst's time went (the 30-minute timeout of note 13): its calibration, both ranges in
+    one process at trtol 1 and a 2 ns step, took 451 s (4,652 time points of which 1,405 rejected,
+    25,981 iterations); the transient of 11.8 us then ran past the remaining 23 minutes.  In this
+    round each range calibrates in its own process, side by side: fine 177.7 s (290 ns; 2,245 points,
+    709 rejected, 11,680 iterations; matrix load 134.6 s of 169.2 s of analysis: the device models,
+    not the solver, take the time), coarse 205.4 s (1,040 ns; 2,469 points, 733 rejected).  LSB at tt
+    after the trig fix: fine 1.23994 ns (1.24069 before), coarse in the table below.
+17. The burst in three sequences (tests/cases/burst.txt, `sequence NAME` lines; benches/burst.py runs
+    each from its own reset in its own process, GUETRA_JOBS at once, and a sequence starts as soon as
+    the calibrations of its ranges are done).  Every case of the first round is kept:
+    - zero (fine, 5.30 us from its reset): 64.0, 64.0 - 0.3 ns, 64.0 + 0.3 ns, 200.0 LSB, 500 ns apart;
+    - toggle (fine, then coarse; 7.64 us): 40.5 LSB with RANGE asked coarse 20 ns into it, 20.5 coarse
+      LSB 20 ns after its ACK, 37.3 coarse LSB after the settle hold of that RANGE change;
+    - coarse (RANGE asked coarse through the reset hold; 5.88 us): 100.0, then 37.3 coarse LSB 2 us later.
+    Each sequence pays the logic's 3 us reset hold; toggle pays the 3 us settle hold too (both are the
+    RTL's: SETTLE_HOLD_CYCLES = 300 at 10 ns).  Failures and code errors are summed and maximised over
+    the sequences, and the codes of one range are checked for monotonicity over all of them together
+    (gm.monotonic_failures; judge_burst takes monotonic=False for a sequence).
+18. Burst at tt with GUETRA_JOBS=3 (signoff sim, started 06:07:10): the two calibrations ran side by
+    side (3.5 min wall, note 16), then the three sequences side by side from 06:10:40.  signoff
+    stopped the bench at its 30-minute time-out: FAILS, no figure (function_tt not measured).  At
+    that time zero (5.30 us) had run 26.5 minutes and coarse (5.88 us) 26 minutes, neither finished;
+    toggle (7.64 us) had been stopped by hand (its ngspice, by id) after 20.6 minutes, when it was
+    clear it could not end inside the time-out, to free a slot for code_coarse.  Memory 2.45 GB a
+    sequence process, 2.43 GB a calibration.  So a microsecond of record with the capture logic
+    acting costs more than 5 minutes at tt (at trtol 1 and a 2 ns largest step), against about
+    1.7 minutes a microsecond for the calibration's converting record (290 ns in 178 s) and 2.9 for
+    the powerup deck (3.55 us in 616 s of analysis, 1 ns largest step, notes-logic.md).  No sequence
+    printed its `rusage all`, so the split between holds and conversions is not measured.
+    Likely cause (not shown): the reset and settle holds are idle for the converter (CLR high),
+    yet the capture logic's 100 MHz CLK, made inside the d_cosim wrapper
+    (benches/lib/capture_cosim_top.sv, `always #5 clk = !clk`), is an event every 5 ns, and each
+    event forces a time point of the whole 17,841-equation matrix, whose device-model load is 80% of
+    the analysis (note 16).  If so, the burst's cost is set by its holds (3 us a sequence, 6 us for
+    toggle), not by its conversions, and no split of the cases shortens a hold: the longest
+    sequence (toggle, 7.64 us) alone would need more than 38 minutes at tt, and the burst cannot fit 12 to 15
+    minutes by splitting alone.
+    Next steps, not tried for want of time: (a) measure one sequence's `rusage all` and its time
+    points inside and outside the holds (a 3.3 us deck with the reset hold only, beside the zero
+    deck); (b) a harness whose clock costs no time points while the logic only counts a hold (the
+    hold's length in ns must stay the RTL's); (c) start the sequences before the calibrations end
+    (their first 3 us need no LSB): stop the transient at the reset hold's end and source the pulses'
+    `alter` lines once the calibration has written them.
+19. code_coarse at tt, GUETRA_JOBS=1 (one process: only one slot of this part's three was free;
+    signoff sim, 0.25 ns step): 13 min 55 s wall, sim_s 834.3, 2377 MB, 3209 devices, 14,167 time
+    points (176 rejected), 57,307 iterations.  Analysis: the calibration 235.6 s, then 147.5, 141.2,
+    145.5 and 156.4 s a conversion.  So a process costs about 244 s plus about 148 s a width:
+    GUETRA_JOBS=2 would take about 9 min wall (18 core-min), 4 about 6.5 min (26 core-min).  LSB
+    3.85034 ns; codes 58 58 85 117 for 5.43 41.77 86.29 119.61 LSB, no OVR, every bit settled at DONE;
+    fit_gain 0.52519, err_lsb 10.21: the bench fails on the gain (5.43 and 41.77 LSB both read 58,
+    the coarse range shows the fine range's fault of note 15).
+20. CI time (`make test`: `signoff run -j SIGNOFF_JOBS signoff/guetra.toml` at tt, ss_cold and
+    ff_hot; 8 cores, 23 GB).  The Makefile now sets SIGNOFF_JOBS = 4 and exports GUETRA_JOBS = 2: at
+    most 4 x 2 = 8 whole-converter processes of about 2.45 GB (19.6 GB) at once.  Estimate in
+    core-minutes a corner at tt (measured runs of this round and the first; the small benches from
+    the times of their run files in the other worktrees, tt; ss_cold and ff_hot not measured for the
+    whole converter, taken as tt):
+
+    | bench | core-min a corner | wall at tt | source |
+    |---|---|---|---|
+    | lsb_ratio, unit, bias | 0.2 + 1.5 + 0.7 | under 2 min | run files |
+    | dead_zone | 3 to 8.5 | same | run files (179 to 512 s) |
+    | handshake | about 3 | same | run file at ss_cold (190 s) |
+    | line_match (30 samples, tt only) | about 55 | about 55 / jobs | run files (about 110 s a sample) |
+    | powerup | about 10.5 | same | notes-logic (616 s analysis; 628 s at ss_cold) |
+    | completion | 4.7 | same | first round (279 s) |
+    | power | 7.6 | same | first round (457 s) |
+    | code_fine | 17 (G=2), 19.2 (G=3) | 8.5 (G=2), 7.0 (G=3) | note 15 |
+    | code_coarse | 13.9 (G=1), 18 (G=2) | 13.9 (G=1), about 9 (G=2) | note 19 |
+    | burst | more than 90 | more than 45 | note 18 (calibrations 6.4 core-min; three sequences of more than 26 min each) |
+
+    Without the burst (dead_zone at 6, code_fine 17 and code_coarse 18 at G=2): about 69 core-min a
+    corner, 208 for the three corners, plus 55 for line_match: about 263 core-min, 33 minutes on 8
+    cores if packed perfectly (longest single bench: code_coarse, about 9 minutes at tt).
+    The burst adds more than 270 core-min and a critical path of more than 45 minutes a corner
+    (toggle), so CI does not fit 60 minutes with the burst as it is: unmet.  The burst's time-out is
+    35 minutes, code_fine's 15, code_coarse's 25 (signoff/guetra.toml); the burst will hit its
+    time-out until its holds cost less (note 18, next steps).
