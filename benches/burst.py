@@ -41,10 +41,15 @@ T_RST_LOW_NS = 30.0        # then low until here
 
 def rtl_params():
     """The capture logic's integer localparams that plain arithmetic gives (SystemVerilog's integer
-    division), each from the ones before it."""
+    division), each from the ones before it, with CLK_PERIOD_NS the bench wrapper's."""
+    # the bench wrapper's CLK period first: the logic's holds are counted in its cycles
+    top = re.sub(r"//[^\n]*", "", gd.read(os.path.join(gd.ROOT, "benches", "lib", "capture_cosim_top.sv")))
+    clk = re.findall(r"localparam\s+int\s+CLK_PERIOD_NS\s*=\s*(\d+)\s*;", top)
+    if len(clk) != 1:
+        raise gd.BenchError("benches/lib/capture_cosim_top.sv names no single CLK_PERIOD_NS")
     text = gd.read(os.path.join(gd.ROOT, "rtl", "guetra_capture.sv"))
     text = re.sub(r"//[^\n]*", "", text)
-    vals = {}
+    vals = {"CLK_PERIOD_NS": int(clk[0])}
     for name, expr in re.findall(r"localparam\s+(?:int\s+)?(\w+)\s*=\s*([^;]+);", text):
         if re.fullmatch(r"[\w\s+\-*/()]+", expr):
             try:

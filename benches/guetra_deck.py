@@ -48,8 +48,11 @@ TMAX_NS = float(os.environ.get("GUETRA_TMAX_NS", "0.25"))
 # Logic decks run at trtol 1 (ngspice forces it for XSPICE devices), which resolves the ramps at a 2 ns
 # largest step (1.2407 ns, as 0.5 ns at trtol 7); their calibration runs with the same numerics
 LOGIC_TMAX_NS = float(os.environ.get("GUETRA_LOGIC_TMAX_NS", "2"))
-# ngspice's truncation-error tolerance for clear decks (its default 7 unless set)
-TRTOL = os.environ.get("GUETRA_TRTOL", "")
+# ngspice's truncation-error tolerance for clear decks: 1, as XSPICE forces in the logic decks.  At
+# ngspice's default 7 and a 0.25 ns step, one stage's trigger, bit, grant and latch closing fell
+# inside 40 ps in an order no circuit has, and bit 5 of a 17.61-LSB conversion read 1; at trtol 1
+# they came 46 to 180 ps apart and the bit read 0 (docs/design-notes.md, whole converter, second cut)
+TRTOL = os.environ.get("GUETRA_TRTOL", "1")
 SIM_TIMEOUT_S = int(os.environ.get("GUETRA_SIM_TIMEOUT_S", "3000"))
 # ngspice processes at once inside one bench (each whole-converter run takes its own memory, and
 # signoff runs benches side by side): one unless GUETRA_JOBS says otherwise

@@ -37,7 +37,11 @@
 // until the next good capture or reset.
 `timescale 1ns / 10ps
 
-module guetra_capture (
+module guetra_capture #(
+    // CLK's period: 100 MHz in the product; every hold and the watchdog are counted from it, so
+    // their lengths in ns stay the same at another CLK (a bench may run a slower clock)
+    parameter int CLK_PERIOD_NS = 10
+) (
     input  logic       clk,
     input  logic       rst_n,
     input  logic       done,
@@ -52,7 +56,6 @@ module guetra_capture (
     output logic       valid,
     output logic       timeout
 );
-    localparam int CLK_PERIOD_NS = 10;              // 100 MHz CLK
     // Bias settling at ss_cold, the longer of power-up (2.23 us) and a RANGE change
     // (1.39 us back to fine), measured by benches/bias.sp on the schematic
     // (signoff sim signoff/guetra.toml bias --corner ss_cold); the architecture's

@@ -43,18 +43,33 @@ def test_schedule_refuses_after_ack_in_a_range_not_asked():
 
 def test_rtl_settle_hold_from_localparams(tmp_path, monkeypatch):
     (tmp_path / "rtl").mkdir()
+    (tmp_path / "benches" / "lib").mkdir(parents=True)
     (tmp_path / "rtl" / "guetra_capture.sv").write_text(
-        "localparam int CLK_PERIOD_NS = 10;  // 100 MHz\n"
+        "module guetra_capture #(parameter int CLK_PERIOD_NS = 10) ();\n"
         "localparam int BIAS_SETTLE_NS = 2000;\n"
         "localparam int SETTLE_HOLD_CYCLES = (3 * BIAS_SETTLE_NS + 2 * CLK_PERIOD_NS - 1) / (2 * CLK_PERIOD_NS);\n"
         "localparam int SW = $clog2(SETTLE_HOLD_CYCLES + 1);\n")
+    top = tmp_path / "benches" / "lib" / "capture_cosim_top.sv"
     monkeypatch.setattr(gd, "ROOT", str(tmp_path))
+    # the bench clock sets the cycle count; the hold in ns stays 1.5 x 2 us
+    top.write_text("localparam int CLK_PERIOD_NS = 10;  // 100 MHz\n")
     params = burst.rtl_params()
     assert params["SETTLE_HOLD_CYCLES"] == 300
     assert "SW" not in params
     assert burst.hold_ns(params) == pytest.approx(3000.0)
+    top.write_text("localparam int CLK_PERIOD_NS = 40;\n")
+    params = burst.rtl_params()
+    assert params["SETTLE_HOLD_CYCLES"] == 75
+    assert burst.hold_ns(params) == pytest.approx(3000.0)
     with pytest.raises(gd.BenchError):
         burst.hold_ns({"CLK_PERIOD_NS": 10})
+    # a wrapper that names no clock period, or no wrapper at all, must fail
+    top.write_text("// no clock here\n")
+    with pytest.raises(gd.BenchError):
+        burst.rtl_params()
+    top.unlink()
+    with pytest.raises(gd.BenchError):
+        burst.rtl_params()
 
 
 def test_project_burst_cases_schedule():
