@@ -43,7 +43,7 @@ T_CLR_NS = 10.0            # CLR from the bench, high from the operating point u
 T_PULSE_NS = 30.0          # first TIN rising edge of a clear deck, once the front end has armed
 # The transient's largest step.  ngspice's error control (trtol 7) takes long steps over a starved
 # node's linear ramp: the LSB read 1.773 ns at 2 ns, 1.164 at 1 ns, 1.241 at 0.5 ns and 1.225 at
-# 0.25 ns (completion at tt, docs/notes-bench.md 11), so clear decks run at 0.25 ns.
+# 0.25 ns (completion at tt, docs/design-notes.md, whole-converter benches, note 11), so clear decks run at 0.25 ns.
 TMAX_NS = float(os.environ.get("GUETRA_TMAX_NS", "0.25"))
 # Logic decks run at trtol 1 (ngspice forces it for XSPICE devices), which resolves the ramps at a 2 ns
 # largest step (1.2407 ns, as 0.5 ns at trtol 7); their calibration runs with the same numerics
