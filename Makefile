@@ -5,17 +5,18 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# CI on 8 cores and 23 GB (docs/notes-bench.md, "CI time"): four benches at a time, and each
-# whole-converter bench runs GUETRA_JOBS ngspice processes of about 2.4 GB side by side, so at most
-# eight whole-converter processes (about 19.6 GB) run at once
-SIGNOFF_JOBS ?= 4
-GUETRA_JOBS ?= 2
+# CI on 8 cores and 23 GB: seven benches at a time, each whole-converter bench running one ngspice
+# process (about 2.7 GB for the 3,609-device core at trtol 1): at most seven whole-converter
+# processes (about 19 GB) at once. Eight, with the line samples beside them, ran the machine out of
+# memory (the kernel killed ngspice; docs/design-notes.md, whole converter, second cut).
+SIGNOFF_JOBS ?= 7
+GUETRA_JOBS ?= 1
 export GUETRA_JOBS
 CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/guetra_capture.vvp
 
-.PHONY: all demo rtl test unit logic-reset signoff pending crossings clean
+.PHONY: all demo rtl test unit logic-reset signoff pending crossings powerup clean
 
 all: demo
 
@@ -66,6 +67,12 @@ crossings: rtl
 	@mkdir -p build/crossings
 	$(SIGNOFF) sim $(XCONFIG) $(XBENCHES) --corner $(XCORNERS) -j $(XJOBS) --out build/crossings/run 2>&1 | \
 	  tee build/crossings/crossings.log
+
+# Power-up (V6), outside CI: the whole core and the capture logic from VDD = 0, at tt and ss_cold
+powerup: rtl
+	@mkdir -p build/powerup
+	$(SIGNOFF) sim benches/extra/guetra_powerup.toml powerup --corner tt,ss_cold -j 2 --out build/powerup/run 2>&1 | \
+	  tee build/powerup/powerup.log
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"

@@ -39,8 +39,9 @@ Iref vdd iref pwl(0 0 1n 0 101n 1u)
 * RST_N: an edge at 1 ns for the asynchronous reset, released at 150 ns
 vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 150n 0 150.1n {vdd})
 * TIN: 40.4 ns pulses every 500 ns from 250 ns, through a kit inverter pair on VDD; the reset hold ends
-* near 3.16 us, so the pulse at 3.25 us is the first to convert (it ends within 127 LSB + 7 stages)
-vtin tins 0 pulse(0 {vdd} 250n 50p 50p 40.35n 500n 7)
+* near 3.55 us (3.36 us of hold after the release at 150 ns, plus the bench clock's sync), so the pulse
+* at 3.75 us is the first to convert (it ends within 127 LSB + 7 stages)
+vtin tins 0 pulse(0 {vdd} 250n 50p 50p 40.35n 500n 8)
 xtin1 tins 0 0 vdd vdd tinx sky130_fd_sc_hd__inv_1
 xtin2 tinx 0 0 vdd vdd tin sky130_fd_sc_hd__inv_2
 * tie low for range_req (fine)
@@ -54,7 +55,7 @@ xcap rst_n done b6 b5 b4 b3 b2 b1 b0 ovr busy lo clr rng code6 code5 code4 code3
 .save v(vdd) v(tin) v(rst_n) v(clr) v(done) v(busy) v(valid) v(timeout) v(ovr_q)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xcore.vbp) v(xcore.d0) v(xcore.vbn) v(xcore.xs1.s) v(xcore.xs1.dd) v(xcore.xs2.s) v(xcore.xs2.dd)
-.tran 0.1n 3550n 0 1n uic
+.tran 0.1n 4050n 0 1n uic
 
 .control
 set num_threads=1

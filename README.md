@@ -41,29 +41,36 @@ script a bench runs them: `completion.py`, `power.py`, `burst.py`, `code.py`), t
 
 ## Results
 
-All figures below are from the schematic (no block is drawn yet; nothing is from an extracted layout
-or the model). "CI run" is `signoff run -j 4 signoff/guetra.toml` from `make test` in a clean clone
-(`.ci/run`, 56 minutes on 8 cores; `make test` now exports GUETRA_JOBS=2 beside `-j 4`: the estimate of the whole run is in docs/notes-bench.md 20). The list of
-what is open, with reasons, is `signoff/pending`.
+All figures are from the schematic (no block is drawn yet; nothing is from an extracted layout or
+the model). "pre-CI" is `signoff sim signoff/guetra.toml BENCH --corner C` on the same netlists and
+benches as the CI run, made while the last cut was assembled; "CI" is the `signoff run` of
+`.ci/run` (`make test`) in a clean clone; the figures of that run replace the pre-CI ones here once
+it has been read. What is open, with its reason, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.886 | 3.669 | 4.375 | CI run | unmet at ss_cold and ff_hot |
-| dead_zone, ns (guetra_stage8) | at most 0.7 | 0.191 | 0.275 | 0.153 | CI run | met on the schematic; the stage is not drawn yet |
-| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 2.13 | - | - | CI run | unmet |
-| completion, ns after TIN falls (127 LSB) | at most 300 | 21.9 (bench fails: code 111) | not run | not run | by hand, 8-device unit, 0.25 ns step | unmet: a 127-LSB input reads 111 (LSB 1.225 ns measured in the same run); the 2 ns step's 6.0 ns and code 125 were a figure of the step |
-| power, uW (fine, 2 MS/s, 120.5 LSB) | at most 60 | 35.38 | - | - | signoff sim, 8-device unit, 0.25 ns step | met at tt (bias 4.00, stages 27.88, front 0.74, done 0.66, glue 0.31, IREF 1.80 uW; the split adds up) |
-| function_tt, burst code error in LSB | at most 2.0 | timed out (30 min) | - | - | signoff sim, three sequences side by side | not measured (see pending) |
-| function, burst failures | 0 | see pending | not run | not run | - | - |
-| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 14.65 (fit gain 0.394: bench fails) | not run | not run | signoff sim, 8-device unit, 0.25 ns step, after the trig fix | unmet: 17.61 to 64.0 LSB all read 62 |
-| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 10.21 (fit gain 0.525: bench fails) | not run | not run | signoff sim, 8-device unit, 0.25 ns step, after the trig fix | unmet: 5.43 and 41.77 LSB both read 58 |
-| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI run | met |
+| lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.979 | 4.049 | 4.046 | pre-CI | met |
+| dead_zone, ns (guetra_stage8) | at most 0.7 | 0.188 | 0.275 | 0.150 | pre-CI | met |
+| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.487 | - | - | pre-CI | met (design target 0.35 not reached) |
+| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 6.10 (code 125) | 8.24 (125) | 4.50 (126) | pre-CI | met |
+| power, uW (fine, 2 MS/s) | at most 60 | 37.2 | - | - | pre-CI | met (bias 3.75, stages 29.95, front 0.71, done 0.63, glue 0.36, IREF 1.80; the split adds up) |
+| function_tt, burst code error in LSB | at most 2.0 | times out | - | - | CI | not measured (pending) |
+| function, burst failures | 0 | times out | times out | times out | CI | not measured (pending) |
+| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 1.364 (gain 0.983) | CI | CI | pre-CI, CI | unmet at tt (limit 1.0): 64.0 LSB reads 62 |
+| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 0.029 (gain 0.989) | CI | CI | pre-CI, CI | met at tt |
+| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | pre-CI | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
-Block figures that no row reads (same CI run, dead_zone bench): at every corner exactly one of z
-and e at all 68 sweep points, no kout runt, no bit error; residue width error 22 to 30 ps; stage 8
-weight error -9.5 to +8.3 ps; stage delay 0.73 to 1.38 ns.
+Cost of a run (pre-CI, completion at tt): the core has 3,609 kit device instances (11 a unit); a
+process with the calibration and one fine conversion took 465 s of ngspice on one thread and peaked
+at 2.68 GB (budget 2.5 GB: over); a fine conversion alone about 3 to 4 minutes (budget 5).
 
+Block figures that no row reads (pre-CI): unit 11 devices, window 1.56 V fine, starvers 3.0 uA fine
+and 0.75 uA coarse; fine LSB in the 8-unit line 0.998 ns (tt), 1.046 (ss_cold), 1.021 (ff_hot);
+line_kick -0.97% (target 0.3%); bias settling after power-up 2.18 us (tt), 2.23 us (ss_cold), static
+3.1 uA, IREF pin 0.75 / 0.81 V; dead_zone trigger margin 64 to 73 ps; handshake on the last three
+real stages at tt: five conversions, one VALID each, code within 1, ACK 0.22 ns after DONE, DONE
+1.79 ns after e7, no state node left set at any CLR fall. The crossings are in docs/long-runs.md.
 
 ## Sign-off
 

@@ -1,23 +1,38 @@
 # GUETRA runs kept outside CI
 
-Benches too long for CI run by make targets; each run is recorded here with its figures, failures
-too, and the command that made it. Figures are from the schematic (no block is drawn yet).
+Runs that no locked row reads, made by make targets outside CI; each is recorded here with its
+figures, failures too, and the command that made it. All are schematic runs (nothing is drawn yet).
 
-## code_fine and code_coarse (`make codes`)
+## Crossings (`make crossings`)
 
-Defined in `signoff/long/guetra_codes.toml`: 8 fine and 4 coarse widths from `tests/cases/`, each a
-separate whole-converter run with the capture logic acting, at tt, ss_cold and ff_hot; the figure
-is the largest code error after a best-fit gain and offset. One conversion takes about 13 minutes
-and 3.8 GB of ngspice, so the 36 runs take about 8 hours of one core.
+`signoff sim benches/crossings/guetra_crossings.toml unit lsb_ratio dead_zone bias handshake
+--corner x_ss_cold,x_ff_hot_lowv,x_ss_rc_low,x_ff_rc_high -j 3 --out build/crossings/run`, run once
+on the final unit and bias (11-device unit). The corners: x_ss_cold = ss, 1.62 V, -40 C; x_ff_hot_lowv
+= ff, 1.62 V, 125 C, res and cap low; x_ss_rc_low = ss, 1.62 V, -40 C, res and cap low; x_ff_rc_high
+= ff, 1.98 V, 125 C, res and cap high. These benches have no kit resistor or capacitor (MOS
+capacitors only), so the res and cap settings change nothing: x_ss_rc_low read exactly as x_ss_cold.
 
-| bench | corner | err_lsb | run |
-|---|---|---|---|
-| code_fine | tt | not run yet | - |
-| code_fine | ss_cold | not run yet | - |
-| code_fine | ff_hot | not run yet | - |
-| code_coarse | tt, ss_cold, ff_hot | not run yet | - |
+| bench | figure | x_ss_cold | x_ff_hot_lowv | x_ss_rc_low | x_ff_rc_high | against |
+|---|---|---|---|---|---|---|
+| lsb_ratio | ratio | 4.049 | 4.173 | 4.049 | 4.046 | 3.80 to 4.20: met, thin at ff 1.62 V 125 C |
+| lsb_ratio | fine LSB, ns | 1.046 | 0.748 | 1.046 | 1.021 | LSB within +/-15% of tt (0.998): unmet at ff 1.62 V 125 C (-25%) |
+| dead_zone | dz_ns | 0.275 | 0.200 | 0.275 | 0.150 | 0.7 (0.6 budget): met |
+| dead_zone | trig_margin_ps | 73.4 | 89.1 | 73.4 | 73.4 | >= 30: met |
+| dead_zone | weight_err_ps | +38.8 | +7.4 | +38.8 | -23.4 | +/-15 budget: unmet at the ss and ff 1.98 V points |
+| unit | unit_fine_ns / ratio (unit bench's own light bias load) | 0.965 / 4.18 | 0.642 / 4.47 | 0.965 / 4.18 | 0.891 / 4.43 | no row reads it |
+| unit | window_fine_v / starver uA fine, coarse | 1.74 / 2.95, 0.71 | 1.19 / 2.98, 0.74 | 1.74 / 2.95, 0.71 | 1.48 / 2.98, 0.74 | window >= 0.5 V: met |
+| bias | settling after power-up, us | 2.23 | 2.32 | 2.23 | 2.34 | 2 us: unmet (the capture logic's hold is 1.5 x 2.23 us) |
+| bias | IREF pin V / static uA | 0.81 / 3.03 | 0.68 / 3.03 | 0.81 / 3.03 | 0.68 / 3.10 | <= 1.0 V, <= 6 uA: met |
+| handshake | - | failed | failed | failed | failed | no figure: the deck's pulses were still timed for a 3 us hold while the hold had become 3.36 us, so the measure of the CLR falls found nothing; the deck is mended (its tt run then met every check) but the crossings were not rerun |
 
-Single conversions made while building the converter (one-off decks written by the code bench,
-run by hand, not a sign-off figure):
-- tt, fine, 64 LSB of the lines' slope (71.6 ns), before the unit's LSB trim: code 67 through the
-  capture logic, VALID 23 ns after DONE; stage 1 gave an AND event (its 64-unit line took 69.0 ns).
+Mended from these: nothing yet. Open: the fine LSB at ff 1.62 V 125 C and the stage-8 weight error
+at the ss and high-supply ff points (signoff/pending, crossings-lsb).
+
+## Power-up (`make powerup`)
+
+`signoff sim benches/extra/guetra_powerup.toml powerup --corner tt,ss_cold`: the whole core and the
+capture logic from VDD = 0 with uic. Run on the earlier 8-device unit only (before the range
+register's hold followed the bias's measured settling): at tt the first code read 37 against 31
+expected, at ss_cold 36 against 40; from a settled start at tt the same width read 35 against 29, so
+the error was the converter's, not power-up's; vbn and vbp moved at most 0.002% between the release
+and the first TIN at ss_cold. Not rerun on the final unit (signoff/pending, powerup).
