@@ -678,4 +678,19 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
    holds too. Fix: the bench wrapper clocks the logic at 25 MHz; the RTL's CLK_PERIOD_NS is a
    parameter from which the holds and the watchdog are counted, so their lengths in ns stay
    (84 cycles of 40 ns = 3.36 us against 335 of 10 ns); VALID comes 2 to 3 bench clocks after a
-   capture, which no row reads. The run that shows the cost is in the README.
+   capture, which no row reads. Third attempt, at 25 MHz (signoff sim burst at tt, GUETRA_JOBS=3):
+   its coarse sequence (6.24 us, two coarse conversions) ran 15 minutes without finishing, so the
+   clock was not the main cost: at trtol 1 (which XSPICE forces) a conversion itself costs 3 to 4
+   minutes (completion at tt: 465 s for the calibration and one conversion). Open: the burst stays
+   in CI with a 10-minute time-out and fails by it (signoff/pending, function_tt), until a
+   conversion costs less.
+4. **Eight whole-converter processes ran the machine out of memory.** Seven 2.6 GB ngspice runs
+   beside line samples and small benches (about 23 GB) made the kernel kill one (dmesg: "Out of
+   memory: Killed process ... ngspice"); the killed calibration left no LSB and its bench could not
+   run its sequences. Fix: CI runs seven benches at a time with one ngspice process each
+   (SIGNOFF_JOBS=7, GUETRA_JOBS=1 in the Makefile), at most about 19 GB of whole-converter runs.
+5. **The handshake bench found no code after the hold grew.** Its pulses were placed for a 3 us
+   reset hold; at 3.36 us (the bias's measured settling) the first pulses fell inside the hold and
+   the code measures found nothing (the crossings' handshake runs, docs/long-runs.md). Fix: the
+   pulses start at 3.7 us, 200 ns apart (the 25 MHz bench clock brings VALID 2 to 3 clocks after a
+   capture), and the codes are read 190 ns after each start; at tt every check then met.
