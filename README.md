@@ -42,30 +42,33 @@ script a bench runs them: `completion.py`, `power.py`, `burst.py`, `code.py`), t
 ## Results
 
 All figures are from the schematic (no block is drawn yet; nothing is from an extracted layout or
-the model). "pre-CI" is `signoff sim signoff/guetra.toml BENCH --corner C` on the same netlists and
-benches as the CI run, made while the last cut was assembled; "CI" is the `signoff run` of
-`.ci/run` (`make test`) in a clean clone; the figures of that run replace the pre-CI ones here once
-it has been read. What is open, with its reason, is `signoff/pending`.
+the model). "CI" is the `signoff run -j 7 signoff/guetra.toml` of `.ci/run` (`make test`) in a clean
+clone with an empty HOME: SIGNOFF OPEN, 44 min 41 s on 8 cores, every failure in `signoff/pending`;
+its planted circuit fault was caught. What is open, with its reason, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.979 | 4.049 | 4.046 | pre-CI | met |
-| dead_zone, ns (guetra_stage8) | at most 0.7 | 0.188 | 0.275 | 0.150 | pre-CI | met |
-| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.487 | - | - | pre-CI | met (design target 0.35 not reached) |
-| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 6.10 (code 125) | 8.24 (125) | 4.50 (126) | pre-CI | met |
-| power, uW (fine, 2 MS/s) | at most 60 | 37.2 | - | - | pre-CI | met (bias 3.75, stages 29.95, front 0.71, done 0.63, glue 0.36, IREF 1.80; the split adds up) |
-| function_tt, burst code error in LSB | at most 2.0 | times out | - | - | CI | not measured (pending) |
-| function, burst failures | 0 | times out | times out | times out | CI | not measured (pending) |
-| code_error_fine_tt / code_error_fine, LSB | 1.0 / 1.5 | 1.364 (gain 0.983) | CI | CI | pre-CI, CI | unmet at tt (limit 1.0): 64.0 LSB reads 62 |
-| code_error_coarse_tt / code_error_coarse, LSB | 1.0 / 1.5 | 0.029 (gain 0.989) | CI | CI | pre-CI, CI | met at tt |
-| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | pre-CI | met |
+| lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.979 | 4.049 | 4.046 | CI | met |
+| dead_zone, ns (guetra_stage8) | at most 0.7 | 0.188 | 0.275 | 0.150 | CI | met |
+| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.487 | - | - | CI | met (design target 0.35 not reached) |
+| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 6.10 (code 125) | 8.24 (125) | 4.50 (126) | CI | met |
+| power, uW (fine, 2 MS/s) | at most 60 | 37.2 | - | - | CI | met (bias 3.75, stages 29.95, front 0.71, done 0.63, glue 0.36, IREF 1.80; the split adds up) |
+| function_tt, burst code error in LSB | at most 2.0 | timed out | - | - | CI | not measured (pending) |
+| function, burst failures | 0 | timed out | timed out | timed out | CI | not measured (pending) |
+| code_error_fine_tt, LSB | at most 1.0 | 1.364 (gain 0.983) | - | - | CI | unmet: 64.0 LSB reads 62 |
+| code_error_fine, LSB | at most 1.5 | 1.364 | 1.354 (gain 0.982) | 0.680 (gain 0.996) | CI | met |
+| code_error_coarse_tt, LSB | at most 1.0 | 0.029 (gain 0.989) | - | - | CI | met |
+| code_error_coarse, LSB | at most 1.5 | 0.029 | 0.029 (gain 0.989) | 0.244 (gain 1.000) | CI | met |
+| logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
-Cost of a run (pre-CI, completion at tt): the core has 3,609 kit device instances (11 a unit); a
-process with the calibration and one fine conversion took 465 s of ngspice on one thread and peaked
-at 2.68 GB (budget 2.5 GB: over); a fine conversion alone about 3 to 4 minutes (budget 5).
+Cost of a run (CI, tt): the core has 3,609 kit device instances (11 a unit); completion (the
+calibration and one fine conversion in one process) took 498 s of ngspice on one thread and peaked at
+2.68 GB (budget 2.5 GB: over); code_fine (calibration and eight conversions) 1,720 s; a fine
+conversion alone about 3 to 4 minutes (budget 5).
 
-Block figures that no row reads (pre-CI): unit 11 devices, window 1.56 V fine, starvers 3.0 uA fine
+Block figures that no row reads (`signoff sim` on the same netlists, not in CI: signoff runs no
+bench that no row uses): unit 11 devices, window 1.56 V fine, starvers 3.0 uA fine
 and 0.75 uA coarse; fine LSB in the 8-unit line 0.998 ns (tt), 1.046 (ss_cold), 1.021 (ff_hot);
 line_kick -0.97% (target 0.3%); bias settling after power-up 2.18 us (tt), 2.23 us (ss_cold), static
 3.1 uA, IREF pin 0.75 / 0.81 V; dead_zone trigger margin 64 to 73 ps; handshake on the last three

@@ -34,18 +34,18 @@ from an extracted layout or the model. "Not run" means what it says.
 ## Findings of the review of the first cut
 
 Runs are `signoff sim signoff/guetra.toml BENCH --corner C` on the schematic unless said; "CI run"
-is the `signoff run` of `.ci/run` whose figures the README's table gives.
+is the `signoff run` of `.ci/run` whose figures the README's table gives (SIGNOFF OPEN, 44 min 41 s).
 
 | id | case | test or run that shows it | run? | result |
 |---|---|---|---|---|
-| V1 | a conversion cost 13 to 17 min and 3.8 GB | every whole-converter bench prints `devices`, `sim_s`, `peak_mb`; unit of 11 device instances (was 22); capture logic's CLK made inside Icarus; several transients in one ngspice process; code benches back in the configuration (`signoff/long/` removed) | yes (tt) | core 3,209 to 3,340 devices; about 100 s and 2.4 GB a fine conversion at tt at a 0.25 ns step and trtol 7, about 150 s at trtol 1 (budget 5 min, 2.5 GB: met); harness: 7,078 time points against 19,220 with the analog clock (handshake deck, tt). The unit's 11 instances are one over the 10 of the architecture (design notes, unit 11) |
+| V1 | a conversion cost 13 to 17 min and 3.8 GB | every whole-converter bench prints `devices`, `sim_s`, `peak_mb`; unit of 11 device instances (was 22); capture logic's CLK made inside Icarus; several transients in one ngspice process; code benches back in the configuration (`signoff/long/` removed) | yes (three corners, CI run) | core 3,609 device instances (first cut about 4,300); a fine conversion 3 to 4 minutes of ngspice at tt at trtol 1 (budget 5: met), peak 2.68 GB (budget 2.5: unmet); harness: 7,078 time points against 19,220 with the analog clock (handshake deck, tt); the unit's 11 instances are one over the architecture's 10; the burst still does not finish (pending) |
 | V2 | msb_match sigma 2.13 LSB | `line_match`, 30 samples at tt, prints lsb_ns sigma/mean; `unit` prints window and starver current | yes (tt) | sigma 0.487 LSB (limit 0.5; design target 0.35 not reached); lsb_ns sigma/mean 5.8% (target 5%: unmet); window 1.56 V fine, 1.44 V coarse; starvers 3 x 0.45/1.8 (2.43 um2), 3.0 uA fine, 0.75 uA coarse |
 | V3 | a bit weight depends on which other lines run | `line_kick`: the 32-unit line alone, then beside a running 64-unit line, one bias | yes (tt) | -0.97% (target 0.3%: unmet); the vbp droop of the cascoded unit (about 100 mV over a conversion) is gone (+4.9 mV) with a charge-cancelling keeper; what is left is vbn (design notes, unit 12) |
-| V4 | the benches' LSB came from a deck unlike the converter | the LSB from stage 1's and stage 7's lines, s to dd, in a calibration conversion; completion fails on DONE before TIN falls, OVR or a code under 125; code benches fail when the fitted gain is off 1 by more than 2% | yes (tt) | completion.py --width-lsb 140 (over range, by hand in signoff's environment) fails with "DONE came 17.466 ns before TIN fell; OVR is set"; code_fine at tt fails its fitted-gain check (see README); the +/-0.3 ns sweep around stage 1's zero is a burst sequence |
+| V4 | the benches' LSB came from a deck unlike the converter | the LSB from stage 1's and stage 7's lines, s to dd, in a calibration conversion; completion fails on DONE before TIN falls, OVR or a code under 125; code benches fail when the fitted gain is off 1 by more than 2% | yes (three corners) | completion.py --width-lsb 140 (over range, by hand in signoff's environment, on an earlier unit) fails with "DONE came 17.466 ns before TIN fell; OVR is set"; fitted gains 0.982 to 1.000 over both ranges and three corners; the 127-LSB input reads 125 or 126; the +/-0.3 ns sweep around stage 1's zero is a burst sequence, not finished (the burst times out) |
 | V5 | RANGE taken while ACK holds CLR; a conversion on a moving bias | the capture logic's range register `rng` moves only inside the settle hold, which starts on DONE rising while ACK holds CLR (reset test); burst case: RANGE toggled inside a conversion, TIN 20 ns after ACK | reset test: yes; burst: see README | reset test: RNG moves only after CLR has been high a clock, no CLR gap from ACK to the hold's end, one VALID |
-| V6 | the first conversions after power-up ran on a rising vbn | reset hold 1.5x the bias's power-up settling at ss_cold (335 cycles, 3.35 us); `powerup` bench (VDD and IREF ramped from 0 with uic) | yes (tt, ss_cold, on an earlier unit) | vbn and vbp settled at the first TIN (drift at most 0.002% at ss_cold), but the first code was wrong at both corners (+6 LSB at tt, -4 at ss_cold), as it is from a settled start: the converter's error, not power-up's |
+| V6 | the first conversions after power-up ran on a rising vbn | reset hold 1.5x the bias's power-up settling at ss_cold (335 cycles, 3.35 us); `powerup` bench (VDD and IREF ramped from 0 with uic) | yes (tt, ss_cold, on the earlier 8-device unit); not rerun on the final unit | vbn and vbp settled at the first TIN (drift at most 0.002% at ss_cold), but the first code was wrong at both corners (+6 LSB at tt, -4 at ss_cold), as it was from a settled start on that unit: the converter's error, not power-up's; now outside CI (`make powerup`) |
 | V7 | lsb_ratio 3.67 / 4.38 | four identical reference fingers, no trim; `lsb_ratio` at three corners and the crossings | yes | 3.979 (tt), 4.049 (ss_cold), 4.046 (ff_hot); crossings in docs/long-runs.md |
 | V8 | one small reference finger sets every LSB | 0.45/1.8 reference fingers with their cascodes; `line_match` prints lsb_ns sigma/mean | yes (tt) | 5.8% (target 5%: unmet); the watchdog is 141 cycles (1.5 x 508 ns x 1.15 x 1.15 + 40) |
 | V9 | an unknown in the capture register passes the reset test | four-state flops with asynchronous reset; the harness gives RST_N an edge; the reset test fails on any unknown output | yes | unknown_outputs = 0; mutants (a reset dropped from tog, code, hold_req or rng) each fail the test, run by hand; the planted logic fault is not built (no logic bench yet) |
-| V10 | a trigger accepts a residue the next stage misses; idle does not cover every state node | `dead_zone` prints trig_margin_ps at every corner; `handshake` on the last three real stages checks 140 state nodes at each CLR fall | dead_zone: tt, ss_cold, ff_hot; handshake: tt and ss_cold | trig_margin_ps 64 at tt (>= 30); handshake at ss_cold found the residue generator's C-element stuck at 0.45 V (36 nodes): keepers lengthened to L = 4, see README for the rerun |
+| V10 | a trigger accepts a residue the next stage misses; idle does not cover every state node | `dead_zone` prints trig_margin_ps at every corner; `handshake` on the last three real stages checks 140 state nodes at each CLR fall | dead_zone: three corners (CI) and the crossings; handshake: tt after the fix (signoff sim; CI runs no bench that no row reads) | trig_margin_ps 64 (tt), 73 (ss_cold, ff_hot), 73 to 89 at the crossings (>= 30: met); handshake at ss_cold found the residue generator's C-element stuck at 0.45 V (36 nodes): keepers lengthened to L = 4; at tt after the fix no state node was left set at any CLR fall (restore_failures = 0); not rerun at ss_cold after the fix |
 | V11 | benches import each other; one file does everything | `benches/guetra_deck.py` writes and runs converter decks; one short script a bench (code, completion, power, burst); measurement in `benches/guetra_meas.py` | read | no bench script imports another |
