@@ -31,7 +31,7 @@ XRN IREF VDD vbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * ---- vbp: one replica finger into a PMOS mirror (1:1), then a long NMOS diode: vbp about 1.19 V fine,
 * 0.87 V coarse at tt ----
 XR1 pg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-* PMOS mirror 1:1, 2/1 (long for a quiet, matched copy)
+* PMOS mirror 1:1, 1/1 each (L = 1 for a quiet, matched copy)
 XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XPM vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * long diode (0.42/16, strong inversion): vbp = its VGS at 1 uA fine, 0.25 uA coarse

@@ -116,8 +116,9 @@ XMb3b b_k tn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 XMb4a bitd binb b_k VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMb4b bitd tp b_k VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * The latch closes on the held grant (e or z) through a kit delay gate: the bit (one gate after the
-* trigger) then leads the closing by the request, mutex, grant latch and delay (about 0.5 ns more than
-* the kit latch's setup at ss_cold). Closed straight by g1/g2 it had 0.13 ns of setup at tt and kept
+* trigger) then leads the closing by the request, mutex, grant latch and delay: 0.37 ns at tt in the
+* whole converter at trtol 1 (bitd 103.37 ns, closing 103.74 ns; design notes); not measured at
+* ss_cold, where the dead_zone bench's bit_errors = 0 is the only check. Closed straight by g1/g2 it had 0.13 ns of setup at tt and kept
 * its old 1 on negative events (design notes). bq itself follows bitd through the open latch, so the
 * bit is no later; only the closing is.
 XMgnna gopen e VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ latch open until either held grant

@@ -3,8 +3,8 @@
 * until clear, so only the rising edge is starved. One starved node a, NMOS-starved (R7):
 *   a idles high (restore PMOS, gate in). When in rises, the switch joins the starver's drain s to m, the
 *   cascode's source; a then falls through the cascode at the starver's current, from just below VDD (after
-*   the charge-sharing step onto m and s) to the trip point of out = NOR(a, clr): a timed window of about
-*   1 V at tt (the unit bench prints it).
+*   the charge-sharing step onto m and s) to the trip point of out = NOR(a, clr): a timed window of 1.56 V
+*   fine and 1.44 V coarse at tt (the unit bench prints it).
 * The NOR's trip point is set by its own devices, not by the current, so 4x less current is about 4x the ramp.
 * vbn is the starvers' gate bias. vbp carries the cascode's gate bias (made by guetra_bias): the cascode holds
 * the starver's drain near the bias fingers' drain while a falls, so the drain does not swing with a (V3).
@@ -40,8 +40,10 @@ XPC xp clr VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps
 XPA out a xp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNA out a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XNC out clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* charge keeper of vbp: a copy of the cascode (gate vbp), source and drain on out. Idle, out is low and its
-* channel is full while the cascode's is nearly empty; fired, out is high and its channel empties onto vbp
-* as the cascode's fills from vbp, so vbp carries the same charge however many units have fired
+* charge keeper of vbp: an NMOS like the cascode (gate vbp), source and drain on out. Idle, out is low and
+* its channel is full while the cascode's is nearly empty; fired, out is high and its channel empties onto
+* vbp as the cascode's fills from vbp. 0.42/0.15, a little smaller than the cascode: its overlap charge
+* adds to the channel's, and this size balanced best (vbp +0.6 mV over a 64-unit line, against +3.6 mV
+* with the cascode's own 0.45/0.18; line_kick, design notes unit 23)
 XMQ out vbp out VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends guetra_unit
