@@ -431,6 +431,14 @@ echo "kout_runts = $&nrunt"
 echo "hang_points = $&hang"
 echo "idle_fail = $&idlefail"
 echo "stage_delay_ns = $&stage_delay_ns"
+* the stage's own checks gate the row's figure: a wrong bit, a hang, a kout runt, a point without exactly
+* one of z and e, a stage not idle after its clear, or a trigger margin under 30 ps (V10) withholds dz_ns,
+* so the row fails rather than passing on the dead zone alone
+let sfail = (biterr gt 0) + (hang gt 0) + (nrunt gt 0) + (idlefail gt 0) + (onehot lt npts) + (trig_margin_ps lt 30)
+if sfail gt 0
+  echo "the stage failed its own checks: dz_ns withheld"
+  let mfail = 1
+end
 if mfail eq 0
   echo "dz_ns = $&dz_ns"
   echo "one_hot_points = $&onehot"
