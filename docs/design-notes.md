@@ -694,3 +694,33 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
    the code measures found nothing (the crossings' handshake runs, docs/long-runs.md). Fix: the
    pulses start at 3.7 us, 200 ns apart (the 25 MHz bench clock brings VALID 2 to 3 clocks after a
    capture), and the codes are read 190 ns after each start; at tt every check then met.
+6. **Where a logic deck's time goes (fourth look at the burst's cost; measured, cause not found).**
+   Scratch decks from benches/guetra_deck.py at tt (3,609 devices, trtol 1, one thread, `signoff
+   sim` with a scratch configuration outside the repository; seconds include setup and operating
+   point, about 30 s):
+
+   | deck (1.5 us unless said) | time points | rejected | iterations | iterations a point | s |
+   |---|---|---|---|---|---|
+   | clear deck, CLR high throughout, 2 ns step | 763 | 0 | 1,524 | 2.0 | 36.5 |
+   | clear deck, CLR released at 10 ns, no pulse, 2 ns step | 822 | 13 | 2,542 | 3.1 | 63.2 |
+   | logic deck, reset hold only (CLR high from the logic), 2 ns step | 850 | 13 | 9,496 | 11.2 | 186.8 |
+   | logic deck, 3.59 us: reset hold, CLR released at 3.42 us, TIN at 3.585 us | 3,855 | 524 | 93,875 | 24 | 1,504 |
+   | kit buffers and the harness alone (no core), 2 ns step, plain ngspice | 811 | 9 | 1,744 | 2.2 | - |
+
+   - Inside the reset hold the step is the 2 ns largest step (5 points every 10 ns), but each point
+     takes about 11 Newton iterations against 2 in a clear deck with CLR high: the hold costs about
+     0.12 s a nanosecond, 400 s for the 3.36 us hold. With the bench clock at 400 ns (a scratch
+     wrapper), a hold still took 10 iterations a point (6,243 for 600 points), so the clock's events
+     are not what costs the iterations. The harness on a few kit buffers costs 2.2 a point, so the
+     harness alone is not it either: it is the harness and the core together.
+   - Once the logic releases CLR, the armed, idle converter (TIN low; every saved pin flat) takes
+     7 to 10 time points a nanosecond and about 57 iterations a point (1,567 points between 3.40
+     and 3.60 us, about 75,000 of the run's 93,875 iterations, 524 rejected), where a clear deck's
+     armed idle stays at the 2 ns step. So the burst's cost is set by the armed idle between the
+     logic's CLR release and the next TIN (and inside a sequence, between conversions), not by the
+     conversions. Which node holds the solver there is not found (no internal node was saved).
+   - A larger step is no way out: the calibration's fine LSB read 0.97604 ns at a 2 ns largest step
+     and 0.97093 ns at 10 ns (0.5%, edges move).
+   Open (signoff/pending, function_tt): find the node or model that keeps the logic deck's solver
+   busy (save the core's internal nodes in a short logic deck with a scratch short hold, and compare
+   the harness's bridges one by one against timed sources), then rerun the burst.
