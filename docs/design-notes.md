@@ -721,6 +721,23 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
      conversions. Which node holds the solver there is not found (no internal node was saved).
    - A larger step is no way out: the calibration's fine LSB read 0.97604 ns at a 2 ns largest step
      and 0.97093 ns at 10 ns (0.5%, edges move).
+   - With the core's outputs (DONE, B6 to B0, OVR, BUSY) cut from the harness's adc_bridge (tied to
+     VSS in a scratch deck with a 150 ns hold; 250 ns in all), the run cost the same (856 points,
+     23,148 iterations, against 876 and 23,569 with them): the bridges' loads on the core's pins are
+     not the cause either.
    Open (signoff/pending, function_tt): find the node or model that keeps the logic deck's solver
    busy (save the core's internal nodes in a short logic deck with a scratch short hold, and compare
    the harness's bridges one by one against timed sources), then rerun the burst.
+7. **Every stage's weight was +0.26 LSB long: unit 1 behind a sharp edge (found by a trace of the
+   whole converter; docs/notes-trace.md has the runs).** code_fine at tt read 62 for 64.0 LSB (error
+   1.364 LSB, limit 1.0): stage 1 saw a weight of 64.25 LSB and each lower stage +0.21 to 0.27 LSB.
+   Cause: a unit's delay depends on its input edge; unit 1 of every line was driven by the dummy
+   driver's plain inverters (a sharp edge) and ran 168 ps long at fine (777 ps coarse), and the a
+   path's copy had been trimmed against the chain that holds this excess, so the dead_zone bench's
+   weight error (against that chain) could not see it. Fix: each line's dummy driver and the residue
+   generator's a-path copy are guetra_unit cells (+14 devices a stage, 3,707 in the core). After:
+   code_fine at tt 0.420 LSB (codes 2 17 33 48 64 79 100 119, gain 1.0051), dead_zone 0.191 ns,
+   lsb_ratio 3.974; msb_match 0.543 LSB (limit 0.5, was 0.487): missed on this cut (seven more units
+   in its paths and a new sample set), open in signoff/pending. Two cheaper a-path copies were tried
+   in scratch decks and dropped: a starved inverter (+9 ps at tt, -148 ps at ff_hot fine) and a
+   cascoded starved node (coarse moved 5 to 7 times as much as fine).
