@@ -741,3 +741,9 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
    in its paths and a new sample set), open in signoff/pending. Two cheaper a-path copies were tried
    in scratch decks and dropped: a starved inverter (+9 ps at tt, -148 ps at ff_hot fine) and a
    cascoded starved node (coarse moved 5 to 7 times as much as fine).
+8. **The dummy-unit fix of note 7 failed completion in CI and was reverted.** `.ci/run` on a clean
+   clone of ca65ed5 (41 min 7 s): completion exited with "OVR is set" at tt, ss_cold and ff_hot (the
+   127-LSB input of the corner's own LSB read over range), msb_match 0.543; the rest as before.
+   Cause not traced (likely: the calibration's LSB from stage 1's and stage 7's lines, s to dd, no
+   longer holds the dummy unit each line now starts with, so 127 LSB of it overflow). The circuit is
+   back to the cut before; the fix stays in git history (merge 8d69f1f) for the next attempt.
