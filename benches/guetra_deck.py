@@ -208,6 +208,20 @@ def pulse_points(starts_widths_ns, edge_ns=0.1):
     return pts
 
 
+def level_points(changes, edge_ns=0.1):
+    """PWL points of a level that steps: changes are (time_ns, high) pairs in time order, the first at
+    0; each later change holds the level before it until its time and reaches the new one edge_ns
+    later (a PWL interpolates, so two points with no step between them would make a ramp)."""
+    if not changes or changes[0][0] != 0:
+        raise BenchError("a stepped level starts with its value at time 0")
+    pts = [changes[0]]
+    for (t0, _), (t, hi) in zip(changes, changes[1:]):
+        if t <= t0 + edge_ns:
+            raise BenchError(f"level changes at {t0} ns and {t} ns are not in time order, an edge apart")
+        pts += [(t, pts[-1][1]), (t + edge_ns, hi)]
+    return pts
+
+
 def core_lines(range_net="RANGE", trtol=None):
     """The supplies, the reference, the TIN driver and the converter instance.  The converter's VDD
     also feeds IREF, through a 0 V meter (i_iref) so the power bench can split the reference off."""
@@ -396,7 +410,7 @@ def logic_deck(title, sim_dir, tin_ns, range_ns, reset_ns, tstop_ns, saves, wave
     rst_hi, rst_low_until = reset_ns
     rst = [(0.0, 1), (rst_hi, 1), (rst_hi + 0.1, 0), (rst_low_until, 0), (rst_low_until + 0.1, 1)] \
         if rst_hi > 0 else [(0.0, 0), (rst_low_until, 0), (rst_low_until + 0.1, 1)]
-    rpts = list(range_ns) if range_ns[0][0] == 0 else [(0.0, range_ns[0][1])] + list(range_ns)
+    rpts = level_points(list(range_ns) if range_ns[0][0] == 0 else [(0.0, range_ns[0][1])] + list(range_ns))
     lines += core_lines() + [
         f"Vtin tin_src 0 PWL({pwl_values(pulse_points(tin_ns), '{vdd}')})",
         "* what the user asks for on RANGE, through a kit buffer",

@@ -91,3 +91,22 @@ def test_project_burst_cases_schedule():
         ("fine", 64.0, 0.0, ""), ("fine", 64.0, -0.3, ""), ("fine", 64.0, 0.3, ""), ("fine", 200.0, 0.0, ""),
         ("fine", 40.5, 0.0, "toggle"), ("coarse", 20.5, 0.0, "after_ack"), ("coarse", 37.3, 0.0, ""),
         ("coarse", 100.0, 0.0, "")}
+
+
+def test_level_points_step_rather_than_ramp():
+    # RANGE asked coarse at 3610 ns: low until then, high 0.1 ns later (no ramp from time 0)
+    pts = gd.level_points([(0.0, False), (3610.0, True), (8000.0, False)])
+    assert pts == [(0.0, False), (3610.0, False), (3610.1, True), (8000.0, True), (8000.1, False)]
+    text = gd.pwl_values(pts, "1.8")
+    assert text.startswith("0.0000n 0 3610.0000n 0 3610.1000n 1.8")
+    # the level at 1805 ns (half way) is low: the old points made it a ramp that crossed VDD/2 there
+    assert [hi for t, hi in pts if t <= 1805.0][-1] is False
+
+
+def test_level_points_refuses_disorder_and_no_start():
+    with pytest.raises(gd.BenchError):
+        gd.level_points([(0.0, False), (500.0, True), (400.0, False)])
+    with pytest.raises(gd.BenchError):
+        gd.level_points([(100.0, True)])
+    with pytest.raises(gd.BenchError):
+        gd.level_points([])

@@ -747,3 +747,27 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
    Cause not traced (likely: the calibration's LSB from stage 1's and stage 7's lines, s to dd, no
    longer holds the dummy unit each line now starts with, so 127 LSB of it overflow). The circuit is
    back to the cut before; the fix stays in git history (merge 8d69f1f) for the next attempt.
+9. **The logic deck's cost was the dac_bridge on a kit buffer's gate (found; fixed in the harness).**
+   Scratch decks at tt (benches/guetra_deck.py's logic deck, 3,609 devices, the capture logic built
+   with a 100 ns bias settling so that its hold ends near 230 ns, no TIN pulse, 2 ns largest step,
+   one thread; `signoff sim` with a scratch configuration in build/, not kept):
+
+   | deck | span | time points | iterations | a point | s |
+   |---|---|---|---|---|---|
+   | logic deck as in the benches | 700 ns | - | - | - | over 1,800, stopped unfinished |
+   | the logic replaced by timed sources (clr_raw PWL, rng_raw 0 V) on the same kit buffers | 700 ns | 477 | 1,261 | 2.6 | 40 |
+   | as above, with an unconnected copy of the harness (XSPICE and Icarus running, reaching nothing) | 700 ns | 501 | 1,343 | 2.7 | 42 |
+   | CLR from the logic, RANGE's path from a 0 V source | 400 ns | 339 | 1,071 | 3.2 | 37 |
+   | RANGE's path from the logic, CLR from a PWL | 400 ns | 425 | 8,247 | 19 | 169 |
+   | RANGE's path from a dac_bridge fed a constant 0 (no Icarus in that path) | 400 ns | 382 | 6,937 | 18 | 230 |
+   | the same dac, through a 1 mOhm resistor | 400 ns | 373 | 6,509 | 17 | 201 |
+   | the same dac, copied by a unity VCVS | 400 ns | 351 | 1,043 | 3.0 | 37 |
+   | logic deck with both core outputs (clr, rng) copied by unity VCVSs | 700 ns | 489 | 1,499 | 3.1 | 34 |
+
+   Every saved pin was flat in every row (RANGE within 2 mV of 0). So it is neither Icarus, the
+   bench clock, nor the adc bridges: a dac_bridge output driving the kit buffer on the way to RANGE
+   makes each time point take 6 times the Newton iterations, whatever drives the dac (why inside
+   ngspice's XSPICE was not traced; the clr output did not show it on its own in these decks, but is
+   copied the same way). Fix: benches/lib/capture_cosim.sp copies both outputs that reach the core
+   by a unity VCVS before their kit buffers; the copy is exact, so the dac's 100 ps edges and the
+   buffers' real edges and source impedance stay. The harness is bench code, outside the IP.
