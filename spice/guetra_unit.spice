@@ -32,13 +32,16 @@ XMS m in s VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMN1 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XMN2 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XMN3 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-* out = NOR(a, clr). Minimum a-side devices (0.42/0.15 each): the a-side gates are a's load, and a wider
-* PMOS slowed the unit more (a's capacitance) than its higher trip point saved. The clr PMOS is wide (it
-* loads only clr) so the a-side PMOS sees a stiff source and out rises quickly (the edge that starts the
-* next unit)
+* out = NOR(a, clr). Small a-side devices: the a-side gates are a's load, and a wider PMOS slowed the unit
+* more (a's capacitance) than its higher trip point saved. The a-side NMOS (0.46, not the minimum 0.42) is
+* the LSB's trim at tt: its gate adds to a and its lower trip point lengthens a's fall, so the converter's
+* LSB (stage 1's and stage 7's lines) went from 0.976 to 0.999 ns fine and 3.885 to 4.010 ns coarse
+* (calibration at tt, 2 ns largest step), and the 8-unit line's ratio stayed 3.98 (4.04 at ss_cold and
+* ff_hot); 0.50 overshot (+5.2%). The clr PMOS is wide (it loads only clr) so the a-side PMOS sees a stiff
+* source and out rises quickly (the edge that starts the next unit)
 XPC xp clr VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPA out a xp VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XNA out a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XNA out a VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 XNC out clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * charge keeper of vbp: an NMOS like the cascode (gate vbp), source and drain on out. Idle, out is low and
 * its channel is full while the cascode's is nearly empty; fired, out is high and its channel empties onto
