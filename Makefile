@@ -8,7 +8,8 @@ SIGNOFF ?= signoff
 # CI on 8 cores and 23 GB: seven benches at a time, each whole-converter bench running one ngspice
 # process (about 2.7 GB for the 3,609-device core at trtol 1): at most seven whole-converter
 # processes (about 19 GB) at once. Eight, with the line samples beside them, ran the machine out of
-# memory (the kernel killed ngspice; docs/design-notes.md, whole converter, second cut).
+# memory (the kernel killed ngspice; docs/design-notes.md, whole converter, second cut). The block-level
+# configurations run beside it with one bench at a time (the eighth core, under 1 GB).
 SIGNOFF_JOBS ?= 7
 GUETRA_JOBS ?= 1
 export GUETRA_JOBS
@@ -40,17 +41,23 @@ logic-reset:
 	vvp -n build/tests/capture_reset_tb.vvp | tee build/tests/capture_reset.log
 	@grep -q '^failures = 0$$' build/tests/capture_reset.log && grep -q '^unknown_outputs = 0$$' build/tests/capture_reset.log
 
-# Every configuration, whole; only SIGNOFF PASS is signed off, SIGNOFF OPEN means all that
-# failed is listed in signoff/pending.  Anything else fails.
+# Every configuration, whole, side by side: signoff/guetra.toml with SIGNOFF_JOBS benches at a time and
+# each other configuration (block-level, small) with one, so CI's wall time is the longest one's, not
+# their sum. Only SIGNOFF PASS is signed off, SIGNOFF OPEN means all that failed is listed in
+# signoff/pending. Anything else fails.
 signoff: rtl
-	@mkdir -p build; set -o pipefail; status=0; \
+	@mkdir -p build; status=0; \
+	for cfg in $(CONFIGS); do \
+	  name=$$(basename $$cfg .toml); jobs=1; [ "$$name" = guetra ] && jobs=$(SIGNOFF_JOBS); \
+	  echo "== signoff run -j $$jobs $$cfg (log build/signoff-$$name.log)"; \
+	  ( $(SIGNOFF) run -j $$jobs $$cfg > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc ) & \
+	done; wait; \
 	for cfg in $(CONFIGS); do \
 	  name=$$(basename $$cfg .toml); \
-	  echo "== signoff run $$cfg"; \
-	  $(SIGNOFF) run -j $(SIGNOFF_JOBS) $$cfg 2>&1 | tee build/signoff-$$name.log; rc=$$?; \
+	  echo "== signoff run $$cfg"; cat build/signoff-$$name.log; \
 	  last=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
-	  [ $$rc -eq 0 ] || status=1; \
+	  [ "$$(cat build/signoff-$$name.rc)" = 0 ] || status=1; \
 	done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status

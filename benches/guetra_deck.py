@@ -35,10 +35,12 @@ ROOT = os.getcwd()
 WEIGHTS = [1, 2, 4, 8, 16, 32, 64]
 NOMINAL_LSB_NS = {"fine": 1.0, "coarse": 4.0}
 BITS = ["B6", "B5", "B4", "B3", "B2", "B1", "B0"]
-# calibration pulse: over range for any LSB up to 1.9x nominal (the 8-device unit reads 1.22 ns at tt
-# at a converged step; a margin of +/- 15% over corners alone was not enough), so every stage's event
-# is positive, no stage sees a zero and stage 7's line runs before TIN falls
-CAL_WIDTH_NOMINAL_LSB = 250.0
+# calibration pulse: over range, so every stage's event is positive, no stage sees a zero and stage 7's
+# line runs before TIN falls: 127 LSB and the seven stages' own delays (about 20 ns fine) fit inside 180
+# nominal LSB for an LSB up to 1.25x nominal (the 8-unit line reads 1.00 ns fine at tt and 1.05 at
+# ss_cold). It was 250 when the 8-device unit read 1.22 ns at tt; every
+# whole-converter bench calibrates in each of its runs, so the shorter pulse saves a quarter of each
+CAL_WIDTH_NOMINAL_LSB = 180.0
 T_CLR_NS = 10.0            # CLR from the bench, high from the operating point until here
 T_PULSE_NS = 30.0          # first TIN rising edge of a clear deck, once the front end has armed
 # The transient's largest step.  ngspice's error control (trtol 7) takes long steps over a starved
