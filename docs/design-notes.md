@@ -771,3 +771,34 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
    copied the same way). Fix: benches/lib/capture_cosim.sp copies both outputs that reach the core
    by a unity VCVS before their kit buffers; the copy is exact, so the dac's 100 ps edges and the
    buffers' real edges and source impedance stay. The harness is bench code, outside the IP.
+10. **The burst, measured at last: a unit's node m remembers the range and the last conversion.**
+    With note 9's harness the burst ran to its end at tt (`signoff sim signoff/guetra.toml burst
+    --corner tt`, GUETRA_JOBS=3: 834 s wall, 1,918 s of ngspice; the a-side NMOS still 0.42): zero
+    sequence 64.0 -> 64, 63.693 -> 65, 64.307 -> 65, 200 -> 127 with OVR; coarse sequence 100.0 ->
+    95, 37.3 -> 37; toggle sequence: no capture of the toggled pulse (the bench's RANGE request
+    was a PWL ramp from 0 to the toggle time, so the core's RANGE went coarse at 1.7 us, inside the
+    reset hold, which restarted; fixed: benches/guetra_deck.py's level_points steps it), 37.3 -> 37.
+    code_error_lsb 3 against the nominal LSB, 2 failures. What the scratch decks showed (tt, saved
+    stage nodes; `signoff sim` with a scratch configuration in build/, not kept):
+    - Coarse 100 LSB (388.5 ns) in a logic deck: stage 1's line (d0 rising to d1 rising) took 259.1 ns
+      at a 2 ns largest step and 256.2 ns at 0.25 ns; the same pulse in a clear deck took 250.0 ns and
+      247.5 ns, and read 99. The bias was the same in both (vbn 0.64704 V, vbp 0.8633 V before the
+      pulse), so the lines themselves ran 3.5% slow. The logic deck's operating point is fine (the
+      bench holds RANGE low until 20 ns) and the logic sets coarse at 140 ns; the clear deck's
+      operating point is coarse.
+    - A unit's m (between the cascode and the switch) is charged at idle only from above, by the
+      cascode from a, towards vbp - Vt, and nothing pulls it down while the switch is open. After
+      fine (vbp 1.19 V) it keeps fine's higher level in coarse (vbp 0.86 V) until the unit fires; at
+      the switch's closing that extra charge must leave through the starvers first, so each such
+      unit starts late. A fired unit's m restarts low and climbs back slowly (the cascode's current
+      falls off near vbp - Vt), so the next conversion 500 ns later sees a different m: in fine the
+      64-LSB zero read 64 from the operating point and 65 for 63.693 and 64.307 LSB right after.
+      This is read from the unit's topology and these figures; m itself was not saved.
+    - Attempt 1 (scratch, not kept): a 12th device joining m to s while clr is high, so that every
+      clear draws m to the fired level. lsb_ratio at tt moved from 1.0266/4.0835 ns (ratio 3.978) to
+      1.0117/4.1177 (4.070): m's level at the start now depends on the time since the clear (5 ns in
+      that bench), which is a memory of its own.
+    Open (signoff/pending, function_tt and function): m must start every conversion at one level
+    whatever the range, the last conversion or the time since the clear, e.g. with the switch on a's
+    side so that m and s both drain to VSS through the starvers at idle, or m set from a bias node
+    during the clear; each changes the unit's charge-sharing step and so the ratio and the LSB.
