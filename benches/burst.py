@@ -35,6 +35,7 @@ PERIOD_NS = {"fine": 500.0, "coarse": 2000.0}
 CLK_NS = 10.0              # the capture logic's clock (100 MHz)
 STAGE_NS = 3.0             # a stage's own delay at most (architecture's budget), for the estimates
 ACK_NS = 5.0               # ACK within 5 ns of DONE
+VALID_CLOCKS = 3           # VALID rises at most three CLK edges after DONE (two-flop synchroniser, then VALID's flop)
 T_RST_HIGH_NS = 1.0        # rst_n high from power-up for 1 ns: an edge for the asynchronous reset
 T_RST_LOW_NS = 30.0        # then low until here
 
@@ -111,7 +112,9 @@ def main():
         seqs = gm.burst_sequences(cases)
         ranges = sorted({c["range"] for c in cases}, key=["fine", "coarse"].index)
         # the reset hold and the settle hold after a RANGE change last as long (rtl/guetra_capture.sv)
-        settle_ns = hold_ns(rtl_params())
+        params = rtl_params()
+        settle_ns = hold_ns(params)
+        clk_ns = params.get("CLK_PERIOD_NS", CLK_NS)
         print(f"# the capture logic's settle and reset hold: {settle_ns:.0f} ns")
         slots = threading.Semaphore(gd.JOBS)   # ngspice processes at once
         saves = ["valid", "timeout", "ovr_q", "TIN", "RANGE", "DONE", "CLR"] + [f"code{k}" for k in range(6, -1, -1)]
@@ -136,6 +139,9 @@ def main():
             run = ngspice(f"burst_{name}", lines)
             w = gd.wave(sim_dir, f"burst_{name}", saves)
             caps = [(t * 1e9, c, o) for t, c, o in gm.captures(w, v, flag="ovr_q")]
+            # each capture at the DONE that made it: VALID comes up to three bench clocks later
+            dones = [x * 1e9 for x in gm.crossings(w["time"], w["DONE"], v / 2, rising=True)]
+            caps = gm.captures_at_done(caps, dones, VALID_CLOCKS * clk_ns + 20.0)
             timeouts = gm.crossings(w["time"], w["timeout"], v / 2)
             acks = [x * 1e9 for x in gm.crossings(w["time"], w["CLR"], v / 2, rising=True)]
             return pulses, caps, timeouts, acks, run, tstop
@@ -151,7 +157,7 @@ def main():
             print(f"lsb_{r}_ns = {lsb:.5f}")
         failures, worst, all_pulses, all_got = 0, 0.0, [], []
         for name, (pulses, caps, timeouts, acks, run, tstop) in done:
-            f, wst, got, notes = gm.judge_burst(pulses, caps, timeouts, monotonic=False)
+            f, wst, got, notes = gm.judge_burst(pulses, caps, timeouts, lag_ns=0.0, monotonic=False)
             failures, worst = failures + f, max(worst, wst)
             all_pulses += pulses
             all_got += got

@@ -408,6 +408,22 @@ def burst_sequences(cases):
 NOMINAL_LSB_NS = {"fine": 1.0, "coarse": 4.0}
 
 
+def captures_at_done(caps, done_rises_ns, latency_ns):
+    """Each capture (time of VALID rising, code, flag) moved to the time of the DONE rising edge that
+    made it: the last DONE rise at or before VALID, which must lie within latency_ns of it (the
+    synchroniser's clocks).  A VALID with no such DONE is a MeasureError.  With the bench clock slower
+    than the product's, VALID can come after the next pulse has started (an after_ack pulse starts 20 ns
+    after ACK), so a burst judges each capture by its DONE, not its VALID."""
+    dones = sorted(done_rises_ns)
+    out = []
+    for t, code, flag in caps:
+        before = [d for d in dones if d <= t]
+        if not before or t - before[-1] > latency_ns:
+            raise MeasureError(f"VALID at {t:.1f} ns has no DONE rising within {latency_ns:.0f} ns before it")
+        out.append((before[-1], code, flag))
+    return out
+
+
 def judge_burst(pulses, caps, timeouts, lag_ns=50.0, monotonic=True):
     """Failures and the largest code error of a burst.
 

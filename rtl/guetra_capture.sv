@@ -35,7 +35,7 @@
 // Watchdog: BUSY (synchronised) for more than WATCH_CYCLES clocks raises CLR
 // and TIMEOUT; the clear ends once BUSY and DONE are low; TIMEOUT stays high
 // until the next good capture or reset.
-`timescale 1ns / 10ps
+`timescale 1ns / 100ps
 
 module guetra_capture #(
     // CLK's period: 100 MHz in the product; every hold and the watchdog are counted from it, so

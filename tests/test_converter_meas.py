@@ -320,3 +320,30 @@ def test_monotonic_failures_across_sequences():
     # judge_burst alone still counts a pair within its pulses
     f, _, _, notes = gm.judge_burst(a + [_pulse("fine", 300, 80.0, 1.0)], [(180, 64, 0), (400, 50, 0)], [])
     assert f == 1, notes
+
+
+def test_captures_at_done_known_answer_and_the_after_ack_case():
+    # a toggled fine pulse at 0 (DONE at 45 ns); its VALID comes at 150 ns, after the after_ack pulse
+    # started at 70 ns and was ignored in the settle hold: the capture is the first pulse's
+    caps = gm.captures_at_done([(150.0, 40, 0)], [45.0], latency_ns=140.0)
+    assert caps == [(45.0, 40, 0)]
+    pulses = [_pulse("fine", 0, 40.5, 1.0, "toggle"), _pulse("coarse", 70, 82.0, 4.0, "after_ack")]
+    failures, _, got, notes = gm.judge_burst(pulses, caps, [], lag_ns=0.0)
+    assert (failures, got) == (0, [40, None]), notes
+    # judged by VALID time the same record misreads: 0 captures for pulse 0, code 40 for pulse 1
+    failures, _, _, _ = gm.judge_burst(pulses, [(150.0, 40, 0)], [], lag_ns=0.0)
+    assert failures == 2
+
+
+def test_captures_at_done_takes_the_last_done_in_either_order():
+    for dones in ([20.0, 100.0], [100.0, 20.0]):
+        assert gm.captures_at_done([(180.0, 7, 1)], dones, latency_ns=140.0) == [(100.0, 7, 1)]
+
+
+def test_captures_at_done_refuses_a_valid_without_its_done():
+    with pytest.raises(gm.MeasureError):
+        gm.captures_at_done([(150.0, 40, 0)], [], latency_ns=140.0)
+    with pytest.raises(gm.MeasureError):
+        gm.captures_at_done([(150.0, 40, 0)], [200.0], latency_ns=140.0)   # DONE after VALID
+    with pytest.raises(gm.MeasureError):
+        gm.captures_at_done([(400.0, 40, 0)], [45.0], latency_ns=140.0)    # too long before

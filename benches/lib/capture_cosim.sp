@@ -16,9 +16,13 @@
 * Known traps kept: d_cosim's own output delay is 0 (with a delay of 10-300 ps and a 5 ps print
 * step ngspice 45 stopped with "Timestep too small" at a clock edge), so the RTL's DONE-to-CLR path
 * (a flop, an XOR, an AND, an OR: about 1 ns at tt, 2 ns slow, once synthesised) is not modelled;
-* the bridges (10 ps), the dac edge (100 ps) and the kit buffer are. The RTL's timescale is
-* 1ns/10ps: at 1 ps, each step that ngspice rejected after Icarus had moved on printed "Error: time
-* reversal ... in Icarus Shim VPI!", and an Error line voids a signoff run.
+* the bridges (10 ps), the dac edge (100 ps) and the kit buffer are. The RTL's and the wrapper's
+* timescale is 1ns/100ps: Icarus cannot step back, and when ngspice rejects a step after Icarus has
+* moved on, the shim prints "Error: time reversal ... in Icarus Shim VPI!" if the step back is over
+* one tick (an Error line voids a run). At 1 ps every such step printed it; at 10 ps the burst's
+* toggle sequence still did once (3.78 us -> 3.77995 us, 49 ps, at a bench clock edge; design notes,
+* note 11); at 100 ps a step back under 0.1 ns passes, and the logic's events come at most 0.1 ns
+* early against a 40 ns bench clock.
 *
 * Deck use: .include benches/lib/capture_cosim.sp, and an instance
 *   xcap rst_n done b6 b5 b4 b3 b2 b1 b0 ovr busy range_req clr rng code6 code5 code4 code3 code2

@@ -13,7 +13,7 @@
 // Compiled with the RTL by `make rtl`:
 //   iverilog -g2012 -s guetra_capture_cosim_top -o build/rtl/guetra_capture.vvp \
 //       benches/lib/capture_cosim_top.sv rtl/guetra_capture.sv
-`timescale 1ns / 10ps
+`timescale 1ns / 100ps
 
 module guetra_capture_cosim_top (
     input  logic       rst_n,

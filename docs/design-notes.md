@@ -802,3 +802,19 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
     whatever the range, the last conversion or the time since the clear, e.g. with the switch on a's
     side so that m and s both drain to VSS through the starvers at idle, or m set from a bias node
     during the clear; each changes the unit's charge-sharing step and so the ratio and the LSB.
+11. **Two bench faults the measured burst showed (fixed).** (a) A second run at tt (after the RANGE
+    steps and the 0.46 um NMOS) voided itself: the toggle sequence's log had "Error: time reversal
+    (3.78e-06->3.779950981e-06) in Icarus Shim VPI!" twice: ngspice rejected a step at a bench clock
+    edge after Icarus had moved to it, and stepped back 49 ps, over the 10 ps tick. Fix: the RTL and
+    the bench wrapper at `timescale 1ns / 100ps`, so a step back under one 0.1 ns tick passes (the
+    shim prints only past one tick); the third run (b3) had none. (b) The judge gave each VALID to the
+    last pulse started 50 ns before it, which held at the product's 100 MHz clock; at the bench's
+    25 MHz VALID comes up to three clocks (120 ns) after DONE, after the after_ack pulse (20 ns after
+    ACK) had started, so the toggled pulse read "0 captures" and the ignored after_ack pulse "read 40
+    with VALID, a wrong code" (its predecessor's code). Fix: each capture is placed at the DONE rise
+    that made it (benches/guetra_meas.py, captures_at_done, with tests), and a VALID with no DONE
+    within three clocks fails. The third run judged again by the fixed code (scratch, from its
+    records): zero 62, 65, 65, 127 (OVR); toggle 40, ignored, 36; coarse 96, 37: one failure (fine
+    63.657 ns reads 65 where 63.957 ns reads 62) and a code error of 4 LSB (coarse 401.0 ns reads 96),
+    both from note 10's memory of m. The run itself cost 3,050 s of ngspice (1,257 s wall, three at
+    once, beside two other workers' runs; 1,918 s on a quieter machine for b1).
