@@ -3,7 +3,9 @@ dead_zone: residue dead zone, decision and bit of the weight-8 stage (guetra_sta
 * the next stage's residue generator (its s shows that the residue was taken) and its wire.
 * Run 0 measures the stage's own weight in this run: W8 = (b - din rise) - (a - din fall), the din
 * width at which a and b come together (8 units of this corner, the a-path copy of the fixed overhead
-* cancelling the line's); weight_err_ps compares it with the bare 8-unit chain (c0 to dd).
+* cancelling the line's); weight_err_ps compares it with 8 unit delays, the slope of the chain from unit 1's
+* output to unit 7's (units8_ns), as the converter's LSB is a slope; line8_ns is the chain c0 to dd, which
+* also holds the last unit's extra load (dd's latch and idle sense), copied by the a path.
 * Then, with delta = din width - W8 (din width measured at the stage's pin):
 *  - coarse sweep, delta -1.5 .. +1.5 ns, in 0.1 ns steps with bin = 1 (31 runs) and in 0.3 ns
 *    steps with bin = 0 (11 runs; bin changes only the bit rule);
@@ -30,7 +32,8 @@ VSS VSS 0 0
 * bias: IREF from outside, fine range
 IREF VDD iref 1u
 xbias iref VSS vbn vbp VDD VSS guetra_bias
-* clear until 0.8 ns, released, taken again at tc2 (2 ns after the second event) and held 2 ns, to
+* clear until 0.8 ns, released, taken again at tc2 (2 ns after the second event, placed from run 0's
+* a-path delay, a - din fall) and held 2 ns, to
 * show that kout falls and the stage returns idle (the line clears unit by unit: about 1.5 ns at ss_cold)
 Vclr clrs 0 PWL(0 {vdd} 0.8n {vdd} 0.85n 0 {tc2} 0 {tc2+0.05n} {vdd})
 xbc clrs VSS VSS VDD VDD clr sky130_fd_sc_hd__buf_2
@@ -43,7 +46,7 @@ xbb bins VSS VSS VDD VDD bin sky130_fd_sc_hd__buf_1
 * the stage under test (kin = 0)
 x1 din bin clr VSS dout bout kout z e idle vbn vbp VDD VSS guetra_stage8
 * the next stage's input: its residue generator (sn = its s); its bin and kin loads
-xn dout VSS clr sn an bn fn doutn posn negn VDD VSS guetra_resgen
+xn dout VSS clr sn an bn fn doutn posn negn vbn vbp VDD VSS guetra_resgen
 xlb bout VSS VSS VDD VDD nc_lb sky130_fd_sc_hd__inv_1
 xlk kout VSS VSS VSS VDD VDD nc_lk sky130_fd_sc_hd__or2_4
 * estimated wire loads of the glue nets
@@ -56,7 +59,7 @@ Cw_e e VSS 2f
 Cw_sn sn VSS 2f
 
 .save v(din) v(dout) v(z) v(e) v(bout) v(kout) v(sn) v(idle) v(x1.a) v(x1.b) v(x1.dd) v(x1.xline.c0)
-.save v(x1.xtr.tp) v(x1.xtr.tn)
+.save v(x1.xtr.tp) v(x1.xtr.tn) v(x1.xline.xc.x1.x1.mid) v(x1.xline.xc.x2.x2.mid)
 
 .control
 set num_threads=1
@@ -69,6 +72,8 @@ let mfail = 0
 let weff = 0
 let wcorr = 0
 let chain8 = 0
+let units8 = 0
+let adel = 0
 let ph = 0
 let ci = 0
 let bi = 0
@@ -98,6 +103,8 @@ let r_ta = 0
 let r_tb = 0
 let r_tc0 = 0
 let r_tdd = 0
+let r_tu1 = 0
+let r_tu7 = 0
 let r_reach = 0
 let r_zmax = 0
 let r_emax = 0
@@ -147,7 +154,7 @@ while run gt 0.5
   if ph ge 1
     let wset = weff + d - wcorr
   end
-  let tc2v = 1.5e-9 + (wset + weff + abs(wset - weff))/2 + 2e-9
+  let tc2v = 1.5e-9 + (wset + weff + abs(wset - weff))/2 + adel + 2e-9
   if ph eq 0
     let tc2v = 1.5e-9 + 26e-9
   end
@@ -175,14 +182,20 @@ while run gt 0.5
     let const.r_tb = -1
     let const.r_tc0 = -1
     let const.r_tdd = -1
+    let const.r_tu1 = -1
+    let const.r_tu7 = -1
     meas tran ta when v(x1.a)=$vhs rise=1
     meas tran tb when v(x1.b)=$vhs rise=1
     meas tran tc0 when v(x1.xline.c0)=$vhs rise=1
     meas tran tdd when v(x1.dd)=$vhs rise=1
+    meas tran tu1 when v(x1.xline.xc.x1.x1.mid)=$vhs rise=1
+    meas tran tu7 when v(x1.xline.xc.x2.x2.mid)=$vhs rise=1
     let const.r_ta = ta
     let const.r_tb = tb
     let const.r_tc0 = tc0
     let const.r_tdd = tdd
+    let const.r_tu1 = tu1
+    let const.r_tu7 = tu7
   end
   let const.r_reach = vecmax(v(sn)) gt const.vh
   let const.r_zmax = vecmax(v(z))
@@ -238,13 +251,15 @@ while run gt 0.5
     echo "measure failed at phase $&ph, delta $&d"
   end
   if ph eq 0
-    if (r_ta lt 0) | (r_tb lt 0) | (r_tc0 lt 0) | (r_tdd lt 0)
+    if (r_ta lt 0) | (r_tb lt 0) | (r_tc0 lt 0) | (r_tdd lt 0) | (r_tu1 lt 0) | (r_tu7 lt 0)
       let mfail = 1
       echo "weight run: a, b or the line did not rise"
     end
     let weff = (r_tb - r_tdr) - (r_ta - r_tdf)
     let wcorr = (r_tdf - r_tdr) - wset
     let chain8 = r_tdd - r_tc0
+    let units8 = 8*(r_tu7 - r_tu1)/6
+    let adel = r_ta - r_tdf
     let ph = 1
   else
     let npts = npts + 1
@@ -407,7 +422,8 @@ end
 setplot const
 let line8_ns = chain8*1e9
 let w8_ns = weff*1e9
-let weight_err_ps = (weff - chain8)*1e12
+let units8_ns = units8*1e9
+let weight_err_ps = (weff - units8)*1e12
 let dz_lo_ns = edge[0]*1e9
 let dz_hi_ns = edge[1]*1e9
 let dz_ns = (edge[1] - edge[0])*1e9
@@ -420,6 +436,7 @@ let resid_err_ps = rerr*1e12
 let stage_delay_ns = sdel*1e9
 echo "w8_ns = $&w8_ns"
 echo "line8_ns = $&line8_ns"
+echo "units8_ns = $&units8_ns"
 echo "weight_err_ps = $&weight_err_ps"
 echo "dz_lo_ns = $&dz_lo_ns"
 echo "dz_hi_ns = $&dz_hi_ns"
