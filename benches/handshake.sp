@@ -95,13 +95,13 @@ cw_vbp vbp 0 50f
 + v(xs7.xtr.negf) v(xs7.xtr.tp) v(xs7.xtr.tn) v(xs7.xtr.tr) v(xs7.xtr.r1) v(xs7.xtr.r2)
 + v(xs7.xtr.g1) v(xs7.xtr.g2) v(z7) v(e7) v(xfront.s) v(xfront.sd1) v(xfront.sdel) v(busy)
 + v(d0) v(xs5.xline.xc.x1.x1.x1.a) v(xs5.xline.xc.x1.x2.x1.a) v(xs5.xline.xc.x2.x1.x1.a)
-+ v(xs5.xline.xc.x2.x2.x1.a) v(xs5.xline.xld.a) v(xs5.xline.xdu.a) v(xs5.xrg.qbs) v(xs5.xrg.qba1)
++ v(xs5.xline.xc.x2.x2.x1.a) v(xs5.xline.xld.a) v(xs5.xline.dn) v(xs5.xrg.qbs) v(xs5.xrg.qba1)
 + v(xs5.xrg.qba) v(xs5.xrg.qbb) v(xs5.xrg.cb) v(xs5.xrg.pn) v(xs5.xrg.nn) v(xs5.xtr.qbtp)
 + v(xs5.xtr.qbtn) v(xs5.xtr.qbtr) v(xs5.xtr.qbe) v(xs5.xtr.qbz) v(xs5.xtr.g1b) v(xs5.xtr.g2b)
-+ v(xs6.xline.xc.x1.x1.a) v(xs6.xline.xc.x2.x1.a) v(xs6.xline.xld.a) v(xs6.xline.xdu.a) v(xs6.xrg.qbs)
++ v(xs6.xline.xc.x1.x1.a) v(xs6.xline.xc.x2.x1.a) v(xs6.xline.xld.a) v(xs6.xline.dn) v(xs6.xrg.qbs)
 + v(xs6.xrg.qba1) v(xs6.xrg.qba) v(xs6.xrg.qbb) v(xs6.xrg.cb) v(xs6.xrg.pn) v(xs6.xrg.nn)
 + v(xs6.xtr.qbtp) v(xs6.xtr.qbtn) v(xs6.xtr.qbtr) v(xs6.xtr.qbe) v(xs6.xtr.qbz) v(xs6.xtr.g1b)
-+ v(xs6.xtr.g2b) v(xs7.xline.xc.x1.a) v(xs7.xline.xld.a) v(xs7.xline.xdu.a) v(xs7.xrg.qbs)
++ v(xs6.xtr.g2b) v(xs7.xline.xc.x1.a) v(xs7.xline.xld.a) v(xs7.xline.dn) v(xs7.xrg.qbs)
 + v(xs7.xrg.qba1) v(xs7.xrg.qba) v(xs7.xrg.qbb) v(xs7.xrg.cb) v(xs7.xrg.pn) v(xs7.xrg.nn)
 + v(xs7.xtr.qbtp) v(xs7.xtr.qbtn) v(xs7.xtr.qbtr) v(xs7.xtr.qbe) v(xs7.xtr.qbz) v(xs7.xtr.g1b)
 + v(xs7.xtr.g2b) v(xfront.sx)
@@ -200,12 +200,12 @@ set lownodes = ( $lownodes xs7.xline.c0 xs7.s xs7.xrg.se xs7.xrg.a1e xs7.xrg.ax 
 set lownodes = ( $lownodes xs7.xrg.ab xs7.f xs7.pos xs7.neg xs7.xtr.posf xs7.xtr.negf xs7.xtr.tp xs7.xtr.tn )
 set lownodes = ( $lownodes xs7.xtr.tr xs7.xtr.r1 xs7.xtr.r2 xs7.xtr.g1 xs7.xtr.g2 z7 e7 xfront.s )
 set lownodes = ( $lownodes xfront.sd1 xfront.sdel busy d0 )
-set highnodes = ( xs5.xline.xc.x1.x1.x1.a xs5.xline.xc.x1.x2.x1.a xs5.xline.xc.x2.x1.x1.a xs5.xline.xc.x2.x2.x1.a xs5.xline.xld.a xs5.xline.xdu.a xs5.xrg.qbs xs5.xrg.qba1 )
+set highnodes = ( xs5.xline.xc.x1.x1.x1.a xs5.xline.xc.x1.x2.x1.a xs5.xline.xc.x2.x1.x1.a xs5.xline.xc.x2.x2.x1.a xs5.xline.xld.a xs5.xline.dn xs5.xrg.qbs xs5.xrg.qba1 )
 set highnodes = ( $highnodes xs5.xrg.qba xs5.xrg.qbb xs5.xrg.cb xs5.xrg.pn xs5.xrg.nn xs5.xtr.qbtp xs5.xtr.qbtn xs5.xtr.qbtr )
-set highnodes = ( $highnodes xs5.xtr.qbe xs5.xtr.qbz xs5.xtr.g1b xs5.xtr.g2b xs6.xline.xc.x1.x1.a xs6.xline.xc.x2.x1.a xs6.xline.xld.a xs6.xline.xdu.a )
+set highnodes = ( $highnodes xs5.xtr.qbe xs5.xtr.qbz xs5.xtr.g1b xs5.xtr.g2b xs6.xline.xc.x1.x1.a xs6.xline.xc.x2.x1.a xs6.xline.xld.a xs6.xline.dn )
 set highnodes = ( $highnodes xs6.xrg.qbs xs6.xrg.qba1 xs6.xrg.qba xs6.xrg.qbb xs6.xrg.cb xs6.xrg.pn xs6.xrg.nn xs6.xtr.qbtp )
 set highnodes = ( $highnodes xs6.xtr.qbtn xs6.xtr.qbtr xs6.xtr.qbe xs6.xtr.qbz xs6.xtr.g1b xs6.xtr.g2b xs7.xline.xc.x1.a xs7.xline.xld.a )
-set highnodes = ( $highnodes xs7.xline.xdu.a xs7.xrg.qbs xs7.xrg.qba1 xs7.xrg.qba xs7.xrg.qbb xs7.xrg.cb xs7.xrg.pn xs7.xrg.nn )
+set highnodes = ( $highnodes xs7.xline.dn xs7.xrg.qbs xs7.xrg.qba1 xs7.xrg.qba xs7.xrg.qbb xs7.xrg.cb xs7.xrg.pn xs7.xrg.nn )
 set highnodes = ( $highnodes xs7.xtr.qbtp xs7.xtr.qbtn xs7.xtr.qbtr xs7.xtr.qbe xs7.xtr.qbz xs7.xtr.g1b xs7.xtr.g2b xfront.sx )
 let restore_failures = 0
 let restore_worst_pct = 0

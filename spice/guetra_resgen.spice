@@ -1,5 +1,5 @@
 * guetra_resgen: residue generator of one GUETRA stage (time-domain subtraction).
-* Ports: din dd clr s a b f dout pos neg vbn vbp VDD VSS
+* Ports: din dd clr s a b f dout pos neg VDD VSS
 *   din  in   the stage's input pulse (width w)
 *   dd   in   the line output: s delayed by the weight W (plus the line's fixed overhead)
 *   clr  in   internal clear (clr or kill), active high: every node idle low
@@ -10,15 +10,13 @@
 *   dout out  residue: high from the first of a, b to the second, width |w - W|
 *   pos  out  AND phase (b first: din and dd both high inside f), to the event trigger
 *   neg  out  NOR phase (a first: both low inside f), to the event trigger
-*   vbn, vbp   the unit cells' starving bias (for the a path's copy of the line's driver unit)
 * Every latch is a static generalized C-element with reset (qb = !(en & (x | q))), no ratioed fight,
 * so any set pulse that crosses the output inverter's trip point is kept. The a path and the b path
-* are the same gate chain (latch, copy of the line's dummy driver unit and load, latch); a1 is 40% wider than
+* are the same gate chain (latch, copy of the line's dummy driver and load, latch); a1 is 40% wider than
 * s to absorb the one inverter (i0) that only the a path has, so the weight is W units and nothing else.
-* The a path's driver copy is a guetra_unit on the same bias, as the line's dummy driver is: both are
-* driven by the same sharp edge (s, ax), so their delays agree in both ranges and at every corner, and ay
-* rises with a unit's edge into the same load as dd (dead_zone prints weight_err_ps).
-.subckt guetra_resgen din dd clr s a b f dout pos neg vbn vbp VDD VSS
+* The a path's copy of the dummy driver must follow guetra_lineW's driver (PMOS 1.5, NMOS 0.42) and the
+* edge of guetra_unit's out stage: re-trim r2 if either changes (dead_zone prints weight_err_ps).
+.subckt guetra_resgen din dd clr s a b f dout pos neg VDD VSS
 * clear, inverted for the latches' enables
 XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small: clr only gates the enables
 XMicp clrn clr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -34,7 +32,7 @@ XMspx qbs din s_k VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMspf s_k se VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMson se qbs VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ output inverter
 XMsop se qbs VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMsln s qbs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives the line's dummy driver unit only; same as the a path's ax inverter
+XMsln s qbs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives the line's dummy driver only; same as the a path's ax inverter
 XMslp s qbs VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * a1: replica of the s latch, set by din falling after s (enable = se)
 XMa1nx qba1 dn a1_m VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ wider than s: absorbs the inverter i0 that only the a path has (set)
@@ -45,13 +43,14 @@ XMa1px qba1 dn a1_k VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMa1pf a1_k a1e VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMa1on a1e qba1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ output inverter
 XMa1op a1e qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMaln ax qba1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as the s inverter: drives the driver unit's copy
+XMaln ax qba1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as the s inverter: drives the overhead replica
 XMalp ax qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* copy of the line's fixed overhead: its dummy driver, a guetra_unit on the same bias (replaces two plain
-* inverters whose second had a weakened PMOS, trimmed to the 8-unit chain c0 to dd: that trim took in
-* the line's unit-1 and last-unit excess, +0.26 LSB a stage in the converter), loaded by a unit's input
-* (the line's dummy load unit) and the stage's idle sense as dd is; a sees the same edge as b
-XRU ax ay clr vbn vbp VDD VSS guetra_unit
+* replica of the line's fixed overhead: its dummy driver (two inverters as a unit's d and out), loaded
+* by a unit's input (the line's dummy load unit) as dd is; a sees the same edge as b
+XMr1n axm ax VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the line's dummy driver, first inverter (PMOS 1.5, NMOS 0.42)
+XMr1p axm ax VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weaker PMOS: dd comes from a unit's out stage driven by a starved ramp (230 ps edge at tt), so ay is slowed to give the a latch the same delay (trimmed to weight error ~0, fine, tt)
+XMr2p ay axm VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
 XMrln ay_nc ay VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the dummy load unit's input gates on dd: its switch (lvt 0.42/0.15) and restore PMOS (0.42/1.35)
 XMrlp ay_nc ay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrl2 ay VSS VSS VDD VDD ay_nc2 sky130_fd_sc_hd__inv_1  $ copy of the stage's idle sense (inv_1) on dd
