@@ -16,6 +16,11 @@
 * s to absorb the one inverter (i0) that only the a path has, so the weight is W units and nothing else.
 * The a path's copy of the dummy driver must follow guetra_lineW's driver (PMOS 1.5, NMOS 0.42) and the
 * edge of guetra_unit's out stage: re-trim r2 if either changes (dead_zone prints weight_err_ps).
+* Each stage's weight is left long by about 0.1 LSB on purpose (r2's PMOS): the line's unit 1, behind the
+* plain-inverter driver's sharp edge, runs about 0.17 unit long, and r2 cancels only part of it. OVR is
+* every event positive, so code 127 reads OVR: a 127-LSB input must read 126 at every corner, so the
+* code-127 threshold must sit above 127 LSB; 7 x 0.1 LSB puts it near 127.6 at tt. Weights exact to
+* 0.02 LSB (the dummy-unit attempt, docs/design-notes.md) put it near 126.4, and 127 LSB read OVR.
 .subckt guetra_resgen din dd clr s a b f dout pos neg VDD VSS
 * clear, inverted for the latches' enables
 XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small: clr only gates the enables
@@ -49,8 +54,8 @@ XMalp ax qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * by a unit's input (the line's dummy load unit) as dd is; a sees the same edge as b
 XMr1n axm ax VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the line's dummy driver, first inverter (PMOS 1.5, NMOS 0.42)
 XMr1p axm ax VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weaker PMOS: dd comes from a unit's out stage driven by a starved ramp (230 ps edge at tt), so ay is slowed to give the a latch the same delay (trimmed to weight error ~0, fine, tt)
-XMr2p ay axm VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weak, longer PMOS (0.42/0.25): ay rises slowly and the a latch later, so the a path stays short of the line's fixed overhead by about 0.1 LSB (weight_err_ps +123 fine at tt, dead_zone; 0.9/0.15 gave +267 (docs/notes-trace.md), 0.6/0.15 +276, 0.45/0.15 +243)
+XMr2p ay axm VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.25 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrln ay_nc ay VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the dummy load unit's input gates on dd: its switch (lvt 0.42/0.15) and restore PMOS (0.42/1.35)
 XMrlp ay_nc ay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrl2 ay VSS VSS VDD VDD ay_nc2 sky130_fd_sc_hd__inv_1  $ copy of the stage's idle sense (inv_1) on dd
