@@ -46,7 +46,7 @@ xbb bins VSS VSS VDD VDD bin sky130_fd_sc_hd__buf_1
 * the stage under test (kin = 0)
 x1 din bin clr VSS dout bout kout z e idle vbn vbp VDD VSS guetra_stage8
 * the next stage's input: its residue generator (sn = its s); its bin and kin loads
-xn dout VSS clr sn an bn fn doutn posn negn vbn vbp VDD VSS guetra_resgen
+xn dout VSS clr sn an bn fn doutn posn negn VDD VSS guetra_resgen
 xlb bout VSS VSS VDD VDD nc_lb sky130_fd_sc_hd__inv_1
 xlk kout VSS VSS VSS VDD VDD nc_lk sky130_fd_sc_hd__or2_4
 * estimated wire loads of the glue nets

@@ -35,14 +35,14 @@ XSF din binh clr VSS doutf boutf koutf zf ef idlef vbn_f vbp_f VDD VSS guetra_st
 XLNF VSS vbn_f VSS VSS sky130_fd_pr__nfet_01v8 w=168.75 l=1.8 nf=375 ad=48.9 as=48.9 pd=450 ps=450
 XLKF VDD vbp_f mkf VSS sky130_fd_pr__nfet_01v8 w=56.25 l=0.18 nf=125 ad=16.31 as=16.31 pd=185 ps=185
 XLQF VSS vbp_f VSS VSS sky130_fd_pr__nfet_01v8 w=52.5005 l=0.15 nf=125 ad=15.23 as=15.23 pd=177.5 ps=177.5
-XNF doutf VSS clr snf anf bnf fnf dnf pnf nnf vbn_f vbp_f VDD VSS guetra_resgen
+XNF doutf VSS clr snf anf bnf fnf dnf pnf nnf VDD VSS guetra_resgen
 I2 VDD iref_c 1u
 XBCR iref_c rngc vbn_c vbp_c VDD VSS guetra_bias
 XSC din binh clr VSS doutc boutc koutc zc ec idlec vbn_c vbp_c VDD VSS guetra_stage8
 XLNC VSS vbn_c VSS VSS sky130_fd_pr__nfet_01v8 w=168.75 l=1.8 nf=375 ad=48.9 as=48.9 pd=450 ps=450
 XLKC VDD vbp_c mkc VSS sky130_fd_pr__nfet_01v8 w=56.25 l=0.18 nf=125 ad=16.31 as=16.31 pd=185 ps=185
 XLQC VSS vbp_c VSS VSS sky130_fd_pr__nfet_01v8 w=52.5005 l=0.15 nf=125 ad=15.23 as=15.23 pd=177.5 ps=177.5
-XNC doutc VSS clr snc anc bnc fnc dnc pnc nnc vbn_c vbp_c VDD VSS guetra_resgen
+XNC doutc VSS clr snc anc bnc fnc dnc pnc nnc VDD VSS guetra_resgen
 Cw_din din 0 3f
 Cw_clr clr 0 5f
 Cw_df doutf 0 2f

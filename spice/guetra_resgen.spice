@@ -1,5 +1,5 @@
 * guetra_resgen: residue generator of one GUETRA stage (time-domain subtraction).
-* Ports: din dd clr s a b f dout pos neg vbn vbp VDD VSS
+* Ports: din dd clr s a b f dout pos neg VDD VSS
 *   din  in   the stage's input pulse (width w)
 *   dd   in   the line output: s delayed by the weight W (plus the line's fixed overhead)
 *   clr  in   internal clear (clr or kill), active high: every node idle low
@@ -10,23 +10,19 @@
 *   dout out  residue: high from the first of a, b to the second, width |w - W|
 *   pos  out  AND phase (b first: din and dd both high inside f), to the event trigger
 *   neg  out  NOR phase (a first: both low inside f), to the event trigger
-*   vbn, vbp   the units' starving and cascode biases (for the a path's starved, cascoded fall of axm)
 * Every latch is a static generalized C-element with reset (qb = !(en & (x | q))), no ratioed fight,
 * so any set pulse that crosses the output inverter's trip point is kept. The a path and the b path
 * are the same gate chain (latch, copy of the line's dummy driver and load, latch); a1 is 40% wider than
 * s to absorb the one inverter (i0) that only the a path has, so the weight is W units and nothing else.
 * The a path's copy of the dummy driver must follow guetra_lineW's driver (PMOS 1.5, NMOS 0.42) and the
 * edge of guetra_unit's out stage: re-trim r2 if either changes (dead_zone prints weight_err_ps).
-* The line's unit 1, behind the plain-inverter driver's sharp edge, runs about 0.17 unit long and the last
-* unit (dd's latch and idle sense) about 0.1 unit: with r1 and r2 plain gates the weight was W + 0.26 LSB
-* at tt (docs/notes-trace.md). Both excesses scale with the unit, so axm falls through a starved,
-* cascoded branch on the units' vbn and vbp (rk, rs, rn: a unit's a node in small, 4x the current), whose
-* ramp delay scales with the unit in both ranges; it takes back most of the excess and leaves each
-* weight about 0.1 LSB long on purpose. OVR is every event positive, so code 127 reads OVR, and a
-* 127-LSB input must read 126: the code-127 threshold must sit above 127 LSB at every corner. With
-* weights exact to 0.02 LSB (the dummy-unit attempt) it sat near 126.4 at tt and 127 LSB read OVR.
-* The branch is not a unit in the line: the lines, and line_match's paths, are as before.
-.subckt guetra_resgen din dd clr s a b f dout pos neg vbn vbp VDD VSS
+* Each stage's weight is left long by about 0.1 to 0.2 LSB on purpose (r2's PMOS): the line's unit 1, behind the
+* plain-inverter driver's sharp edge, runs about 0.17 unit long, and r2 cancels only part of it. OVR is
+* every event positive, so code 127 reads OVR: a 127-LSB input must read 126 at every corner, so the
+* code-127 threshold must sit above 127 LSB at every corner. r2 is a gate and the excess it trims scales
+* with the unit, so the trim moves about twice as much at ss_cold as at tt. Weights exact to
+* 0.02 LSB (the dummy-unit attempt, docs/design-notes.md) put it near 126.4, and 127 LSB read OVR.
+.subckt guetra_resgen din dd clr s a b f dout pos neg VDD VSS
 * clear, inverted for the latches' enables
 XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small: clr only gates the enables
 XMicp clrn clr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -55,14 +51,12 @@ XMa1on a1e qba1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.185
 XMa1op a1e qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XMaln ax qba1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as the s inverter: drives the overhead replica
 XMalp ax qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* replica of the line's fixed overhead: its dummy driver (a starved first stage, then an inverter as a
-* unit's out), loaded by a unit's input (the line's dummy load unit) as dd is; a sees the same edge as b
-XMrk axm vbp rm VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.18 ad=0.522 as=0.522 pd=5.18 ps=5.18  $ cascode, 4x the unit's 0.45/0.18 for 4x its current: holds rm near vbp - Vt so axm's fall does not kick the starver's drain
-XMrs rm ax rs VSS sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ switch (the first inverter's NMOS), lvt as the unit's, 2x for the larger current; deep in the linear region
-XMrn rs vbn VSS VSS sky130_fd_pr__nfet_01v8 w=5.4 l=1.8 ad=1.566 as=1.566 pd=11.38 ps=11.38  $ starver, same L as the bias's reference finger (0.45/1.8, 1 uA fine): about 12 uA fine, 3 uA coarse; its ramp on axm (r2's gates, r1p's drain) sets the weight's margin
-XMr1p axm ax VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ restore of axm while ax is low, as the line's dummy driver's first PMOS
-XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weaker PMOS: dd comes from a unit's out stage driven by a starved ramp (230 ps edge at tt), so ay is slowed to give the a latch the same delay (trimmed to weight error ~0, fine, tt)
-XMr2p ay axm VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+* replica of the line's fixed overhead: its dummy driver (two inverters as a unit's d and out), loaded
+* by a unit's input (the line's dummy load unit) as dd is; a sees the same edge as b
+XMr1n axm ax VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the line's dummy driver, first inverter (PMOS 1.5, NMOS 0.42)
+XMr1p axm ax VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weak PMOS (0.42/0.18): ay rises slowly and the a latch later, so each weight stays long by about 0.1 to 0.2 LSB at every corner (dead_zone weight_err_ps, fine: +204 at tt, +99 at ss_cold; 0.42/0.25 gave +123 and -28, and read OVR risk at ss_cold; 0.9/0.15 +267 at tt, +282 at ss_cold, +175 at ff_hot)
+XMr2p ay axm VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrln ay_nc ay VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the dummy load unit's input gates on dd: its switch (lvt 0.42/0.15) and restore PMOS (0.42/1.35)
 XMrlp ay_nc ay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrl2 ay VSS VSS VDD VDD ay_nc2 sky130_fd_sc_hd__inv_1  $ copy of the stage's idle sense (inv_1) on dd

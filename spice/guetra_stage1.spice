@@ -13,7 +13,7 @@
 .subckt guetra_stage1 din bin clr kin dout bout kout z e idle vbn vbp VDD VSS
 * internal clear: clr or kill (or2_4: it drives the clear of every unit of the line)
 xclr clr kin VSS VSS VDD VDD clri sky130_fd_sc_hd__or2_4
-xrg din dd clri s a b f dout pos neg vbn vbp VDD VSS guetra_resgen
+xrg din dd clri s a b f dout pos neg VDD VSS guetra_resgen
 xline s dd clri vbn vbp VDD VSS guetra_line1
 xtr pos neg a b bin clri z e bout VDD VSS guetra_trig
 * kill chain
