@@ -747,3 +747,49 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
    Cause not traced (likely: the calibration's LSB from stage 1's and stage 7's lines, s to dd, no
    longer holds the dummy unit each line now starts with, so 127 LSB of it overflow). The circuit is
    back to the cut before; the fix stays in git history (merge 8d69f1f) for the next attempt.
+9. **Completion's OVR after the dummy-unit fix, traced; the weight's margin (branch trace2).** Schematic
+   runs, `signoff sim signoff/guetra.toml BENCH --corner C` unless said; dead_zone's weight_err_ps is
+   now taken against 8 unit slopes (units8_ns), as in note 7.
+   - *Attempt 1 again (975c954, the dummy-unit lines and a-path unit of note 7):* completion at tt read
+     code 127 with OVR (LSB 0.98060 ns, 481 s, 3,707 devices); line_match 0.5434 LSB (limit 0.5, the
+     same 30 samples as in CI: the netlist is the same, so the draw is). A trace of the whole converter
+     (scratch clear deck from benches/guetra_deck.py, every stage's din, s, a, b, dd, pos, neg, z, e
+     saved, tt; not kept) at 127.0 and 126.5 LSB: the weights each stage saw, (b - din rise) - (a - din
+     fall), were 63.941, 31.939, 15.943, 7.928, 3.855, 1.946, 0.930 LSB (about -0.06 each, stage 5
+     -0.15), and each residue was the input less that weight to 0.01 LSB. At 127.0 every event was
+     positive; at 126.5 stage 7 read a zero. **Both read code 127 with OVR: OVR is the AND of the seven
+     bits (guetra_core), and a zero sets its bit, so code 127 always reads OVR.** The completion bench's
+     127-LSB input must therefore read 126 or 125, so the code-127 threshold must sit above 127 LSB at
+     every corner. The dummy-unit fix made the weights exact (a little short), which put that threshold
+     near 126.4 LSB at tt; before it, each weight was +0.26 LSB long and the threshold near 128.8.
+   - *msb_match:* the dummy unit in each line puts six more units in line_match's path B and one in path
+     A (135 unit variances against 128, +2.7% in sigma) and a new draw of all 30 samples. Any change to
+     the lines' netlist redraws the samples; main's lines read 0.487. So the weight is trimmed in the
+     residue generator only, and the lines stay as on main.
+   - *A proportional margin is not possible:* the benches' LSB is the lines' own slope (stage 1's and
+     stage 7's lines, s to dd), so lengthening every line in proportion moves the LSB with it. What can
+     be left is a fixed excess d a stage; the code-127 threshold is then near 127 + 7d less the dead
+     zone, and the best fit sees d as an error that depends on the code's bits (a model of the stages
+     with d = 0.1 to 0.14 gave 0.3 to 0.4 LSB; it reads about 0.3 LSB below the converter's figures).
+   - *Attempt 2 (30bf4f0): main's lines and r1, r2; r2's PMOS 0.42/0.25 (was 0.9/0.15).* dead_zone
+     weight_err_ps: +123 at tt, -28 at ss_cold, +56 at ff_hot (main's 0.9/0.15: +282 at ss_cold, +175 at
+     ff_hot; +267 at tt in notes-trace; 0.6/0.15 +276, 0.45/0.15 +243 at tt). completion at tt: code
+     126, t_done 7.072 ns, LSB 0.97953 ns, 3,609 devices. code_fine at tt: **0.6563 LSB** (gain 0.99488,
+     offset +0.136; codes 3 17 33 48 64 79 100 118). Not taken: r2 is a gate, and the excess it trims
+     (unit 1 behind the sharp edge, about 0.17 unit) scales with the unit, so the trim moved 2.1 times as
+     much at ss_cold as at tt and left the weight short there.
+   - *A softer edge into unit 1 (scratch variants):* the lines' dummy driver's second PMOS 0.9 and 0.6
+     (r2 the same) moved the chain c0 to dd by -4 and -15 ps at tt (7.3206 ns): a gate's edge is slow at
+     its end, a unit's at its start, and unit 1's excess hardly moves. Dropped.
+   - *Attempt 3 (4457755): axm falls through a starved, cascoded branch (cascode 1.8/0.18 on vbp, lvt
+     switch 0.84/0.15, starver 5.4/1.8 on vbn, about 12 uA fine),* so that the trim scales with the
+     unit. dead_zone weight_err_ps +172 at tt, +126 at ss_cold, +64 at ff_hot; completion met at ss_cold
+     (7.655 ns, LSB 1.0123 ns, 3,623 devices) but read OVR at ff_hot. The lines ran 3 to 6% slower in
+     the dead_zone bench with the branch on vbn and vbp (units8_ns 7.302 against 7.011 at tt) although
+     no branch fires while the line runs: cause not found. Dropped.
+   - *Why no trim holds every corner here:* main's weight excess in dead_zone's LSB is about 0.31 at tt,
+     0.29 at ss_cold and 0.20 at ff_hot. completion needs, as far as these runs show, more than about 0.07
+     at ff_hot (0.07 read OVR, 0.20 did not) and code_error_fine_tt needs at most about 0.2 at tt (0.14
+     read 0.656, 0.31 read 1.364). A gate trim moves ss_cold about twice and ff_hot about 0.8 times as
+     much as tt; a trim that scales with the unit moves all three alike. Neither closes the 0.1 spread
+     between tt and ff_hot that main's excess already has.
