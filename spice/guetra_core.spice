@@ -38,9 +38,12 @@ xd7load d7 VSS VSS vdd_glue vdd_glue d7_nc sky130_fd_sc_hd__inv_1
 * completion: DONE after the bits have settled; falls only while CLR is high and all is idle
 xdone z1 z2 z3 z4 z5 z6 z7 e7 idle1 idle2 idle3 idle4 idle5 idle6 idle7 fidle CLR done_i vdd_done VSS guetra_done
 
-* OVR: every stage's bit is 1 with no zero before the last stage, i.e. every event positive
+* OVR: every event positive (architecture). Every bit 1 means no zero before the last stage and stages
+* 1 to 6 positive; stage 7 sets its bit for a positive event or a zero, so e7 (an event, not a zero) is
+* the eighth input: with the bits alone, an in-range 127 (stage 7 reading a zero) read OVR, and a 127-LSB
+* input read over range whenever the weights were exact (docs/design-notes.md, second cut, note 9)
 xovr1 bit6 bit5 bit4 bit3 VSS VSS vdd_glue vdd_glue ovr_a sky130_fd_sc_hd__and4_1
-xovr2 bit2 bit1 bit0 VSS VSS vdd_glue vdd_glue ovr_b sky130_fd_sc_hd__and3_1
+xovr2 bit2 bit1 bit0 e7 VSS VSS vdd_glue vdd_glue ovr_b sky130_fd_sc_hd__and4_1
 xovr3 ovr_a ovr_b VSS VSS vdd_glue vdd_glue ovr_i sky130_fd_sc_hd__and2_1
 
 * output drivers: the bits, OVR, DONE and BUSY leave the block to the capture logic's pins

@@ -55,7 +55,7 @@ XMalp ax qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * by a unit's input (the line's dummy load unit) as dd is; a sees the same edge as b
 XMr1n axm ax VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the line's dummy driver, first inverter (PMOS 1.5, NMOS 0.42)
 XMr1p axm ax VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weak PMOS (0.42/0.18): ay rises slowly and the a latch later, so each weight stays long by about 0.1 to 0.2 LSB at every corner (dead_zone weight_err_ps, fine: +204 at tt, +99 at ss_cold; 0.42/0.25 gave +123 and -28, and read OVR risk at ss_cold; 0.9/0.15 +267 at tt, +282 at ss_cold, +175 at ff_hot)
+XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weak PMOS (0.42/0.18): ay rises slowly and the a latch later, so each weight stays long by about 0.1 to 0.2 LSB at every corner (dead_zone weight_err_ps, fine: +204 at tt, +99 at ss_cold, +111 at ff_hot; 0.42/0.25 gave +123 and -28, short at ss_cold; 0.9/0.15 +267 at tt, +282 at ss_cold, +175 at ff_hot)
 XMr2p ay axm VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrln ay_nc ay VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the dummy load unit's input gates on dd: its switch (lvt 0.42/0.15) and restore PMOS (0.42/1.35)
 XMrlp ay_nc ay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
