@@ -793,3 +793,18 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
      read 0.656, 0.31 read 1.364). A gate trim moves ss_cold about twice and ff_hot about 0.8 times as
      much as tt; a trim that scales with the unit moves all three alike. Neither closes the 0.1 spread
      between tt and ff_hot that main's excess already has.
+   - *Attempt 4 (04d85f3, r2's PMOS 0.42/0.18), and where ff_hot's margin went:* dead_zone
+     weight_err_ps +204 at tt, +99 at ss_cold, +111 at ff_hot (dz_ns 0.1875, 0.278, 0.150). completion
+     met at ss_cold (code 126, 8.839 ns) but read OVR at ff_hot (code 127). The trace at ff_hot (127 LSB,
+     LSB 1.02476 ns) showed weights of 64.017, 32.007, 16.039, 7.994, 4.026, 2.006, 1.014 LSB: only
+     +0.01 to +0.04 LSB in the converter where the stage-8 bench reads +0.13 (its LSB is 0.884 ns, the
+     converter's 1.025: the bench's bias is not loaded as the converter's is). Stage 7 took 0.879 LSB
+     against 1.014, a negative event 0.135 LSB wide, and still granted z (neg at 163.341 ns, z at
+     163.873: the zero zone is wider than the dead zone), so its bit was 1, the code 127 and OVR set.
+     code_fine at tt on this cut: **0.7483 LSB** (gain 0.99223, offset +0.290; codes 3 18 33 47 64 79
+     100 118; 1,666 s).
+   - *Fix (86cb513): OVR as the architecture defines it, every event positive.* The glue's OVR gate ANDed
+     the seven bits only; stage 7's bit is 1 for a positive event or a zero, so e7 (an event, not a zero)
+     is the eighth input (and3 to and4, 3,611 devices). A 127-LSB input whose stage 7 reads a zero is now
+     code 127 in range; an input over 127 LSB still ends with e7 and OVR. With it, on 04d85f3's trim:
+     completion at ff_hot met (code 127, OVR 0, 5.023 ns), at ss_cold met (8.873 ns).
