@@ -808,3 +808,15 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
      is the eighth input (and3 to and4, 3,611 devices). A 127-LSB input whose stage 7 reads a zero is now
      code 127 in range; an input over 127 LSB still ends with e7 and OVR. With it, on 04d85f3's trim:
      completion at ff_hot met (code 127, OVR 0, 5.023 ns), at ss_cold met (8.873 ns).
+   - *Figures of the candidate (86cb513: main's lines, r2 0.42/0.18, the OVR gate with e7; 3,611
+     devices), schematic, branch trace2:* completion met at tt (code 126, 6.505 ns, LSB 0.97952 ns),
+     ss_cold (code 126, 8.873 ns, LSB 1.0153) and ff_hot (code 127, OVR 0, 5.023 ns, LSB 1.0248).
+     code_fine: 0.7483 LSB at tt (gain 0.99223; run on 04d85f3, the same circuit before the OVR gate,
+     which no code reads) and 0.7483 at ss_cold (the same codes 3 18 33 47 64 79 100 118, gain 0.99223,
+     offset +0.290; 1,780 s). line_match at tt 0.4875 LSB (30 samples; the lines are main's, so the
+     draw is main's). dead_zone 0.1875 / 0.278 / 0.150 ns at tt / ss_cold / ff_hot (on 04d85f3's
+     resgen, which the OVR gate does not touch). lsb_ratio 4.0486 at ss_cold, 4.0462 at ff_hot. Not run:
+     code_fine at ff_hot, code_coarse, power, handshake, burst, and code_fine at tt on 86cb513 itself.
+     Open: the stage-8 bench's weight error does not predict the converter's at ff_hot (+0.13 against
+     +0.01 to +0.04 LSB); the weights' margin is a gate trim and moves 2 to 2.4 times as far at ss_cold
+     as at tt.
