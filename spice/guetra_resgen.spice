@@ -17,11 +17,11 @@
 * The a path's copy of the dummy driver must follow guetra_lineW's driver (PMOS 1.5, NMOS 0.42) and the
 * edge of guetra_unit's out stage: re-trim r2 if either changes (dead_zone prints weight_err_ps).
 * Each stage's weight is left long by about 0.1 to 0.2 LSB on purpose (r2's PMOS): the line's unit 1, behind the
-* plain-inverter driver's sharp edge, runs about 0.17 unit long, and r2 cancels only part of it. OVR is
-* every event positive, so code 127 reads OVR: a 127-LSB input must read 126 at every corner, so the
-* code-127 threshold must sit above 127 LSB at every corner. r2 is a gate and the excess it trims scales
-* with the unit, so the trim moves about twice as much at ss_cold as at tt. Weights exact to
-* 0.02 LSB (the dummy-unit attempt, docs/design-notes.md) put it near 126.4, and 127 LSB read OVR.
+* plain-inverter driver's sharp edge, runs about 0.17 unit long, and r2 cancels only part of it. A 127-LSB
+* input must not end with a positive event in stage 7 (OVR, guetra_core), so the weights may not be
+* short at any corner; with them exact to 0.02 LSB (the dummy-unit attempt, docs/design-notes.md) stage 7
+* read +0.47 LSB at tt and OVR. r2 is a gate and the excess it trims scales with the unit, so the trim
+* moves about twice as much at ss_cold as at tt.
 .subckt guetra_resgen din dd clr s a b f dout pos neg VDD VSS
 * clear, inverted for the latches' enables
 XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small: clr only gates the enables
