@@ -16,6 +16,12 @@
 * s to absorb the one inverter (i0) that only the a path has, so the weight is W units and nothing else.
 * The a path's copy of the dummy driver must follow guetra_lineW's driver (PMOS 1.5, NMOS 0.42) and the
 * edge of guetra_unit's out stage: re-trim r2 if either changes (dead_zone prints weight_err_ps).
+* Each stage's weight is left long by about 0.1 to 0.2 LSB on purpose (r2's PMOS): the line's unit 1, behind the
+* plain-inverter driver's sharp edge, runs about 0.17 unit long, and r2 cancels only part of it. A 127-LSB
+* input must not end with a positive event in stage 7 (OVR, guetra_core), so the weights may not be
+* short at any corner; with them exact to 0.02 LSB (the dummy-unit attempt, docs/design-notes.md) stage 7
+* read +0.47 LSB at tt and OVR. r2 is a gate and the excess it trims scales with the unit, so the trim
+* moves about twice as much at ss_cold as at tt.
 .subckt guetra_resgen din dd clr s a b f dout pos neg VDD VSS
 * clear, inverted for the latches' enables
 XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small: clr only gates the enables
@@ -49,8 +55,8 @@ XMalp ax qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * by a unit's input (the line's dummy load unit) as dd is; a sees the same edge as b
 XMr1n axm ax VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the line's dummy driver, first inverter (PMOS 1.5, NMOS 0.42)
 XMr1p axm ax VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weaker PMOS: dd comes from a unit's out stage driven by a starved ramp (230 ps edge at tt), so ay is slowed to give the a latch the same delay (trimmed to weight error ~0, fine, tt)
-XMr2p ay axm VDD VDD sky130_fd_pr__pfet_01v8 w=0.9 l=0.15 ad=0.261 as=0.261 pd=2.38 ps=2.38
+XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weak PMOS (0.42/0.18): ay rises slowly and the a latch later, so each weight stays long by about 0.1 to 0.2 LSB at every corner (dead_zone weight_err_ps, fine: +204 at tt, +99 at ss_cold, +111 at ff_hot; 0.42/0.25 gave +123 and -28, short at ss_cold; 0.9/0.15 +267 at tt, +282 at ss_cold, +175 at ff_hot)
+XMr2p ay axm VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMrln ay_nc ay VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the dummy load unit's input gates on dd: its switch (lvt 0.42/0.15) and restore PMOS (0.42/1.35)
 XMrlp ay_nc ay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xrl2 ay VSS VSS VDD VDD ay_nc2 sky130_fd_sc_hd__inv_1  $ copy of the stage's idle sense (inv_1) on dd
