@@ -1,0 +1,294 @@
+# guetra_lib.tcl: small drawing helpers for the GUETRA weight-8 stage (Magic, sky130A).
+# Hand-written geometry: rectangles in um, one MOSFET island, the kit's standard cells with a
+# table of pin points, and one m1 track per net in a channel between an NMOS row and a PMOS row.
+# No search of any kind: every device is placed in the order that its SPICE file lists it.
+
+# ---- basic shapes (um, snapped to the 5 nm grid) ----
+proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+proc r {layer x1 y1 x2 y2} {
+    box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
+    paint $layer
+}
+# a label on a layer, made a port when port is given
+proc lab {name layer x y {port 0}} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    label $name FreeSans 0.1um 0 0 0 c $layer
+    if {$port > 0} { port make $port }
+}
+# li -> m1 -> m2 stack centred at (x, y): mcon, m1 pad, via1 (Magic draws via1 0.26 with its enclosures)
+proc stack_li_m2 {x y} {
+    r li   [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    r mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    r m1   [expr {$x-0.13}]  [expr {$y-0.165}] [expr {$x+0.13}]  [expr {$y+0.165}]
+    r via1 [expr {$x-0.13}]  [expr {$y-0.13}]  [expr {$x+0.13}]  [expr {$y+0.13}]
+    r m2   [expr {$x-0.13}]  [expr {$y-0.16}]  [expr {$x+0.13}]  [expr {$y+0.16}]
+}
+# m1 -> m2 via at (x, y)
+proc via12 {x y} {
+    r m1   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+    r via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+    r m2   [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
+}
+# m2 -> m3 via at (x, y)
+proc via23 {x y} {
+    r m2   [expr {$x-0.16}] [expr {$y-0.16}] [expr {$x+0.16}] [expr {$y+0.16}]
+    r via2 [expr {$x-0.14}] [expr {$y-0.14}] [expr {$x+0.14}] [expr {$y+0.14}]
+    r m3   [expr {$x-0.165}] [expr {$y-0.165}] [expr {$x+0.165}] [expr {$y+0.165}]
+}
+
+# ---- SPICE reading: the devices of one subcircuit, with their nets renamed for this instance ----
+# Returns a list of {kind name nets params} with kind mos or kit. map: {port net ...} for the instance;
+# nets that are not ports get prefix.
+proc spice_devices {file subckt map prefix} {
+    set f [open $file]; set text [read $f]; close $f
+    regsub -all {\n\+} $text { } text
+    set inside 0; set out {}
+    array set m $map
+    foreach line [split $text \n] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "*"} continue
+        regsub {\s+\$.*$} $line {} line
+        set w [regexp -all -inline {\S+} $line]
+        set first [string tolower [lindex $w 0]]
+        if {$first eq ".subckt"} {
+            if {[lindex $w 1] eq $subckt} { set inside 1; set ports [lrange $w 2 end] }
+            continue
+        }
+        if {$first eq ".ends"} { set inside 0; continue }
+        if {!$inside} continue
+        set nets {}; set params {}; set model ""
+        foreach t [lrange $w 1 end] {
+            if {[string first = $t] >= 0} { lassign [split $t =] k v; lappend params $k $v; continue }
+            lappend nets $t
+        }
+        set model [lindex $nets end]; set nets [lrange $nets 0 end-1]
+        set rn {}
+        foreach n $nets {
+            if {[info exists m($n)]} { lappend rn $m($n) } elseif {$n in {VDD VSS}} { lappend rn $n } else { lappend rn ${prefix}$n }
+        }
+        if {[string match sky130_fd_pr__* $model]} {
+            lappend out [list mos [lindex $w 0] $rn [concat model $model $params]]
+        } elseif {[string match sky130_fd_sc_hd__* $model]} {
+            lappend out [list kit [lindex $w 0] $rn [list model $model]]
+        } else {
+            lappend out [list sub [lindex $w 0] $rn [list model $model]]
+        }
+    }
+    return $out
+}
+
+# ---- the kit's cells: SPICE port order and one contact point (mcon centre) a signal pin ----
+# Points chosen by hand inside each pin's li1 shape (the kit's LEF), at least 0.40 um apart in x and
+# clear of the rails, so that each pin's m2 column can rise straight to the channel.
+array set KITPORTS {
+    sky130_fd_sc_hd__inv_1         {A VGND VNB VPB VPWR Y}
+    sky130_fd_sc_hd__or2_4         {A B VGND VNB VPB VPWR X}
+    sky130_fd_sc_hd__or2_1         {A B VGND VNB VPB VPWR X}
+    sky130_fd_sc_hd__nor4_1        {A B C D VGND VNB VPB VPWR Y}
+    sky130_fd_sc_hd__and3_1        {A B C VGND VNB VPB VPWR X}
+    sky130_fd_sc_hd__dlygate4sd1_1 {A VGND VNB VPB VPWR X}
+    sky130_fd_sc_hd__dlxtp_1       {D GATE VGND VNB VPB VPWR Q}
+    sky130_fd_sc_hd__a21o_1        {A1 A2 B1 VGND VNB VPB VPWR X}
+}
+# pin {x y [via_y]}: via_y where the via sits if the mcon is too near a rail for it
+array set KITPINS {
+    sky130_fd_sc_hd__inv_1         {A {0.485 1.195} Y {0.935 1.9}}
+    sky130_fd_sc_hd__or2_4         {A {1.05 1.16} B {0.22 1.05} X {2.0 1.92}}
+    sky130_fd_sc_hd__or2_1         {A {1.14 1.05} B {0.32 1.05} X {2.02 1.33}}
+    sky130_fd_sc_hd__nor4_1        {A {2.085 1.16} B {1.575 1.8} C {1.1575 1.9} D {0.2 1.2} Y {0.62 0.74}}
+    sky130_fd_sc_hd__and3_1        {A {0.36 0.83} B {0.95 2.21 1.85} C {1.39 1.0} X {2.13 1.25}}
+    sky130_fd_sc_hd__dlygate4sd1_1 {A {0.32 1.335} X {2.615 1.16}}
+    sky130_fd_sc_hd__dlxtp_1       {D {1.625 1.14} GATE {0.21 1.3} Q {5.35 1.2}}
+    sky130_fd_sc_hd__a21o_1        {A1 {1.8 1.17} A2 {2.515 1.16} B1 {1.25 1.17} X {0.225 1.3}}
+}
+array set KITW {
+    sky130_fd_sc_hd__inv_1 1.38 sky130_fd_sc_hd__or2_4 3.22 sky130_fd_sc_hd__or2_1 2.30
+    sky130_fd_sc_hd__nor4_1 2.30 sky130_fd_sc_hd__and3_1 2.30 sky130_fd_sc_hd__dlygate4sd1_1 3.22
+    sky130_fd_sc_hd__dlxtp_1 5.52 sky130_fd_sc_hd__a21o_1 2.76 sky130_fd_sc_hd__tapvpwrvgnd_1 0.46
+}
+set KITCOUNT 0
+proc place_kit {model x y} {
+    global KITCOUNT
+    incr KITCOUNT
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $model
+    identify kit_${KITCOUNT}
+}
+
+# ---- the logic block: an NMOS row (y = 0 rail), a channel of m1 tracks, a PMOS row ----
+# Each MOSFET is its own diffusion island, gate vertical, contacts at both ends; the rail-side
+# terminal strapped on li to its rail, every other terminal (and the gate, through a poly contact
+# beside the diffusion) rises or falls on its own m2 column to its net's m1 track, one track a net.
+set YN 0.60          ;# NMOS diffusion bottom
+set TRACK0 3.45      ;# first track
+set PITCH 0.40       ;# track pitch (m1 0.14 + via pads)
+set COLS {}          ;# {net x ypad}
+set NOTAP {}         ;# x intervals with no tap strip (kit cells)
+
+proc col {net x y} { global COLS; lappend COLS [list $net $x $y] }
+
+# one MOSFET island; row n (bottom, diffusion from YN up) or p (top, diffusion from YT down)
+proc mos {row x0 W L left gate right lvt} {
+    global YN YT
+    set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
+    set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
+    set dc   [expr {$row eq "n" ? "ndc" : "pdc"}]
+    # contact-to-gate distance: a column at a terminal and the gate need 0.42 um between them
+    set sdL 0.29; set sdR 0.29
+    if {$left ne $rail && $gate ni {}} { set sdL [expr {max(0.29, 0.565 - $L/2.0)}] }
+    if {$right ne $rail} { set sdR [expr {max(0.29, 0.565 - $L/2.0)}] }
+    set x1 [expr {$x0 + $sdL + $L + $sdR}]
+    if {$row eq "n"} { set y0 $YN; set y1 [expr {$YN + $W}]; set pcy [expr {$y1 + 0.40}]; set s 1 } \
+    else { set y1 $YT; set y0 [expr {$YT - $W}]; set pcy [expr {$y0 - 0.40}]; set s -1 }
+    r $diff $x0 $y0 $x1 $y1
+    set gx0 [expr {$x0 + $sdL}]; set gx1 [expr {$gx0 + $L}]; set gc [expr {($gx0 + $gx1) / 2.0}]
+    # gate and its contact beside the diffusion (above it in the n row, below in the p row)
+    if {$row eq "n"} { r poly $gx0 [expr {$y0 - 0.13}] $gx1 [expr {$pcy}] } \
+    else { r poly $gx0 $pcy $gx1 [expr {$y1 + 0.13}] }
+    set hw [expr {max($L / 2.0, 0.135)}]
+    r poly [expr {$gc - $hw}] [expr {$pcy - 0.165}] [expr {$gc + $hw}] [expr {$pcy + 0.165}]
+    if {$lvt} { r nfetlvt $gx0 $y0 $gx1 $y1 }
+    r pc [expr {$gc - 0.085}] [expr {$pcy - 0.085}] [expr {$gc + 0.085}] [expr {$pcy + 0.085}]
+    r li [expr {$gc - 0.085}] [expr {$pcy - 0.175}] [expr {$gc + 0.085}] [expr {$pcy + 0.175}]
+    stack_li_m2 $gc $pcy
+    col $gate $gc $pcy
+    # source/drain contacts
+    set cy0 [expr {$y0 + 0.05}]; set cy1 [expr {$y1 - 0.05}]; set cyc [expr {($y0 + $y1) / 2.0}]
+    foreach {net cx0} [list $left [expr {$x0 + 0.06}] $right [expr {$x1 - 0.23}]] {
+        set cx1 [expr {$cx0 + 0.17}]; set cxc [expr {$cx0 + 0.085}]
+        r $dc $cx0 $cy0 $cx1 $cy1
+        r li $cx0 [expr {$cy0 - 0.08}] $cx1 [expr {$cy1 + 0.08}]
+        if {$net eq $rail} {
+            if {$row eq "n"} { r li $cx0 0 $cx1 $cy1 } else { r li $cx0 $cy0 $cx1 [expr {$YT + 0.6}] }
+        } else {
+            stack_li_m2 $cxc $cyc
+            col $net $cxc $cyc
+        }
+    }
+    return $x1
+}
+
+# one kit cell in the n row (its VGND on the VSS rail), with a tap cell on its right; returns its end
+proc kit {model x pins} {
+    global KITPINS KITW NOTAP
+    place_kit $model $x 0
+    array set pt $KITPINS($model)
+    foreach {pin net} $pins {
+        if {$net in {VSS VDD} || ![info exists pt($pin)]} continue
+        lassign $pt($pin) px py vy
+        set cx [expr {$x + $px}]
+        r mcon [expr {$cx-0.085}] [expr {$py-0.085}] [expr {$cx+0.085}] [expr {$py+0.085}]
+        if {$vy eq ""} {
+            r m1 [expr {$cx-0.13}] [expr {$py-0.165}] [expr {$cx+0.13}] [expr {$py+0.165}]
+            set vy $py
+        } else {
+            r m1 [expr {$cx-0.185}] [expr {$py-0.115}] [expr {$cx+0.185}] [expr {$py+0.115}]
+            r m1 [expr {$cx-0.13}] [expr {min($vy,$py)-0.16}] [expr {$cx+0.13}] [expr {max($vy,$py)}]
+        }
+        r via1 [expr {$cx-0.13}] [expr {$vy-0.13}] [expr {$cx+0.13}] [expr {$vy+0.13}]
+        r m2 [expr {$cx-0.13}] [expr {$vy-0.16}] [expr {$cx+0.13}] [expr {$vy+0.16}]
+        col $net $cx $vy
+    }
+    set xt [expr {$x + $KITW($model)}]
+    place_kit sky130_fd_sc_hd__tapvpwrvgnd_1 $xt 0
+    # the kit cells' VPWR rail joins the VDD track through a column at the tap cell
+    set vx [expr {$xt + 0.23}]
+    via12 $vx 2.72
+    col VDD $vx 2.72
+    set xe [expr {$xt + 0.46}]
+    lappend NOTAP [list [expr {$x - 0.3}] [expr {$xe + 0.3}]]
+    return $xe
+}
+
+# the whole block: devs from spice_devices (nets already the stage's), ext: nets that must keep a
+# track even with one terminal. Returns {xend ytop} and fills TRACKY(net).
+proc logic_block {devs ext x0} {
+    global YN YT TRACK0 PITCH COLS NOTAP TRACKY TRACKX KITPORTS
+    # the tracks: one a net, in order of first use
+    set order {VDD VSS}
+    set count(VDD) 2; set count(VSS) 2
+    foreach d $devs {
+        lassign $d kind name nets params
+        foreach n $nets { if {![info exists count($n)]} { set count($n) 0; lappend order $n }; incr count($n) }
+    }
+    set tracks {}
+    foreach n $order { if {$count($n) > 1 || $n in $ext} { lappend tracks $n } }
+    set k 0
+    foreach n $tracks { set TRACKY($n) [expr {$TRACK0 + $PITCH * $k}]; incr k }
+    set ylast [expr {$TRACK0 + $PITCH * ($k - 1)}]
+    set wpmax 0.42
+    foreach d $devs {
+        lassign $d kind name nets params
+        array unset p; array set p $params
+        if {$kind eq "mos" && [string match *pfet* $p(model)]} { set wpmax [expr {max($wpmax, $p(w))}] }
+    }
+    set YT [expr {$ylast + 0.43 + 0.565 + $wpmax}]
+    set ytop [expr {$YT + 0.6}]
+    # devices, left to right
+    set x [expr {$x0 + 0.6}]
+    set pmin $x; set pmax $x; set lastkit 0
+    foreach d $devs {
+        lassign $d kind name nets params
+        array unset p; array set p $params
+        if {$kind eq "kit"} {
+            set pins {}
+            foreach port $KITPORTS($p(model)) n $nets { lappend pins $port $n }
+            if {!$lastkit} { set x [expr {$x + 0.3}] }
+            set x [kit $p(model) $x $pins]
+            set lastkit 1
+            continue
+        }
+        lassign $nets dn gn sn bn
+        if {$lastkit} { set x [expr {$x + 0.6}]; set lastkit 0 }
+        set row [expr {[string match *pfet* $p(model)] ? "p" : "n"}]
+        set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
+        if {$dn eq $rail} { set left $dn; set right $sn } else { set left $sn; set right $dn }
+        if {$row eq "p"} { set pmax $x }
+        set x [expr {[mos $row $x $p(w) $p(l) $left $gn $right [string match *lvt* $p(model)]] + 0.27}]
+        if {$row eq "p"} { set pmax $x }
+    }
+    set xend [expr {$x + 0.6}]
+    # rails: m1, with a tap strip under each (none under the kit cells, which have tap cells)
+    r m1 $x0 -0.24 $xend 0.24
+    r m1 $x0 [expr {$ytop - 0.24}] $xend [expr {$ytop + 0.24}]
+    set a [expr {$x0 + 0.2}]
+    foreach iv [concat [lsort -real -index 0 $NOTAP] [list [list [expr {$xend - 0.2}] [expr {$xend - 0.2}]]]] {
+        lassign $iv b c
+        if {$b - $a > 0.8} {
+            r psd $a -0.2 $b 0.2
+            r psc [expr {$a + 0.12}] -0.085 [expr {$b - 0.12}] 0.085
+            r li $a -0.2 $b 0.2
+            r mcon [expr {$a + 0.12}] -0.085 [expr {$b - 0.12}] 0.085
+        }
+        set a $c
+    }
+    r nsd [expr {$x0 + 0.2}] [expr {$ytop - 0.2}] [expr {$xend - 0.2}] [expr {$ytop + 0.2}]
+    r nsc [expr {$x0 + 0.32}] [expr {$ytop - 0.085}] [expr {$xend - 0.32}] [expr {$ytop + 0.085}]
+    r li [expr {$x0 + 0.2}] [expr {$ytop - 0.2}] [expr {$xend - 0.2}] [expr {$ytop + 0.2}]
+    r mcon [expr {$x0 + 0.32}] [expr {$ytop - 0.085}] [expr {$xend - 0.32}] [expr {$ytop + 0.085}]
+    r nwell $x0 [expr {$YT - $wpmax - 0.9}] $xend [expr {$ytop + 0.45}]
+    # the rails' own columns to the VDD and VSS tracks, at the block's left end
+    via12 [expr {$x0 + 0.25}] 0
+    col VSS [expr {$x0 + 0.25}] 0
+    via12 [expr {$x0 + 0.7}] $ytop
+    col VDD [expr {$x0 + 0.7}] $ytop
+    # columns and tracks
+    foreach c $COLS {
+        lassign $c net cx cy
+        if {![info exists TRACKY($net)]} continue
+        set ty $TRACKY($net)
+        r m2 [expr {$cx - 0.07}] [expr {min($cy, $ty)}] [expr {$cx + 0.07}] [expr {max($cy, $ty)}]
+        via12 $cx $ty
+        if {![info exists TRACKX($net)]} { set TRACKX($net) [list $cx $cx] }
+        lassign $TRACKX($net) lo hi
+        set TRACKX($net) [list [expr {min($lo, $cx)}] [expr {max($hi, $cx)}]]
+    }
+    foreach net $tracks {
+        if {![info exists TRACKX($net)]} continue
+        lassign $TRACKX($net) lo hi
+        if {$hi - $lo < 0.6} { set hi [expr {$lo + 0.6}] }
+        set ty $TRACKY($net)
+        r m1 [expr {$lo - 0.13}] [expr {$ty - 0.07}] [expr {$hi + 0.13}] [expr {$ty + 0.07}]
+    }
+    return [list $xend $ytop]
+}

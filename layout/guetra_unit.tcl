@@ -1,0 +1,2 @@
+proc draw_unit {} {}
+proc draw_driver {} {}
