@@ -2,6 +2,7 @@
 #   make           converts a short burst at typical and prints the codes
 #   make test      unit tests of the measurement code, then signoff run on every configuration
 #   make rtl       compiles the capture logic and its bench wrapper (with CLK) for ngspice's d_cosim
+#   make layout    draws the weight-8 stage in Magic (layout/) and writes build/layout/guetra_stage8.gds
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
@@ -16,7 +17,7 @@ CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/guetra_capture.vvp
 
-.PHONY: all demo rtl test unit logic-reset signoff pending crossings powerup clean
+.PHONY: all demo rtl layout test unit logic-reset signoff pending crossings powerup clean
 
 all: demo
 
@@ -32,6 +33,18 @@ demo: rtl
 
 unit:
 	$(PYTHON) -m pytest -q tests
+
+# The weight-8 stage drawn by layout/guetra_stage8.tcl (Magic, batch), from the stage's SPICE files
+MAGIC ?= magic
+LAYOUT_SRC := layout/guetra_stage8.tcl layout/guetra_lib.tcl layout/guetra_unit.tcl \
+	spice/guetra_stage8.spice spice/guetra_resgen.spice spice/guetra_trig.spice
+layout: build/layout/guetra_stage8.gds
+
+build/layout/guetra_stage8.gds: $(LAYOUT_SRC)
+	@mkdir -p build/layout
+	echo "quit -noprompt" | $(MAGIC) -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/guetra_stage8.tcl > build/layout/magic.log 2>&1
+	@grep -q "^guetra_stage8:" build/layout/magic.log && test -s $@ || { tail -20 build/layout/magic.log; rm -f $@; exit 1; }
 
 # Icarus reset test of the capture logic: no unknown output after reset (prints its figures)
 logic-reset:

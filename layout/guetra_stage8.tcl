@@ -37,3 +37,88 @@ load guetra_stage8 -force
 set PORTS {din bin clr kin dout bout kout z e idle vbn vbp VDD VSS}
 set ext {din bin clr kin dout bout kout z e idle s dd clri}
 lassign [logic_block $devs $ext 0] LX LTOP
+
+# ---- the line row, above the logic block: driver, u1..u8, load unit, abutted ----
+# placed so that the load unit starts 0.6 um right of the logic block's end: the line's taps (dd at
+# the load unit's input, the row's rails) drop to the logic block's tracks past its last column
+set RY [expr {$LTOP + 1.6}]
+set XLOAD [expr {$LX + 0.6}]
+set XR0 [expr {$XLOAD - $DRV_W - 8 * $UNIT_W}]
+set XEND [expr {$XLOAD + $UNIT_W}]
+# getcell puts the cell's bounding box (lower-left at (0, -0.24), the VSS rail's edge) at the box
+proc place_cell {name x y id} {
+    set y [expr {$y - 0.24}]
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $name
+    identify $id
+}
+place_cell guetra_drv $XR0 $RY xdrv
+for {set i 1} {$i <= 8} {incr i} {
+    place_cell guetra_unit [expr {$XR0 + $DRV_W + ($i - 1) * $UNIT_W}] $RY xu$i
+}
+place_cell guetra_unit $XLOAD $RY xld
+
+# bias and clear lines along the row on m3, over the units only
+set XB0 [expr {$XR0 + $DRV_W + 0.1}]
+r m3 $XB0 [expr {$RY + 0.86 - 0.165}] [expr {$XEND - 0.1}] [expr {$RY + 0.86 + 0.165}]
+r m3 $XB0 [expr {$RY + 2.55 - 0.165}] [expr {$XEND - 0.1}] [expr {$RY + 2.55 + 0.165}]
+set XC [expr {$XEND + 0.8}]
+r m3 $XB0 [expr {$RY + 3.25 - 0.165}] [expr {$XC + 0.165}] [expr {$RY + 3.25 + 0.165}]
+
+# m3 -> m1 drop onto a logic track at x
+proc drop_to_track {x y} {
+    via23 $x $y
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    r m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+proc extend_track {net x} {
+    global TRACKY TRACKX
+    lassign $TRACKX($net) lo hi
+    r m1 [expr {$lo - 0.13}] [expr {$TRACKY($net) - 0.07}] [expr {$x + 0.16}] [expr {$TRACKY($net) + 0.07}]
+}
+# clri: the clear line leaves the row's end and drops to its track
+r m3 [expr {$XC - 0.165}] $TRACKY(clri) [expr {$XC + 0.165}] [expr {$RY + 3.25}]
+extend_track clri $XC
+drop_to_track $XC $TRACKY(clri)
+# dd: the load unit's input (m1 at y = 1.62), down on m2 to its track
+set XDD [expr {$XLOAD + 1.0}]
+via12 $XDD [expr {$RY + 1.62}]
+r m2 [expr {$XDD - 0.07}] $TRACKY(dd) [expr {$XDD + 0.07}] [expr {$RY + 1.62}]
+extend_track dd $XDD
+via12 $XDD $TRACKY(dd)
+# s: from the driver's input (m3 at (0.565, 0.86)) down, along above the logic block, down to its track
+set XS [expr {$LX + 0.8}]
+set YS [expr {$RY - 0.8}]
+r m3 [expr {$XR0 + 0.4}] $YS [expr {$XR0 + 0.73}] [expr {$RY + 0.86}]
+r m3 [expr {$XR0 + 0.4}] [expr {$YS - 0.165}] [expr {$XS + 0.165}] [expr {$YS + 0.165}]
+r m3 [expr {$XS - 0.165}] $TRACKY(s) [expr {$XS + 0.165}] $YS
+extend_track s $XS
+drop_to_track $XS $TRACKY(s)
+# supplies: the logic block's rails run on past its end; m2 straps join them to the row's rails
+r m1 $LX -0.24 [expr {$LX + 3.0}] 0.24
+r m1 $LX [expr {$LTOP - 0.24}] [expr {$LX + 5.3}] [expr {$LTOP + 0.24}]
+set XVS [expr {$LX + 2.6}]
+via12 $XVS 0
+via12 $XVS $RY
+r m2 [expr {$XVS - 0.07}] 0 [expr {$XVS + 0.07}] $RY
+set XVD [expr {$LX + 5.0}]
+via12 $XVD $LTOP
+via12 $XVD [expr {$RY + $YVDD}]
+r m2 [expr {$XVD - 0.07}] $LTOP [expr {$XVD + 0.07}] [expr {$RY + $YVDD}]
+
+# ---- ports and probe labels, in the top cell, on metal ----
+set k 0
+foreach pn {din bin clr kin dout bout kout z e idle} {
+    incr k
+    lab $pn m1 [lindex $TRACKX($pn) 0] $TRACKY($pn) $k
+}
+lab vbn m3 [expr {$XEND - 0.5}] [expr {$RY + 2.55}] 11
+lab vbp m3 [expr {$XEND - 0.5}] [expr {$RY + 0.86}] 12
+lab VDD m1 [expr {$LX - 0.5}] $LTOP 13
+lab VSS m1 [expr {$LX - 0.5}] 0 14
+foreach pn {s dd a b f clri} { lab $pn m1 [lindex $TRACKX($pn) 0] $TRACKY($pn) }
+
+save guetra_stage8
+select top cell
+puts "guetra_stage8: [box values] (internal units of 5 nm)"
+gds write $ROOT/build/layout/guetra_stage8.gds
