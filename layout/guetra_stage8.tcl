@@ -45,9 +45,8 @@ set RY [expr {$LTOP + 1.6}]
 set XLOAD [expr {$LX + 0.6}]
 set XR0 [expr {$XLOAD - $DRV_W - 8 * $UNIT_W}]
 set XEND [expr {$XLOAD + $UNIT_W}]
-# getcell puts the cell's bounding box (lower-left at (0, -0.24), the VSS rail's edge) at the box
+# getcell puts the cell's FIXED_BBOX (its origin: guetra_unit.tcl) at the box
 proc place_cell {name x y id} {
-    set y [expr {$y - 0.24}]
     box [g $x]um [g $y]um [g $x]um [g $y]um
     getcell $name
     identify $id
@@ -60,10 +59,14 @@ place_cell guetra_unit $XLOAD $RY xld
 
 # bias and clear lines along the row on m3, over the units only
 set XB0 [expr {$XR0 + $DRV_W + 0.1}]
-r m3 $XB0 [expr {$RY + 0.86 - 0.165}] [expr {$XEND - 0.1}] [expr {$RY + 0.86 + 0.165}]
-r m3 $XB0 [expr {$RY + 2.55 - 0.165}] [expr {$XEND - 0.1}] [expr {$RY + 2.55 + 0.165}]
+# vbp under the NMOS row, vbn over the VSS rail, clr over the VDD rail (guetra_unit.tcl)
+set YVBP [expr {$RY + $YIN}]
+set YVBN [expr {$RY - 0.10}]
+set YCLR [expr {$RY + $YVDD}]
+r m3 $XB0 [expr {$YVBP - 0.165}] [expr {$XEND - 0.1}] [expr {$YVBP + 0.165}]
+r m3 $XB0 [expr {$YVBN - 0.165}] [expr {$XEND - 0.1}] [expr {$YVBN + 0.165}]
 set XC [expr {$XEND + 0.8}]
-r m3 $XB0 [expr {$RY + 3.25 - 0.165}] [expr {$XC + 0.165}] [expr {$RY + 3.25 + 0.165}]
+r m3 $XB0 [expr {$YCLR - 0.165}] [expr {$XC + 0.165}] [expr {$YCLR + 0.165}]
 
 # m3 -> m1 drop onto a logic track at x
 proc drop_to_track {x y} {
@@ -77,19 +80,19 @@ proc extend_track {net x} {
     r m1 [expr {$lo - 0.13}] [expr {$TRACKY($net) - 0.07}] [expr {$x + 0.16}] [expr {$TRACKY($net) + 0.07}]
 }
 # clri: the clear line leaves the row's end and drops to its track
-r m3 [expr {$XC - 0.165}] $TRACKY(clri) [expr {$XC + 0.165}] [expr {$RY + 3.25}]
+r m3 [expr {$XC - 0.165}] $TRACKY(clri) [expr {$XC + 0.165}] $YCLR
 extend_track clri $XC
 drop_to_track $XC $TRACKY(clri)
-# dd: the load unit's input (m1 at y = 1.62), down on m2 to its track
+# dd: the load unit's input (m1 at y = YIN), down on m2 to its track
 set XDD [expr {$XLOAD + 1.0}]
-via12 $XDD [expr {$RY + 1.62}]
-r m2 [expr {$XDD - 0.07}] $TRACKY(dd) [expr {$XDD + 0.07}] [expr {$RY + 1.62}]
+via12 $XDD [expr {$RY + $YIN}]
+r m2 [expr {$XDD - 0.07}] $TRACKY(dd) [expr {$XDD + 0.07}] [expr {$RY + $YIN}]
 extend_track dd $XDD
 via12 $XDD $TRACKY(dd)
-# s: from the driver's input (m3 at (0.565, 0.86)) down, along above the logic block, down to its track
+# s: from the driver's input (m3 at (0.565, YIN)) down, along above the logic block, down to its track
 set XS [expr {$LX + 0.8}]
 set YS [expr {$RY - 0.8}]
-r m3 [expr {$XR0 + 0.4}] $YS [expr {$XR0 + 0.73}] [expr {$RY + 0.86}]
+r m3 [expr {$XR0 + 0.4}] $YS [expr {$XR0 + 0.73}] [expr {$RY + $YIN}]
 r m3 [expr {$XR0 + 0.4}] [expr {$YS - 0.165}] [expr {$XS + 0.165}] [expr {$YS + 0.165}]
 r m3 [expr {$XS - 0.165}] $TRACKY(s) [expr {$XS + 0.165}] $YS
 extend_track s $XS
@@ -112,8 +115,8 @@ foreach pn {din bin clr kin dout bout kout z e idle} {
     incr k
     lab $pn m1 [lindex $TRACKX($pn) 0] $TRACKY($pn) $k
 }
-lab vbn m3 [expr {$XEND - 0.5}] [expr {$RY + 2.55}] 11
-lab vbp m3 [expr {$XEND - 0.5}] [expr {$RY + 0.86}] 12
+lab vbn m3 [expr {$XEND - 0.5}] $YVBN 11
+lab vbp m3 [expr {$XEND - 0.5}] $YVBP 12
 lab VDD m1 [expr {$LX - 0.5}] $LTOP 13
 lab VSS m1 [expr {$LX - 0.5}] 0 14
 foreach pn {s dd a b f clri} { lab $pn m1 [lindex $TRACKX($pn) 0] $TRACKY($pn) }
