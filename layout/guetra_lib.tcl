@@ -5,7 +5,10 @@
 
 # ---- basic shapes (um, snapped to the 5 nm grid) ----
 proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
+set DRY 0   ;# 1: place only (no paint), to learn the columns before the tracks are known
 proc r {layer x1 y1 x2 y2} {
+    global DRY
+    if {$DRY} return
     box [g $x1]um [g $y1]um [g $x2]um [g $y2]um
     paint $layer
 }
@@ -108,7 +111,8 @@ array set KITW {
 }
 set KITCOUNT 0
 proc place_kit {model x y} {
-    global KITCOUNT
+    global KITCOUNT DRY
+    if {$DRY} return
     incr KITCOUNT
     box [g $x]um [g $y]um [g $x]um [g $y]um
     getcell $model
@@ -128,7 +132,7 @@ set NOTAP {}         ;# x intervals with no tap strip (kit cells)
 proc col {net x y} { global COLS; lappend COLS [list $net $x $y] }
 
 # one MOSFET island; row n (bottom, diffusion from YN up) or p (top, diffusion from YT down)
-proc mos {row x0 W L left gate right lvt} {
+proc mos {row x0 W L left gate right lvt {sdLmin 0} {sdRmin 0}} {
     global YN YT
     set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
     set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
@@ -137,6 +141,7 @@ proc mos {row x0 W L left gate right lvt} {
     set sdL 0.29; set sdR 0.29
     if {$left ne $rail && $gate ni {}} { set sdL [expr {max(0.29, 0.565 - $L/2.0)}] }
     if {$right ne $rail} { set sdR [expr {max(0.29, 0.565 - $L/2.0)}] }
+    set sdL [expr {max($sdL, $sdLmin)}]; set sdR [expr {max($sdR, $sdRmin)}]
     set x1 [expr {$x0 + $sdL + $L + $sdR}]
     if {$row eq "n"} { set y0 $YN; set y1 [expr {$YN + $W}]; set pcy [expr {$y1 + 0.40}]; set s 1 } \
     else { set y1 $YT; set y0 [expr {$YT - $W}]; set pcy [expr {$y0 - 0.40}]; set s -1 }
@@ -200,22 +205,113 @@ proc kit {model x pins} {
     return $xe
 }
 
-# the whole block: devs from spice_devices (nets already the stage's), ext: nets that must keep a
-# track even with one terminal. Returns {xend ytop} and fills TRACKY(net).
-proc logic_block {devs ext x0} {
-    global YN YT TRACK0 PITCH COLS NOTAP TRACKY TRACKX KITPORTS
-    # the tracks: one a net, in order of first use
-    set order {VDD VSS}
-    set count(VDD) 2; set count(VSS) 2
-    foreach d $devs {
-        lassign $d kind name nets params
-        foreach n $nets { if {![info exists count($n)]} { set count($n) 0; lappend order $n }; incr count($n) }
+# the side widths that mos gives a device: {sdL sdR}
+proc sdwidths {row L left right} {
+    set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
+    set sdL [expr {$left ne $rail ? max(0.29, 0.565 - $L/2.0) : 0.29}]
+    set sdR [expr {$right ne $rail ? max(0.29, 0.565 - $L/2.0) : 0.29}]
+    return [list $sdL $sdR]
+}
+# a device's row and its terminals, the rail-side one on the left
+proc mosinfo {d} {
+    lassign $d kind name nets params
+    array set p $params
+    lassign $nets dn gn sn bn
+    set row [expr {[string match *pfet* $p(model)] ? "p" : "n"}]
+    set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
+    if {$dn eq $rail} { set left $dn; set right $sn } else { set left $sn; set right $dn }
+    return [list $row $p(w) $p(l) $left $gn $right [string match *lvt* $p(model)]]
+}
+# an NMOS and a PMOS that can stand at one x: same gate net and length, and at each end either one
+# side is its rail (no column) or both are the same net (one column, one track)
+proc nocol {row net} { return [expr {($row eq "n" && $net eq "VSS") || ($row eq "p" && $net eq "VDD")}] }
+proc pairable {a b} {
+    lassign $a ra wa la lefta ga righta
+    lassign $b rb wb lb leftb gb rightb
+    if {$ra eq $rb || $ga ne $gb || $la != $lb} { return 0 }
+    foreach {x y} [list $lefta $leftb $righta $rightb] {
+        if {![nocol $ra $x] && ![nocol $rb $y] && $x ne $y} { return 0 }
     }
-    set tracks {}
-    foreach n $order { if {$count($n) > 1 || $n in $ext} { lappend tracks $n } }
-    set k 0
-    foreach n $tracks { set TRACKY($n) [expr {$TRACK0 + $PITCH * $k}]; incr k }
-    set ylast [expr {$TRACK0 + $PITCH * ($k - 1)}]
+    return 1
+}
+
+# place every device (left to right); with DRY set, only the columns are recorded
+proc place_devices {devs x0} {
+    global KITPORTS
+    set x [expr {$x0 + 1.2}]; set lastkit 0
+    set n [llength $devs]
+    for {set i 0} {$i < $n} {incr i} {
+        set d [lindex $devs $i]
+        lassign $d kind name nets params
+        array unset p; array set p $params
+        if {$kind eq "kit"} {
+            set pins {}
+            foreach port $KITPORTS($p(model)) nn $nets { lappend pins $port $nn }
+            if {!$lastkit} { set x [expr {$x + 0.3}] }
+            set x [kit $p(model) $x $pins]
+            set lastkit 1
+            continue
+        }
+        if {$lastkit} { set x [expr {$x + 0.6}]; set lastkit 0 }
+        set a [mosinfo $d]
+        set b {}
+        if {$i + 1 < $n && [lindex $devs [expr {$i + 1}] 0] eq "mos"} { set b [mosinfo [lindex $devs [expr {$i + 1}]]] }
+        if {$b ne {} && [pairable $a $b]} {
+            # one x for both: the wider ends of the two
+            lassign $a ra wa la lefta ga righta lva
+            lassign $b rb wb lb leftb gb rightb lvb
+            lassign [sdwidths $ra $la $lefta $righta] sla sra
+            lassign [sdwidths $rb $lb $leftb $rightb] slb srb
+            set sl [expr {max($sla, $slb)}]; set sr [expr {max($sra, $srb)}]
+            set x1 [mos $ra $x $wa $la $lefta $ga $righta $lva $sl $sr]
+            set x2 [mos $rb $x $wb $lb $leftb $gb $rightb $lvb $sl $sr]
+            set x [expr {max($x1, $x2) + 0.27}]
+            incr i
+            continue
+        }
+        lassign $a row w l left g right lvt
+        set x [expr {[mos $row $x $w $l $left $g $right $lvt] + 0.27}]
+    }
+    return [expr {$x + 0.6}]
+}
+
+# the whole block: devs from spice_devices (nets already the stage's), ext: nets that must keep a
+# track even with one terminal, ends: {net dx}: a net's track reaches dx past the block's end.
+# Tracks: each net's m1 runs from its first column to its last; nets whose runs do not meet share a
+# track, taken first-fit in the order of the runs' left ends (no search). Returns {xend ytop}.
+proc logic_block {devs ext ends x0} {
+    global YN YT TRACK0 PITCH COLS NOTAP TRACKY TRACKX DRY
+    # pass 1: columns only
+    set DRY 1; set COLS {}; set NOTAP {}; set YT 0
+    set xend [place_devices $devs $x0]
+    lappend COLS [list VSS [expr {$x0 + 0.25}] 0] [list VDD [expr {$x0 + 0.7}] 0]
+    foreach {net off} $ends { lappend COLS [list $net [expr {$xend + $off}] 0] }
+    array unset span
+    foreach c $COLS {
+        lassign $c net cx
+        if {![info exists span($net)]} { set span($net) [list $cx $cx 0] }
+        lassign $span($net) lo hi k
+        set span($net) [list [expr {min($lo, $cx)}] [expr {max($hi, $cx)}] [incr k]]
+    }
+    set runs {}
+    foreach net [array names span] {
+        lassign $span($net) lo hi k
+        if {$k < 2 && $net ni $ext} continue
+        if {$hi - $lo < 0.6} { set hi [expr {$lo + 0.6}] }
+        lappend runs [list $net $lo $hi]
+    }
+    set runs [lsort -real -index 1 $runs]
+    set free {}
+    foreach run $runs {
+        lassign $run net lo hi
+        set t 0
+        while {$t < [llength $free] && [lindex $free $t] > $lo - 0.7} { incr t }
+        if {$t == [llength $free]} { lappend free $hi } else { lset free $t $hi }
+        set TRACKY($net) [expr {$TRACK0 + $PITCH * $t}]
+        set TRACKX($net) [list $lo $hi]
+    }
+    set ntr [llength $free]
+    set ylast [expr {$TRACK0 + $PITCH * ($ntr - 1)}]
     set wpmax 0.42
     foreach d $devs {
         lassign $d kind name nets params
@@ -224,30 +320,9 @@ proc logic_block {devs ext x0} {
     }
     set YT [expr {$ylast + 0.43 + 0.565 + $wpmax}]
     set ytop [expr {$YT + 0.6}]
-    # devices, left to right
-    set x [expr {$x0 + 0.6}]
-    set pmin $x; set pmax $x; set lastkit 0
-    foreach d $devs {
-        lassign $d kind name nets params
-        array unset p; array set p $params
-        if {$kind eq "kit"} {
-            set pins {}
-            foreach port $KITPORTS($p(model)) n $nets { lappend pins $port $n }
-            if {!$lastkit} { set x [expr {$x + 0.3}] }
-            set x [kit $p(model) $x $pins]
-            set lastkit 1
-            continue
-        }
-        lassign $nets dn gn sn bn
-        if {$lastkit} { set x [expr {$x + 0.6}]; set lastkit 0 }
-        set row [expr {[string match *pfet* $p(model)] ? "p" : "n"}]
-        set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
-        if {$dn eq $rail} { set left $dn; set right $sn } else { set left $sn; set right $dn }
-        if {$row eq "p"} { set pmax $x }
-        set x [expr {[mos $row $x $p(w) $p(l) $left $gn $right [string match *lvt* $p(model)]] + 0.27}]
-        if {$row eq "p"} { set pmax $x }
-    }
-    set xend [expr {$x + 0.6}]
+    # pass 2: draw
+    set DRY 0; set COLS {}; set NOTAP {}
+    place_devices $devs $x0
     # rails: m1, with a tap strip under each (none under the kit cells, which have tap cells)
     r m1 $x0 -0.24 $xend 0.24
     r m1 $x0 [expr {$ytop - 0.24}] $xend [expr {$ytop + 0.24}]
@@ -279,14 +354,9 @@ proc logic_block {devs ext x0} {
         set ty $TRACKY($net)
         r m2 [expr {$cx - 0.07}] [expr {min($cy, $ty)}] [expr {$cx + 0.07}] [expr {max($cy, $ty)}]
         via12 $cx $ty
-        if {![info exists TRACKX($net)]} { set TRACKX($net) [list $cx $cx] }
-        lassign $TRACKX($net) lo hi
-        set TRACKX($net) [list [expr {min($lo, $cx)}] [expr {max($hi, $cx)}]]
     }
-    foreach net $tracks {
-        if {![info exists TRACKX($net)]} continue
+    foreach net [array names TRACKY] {
         lassign $TRACKX($net) lo hi
-        if {$hi - $lo < 0.6} { set hi [expr {$lo + 0.6}] }
         set ty $TRACKY($net)
         r m1 [expr {$lo - 0.13}] [expr {$ty - 0.07}] [expr {$hi + 0.13}] [expr {$ty + 0.07}]
     }

@@ -15,18 +15,21 @@ cd $ROOT/build/layout
 foreach f [glob -nocomplain *.mag] { file delete $f }
 
 # ---- the devices of the stage, less its line, from the SPICE ----
-set devs {}
+# In the order: triggers (guetra_trig), the stage's kit glue, residue generator (guetra_resgen), so that
+# the glue sits between the blocks it joins and the residue generator next to the line's taps (s, dd).
+set part(trig) {}; set part(glue) {}; set part(resgen) {}
 foreach d [spice_devices $ST/guetra_stage8.spice guetra_stage8 {} ""] {
     lassign $d kind name nets params
-    if {$kind ne "sub"} { lappend devs $d; continue }
+    if {$kind ne "sub"} { lappend part(glue) $d; continue }
     array set p $params
     if {$p(model) eq "guetra_line8"} continue
     set f [open $ST/$p(model).spice]; set t [read $f]; close $f
     regexp "\\.subckt $p(model) (\[^\\n\]*)" $t -> ports
     set map {}
     foreach a [regexp -all -inline {\S+} $ports] b $nets { lappend map $a $b }
-    set devs [concat $devs [spice_devices $ST/$p(model).spice $p(model) $map "${name}_"]]
+    set part([string range $p(model) 7 end]) [spice_devices $ST/$p(model).spice $p(model) $map "${name}_"]
 }
+set devs [concat $part(trig) $part(glue) $part(resgen)]
 
 # ---- unit cell and dummy driver cell (guetra_unit.tcl) ----
 draw_unit
@@ -36,7 +39,8 @@ draw_driver
 load guetra_stage8 -force
 set PORTS {din bin clr kin dout bout kout z e idle vbn vbp VDD VSS}
 set ext {din bin clr kin dout bout kout z e idle s dd clri}
-lassign [logic_block $devs $ext 0] LX LTOP
+# the line's taps reach past the block's end: s (0.8), dd (1.6), clri (past the line row, 11.8)
+lassign [logic_block $devs $ext {s 0.8 dd 1.6 clri 11.8} 0] LX LTOP
 
 # ---- the line row, above the logic block: driver, u1..u8, load unit, abutted ----
 # placed so that the load unit starts 0.6 um right of the logic block's end: the line's taps (dd at
