@@ -276,7 +276,8 @@ proc place_devices {devs x0} {
 }
 
 # the whole block: devs from spice_devices (nets already the stage's), ext: nets that must keep a
-# track even with one terminal, ends: {net dx}: a net's track reaches dx past the block's end.
+# track even with one terminal, ends: {net dx}: a net's track reaches dx past the block's end
+# (dx > 0) or -dx before its start (dx < 0).
 # Tracks: each net's m1 runs from its first column to its last; nets whose runs do not meet share a
 # track, taken first-fit in the order of the runs' left ends (no search). Returns {xend ytop}.
 proc logic_block {devs ext ends x0} {
@@ -285,7 +286,7 @@ proc logic_block {devs ext ends x0} {
     set DRY 1; set COLS {}; set NOTAP {}; set YT 0
     set xend [place_devices $devs $x0]
     lappend COLS [list VSS [expr {$x0 + 0.25}] 0] [list VDD [expr {$x0 + 0.7}] 0]
-    foreach {net off} $ends { lappend COLS [list $net [expr {$xend + $off}] 0] }
+    foreach {net off} $ends { lappend COLS [list $net [expr {$off < 0 ? $x0 + $off : $xend + $off}] 0] }
     array unset span
     foreach c $COLS {
         lassign $c net cx

@@ -15,8 +15,9 @@ cd $ROOT/build/layout
 foreach f [glob -nocomplain *.mag] { file delete $f }
 
 # ---- the devices of the stage, less its line, from the SPICE ----
-# In the order: triggers (guetra_trig), the stage's kit glue, residue generator (guetra_resgen), so that
-# the glue sits between the blocks it joins and the residue generator next to the line's taps (s, dd).
+# In the order: residue generator (guetra_resgen), the stage's kit glue, triggers (guetra_trig): the
+# residue generator's outputs meet the triggers' inputs across the glue, and its s and dd latches sit
+# next to the line's taps at the block's left end.
 set part(trig) {}; set part(glue) {}; set part(resgen) {}
 foreach d [spice_devices $ST/guetra_stage8.spice guetra_stage8 {} ""] {
     lassign $d kind name nets params
@@ -29,7 +30,7 @@ foreach d [spice_devices $ST/guetra_stage8.spice guetra_stage8 {} ""] {
     foreach a [regexp -all -inline {\S+} $ports] b $nets { lappend map $a $b }
     set part([string range $p(model) 7 end]) [spice_devices $ST/$p(model).spice $p(model) $map "${name}_"]
 }
-set devs [concat $part(trig) $part(glue) $part(resgen)]
+set devs [concat $part(resgen) $part(glue) $part(trig)]
 
 # ---- unit cell and dummy driver cell (guetra_unit.tcl) ----
 draw_unit
@@ -39,16 +40,20 @@ draw_driver
 load guetra_stage8 -force
 set PORTS {din bin clr kin dout bout kout z e idle vbn vbp VDD VSS}
 set ext {din bin clr kin dout bout kout z e idle s dd clri}
-# the line's taps reach past the block's end: s (0.8), dd (1.6), clri (past the line row, 11.8)
-lassign [logic_block $devs $ext {s 0.8 dd 1.6 clri 11.8} 0] LX LTOP
-
-# ---- the line row, above the logic block: driver, u1..u8, load unit, abutted ----
-# placed so that the load unit starts 0.6 um right of the logic block's end: the line's taps (dd at
-# the load unit's input, the row's rails) drop to the logic block's tracks past its last column
-set RY [expr {$LTOP + 1.6}]
-set XLOAD [expr {$LX + 0.6}]
-set XR0 [expr {$XLOAD - $DRV_W - 8 * $UNIT_W}]
+# the line row stands left of the logic block on the same VSS rail; its taps reach the block's
+# first tracks in the 3.2 um between them: clri (drop at -2.4), s (-1.6), dd (from inside the load unit)
+set XL0 [expr {- 8 * $UNIT_W - $DRV_W - $UNIT_W - 3.2}]
+set XR0 $XL0
+set XLOAD [expr {$XR0 + $DRV_W + 8 * $UNIT_W}]
 set XEND [expr {$XLOAD + $UNIT_W}]
+set XC [expr {$XEND + 0.8}]
+set XS [expr {$XEND + 1.6}]
+set XV [expr {$XEND + 2.4}]
+set XDD [expr {$XLOAD + 1.0}]
+lassign [logic_block $devs $ext [list dd [expr {$XDD}] clri [expr {$XC}] s [expr {$XS}]] 0] LX LTOP
+
+# ---- the line row: driver, u1..u8, load unit, abutted, one orientation ----
+set RY 0
 # getcell puts the cell's FIXED_BBOX (its origin: guetra_unit.tcl) at the box
 proc place_cell {name x y id} {
     box [g $x]um [g $y]um [g $x]um [g $y]um
@@ -61,15 +66,14 @@ for {set i 1} {$i <= 8} {incr i} {
 }
 place_cell guetra_unit $XLOAD $RY xld
 
-# bias and clear lines along the row on m3, over the units only
-set XB0 [expr {$XR0 + $DRV_W + 0.1}]
+# bias and clear lines along the row on m3, over the units only:
 # vbp under the NMOS row, vbn over the VSS rail, clr over the VDD rail (guetra_unit.tcl)
+set XB0 [expr {$XR0 + $DRV_W + 0.1}]
 set YVBP [expr {$RY + $YIN}]
 set YVBN [expr {$RY - 0.10}]
 set YCLR [expr {$RY + $YVDD}]
 r m3 $XB0 [expr {$YVBP - 0.165}] [expr {$XEND - 0.1}] [expr {$YVBP + 0.165}]
 r m3 $XB0 [expr {$YVBN - 0.165}] [expr {$XEND - 0.1}] [expr {$YVBN + 0.165}]
-set XC [expr {$XEND + 0.8}]
 r m3 $XB0 [expr {$YCLR - 0.165}] [expr {$XC + 0.165}] [expr {$YCLR + 0.165}]
 
 # m3 -> m1 drop onto a logic track at x
@@ -78,40 +82,27 @@ proc drop_to_track {x y} {
     r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
     r m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
 }
-proc extend_track {net x} {
-    global TRACKY TRACKX
-    lassign $TRACKX($net) lo hi
-    r m1 [expr {$lo - 0.13}] [expr {$TRACKY($net) - 0.07}] [expr {$x + 0.16}] [expr {$TRACKY($net) + 0.07}]
-}
 # clri: the clear line leaves the row's end and drops to its track
 r m3 [expr {$XC - 0.165}] $TRACKY(clri) [expr {$XC + 0.165}] $YCLR
-extend_track clri $XC
 drop_to_track $XC $TRACKY(clri)
-# dd: the load unit's input (m1 at y = YIN), down on m2 to its track
-set XDD [expr {$XLOAD + 1.0}]
+# dd: the load unit's input (m1 at y = YIN), up on m2 to its track
 via12 $XDD [expr {$RY + $YIN}]
-r m2 [expr {$XDD - 0.07}] $TRACKY(dd) [expr {$XDD + 0.07}] [expr {$RY + $YIN}]
-extend_track dd $XDD
+r m2 [expr {$XDD - 0.07}] [expr {$RY + $YIN}] [expr {$XDD + 0.07}] $TRACKY(dd)
 via12 $XDD $TRACKY(dd)
-# s: from the driver's input (m3 at (0.565, YIN)) down, along above the logic block, down to its track
-set XS [expr {$LX + 0.8}]
+# s: from the driver's input (m3 at (0.565, YIN)) down under the row, along to the gap, up to its track
 set YS [expr {$RY - 0.8}]
 r m3 [expr {$XR0 + 0.4}] $YS [expr {$XR0 + 0.73}] [expr {$RY + $YIN}]
 r m3 [expr {$XR0 + 0.4}] [expr {$YS - 0.165}] [expr {$XS + 0.165}] [expr {$YS + 0.165}]
-r m3 [expr {$XS - 0.165}] $TRACKY(s) [expr {$XS + 0.165}] $YS
-extend_track s $XS
+r m3 [expr {$XS - 0.165}] $YS [expr {$XS + 0.165}] $TRACKY(s)
 drop_to_track $XS $TRACKY(s)
-# supplies: the logic block's rails run on past its end; m2 straps join them to the row's rails
-r m1 $LX -0.24 [expr {$LX + 3.0}] 0.24
-r m1 $LX [expr {$LTOP - 0.24}] [expr {$LX + 5.3}] [expr {$LTOP + 0.24}]
-set XVS [expr {$LX + 2.6}]
-via12 $XVS 0
-via12 $XVS $RY
-r m2 [expr {$XVS - 0.07}] 0 [expr {$XVS + 0.07}] $RY
-set XVD [expr {$LX + 5.0}]
-via12 $XVD $LTOP
-via12 $XVD [expr {$RY + $YVDD}]
-r m2 [expr {$XVD - 0.07}] $LTOP [expr {$XVD + 0.07}] [expr {$RY + $YVDD}]
+# supplies: the VSS rails meet across the gap; the row's VDD rail runs into the gap and an m2 strap
+# takes it up to the logic block's VDD rail
+r m1 $XEND -0.24 0 0.24
+r m1 $XEND [expr {$YVDD - 0.24}] [expr {$XV + 0.2}] [expr {$YVDD + 0.24}]
+r m1 [expr {$XV - 0.2}] [expr {$LTOP - 0.24}] 0 [expr {$LTOP + 0.24}]
+via12 $XV $YVDD
+via12 $XV $LTOP
+r m2 [expr {$XV - 0.07}] $YVDD [expr {$XV + 0.07}] $LTOP
 
 # ---- ports and probe labels, in the top cell, on metal ----
 set k 0
