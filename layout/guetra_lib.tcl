@@ -125,7 +125,7 @@ proc place_kit {model x y} {
 # beside the diffusion) rises or falls on its own m2 column to its net's m1 track, one track a net.
 set YN 0.60          ;# NMOS diffusion bottom
 set TRACK0 3.45      ;# first track
-set PITCH 0.40       ;# track pitch (m1 0.14 + via pads)
+set PITCH 0.56       ;# track pitch (m1 0.14, 0.42 apart: less coupling between tracks)
 set COLS {}          ;# {net x ypad}
 set NOTAP {}         ;# x intervals with no tap strip (kit cells)
 
@@ -302,15 +302,33 @@ proc logic_block {devs ext ends x0} {
         lappend runs [list $net $lo $hi]
     }
     set runs [lsort -real -index 1 $runs]
-    set free {}
+    # first fit; a long run (over 20 um) takes no track beside another long run that it overlaps,
+    # so that no two long nets (a and b, say) run side by side
+    set occ {}
     foreach run $runs {
         lassign $run net lo hi
+        set long [expr {$hi - $lo > 20.0}]
         set t 0
-        while {$t < [llength $free] && [lindex $free $t] > $lo - 0.7} { incr t }
-        if {$t == [llength $free]} { lappend free $hi } else { lset free $t $hi }
+        while 1 {
+            set ok 1
+            if {$t < [llength $occ]} {
+                foreach iv [lindex $occ $t] { lassign $iv a b l; if {$a < $hi + 0.7 && $b > $lo - 0.7} { set ok 0 } }
+            }
+            if {$ok && $long} {
+                foreach u [list [expr {$t - 1}] [expr {$t + 1}]] {
+                    if {$u < 0 || $u >= [llength $occ]} continue
+                    foreach iv [lindex $occ $u] { lassign $iv a b l; if {$l && $a < $hi && $b > $lo} { set ok 0 } }
+                }
+            }
+            if {$ok} break
+            incr t
+        }
+        while {[llength $occ] <= $t} { lappend occ {} }
+        lset occ $t [concat [lindex $occ $t] [list [list $lo $hi $long]]]
         set TRACKY($net) [expr {$TRACK0 + $PITCH * $t}]
         set TRACKX($net) [list $lo $hi]
     }
+    set free $occ
     set ntr [llength $free]
     set ylast [expr {$TRACK0 + $PITCH * ($ntr - 1)}]
     set wpmax 0.42

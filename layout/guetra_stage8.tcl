@@ -90,9 +90,17 @@ via12 $XDD [expr {$RY + $YIN}]
 r m2 [expr {$XDD - 0.07}] [expr {$RY + $YIN}] [expr {$XDD + 0.07}] $TRACKY(dd)
 via12 $XDD $TRACKY(dd)
 # s: from the driver's input (m3 at (0.565, YIN)) down under the row, along to the gap, up to its track
-set YS [expr {$RY - 0.8}]
+# (its long run on m4, 1.2 um under the row, clear of the bias lines)
+set YS [expr {$RY - 1.3}]
+proc via34 {x y} {
+    r m3 [expr {$x - 0.19}] [expr {$y - 0.22}] [expr {$x + 0.19}] [expr {$y + 0.22}]
+    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    r m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
 r m3 [expr {$XR0 + 0.4}] $YS [expr {$XR0 + 0.73}] [expr {$RY + $YIN}]
-r m3 [expr {$XR0 + 0.4}] [expr {$YS - 0.165}] [expr {$XS + 0.165}] [expr {$YS + 0.165}]
+via34 [expr {$XR0 + 0.565}] $YS
+r m4 [expr {$XR0 + 0.565}] [expr {$YS - 0.15}] $XS [expr {$YS + 0.15}]
+via34 $XS $YS
 r m3 [expr {$XS - 0.165}] $YS [expr {$XS + 0.165}] $TRACKY(s)
 drop_to_track $XS $TRACKY(s)
 # supplies: the VSS rails meet across the gap; the row's VDD rail runs into the gap and an m2 strap
