@@ -125,7 +125,7 @@ proc place_kit {model x y} {
 # beside the diffusion) rises or falls on its own m2 column to its net's m1 track, one track a net.
 set YN 0.60          ;# NMOS diffusion bottom
 set TRACK0 3.45      ;# first track
-set PITCH 0.56       ;# track pitch (m1 0.14, 0.42 apart: less coupling between tracks)
+set PITCH 0.40       ;# track pitch (m1 0.14 + via pads)
 set COLS {}          ;# {net x ypad}
 set NOTAP {}         ;# x intervals with no tap strip (kit cells)
 

@@ -67,10 +67,10 @@ for {set i 1} {$i <= 8} {incr i} {
 place_cell guetra_unit $XLOAD $RY xld
 
 # bias and clear lines along the row on m3, over the units only:
-# vbp under the NMOS row, vbn over the VSS rail, clr over the VDD rail (guetra_unit.tcl)
+# vbp under the NMOS row, vbn under the VSS rail, clr over the VDD rail (guetra_unit.tcl)
 set XB0 [expr {$XR0 + $DRV_W + 0.1}]
 set YVBP [expr {$RY + $YIN}]
-set YVBN [expr {$RY - 0.10}]
+set YVBN [expr {$RY + $YVBN}]
 set YCLR [expr {$RY + $YVDD}]
 r m3 $XB0 [expr {$YVBP - 0.165}] [expr {$XEND - 0.1}] [expr {$YVBP + 0.165}]
 r m3 $XB0 [expr {$YVBN - 0.165}] [expr {$XEND - 0.1}] [expr {$YVBN + 0.165}]
@@ -89,19 +89,19 @@ drop_to_track $XC $TRACKY(clri)
 via12 $XDD [expr {$RY + $YIN}]
 r m2 [expr {$XDD - 0.07}] [expr {$RY + $YIN}] [expr {$XDD + 0.07}] $TRACKY(dd)
 via12 $XDD $TRACKY(dd)
-# s: from the driver's input (m3 at (0.565, YIN)) down under the row, along to the gap, up to its track
-# (its long run on m4, 1.2 um under the row, clear of the bias lines)
-set YS [expr {$RY - 1.3}]
+# s: from the driver's input (m3 at (0.565, YIN)) up over the row, along to the gap, down to its track
+# (its long run on m4, 1.2 um over the VDD rail, far from vbn and vbp, which it would kick)
+set YS [expr {$RY + $YVDD + 1.2}]
 proc via34 {x y} {
     r m3 [expr {$x - 0.19}] [expr {$y - 0.22}] [expr {$x + 0.19}] [expr {$y + 0.22}]
     r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     r m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
-r m3 [expr {$XR0 + 0.4}] $YS [expr {$XR0 + 0.73}] [expr {$RY + $YIN}]
+r m3 [expr {$XR0 + 0.4}] [expr {$RY + $YIN}] [expr {$XR0 + 0.73}] $YS
 via34 [expr {$XR0 + 0.565}] $YS
 r m4 [expr {$XR0 + 0.565}] [expr {$YS - 0.15}] $XS [expr {$YS + 0.15}]
 via34 $XS $YS
-r m3 [expr {$XS - 0.165}] $YS [expr {$XS + 0.165}] $TRACKY(s)
+r m3 [expr {$XS - 0.165}] $TRACKY(s) [expr {$XS + 0.165}] $YS
 drop_to_track $XS $TRACKY(s)
 # supplies: the VSS rails meet across the gap; the row's VDD rail runs into the gap and an m2 strap
 # takes it up to the logic block's VDD rail

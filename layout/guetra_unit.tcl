@@ -6,8 +6,9 @@
 # poly contacts between them allow), the cascode's drain contact and the restore PMOS's drain contact
 # face each other across that gap, joined by one short li strap with a short li branch to the poly
 # contact of the NOR's a gates (XNA, XPA share one vertical poly line). No metal runs on a or over it.
-# Bias lines run along the row on m3 (drawn in the top cell), away from a: vbn over the VSS rail
-# (y = -0.10), vbp under the NMOS row (y = 0.86, where MK's and XMQ's gates meet on a poly bar), clr
+# Bias lines run along the row on m3 (drawn in the top cell), away from a: vbn under the VSS rail
+# (y = -0.80, far from every swinging line: s running beside it kicked it 70 mV, clr's drops crossing it
+# 14 mV), vbp under the NMOS row (y = 0.86, where MK's and XMQ's gates meet on a poly bar), clr
 # over the VDD rail (y = 7.06); vbn and clr reach their poly contacts in the gap on m2.
 set UNIT_W 10.40
 set DRV_W 2.40
@@ -16,6 +17,7 @@ set YPB 2.46          ;# PMOS diffusion bottom
 set YVDD 7.06         ;# VDD rail
 set YPC 2.13          ;# poly contacts in the gap between the rows
 set YIN 0.86          ;# the cell's input and output wire (m1) and the vbp line
+set YVBN -0.80        ;# the vbn line (m3), under the VSS rail
 
 # rails, taps and well of a cell of width w
 proc cell_rails {w} {
@@ -68,7 +70,7 @@ proc stack_li_m3 {x y} {
 proc mcon_at {x y} { r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
 
 proc draw_unit {} {
-    global UNIT_W YNB YPB YVDD YPC YIN
+    global UNIT_W YNB YPB YVDD YPC YIN YVBN
     load guetra_unit -force
     cell_rails $UNIT_W
     set n0 $YNB; set n1 [expr {$YNB + 0.45}]; set nm [expr {$YNB + 0.42}]
@@ -81,12 +83,13 @@ proc draw_unit {} {
     r ndiff 6.70 $n0 7.50 $nm
     r ndiff 7.50 $n0 8.265 $n1
     foreach {gx0 gx1} {0.49 2.29 2.57 4.37 4.65 6.45} { r poly $gx0 [expr {$n0 - 0.13}] $gx1 2.10 }
-    # vbn: the starvers' gates joined on a poly bar in the gap; down on m2 to the vbn line over the VSS rail
+    # vbn: the starvers' gates joined on a poly bar in the gap; down on m2 to the vbn line under the
+    # VSS rail, away from every line that swings
     r poly 0.49 [expr {$YPC - 0.165}] 6.20 [expr {$YPC + 0.165}]
     pcon 3.47 $YPC 1
     stack_li_m2v 3.47 $YPC
-    r m2 3.40 -0.10 3.54 $YPC
-    stack_m2_m3 3.47 -0.10
+    r m2 3.40 $YVBN 3.54 $YPC
+    stack_m2_m3 3.47 $YVBN
     r ndc 0.26 [expr {$n0 + 0.06}] 0.43 [expr {$n1 - 0.06}]
     r li 0.18 [expr {$n0 + 0.06}] 0.51 [expr {$n1 - 0.06}]
     dcon ndc 2.345 [expr {$n0 + 0.06}] [expr {$n1 - 0.06}]
@@ -160,7 +163,7 @@ proc draw_unit {} {
     lab a li 8.12 [expr {$YPC + 0.2}]
     lab VSS m1 1 0
     lab VDD m1 1 $YVDD
-    lab vbn m3 3.47 -0.10
+    lab vbn m3 3.47 $YVBN
     lab vbp m3 7.89 $YIN
     lab clr m3 $cxc $YVDD
     # the cell's box is its abutment box (origin at the VSS rail's centre), as the kit's cells have
