@@ -240,7 +240,9 @@ proc place_devices {devs x0} {
     global KITPORTS
     set x [expr {$x0 + 1.2}]; set lastkit 0
     set n [llength $devs]
+    set used {}
     for {set i 0} {$i < $n} {incr i} {
+        if {$i in $used} continue
         set d [lindex $devs $i]
         lassign $d kind name nets params
         array unset p; array set p $params
@@ -254,9 +256,14 @@ proc place_devices {devs x0} {
         }
         if {$lastkit} { set x [expr {$x + 0.6}]; set lastkit 0 }
         set a [mosinfo $d]
+        # a partner: the first of the next six MOSFETs (none placed yet) that can share this x
         set b {}
-        if {$i + 1 < $n && [lindex $devs [expr {$i + 1}] 0] eq "mos"} { set b [mosinfo [lindex $devs [expr {$i + 1}]]] }
-        if {$b ne {} && [pairable $a $b]} {
+        for {set j [expr {$i + 1}]} {$j < min($n, $i + 7)} {incr j} {
+            if {$j in $used || [lindex $devs $j 0] ne "mos"} continue
+            set c [mosinfo [lindex $devs $j]]
+            if {[pairable $a $c]} { set b $c; lappend used $j; break }
+        }
+        if {$b ne {}} {
             # one x for both: the wider ends of the two
             lassign $a ra wa la lefta ga righta lva
             lassign $b rb wb lb leftb gb rightb lvb
@@ -266,7 +273,6 @@ proc place_devices {devs x0} {
             set x1 [mos $ra $x $wa $la $lefta $ga $righta $lva $sl $sr]
             set x2 [mos $rb $x $wb $lb $leftb $gb $rightb $lvb $sl $sr]
             set x [expr {max($x1, $x2) + 0.27}]
-            incr i
             continue
         }
         lassign $a row w l left g right lvt

@@ -1,0 +1,28 @@
+"""Draws docs/layout-stage8.png from build/layout/guetra_stage8.gds (KLayout in batch: $PYTHON_EXE)."""
+import sys
+import klayout.db as db
+import klayout.lay as lay
+
+gds = sys.argv[1] if len(sys.argv) > 1 else "build/layout/guetra_stage8.gds"
+png = sys.argv[2] if len(sys.argv) > 2 else "docs/layout-stage8.png"
+view = lay.LayoutView()
+view.load_layout(gds, True)
+view.max_hier()
+# the layers that show the floorplan: wells, diffusion, poly, li, metal 1 to 4
+keep = {(64, 20): "#d0d0ff", (65, 20): "#40c040", (66, 20): "#ff4040", (67, 20): "#b080ff",
+        (68, 20): "#4060ff", (69, 20): "#ff60ff", (70, 20): "#40e0e0", (71, 20): "#e0a000"}
+it = view.begin_layers()
+while not it.at_end():
+    lp = it.current()
+    key = (lp.source_layer, lp.source_datatype)
+    if key in keep:
+        lp.visible = True
+        lp.fill_color = lp.frame_color = int(keep[key][1:], 16)
+        lp.dither_pattern = 5
+    else:
+        lp.visible = False
+    view.set_layer_properties(it, lp)
+    it.next()
+view.zoom_fit()
+view.save_image(png, 1600, 420)
+print("wrote", png)
