@@ -23,6 +23,9 @@ while not it.at_end():
         lp.visible = False
     view.set_layer_properties(it, lp)
     it.next()
-view.zoom_fit()
-view.save_image(png, 1600, 420)
+box = view.active_cellview().cell.dbbox()
+margin = 2.0
+view.zoom_box(db.DBox(box.left - margin, box.bottom - margin, box.right + margin, box.top + margin))
+width = 1800
+view.save_image(png, width, int(width * (box.height() + 2 * margin) / (box.width() + 2 * margin)) + 40)
 print("wrote", png)
