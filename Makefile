@@ -55,7 +55,7 @@ logic-reset:
 
 # Every configuration, whole; only SIGNOFF PASS is signed off, SIGNOFF OPEN means all that
 # failed is listed in signoff/pending.  Anything else fails.
-signoff: rtl
+signoff: rtl layout
 	@mkdir -p build; set -o pipefail; status=0; \
 	for cfg in $(CONFIGS); do \
 	  name=$$(basename $$cfg .toml); \
