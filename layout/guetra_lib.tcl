@@ -1,7 +1,9 @@
 # guetra_lib.tcl: small drawing helpers for the GUETRA weight-8 stage (Magic, sky130A).
 # Hand-written geometry: rectangles in um, one MOSFET island, the kit's standard cells with a
-# table of pin points, and one m1 track per net in a channel between an NMOS row and a PMOS row.
-# No search of any kind: every device is placed in the order that its SPICE file lists it.
+# table of pin points, and m1 tracks in a channel between an NMOS row and a PMOS row.
+# No router: devices stand in the order that their SPICE files list them (an NMOS may share its x with
+# a PMOS among the next six), every terminal rises or falls straight to its net's track, and each
+# net's track is one straight run, given the first free track in the order of the runs' left ends.
 
 # ---- basic shapes (um, snapped to the 5 nm grid) ----
 proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }

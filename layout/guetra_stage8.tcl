@@ -1,9 +1,10 @@
 # guetra_stage8.tcl: draws the GUETRA weight-8 stage (spice/guetra_stage8.spice) in Magic and
 # writes build/layout/guetra_stage8.gds.  Run from the project's root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/guetra_stage8.tcl
-# Floorplan (y up): the logic block (residue generator, triggers, the stage's kit glue: an NMOS row
-# on the VSS rail, a channel of m1 tracks, a PMOS row under a VDD rail), and above it the line row:
-# the dummy driver, 8 unit cells and the dummy load unit, abutted, one orientation.
+# Floorplan: one row on one VSS rail. On the left the line row: the dummy driver, 8 unit cells and the
+# dummy load unit, abutted, one orientation (guetra_unit.tcl). On the right the logic block: residue
+# generator, the stage's kit glue, triggers (an NMOS row on the VSS rail, a channel of m1 tracks, a
+# PMOS row under a VDD rail; guetra_lib.tcl). docs/notes-layout.md has the floorplan and its figures.
 set ROOT [pwd]
 set ST $ROOT/spice
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
