@@ -113,9 +113,12 @@ proc draw_unit {} {
     r m1 0 [expr {$YIN - 0.07}] 7.255 [expr {$YIN + 0.07}]
     # MK (vbp) down to the vbp poly bar under the row
     r poly 7.80 [expr {$YIN - 0.165}] 7.98 [expr {$n1 + 0.13}]
-    # ---- NMOS island 2: [out] XNA(a) [VSS] XNC(clr) [out] XMQ(vbp) [out], 0.42/0.15 each
+    # ---- NMOS island 2: [out] XNA(a) [VSS] XNC(clr) [out] XMQ(vbp) [out], 0.42/0.15 each but XNA,
+    # 0.46/0.15 (the LSB's trim, spice/guetra_unit.spice): its part of the island is 0.02 um taller at
+    # each side, up to 0.265 um past its gate (poly.7)
     set d0 8.535
     r ndiff $d0 $n0 [expr {$d0 + 1.665}] $nm
+    r ndiff $d0 [expr {$n0 - 0.02}] [expr {$d0 + 0.70}] [expr {$nm + 0.02}]
     foreach cx {0.06 0.575 1.005 1.435} { dcon ndc [expr {$d0 + $cx}] [expr {$n0 + 0.06}] [expr {$nm - 0.06}] }
     r li [expr {$d0 + 0.575}] 0 [expr {$d0 + 0.745}] $n0
     foreach cx {0.145 1.09 1.52} { mcon_at [expr {$d0 + $cx}] $ym }
@@ -129,7 +132,7 @@ proc draw_unit {} {
     stack_li_m3 7.89 $YIN
     # a: XNA and XPA on one vertical poly line, its contact in the gap
     set ax0 [expr {$d0 + 0.285}]; set ax1 [expr {$d0 + 0.435}]; set axc [expr {$d0 + 0.30}]
-    r poly $ax0 [expr {$n0 - 0.13}] $ax1 [expr {$p1 + 0.13}]
+    r poly $ax0 [expr {$n0 - 0.15}] $ax1 [expr {$p1 + 0.13}]
     pcon $axc $YPC 1
     # clr: XNC and XPC on one vertical poly line, its contact in the gap, up on m2 to the clr line
     set cx0 [expr {$d0 + 0.80}]; set cx1 [expr {$d0 + 0.95}]; set cxc [expr {$d0 + 0.875}]
