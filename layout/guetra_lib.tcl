@@ -134,7 +134,9 @@ set NOTAP {}         ;# x intervals with no tap strip (kit cells)
 proc col {net x y} { global COLS; lappend COLS [list $net $x $y] }
 
 # one MOSFET island; row n (bottom, diffusion from YN up) or p (top, diffusion from YT down)
-proc mos {row x0 W L left gate right lvt {sdLmin 0} {sdRmin 0}} {
+# straps: terminals (g, l, r) joined to the other row's device of a pair by a strap across the channel
+# (poly for the gate, li for a shared source/drain), drawn by place_devices: no pad or column here
+proc mos {row x0 W L left gate right lvt {sdLmin 0} {sdRmin 0} {straps {}}} {
     global YN YT
     set rail [expr {$row eq "n" ? "VSS" : "VDD"}]
     set diff [expr {$row eq "n" ? "ndiff" : "pdiff"}]
@@ -153,21 +155,23 @@ proc mos {row x0 W L left gate right lvt {sdLmin 0} {sdRmin 0}} {
     if {$row eq "n"} { r poly $gx0 [expr {$y0 - 0.13}] $gx1 [expr {$pcy}] } \
     else { r poly $gx0 $pcy $gx1 [expr {$y1 + 0.13}] }
     set hw [expr {max($L / 2.0, 0.135)}]
-    r poly [expr {$gc - $hw}] [expr {$pcy - 0.165}] [expr {$gc + $hw}] [expr {$pcy + 0.165}]
+    if {"g" ni $straps} { r poly [expr {$gc - $hw}] [expr {$pcy - 0.165}] [expr {$gc + $hw}] [expr {$pcy + 0.165}] }
     if {$lvt} { r nfetlvt $gx0 $y0 $gx1 $y1 }
-    r pc [expr {$gc - 0.085}] [expr {$pcy - 0.085}] [expr {$gc + 0.085}] [expr {$pcy + 0.085}]
-    r li [expr {$gc - 0.085}] [expr {$pcy - 0.175}] [expr {$gc + 0.085}] [expr {$pcy + 0.175}]
-    stack_li_m2 $gc $pcy
-    col $gate $gc $pcy
+    if {"g" ni $straps} {
+        r pc [expr {$gc - 0.085}] [expr {$pcy - 0.085}] [expr {$gc + 0.085}] [expr {$pcy + 0.085}]
+        r li [expr {$gc - 0.085}] [expr {$pcy - 0.175}] [expr {$gc + 0.085}] [expr {$pcy + 0.175}]
+        stack_li_m2 $gc $pcy
+        col $gate $gc $pcy
+    }
     # source/drain contacts
     set cy0 [expr {$y0 + 0.05}]; set cy1 [expr {$y1 - 0.05}]; set cyc [expr {($y0 + $y1) / 2.0}]
-    foreach {net cx0} [list $left [expr {$x0 + 0.06}] $right [expr {$x1 - 0.23}]] {
+    foreach {net cx0 side} [list $left [expr {$x0 + 0.06}] l $right [expr {$x1 - 0.23}] r] {
         set cx1 [expr {$cx0 + 0.17}]; set cxc [expr {$cx0 + 0.085}]
         r $dc $cx0 $cy0 $cx1 $cy1
         r li $cx0 [expr {$cy0 - 0.08}] $cx1 [expr {$cy1 + 0.08}]
         if {$net eq $rail} {
             if {$row eq "n"} { r li $cx0 0 $cx1 $cy1 } else { r li $cx0 $cy0 $cx1 [expr {$YT + 0.6}] }
-        } else {
+        } elseif {$side ni $straps} {
             stack_li_m2 $cxc $cyc
             col $net $cxc $cyc
         }
@@ -239,7 +243,7 @@ proc pairable {a b} {
 
 # place every device (left to right); with DRY set, only the columns are recorded
 proc place_devices {devs x0} {
-    global KITPORTS
+    global KITPORTS YN YT GLOBAL
     set x [expr {$x0 + 1.2}]; set lastkit 0
     set n [llength $devs]
     set used {}
@@ -272,8 +276,25 @@ proc place_devices {devs x0} {
             lassign [sdwidths $ra $la $lefta $righta] sla sra
             lassign [sdwidths $rb $lb $leftb $rightb] slb srb
             set sl [expr {max($sla, $slb)}]; set sr [expr {max($sra, $srb)}]
-            set x1 [mos $ra $x $wa $la $lefta $ga $righta $lva $sl $sr]
-            set x2 [mos $rb $x $wb $lb $leftb $gb $rightb $lvb $sl $sr]
+            # straps across the channel: the gates on one poly line, a source/drain that both
+            # devices share (not a rail) on one li line; each meets its net's track with one contact
+            set st {}
+            if {![info exists GLOBAL($ga)]} { lappend st g }
+            if {$lefta eq $leftb && ![info exists GLOBAL($lefta)]} { lappend st l }
+            if {$righta eq $rightb && ![info exists GLOBAL($righta)]} { lappend st r }
+            set x1 [mos $ra $x $wa $la $lefta $ga $righta $lva $sl $sr $st]
+            set x2 [mos $rb $x $wb $lb $leftb $gb $rightb $lvb $sl $sr $st]
+            if {$ra eq "n"} { set wn $wa; set wp $wb } else { set wn $wb; set wp $wa }
+            set gx0 [expr {$x + $sl}]; set gc [expr {$gx0 + $la / 2.0}]
+            if {"g" in $st} {
+                r poly $gx0 [expr {$YN + $wn}] [expr {$gx0 + $la}] [expr {$YT - $wp}]
+                col $ga $gc pstrap
+            }
+            foreach e {l r} net [list $lefta $righta] cx0 [list [expr {$x + 0.06}] [expr {$x1 - 0.23}]] {
+                if {$e ni $st} continue
+                r li $cx0 [expr {$YN + $wn}] [expr {$cx0 + 0.17}] [expr {$YT - $wp}]
+                col $net [expr {$cx0 + 0.085}] lstrap
+            }
             set x [expr {max($x1, $x2) + 0.27}]
             continue
         }
@@ -282,6 +303,40 @@ proc place_devices {devs x0} {
     }
     return [expr {$x + 0.6}]
 }
+
+# first fit of runs {net lo hi} onto tracks from y0 up: sets TRACKY, TRACKX; returns the number of
+# tracks. A long run (over 20 um) takes no track beside another long run that it overlaps, so that no
+# two long nets (a and b, say) run side by side
+proc fit_tracks {runs y0} {
+    global PITCH TRACKY TRACKX
+    set runs [lsort -real -index 1 $runs]
+    set occ {}
+    foreach run $runs {
+        lassign $run net lo hi
+        set long [expr {$hi - $lo > 20.0}]
+        set t 0
+        while 1 {
+            set ok 1
+            if {$t < [llength $occ]} {
+                foreach iv [lindex $occ $t] { lassign $iv a b l; if {$a < $hi + 0.7 && $b > $lo - 0.7} { set ok 0 } }
+            }
+            if {$ok && $long} {
+                foreach u [list [expr {$t - 1}] [expr {$t + 1}]] {
+                    if {$u < 0 || $u >= [llength $occ]} continue
+                    foreach iv [lindex $occ $u] { lassign $iv a b l; if {$l && $a < $hi && $b > $lo} { set ok 0 } }
+                }
+            }
+            if {$ok} break
+            incr t
+        }
+        while {[llength $occ] <= $t} { lappend occ {} }
+        lset occ $t [concat [lindex $occ $t] [list [list $lo $hi $long]]]
+        set TRACKY($net) [expr {$y0 + $PITCH * $t}]
+        set TRACKX($net) [list $lo $hi]
+    }
+    return [llength $occ]
+}
+set GLOBAL_UM 20     ;# runs longer than this go to the channel over the VDD rail
 
 # the whole block: devs from spice_devices (nets already the stage's), ext: nets that must keep a
 # track even with one terminal, ends: {net dx}: a net's track reaches dx past the block's end
@@ -309,35 +364,17 @@ proc logic_block {devs ext ends x0} {
         if {$hi - $lo < 0.6} { set hi [expr {$lo + 0.6}] }
         lappend runs [list $net $lo $hi]
     }
-    set runs [lsort -real -index 1 $runs]
-    # first fit; a long run (over 20 um) takes no track beside another long run that it overlaps,
-    # so that no two long nets (a and b, say) run side by side
-    set occ {}
+    # local runs take the channel between the rows; global runs (over GLOBAL_UM long, but dd, which
+    # meets the line row under it) take a second channel over the VDD rail, reached by m2 columns
+    # that cross the PMOS row, so that the channel between the rows holds only short tracks
+    global GLOBAL GLOBAL_UM
+    array unset GLOBAL
+    set loc {}; set glo {}
     foreach run $runs {
         lassign $run net lo hi
-        set long [expr {$hi - $lo > 20.0}]
-        set t 0
-        while 1 {
-            set ok 1
-            if {$t < [llength $occ]} {
-                foreach iv [lindex $occ $t] { lassign $iv a b l; if {$a < $hi + 0.7 && $b > $lo - 0.7} { set ok 0 } }
-            }
-            if {$ok && $long} {
-                foreach u [list [expr {$t - 1}] [expr {$t + 1}]] {
-                    if {$u < 0 || $u >= [llength $occ]} continue
-                    foreach iv [lindex $occ $u] { lassign $iv a b l; if {$l && $a < $hi && $b > $lo} { set ok 0 } }
-                }
-            }
-            if {$ok} break
-            incr t
-        }
-        while {[llength $occ] <= $t} { lappend occ {} }
-        lset occ $t [concat [lindex $occ $t] [list [list $lo $hi $long]]]
-        set TRACKY($net) [expr {$TRACK0 + $PITCH * $t}]
-        set TRACKX($net) [list $lo $hi]
+        if {$hi - $lo > $GLOBAL_UM && $net ne "dd"} { set GLOBAL($net) 1; lappend glo $run } else { lappend loc $run }
     }
-    set free $occ
-    set ntr [llength $free]
+    set ntr [fit_tracks $loc $TRACK0]
     set ylast [expr {$TRACK0 + $PITCH * ($ntr - 1)}]
     set wpmax 0.42
     foreach d $devs {
@@ -347,6 +384,8 @@ proc logic_block {devs ext ends x0} {
     }
     set YT [expr {$ylast + 0.43 + 0.565 + $wpmax}]
     set ytop [expr {$YT + 0.6}]
+    set ngl [fit_tracks $glo [expr {$ytop + 0.6}]]
+    puts "logic_block: [llength $loc] local runs on $ntr tracks, [llength $glo] global runs on $ngl tracks over the VDD rail"
     # pass 2: draw
     set DRY 0; set COLS {}; set NOTAP {}
     place_devices $devs $x0
@@ -379,6 +418,17 @@ proc logic_block {devs ext ends x0} {
         lassign $c net cx cy
         if {![info exists TRACKY($net)]} continue
         set ty $TRACKY($net)
+        if {$cy eq "pstrap"} {
+            # a gate strap meets its track: poly pad, poly contact, li, mcon, m1 pad
+            r poly [expr {$cx - 0.135}] [expr {$ty - 0.165}] [expr {$cx + 0.135}] [expr {$ty + 0.165}]
+            r pc [expr {$cx - 0.085}] [expr {$ty - 0.085}] [expr {$cx + 0.085}] [expr {$ty + 0.085}]
+            r li [expr {$cx - 0.085}] [expr {$ty - 0.175}] [expr {$cx + 0.085}] [expr {$ty + 0.175}]
+        }
+        if {$cy in {pstrap lstrap}} {
+            r mcon [expr {$cx - 0.085}] [expr {$ty - 0.085}] [expr {$cx + 0.085}] [expr {$ty + 0.085}]
+            r m1 [expr {$cx - 0.13}] [expr {$ty - 0.16}] [expr {$cx + 0.13}] [expr {$ty + 0.16}]
+            continue
+        }
         r m2 [expr {$cx - 0.07}] [expr {min($cy, $ty)}] [expr {$cx + 0.07}] [expr {max($cy, $ty)}]
         via12 $cx $ty
     }
