@@ -1,9 +1,12 @@
 # guetra_lib.tcl: small drawing helpers for the GUETRA weight-8 stage (Magic, sky130A).
 # Hand-written geometry: rectangles in um, one MOSFET island, the kit's standard cells with a
-# table of pin points, and m1 tracks in a channel between an NMOS row and a PMOS row.
+# table of pin points, and m1 tracks in two channels: a local one between an NMOS row and a PMOS row,
+# and a global one over the VDD rail for the runs over 20 um.
 # No router: devices stand in the order that their SPICE files list them (an NMOS may share its x with
-# a PMOS among the next six), every terminal rises or falls straight to its net's track, and each
-# net's track is one straight run, given the first free track in the order of the runs' left ends.
+# a PMOS among the next six; such a pair's gates meet on one poly strap across the local channel, and a
+# source/drain that both share on one li strap), every other terminal rises or falls straight on m2 to
+# its net's track, and each net's track is one straight run, given the first free track of its channel
+# in the order of the runs' left ends.
 
 # ---- basic shapes (um, snapped to the 5 nm grid) ----
 proc g {v} { return [format %.3f [expr {round($v / 0.005) * 0.005}]] }
@@ -187,7 +190,7 @@ proc kit {model x pins} {
     foreach {pin net} $pins {
         if {$net in {VSS VDD} || ![info exists pt($pin)]} continue
         lassign $pt($pin) px py vy
-        set cx [expr {$x + $px}]
+        set cx [g [expr {$x + $px}]]   ;# on the 5 nm grid, so that the column keeps its 0.14 um
         r mcon [expr {$cx-0.085}] [expr {$py-0.085}] [expr {$cx+0.085}] [expr {$py+0.085}]
         if {$vy eq ""} {
             r m1 [expr {$cx-0.13}] [expr {$py-0.165}] [expr {$cx+0.13}] [expr {$py+0.165}]

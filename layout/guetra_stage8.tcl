@@ -3,8 +3,9 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/guetra_stage8.tcl
 # Floorplan: one row on one VSS rail. On the left the line row: the dummy driver, 8 unit cells and the
 # dummy load unit, abutted, one orientation (guetra_unit.tcl). On the right the logic block: residue
-# generator, the stage's kit glue, triggers (an NMOS row on the VSS rail, a channel of m1 tracks, a
-# PMOS row under a VDD rail; guetra_lib.tcl). docs/notes-layout.md has the floorplan and its figures.
+# generator, the stage's kit glue, triggers (an NMOS row on the VSS rail, a channel of m1 tracks for
+# the short nets, a PMOS row under a VDD rail, a second channel over that rail for the nets over 20 um;
+# guetra_lib.tcl). docs/notes-layout.md has the floorplan and its figures.
 set ROOT [pwd]
 set ST $ROOT/spice
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
