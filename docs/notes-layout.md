@@ -1,4 +1,4 @@
-# Weight-8 stage layout: notes (first cut)
+# Weight-8 stage layout: notes (second cut)
 
 The stage `spice/guetra_stage8.spice` drawn in Magic by `layout/guetra_stage8.tcl` (with
 `layout/guetra_lib.tcl` and `layout/guetra_unit.tcl`); `make layout` writes
@@ -11,10 +11,12 @@ its estimated wire loads (no `layout` key), since the drawn stage does not meet 
 
 ```
  y
- ^   line row (7.06 um rail to rail)                 logic block (14.7 um rail to rail)
+ ^                                                   global channel over the VDD rail: 19 m1 tracks
+ |                                                   (the 15 runs over 20 um), 7.6 um
+ |   line row (7.06 um rail to rail)                 logic block (8.7 um rail to rail)
  |  +----+------+------+-- ... --+------+------+    +-------------------------------------------+
  |  |drv | u1   | u2   |         | u8   | load |gap |PMOS row                                   |
- |  |    |      |      |         |      |      |3.2 |channel: 21 m1 tracks, m2 columns          |
+ |  |    |      |      |         |      |      |3.2 |local channel: 6 m1 tracks, straps, m2     |
  |  |    |      |      |         |      |      |um  |NMOS row + kit cells (with tap cells)      |
  |  +----+------+------+-- ... --+------+------+    +-------------------------------------------+
  |  <----------------- 96 um ----------------->     <-- residue gen -->< glue ><--- triggers --->
@@ -29,7 +31,9 @@ its estimated wire loads (no `layout` key), since the drawn stage does not meet 
 - The unit keeps its starved node `a` tiny: its NMOS and PMOS rows stand 0.61 um apart (the least that
   the poly contacts between them allow); the cascode's drain contact and the restore PMOS's drain contact
   face each other across that gap, joined by one li strap, with a short li branch to the poly contact of
-  the NOR's `a` gates (XNA and XPA on one vertical poly line). No metal runs on `a`.
+  the NOR's `a` gates (XNA and XPA on one vertical poly line). No metal runs on `a`. XNA is 0.46/0.15
+  (main's LSB trim): its part of the NMOS island is 0.02 um taller at each side, up to 0.265 um past
+  its gate (poly.7), the rest of the island 0.42 tall.
 - Starvers: three separate 0.45/1.8 devices on one diffusion (as the schematic has them, for the
   mirror's matching); their gates meet on a poly bar with one contact. MS (lvt) stands 0.6 um from its
   neighbours' gates (the lvt implant's spacing). The schematic's 4/0.15 clear PMOS is one 4 um finger.
@@ -37,13 +41,20 @@ its estimated wire loads (no `layout` key), since the drawn stage does not meet 
   clr over the VDD rail. No swinging wire runs beside vbn (see the failures below).
 - Logic block: the residue generator, the stage's kit glue (or2_4, or2_1, two nor4_1, inv_1, and3_1),
   then the triggers, in the SPICE files' order. Every MOSFET is its own diffusion island (gate
-  vertical, contacts at both ends, the rail-side terminal strapped on li to its rail), and every other
-  terminal rises (NMOS row) or falls (PMOS row) on its own m2 column to its net's m1 track in the channel
-  between the rows. An NMOS shares its x with a PMOS among the next six devices when they have the same
-  gate and no clashing column. Each net's track runs from its first column to its last; runs that do
-  not meet share a track, first fit in the order of their left ends, and no two long runs (over 20 um)
-  lie side by side. Kit cells come from the kit's own `.mag` (`sky130_fd_sc_hd`), each with a
-  `tapvpwrvgnd_1`; their pins are taken up on m2 from hand-picked points inside the pins' li shapes.
+  vertical, contacts at both ends, the rail-side terminal strapped on li to its rail). An NMOS shares
+  its x with a PMOS among the next six devices when they have the same gate and no clashing column;
+  such a pair's gates meet on one poly strap across the local channel, and a source/drain net that
+  both have meets on one li strap, each strap with one contact to its net's track (none when the pair
+  is the net's only user). Every other terminal rises (NMOS row) or falls (PMOS row) on its own m2
+  column to its net's m1 track. Each net's track runs from its first column to its last; a run over
+  20 um (clri, s, a, b, e, z, pos, neg, se, clrn, tp, tn, r1, VDD, VSS; not dd, which meets the line
+  row under the clear line) takes a track in the global channel over the VDD rail, its NMOS-row columns
+  crossing the local channel and the PMOS row (at a pair's x the other device has the same net or its
+  rail there, so no column meets another); the rest stay in the local channel between the rows. In
+  each channel runs that do not meet share a track, first fit in the order of their left ends, and no
+  two long runs lie side by side. Kit cells come from the kit's own `.mag` (`sky130_fd_sc_hd`), each
+  with a `tapvpwrvgnd_1`; their pins are taken up on m2 from hand-picked points inside the pins' li
+  shapes, snapped to the 5 nm grid.
 - The line's taps (its input s, its output dd, the clear clri) reach the logic block's first tracks in
   the 3.2 um gap: dd on m2 from inside the load unit, clri on m3 from the row's clear line, s on m4
   over the VDD rail from the dummy driver's input.
@@ -52,33 +63,47 @@ its estimated wire loads (no `layout` key), since the drawn stage does not meet 
 
 ## Figures
 
-All from the extracted layout unless said; "schematic" rows are the same bench on the schematic.
+All from the extracted layout unless said; "schematic" rows are the same bench on the schematic. The
+final run is `signoff run -j 3 signoff/guetra_stage8.toml` at commit f276523 (log kept locally as
+build/signoff-stage8-L2.log, not committed). A net's wiring is the sum of every wiring capacitor on it
+in that run's netlist (build/signoff/guetra_stage8/netlists/guetra_stage8.spice), to the rails and to
+other nets.
 
 | figure | value | run |
 |---|---|---|
-| DRC (KLayout deck and Magic full rules) | no violation | `signoff run -j 3 signoff/guetra_stage8.toml` (extracted layout) |
-| LVS | 361 devices and 14 ports match | same run |
-| area (bounding box) | 5011 um2 (310.5 x 16.1 um) | same run, `guetra_stage8.area_um2` |
-| wiring capacitance, whole stage | 775 fF | same run, `guetra_stage8.wiring_fF` |
-| a unit's starved node `a`, wiring | 0.51 fF (its own, gates and junctions: about 1.8 fF) | `signoff extract signoff/guetra_stage8.toml guetra_stage8`, the Cw on `xline_xc_x1_x1_x2_x1_a` (extracted layout) |
-| logic-block nets, wiring | 7 to 13 fF for local nets, 20 to 45 fF for the long ones (clri 44, a 30, b 28, e 29, z 27, s 31, dd 23) | same extraction |
-| 8-unit line, c0 to dd (line8_ns) at tt | 10.25 ns (1.28 ns a unit) | `signoff run` above, dead_zone at tt (extracted layout) |
-| same, schematic | 7.32 ns (0.915 ns a unit) | `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --schematic --out build/sim/dz_tt_sch` (schematic) |
-| dead_zone dz_ns at tt, ss_cold, ff_hot | withheld at every corner: the stage fails the bench's own checks | `signoff run` above (extracted layout) |
-| dead-zone edges found (dz_lo_ns / dz_hi_ns) | tt -0.19 / +0.28; ss_cold -0.41 / +0.30; ff_hot -0.20 / +0.16 | same run (extracted layout); not a passed figure |
-| grant after the second event (stage_delay_ns) | tt 1.75 ns, ss_cold 2.02 ns, ff_hot 1.77 ns | same run (extracted layout) |
-| bit errors (points with no grant at the bench's look, 1.9 ns after the second event) | tt 52, ss_cold 52, ff_hot 41 | same run, run.log "bit error" lines (extracted layout) |
-| idle_fail | tt 56, ss_cold 52, ff_hot 0 | same run (extracted layout) |
-| weight_err_ps | tt +109, ss_cold +553, ff_hot +58 | same run (extracted layout) |
-| dead_zone on the schematic at tt | dz_ns 0.1875, stage_delay_ns 0.93, weight_err_ps -1.9, idle_fail 0 | `--schematic` run above (schematic) |
-| planted fault `stage8_dd_clri_short` | caught by lvs | `signoff run` above |
+| DRC (KLayout deck and Magic full rules) | no violation | final run (extracted layout) |
+| LVS | 361 devices and 14 ports match | final run |
+| area (bounding box) | 5480 um2 (310.5 x 17.65 um) | final run, `guetra_stage8.area_um2` |
+| wiring capacitance, whole stage | 686.6 fF (775.2 fF before this cut, at 7bdfd9e: main merged, XNA 0.46) | final run, `guetra_stage8.wiring_fF`; before: `signoff run --only drc,lvs,pex` at 7bdfd9e (extracted layout) |
+| long nets, wiring, before -> after | clri 43.3 -> 39.7, a 29.5 -> 28.7, b 28.0 -> 26.2, s 30.4 -> 25.8, e 29.1 -> 23.0, z 27.2 -> 26.5, xtr_clrn 25.7 -> 24.1, xrg_se 24.3 -> 21.5, dd 22.5 -> 20.9, xtr_tp 20.3 -> 19.9, xtr_tn 18.2 -> 17.3, pos 12.5 -> 12.8, neg 12.1 -> 12.8 fF | same two extractions (extracted layout) |
+| local nets, wiring, before -> after | xrg_qbs 11.6 -> 6.1, xrg_qba1 11.6 -> 6.5, xtr_g1b 12.0 -> 5.8, xtr_g2b 10.5 -> 5.2, xrg_pn 10.4 -> 5.0, xrg_nn 10.3 -> 5.3, xrg_cb 10.3 -> 6.3, xrg_dn 8.5 -> 5.5 fF; every own local net of the residue generator and the triggers now 0.5 to 7.1 fF (7 to 13 fF before) | same two extractions (extracted layout) |
+| a unit's starved node `a`, wiring | 0.51 fF (its own, gates and junctions: about 1.8 fF); 0.135 fF of it to the unit's output (the out m1 strap over a's li branch) | final run's netlist, `xline_xc_x1_x1_x2_x1_a` (extracted layout) |
+| 8-unit line, c0 to dd (line8_ns) | tt 10.43 ns, ss_cold 11.82, ff_hot 10.10 | final run, dead_zone (extracted layout) |
+| same, schematic | 7.32 ns at tt (0.915 ns a unit), before main's XNA 0.46 | `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --schematic --out build/sim/dz_tt_sch` (schematic, earlier cut; not rerun) |
+| dead_zone dz_ns at tt, ss_cold, ff_hot | withheld at every corner: the stage fails the bench's own checks | final run (extracted layout) |
+| dead-zone edges found (dz_lo_ns / dz_hi_ns) | tt -0.17 / +0.23; ss_cold -0.36 / +0.25; ff_hot -0.14 / +0.17 | final run (extracted layout); not a passed figure |
+| stage_delay_ns | tt 1.76, ss_cold 1.58, ff_hot 1.62 | final run (extracted layout) |
+| bit errors (run.log "bit error" lines) | tt 45 (38 with neither z nor e at the bench's look, 1.9 ns after the second event, events 0.2 to 0.6 ns apart; 7 with e but the bit wrong), ss_cold 52, ff_hot 2 (e set, bout half-way: the bit latch's closing) | final run (extracted layout) |
+| idle_fail | tt 68, ss_cold 52, ff_hot 0 | final run (extracted layout) |
+| weight_err_ps | tt +100.6, ss_cold +505.7, ff_hot +29.3 | final run (extracted layout) |
+| trig_margin_ps | tt +498, ss_cold -361, ff_hot +230 | final run (extracted layout) |
+| same bench at tt, before this cut (7bdfd9e) | line8_ns 10.445, weight_err_ps +126.0, dz_lo/hi -0.21/+0.26, stage_delay_ns 1.753, idle_fail 56, 52 bit errors | `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --out build/sim/dz_merge_tt` (extracted layout) |
+| dead_zone on the schematic at tt | dz_ns 0.1875, stage_delay_ns 0.93, weight_err_ps -1.9, idle_fail 0 | `--schematic` run above (schematic, earlier cut) |
+| planted fault `stage8_dd_clri_short` | caught by lvs | final run |
 
-Scratch deck (not committed; the extracted stage of the run above with `guetra_bias` and one
-`guetra_resgen`, tt, one conversion with a and b together, then a clear): z is granted 1.93 ns after
-a and b, and idle returns 2.47 ns after the clear (the bench allows 1.9 ns and 2 ns). With every
-logic-net wiring capacitor halved in that netlist the grant came in half the time and the clear took
-1.74 ns; with none, 1.04 ns (that scratch netlist was the layout one commit before the final one,
- before NMOS/PMOS pairs were looked for among the next six devices): the logic's wiring, not its devices, is what makes the drawn stage slow.
+Scratch deck (build/t2/t_clr.sp, not committed: the final run's extracted netlist with `guetra_bias`
+and one `guetra_resgen`, tt, din 10.4 ns wide so that a and b come together, then a clear at 14.5 ns;
+the same deck on the stage's schematic netlist from `build/sim/dz_tt_sch`, of the earlier cut with XNA
+0.42, where e fired instead of z). Times after the clear's
+midpoint at which each node crosses 0.9 V, extracted / schematic: clri 0.27 / 0.20 ns, the residue
+generator's clrn 0.38 / 0.25, the triggers' clrn 0.50 / 0.28, se 0.89 / 0.47, s 0.96 / 0.45, a 1.40 /
+0.69, b 1.39 / 0.67, dd 0.55 / 0.31, idle back high 1.99 / 0.96 ns (the bench holds the clear 2 ns).
+Every gate of the clear path (clrn -> qbs -> se -> the a and b latches -> a, b -> nor4 -> and3 -> idle)
+is about twice as slow as on the schematic: on the local nets the wiring (now 5 to 7 fF) is still
+about as large as the gates it drives, and on se, a and b (21 to 29 fF) several times larger. In the
+same extracted run z was granted 1.35 ns after b (a and b 0.07 ns apart). The earlier cut's scratch
+run (same kind of deck, its own netlist): z 1.93 ns after a and b, idle 2.47 ns after the clear; with
+every logic wiring capacitor halved the clear took 1.74 ns.
 
 ## Failures, causes, fixes
 
@@ -97,22 +122,54 @@ logic-net wiring capacitor halved in that netlist the grant came in half the tim
    vbp.
 3. **Logic block wiring** (open). The first block (one row, one track a net) was 268 x 48 um with 45 to
    80 fF on the long nets and a 2.5 ns stage delay; shared tracks, NMOS/PMOS pairs at one x and the
-   triggers after the residue generator brought it to 211 x 14.7 um and 7 to 45 fF a net, which is still
-   several times the bench's 2 fF estimate. The channel style costs about 0.14 fF a um of track,
-   0.09 fF a um of column and 0.7 fF a column (a least-squares fit over the block's nets; in a six-device
-   test block two neighbouring columns, 0.42 um apart, coupled 0.77 fF), so
-   even local nets carry 7 to 13 fF. Fix (not done): draw the residue generator and the triggers gate
-   by gate, NMOS and PMOS of a gate on one poly line with their drains joined on li, so that most
-   nets never enter a channel; the halved-wiring scratch run above says how far that has to go.
+   triggers after the residue generator brought it to 211 x 14.7 um and 7 to 45 fF a net, several
+   times the bench's 2 fF estimate. The channel style costs about 0.14 fF a um of track, 0.09 fF a um
+   of column and 0.7 fF a column (a least-squares fit over the block's nets), and in the straps trial's
+   netlist (778 fF) about 60% of a logic net's wiring was to other signal nets (columns 0.42 um apart, tracks
+   0.40 um apart). Second cut (this one): pairs joined by poly and li straps across the channel, and the
+   15 runs over 20 um moved to a channel of their own over the VDD rail, so that the channel between
+   the rows holds 6 tracks instead of 21: the local nets halved (7 to 13 fF -> 0.5 to 7 fF), the long
+   nets moved 2 to 20% (their columns and spans are unchanged), the stage 775 -> 687 fF. The bench did
+   not move with it: at tt 52 -> 45 bit errors, idle_fail 56 -> 68 (scratch: idle 1.99 ns after the
+   clear, where the bench allows 2 ns). Fix (not done): cells drawn gate by gate (a latch's ten devices
+   on two shared diffusions, its inner nets on li, a few um long) with only the long nets in a channel,
+   and the long nets themselves shorter than the 80 to 100 um they span now; the scratch deck above
+   says each clear-path gate still runs about 2x slower than on the schematic.
 4. **Bench fixture and the row.** With the bias and the next stage's residue generator as library cells
    without a layout, signoff held the row to the schematic. They are now included files of the
    configuration's `[spice]`, so the row is judged on the extracted stage.
 
+5. **What did not help (second cut, each tried on the extracted layout and reverted).**
+   - Each row with its own cursor (no row half empty): the block 211 -> 183 um, but an NMOS-row column
+     and a PMOS-row column at one x clash unless their tracks are two apart, and 185 devices had to
+     move for it; 775 -> 750 fF, and DRC failed (m1/m2 spacing where the clash test missed the via
+     pads). Scripted as a loop of place, track, test; not kept.
+   - Straps alone (pairs' gates on poly, shared drains on li, one channel): 775 -> 778 fF, the sum over
+     the signal nets 7% down; dead_zone at tt: 55 bit errors, idle_fail 68
+     (`signoff sim ... --out build/sim/dz_strap_tt`).
+   - Long runs on m3 (over the m2 columns): 778 -> 801 fF (m3's 0.3 um width over the dense columns).
+   - Track pitch 0.60 um instead of 0.40: 778 -> 834 fF (a taller channel, longer columns).
+   - Long-run threshold of the global channel 10 or 40 um instead of 20: 684 and 686 fF, no change.
+   - Groups of devices (a gate or latch each) placed in an order searched by a scratch annealing over
+     the sum of net spans: a 28.7 -> 21.2, b 26.2 -> 21.7, se 21.5 -> 18.6, z 26.5 -> 17.1, e 23.0 ->
+     16.9 fF, but 27 runs then needed the global channel (area 6166 um2) and the stage rose to 712 fF;
+     dead_zone at tt: 46 bit errors, idle_fail 68 (`--out build/sim/dz_ord_tt`), idle 2.05 ns after the
+     clear in the scratch deck. Not kept.
+   - Found on the way: a kit pin point off the 5 nm grid (nor4_1 C at 1.1575 um) gave a 0.135 um wide
+     m2 column once the cell stood at another x; pin columns are now snapped to the grid.
+6. **The starved node `a`** (open): 0.51 fF of wiring, 0.135 fF of it to the unit's own output (its m1
+   strap from the NMOS out contact to XPA's drain crosses a's li branch and reaches 5 nm over the edge of a's poly line).
+   Rerouting out around the PMOS island was not tried in this cut.
+
 ## Runs
 
-- `make layout` (Magic 8.3.629, batch): `build/layout/guetra_stage8.gds`, log `build/layout/magic.log`.
-- `signoff run -j 3 -v signoff/guetra_stage8.toml`: SIGNOFF FAIL before the pending row, SIGNOFF OPEN
-  with `guetra_stage8:spec:dead_zone` in `signoff/pending`; drc, lvs, pex, lock, faults pass.
-- `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --schematic --out build/sim/dz_tt_sch`.
-- Not run: the main configuration with the drawn stage (its `layout` key is not set), lsb_ratio on the
-  drawn line, mismatch samples, any whole-converter bench.
+- `make layout` (Magic 8.3.629, batch): `build/layout/guetra_stage8.gds`, log `build/layout/magic.log`
+  (it prints the channels: 90 local runs on 6 tracks, 15 global runs on 19 tracks).
+- Final: `signoff run -j 3 signoff/guetra_stage8.toml` at f276523: SIGNOFF OPEN with
+  `guetra_stage8:spec:dead_zone` in `signoff/pending`; drc, lvs, pex, lock, faults pass.
+- `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --out build/sim/dz_merge_tt` (7bdfd9e),
+  `dz_strap_tt` (the straps trial), `dz_glob_tt` (c31d230, the same figures at tt as the final run),
+  `dz_ord_tt` (the ordering trial), all extracted layout.
+- First cut: `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --schematic --out build/sim/dz_tt_sch`.
+- Not run: the schematic bench after main's XNA change, the main configuration with the drawn stage
+  (its `layout` key is not set), lsb_ratio on the drawn line, mismatch samples, any whole-converter bench.
