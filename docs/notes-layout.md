@@ -65,7 +65,8 @@ its estimated wire loads (no `layout` key), since the drawn stage does not meet 
 
 All from the extracted layout unless said; "schematic" rows are the same bench on the schematic. The
 final run is `signoff run -j 3 signoff/guetra_stage8.toml` at commit f276523 (log kept locally as
-build/signoff-stage8-L2.log, not committed). A net's wiring is the sum of every wiring capacitor on it
+build/signoff-stage8-L2.log, not committed), rerun at 263b6c1 (notes, pending and the fault's note
+changed, the layout not) with the same figures and SIGNOFF OPEN. A net's wiring is the sum of every wiring capacitor on it
 in that run's netlist (build/signoff/guetra_stage8/netlists/guetra_stage8.spice), to the rails and to
 other nets.
 
