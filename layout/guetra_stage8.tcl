@@ -1,0 +1,132 @@
+# guetra_stage8.tcl: draws the GUETRA weight-8 stage (spice/guetra_stage8.spice) in Magic and
+# writes build/layout/guetra_stage8.gds.  Run from the project's root by `make layout`:
+#   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/guetra_stage8.tcl
+# Floorplan: one row on one VSS rail. On the left the line row: the dummy driver, 8 unit cells and the
+# dummy load unit, abutted, one orientation (guetra_unit.tcl). On the right the logic block: residue
+# generator, the stage's kit glue, triggers (an NMOS row on the VSS rail, a channel of m1 tracks for
+# the short nets, a PMOS row under a VDD rail, a second channel over that rail for the nets over 20 um;
+# guetra_lib.tcl). docs/notes-layout.md has the floorplan and its figures.
+set ROOT [pwd]
+set ST $ROOT/spice
+addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
+source $ROOT/layout/guetra_lib.tcl
+source $ROOT/layout/guetra_unit.tcl
+file mkdir $ROOT/build/layout
+cd $ROOT/build/layout
+# start from nothing: no .mag of an earlier run is read back
+foreach f [glob -nocomplain *.mag] { file delete $f }
+
+# ---- the devices of the stage, less its line, from the SPICE ----
+# In the order: residue generator (guetra_resgen), the stage's kit glue, triggers (guetra_trig): the
+# residue generator's outputs meet the triggers' inputs across the glue, and its s and dd latches sit
+# next to the line's taps at the block's left end.
+set part(trig) {}; set part(glue) {}; set part(resgen) {}
+foreach d [spice_devices $ST/guetra_stage8.spice guetra_stage8 {} ""] {
+    lassign $d kind name nets params
+    if {$kind ne "sub"} { lappend part(glue) $d; continue }
+    array set p $params
+    if {$p(model) eq "guetra_line8"} continue
+    set f [open $ST/$p(model).spice]; set t [read $f]; close $f
+    regexp "\\.subckt $p(model) (\[^\\n\]*)" $t -> ports
+    set map {}
+    foreach a [regexp -all -inline {\S+} $ports] b $nets { lappend map $a $b }
+    set part([string range $p(model) 7 end]) [spice_devices $ST/$p(model).spice $p(model) $map "${name}_"]
+}
+set devs [concat $part(resgen) $part(glue) $part(trig)]
+
+# ---- unit cell and dummy driver cell (guetra_unit.tcl) ----
+draw_unit
+draw_driver
+
+# ---- top cell ----
+load guetra_stage8 -force
+set PORTS {din bin clr kin dout bout kout z e idle vbn vbp VDD VSS}
+set ext {din bin clr kin dout bout kout z e idle s dd clri}
+# the line row stands left of the logic block on the same VSS rail; its taps reach the block's
+# first tracks in the 3.2 um between them: clri (drop at -2.4), s (-1.6), dd (from inside the load unit)
+set XL0 [expr {- 8 * $UNIT_W - $DRV_W - $UNIT_W - 3.2}]
+set XR0 $XL0
+set XLOAD [expr {$XR0 + $DRV_W + 8 * $UNIT_W}]
+set XEND [expr {$XLOAD + $UNIT_W}]
+set XC [expr {$XEND + 0.8}]
+set XS [expr {$XEND + 1.6}]
+set XV [expr {$XEND + 2.4}]
+set XDD [expr {$XLOAD + 1.0}]
+lassign [logic_block $devs $ext [list dd [expr {$XDD}] clri [expr {$XC}] s [expr {$XS}]] 0] LX LTOP
+
+# ---- the line row: driver, u1..u8, load unit, abutted, one orientation ----
+set RY 0
+# getcell puts the cell's FIXED_BBOX (its origin: guetra_unit.tcl) at the box
+proc place_cell {name x y id} {
+    box [g $x]um [g $y]um [g $x]um [g $y]um
+    getcell $name
+    identify $id
+}
+place_cell guetra_drv $XR0 $RY xdrv
+for {set i 1} {$i <= 8} {incr i} {
+    place_cell guetra_unit [expr {$XR0 + $DRV_W + ($i - 1) * $UNIT_W}] $RY xu$i
+}
+place_cell guetra_unit $XLOAD $RY xld
+
+# bias and clear lines along the row on m3, over the units only:
+# vbp under the NMOS row, vbn under the VSS rail, clr over the VDD rail (guetra_unit.tcl)
+set XB0 [expr {$XR0 + $DRV_W + 0.1}]
+set YVBP [expr {$RY + $YIN}]
+set YVBN [expr {$RY + $YVBN}]
+set YCLR [expr {$RY + $YVDD}]
+r m3 $XB0 [expr {$YVBP - 0.165}] [expr {$XEND - 0.1}] [expr {$YVBP + 0.165}]
+r m3 $XB0 [expr {$YVBN - 0.165}] [expr {$XEND - 0.1}] [expr {$YVBN + 0.165}]
+r m3 $XB0 [expr {$YCLR - 0.165}] [expr {$XC + 0.165}] [expr {$YCLR + 0.165}]
+
+# m3 -> m1 drop onto a logic track at x
+proc drop_to_track {x y} {
+    via23 $x $y
+    r via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+    r m1 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+# clri: the clear line leaves the row's end and drops to its track
+r m3 [expr {$XC - 0.165}] $TRACKY(clri) [expr {$XC + 0.165}] $YCLR
+drop_to_track $XC $TRACKY(clri)
+# dd: the load unit's input (m1 at y = YIN), up on m2 to its track
+via12 $XDD [expr {$RY + $YIN}]
+r m2 [expr {$XDD - 0.07}] [expr {$RY + $YIN}] [expr {$XDD + 0.07}] $TRACKY(dd)
+via12 $XDD $TRACKY(dd)
+# s: from the driver's input (m3 at (0.565, YIN)) up over the row, along to the gap, down to its track
+# (its long run on m4, 1.2 um over the VDD rail, far from vbn and vbp, which it would kick)
+set YS [expr {$RY + $YVDD + 1.2}]
+proc via34 {x y} {
+    r m3 [expr {$x - 0.19}] [expr {$y - 0.22}] [expr {$x + 0.19}] [expr {$y + 0.22}]
+    r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    r m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+}
+r m3 [expr {$XR0 + 0.4}] [expr {$RY + $YIN}] [expr {$XR0 + 0.73}] $YS
+via34 [expr {$XR0 + 0.565}] $YS
+r m4 [expr {$XR0 + 0.565}] [expr {$YS - 0.15}] $XS [expr {$YS + 0.15}]
+via34 $XS $YS
+r m3 [expr {$XS - 0.165}] $TRACKY(s) [expr {$XS + 0.165}] $YS
+drop_to_track $XS $TRACKY(s)
+# supplies: the VSS rails meet across the gap; the row's VDD rail runs into the gap and an m2 strap
+# takes it up to the logic block's VDD rail
+r m1 $XEND -0.24 0 0.24
+r m1 $XEND [expr {$YVDD - 0.24}] [expr {$XV + 0.2}] [expr {$YVDD + 0.24}]
+r m1 [expr {$XV - 0.2}] [expr {$LTOP - 0.24}] 0 [expr {$LTOP + 0.24}]
+via12 $XV $YVDD
+via12 $XV $LTOP
+r m2 [expr {$XV - 0.07}] $YVDD [expr {$XV + 0.07}] $LTOP
+
+# ---- ports and probe labels, in the top cell, on metal ----
+set k 0
+foreach pn {din bin clr kin dout bout kout z e idle} {
+    incr k
+    lab $pn m1 [lindex $TRACKX($pn) 0] $TRACKY($pn) $k
+}
+lab vbn m3 [expr {$XEND - 0.5}] $YVBN 11
+lab vbp m3 [expr {$XEND - 0.5}] $YVBP 12
+lab VDD m1 [expr {$LX - 0.5}] $LTOP 13
+lab VSS m1 [expr {$LX - 0.5}] 0 14
+foreach pn {s dd a b f clri} { lab $pn m1 [lindex $TRACKX($pn) 0] $TRACKY($pn) }
+
+save guetra_stage8
+select top cell
+puts "guetra_stage8: [box values] (internal units of 5 nm)"
+gds write $ROOT/build/layout/guetra_stage8.gds
