@@ -41,34 +41,41 @@ script a bench runs them: `completion.py`, `power.py`, `burst.py`, `code.py`), t
 
 ## Results
 
-All figures are from the schematic (no block is drawn yet; nothing is from an extracted layout or
-the model). "CI" is the `signoff run -j 7 signoff/guetra.toml` of `.ci/run` (`make test`) in a clean
-clone with an empty HOME: SIGNOFF OPEN, 44 min 41 s on 8 cores, every failure in `signoff/pending`;
-its planted circuit fault was caught. What is open, with its reason, is `signoff/pending`.
+Figures are from the schematic unless marked "extracted" (the drawn weight-8 stage, in
+signoff/guetra_stage8.toml); nothing is from the model. "CI" is `.ci/run` (`make test`) on a clean
+clone of f12edb1 with an empty HOME: `signoff run -j 7 signoff/guetra.toml` and, beside it, `signoff
+run -j 1 signoff/guetra_stage8.toml`; both ended SIGNOFF OPEN (exit 0), the planted circuit and layout
+faults were caught, and CI took 81 min 3 s on 8 cores, over its 60-minute budget (signoff/pending,
+ci-time). What is open, with its reason, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.979 | 4.049 | 4.046 | CI | met |
-| dead_zone, ns (guetra_stage8) | at most 0.7 | 0.188 | 0.275 | 0.150 | CI | met |
-| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.487 | - | - | CI | met (design target 0.35 not reached) |
-| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 6.10 (code 125) | 8.24 (125) | 4.50 (126) | CI | met |
-| power, uW (fine, 2 MS/s) | at most 60 | 37.2 | - | - | CI | met (bias 3.75, stages 29.95, front 0.71, done 0.63, glue 0.36, IREF 1.80; the split adds up) |
-| function_tt, burst code error in LSB | at most 2.0 | timed out | - | - | CI | not measured (pending) |
-| function, burst failures | 0 | timed out | timed out | timed out | CI | not measured (pending) |
-| code_error_fine_tt, LSB | at most 1.0 | 1.364 (gain 0.983) | - | - | CI | unmet: 64.0 LSB reads 62 |
-| code_error_fine, LSB | at most 1.5 | 1.364 | 1.354 (gain 0.982) | 0.680 (gain 0.996) | CI | met |
+| lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.978 | 4.040 | 4.044 | CI | met |
+| dead_zone, ns (guetra_stage8) | at most 0.7 | 0.188 | 0.278 | 0.153 | CI | met |
+| dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | withheld (idle_fail 68) | withheld (idle_fail 68) | 0.300 | CI | unmet at tt and ss_cold (pending: the drawn logic block is about 2x slow) |
+| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.469 | - | - | CI | met |
+| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 5.89 (code 126) | 8.88 (126) | 4.94 (126) | CI | met, no OVR |
+| power, uW (fine, 2 MS/s) | at most 60 | 37.26 | - | - | CI | met (bias 3.75, stages 30.01, front 0.72, done 0.63, glue 0.36, IREF 1.80; the split adds up) |
+| code_error_fine_tt, LSB | at most 1.0 | 0.661 (gain 0.989) | - | - | CI | met |
+| code_error_fine, LSB | at most 1.5 | 0.661 | 0.680 (gain 0.996) | 0.414 (gain 1.001) | CI | met |
 | code_error_coarse_tt, LSB | at most 1.0 | 0.029 (gain 0.989) | - | - | CI | met |
-| code_error_coarse, LSB | at most 1.5 | 0.029 | 0.029 (gain 0.989) | 0.244 (gain 1.000) | CI | met |
+| code_error_coarse, LSB | at most 1.5 | 0.029 | 0.656 (gain 0.993) | 0.244 (gain 1.000) | CI | met |
+| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 4 (b3 at tt, `signoff sim`, judged again by the DONE-based judge) | - | - | see pending | unmet (a unit's node m remembers the range and the last conversion) |
+| function, burst failures | 0 | timed out (50 min) | 1 | timed out (50 min) | CI | unmet (ss_cold: 64.289 LSB reads 65, 64.000 reads 64; the 100-LSB coarse pulse reads 98) |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
-Cost of a run (CI, tt): the core has 3,609 kit device instances (11 a unit); completion (the
-calibration and one fine conversion in one process) took 498 s of ngspice on one thread and peaked at
-2.68 GB (budget 2.5 GB: over); code_fine (calibration and eight conversions) 1,720 s; a fine
-conversion alone about 3 to 4 minutes (budget 5).
+The fine conversion at tt reads codes 3 18 33 47 64 79 99 118 for 2.37 17.61 33.29 47.83 64.0 79.47
+100.0 118.71 LSB (CI). The LSB at tt is 1.003 ns fine (CI, completion's calibration at a 0.25 ns
+step) and 0.999 fine, 4.010 ns coarse at the logic decks' 2 ns step.
 
-Block figures that no row reads (`signoff sim` on the same netlists, not in CI: signoff runs no
-bench that no row uses): unit 11 devices, window 1.56 V fine, starvers 3.0 uA fine
+Cost of a run (CI, tt): the core has 3,611 kit device instances (11 a unit); completion (the
+calibration and one fine conversion in one process) took 470 s of ngspice on one thread and peaked at
+2.68 GB (budget 2.5 GB: over); code_fine (calibration and eight conversions) 1,575 s; the burst at tt
+1,918 s of ngspice in five processes (b1, `signoff sim`, before the capture logic's timescale change).
+
+Block figures that no row reads (`signoff sim` on the earlier cut's netlists, a-side NMOS 0.42, not in CI:
+signoff runs no bench that no row uses): unit 11 devices, window 1.56 V fine, starvers 3.0 uA fine
 and 0.75 uA coarse; fine LSB in the 8-unit line 0.998 ns (tt), 1.046 (ss_cold), 1.021 (ff_hot);
 line_kick -0.97% (target 0.3%); bias settling after power-up 2.18 us (tt), 2.23 us (ss_cold), static
 3.1 uA, IREF pin 0.75 / 0.81 V; dead_zone trigger margin 64 to 73 ps; handshake on the last three

@@ -2,8 +2,8 @@
 
 The project's own record of the plan's review findings (R1 to R11, from the review of the first
 plan), of the cases of the second review of the plan (S1 to S5) and of the review of the first cut
-(V1 to V11): the test or run that shows each, whether it has been run, and its result. All results are from schematic runs unless said; none is
-from an extracted layout or the model. "Not run" means what it says.
+(V1 to V11): the test or run that shows each, whether it has been run, and its result. All results are from schematic runs unless said (S4 names the extracted weight-8 stage); none is
+from the model. "Not run" means what it says.
 
 ## Findings of the first review
 
@@ -28,7 +28,7 @@ from an extracted layout or the model. "Not run" means what it says.
 | S1 | a stage grants z with its bit at 0 (late NOR or AND phase at the dead-zone edge) | fixed: bout = z OR (e AND latched bit), so a zero always reports 1 and a killed or idle stage reports 0. The dead_zone bench bisects the zero-zone edge to 6 ps and runs points 4 ps either side for both values of bin: in the CI run of the final cut one point at ss_cold had z granted with a trigger already set (the case itself), and its bit read 1; the bit rule held at every point of every corner (bit_errors = 0). DONE's bundling delay starts after the stage's z/e; the fine sweep across one dead-zone edge in the whole converter is not run. |
 | S2 | a RANGE change while idle is ignored until after the next conversion | fixed in the capture logic: it takes RANGE, and when the synchronised RANGE differs from the range last settled and the core is not busy, it holds CLR for 1 us (100 cycles), so the core takes the new range at once on a settling bias. The reset test shows the hold; the burst changes range without a reset. The bias itself settles in 1.10 to 1.77 us at tt, over the 1 us (pending). |
 | S3 | the front end re-arms during a conversion; a second TIN edge corrupts the code | fixed: ARM sets only while CLR, TIN and BUSY are all low. The handshake bench sends a second pulse inside a conversion: it starts nothing, at three corners. The burst does not carry that case (each whole-converter conversion costs about 13 minutes of ngspice). |
-| S4 | code benches are not told to use the extracted weight-8 stage | already handled in the configuration: guetra_stage8 is a library cell of signoff/guetra.toml, so once its layout key is set every bench that includes it (lsb_ratio, dead_zone, and the whole-converter benches through their cell lists) simulates the extracted stage. The layout is not drawn yet. |
+| S4 | code benches are not told to use the extracted weight-8 stage | already handled in the configuration: guetra_stage8 is a library cell of signoff/guetra.toml, so once its layout key is set every bench that includes it (lsb_ratio, dead_zone, and the whole-converter benches through their cell lists) simulates the extracted stage. The stage is drawn (layout/, signoff/guetra_stage8.toml: DRC and LVS clean, its dead_zone row pending on the extracted stage); the layout key is not set, so signoff/guetra.toml stays on the schematic. |
 | S5 | the power bench has no set width; a zero halves the converter | fixed: the power bench converts 126.5 and 0.5 LSB (both end on e7, every line runs) and reports the larger. |
 
 ## Findings of the review of the first cut
@@ -38,11 +38,11 @@ is the `signoff run` of `.ci/run` whose figures the README's table gives (SIGNOF
 
 | id | case | test or run that shows it | run? | result |
 |---|---|---|---|---|
-| V1 | a conversion cost 13 to 17 min and 3.8 GB | every whole-converter bench prints `devices`, `sim_s`, `peak_mb`; unit of 11 device instances (was 22); capture logic's CLK made inside Icarus; several transients in one ngspice process; code benches back in the configuration (`signoff/long/` removed) | yes (three corners, CI run) | core 3,609 device instances (first cut about 4,300); a fine conversion 3 to 4 minutes of ngspice at tt at trtol 1 (budget 5: met), peak 2.68 GB (budget 2.5: unmet); harness: 7,078 time points against 19,220 with the analog clock (handshake deck, tt); the unit's 11 instances are one over the architecture's 10; the burst still does not finish (pending) |
+| V1 | a conversion cost 13 to 17 min and 3.8 GB | every whole-converter bench prints `devices`, `sim_s`, `peak_mb`; unit of 11 device instances (was 22); capture logic's CLK made inside Icarus; several transients in one ngspice process; code benches back in the configuration (`signoff/long/` removed) | yes (three corners, CI run) | core 3,609 device instances (first cut about 4,300); a fine conversion 3 to 4 minutes of ngspice at tt at trtol 1 (budget 5: met), peak 2.68 GB (budget 2.5: unmet); harness: 7,078 time points against 19,220 with the analog clock (handshake deck, tt); the unit's 11 instances are one over the architecture's 10; the burst now finishes: a dac_bridge output on a kit buffer's gate had cost 6x the Newton iterations, and the harness copies clr and rng by unity VCVSs (design notes, whole converter, second cut, note 9); burst at tt 1,918 s of ngspice (b1, three processes at once, 834 s wall) |
 | V2 | msb_match sigma 2.13 LSB | `line_match`, 30 samples at tt, prints lsb_ns sigma/mean; `unit` prints window and starver current | yes (tt) | sigma 0.487 LSB (limit 0.5; design target 0.35 not reached); lsb_ns sigma/mean 5.8% (target 5%: unmet); window 1.56 V fine, 1.44 V coarse; starvers 3 x 0.45/1.8 (2.43 um2), 3.0 uA fine, 0.75 uA coarse |
 | V3 | a bit weight depends on which other lines run | `line_kick`: the 32-unit line alone, then beside a running 64-unit line, one bias | yes (tt) | -0.97% (target 0.3%: unmet); the vbp droop of the cascoded unit (about 100 mV over a conversion) is gone (+4.9 mV) with a charge-cancelling keeper; what is left is vbn (design notes, unit 12) |
 | V4 | the benches' LSB came from a deck unlike the converter | the LSB from stage 1's and stage 7's lines, s to dd, in a calibration conversion; completion fails on DONE before TIN falls, OVR or a code under 125; code benches fail when the fitted gain is off 1 by more than 2% | yes (three corners) | completion.py --width-lsb 140 (over range, by hand in signoff's environment, on an earlier unit) fails with "DONE came 17.466 ns before TIN fell; OVR is set"; fitted gains 0.982 to 1.000 over both ranges and three corners; the 127-LSB input reads 125 or 126; the +/-0.3 ns sweep around stage 1's zero is a burst sequence, not finished (the burst times out) |
-| V5 | RANGE taken while ACK holds CLR; a conversion on a moving bias | the capture logic's range register `rng` moves only inside the settle hold, which starts on DONE rising while ACK holds CLR (reset test); burst case: RANGE toggled inside a conversion, TIN 20 ns after ACK | reset test: yes; burst: see README | reset test: RNG moves only after CLR has been high a clock, no CLR gap from ACK to the hold's end, one VALID |
+| V5 | RANGE taken while ACK holds CLR; a conversion on a moving bias | the capture logic's range register `rng` moves only inside the settle hold, which starts on DONE rising while ACK holds CLR (reset test); burst case: RANGE toggled inside a conversion, TIN 20 ns after ACK | reset test: yes; burst: see README | reset test: RNG moves only after CLR has been high a clock, no CLR gap from ACK to the hold's end, one VALID; burst at tt (b3, judged by the DONE-based judge, note 11): the toggled fine pulse read 40 for 40.5 LSB, the after_ack pulse was ignored in the settle hold, the next coarse pulse read 36 for 37.3 LSB; the first coarse conversion after a fine-to-coarse change runs 3.5% slow from the units' node m (note 10, open) |
 | V6 | the first conversions after power-up ran on a rising vbn | reset hold 1.5x the bias's power-up settling at ss_cold (335 cycles, 3.35 us); `powerup` bench (VDD and IREF ramped from 0 with uic) | yes (tt, ss_cold, on the earlier 8-device unit); not rerun on the final unit | vbn and vbp settled at the first TIN (drift at most 0.002% at ss_cold), but the first code was wrong at both corners (+6 LSB at tt, -4 at ss_cold), as it was from a settled start on that unit: the converter's error, not power-up's; now outside CI (`make powerup`) |
 | V7 | lsb_ratio 3.67 / 4.38 | four identical reference fingers, no trim; `lsb_ratio` at three corners and the crossings | yes | 3.979 (tt), 4.049 (ss_cold), 4.046 (ff_hot); crossings in docs/long-runs.md |
 | V8 | one small reference finger sets every LSB | 0.45/1.8 reference fingers with their cascodes; `line_match` prints lsb_ns sigma/mean | yes (tt) | 5.8% (target 5%: unmet); the watchdog is 141 cycles (1.5 x 508 ns x 1.15 x 1.15 + 40) |
