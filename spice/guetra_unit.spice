@@ -14,7 +14,7 @@
 .subckt guetra_unit in out clr vbn vbp VDD VSS
 * restore and keeper of a while in is low. L=1.35: its gate is most of the previous unit's out load and its
 * channel charge, left on a as in rises, lifts a's start; together they set the delay ratio's level over the
-* corners and the fine LSB (lsb_ratio: L=1.2 4.04-4.13 at 0.93 ns, L=1.35 3.97-4.05 at 1.00 ns, L=1.5
+* corners and the fine LSB (lsb_ratio with the a-side NMOS at 0.42: L=1.2 4.04-4.13 at 0.93 ns, L=1.35 3.97-4.05 at 1.00 ns, L=1.5
 * 3.89-3.97 at 1.08 ns; design notes). Its off-leakage at 125 C stays far below the coarse current.
 XMP a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cascode, one 0.45/0.18 finger at the starvers' 3 uA (the bias's cascode fingers are the same device at
