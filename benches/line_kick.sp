@@ -1,8 +1,8 @@
 line_kick: the 32-unit line alone, then beside a running 64-unit line, both on one guetra_bias (V3)
 * Two copies of the same circuit, each with its own guetra_bias (IREF = 1 uA, fine) carrying a guetra_line32,
 * a guetra_line64 and the rest of the converter's load on vbn and vbp (37 of its 134 units: their starvers'
-* and cascodes' gates, and the gates of their vbp keepers, idle with out low, as one kit device each with nf
-* fingers of the unit's finger width), so each bias sees the converter's load. In copy A the 64-unit line
+* and cascodes' gates, and the gates of their vbp keepers, idle with out low: benches/lib/guetra_bias_load.sp),
+* so each bias sees the converter's load. In copy A the 64-unit line
 * stays idle; in copy B its input rises 10 ns before the 32-unit line's, so it runs through the whole of the
 * 32-unit line's run.
 * Delay of the 32-unit line: from its chain input (after the dummy driver, c0) to its out, at VDD/2.
@@ -17,6 +17,7 @@ line_kick: the 32-unit line alone, then beside a running 64-unit line, both on o
 .include spice/guetra_chain64.spice
 .include spice/guetra_line32.spice
 .include spice/guetra_line64.spice
+.include benches/lib/guetra_bias_load.sp
 VDD VDD 0 {vdd}
 VSS VSS 0 0
 VRF rng 0 0
@@ -37,17 +38,13 @@ I1 VDD irefa 1u
 XBA irefa rng vbna vbpa VDD VSS guetra_bias
 XA32 in outa clr vbna vbpa VDD VSS guetra_line32
 XA64 VSS oa64 clr vbna vbpa VDD VSS guetra_line64
-XLNA VSS vbna VSS VSS sky130_fd_pr__nfet_01v8 w=49.95 l=1.8 nf=111 ad=14.5 as=14.5 pd=130 ps=130
-XLKA VDD vbpa mka VSS sky130_fd_pr__nfet_01v8 w=16.65 l=0.18 nf=37 ad=4.829 as=4.829 pd=54.76 ps=54.76
-XLQA VSS vbpa VSS VSS sky130_fd_pr__nfet_01v8 w=15.5405 l=0.15 nf=37 ad=4.507 as=4.507 pd=52.54 ps=52.54
+XLDA vbna vbpa VDD VSS guetra_bias_load n=37
 * copy B: the 64-unit line running
 I2 VDD irefb 1u
 XBB irefb rng vbnb vbpb VDD VSS guetra_bias
 XB32 in outb clr vbnb vbpb VDD VSS guetra_line32
 XB64 in64 ob64 clr vbnb vbpb VDD VSS guetra_line64
-XLNB VSS vbnb VSS VSS sky130_fd_pr__nfet_01v8 w=49.95 l=1.8 nf=111 ad=14.5 as=14.5 pd=130 ps=130
-XLKB VDD vbpb mkb VSS sky130_fd_pr__nfet_01v8 w=16.65 l=0.18 nf=37 ad=4.829 as=4.829 pd=54.76 ps=54.76
-XLQB VSS vbpb VSS VSS sky130_fd_pr__nfet_01v8 w=15.5405 l=0.15 nf=37 ad=4.507 as=4.507 pd=52.54 ps=52.54
+XLDB vbnb vbpb VDD VSS guetra_bias_load n=37
 .save v(VDD) v(xa32.c0) v(outa) v(xb32.c0) v(outb) v(in64) v(ob64) v(vbna) v(vbnb) v(vbpa) v(vbpb)
 .save v(xb64.c0) v(xb64.xc.x1.mid) v(xb64.xc.mid) v(xb64.xc.x2.mid)
 .control

@@ -8,13 +8,14 @@ lsb_ratio: coarse over fine LSB on the 8-unit line of guetra_stage8
 * generator, and its glue nets by estimated wire loads.
 * Each bias also carries the rest of the converter's load on vbn and vbp (125 of its 134 units: their starvers'
 * and cascodes' gates, and the gates of their vbp keepers, idle with out low), as in the converter: the units'
-* switching kicks and the bias's settling depend on that load (V3, V4). Each is drawn as one kit device with nf fingers of the unit's finger width.
+* switching kicks and the bias's settling depend on that load (V3, V4): benches/lib/guetra_bias_load.sp.
 .option num_threads=1 klu
 .include spice/guetra_chain1.spice
 .include spice/guetra_chain2.spice
 .include spice/guetra_chain4.spice
 .include spice/guetra_chain8.spice
 .include spice/guetra_line8.spice
+.include benches/lib/guetra_bias_load.sp
 VDD VDD 0 {vdd}
 .csparam vddc={vdd}
 VSS VSS 0 0
@@ -32,16 +33,12 @@ VBIN binh 0 {vdd}
 I1 VDD iref_f 1u
 XBF iref_f rngf vbn_f vbp_f VDD VSS guetra_bias
 XSF din binh clr VSS doutf boutf koutf zf ef idlef vbn_f vbp_f VDD VSS guetra_stage8
-XLNF VSS vbn_f VSS VSS sky130_fd_pr__nfet_01v8 w=168.75 l=1.8 nf=375 ad=48.9 as=48.9 pd=450 ps=450
-XLKF VDD vbp_f mkf VSS sky130_fd_pr__nfet_01v8 w=56.25 l=0.18 nf=125 ad=16.31 as=16.31 pd=185 ps=185
-XLQF VSS vbp_f VSS VSS sky130_fd_pr__nfet_01v8 w=52.5005 l=0.15 nf=125 ad=15.23 as=15.23 pd=177.5 ps=177.5
+XLDF vbn_f vbp_f VDD VSS guetra_bias_load n=125
 XNF doutf VSS clr snf anf bnf fnf dnf pnf nnf VDD VSS guetra_resgen
 I2 VDD iref_c 1u
 XBCR iref_c rngc vbn_c vbp_c VDD VSS guetra_bias
 XSC din binh clr VSS doutc boutc koutc zc ec idlec vbn_c vbp_c VDD VSS guetra_stage8
-XLNC VSS vbn_c VSS VSS sky130_fd_pr__nfet_01v8 w=168.75 l=1.8 nf=375 ad=48.9 as=48.9 pd=450 ps=450
-XLKC VDD vbp_c mkc VSS sky130_fd_pr__nfet_01v8 w=56.25 l=0.18 nf=125 ad=16.31 as=16.31 pd=185 ps=185
-XLQC VSS vbp_c VSS VSS sky130_fd_pr__nfet_01v8 w=52.5005 l=0.15 nf=125 ad=15.23 as=15.23 pd=177.5 ps=177.5
+XLDC vbn_c vbp_c VDD VSS guetra_bias_load n=125
 XNC doutc VSS clr snc anc bnc fnc dnc pnc nnc VDD VSS guetra_resgen
 Cw_din din 0 3f
 Cw_clr clr 0 5f
