@@ -39,7 +39,17 @@ unit:
 MAGIC ?= magic
 LAYOUT_SRC := layout/guetra_stage8.tcl layout/guetra_lib.tcl layout/guetra_unit.tcl \
 	spice/guetra_stage8.spice spice/guetra_resgen.spice spice/guetra_trig.spice
-layout: build/layout/guetra_stage8.gds
+# The drawn stage's schematic for LVS (signoff/guetra_stage8.toml): its SPICE files with the estimated
+# wire loads (capacitor lines, which no drawing has as devices: the extraction gives the drawn wiring)
+# left out; every device line is copied unchanged.
+STAGE8_SCH := guetra_stage8 guetra_line8 guetra_chain8 guetra_chain4 guetra_chain2 guetra_chain1 \
+	guetra_unit guetra_resgen guetra_trig
+STAGE8_LVS := $(patsubst %,build/layout/schematic/%.spice,$(STAGE8_SCH))
+layout: build/layout/guetra_stage8.gds $(STAGE8_LVS)
+
+build/layout/schematic/%.spice: spice/%.spice
+	@mkdir -p $(dir $@)
+	sed '/^[Cc]/d' $< > $@
 
 build/layout/guetra_stage8.gds: $(LAYOUT_SRC)
 	@mkdir -p build/layout

@@ -64,6 +64,8 @@ proc spice_devices {file subckt map prefix} {
         }
         if {$first eq ".ends"} { set inside 0; continue }
         if {!$inside} continue
+        # a capacitor is a schematic's estimated wire load: the drawing is its own wiring
+        if {[string index $first 0] eq "c"} continue
         set nets {}; set params {}; set model ""
         foreach t [lrange $w 1 end] {
             if {[string first = $t] >= 0} { lassign [split $t =] k v; lappend params $k $v; continue }
