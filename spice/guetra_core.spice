@@ -1,5 +1,5 @@
-* guetra_core: the GUETRA converter, seven time-domain-subtraction stages with their bias, front end
-* and completion detector, glued with sky130_fd_sc_hd cells.
+* guetra_core: the GUETRA converter, seven time-domain-subtraction stages with their bias, front end,
+* completion detector and a weight-1 stage behind stage 7 for OVR, glued with sky130_fd_sc_hd cells.
 * Ports: TIN RANGE IREF CLR B6..B0 OVR DONE BUSY VDD VSS.
 * A parent: decks include spice/guetra_line*.spice, spice/guetra_stage*.spice and this file; the leaf
 * cells (guetra_bias, guetra_unit, guetra_resgen, guetra_trig, guetra_front, guetra_done) come from
@@ -32,19 +32,40 @@ xs4 d3 bit4 CLR k3 d4 bit3 k4 z4 e4 idle4 vbn vbp vdd_stages VSS guetra_stage8
 xs5 d4 bit3 CLR k4 d5 bit2 k5 z5 e5 idle5 vbn vbp vdd_stages VSS guetra_stage4
 xs6 d5 bit2 CLR k5 d6 bit1 k6 z6 e6 idle6 vbn vbp vdd_stages VSS guetra_stage2
 xs7 d6 bit1 CLR k6 d7 bit0 k7 z7 e7 idle7 vbn vbp vdd_stages VSS guetra_stage1
-* d7, the sub-LSB residue, is dropped; it sees the input of an eighth stage so stage 7 is loaded like the others
-xd7load d7 VSS VSS vdd_glue vdd_glue d7_nc sky130_fd_sc_hd__inv_1
+* the OVR check: an eighth stage of weight 1 on stage 7's residue d7. Only when every event was positive
+* (w > 127 LSB) does OVR depend on it: d7 is then w - 127 LSB wide, and stage 8's bit (bin = bit0 = 1, so
+* bit8 = not a negative event) is 1 for d7 of 1 LSB or more, i.e. w >= 128 LSB. Its own residue d8 is
+* dropped; stage 8 is cleared with the rest (CLR, kill k7) and its idle joins the whole-clear.
+xs8 d7 bit0 CLR k7 d8 bit8 k8 z8 e8 idle8 vbn vbp vdd_stages VSS guetra_stage1
+* d8 is dropped; it sees a load like a next stage's input: inv_2 (gate width 3.3 um against the 2.9 um
+* that a residue generator's din reaches: i0 0.5 + 1.0, s latch 1.0 + 0.42)
+xd8load d8 VSS VSS vdd_glue vdd_glue d8_nc sky130_fd_sc_hd__inv_2
 
 * completion: DONE after the bits have settled; falls only while CLR is high and all is idle
-xdone z1 z2 z3 z4 z5 z6 z7 e7 idle1 idle2 idle3 idle4 idle5 idle6 idle7 fidle CLR done_i vdd_done VSS guetra_done
+* completion: DONE after the bits have settled; falls only while CLR is high and all is idle. guetra_done's
+* e7 input takes stage 7's completion term t7, its idle7 input idle7 AND idle8 (guetra_done's ports as
+* they were): t7 = allpos ? (z8 | e8) : e7 delayed, so DONE waits for stage 8 only when OVR depends on it
+xdone z1 z2 z3 z4 z5 z6 z7 t7 idle1 idle2 idle3 idle4 idle5 idle6 idle78 fidle CLR done_i vdd_done VSS guetra_done
+xidle78 idle7 idle8 VSS VSS vdd_glue vdd_glue idle78 sky130_fd_sc_hd__and2_1
+* e7 delayed past allpos: allpos rises after e7 through stage 7's bout gate (a21o), and4 and and2, about
+* three gate delays; two dlygate4sd3 (about 0.8 ns at tt; guetra_done's comment gives 0.37-0.41 ns each,
+* 0.30 at ff_hot) make e7d rise after allpos has settled, so the mux's A0 = e7d is still low when its
+* select rises (no runt on t7 when every event is positive)
+xe7d1 e7 VSS VSS vdd_glue vdd_glue e7d1 sky130_fd_sc_hd__dlygate4sd3_1
+xe7d2 e7d1 VSS VSS vdd_glue vdd_glue e7d sky130_fd_sc_hd__dlygate4sd3_1
+xdec8 z8 e8 VSS VSS vdd_glue vdd_glue dec8 sky130_fd_sc_hd__or2_1
+xt7 e7d dec8 allpos VSS VSS vdd_glue vdd_glue t7 sky130_fd_sc_hd__mux2_1
 
-* OVR: every event positive (architecture). Every bit 1 means no zero before the last stage and stages
-* 1 to 6 positive; stage 7 sets its bit for a positive event or a zero, so e7 (an event, not a zero) is
-* the eighth input: with the bits alone, an in-range 127 (stage 7 reading a zero) read OVR, and a 127-LSB
-* input read over range whenever the weights were exact (docs/design-notes.md, whole converter, second cut, note 12)
+* OVR: the input was 128 LSB or more: every event positive (allpos) and stage 8's bit 1. Every bit 1 means
+* no zero before the last stage and stages 1 to 6 positive; stage 7 sets its bit for a positive event or a
+* zero, so e7 (an event, not a zero) is the eighth input of allpos (docs/design-notes.md, whole converter,
+* second cut, note 12). allpos alone flagged every input from 127 to 128 LSB; bit8 (stage 8: d7 of 1 LSB
+* or more) moves the threshold to 128 LSB (docs/design-notes.md, OVR's weight-1 check). OVR settles about
+* 0.3 ns after z8 or e8 (a21o, and2, buf_2), DONE at least guetra_done's bundling delay after t7 does.
 xovr1 bit6 bit5 bit4 bit3 VSS VSS vdd_glue vdd_glue ovr_a sky130_fd_sc_hd__and4_1
 xovr2 bit2 bit1 bit0 e7 VSS VSS vdd_glue vdd_glue ovr_b sky130_fd_sc_hd__and4_1
-xovr3 ovr_a ovr_b VSS VSS vdd_glue vdd_glue ovr_i sky130_fd_sc_hd__and2_1
+xovr3 ovr_a ovr_b VSS VSS vdd_glue vdd_glue allpos sky130_fd_sc_hd__and2_1
+xovr4 allpos bit8 VSS VSS vdd_glue vdd_glue ovr_i sky130_fd_sc_hd__and2_1
 
 * output drivers: the bits, OVR, DONE and BUSY leave the block to the capture logic's pins
 xob6 bit6 VSS VSS vdd_glue vdd_glue B6 sky130_fd_sc_hd__buf_2
@@ -72,6 +93,8 @@ Cw_k3 k3 VSS 3f
 Cw_k4 k4 VSS 3f
 Cw_k5 k5 VSS 3f
 Cw_k6 k6 VSS 3f
+Cw_d7 d7 VSS 3f
+Cw_k7 k7 VSS 3f
 Cw_b6 bit6 VSS 5f
 Cw_b5 bit5 VSS 5f
 Cw_b4 bit4 VSS 5f
@@ -87,6 +110,11 @@ Cw_z5 z5 VSS 5f
 Cw_z6 z6 VSS 5f
 Cw_z7 z7 VSS 5f
 Cw_e7 e7 VSS 5f
+Cw_z8 z8 VSS 5f
+Cw_e8 e8 VSS 5f
+Cw_b8 bit8 VSS 5f
+Cw_t7 t7 VSS 5f
+Cw_ap allpos VSS 5f
 Cw_clr CLR VSS 20f
 Cw_vbn vbn VSS 50f
 Cw_vbp vbp VSS 50f

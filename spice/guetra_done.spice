@@ -1,6 +1,8 @@
 * guetra_done: completion detector and whole-clear C-element of GUETRA (R5).
 *
-* any   = z1 + ... + z7 + e7 (two NOR4, one NAND2).
+* any   = z1 + ... + z7 + e7 (two NOR4, one NAND2). In guetra_core the e7 port takes stage 7's
+*         completion term t7 (e7 delayed, or, when every event was positive, stage 8's z or e, so
+*         OVR has settled), and the idle7 port idle7 AND idle8: stage 8 is cleared wholly too.
 * anyd  = any AND any delayed by four dlygate4sd3 (0.30 ns each at ff_hot,
 *         0.37-0.41 ns elsewhere): DONE is set at least 1.2 ns after the first
 *         z or e at the fast corner, so bits that settle within 1 ns of it keep
