@@ -6,19 +6,29 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
-# CI on 8 cores and 23 GB: seven benches at a time, each whole-converter bench running one ngspice
-# process (about 2.7 GB for the 3,609-device core at trtol 1): at most seven whole-converter
-# processes (about 19 GB) at once. Eight, with the line samples beside them, ran the machine out of
-# memory (the kernel killed ngspice; docs/design-notes.md, whole converter, second cut). The block-level
-# configurations run beside it with one bench at a time (the eighth core, under 1 GB).
-SIGNOFF_JOBS ?= 7
+# Processes at once, from the machine's cores and memory (benches/guetra_jobs.py holds the rule and
+# its tests; a whole-converter ngspice process peaks at about 2.9 GiB): procs = floor((MemTotal - 3 GiB)
+# / 2.9 GiB); SIGNOFF_JOBS = min(procs, cores - 1) benches at a time in signoff/guetra.toml, each running
+# one ngspice process at a time (a block deck, or a whole-converter bench's first process), so any mix
+# of benches fits; the last core runs the block-level configurations beside it. The burst runs up to
+# GUETRA_BURST_JOBS = min(3, procs, cores - 1) processes, each beyond its first only when
+# /proc/meminfo shows room for two more whole-converter processes and fewer ngspice processes run than
+# cores. The code benches keep GUETRA_JOBS = 1 (each further process would pay its own calibration).
+# On 8 cores and 23.4 GiB: 7, 3 and 1. Eight whole-converter processes of 2.6 GB beside line samples ran
+# the machine out of memory once (docs/design-notes.md, whole converter, second cut, note 4).
+PLAN := $(shell $(PYTHON) benches/guetra_jobs.py plan)
+ifeq ($(PLAN),)
+$(error benches/guetra_jobs.py could not plan the processes from nproc and /proc/meminfo)
+endif
+SIGNOFF_JOBS ?= $(patsubst signoff_jobs=%,%,$(filter signoff_jobs=%,$(PLAN)))
+GUETRA_BURST_JOBS ?= $(patsubst burst_jobs=%,%,$(filter burst_jobs=%,$(PLAN)))
 GUETRA_JOBS ?= 1
-export GUETRA_JOBS
+export GUETRA_JOBS GUETRA_BURST_JOBS
 CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/guetra_capture.vvp
 
-.PHONY: all demo rtl layout test unit logic-reset signoff pending crossings powerup clean
+.PHONY: all demo rtl layout test unit logic-reset signoff pending crossings powerup carries carries-short plan clean
 
 all: demo
 
@@ -28,9 +38,24 @@ $(VVP): rtl/guetra_capture.sv benches/lib/capture_cosim_top.sv
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -s guetra_capture_cosim_top -o $@ benches/lib/capture_cosim_top.sv rtl/guetra_capture.sv
 
+# The burst at typical through the capture logic: two calibrations, then three sequences (up to
+# GUETRA_BURST_JOBS ngspice processes at once); each sequence's codes are printed as it ends.
 demo: rtl
-	$(SIGNOFF) sim signoff/guetra.toml burst --corner tt
-	@grep -h '^#\|^failures\|^code_error_lsb\|^devices\|^sim_s' build/signoff/guetra.sim.burst/spec/burst/tt/command.log || true
+	@echo "make: the burst at typical, 9 conversions of the whole converter with its capture logic:"
+	@echo "      about 15 minutes with 3 free cores and 9 GB, about 35 minutes one process at a time"
+	@echo "      (GUETRA_BURST_JOBS=$(GUETRA_BURST_JOBS) here); each sequence's codes come as it ends"
+	@rm -rf build/demo; mkdir -p build/demo; \
+	( $(SIGNOFF) sim signoff/guetra.toml burst --corner tt --out build/demo/run > build/demo/signoff.log 2>&1; \
+	  echo $$? > build/demo/rc ) & pid=$$!; \
+	tail -F -n +1 --pid=$$pid build/demo/run/spec/burst/tt/command.log 2>/dev/null | grep --line-buffered '^#'; \
+	wait $$pid; \
+	grep -h '^conversions\|^failures\|^code_error_lsb\|^devices\|^sim_s\|^wall_s\|^peak_mb' \
+	  build/demo/run/spec/burst/tt/command.log; \
+	tail -n 3 build/demo/signoff.log; exit $$(cat build/demo/rc)
+
+plan:
+	@echo "cores $$(nproc), $$(awk '/^MemTotal:/ {printf "%.1f GB", $$2 / 1048576}' /proc/meminfo): $(PLAN)"
+	@echo "SIGNOFF_JOBS=$(SIGNOFF_JOBS) GUETRA_BURST_JOBS=$(GUETRA_BURST_JOBS) GUETRA_JOBS=$(GUETRA_JOBS)"
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -59,6 +84,7 @@ logic-reset:
 # their sum. Only SIGNOFF PASS is signed off, SIGNOFF OPEN means all that failed is listed in
 # signoff/pending. Anything else fails.
 signoff: rtl layout
+	@echo "== cores $$(nproc), $$(awk '/^MemTotal:/ {printf "%.1f GB", $$2 / 1048576}' /proc/meminfo): SIGNOFF_JOBS=$(SIGNOFF_JOBS) GUETRA_BURST_JOBS=$(GUETRA_BURST_JOBS) GUETRA_JOBS=$(GUETRA_JOBS)"
 	@mkdir -p build; status=0; \
 	for cfg in $(CONFIGS); do \
 	  name=$$(basename $$cfg .toml); jobs=1; [ "$$name" = guetra ] && jobs=$(SIGNOFF_JOBS); \
@@ -93,6 +119,22 @@ powerup: rtl
 	@mkdir -p build/powerup
 	$(SIGNOFF) sim benches/extra/guetra_powerup.toml powerup --corner tt,ss_cold -j 2 --out build/powerup/run 2>&1 | \
 	  tee build/powerup/powerup.log
+
+# Carry sweeps (W6), outside CI: the whole converter across 64 LSB in both ranges and across 32 and 96
+# LSB in fine, in steps of 0.2 LSB, at tt and ss_cold (benches/extra/guetra_carries.toml, benches/
+# carries.py on benches/code.py's machinery), SIGNOFF_JOBS benches at a time, one process each. Each
+# code, the widest and narrowest code and the failures are recorded in docs/long-runs.md.
+# `make carries-short`: fine across 64, 63.0 to 65.0 LSB at tt, to show the machinery works.
+CARRIES ?= carries_fine64 carries_coarse64 carries_fine32 carries_fine96
+CARRIES_CORNERS ?= tt,ss_cold
+carries:
+	@mkdir -p build/carries
+	$(SIGNOFF) sim benches/extra/guetra_carries.toml $(CARRIES) --corner $(CARRIES_CORNERS) -j $(SIGNOFF_JOBS) \
+	  --out build/carries/run 2>&1 | tee build/carries/carries.log
+	@for f in build/carries/run/spec/*/*/command.log; do echo "== $$f"; cat $$f; done | tee -a build/carries/carries.log
+
+carries-short:
+	$(MAKE) --no-print-directory carries CARRIES=carries_fine64_short CARRIES_CORNERS=tt
 
 pending:
 	@echo "== signoff/pending (open items, each with its reason)"

@@ -5,23 +5,25 @@
 
 Calibration processes (clear decks, one a range) measure the corner's fine and coarse LSB on the
 converter itself.  The cases file (tests/cases/burst.txt: `RANGE WIDTH_LSB [OFFSET_NS [TAG]]`) is cut
-into independent sequences by `sequence NAME` lines; each sequence is one transient of the converter
-with the capture logic acting through d_cosim, from its own reset (so each pays the logic's reset
-hold), in its own ngspice process; GUETRA_JOBS processes run at once, and a sequence starts as soon
-as the calibrations of its ranges are done.  Fine pulses follow 500 ns apart (2 MS/s), coarse 2 us
+into independent sequences by `sequence NAME [after PREV]` lines; each sequence is one transient of the
+converter with the capture logic acting through d_cosim, from its own reset (so each pays the logic's
+reset hold), in its own ngspice process.  Up to GUETRA_BURST_JOBS processes run at once (the first at
+once, each further one only when the machine has room: benches/guetra_jobs.py); the calibrations go
+first, then the sequences, longest record first, each as soon as the calibrations of its ranges are
+done.  With fewer processes than sequences, a sequence marked `after PREV` follows PREV's pulses in
+PREV's record (one reset serves both).  Fine pulses follow 500 ns apart (2 MS/s), coarse 2 us
 apart (500 kS/s).  Where RANGE is asked to change between pulses, it changes after the previous
 conversion and the next pulse waits for the logic's settle hold.  A `toggle` pulse has RANGE asked to
 change 20 ns after it starts, inside its conversion; an `after_ack` pulse starts 20 ns after the
 previous conversion's ACK (CLR rising), which the bench places from an estimate of when that
-conversion ends; the interval actually met is printed.  Each sequence is judged on its own; the
-failures and the worst code error are combined, and codes of one range must not go down as widths go
-up over every sequence together.
-Prints failures, code_error_lsb (from floor(width / nominal LSB)), devices, sim_s (summed over the
-processes) and peak_mb.
+conversion ends; the interval actually met is printed.  Each sequence is judged on its own, and its
+codes are printed as soon as it ends; the failures and the worst code error are combined, and codes
+of one range must not go down as widths go up over every sequence together.
+Prints failures, code_error_lsb (from floor(width / nominal LSB)), wall_s (the bench's wall time),
+devices, sim_s (summed over the processes) and peak_mb.
 """
 
 import argparse
-import concurrent.futures
 import os
 import re
 import sys
@@ -29,6 +31,7 @@ import threading
 import time
 
 import guetra_deck as gd
+import guetra_jobs as gj
 import guetra_meas as gm
 
 PERIOD_NS = {"fine": 500.0, "coarse": 2000.0}
@@ -100,6 +103,17 @@ def schedule(cases, lsb_ns, settle_ns, first_ns):
     return pulses, range_pts, pulses[-1]["end_est"] + 300.0
 
 
+def burst_jobs():
+    """The burst's own process count: GUETRA_BURST_JOBS (the Makefile sets it from the machine,
+    benches/guetra_jobs.py), else the machine's plan."""
+    val = os.environ.get("GUETRA_BURST_JOBS")
+    if val is None:
+        return gj.machine_plan()["burst_jobs"]
+    if not val.isdigit() or int(val) < 1:
+        raise gd.BenchError(f"GUETRA_BURST_JOBS={val!r}: a whole number of processes, 1 or more")
+    return int(val)
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cases", required=True)
@@ -108,35 +122,50 @@ def main():
     def body():
         sim_dir = gd.env("SIGNOFF_DIR")
         v = gd.vdd()
+        try:
+            jobs = burst_jobs()
+        except gj.PlanError as exc:
+            raise gd.BenchError(str(exc)) from exc
         cases = gm.read_burst_cases(args.cases)
-        seqs = gm.burst_sequences(cases)
+        seqs = gm.burst_sequences(cases, jobs)
         ranges = sorted({c["range"] for c in cases}, key=["fine", "coarse"].index)
         # the reset hold and the settle hold after a RANGE change last as long (rtl/guetra_capture.sv)
         params = rtl_params()
         settle_ns = hold_ns(params)
         clk_ns = params.get("CLK_PERIOD_NS", CLK_NS)
+        first_ns = T_RST_LOW_NS + settle_ns + 200.0
         print(f"# the capture logic's settle and reset hold: {settle_ns:.0f} ns")
-        slots = threading.Semaphore(gd.JOBS)   # ngspice processes at once
+        print(f"# {len(ranges)} calibrations and {len(seqs)} sequences ({', '.join(n for n, _ in seqs)}), "
+              f"up to {jobs} ngspice processes at once (the first at once, each further one when the "
+              "machine has room: benches/guetra_jobs.py)", flush=True)
         saves = ["valid", "timeout", "ovr_q", "TIN", "RANGE", "DONE", "CLR"] + [f"code{k}" for k in range(6, -1, -1)]
+        out_lock = threading.Lock()
+        t0 = time.monotonic()
+        cal, done = {}, {}
 
-        def ngspice(name, lines):
-            with slots:
-                return gd.run_deck(sim_dir, name, lines)
+        def say(lines):
+            with out_lock:
+                for ln in lines:
+                    print(ln)
+                sys.stdout.flush()
 
-        def calibrate(rng):
+        def calibrate(rng, on_start):
             # one range a process, with the numerics of the logic decks it serves (trtol 1, their step)
             lines, devices = gd.clear_deck(f"GUETRA burst: the corner's {rng} LSB", [rng], [],
                                            tmax_ns=gd.LOGIC_TMAX_NS, trtol=1)
-            run = ngspice(f"burst_lsb_{rng}", lines)
-            return run, devices, gd.calibrated_lsb(run, rng) * 1e9
+            run = gd.run_deck(sim_dir, f"burst_lsb_{rng}", lines, on_start)
+            cal[rng] = (run, devices, gd.calibrated_lsb(run, rng) * 1e9)
+            say([f"# calibration {rng}: LSB {cal[rng][2]:.5f} ns ({run.elapsed_s:.0f} s, "
+                 f"{time.monotonic() - t0:.0f} s into the bench)"])
+            return cal[rng]
 
-        def sequence(name, seq_cases, cal):
-            lsb_ns = {r: cal[r].result()[2] for r in {c["range"] for c in seq_cases}}
-            pulses, range_pts, tstop = schedule(seq_cases, lsb_ns, settle_ns, T_RST_LOW_NS + settle_ns + 200.0)
+        def sequence(name, seq_cases, on_start):
+            lsb_ns = {r: cal[r][2] for r in {c["range"] for c in seq_cases}}
+            pulses, range_pts, tstop = schedule(seq_cases, lsb_ns, settle_ns, first_ns)
             lines, _, _ = gd.logic_deck(f"GUETRA burst through the capture logic, sequence {name}", sim_dir,
                                         [(p["start_ns"], p["width_ns"]) for p in pulses], range_pts,
                                         (T_RST_HIGH_NS, T_RST_LOW_NS), tstop, saves, f"burst_{name}.txt")
-            run = ngspice(f"burst_{name}", lines)
+            run = gd.run_deck(sim_dir, f"burst_{name}", lines, on_start)
             w = gd.wave(sim_dir, f"burst_{name}", saves)
             caps = [(t * 1e9, c, o) for t, c, o in gm.captures(w, v, flag="ovr_q")]
             # each capture at the DONE that made it: VALID comes up to three bench clocks later
@@ -144,34 +173,45 @@ def main():
             caps = gm.captures_at_done(caps, dones, VALID_CLOCKS * clk_ns + 20.0)
             timeouts = gm.crossings(w["time"], w["timeout"], v / 2)
             acks = [x * 1e9 for x in gm.crossings(w["time"], w["CLR"], v / 2, rising=True)]
-            return pulses, caps, timeouts, acks, run, tstop
-
-        t0 = time.monotonic()
-        with concurrent.futures.ThreadPoolExecutor(max_workers=len(ranges) + len(seqs)) as pool:
-            cal = {r: pool.submit(calibrate, r) for r in ranges}
-            futs = [(name, pool.submit(sequence, name, sc, cal)) for name, sc in seqs]
-            cals = {r: f.result() for r, f in cal.items()}
-            done = [(name, f.result()) for name, f in futs]
-        wall = time.monotonic() - t0
-        for r, (_, _, lsb) in cals.items():
-            print(f"lsb_{r}_ns = {lsb:.5f}")
-        failures, worst, all_pulses, all_got = 0, 0.0, [], []
-        for name, (pulses, caps, timeouts, acks, run, tstop) in done:
             f, wst, got, notes = gm.judge_burst(pulses, caps, timeouts, lag_ns=0.0, monotonic=False)
-            failures, worst = failures + f, max(worst, wst)
-            all_pulses += pulses
-            all_got += got
-            print(f"# sequence {name}: {len(pulses)} conversions, {tstop / 1000:.2f} us from its reset, "
-                  f"{f} failures")
+            # printed as soon as the sequence ends (make's demo shows each sequence's codes then)
+            out = [f"# sequence {name}: {len(pulses)} conversions, {tstop / 1000:.2f} us from its reset, "
+                   f"{f} failures ({run.elapsed_s:.0f} s of ngspice, ended {time.monotonic() - t0:.0f} s "
+                   "into the bench)"]
             for p, c in zip(pulses, got):
-                print(f"# {name}: {p['range']:6s} {p['width_lsb']:8.3f} LSB {p['width_ns']:9.3f} ns at "
-                      f"{p['start_ns']:8.1f} ns {p['tag']:9s} -> {c}")
+                out.append(f"# {name}: {p['range']:6s} {p['width_lsb']:8.3f} LSB {p['width_ns']:9.3f} ns at "
+                           f"{p['start_ns']:8.1f} ns {p['tag']:9s} -> {c}")
                 if p["tag"] == "after_ack":
                     before = [a for a in acks if a < p["start_ns"]]
                     if before:
-                        print(f"# {name}: after_ack: TIN rose {p['start_ns'] - before[-1]:.1f} ns after the last CLR rise")
-            for n in notes:
-                print(f"# {name}: {n}")
+                        out.append(f"# {name}: after_ack: TIN rose {p['start_ns'] - before[-1]:.1f} ns after the last CLR rise")
+            out += [f"# {name}: {n}" for n in notes]
+            say(out)
+            done[name] = (pulses, got, f, wst, run)
+            return done[name]
+
+        # the calibrations first (every sequence needs one), then the sequences, longest record first
+        # (estimated with the nominal LSB), so the longest starts as early as it can
+        items = [{"name": f"cal_{r}", "needs": [], "rank": (0, k),
+                  "run": (lambda on_start, r=r: calibrate(r, on_start))} for k, r in enumerate(ranges)]
+        for name, sc in seqs:
+            est = schedule(sc, gd.NOMINAL_LSB_NS, settle_ns, first_ns)[2]
+            items.append({"name": name, "needs": [f"cal_{r}" for r in ranges if any(c["range"] == r for c in sc)],
+                          "rank": (1, -est),
+                          "run": (lambda on_start, name=name, sc=sc: sequence(name, sc, on_start))})
+        try:
+            gj.run_items(items, jobs)
+        except gj.PlanError as exc:
+            raise gd.BenchError(str(exc)) from exc
+        wall = time.monotonic() - t0
+        for r in ranges:
+            print(f"lsb_{r}_ns = {cal[r][2]:.5f}")
+        failures, worst, all_pulses, all_got = 0, 0.0, [], []
+        for name, _ in seqs:
+            pulses, got, f, wst, _ = done[name]
+            failures, worst = failures + f, max(worst, wst)
+            all_pulses += pulses
+            all_got += got
         # codes of one range must not go down as widths go up, over every sequence together
         mono = gm.monotonic_failures(all_pulses, all_got)
         for n in mono:
@@ -180,8 +220,10 @@ def main():
         print(f"conversions = {len(all_pulses)}")
         print(f"failures = {failures}")
         print(f"code_error_lsb = {worst:.3f}")
-        print(f"# wall time of the bench's ngspice runs: {wall:.1f} s, {gd.JOBS} at once")
-        gd.print_cost(cals[ranges[0]][1], [c[0] for c in cals.values()] + [d[1][4] for d in done])
+        print(f"# the burst's wall time at corner {os.environ.get('SIGNOFF_CORNER', '?')}: {wall:.1f} s, "
+              f"up to {jobs} ngspice processes at once")
+        print(f"wall_s = {wall:.1f}")
+        gd.print_cost(cal[ranges[0]][1], [cal[r][0] for r in ranges] + [done[n][4] for n, _ in seqs])
 
     return gd.main_guard("burst.py", body)
 

@@ -25,6 +25,7 @@ each) and the largest resident memory (`peak_mb`).
 import concurrent.futures
 import os
 import re
+import signal
 import subprocess
 import threading
 import time
@@ -463,20 +464,26 @@ class Run:
         return gm.printed_value(self.text, name)
 
 
-def run_deck(sim_dir, name, lines):
-    """Write NAME.sp into sim_dir, run it in ngspice (one thread) and return a Run."""
+def run_deck(sim_dir, name, lines, on_start=None):
+    """Write NAME.sp into sim_dir, run it in ngspice (one thread) and return a Run.  on_start, if
+    given, is called once the process has started (benches/guetra_jobs.py's start lock)."""
     deck = os.path.join(sim_dir, name + ".sp")
     with open(deck, "w") as fh:
         fh.write("\n".join(lines) + "\n")
     log = os.path.join(sim_dir, name + ".log")
     t0 = time.monotonic()
+    proc = subprocess.Popen(["/usr/bin/time", "-v", "ngspice", "-b", deck], stdout=subprocess.PIPE,
+                            stderr=subprocess.PIPE, text=True, cwd=sim_dir, start_new_session=True)
+    if on_start:
+        on_start()
     try:
-        proc = subprocess.run(["/usr/bin/time", "-v", "ngspice", "-b", deck], capture_output=True,
-                              text=True, timeout=SIM_TIMEOUT_S, cwd=sim_dir)
+        out, err = proc.communicate(timeout=SIM_TIMEOUT_S)
     except subprocess.TimeoutExpired as exc:
+        os.killpg(proc.pid, signal.SIGKILL)   # /usr/bin/time and its ngspice
+        proc.communicate()
         raise BenchError(f"ngspice timed out after {SIM_TIMEOUT_S} s on {deck}") from exc
     elapsed = time.monotonic() - t0
-    text = proc.stdout + proc.stderr
+    text = out + err
     with open(log, "w") as fh:
         fh.write(text)
     if proc.returncode != 0 or gm.ngspice_failed(text):

@@ -366,13 +366,18 @@ def read_burst_cases(path):
     LSB of that range at the corner plus OFFSET_NS; TAG `toggle` (RANGE is asked to change inside this
     conversion) or `after_ack` (this pulse comes 20 ns after the previous one's ACK).  A line
     `sequence NAME` starts an independent sequence (its own reset, its own ngspice process); the
-    pulses before any such line form the sequence `main`.  Each case carries its sequence's name."""
-    cases, seq, names = [], "main", []
+    pulses before any such line form the sequence `main`.  `sequence NAME after PREV` says that NAME
+    needs no reset of its own: it may follow PREV's last pulse in PREV's record (burst_sequences).
+    Each case carries its sequence's name (seq) and that PREV (after, or "")."""
+    cases, seq, names, after = [], "main", [], ""
     for k, f in case_lines(path):
         if f[0] == "sequence":
-            if len(f) != 2 or not re.fullmatch(r"[a-z0-9_]+", f[1]) or f[1] in names:
-                raise MeasureError(f"{path}:{k}: expected `sequence NAME` (a new lower-case name)")
+            ok = len(f) == 2 or (len(f) == 4 and f[2] == "after" and f[3] in names)
+            if not ok or not re.fullmatch(r"[a-z0-9_]+", f[1]) or f[1] in names:
+                raise MeasureError(f"{path}:{k}: expected `sequence NAME [after PREV]` (a new lower-case "
+                                   "name, PREV a sequence before it)")
             seq = f[1]
+            after = f[3] if len(f) == 4 else ""
             names.append(seq)
             continue
         if f[0] not in ("fine", "coarse") or not 2 <= len(f) <= 4:
@@ -386,7 +391,8 @@ def read_burst_cases(path):
             raise MeasureError(f"{path}:{k}: a positive width and a tag among {BURST_TAGS[1:]} expected")
         if tag == "after_ack" and (not cases or cases[-1]["seq"] != seq):
             raise MeasureError(f"{path}:{k}: the first pulse of a sequence can't follow an ACK")
-        cases.append({"range": f[0], "lsb": width, "offset_ns": offset, "tag": tag, "seq": seq})
+        cases.append({"range": f[0], "lsb": width, "offset_ns": offset, "tag": tag, "seq": seq,
+                      "after": after})
     if not cases:
         raise MeasureError(f"{path} holds no pulses")
     for name in names:
@@ -395,12 +401,29 @@ def read_burst_cases(path):
     return cases
 
 
-def burst_sequences(cases):
-    """[(name, cases)] in the order the sequences first appear."""
-    out = {}
+def burst_sequences(cases, processes=None):
+    """[(name, cases)] in the order the sequences first appear.  With fewer processes than sequences,
+    a sequence marked `after PREV` is merged behind PREV (one reset serves both, and one process
+    setup and one reset hold are saved; the merged record runs one after the other anyway); the
+    merged sequence is named PREV+NAME.  With enough processes each keeps its own record, so that
+    the longest record, not their sum, sets the wall time."""
+    out, after = {}, {}
     for c in cases:
         out.setdefault(c["seq"], []).append(c)
-    return list(out.items())
+        after[c["seq"]] = c.get("after", "")
+    if processes is None or processes >= len(out):
+        return list(out.items())
+    merged = {}
+    into = {}
+    for name, seq in out.items():
+        host = into.get(after[name]) if after[name] else None
+        if host is None:
+            merged[name] = list(seq)
+            into[name] = name
+        else:
+            merged[host] += seq
+            into[name] = host
+    return [("+".join(n for n in out if into[n] == host), seq) for host, seq in merged.items()]
 
 
 # ---------------------------------------------------------------- the burst's judgement
@@ -483,4 +506,78 @@ def monotonic_failures(pulses, got):
         for (w1, c1), (w2, c2) in zip(pts, pts[1:]):
             if w2 > w1 and c2 < c1:
                 notes.append(f"failure: {rng}: {w1:.3f} ns reads {c1} but {w2:.3f} ns reads {c2}")
+    return notes
+
+
+# ---------------------------------------------------------------- carry sweeps (make carries)
+
+def sweep_widths(spec):
+    """Widths in LSB from `FROM:TO:STEP` (both ends kept, rounded to 1e-6) or `W1,W2,...`; at least
+    two widths, all positive, none twice."""
+    try:
+        if ":" in spec:
+            lo, hi, step = (float(x) for x in spec.split(":"))
+            if not (step > 0 and hi > lo):
+                raise MeasureError(f"sweep {spec}: expected FROM < TO and STEP > 0")
+            n = int(round((hi - lo) / step))
+            if abs(lo + n * step - hi) > 1e-6 * max(1.0, abs(hi)):
+                raise MeasureError(f"sweep {spec}: TO is not FROM plus a whole number of steps")
+            vals = [round(lo + k * step, 6) for k in range(n + 1)]
+        else:
+            vals = [float(x) for x in spec.split(",")]
+    except ValueError as exc:
+        raise MeasureError(f"sweep {spec}: not numbers") from exc
+    if len(vals) < 2 or any(v <= 0 for v in vals) or len(set(vals)) != len(vals):
+        raise MeasureError(f"sweep {spec}: at least two distinct positive widths expected")
+    return vals
+
+
+def code_widths(widths, codes):
+    """Code widths in LSB from a sweep: each transition between two neighbouring widths (sorted) whose
+    codes differ is placed at their midpoint; a code whose lower and upper transitions both lie in the
+    sweep gets their distance as its width, and a code skipped between two neighbours (a jump by more
+    than 1) gets width 0.  Returns (widths {code: lsb}, transitions [(from, to, at_lsb)], notes), the
+    notes naming each missing code and each place where the code goes down as the width goes up.
+    The resolution is the sweep's step."""
+    if len(widths) != len(codes) or len(widths) < 2:
+        raise MeasureError(f"{len(widths)} widths against {len(codes)} codes; two or more of each expected")
+    pts = sorted(zip(widths, codes))
+    trans, notes, lower, out = [], [], {}, {}
+    for (w1, c1), (w2, c2) in zip(pts, pts[1:]):
+        if c1 == c2:
+            continue
+        at = (w1 + w2) / 2
+        trans.append((c1, c2, at))
+        if c2 < c1:
+            notes.append(f"failure: {w1:.3f} LSB reads {c1} but {w2:.3f} LSB reads {c2}")
+            continue
+        if c1 in lower:
+            out[c1] = at - lower[c1]
+        for missing in range(c1 + 1, c2):
+            out[missing] = 0.0
+            notes.append(f"failure: code {missing} is missing between {w1:.3f} and {w2:.3f} LSB")
+        lower[c2] = at
+    return out, trans, notes
+
+
+def widest_narrowest(widths_by_code):
+    """((code, lsb) of the widest, (code, lsb) of the narrowest) of the codes that have a width; the
+    lower code on a tie.  None for both when no code lies wholly inside the sweep."""
+    if not widths_by_code:
+        return None, None
+    items = sorted(widths_by_code.items())
+    wide = max(items, key=lambda kv: (kv[1], -kv[0]))
+    narrow = min(items, key=lambda kv: (kv[1], kv[0]))
+    return wide, narrow
+
+
+def ovr_failures(widths, codes, ovrs, low=127.5, high=128.5):
+    """Notes for OVR set at `low` LSB or under, or missing (or with a code other than 127) from `high`
+    LSB up; between the two the threshold's place is not judged (its dead zone and the weights' error)."""
+    notes = []
+    for w, c, o in sorted(zip(widths, codes, ovrs)):
+        if w <= low and o:
+            notes.append(f"failure: {w:.3f} LSB is in range, flagged OVR")
+        if w >= high and (not o or c != 127):
+            notes.append(f"failure: {w:.3f} LSB is over range, read {c} ovr {o}")
     return notes

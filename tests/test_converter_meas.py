@@ -347,3 +347,24 @@ def test_captures_at_done_refuses_a_valid_without_its_done():
         gm.captures_at_done([(150.0, 40, 0)], [200.0], latency_ns=140.0)   # DONE after VALID
     with pytest.raises(gm.MeasureError):
         gm.captures_at_done([(400.0, 40, 0)], [45.0], latency_ns=140.0)    # too long before
+
+
+def test_burst_sequences_merge_after_only_with_fewer_processes(tmp_path):
+    p = tmp_path / "b.txt"
+    p.write_text("sequence a\nfine 64\nfine 200\nsequence b after a\nfine 40.5 0 toggle\ncoarse 37.3\n"
+                 "sequence c\ncoarse 100\n")
+    cases = gm.read_burst_cases(p)
+    assert [c["after"] for c in cases] == ["", "", "a", "a", ""]
+    three = gm.burst_sequences(cases, 3)
+    assert [n for n, _ in three] == ["a", "b", "c"]
+    assert gm.burst_sequences(cases) == three
+    for procs in (1, 2):
+        two = gm.burst_sequences(cases, procs)
+        assert [n for n, _ in two] == ["a+b", "c"]
+        # b's pulses follow a's, in order, none lost
+        assert [c["lsb"] for c in two[0][1]] == [64.0, 200.0, 40.5, 37.3]
+    for bad in ("sequence a\nfine 1\nsequence b after z\nfine 2\n", "sequence a after\nfine 1\n",
+                "sequence a\nfine 1\nsequence b before a\nfine 2\n"):
+        p.write_text(bad)
+        with pytest.raises(gm.MeasureError):
+            gm.read_burst_cases(p)

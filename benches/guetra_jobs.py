@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+"""How many ngspice processes GUETRA's runs start at once, from the machine's cores and memory.
+
+    guetra_jobs.py signoff_jobs | burst_jobs | plan
+
+The rule (the Makefile reads it, so CI follows `nproc` and /proc/meminfo; a whole-converter ngspice
+process peaks at about 2.9 GiB with the OVR stage, docs/design-notes.md; GB here are GiB as
+/proc/meminfo's kB / 1048576):
+- procs = floor((MemTotal - 3 GB) / 2.9 GB): the whole-converter processes that the memory holds, with
+  3 GB left for the system, the stage-8 configuration's one job beside, Icarus and Python.
+- SIGNOFF_JOBS = min(procs, cores - 1) (at least 1; with fewer than 4 cores, min(procs, cores)): each
+  of signoff's jobs runs one ngspice process at a time (a block deck, or a whole-converter bench's
+  first process), so they fit the memory whatever mix of benches signoff starts; the last core is
+  the stage-8 configuration's.
+- GUETRA_BURST_JOBS = min(3, procs, cores - 1) (at least 1): the burst's processes (its calibrations,
+  then its sequences).  Its first process starts as any job's does; each further one starts only
+  when the machine has room at that moment (`may_start_extra`): MemAvailable of at least two
+  whole-converter processes (the new one, and one more job that signoff may start meanwhile) and
+  fewer ngspice processes running than cores.  Starts of further processes are taken one at a time
+  through a machine-wide lock that each holds until its process has grown (GROW_S), so two never
+  count the same free memory.  Where no room comes, the burst runs its processes one after another
+  on its first, as it did with one process.
+- GUETRA_JOBS (the code benches' processes) stays 1: each process of a code bench pays its own
+  calibration, so more would cost more core time for the same rows.
+"""
+
+import fcntl
+import math
+import os
+import sys
+import threading
+import time
+
+WHOLE_GB = 2.9        # GiB: a whole-converter process's peak, 2,918 MiB with the OVR stage (3,943 devices, completion at tt)
+RESERVE_GB = 3.0      # the system, the stage-8 configuration's job, Icarus, Python
+GROW_S = 60.0         # a whole-converter process reaches its size within its setup (about 30 s at tt)
+POLL_S = 10.0
+LOCK_PATH = os.environ.get("GUETRA_START_LOCK", "/tmp/guetra-ngspice-start.lock")
+
+
+class PlanError(Exception):
+    pass
+
+
+def meminfo_kb(text, key):
+    """A /proc/meminfo field in kB; a missing or garbled one is an error."""
+    for ln in text.splitlines():
+        parts = ln.split()
+        if parts and parts[0] == key + ":":
+            if len(parts) < 2 or not parts[1].isdigit() or (len(parts) > 2 and parts[2] != "kB"):
+                raise PlanError(f"/proc/meminfo: unreadable {key}: {ln!r}")
+            return int(parts[1])
+    raise PlanError(f"/proc/meminfo has no {key}")
+
+
+def read_meminfo():
+    try:
+        with open("/proc/meminfo") as fh:
+            return fh.read()
+    except OSError as exc:
+        raise PlanError(f"cannot read /proc/meminfo: {exc}") from exc
+
+
+def plan(cores, mem_total_gb):
+    """{'procs', 'signoff_jobs', 'burst_jobs', 'guetra_jobs'} for a machine (see the module's text)."""
+    if cores < 1 or not mem_total_gb > 0:
+        raise PlanError(f"{cores} cores and {mem_total_gb} GB is no machine")
+    procs = math.floor((mem_total_gb - RESERVE_GB) / WHOLE_GB)
+    if procs < 1:
+        raise PlanError(f"{mem_total_gb:.1f} GB holds no whole-converter ngspice process "
+                        f"({WHOLE_GB} GB and {RESERVE_GB} GB left for the rest)")
+    spare = cores - 1 if cores >= 4 else cores
+    return {"procs": procs,
+            "signoff_jobs": max(1, min(procs, spare)),
+            "burst_jobs": max(1, min(3, procs, cores - 1)),
+            "guetra_jobs": 1}
+
+
+def machine_plan():
+    return plan(os.cpu_count() or 1, meminfo_kb(read_meminfo(), "MemTotal") / 1048576.0)
+
+
+def may_start_extra(mem_available_gb, ngspice_running, cores):
+    """Whether a bench may start a further whole-converter process now."""
+    return mem_available_gb >= 2 * WHOLE_GB and ngspice_running < cores
+
+
+def ngspice_running():
+    """ngspice processes running on the machine, from /proc/*/comm."""
+    n = 0
+    for pid in os.listdir("/proc"):
+        if pid.isdigit():
+            try:
+                with open(f"/proc/{pid}/comm") as fh:
+                    if fh.read().strip() == "ngspice":
+                        n += 1
+            except OSError:
+                pass
+    return n
+
+
+class ExtraStart:
+    """A further process's start: `wait()` polls for room (may_start_extra) under the machine-wide
+    start lock and returns True once there is room, holding the lock, or False as soon as stop()
+    says there is nothing left to start; `started()` lets the lock go GROW_S after the process
+    started (a timer), `release()` at once (nothing was started)."""
+
+    def __init__(self, stop=lambda: False):
+        self.stop, self.fd = stop, None
+
+    def wait(self):
+        while not self.stop():
+            fd = os.open(LOCK_PATH, os.O_CREAT | os.O_RDWR, 0o666)
+            fcntl.flock(fd, fcntl.LOCK_EX)
+            avail = meminfo_kb(read_meminfo(), "MemAvailable") / 1048576.0
+            if may_start_extra(avail, ngspice_running(), os.cpu_count() or 1):
+                self.fd = fd
+                return True
+            os.close(fd)
+            time.sleep(POLL_S)
+        return False
+
+    def started(self):
+        fd, self.fd = self.fd, None
+        if fd is not None:
+            t = threading.Timer(GROW_S, os.close, (fd,))
+            t.daemon = True
+            t.start()
+
+    def release(self):
+        fd, self.fd = self.fd, None
+        if fd is not None:
+            os.close(fd)
+
+
+def run_items(items, workers, extra_start=ExtraStart):
+    """Run work items on `workers` threads; returns {name: result}.
+
+    items: dicts with name, needs (names that must be done first), rank (lower first among the
+    ready) and run (a function of one argument, on_start: called once its ngspice process has
+    started, or None).  Worker 0 takes the best ready item at once; every other worker first waits
+    for room for a further process (extra_start(stop).wait()), then takes the best ready item, if any
+    is left.  The first error stops new starts and is raised once every worker has ended."""
+    names = [it["name"] for it in items]
+    if len(set(names)) != len(names):
+        raise PlanError(f"work items named twice: {names}")
+    for it in items:
+        if not set(it["needs"]) <= set(names) or it["name"] in it["needs"]:
+            raise PlanError(f"item {it['name']} needs {sorted(it['needs'])}, not all among the items")
+    pending = sorted(items, key=lambda it: it["rank"])
+    done, results, errors = set(), {}, []
+    cond = threading.Condition()
+
+    def ready():
+        return [it for it in pending if set(it["needs"]) <= done]
+
+    def nothing_left():
+        with cond:
+            return bool(errors) or not pending
+
+    def take():
+        with cond:
+            while not errors and pending and not ready():
+                cond.wait()
+            if errors or not pending:
+                return None
+            it = ready()[0]
+            pending.remove(it)
+            return it
+
+    def finish(it, result=None, exc=None):
+        with cond:
+            if exc is not None:
+                errors.append(exc)
+            else:
+                done.add(it["name"])
+                results[it["name"]] = result
+            cond.notify_all()
+
+    def worker(j):
+        while True:
+            gate = None
+            if j > 0:
+                with cond:
+                    while not errors and pending and not ready():
+                        cond.wait()
+                gate = extra_start(nothing_left)
+                if not gate.wait():
+                    return
+            if gate is None:
+                it = take()
+                if it is None:
+                    return
+            else:
+                with cond:
+                    r = [] if errors else ready()
+                    it = r[0] if r else None
+                    if it is not None:
+                        pending.remove(it)
+                if it is None:
+                    gate.release()
+                    continue
+            try:
+                res = it["run"](gate.started if gate else None)
+            except Exception as exc:  # noqa: BLE001 - handed to the caller below
+                if gate:
+                    gate.release()
+                finish(it, exc=exc)
+                return
+            finish(it, res)
+
+    threads = [threading.Thread(target=worker, args=(j,), daemon=True) for j in range(max(1, workers))]
+    for t in threads:
+        t.start()
+    for t in threads:
+        t.join()
+    if errors:
+        raise errors[0]
+    missing = [n for n in names if n not in results]
+    if missing:
+        raise PlanError(f"work items never ran: {missing}")
+    return results
+
+
+if __name__ == "__main__":
+    try:
+        p = machine_plan()
+        what = sys.argv[1] if len(sys.argv) > 1 else "plan"
+        if what == "plan":
+            print(" ".join(f"{k}={v}" for k, v in p.items()))
+        elif what in p:
+            print(p[what])
+        else:
+            raise PlanError(f"unknown item {what}: signoff_jobs, burst_jobs, guetra_jobs, procs or plan")
+    except PlanError as exc:
+        print(f"guetra_jobs: {exc}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,144 @@
+"""Tests of benches/guetra_jobs.py: the process plan from cores and memory, the room check for a
+further process, and the work queue the burst runs its calibrations and sequences on."""
+import os
+import sys
+import threading
+import time
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import guetra_jobs as gj  # noqa: E402
+
+MEMINFO = "MemTotal:       24523908 kB\nMemFree:        19000000 kB\nMemAvailable:   20123456 kB\n"
+
+
+def test_meminfo_known_answer_and_bad_input():
+    assert gj.meminfo_kb(MEMINFO, "MemTotal") == 24523908
+    assert gj.meminfo_kb(MEMINFO, "MemAvailable") == 20123456
+    with pytest.raises(gj.PlanError):
+        gj.meminfo_kb(MEMINFO, "SwapTotal")
+    with pytest.raises(gj.PlanError):
+        gj.meminfo_kb("MemTotal: lots kB\n", "MemTotal")
+    with pytest.raises(gj.PlanError):
+        gj.meminfo_kb("MemTotal: 100 MB\n", "MemTotal")
+
+
+def test_plan_this_kind_of_machine_and_a_small_one():
+    # 8 cores, 23.39 GB: (23.39 - 3) / 2.9 = 7.03 -> 7 whole-converter processes
+    p = gj.plan(8, 24523908 / 1048576)
+    assert p == {"procs": 7, "signoff_jobs": 7, "burst_jobs": 3, "guetra_jobs": 1}
+    # 2 cores, 8 GB: one process fits; signoff one job, the burst one process
+    assert gj.plan(2, 8.0) == {"procs": 1, "signoff_jobs": 1, "burst_jobs": 1, "guetra_jobs": 1}
+    # 2 cores and plenty of memory: both cores to signoff, the burst one process
+    assert gj.plan(2, 64.0)["signoff_jobs"] == 2 and gj.plan(2, 64.0)["burst_jobs"] == 1
+    # 32 cores, 23.4 GB: the memory limits, not the cores
+    assert gj.plan(32, 24523908 / 1048576)["signoff_jobs"] == 7
+    # 3 + 2 x 20.3 GB holds twice the processes (a factor of 2 is caught)
+    assert gj.plan(64, 3 + 2 * 20.3)["procs"] == 14
+
+
+def test_plan_refuses_a_machine_too_small_or_garbled():
+    for cores, mem in ((8, 4.0), (0, 23.0), (8, float("nan")), (8, -1.0)):
+        with pytest.raises(gj.PlanError):
+            gj.plan(cores, mem)
+
+
+def test_may_start_extra_needs_both_memory_and_a_core():
+    assert gj.may_start_extra(6.0, 3, 8)
+    assert not gj.may_start_extra(5.7, 3, 8)       # under two whole-converter processes of memory
+    assert not gj.may_start_extra(20.0, 8, 8)      # every core has an ngspice
+    assert gj.may_start_extra(20.0, 7, 8)
+
+
+class FakeStart:
+    """Room comes at once for every further worker; counts the starts."""
+    starts = 0
+    lock = threading.Lock()
+
+    def __init__(self, stop):
+        self.stop = stop
+
+    def wait(self):
+        return not self.stop()
+
+    def started(self):
+        with FakeStart.lock:
+            FakeStart.starts += 1
+
+    def release(self):
+        pass
+
+
+def _items(log, cost):
+    def job(name):
+        def run(on_start):
+            if on_start:
+                on_start()
+            log.append(("start", name, time.monotonic()))
+            time.sleep(cost[name])
+            log.append(("end", name, time.monotonic()))
+            return name.upper()
+        return run
+    return [
+        {"name": "cal_fine", "needs": [], "rank": (0, 0), "run": job("cal_fine")},
+        {"name": "cal_coarse", "needs": [], "rank": (0, 1), "run": job("cal_coarse")},
+        {"name": "zero", "needs": ["cal_fine"], "rank": (1, -5.3), "run": job("zero")},
+        {"name": "toggle", "needs": ["cal_fine", "cal_coarse"], "rank": (1, -7.6), "run": job("toggle")},
+        {"name": "coarse", "needs": ["cal_coarse"], "rank": (1, -5.9), "run": job("coarse")},
+    ]
+
+
+def test_run_items_respects_needs_and_runs_each_once():
+    log = []
+    cost = {"cal_fine": 0.05, "cal_coarse": 0.15, "zero": 0.05, "toggle": 0.05, "coarse": 0.05}
+    res = gj.run_items(_items(log, cost), 3, FakeStart)
+    assert res == {n: n.upper() for n in cost}
+    starts = {n: t for k, n, t in log if k == "start"}
+    ends = {n: t for k, n, t in log if k == "end"}
+    assert sorted(starts) == sorted(cost)
+    assert starts["zero"] >= ends["cal_fine"]
+    assert starts["toggle"] >= ends["cal_coarse"] and starts["coarse"] >= ends["cal_coarse"]
+    # zero needs only the fine calibration: it starts before the coarse one ends
+    assert starts["zero"] < ends["cal_coarse"]
+
+
+def test_run_items_one_worker_takes_the_longest_ready_first():
+    log = []
+    cost = {n: 0.0 for n in ("cal_fine", "cal_coarse", "zero", "toggle", "coarse")}
+    gj.run_items(_items(log, cost), 1, FakeStart)
+    order = [n for k, n, _ in log if k == "start"]
+    assert order == ["cal_fine", "cal_coarse", "toggle", "coarse", "zero"]
+
+
+def test_run_items_never_gates_the_first_worker():
+    class NoRoom(FakeStart):
+        def wait(self):
+            return False
+    log = []
+    cost = {n: 0.0 for n in ("cal_fine", "cal_coarse", "zero", "toggle", "coarse")}
+    gj.run_items(_items(log, cost), 3, NoRoom)
+    assert len([1 for k, _, _ in log if k == "end"]) == 5
+
+
+def test_run_items_raises_the_first_error_and_starts_nothing_after_it():
+    log = []
+    items = _items(log, {n: 0.0 for n in ("cal_fine", "cal_coarse", "zero", "toggle", "coarse")})
+
+    def boom(on_start):
+        raise RuntimeError("calibration failed")
+    items[0]["run"] = boom
+    with pytest.raises(RuntimeError):
+        gj.run_items(items, 1, FakeStart)
+    assert not any(n in ("zero", "toggle") for _, n, _ in log)
+
+
+def test_run_items_refuses_unknown_needs_and_twice_named():
+    items = _items([], {n: 0.0 for n in ("cal_fine", "cal_coarse", "zero", "toggle", "coarse")})
+    items[2]["needs"] = ["cal_medium"]
+    with pytest.raises(gj.PlanError):
+        gj.run_items(items, 2, FakeStart)
+    items = _items([], {n: 0.0 for n in ("cal_fine", "cal_coarse", "zero", "toggle", "coarse")})
+    items[3]["name"] = "zero"
+    with pytest.raises(gj.PlanError):
+        gj.run_items(items, 2, FakeStart)
