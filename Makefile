@@ -42,7 +42,7 @@ $(VVP): rtl/guetra_capture.sv benches/lib/capture_cosim_top.sv
 # GUETRA_BURST_JOBS ngspice processes at once); each sequence's codes are printed as it ends.
 demo: rtl
 	@echo "make: the burst at typical, 9 conversions of the whole converter with its capture logic:"
-	@echo "      about 15 minutes with 3 free cores and 9 GB, about 35 minutes one process at a time"
+	@echo "      about 20 minutes with 3 free cores and 9 GB, about 50 minutes one process at a time"
 	@echo "      (GUETRA_BURST_JOBS=$(GUETRA_BURST_JOBS) here); each sequence's codes come as it ends"
 	@rm -rf build/demo; mkdir -p build/demo; \
 	( $(SIGNOFF) sim signoff/guetra.toml burst --corner tt --out build/demo/run > build/demo/signoff.log 2>&1; \

@@ -9,7 +9,7 @@ into independent sequences by `sequence NAME [after PREV]` lines; each sequence 
 converter with the capture logic acting through d_cosim, from its own reset (so each pays the logic's
 reset hold), in its own ngspice process.  Up to GUETRA_BURST_JOBS processes run at once (the first at
 once, each further one only when the machine has room: benches/guetra_jobs.py); the calibrations go
-first, then the sequences, longest record first, each as soon as the calibrations of its ranges are
+first, then the sequences, the most pulses first, each as soon as the calibrations of its ranges are
 done.  With fewer processes than sequences, a sequence marked `after PREV` follows PREV's pulses in
 PREV's record (one reset serves both).  Fine pulses follow 500 ns apart (2 MS/s), coarse 2 us
 apart (500 kS/s).  Where RANGE is asked to change between pulses, it changes after the previous
@@ -190,14 +190,16 @@ def main():
             done[name] = (pulses, got, f, wst, run)
             return done[name]
 
-        # the calibrations first (every sequence needs one), then the sequences, longest record first
-        # (estimated with the nominal LSB), so the longest starts as early as it can
-        items = [{"name": f"cal_{r}", "needs": [], "rank": (0, k),
+        # the calibrations first (every sequence needs one), then the sequences, costliest first: a
+        # sequence costs about 150 to 230 s of ngspice a pulse at tt whatever its range or holds (zero's
+        # 4 pulses took 910 s, toggle's 3 728 s, coarse's 2 675 s; docs/design-notes.md, third cut), so
+        # by its number of pulses, then its record's length (with the nominal LSB)
+        items = [{"name": f"cal_{r}", "needs": [], "rank": (0, 0, k),
                   "run": (lambda on_start, r=r: calibrate(r, on_start))} for k, r in enumerate(ranges)]
         for name, sc in seqs:
             est = schedule(sc, gd.NOMINAL_LSB_NS, settle_ns, first_ns)[2]
             items.append({"name": name, "needs": [f"cal_{r}" for r in ranges if any(c["range"] == r for c in sc)],
-                          "rank": (1, -est),
+                          "rank": (1, -len(sc), -est),
                           "run": (lambda on_start, name=name, sc=sc: sequence(name, sc, on_start))})
         try:
             gj.run_items(items, jobs)
