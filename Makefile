@@ -54,7 +54,7 @@ demo: rtl
 	tail -n 3 build/demo/signoff.log; exit $$(cat build/demo/rc)
 
 plan:
-	@echo "cores $$(nproc), $$(awk '/^MemTotal:/ {printf "%.1f GB", $$2 / 1048576}' /proc/meminfo): $(PLAN)"
+	@echo "cores $$(nproc), $$(awk '/^MemTotal:/ {printf "%.1f GiB", $$2 / 1048576}' /proc/meminfo): $(PLAN)"
 	@echo "SIGNOFF_JOBS=$(SIGNOFF_JOBS) GUETRA_BURST_JOBS=$(GUETRA_BURST_JOBS) GUETRA_JOBS=$(GUETRA_JOBS)"
 
 unit:
@@ -84,7 +84,7 @@ logic-reset:
 # their sum. Only SIGNOFF PASS is signed off, SIGNOFF OPEN means all that failed is listed in
 # signoff/pending. Anything else fails.
 signoff: rtl layout
-	@echo "== cores $$(nproc), $$(awk '/^MemTotal:/ {printf "%.1f GB", $$2 / 1048576}' /proc/meminfo): SIGNOFF_JOBS=$(SIGNOFF_JOBS) GUETRA_BURST_JOBS=$(GUETRA_BURST_JOBS) GUETRA_JOBS=$(GUETRA_JOBS)"
+	@echo "== cores $$(nproc), $$(awk '/^MemTotal:/ {printf "%.1f GiB", $$2 / 1048576}' /proc/meminfo): SIGNOFF_JOBS=$(SIGNOFF_JOBS) GUETRA_BURST_JOBS=$(GUETRA_BURST_JOBS) GUETRA_JOBS=$(GUETRA_JOBS)"
 	@mkdir -p build; status=0; \
 	for cfg in $(CONFIGS); do \
 	  name=$$(basename $$cfg .toml); jobs=1; [ "$$name" = guetra ] && jobs=$(SIGNOFF_JOBS); \

@@ -552,7 +552,7 @@ def code_widths(widths, codes):
             notes.append(f"failure: {w1:.3f} LSB reads {c1} but {w2:.3f} LSB reads {c2}")
             continue
         if c1 in lower:
-            out[c1] = at - lower[c1]
+            out[c1] = round(at - lower[c1], 6)   # rounded: equal widths tie, whatever the float sums
         for missing in range(c1 + 1, c2):
             out[missing] = 0.0
             notes.append(f"failure: code {missing} is missing between {w1:.3f} and {w2:.3f} LSB")

@@ -65,3 +65,10 @@ def test_ovr_failures_each_side_of_the_threshold():
     assert any("127.500 LSB is in range" in n for n in notes)
     assert any("128.500 LSB is over range" in n for n in notes)
     assert any("129.000 LSB is over range, read 126" in n for n in notes)
+
+
+def test_equal_code_widths_tie_to_the_lower_code():
+    # 63.9 - 63.5 and 64.3 - 63.9 differ in the last float bits; both are 0.4 LSB
+    cw, _, _ = gm.code_widths([63.4, 63.6, 63.8, 64.0, 64.2, 64.4], [62, 63, 63, 64, 64, 65])
+    assert cw == {63: 0.4, 64: 0.4}
+    assert gm.widest_narrowest(cw) == ((63, 0.4), (63, 0.4))

@@ -892,3 +892,172 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
       Open: the stage-8 bench's weight error does not predict the converter's at ff_hot (+0.13 against
       +0.01 to +0.04 LSB); the weights' margin is a gate trim and moves 2 to 2.4 times as far at ss_cold
       as at tt.
+
+## OVR's weight-1 check, the burst and CI time, third cut (W5, W6)
+
+Schematic runs (no layout key: every stage is its schematic with estimated wire loads), `signoff sim`
+at tt from the worktree, trtol 1, one thread a process, at most three of these processes at once, on
+a machine shared with other runs (4 to 9 ngspice processes in all). The unit is main's (node m still
+floats at idle, W2), and the weights are still main's, long by design (r2 0.42/0.18).
+
+### OVR from 128 LSB: a weight-1 stage behind stage 7 (W6)
+
+1. **What failed.** OVR was "every event positive" (the seven bits and e7), so every input from 127 to
+   128 LSB read over range, and the weights had to stay long (about +0.1 to +0.3 LSB a stage) so that
+   completion's 127-LSB input ended stage 7 with a zero or a negative event (second cut, note 12).
+   Cause: with every event positive the residue after stage 7 is w - 127 LSB, anywhere in 0 to 1 LSB for
+   an in-range 127, and nothing looked at it.
+2. **Fix (spice/guetra_core.spice).** An eighth stage, guetra_stage1 (xs8), on stage 7's residue d7:
+   bin = bit0, clear CLR, kill k7 (a zero before it holds it clear, as the others), its residue d8
+   dropped. With every event positive bit0 = 1, so stage 8's bit (bit8) is "not a negative event":
+   1 when d7 is 1 LSB or more (a positive event or a zero), 0 below. OVR = allpos AND bit8, where allpos
+   is the old gate (and4, and4, and2 of the seven bits and e7). So OVR flags w >= 128 LSB, and an input
+   between 127 and 128 LSB reads 127 without OVR. Stage 8 is matched to stage 7 (the same cell, the same
+   line), so its threshold sits 1 LSB above stage 7's, with the same dead zone.
+   - DONE waits for stage 8 only when OVR depends on it: guetra_done's e7 input takes t7 = mux2(allpos ?
+     (z8 | e8) : e7 delayed). allpos rises after e7 through stage 7's bout gate (a21o), and4 and and2,
+     about three gate delays; e7 reaches the mux through two dlygate4sd3 (0.37 to 0.41 ns each at tt,
+     0.30 at ff_hot, from guetra_done's notes), so the mux's A0 is still low when its select rises and
+     t7 has no runt when every event is positive. One dlygate4sd3 was about as slow as the allpos path
+     (reading the gates' delays), so two. Every conversion that ends on e7 has DONE about 0.8 ns later
+     for it.
+   - OVR settles about 0.3 ns after z8 or e8 (stage 8's a21o, and2, buf_2); t7 rises about as late (or2,
+     mux2), and DONE comes guetra_done's bundling delay (at least 1.2 ns) after t7.
+   - Clear: idle7 AND idle8 (and2) goes to guetra_done's idle7 input, so DONE falls only once stage 8 is
+     idle too. guetra_done's ports are as architecture.md lists them; its e7 and idle7 inputs now carry
+     t7 and idle7 AND idle8 (its comment says so; architecture.md's text still says e7 and idle7).
+   - d8's load: inv_2 (gate width 3.3 um against the 2.9 um that a residue generator's din reaches: i0
+     0.5 + 1.0, the s latch 1.0 + 0.42); it replaces the inv_1 that stood for stage 8 on d7. New
+     estimated wire loads: d7 and k7 3 fF (glue nets between stages, as d1 to d6), z8, e8, bit8, t7 and
+     allpos 5 fF (as the z and bit nets).
+   - Cost: the core went from 3,611 to 3,943 kit device instances (+332: the stage 284, the glue 48),
+     peak memory 2,918 MiB (2.68 GB before: +9%), completion's run 358 s at tt. A cheaper check (one
+     latch sampling d7 at a 1-unit line's end) was not tried: it would need its own dead-zone and
+     matching work, where the stage is the one already measured.
+3. **completion at tt** (`signoff sim signoff/guetra.toml completion --corner tt`): code 126, OVR 0,
+   t_done 7.396 ns (limit 300), LSB 1.00735 ns, devices 3,943, sim_s 358.3, peak_mb 2,918. Met.
+4. **127.5 and 128.5 LSB fine at tt:** see note 12 of this section (a clear deck of the code benches'
+   machinery, the check's nodes saved).
+5. Not run on this circuit: completion at ss_cold and ff_hot, code_fine, code_coarse, power (stage 8
+   runs its 1-unit line and logic on every conversion that ends on an event in stage 7, so power rises a
+   little; not measured), line_match, dead_zone (their decks hold no core), handshake.
+
+### The burst and CI time (W5)
+
+6. **signoff's order.** signoff starts benches in the order of the specification's rows, not the
+   configuration's: a scratch configuration (build/, not kept) of three command benches whose rows
+   named them in an order unlike both the file's and the names' ran them in the rows' order, each at
+   its corners before the next. In the locked signoff/guetra.limits.toml the function rows come after
+   code, dead_zone, msb_match (30 samples), completion and power, so CI starts the burst once those are
+   dispatched: 30 minutes in on f12edb1. The project can't reorder locked rows, so the configuration's
+   comment now says this, and the burst is made short instead.
+7. **The plan (benches/guetra_jobs.py, read by the Makefile; tests/test_jobs_plan.py).** procs =
+   floor((MemTotal - 3 GiB) / 2.9 GiB) whole-converter processes fit the memory (2.9 GiB: this cut's
+   2,918 MiB peak; 3 GiB for the system, the stage-8 configuration's job, Icarus and Python).
+   SIGNOFF_JOBS = min(procs, cores - 1) (all cores under 4), each job one ngspice process at a time, so
+   any mix of benches fits; GUETRA_BURST_JOBS = min(3, procs, cores - 1); GUETRA_JOBS = 1 for the code
+   benches (a further process pays its own calibration, about 260 s at tt). On 8 cores and 23.4 GiB:
+   7, 3, 1: at most 7 x 2.9 = 20.3 GiB of whole-converter processes from signoff's jobs. The burst's
+   first process starts as any job's does; each further one only when /proc/meminfo's MemAvailable holds
+   two whole-converter processes (the new one and one that signoff may start meanwhile) and fewer
+   ngspice processes run than cores, checked under a machine-wide lock (/tmp) that each start holds for
+   60 s while its process grows (it reached 2.98 GB within 19 s at tt). So the extra processes use the
+   memory and cores that signoff's jobs leave, mostly late in CI when the burst runs; where no room
+   comes, the burst runs one process after another as before. On 2 cores: 1, 1, 1.
+8. **The burst's own schedule (benches/burst.py).** Work items on GUETRA_BURST_JOBS threads: the two
+   calibrations first, then the sequences, each as soon as the calibrations of its ranges are done, the
+   one with most pulses first (a sequence costs about 150 to 230 s of ngspice a pulse at tt, holds
+   included: zero 4 pulses 910 s, toggle 3 728 s, coarse 2 675 s; ranking by record length, as first
+   written, would have put zero last). Each sequence's codes are printed as it ends (`make` shows them
+   then), and the bench prints wall_s. Merge: `sequence toggle after zero` in tests/cases/burst.txt
+   (toggle tests a RANGE request inside a fine conversion and what follows, which needs no reset of its
+   own; zero and coarse test the first conversion after a reset in their range, so they keep theirs).
+   With fewer processes than sequences the burst runs toggle behind zero's pulses from zero's reset
+   (one process setup, one operating point and one 3.36 us reset hold saved); with three, each keeps
+   its own record, since the longest record, not the sum, then sets the wall time. Every case is kept,
+   and what a bench measures is unchanged.
+9. **Burst at tt with this schedule** (`signoff sim signoff/guetra.toml burst --corner tt --out
+   build/ovr/burst_tt`, GUETRA_BURST_JOBS=3): wall time 1,171 s (19.5 min; signoff's own 19 min 32 s),
+   3 processes at once, sim_s 2,871 s (calibrations 261 and 298 s, zero 910, toggle 728, coarse 675),
+   peak 2,940 MiB a process (3.01 GB resident by /usr/bin/time), 3,943 devices. LSB 0.99845 ns fine,
+   3.99767 coarse. Codes: zero 64.0 -> 63, 63.7 -> 65, 64.3 -> 65, 200 -> 127 (OVR); toggle 40.5 -> 40
+   (fine, RANGE asked coarse inside it), after_ack 20.5 coarse ignored (TIN 38.5 ns after the CLR
+   rise), 37.3 coarse -> 36; coarse 100.0 -> 95, 37.3 -> 37. failures = 1 (63.601 ns reads 65 where
+   63.901 reads 63), code_error_lsb = 4.0 (coarse 399.8 ns reads 95). Both are W2's memory of the unit's
+   node m, as on main (b3 read 4 LSB and one failure of the same kind); they are not mended here.
+   function_tt and function stay unmet. Against the second cut's 1,918 s of ngspice (b1, 3,609 devices,
+   quieter machine) this run cost 2,871 s: the core is 9% larger and the machine carried 4 to 9 ngspice
+   processes. The critical path was the fine calibration then zero (261 + 910 s).
+10. **CI's ngspice time (benches/ci_cost.py, tests/test_ci_cost.py).** .ci/run prints the machine's
+    cores, memory and plan first, and after `make test` the sum of the ngspice time under
+    build/signoff/NAME for every configuration: for whole-converter benches the elapsed time of each
+    ngspice process from its /usr/bin/time report (what sim_s sums), for plain decks run by signoff the
+    time from run.sp's write to run.log's last write. Not summed: runs with no timed ngspice (Icarus),
+    layout tools, and runs signoff makes outside those folders. It then prints its wall time. A sum that
+    can't be read fails CI. `.ci/run` was not run on this cut (over an hour); an estimate from the
+    second cut's figures scaled by this cut's +9% per conversion: about 380 core-minutes (the burst 3 x
+    about 48, code_fine 3 x about 27, code_coarse 3 x about 15, line_match about 55 at tt, completion 3 x
+    6, power 8, dead_zone 3 x about 5), so 200 core-minutes is not reached by scheduling: it needs a
+    cheaper conversion (fewer device instances or fewer time points). With 7 processes busy the floor is
+    about 380 / 7 = 54 minutes; the burst, started about 30 minutes in with 3 processes, should end
+    about 20 to 25 minutes later at tt (longer at ss_cold), so the goal of 60 minutes is near but not
+    shown.
+
+### make carries (W6)
+
+11. `make carries` (outside CI): benches/extra/guetra_carries.toml, benches carries_fine64,
+    carries_coarse64, carries_fine32, carries_fine96 (62 to 66, 62 to 66, 30 to 34 and 94 to 98 LSB of
+    the corner's own LSB, steps of 0.2 LSB, 21 widths each) at tt and ss_cold, SIGNOFF_JOBS benches at a
+    time. benches/carries.py reuses benches/code.py's run_group (calibration, then separate conversions
+    from their own operating points in one process, GUETRA_JOBS processes a bench) and prints each code
+    and OVR, each transition (midway between the two widths around it), each code's width, the widest
+    and narrowest, and failures (codes going down, codes missing, OVR at 127.5 LSB or under, or missing
+    from 128.5 LSB up). Its measures are in benches/guetra_meas.py with tests (tests/test_carries.py).
+    `make carries-short` runs fine across 64, 63.0 to 65.0 LSB, at tt; its result is in
+    docs/long-runs.md. The full sweep (168 conversions, about 5 to 6 core-hours) is left for the final
+    circuit.
+12. **The OVR check at 127.5, 128.5, 129.0 and 130.0 LSB fine, tt** (scratch clear decks written by
+    benches/guetra_deck.py, one calibration then a separate conversion a width, with e7, e7d, allpos,
+    t7, z8, e8, bit8, bit0, OVR and DONE saved; `signoff sim` with a scratch configuration in build/,
+    not kept; LSB 1.00735 ns, 663 and 703 s for two widths each):
+
+    | width, LSB | code | OVR | stage 7 / stage 8 | e7 | allpos | e7d | z8 or e8 | bit8 | t7 | OVR rise | DONE |
+    |---|---|---|---|---|---|---|---|---|---|---|---|
+    | 127.5 | 126 | 0 | negative / (runs, not waited for) | 163.221 | - | 164.000 | e8 164.091 | 164.229 | 164.125 | - | 165.998 |
+    | 128.5 | 127 | 0 | positive / negative | 163.521 | 163.957 | 164.297 | e8 164.778 | - | 164.974 | - | 166.841 |
+    | 129.0 | 127 | 1 | positive / zero | 163.530 | 163.966 | 164.304 | z8 | 165.320 | 165.420 | 165.463 | 167.291 |
+    | 130.0 | 127 | 1 | positive / positive | 163.525 | 163.963 | 164.299 | e8 165.236 | 165.373 | 165.434 | 165.515 | 167.305 |
+
+    (times in ns.) The check works: OVR only where stage 8 found d7 of 1 LSB or more, code 127 below it
+    with no OVR, and OVR settled 1.79 to 1.83 ns before DONE (bundling margin >= 200 ps: met). allpos
+    rose 0.436 ns after e7 and e7d 0.34 ns after allpos, so the mux saw no runt; one dlygate4sd3 (about
+    0.39 ns) would have lost that race by about 0.05 ns, so the second gate is needed. DONE waited for
+    stage 8 only where allpos was set (127.5 LSB: t7 from e7d). What the weights still do: 127.5 LSB
+    reads 126 and 128.5 LSB reads 127 without OVR, so with main's long weights (r2 0.42/0.18, about +0.1
+    to +0.2 LSB a stage at tt) the code-127 threshold is above 127.5 LSB and OVR's between 128.5 and 129.0
+    LSB; the check itself adds nothing to that. Once the weights are exact (to +/- 0.02 LSB) both
+    thresholds move to 127 and 128 LSB, one LSB apart; not run here. Not measured: the margins at
+    ss_cold and ff_hot (the delay gates and the allpos path are kit cells that scale alike).
+13. **A carry sweep was killed by the kernel for memory (design failure of the machine's load, not of
+    the circuit).** `make carries-short` with GUETRA_JOBS=2 (two 2.99 GB processes) beside this section's
+    trace and other runs on the machine (line_match samples of 1.24 GB each, lsb_ratio runs): dmesg
+    "Out of memory: Killed process ... (ngspice)" three times, both carry processes among them; the
+    bench failed (exit 137 reported). Cause: code benches start every process at once
+    (gd.parallel), with no look at the memory, and the machine's other users filled it. Fix for CI:
+    GUETRA_JOBS stays 1 there, so each signoff job is one process, which the plan's SIGNOFF_JOBS bounds;
+    only the burst's further processes start beyond that, and only with room in /proc/meminfo.
+    `make carries` runs SIGNOFF_JOBS benches of one process each by default. The short sweep was run
+    again (note 14).
+14. **`make carries-short` at tt** (GUETRA_JOBS=3; docs/long-runs.md has the table): 63.0 to 63.4 LSB read
+    62, 63.6 and 63.8 read 63, 64.0 and 64.2 read 64, 64.4 to 65.0 read 65; codes 63 and 64 are 0.4 LSB
+    wide (+/- 0.2), no code missing, no OVR; sim_s 2,545.7 s in three processes (about 120 to 150 s a
+    fine conversion, 260 s a calibration), peak 2,920 MiB. The narrow codes around 64 are W6's weights
+    (long weights and stage 2's short one), which this cut does not touch. On the way, equal code widths
+    differed in their last float bits and the widest picked the higher code: code_widths now rounds to
+    1e-6 (test added).
+
+Open after this cut (what was not run or not done): `.ci/run` on this cut (its wall time and the
+summed ngspice time are therefore not measured; the estimate of note 10 says the 200 core-minute aim is
+not reached by scheduling); the burst at ss_cold and ff_hot; completion at ss_cold and ff_hot and
+every code and power row on the core with the OVR stage; the full carry sweep; the 128-LSB threshold
+with exact weights.

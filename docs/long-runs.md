@@ -36,3 +36,29 @@ register's hold followed the bias's measured settling): at tt the first code rea
 expected, at ss_cold 36 against 40; from a settled start at tt the same width read 35 against 29, so
 the error was the converter's, not power-up's; vbn and vbp moved at most 0.002% between the release
 and the first TIN at ss_cold. Not rerun on the final unit (signoff/pending, powerup).
+
+## Carry sweeps (`make carries`, W6)
+
+`signoff sim benches/extra/guetra_carries.toml carries_fine64 carries_coarse64 carries_fine32
+carries_fine96 --corner tt,ss_cold -j SIGNOFF_JOBS --out build/carries/run`: the whole converter (core
+with the OVR stage, 3,943 devices, schematic) across 64 LSB in both ranges and across 32 and 96 LSB in
+fine, 62 to 66 LSB (30 to 34, 94 to 98) of the corner's own LSB in steps of 0.2 LSB, each width a
+separate conversion after one calibration (benches/carries.py on benches/code.py's machinery). Code
+widths come from the transitions found (midway between neighbouring widths, so within the step).
+
+**Full sweep: not run yet** (168 conversions, about 5 to 6 core-hours); it is to be run on the final
+circuit (exact weights, the unit's node m fixed).
+
+Short version, `make carries-short` (carries_fine64_short: fine, 63.0 to 65.0 LSB, tt), run with
+GUETRA_JOBS=3 on the core with the OVR stage and main's unit and weights (LSB 1.00735 ns; sim_s 2,545.7
+s in three processes, peak 2,920 MiB):
+
+| width, LSB | 63.0 | 63.2 | 63.4 | 63.6 | 63.8 | 64.0 | 64.2 | 64.4 | 64.6 | 64.8 | 65.0 |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| code | 62 | 62 | 62 | 63 | 63 | 64 | 64 | 65 | 65 | 65 | 65 |
+
+No OVR. Transitions 62 -> 63 at 63.5, 63 -> 64 at 63.9, 64 -> 65 at 64.3 LSB: codes 63 and 64 are each
+0.4 LSB wide (widest and narrowest 0.4 LSB, +/- 0.2), against 1 LSB ideal; 63.4 LSB reads 62 and 64.4 reads
+65, as in W6 (the weights long and stage 2's short, the line kick). failures = 0 by the sweep's own
+judgement (no code missing, none going down). A first attempt with GUETRA_JOBS=2 was killed by the
+kernel for memory while other runs filled the machine (docs/design-notes.md, third cut, note 13).
