@@ -9,6 +9,10 @@
 * The mutex arbitrates between "a trigger fired" (r1) and "a and b both came" through a replica of the
 * trigger path (r2); a trigger that fires late (near the dead-zone edge) loses to r2 and gives z,
 * and bout reads 1 whatever the latched bit was.
+* Wire loads (the Cw_ capacitors at the end): the budget that the redrawn logic block must meet
+* (architecture, wire loads; design review W1, W4), not an extraction: 3 fF on every net inside a gate
+* or between neighbouring gates, 12 fF on the long nets e and z. The inputs' wiring is counted where
+* they are driven (pos, neg, a, b in guetra_resgen; clr in guetra_stageW).
 .subckt guetra_trig pos neg a b bin clr z e bout VDD VSS
 * clear, inverted
 XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ drives the clear of seven latches
@@ -129,4 +133,57 @@ xgd gopen VSS VSS VDD VDD gopend sky130_fd_sc_hd__dlygate4sd1_1  $ kit delay gat
 xbl bitd gopend VSS VSS VDD VDD bq sky130_fd_sc_hd__dlxtp_1  $ bitOut latch (kit)
 * bout = z | (e & bq): a zero always reports bit 1 (z is set-only, no race); 0 while neither grant (idle, killed)
 xbo e bq z VSS VSS VDD VDD bout sky130_fd_sc_hd__a21o_1  $ kit glue
+* estimated wire loads (budget of the redrawn logic block, not an extraction; see the header)
+Cw_clrn clrn VSS 3f
+Cw_fp_i fp_i VSS 3f
+Cw_posf posf VSS 3f
+Cw_fn_i fn_i VSS 3f
+Cw_negf negf VSS 3f
+Cw_qbtp qbtp VSS 3f
+Cw_tp tp VSS 3f
+Cw_tp_m tp_m VSS 3f
+Cw_tp_k tp_k VSS 3f
+Cw_qbtn qbtn VSS 3f
+Cw_tn tn VSS 3f
+Cw_tn_m tn_m VSS 3f
+Cw_tn_k tn_k VSS 3f
+Cw_r1b r1b VSS 3f
+Cw_r1_m r1_m VSS 3f
+Cw_r1 r1 VSS 3f
+Cw_rab rab VSS 3f
+Cw_ra_m ra_m VSS 3f
+Cw_rabp rabp VSS 3f
+Cw_fr_i fr_i VSS 3f
+Cw_rabf rabf VSS 3f
+Cw_qbtr qbtr VSS 3f
+Cw_tr tr VSS 3f
+Cw_tr_m tr_m VSS 3f
+Cw_tr_k tr_k VSS 3f
+Cw_r2b r2b VSS 3f
+Cw_r2_m r2_m VSS 3f
+Cw_r2 r2 VSS 3f
+Cw_g1b g1b VSS 3f
+Cw_m1_m m1_m VSS 3f
+Cw_g2b g2b VSS 3f
+Cw_m2_m m2_m VSS 3f
+Cw_g1 g1 VSS 3f
+Cw_g2 g2 VSS 3f
+Cw_qbe qbe VSS 3f
+Cw_e_m e_m VSS 3f
+Cw_e e VSS 12f  $ long net: the idle sense, bout, the latch closing, the kill OR and the stage pin
+Cw_e_k e_k VSS 3f
+Cw_qbz qbz VSS 3f
+Cw_z_m z_m VSS 3f
+Cw_z z VSS 12f  $ long net: the idle sense, bout, the latch closing, the kill OR and the stage pin
+Cw_z_k z_k VSS 3f
+Cw_binb binb VSS 3f
+Cw_bitd bitd VSS 3f
+Cw_b_m1 b_m1 VSS 3f
+Cw_b_m2 b_m2 VSS 3f
+Cw_b_k b_k VSS 3f
+Cw_gopen gopen VSS 3f
+Cw_gn_m gn_m VSS 3f
+Cw_gopend gopend VSS 3f
+Cw_bq bq VSS 3f
+Cw_bout bout VSS 3f
 .ends guetra_trig
