@@ -1,15 +1,15 @@
-* guetra_line64: weight-64 delay line (R10): a dummy driver, guetra_chain64, and a dummy load unit.
-* Every unit sees the same input edge (a unit's output stage) and the same load (a unit's input).
-* Delay in -> out = 64 units + the dummy driver (two inverters, PMOS 1.5/0.15 NMOS 0.42/0.15, driving one
-* unit input); the residue generator's other path replicates that driver and that load.
+* guetra_line64: weight-64 delay line (R10): a dummy driver unit, guetra_chain64, and a dummy load unit.
+* Every unit sees the same input edge (a unit's output) and the same load (a unit's input).
+* Delay in -> out = 64 units + the dummy driver (one guetra_unit, driven by the stage's sharp s edge and
+* driving unit 1's input); the residue generator's a path holds the same unit on the same edge, into the
+* same load as out, so the weight is 64 units by construction.
 * The `out` port is the last unit's out, loaded by the dummy unit and whatever the stage hangs on it.
 .subckt guetra_line64 in out clr vbn vbp VDD VSS
-* dummy driver: two inverters sized as the unit's output stage (PMOS 1.5/0.15, NMOS 0.42/0.15), the second
-* loaded by unit 1's input as a unit's out is, so unit 1 sees a unit's edge
-XMPD1 dn in VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMND1 dn in VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMPD2 c0 dn VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMND2 c0 dn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* dummy driver: a unit cell. A unit's delay depends on its input edge (its out rises with its starved
+* ramp, so the next unit's switch opens before its input crosses VDD/2): behind plain inverters unit 1 ran
+* about 0.17 unit long, which the a path's inverter copy did not hold (docs/design-notes.md, whole
+* converter second cut, note 7). Here unit 1 sees a unit's edge in both ranges and at every corner.
+XDU in c0 clr vbn vbp VDD VSS guetra_unit
 XC c0 out clr vbn vbp VDD VSS guetra_chain64
 * dummy load: one unit cell on the last output, its own output left open
 XLD out nc_ld clr vbn vbp VDD VSS guetra_unit

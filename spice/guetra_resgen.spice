@@ -1,5 +1,5 @@
 * guetra_resgen: residue generator of one GUETRA stage (time-domain subtraction).
-* Ports: din dd clr s a b f dout pos neg VDD VSS
+* Ports: din dd clr s a b f dout pos neg vbn vbp VDD VSS
 *   din  in   the stage's input pulse (width w)
 *   dd   in   the line output: s delayed by the weight W (plus the line's fixed overhead)
 *   clr  in   internal clear (clr or kill), active high: every node idle low
@@ -10,25 +10,25 @@
 *   dout out  residue: high from the first of a, b to the second, width |w - W|
 *   pos  out  AND phase (b first: din and dd both high inside f), to the event trigger
 *   neg  out  NOR phase (a first: both low inside f), to the event trigger
+*   vbn, vbp   the unit cells' starving bias (for the a path's copy of the line's driver unit)
 * Every latch is a static generalized C-element with reset (qb = !(en & (x | q))), no ratioed fight,
 * so any set pulse that crosses the output inverter's trip point is kept. The a path and the b path
-* are the same gate chain (latch, copy of the line's dummy driver and load, latch); a1 is 40% wider than
-* s to absorb the one inverter (i0) that only the a path has, so the weight is W units and nothing else.
-* The a path's copy of the dummy driver must follow guetra_lineW's driver (PMOS 1.5, NMOS 0.42) and the
-* edge of guetra_unit's out stage: re-trim r2 if either changes (dead_zone prints weight_err_ps).
-* Each stage's weight is left long by about 0.1 to 0.2 LSB on purpose (r2's PMOS): the line's unit 1, behind the
-* plain-inverter driver's sharp edge, runs about 0.17 unit long, and r2 cancels only part of it. A 127-LSB
-* input must not end with a positive event in stage 7 (OVR, guetra_core), so the weights may not be
-* short at any corner; with them exact to 0.02 LSB (the dummy-unit attempt, docs/design-notes.md) stage 7
-* read +0.47 LSB at tt and OVR. r2 is a gate and the excess it trims scales with the unit, so the trim
-* moves about twice as much at ss_cold as at tt.
-.subckt guetra_resgen din dd clr s a b f dout pos neg VDD VSS
+* are the same gate chain (latch, copy of the line's dummy driver unit and load, latch); a1 is 40% wider than
+* s and i0 is strong, to absorb the one inverter (i0) that only the a path has (a rising and a falling
+* edge of din start the two paths, so no gate copy can cancel it), so the weight is W units and nothing else.
+* The a path's copy of the line's overhead is made of guetra_unit cells on the same bias, as the line's
+* dummy driver and load are: the weight is then W units by construction, in both ranges, at every corner
+* and for any unit design (no gate trim). Its nets ax and ay must carry the same wiring as s and dd.
+* Wire loads (the Cw_ capacitors at the end): the budget that the redrawn logic block must meet
+* (architecture, wire loads; design review W1, W4), not an extraction: 3 fF on every net inside a gate
+* or between neighbouring gates, 12 fF on the long nets a, b and se.
+.subckt guetra_resgen din dd clr s a b f dout pos neg vbn vbp VDD VSS
 * clear, inverted for the latches' enables
 XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small: clr only gates the enables
 XMicp clrn clr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * din inverted: the a path starts from din falling
-XMi0n dn din VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ fast edge into the a1 latch
-XMi0p dn din VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMi0n dn din VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong: only the a path has this inverter; at 1.0/2.0 the a path (din fall to ax) is within 2 ps of the s path (din rise to s) at tt and ff_hot, 19 ps faster at ss_cold
+XMi0p dn din VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * s: set by din rising, held until clear. Two output inverters: se (enables, feedback) and s (the line input)
 XMsnx qbs din s_m VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wide: din's rising edge sets s quickly, so short residues still latch (set)
 XMsnf qbs se s_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback: only holds the set state
@@ -38,7 +38,7 @@ XMspx qbs din s_k VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMspf s_k se VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMson se qbs VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ output inverter
 XMsop se qbs VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMsln s qbs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives the line's dummy driver only; same as the a path's ax inverter
+XMsln s qbs VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ drives the line's dummy driver unit only; same as the a path's ax inverter
 XMslp s qbs VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * a1: replica of the s latch, set by din falling after s (enable = se)
 XMa1nx qba1 dn a1_m VSS sky130_fd_pr__nfet_01v8 w=1.4 l=0.15 ad=0.406 as=0.406 pd=3.38 ps=3.38  $ wider than s: absorbs the inverter i0 that only the a path has (set)
@@ -49,16 +49,13 @@ XMa1px qba1 dn a1_k VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMa1pf a1_k a1e VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMa1on a1e qba1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ output inverter
 XMa1op a1e qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
-XMaln ax qba1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as the s inverter: drives the overhead replica
+XMaln ax qba1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ same as the s inverter: drives the driver unit's copy
 XMalp ax qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-* replica of the line's fixed overhead: its dummy driver (two inverters as a unit's d and out), loaded
-* by a unit's input (the line's dummy load unit) as dd is; a sees the same edge as b
-XMr1n axm ax VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the line's dummy driver, first inverter (PMOS 1.5, NMOS 0.42)
-XMr1p axm ax VDD VDD sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
-XMr2n ay axm VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ the driver's second inverter with a weak PMOS (0.42/0.18): ay rises slowly and the a latch later, so each weight stays long by about 0.1 to 0.2 LSB at every corner (dead_zone weight_err_ps, fine: +204 at tt, +99 at ss_cold, +111 at ff_hot; 0.42/0.25 gave +123 and -28, short at ss_cold; 0.9/0.15 +267 at tt, +282 at ss_cold, +175 at ff_hot)
-XMr2p ay axm VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.18 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMrln ay_nc ay VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ copy of the dummy load unit's input gates on dd: its switch (lvt 0.42/0.15) and restore PMOS (0.42/1.35)
-XMrlp ay_nc ay VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* copy of the line's fixed overhead: its dummy driver, a guetra_unit on the same bias, driven by ax as the
+* line's driver unit is by s; ay is loaded as dd is: a unit's input (the line's dummy load unit, here a
+* unit with its output open) and a copy of the stage's idle sense (inv_1); a sees the same edge as b
+XRU ax ay clr vbn vbp VDD VSS guetra_unit
+XRL ay nc_rl clr vbn vbp VDD VSS guetra_unit
 xrl2 ay VSS VSS VDD VDD ay_nc2 sky130_fd_sc_hd__inv_1  $ copy of the stage's idle sense (inv_1) on dd
 * a: the a path's end latch, same as the b latch (set by ay after s)
 XManx qba ay a_m VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the b latch (set)
@@ -118,4 +115,43 @@ XMfnpa fb cb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMfnpb fb se VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfon f fb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ filter pulse output
 XMfop f fb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* estimated wire loads (budget of the redrawn logic block, not an extraction; see the header)
+Cw_clrn clrn VSS 3f
+Cw_dn dn VSS 3f
+Cw_qbs qbs VSS 3f
+Cw_s_m s_m VSS 3f
+Cw_s_k s_k VSS 3f
+Cw_se se VSS 12f  $ long net: the enable of every latch of the residue generator and f
+Cw_s s VSS 3f  $ local only if the line's dummy driver stands beside the s latch (else ax needs the same wire)
+Cw_qba1 qba1 VSS 3f
+Cw_a1_m a1_m VSS 3f
+Cw_a1_k a1_k VSS 3f
+Cw_a1e a1e VSS 3f
+Cw_ax ax VSS 3f  $ as s: the driver unit's copy sees the driver unit's input edge
+Cw_ay ay VSS 3f  $ as dd (guetra_stageW): the same load as the line's output
+Cw_qba qba VSS 3f
+Cw_a_m a_m VSS 3f
+Cw_a_k a_k VSS 3f
+Cw_a a VSS 12f  $ long net: phases, C-element, the triggers' replica, the idle sense
+Cw_qbb qbb VSS 3f
+Cw_b_m b_m VSS 3f
+Cw_b_k b_k VSS 3f
+Cw_b b VSS 12f  $ long net, as a
+Cw_abar abar VSS 3f
+Cw_bbar bbar VSS 3f
+Cw_pn pn VSS 3f
+Cw_pn_m pn_m VSS 3f
+Cw_nn nn VSS 3f
+Cw_nn_m nn_m VSS 3f
+Cw_pos pos VSS 3f
+Cw_neg neg VSS 3f
+Cw_dout dout VSS 3f
+Cw_do_m do_m VSS 3f
+Cw_cb_m cb_m VSS 3f
+Cw_cb cb VSS 3f
+Cw_cb_n cb_n VSS 3f
+Cw_ab ab VSS 3f
+Cw_fb fb VSS 3f
+Cw_fn_m fn_m VSS 3f
+Cw_f f VSS 3f
 .ends guetra_resgen

@@ -10,10 +10,14 @@
 *   vbn, vbp   the unit cells' starving bias
 * A parent: decks include spice/guetra_line64.spice and its chains; guetra_resgen, guetra_trig,
 * guetra_unit come from the configuration's library.
+* Wire loads of the stage's glue (the Cw_ capacitors at the end): the budget that the redrawn stage must
+* meet (architecture, wire loads; design review W1, W4), not an extraction: 12 fF on the long net clri
+* (every unit's clear and the logic's), 3 fF on the others. dd carries the same 3 fF as the residue
+* generator's ay, the a path's copy of it. The drawn stage drops them (its extraction replaces it).
 .subckt guetra_stage64 din bin clr kin dout bout kout z e idle vbn vbp VDD VSS
 * internal clear: clr or kill (or2_4: it drives the clear of every unit of the line)
 xclr clr kin VSS VSS VDD VDD clri sky130_fd_sc_hd__or2_4
-xrg din dd clri s a b f dout pos neg VDD VSS guetra_resgen
+xrg din dd clri s a b f dout pos neg vbn vbp VDD VSS guetra_resgen
 xline s dd clri vbn vbp VDD VSS guetra_line64
 xtr pos neg a b bin clri z e bout VDD VSS guetra_trig
 * kill chain
@@ -23,4 +27,12 @@ xi1 s a b f VSS VSS VDD VDD n1 sky130_fd_sc_hd__nor4_1
 xi2 pos neg e z VSS VSS VDD VDD n2 sky130_fd_sc_hd__nor4_1
 xi3 dd VSS VSS VDD VDD n3 sky130_fd_sc_hd__inv_1
 xi4 n1 n2 n3 VSS VSS VDD VDD idle sky130_fd_sc_hd__and3_1
+* estimated wire loads (budget of the redrawn stage, not an extraction; see the header)
+Cw_clri clri VSS 12f  $ long net: the line's clear runs the whole line
+Cw_dd dd VSS 3f  $ the line's output to the b latch and the idle sense; as ay in guetra_resgen
+Cw_kout kout VSS 3f
+Cw_n1 n1 VSS 3f
+Cw_n2 n2 VSS 3f
+Cw_n3 n3 VSS 3f
+Cw_idle idle VSS 3f
 .ends guetra_stage64
