@@ -18,8 +18,9 @@
 XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ drives the clear of seven latches
 XMicp clrn clr VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 * pulse filter in front of each trigger: an inverter with a long-L (1.5) pull-down, then a plain one;
-* it swallows the narrowest phases, so a trigger needs |w - W| 64..73 ps (tt, ss_cold) wider than the
-* next stage's s latch does (R1: an e always has a started next stage; between the two, z is granted)
+* it swallows the narrowest phases, so a trigger needs |w - W| wider than the next stage's s latch does:
+* 170, 192 and 164 ps at tt, ss_cold and ff_hot with the estimated wire loads (dead_zone trig_margin_ps,
+* schematic; 64 to 73 ps without them) (R1: an e always has a started next stage; between the two, z is granted)
 XMfp1n fp_i pos VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ filter stage 1: long-L pull-down, a pulse shorter than its fall dies here
 XMfp1p fp_i pos VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ filter stage 1: fast restore
 XMfp2n posf fp_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ filter stage 2

@@ -892,3 +892,123 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
       Open: the stage-8 bench's weight error does not predict the converter's at ff_hot (+0.13 against
       +0.01 to +0.04 LSB); the weights' margin is a gate trim and moves 2 to 2.4 times as far at ss_cold
       as at tt.
+
+## Stage logic with wire loads, the dead_zone bench and exact weights, third cut (W1, W3, W6)
+
+Runs are `signoff sim signoff/guetra.toml dead_zone --corner C --out build/logicw/RUN` on the schematic
+(main's unit and bias), one ngspice thread, unless said; scratch decks were plain ngspice runs of a
+copy of a signoff run's deck in build/logicw/scratch (not kept).
+
+1. **Wire loads (W1).** guetra_resgen, guetra_trig and the stage glue (guetra_stageW) carry a capacitor on
+   every net they drive: 3 fF on each net inside a gate or between neighbouring gates, 12 fF on the long
+   nets a, b, se (resgen), e, z (trig) and clri (stage). These are the budget that the redrawn logic
+   block must meet (architecture, wire loads; W4), not an extraction. A net's load sits in the file of its
+   driver only (pos, neg, a, b are counted in resgen, clri in the stage), so nothing is counted twice.
+   Two hazards: s is budgeted as a local net, which holds only if the redrawn stage puts the line's dummy
+   driver beside the s latch (in the second-cut drawing it is at the far end of the line, about 110 um
+   away); and ax, ay must carry the same wiring as s, dd (their copies in the a path) or the weight moves.
+   No MOSFET was added for wiring; capacitors are not counted as devices.
+2. **Weights exact by construction (W6, R10).** Each line's dummy driver is a guetra_unit (it was two
+   plain inverters, note 7 of the second cut), and the residue generator's a path holds a guetra_unit
+   driven by ax as the line's driver unit is by s (XRU), loaded by a second unit with its output open
+   (XRL) and a copy of the idle sense, as dd is by the line's dummy load unit and the stage's idle sense.
+   r1, r2 (the trimmed inverter copy) and the gate copy of the load unit's input (rln, rlp) are gone.
+   The load copy is a real unit, not the gate copy of note 7, so it stays right when the unit is
+   redesigned. Cost: +7 devices a line, +16 a residue generator, +23 a stage, 3,611 -> 3,772 in the core
+   (count by benches/guetra_deck.py's count_devices on the core's files). guetra_resgen gains the ports
+   vbn, vbp (before VDD).
+   - *Attempt 1 (i0 as on main, 0.5/1.0), dead_zone at tt (dz_tt_a1):* weight error -39.8 ps fine
+     (-0.040 LSB), -18.7 ps coarse. A scratch deck with every node of both paths saved (tt, w = 10 ns)
+     split it: the s path (din rise to s) 128 ps against the a path (din fall to ax) 155 ps: the
+     inverter i0 that only the a path has is 47 ps, and a1's 1.4x width took back only 20 of them; the
+     units' share was -13 ps (the heavy load on dd and ay: +157 ps on a unit with a unit's input edge,
+     +170 ps on the driver-copy unit with a sharp edge); the latches agreed within 1 ps. The same deck at
+     ss_cold: -12 ps of logic, -21 ps in all; at ff_hot: -17 ps of logic, -9 fine, +84 coarse.
+     Dropped for attempt 2.
+   - *Attempt 2 (kept): i0 at 1.0/2.0.* The two paths start from the two edges of din (rising for s,
+     falling for a), so no gate copy can cancel i0; a stronger i0 is a logic-against-logic trim that
+     tracks over corners far better than r2's trim of a unit's excess did. Scratch: the a path minus the
+     s path -1.5 ps at tt, +0.1 ps at ff_hot, -19 ps at ss_cold (the a path faster there).
+   - *Tried and dropped (scratch):* the b latch reading the line's load unit's output and the a latch
+     XRL's (the load units moved into the timed paths, so dd and ay each carry a plain unit's load): the
+     errors were the same within 7 ps (fine -17.7 / +8 / +6 ps, coarse +9 / +10 / +107 ps at tt / ss_cold
+     / ff_hot) and the stage would be a unit slower. It showed that the +84 to +107 ps at ff_hot coarse is
+     not the load: the a path's driver-copy unit, which fires after the line, ran 107 ps (2.4%) faster
+     than the line's driver unit, which fires first. That is the unit's memory of the units fired before
+     it (V3, W6's line kick), which is the unit's to remove.
+   - *The weight taken where it is decided:* the bench now measures each range's weight twice: first with
+     a 2 ns (fine) or 8 ns (coarse) after b, then with the din width set to that first figure, so that a
+     and b come together as at a threshold of the converter. At ff_hot coarse this read +66 ps where the
+     first figure read +84 (scratch, on attempt 1's circuit).
+3. **The dead_zone bench (W3).** (a) Its bias carries the rest of the converter's idle units
+   (benches/lib/guetra_bias_load.sp): 155 units in the converter now (127 line units and four units a
+   stage: the line's driver and load, the a path's two), less the 14 in the deck, n = 141 (n = 125 was
+   right for main's 134 units and the 9 in main's deck). (b) The look: the grant, the bit and the
+   triggers are read at the second event at the a/b latches + 3.4 ns + three stage delays, the earliest
+   that DONE could come in the converter for stage 4 (stages 5 to 7 passing the residue's end on, then
+   stage 7's decision and guetra_done's four-gate bundling delay). The stage delay is this stage's own
+   pass delay in this run (run 0: din fall to dout fall with a second), so the look scales with the corner
+   and with a drawn stage; a grant later than the look counts as a failure (no_grant_points). (c) The
+   clear is taken 0.2 ns after the look (ACK after DONE) and held to the run's end, 10 ns later; the bench
+   measures when idle comes back (idle_max_ns) and counts a point whose idle never comes back
+   (idle_fail). (d) It prints weight_err_fine_ps, weight_err_coarse_ps and both in LSB of their range;
+   weight_err_ps is the fine figure, as before. (e) The checks' counts are printed always, the measured
+   figures only when every measure they rest on succeeded, dz_ns only when the stage passed its checks.
+4. **Figures, attempt 2 (commit 9b6d40b + 3caa7a3), schematic with the wire loads:**
+
+   | corner | run | dz_ns | trig_margin_ps | weight_err fine ps (LSB) | coarse ps (LSB) | LSB fine / coarse ns | stage_delay_ns | idle_max_ns | resid_err_ps |
+   |---|---|---|---|---|---|---|---|---|---|
+   | tt | dz_tt_a2 | 0.284 | 170 | -10.8 (-0.011) | +0.2 (+0.000) | 0.9923 / 3.9753 | 2.81 | 1.76 | 33.7 |
+   | ss_cold | dz_ss_cold_a2 | 0.425 | 192 | +11.4 (+0.011) | -1.5 (-0.000) | 1.0513 / 4.2368 | 3.70 | 2.92 | 47.2 |
+   | ff_hot | dz_ff_hot_a2 | 0.225 | 164 | +9.3 (+0.009) | +82.8 (+0.019) | 1.0373 / 4.2875 | 2.46 | 1.32 | 24.9 |
+
+   At every corner: 68 sweep points, one of z and e at each, no bit error, no kout runt, no hang, no
+   point without a grant by the look (9.09, 10.39, 8.62 ns after the second event), idle back at every
+   point. The look at tt is 9.09 ns (pass delay 1.90 ns). Attempt 1 at tt (dz_tt_a1) had the same checks
+   clean, dz_ns 0.263, margin 183 ps.
+   - The wire loads moved the trigger margin from main's 64 to 73 ps to 164 to 192 ps (the 3 fF on the
+     filter's nets slow its long-L stage more than the next stage's s latch), so the filter was not
+     touched. They also widened the dead zone: 0.284 ns at tt against main's 0.188 (architecture target
+     0.30 at tt, 0.6 at every corner: met, with little room at tt), and the zero zone to 0.64 ns at tt.
+   - Every weight is within the architecture's +/- 0.02 LSB, but ff_hot coarse (+0.019 LSB) only just:
+     that is the unit's memory of the units fired before it (item 2), not the copy.
+   - Stage delay (second event to the grant or to dout's fall) 2.81 ns at tt and 3.70 ns at ss_cold,
+     against the architecture's 3 ns: the a path now holds a unit (about 1.1 ns fine, 4.4 ns coarse),
+     and the wire loads slow the logic. The residue width error is 47 ps at ss_cold (budget 50).
+5. **The same deck on an extracted stage.** The deck's probes are the stage's ports and the nets a, b,
+   dd, c0, the unit taps and tp, tn, as in the schematic. This cut's netlist can't be drawn by the
+   second-cut script (item 6), so the deck was run on the second cut's drawn stage in a scratch copy of
+   main (build/logicw/ext_test: main's tree, this deck with the next stage's residue generator at main's
+   12 ports and n = 125; `signoff sim signoff/guetra_stage8.toml dead_zone`, extracted layout): at tt every
+   check clean (68 points, no bit error, hang, idle failure or missing grant; idle back within 2.12 ns,
+   look 10.48 ns after the second event), dz_ns 0.378, trig_margin_ps 270; its weight error +0.42 LSB
+   fine and +0.35 coarse is main's drawn line (plain-inverter driver, r2's trim, LSB 1.33 ns). At ss_cold
+   and ff_hot (same copy): every check clean as well, dz_ns 0.578 and 0.294, trig_margin_ps 402 and 239,
+   idle back within 3.61 and 1.55 ns, look 16.86 and 9.51 ns after the second event (the drawn logic's
+   pass delay is 4.49 ns at ss_cold). With main's bench the same drawing withheld dz_ns at tt and ss_cold
+   (W3: idle_fail 68, no grant at 1.9 ns). Runs build/logicw/ext_test/build/ext_tt, ext_ss_cold,
+   ext_ff_hot. The deck there was not the committed one (the next residue generator's ports and n), and
+   the drawn stage is main's, so these say only that the look and the clear work on a drawn stage.
+6. **What this cut breaks elsewhere (not mended here: not this block's files).** (a) `make layout` fails:
+   layout/guetra_lib.tcl's spice_devices reads a capacitor line as a subcircuit call ("couldn't open
+   spice/12f.spice"), and the script draws the line's driver as two inverters and can't draw the
+   residue generator's two units. (b) signoff's LVS refuses a schematic with capacitors: a scratch copy
+   of main with only `Cw_se se VSS 12f` added to guetra_resgen and the parser taught to skip C lines drew
+   and extracted, and `signoff run signoff/guetra_stage8.toml --only lvs` failed with "the schematic holds
+   ideal elements, which can't be drawn: xrg/Cw_se" (build/logicw/lvs_test). So the estimated wire loads
+   and the drawn stage's LVS can't both stand on the same schematic files as they are. (c)
+   benches/lsb_ratio.sp instantiates guetra_resgen with main's 12 ports (XNF, XNC): it needs vbn_f,
+   vbp_f / vbn_c, vbp_c before VDD, and its n = 125 becomes 141 (each bias carries one stage of 12 units
+   and one residue generator of 2, as in dead_zone). benches/line_kick.sp's 134-unit figure becomes 155,
+   and its n grows by 21 less the two driver units in its own lines (+19), if it is counted as before.
+   line_match's path A ends in a line with its load unit and an inv_1, path B in a unit and its load
+   unit: unchanged by this cut, but its samples are drawn anew (item 7).
+7. **line_match at tt (30 samples, lm_tt_a2): msb_match missed, 0.526 LSB** (limit 0.5; main 0.487;
+   note 7's dummy-unit lines read 0.543). The driver units put six more units in path B and one in path A
+   (135 unit variances against 128, +2.7% expected) and every sample is drawn anew. The mean of
+   msb_minus_rest_lsb is about -5.3 LSB (path B's five more driver units), which is not judged; the lsb_ns
+   spread is sigma 0.060 ns over the 30 samples. The same units stand in the converter: each stage's
+   weight carries its driver unit's mismatch against its a-path unit. Kept: exact weights are a budget
+   row of their own (R10), and the unit's sigma is the unit's to bring down (its redesign in hand); open.
+8. Not run: code_fine, completion, lsb_ratio (its deck can't read the new residue generator, item 6c),
+   handshake, dead_zone on an extracted stage of this cut (no drawing), the whole converter.
