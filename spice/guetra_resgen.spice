@@ -18,7 +18,8 @@
 * edge of din start the two paths, so no gate copy can cancel it), so the weight is W units and nothing else.
 * The a path's copy of the line's overhead is made of guetra_unit cells on the same bias, as the line's
 * dummy driver and load are: the weight is then W units by construction, in both ranges, at every corner
-* and for any unit design (no gate trim). Its nets ax and ay must carry the same wiring as s and dd.
+* and for any unit design (no gate trims a unit's excess); only i0's share is sized, logic against logic.
+* Its nets ax and ay must carry the same wiring as s and dd.
 * Wire loads (the Cw_ capacitors at the end): the budget that the redrawn logic block must meet
 * (architecture, wire loads; design review W1, W4), not an extraction: 3 fF on every net inside a gate
 * or between neighbouring gates, 12 fF on the long nets a, b and se.
@@ -27,7 +28,7 @@
 XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small: clr only gates the enables
 XMicp clrn clr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * din inverted: the a path starts from din falling
-XMi0n dn din VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong: only the a path has this inverter; at 1.0/2.0 the a path (din fall to ax) is within 2 ps of the s path (din rise to s) at tt and ff_hot, 19 ps faster at ss_cold
+XMi0n dn din VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong: only the a path has this inverter; at 1.0/2.0 the a path (din fall to ax) is within 2 ps of the s path (din rise to s) at tt and ff_hot, 19 ps faster at ss_cold (scratch decks; design notes, third cut)
 XMi0p dn din VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * s: set by din rising, held until clear. Two output inverters: se (enables, feedback) and s (the line input)
 XMsnx qbs din s_m VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wide: din's rising edge sets s quickly, so short residues still latch (set)

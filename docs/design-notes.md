@@ -1003,6 +1003,10 @@ copy of a signoff run's deck in build/logicw/scratch (not kept).
    and its n grows by 21 less the two driver units in its own lines (+19), if it is counted as before.
    line_match's path A ends in a line with its load unit and an inv_1, path B in a unit and its load
    unit: unchanged by this cut, but its samples are drawn anew (item 7).
+   (d) signoff/guetra_stage8.toml takes the bench's fixture (the bias, the next stage's residue
+   generator) from spice.include; that residue generator now calls guetra_unit, which the drawn stage's
+   flat extraction does not define, so guetra_unit.spice must be added to that list once the stage is
+   drawn again (not tried: there is no drawing of this cut).
 7. **line_match at tt (30 samples, lm_tt_a2): msb_match missed, 0.526 LSB** (limit 0.5; main 0.487;
    note 7's dummy-unit lines read 0.543). The driver units put six more units in path B and one in path A
    (135 unit variances against 128, +2.7% expected) and every sample is drawn anew. The mean of
@@ -1010,5 +1014,11 @@ copy of a signoff run's deck in build/logicw/scratch (not kept).
    spread is sigma 0.060 ns over the 30 samples. The same units stand in the converter: each stage's
    weight carries its driver unit's mismatch against its a-path unit. Kept: exact weights are a budget
    row of their own (R10), and the unit's sigma is the unit's to bring down (its redesign in hand); open.
-8. Not run: code_fine, completion, lsb_ratio (its deck can't read the new residue generator, item 6c),
-   handshake, dead_zone on an extracted stage of this cut (no drawing), the whole converter.
+8. **completion at tt (compl_tt_a2; the one whole-converter run of this cut): code 127 with OVR, the bench
+   exits "OVR is set".** 3,772 devices, LSB 1.00863 ns, t_done 15.92 ns, 390 s of ngspice, peak 2,797 MB
+   (budget 2.5 GB; main 2.68). As W6 and note 12 of the second cut foresaw: with every weight exact (here
+   a little short at tt, -0.011 LSB in stage 4) the 127-LSB input ends with a positive event in stage 7,
+   and this branch's OVR is still "every event positive". It needs OVR flagging only inputs of 128 LSB or
+   more (a weight-1 check behind stage 7, W6), which is not on this branch.
+9. Not run: code_fine, lsb_ratio (its deck can't read the new residue generator, item 6c),
+   handshake, dead_zone on an extracted stage of this cut (no drawing), other whole-converter benches.
