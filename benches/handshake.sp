@@ -1,8 +1,9 @@
 GUETRA handshake on real stages: front end, the last three stages (weights 4, 2, 1), completion detector, bias and capture logic (d_cosim)
 * What it shows, at one corner (run at tt and ss_cold):
 *   - reset: RST_N high for 1 ns, low 1-30 ns (the flops' asynchronous reset needs that edge), then
-*     released; the reset hold keeps CLR high for the logic's settle hold (3.36 us); a TIN pulse in
-*     reset and one inside the reset hold start nothing;
+*     released; the reset hold keeps CLR high for the logic's settle hold (2.6 us: 65 cycles of the
+*     bench's 40 ns clock for BIAS_SETTLE_NS = 1730); a TIN pulse in reset and one inside the reset
+*     hold start nothing; the five pulses start at 2.94 us, 200 ns apart;
 *   - five conversions on real stages: P1 5.5 ns, P2 0.2 ns (stretched to >= 0.5 ns, code 0),
 *     P3 2.5 ns with a second 1 ns pulse inside its conversion (starts nothing), P4 40 ns (over
 *     range: 7 with OVR; the still-high TIN starts nothing), P5 3.5 ns. One VALID per pulse; each
@@ -35,11 +36,11 @@ Iref vdd iref dc 1u
 * ---- stimulus, each through a kit inverter pair (real edges, real source impedance)
 vtin tins 0 pwl(0 0 10n 0 10.05n {vdd} 15n {vdd} 15.05n 0
 + 1000n 0 1000.05n {vdd} 1005n {vdd} 1005.05n 0
-+ 3700n 0 3700.05n {vdd} 3705.55n {vdd} 3705.6n 0
-+ 3900n 0 3900.05n {vdd} 3900.25n {vdd} 3900.3n 0
-+ 4100n 0 4100.05n {vdd} 4102.55n {vdd} 4102.6n 0 4104n 0 4104.05n {vdd} 4105.05n {vdd} 4105.1n 0
-+ 4300n 0 4300.05n {vdd} 4340.05n {vdd} 4340.1n 0
-+ 4500n 0 4500.05n {vdd} 4503.55n {vdd} 4503.6n 0)
++ 2940n 0 2940.05n {vdd} 2945.55n {vdd} 2945.6n 0
++ 3140n 0 3140.05n {vdd} 3140.25n {vdd} 3140.3n 0
++ 3340n 0 3340.05n {vdd} 3342.55n {vdd} 3342.6n 0 3344n 0 3344.05n {vdd} 3345.05n {vdd} 3345.1n 0
++ 3540n 0 3540.05n {vdd} 3580.05n {vdd} 3580.1n 0
++ 3740n 0 3740.05n {vdd} 3743.55n {vdd} 3743.6n 0)
 xtin1 tins 0 0 vdd vdd tinx sky130_fd_sc_hd__inv_1
 xtin2 tinx 0 0 vdd vdd tin sky130_fd_sc_hd__inv_2
 * RST_N: high 0-1 ns (an edge for the flops' asynchronous reset), low to 30 ns, then high
@@ -106,8 +107,8 @@ cw_vbp vbp 0 50f
 + v(xs7.xtr.qbtp) v(xs7.xtr.qbtn) v(xs7.xtr.qbtr) v(xs7.xtr.qbe) v(xs7.xtr.qbz) v(xs7.xtr.g1b)
 + v(xs7.xtr.g2b) v(xfront.sx)
 * the time step is bounded by the truncation error and the logic's events; tmax 1 ns keeps the
-* 4.75 us run from taking 20 ps steps through the idle reset hold
-.tran 0.1n 4750n 0 1n
+* 3.99 us run from taking 20 ps steps through the idle reset hold
+.tran 0.1n 3990n 0 1n
 
 .control
 set num_threads=1
@@ -116,25 +117,25 @@ rusage all
 let half = mean(v(vdd)) / 2
 let vddv = mean(v(vdd))
 * measures: each one is used below, so a missing one voids the run
-meas tran w_tin1 trig v(tin) val=$&half rise=1 td=3650n targ v(tin) val=$&half fall=1 td=3650n
-meas tran w_d01 trig v(d0) val=$&half rise=1 td=3650n targ v(d0) val=$&half fall=1 td=3650n
-meas tran w_d02 trig v(d0) val=$&half rise=1 td=3850n targ v(d0) val=$&half fall=1 td=3850n
-meas tran w_d03 trig v(d0) val=$&half rise=1 td=4050n targ v(d0) val=$&half fall=1 td=4050n
-meas tran w_d05 trig v(d0) val=$&half rise=1 td=4450n targ v(d0) val=$&half fall=1 td=4450n
-meas tran t_s5 when v(xs5.s)=$&half rise=1 td=3650n
-meas tran t_dd5 when v(xs5.dd)=$&half rise=1 td=3650n
-meas tran t_s7 when v(xs7.s)=$&half rise=1 td=3650n
-meas tran t_dd7 when v(xs7.dd)=$&half rise=1 td=3650n
-meas tran t_ack trig v(done) val=$&half rise=1 td=3650n targ v(clr) val=$&half rise=1 td=3650n
-meas tran t_bundle trig v(e7) val=$&half rise=1 td=3650n targ v(done) val=$&half rise=1 td=3650n
-meas tran t_done_fall when v(done)=$&half fall=1 td=3650n
-meas tran t_clr_rise when v(clr)=$&half rise=1 td=3650n
-meas tran t_idle5 when v(idle5)=$&half rise=1 td=3650n
-meas tran t_idle6 when v(idle6)=$&half rise=1 td=3650n
-meas tran t_idle7 when v(idle7)=$&half rise=1 td=3650n
+meas tran w_tin1 trig v(tin) val=$&half rise=1 td=2890n targ v(tin) val=$&half fall=1 td=2890n
+meas tran w_d01 trig v(d0) val=$&half rise=1 td=2890n targ v(d0) val=$&half fall=1 td=2890n
+meas tran w_d02 trig v(d0) val=$&half rise=1 td=3090n targ v(d0) val=$&half fall=1 td=3090n
+meas tran w_d03 trig v(d0) val=$&half rise=1 td=3290n targ v(d0) val=$&half fall=1 td=3290n
+meas tran w_d05 trig v(d0) val=$&half rise=1 td=3690n targ v(d0) val=$&half fall=1 td=3690n
+meas tran t_s5 when v(xs5.s)=$&half rise=1 td=2890n
+meas tran t_dd5 when v(xs5.dd)=$&half rise=1 td=2890n
+meas tran t_s7 when v(xs7.s)=$&half rise=1 td=2890n
+meas tran t_dd7 when v(xs7.dd)=$&half rise=1 td=2890n
+meas tran t_ack trig v(done) val=$&half rise=1 td=2890n targ v(clr) val=$&half rise=1 td=2890n
+meas tran t_bundle trig v(e7) val=$&half rise=1 td=2890n targ v(done) val=$&half rise=1 td=2890n
+meas tran t_done_fall when v(done)=$&half fall=1 td=2890n
+meas tran t_clr_rise when v(clr)=$&half rise=1 td=2890n
+meas tran t_idle5 when v(idle5)=$&half rise=1 td=2890n
+meas tran t_idle6 when v(idle6)=$&half rise=1 td=2890n
+meas tran t_idle7 when v(idle7)=$&half rise=1 td=2890n
 meas tran t_reset_end when v(clr)=$&half fall=1 td=30n
 * codes after each conversion, from the CODE and OVR_Q bridges
-let pk = vector(5) * 200n + 3890n
+let pk = vector(5) * 200n + 3130n
 let codes = vector(5)
 let ovrs = vector(5)
 let j = 0

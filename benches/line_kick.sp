@@ -6,7 +6,8 @@ line_kick: the 32-unit line alone, then beside a running 64-unit line, both on o
 * stays idle; in copy B its input rises 10 ns before the 32-unit line's, so it runs through the whole of the
 * 32-unit line's run.
 * Delay of the 32-unit line: from its chain input (after the dummy driver, c0) to its out, at VDD/2.
-* Figures: delay32_alone_ns, delay32_beside_ns, kick_pct = 100 (beside - alone) / alone (V3: |kick_pct| <= 0.3).
+* Figures: delay32_alone_ns, delay32_beside_ns, kick_pct = 100 (beside - alone) / alone, and its magnitude
+* kick_abs_pct (V3: at most 0.3, the row line_kick).
 .option num_threads=1 klu
 .include spice/guetra_chain1.spice
 .include spice/guetra_chain2.spice
@@ -75,6 +76,8 @@ echo "vbp_shift_mv = $&dvpm"
 echo "delay32_alone_ns = $&da"
 echo "delay32_beside_ns = $&db"
 echo "kick_pct = $&kp"
+let kpa = abs(kp)
+echo "kick_abs_pct = $&kpa"
 echo "line64_after_ns = $&late"
 * droop along the running 64-unit line (copy B): vbp before it starts and when it ends, and the mean unit
 * delay of each quarter of it (units 1-16, 17-32, 33-48, 49-64)

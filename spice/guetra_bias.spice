@@ -1,45 +1,47 @@
 * guetra_bias: starving bias (vbn) and the units' cascode gate bias (vbp), from IREF = 1 uA (from outside).
-* IREF's node is vbn, the gate of the reference array: four identical fingers of 0.45/1.8 (the unit
-* starver's device), 1 on fine (rng=0), 4 on coarse (rng=1), so every unit starver (3 such devices) carries
-* 3 uA on fine and 0.75 uA on coarse: 4.00x by identical fingers, no trim by width (V7). IREF's diode carries
-* 1 uA in both ranges (R4). In a layout the four fingers are common-centroid (V8).
-* Each finger has its own cascode (0.45/0.18, gate vbp), the unit's cascode device (which carries 3 uA to
-* the finger's 1 uA), so each reference finger's drain sits a little above a unit starver's drain. Fingers
-* 2..4 are switched in by series NMOS above their cascodes (no DC across the switches).
-* vbp, the units' cascode gate (carried on the vbp port): one replica finger (1 uA fine, 0.25 uA coarse, the
-* current of a reference finger) through a PMOS mirror into a long NMOS diode, so vbp follows the range.
-* The starver's drain then sits lower on coarse, where it takes less charge from a at the switch's
-* charge-sharing step, which makes up for the sense gate's trip point lying higher on coarse's slower ramp
-* (design notes; the drain levels were measured with the earlier 1.35/0.5 nf=3 cascode, 0.31 V fine and
-* 0.18 V coarse at tt, and not again with the 0.45/0.18 one).
-* Static: 1 (IREF) + 1 (replica) + 1 (vbp diode) = 3 uA fine, 1.5 uA coarse.
+* IREF's diode (XN0) carries 1 uA in both ranges (R4). A gain of 2 in front of the reference array: two
+* copies of XN0 (XN1, XN2) pull 2 uA from a PMOS diode (XP0), and its mirror (XP1) pushes 2 uA into vbn,
+* the drain of the reference array (each finger a diode through its cascode). The array is four identical
+* fingers of 0.45/1.8 (the unit starver's device), 1 on fine (rng=0), 4 on coarse (rng=1), so every unit starver (3 such devices) carries 2 uA on fine
+* and 0.5 uA on coarse: 6 and 1.5 uA a unit, 4.00x by identical fingers, no trim by width (V7). In a layout
+* the four fingers are common-centroid (V8). The gain of 2 sets only the LSB's size (it is common to both
+* ranges); it doubles the current that charges vbn's load (the converter's starver gates), which sets the
+* settling after power-up.
+* Each finger has its own cascode (0.45/0.18, gate vbp), the unit's cascode device, so each reference finger's
+* drain sits a little above a unit starver's drain. Fingers 2..4 are switched in by series NMOS above their
+* cascodes (no DC across the switches).
+* vbp, the units' cascode gate: a quarter of XP0's current on fine (XP2 + XP3), a sixteenth on coarse (XP2;
+* XP3 switched off by XQ3), into a long NMOS diode.
+* Static: 1 (IREF) + 2 (XP0) + 2 (array) + 0.5 (vbp) = 5.5 uA on fine, 5.1 uA on coarse.
 .subckt guetra_bias IREF rng vbn vbp VDD VSS
+* ---- gain of 2: IREF's diode and two copies of it (1.0/4 each: 4 um2 for matching, a low IREF pin) ----
+XN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN1 pg IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XN2 pg IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS mirror 1:1 at 2 uA (2/4 each: 8 um2, a matched copy)
+XP0 pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XP1 vbn pg VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- reference array ----
-XMC1 IREF vbp d1 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+XMC1 vbn vbp d1 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF1 d1 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XS2 IREF rng c2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS2 vbn rng c2 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC2 c2 vbp d2 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF2 d2 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XS3 IREF rng c3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS3 vbn rng c3 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC3 c3 vbp d3 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF3 d3 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-XS4 IREF rng c4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XS4 vbn rng c4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMC4 c4 vbp d4 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF4 d4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-* vbn is IREF's node through an always-on NMOS (a few kohm, no DC)
-XRN IREF VDD vbn VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* ---- vbp: one replica finger into a PMOS mirror (1:1), then a long NMOS diode: vbp about 1.19 V fine,
-* 0.87 V coarse at tt ----
-XR1 pg vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-* PMOS mirror 1:1, 1/1 each (L = 1 for a quiet, matched copy)
-XPD pg pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XPM vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* long diode (0.42/16, strong inversion): vbp = its VGS at 1 uA fine, 0.25 uA coarse
-XMV vbp vbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* vbp: a small kit MOS capacitor (3x3 um, about 0.07 pF) against coupling; the units' own gates on vbp are
-* most of its capacitance. A fired unit's cascode takes channel charge from vbp until the clear, but the unit's
-* keeper (XMQ) gives the same charge back, so no large decap is needed: a 64-unit line moves vbp by about
-* +5 mV with this one (+0.6 mV with the earlier 20x19 um, about 3 pF), and the small one lets vbp follow
-* IREF at power-up (bias at tt: 2.18 us against 2.64 us with 10x10 um and not settled in 2.95 us with 20x19)
+* ---- vbp: legs of XP0's current into a long NMOS diode (two 0.42/16 in series on one gate, strong
+* inversion), 0.5 uA on fine and 0.125 uA on coarse, so that vbp follows the range as the units' cascode
+* VGS does ----
+XP2 vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XP3 p3 pg VDD VDD sky130_fd_pr__pfet_01v8 w=2.05 l=16 ad=0.5945 as=0.5945 pd=4.68 ps=4.68
+XQ3 vbp rng p3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMV vbp vbp xv VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMW xv vbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* vbp: a small kit MOS capacitor (3x3 um, about 0.07 pF) against coupling; the units' cascode gates are most
+* of its capacitance
 XCP VSS vbp VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends guetra_bias

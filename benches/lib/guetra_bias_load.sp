@@ -1,11 +1,10 @@
 * guetra_bias_load: bench fixture, not part of the IP: the gate load that n idle units of the converter put
 * on the bias's vbn and vbp, so that a bench's bias carries the converter's load (V3, V4, W3).
-* Per unit: three starver gates on vbn (0.45/1.8), the cascode's gate on vbp (0.45/0.18, source open) and
-* the vbp keeper's gate (0.42/0.15, out low at idle). Each group is one kit device with nf fingers of the
-* unit's finger width (one instance, not n); the 0.42 finger gets +0.0005 um so that W/nf stays in the
-* 0.42 um bin. It copies guetra_unit's devices on vbn and vbp: change both together.
+* Per unit: three starver gates on vbn (0.45/1.8, drain at VSS as at idle) and the cascode's gate on vbp
+* (0.45/0.18, source and drain at VSS as at idle: fully on). Each group is one kit device with nf fingers of
+* the unit's finger width (one instance, not n). It copies guetra_unit's devices on vbn and vbp: change both
+* together.
 .subckt guetra_bias_load vbn vbp VDD VSS n=125
 XLN VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 w={0.45*3*n} l=1.8 nf={3*n} ad={0.1305*3*n} as={0.1305*3*n} pd={1.2*3*n} ps={1.2*3*n}
-XLK VDD vbp mk VSS sky130_fd_pr__nfet_01v8 w={0.45*n} l=0.18 nf={n} ad={0.1305*n} as={0.1305*n} pd={1.48*n} ps={1.48*n}
-XLQ VSS vbp VSS VSS sky130_fd_pr__nfet_01v8 w={0.42*n+0.0005} l=0.15 nf={n} ad={0.1218*n} as={0.1218*n} pd={1.42*n} ps={1.42*n}
+XLK VSS vbp VSS VSS sky130_fd_pr__nfet_01v8 w={0.45*n} l=0.18 nf={n} ad={0.1305*n} as={0.1305*n} pd={1.48*n} ps={1.48*n}
 .ends guetra_bias_load
