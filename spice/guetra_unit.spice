@@ -1,4 +1,5 @@
-* guetra_unit: current-starved unit delay (one LSB) with no memory, 11 device instances.
+* guetra_unit: current-starved unit delay (one LSB) with no memory, 11 device instances
+* (and three estimated wire loads).
 * A rising step on `in` (the conversion edge) reaches `out` one unit later; the lines carry a step, held high
 * until clear, so only the rising edge is starved. One starved node a, NMOS-starved (R7), device order
 * a - switch - m - cascode - s - starvers (W2):
@@ -15,12 +16,12 @@
 * clr (active high) forces out low; the next unit's in falls with it, opens its switch and restores its a.
 * The starvers carry 2 uA each on fine (0.5 uA coarse): guetra_bias's reference fingers carry twice IREF.
 .subckt guetra_unit in out clr vbn vbp VDD VSS
-* restore of a while in is low. L=1.35: its gate is most of the previous unit's out load, its channel charge,
-* left on a as in rises, lifts a's start; its off-leakage at 125 C stays far below the coarse current.
+* restore of a while in is low. L=2: its off-leakage into a at 125 C, against the coarse current, set the
+* ratio at ff_hot (L=1.35 read 4.21 there, L=0.5 4.37-4.49); its gate is most of the previous unit's out load.
 XMP a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* timed capacitance on a: a kit NMOS used as a gate capacitor (source, drain and body at VSS), in inversion
-* over a's whole window at every corner; it makes a's timed charge large against m's and s's sharing charge
-* and against a's wiring (W1)
+* timed capacitance on a: a kit NMOS used as a gate capacitor (source, drain and body at VSS), inverted over
+* a's window (a stays above about 0.6 V until the trip); 0.5/0.5 (about 2 fF) sets the fine LSB at 1.03 ns
+* in lsb_ratio's 8-unit line (tt). With it a holds about 6.5 fF at 6 uA, against about 2 fF at 3 uA before
 XCA VSS a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * switch, lvt, on a's side: with in high it is deep in the linear region (m follows a), so it adds no
 * current-dependent VGS; its source m is at 0 V when it closes

@@ -892,3 +892,98 @@ machine's load was 7 to 10 ngspice processes, so every time here is a loaded mac
       Open: the stage-8 bench's weight error does not predict the converter's at ff_hot (+0.13 against
       +0.01 to +0.04 LSB); the weights' margin is a gate trim and moves 2 to 2.4 times as far at ss_cold
       as at tt.
+
+## Unit without memory, third cut (W1, W2, V3)
+
+Schematic runs at the corner named, `signoff sim signoff/guetra.toml BENCH --corner C --out build/unit/RUN`
+on the committed files, or on scratch copies of the worktree in build/unit/v/NAME (not committed) that differ
+only in the sizes named. Nothing here is from a layout.
+
+1. **The memory, measured (main's unit, before any change).** A new bench, benches/history.sp: one
+   guetra_line64 on one guetra_bias loaded as in the converter (69 more idle units from
+   benches/lib/guetra_bias_load.sp), fired from the operating point, 500 ns after that firing, 5 us after
+   the next, and after a fine-coarse-fine change made while the line is held clear (each change followed by
+   the capture logic's settle hold, then the clear falls), with 3 ns clears as the converter gives them.
+   spread_pct (row "history", limit 0.3): tt 0.192 (64.100 / 64.202 / 64.223 / 64.120 ns), **ss_cold 2.527**
+   (66.401 / 64.723 / 65.963 / 65.720 ns), ff_hot 0.254 (build/unit/hist_main_tt, _ss_cold, _ff_hot; hold
+   3345 ns, main's BIAS_SETTLE_NS). Unit 1's m before each firing: 0.839 / 0.757 / 0.818 / 0.804 V at tt,
+   0.682 / 0.614 / 0.662 / 0.650 V at ss_cold: m floats, charged from above only, and the line is 2.5% faster
+   500 ns after a firing at ss_cold. So main fails the row at ss_cold; at tt and ff_hot it passes this
+   bench, which holds no coarse conversion (the burst's coarse 100 LSB read 95-97 after fine ones).
+2. **The way taken: switch on a's side (a - switch - m - cascode - s - starvers) with a kit capacitor on a.**
+   Idle (in low) the switch is open and the starvers pull s, and m through the cascode, to VSS; a fired unit
+   also ends with a, m and s at VSS. So m and s start every conversion at 0 V whatever came before: no node
+   floats. This order collapsed a's window in the unit's first round (second cut, item 10: 0.29 V, 0.20 ns),
+   when a held about 2 fF; a now carries an nfet_01v8 gate capacitor (XCA) and the starvers 6 uA fine, so the
+   charge that m and s take at the switch's step is small against a's timed charge. The other way (m driven
+   from a low-impedance replica level through the whole idle time) was not built: it needs a device on m
+   switched by a signal that is high only at idle (the unit has in, a, out and clr; none fits without a
+   12th and 13th device), and the replica level would have to hold at every corner and in both ranges;
+   the device order needs nothing extra and removes the floating node itself.
+3. **Current: a gain of 2 in the bias, every starver still identical to a reference finger.** IREF's diode
+   (1.0/4) and two copies pull 2 uA from a PMOS diode, whose mirror pushes 2 uA into the reference array: each
+   0.45/1.8 finger and each unit starver carries 2 uA fine, 0.5 uA coarse (unit 6 / 1.5 uA; the unit bench's
+   probe reads 5.84 / 1.44 uA, ratio 4.047, build/unit/unit6_tt). The gain is common to both ranges, so it
+   sets only the LSB's size; it doubles the current that charges vbn's 2.7 pF at power-up.
+4. **First cut of it: the ratio far off.** XCA 1/1, restore PMOS 0.42/1.35, vbp fixed (a quarter of the
+   gain's current into one 0.42/16 diode): lsb_ratio at tt fine 2.02 ns, ratio 3.30 (build/unit/lr1_tt).
+   The unit bench showed why (build/unit/u1_tt): starver probe 5.62 / 1.46 uA (ratio 3.84: the starvers' drain
+   sat too low on fine, in triode), trip 0.61 V fine against 0.74 V coarse, and a's start 0.11 V lower on
+   coarse (with vbp fixed, s climbs higher on coarse, so more of a's charge goes to s).
+5. **vbp follows the range again.** Legs of the gain's PMOS current into the vbp diode, one of them switched
+   off on coarse by a PMOS (XQ3): about 0.64 uA fine and 0.125 uA coarse. One 0.42/16 diode left the starvers
+   in triode on fine (probe 5.20 / 1.22 uA, coarse line not finished in 80 ns; v1); two 0.42/16 in series on
+   one gate gave 5.82 / 1.44 uA (ratio 4.03; v2). A single 0.42/24 diode has no model bin at that width.
+6. **Restore PMOS and the capacitor; the ratio over the corners (lsb_ratio, tt / ss_cold / ff_hot, fine LSB
+   at tt).** With the restore PMOS at 0.42/0.5: XCA 0.8/0.8, vbp legs 0.5 uA fine: 4.133 / 3.971 / 4.489,
+   1.000 ns (v3); legs 0.375 uA: 3.975 at tt, 4.371 at ff_hot, 1.040 ns (v4). ff_hot's coarse is slow: the
+   restore PMOS's off-leakage into a at 125 C against the 1.5 uA coarse current. Restore 0.42/1.35, XCA
+   0.7/0.7, legs 0.375 uA, estimated wire loads: 3.751 at tt, 3.952 at ff_hot, 1.247 ns (v5); XCA 0.6/0.6,
+   legs 0.64 uA: 4.028 / 3.969 / 4.215, 0.993 ns (v6); restore 0.42/2: 4.034 at ff_hot (v7); restore 0.42/2,
+   XCA 0.5/0.5: 3.947 / 3.911 / 4.061, 1.032 ns (v8). Taken v8 with the legs' switched PMOS XP3 at 2.05 wide
+   (2.0 and 2.1 bracketed it: 2.1 read 3.969 / 3.929 / 4.082).
+7. **The bias's always-on NMOS between the array's node and vbn held power-up (found by the bias bench at
+   ss_cold).** settle_to_fine 2892 ns and power-up 13.7% off at 2.95 us (build/unit/bias3_ss_cold). Scratch
+   copy with vbn, vbp and the array's node printed (v9): the array's node at 1.53 V, vbn creeping from 0.77 V
+   at 2 us to 0.81 V at 8.95 us. At ss_cold, with vbn at 0.8 V (the finger now carries 2 uA), the NMOS (gate at
+   VDD, 1.62 V) was in subthreshold. Fix: vbn is the array's node itself (one device less). After: power-up
+   1726 ns, back to fine 975 ns, to coarse 683 ns, IREF pin 0.791 V, static 5.47 uA (build/unit/bias4_ss_cold);
+   at tt power-up 1724 ns, to fine 1010 ns, static 5.61 uA, IREF pin 0.741 V (build/unit/bias3_tt, before the
+   fix: the fix moved nothing at tt that the bench prints but static).
+8. **The vbp keeper is gone.** Idle and fired, the cascode now has its source and drain at 0 V and its gate at
+   vbp, so a fired unit holds no lasting charge from vbp; line_kick's 64-unit line moved vbp by +0.59 mV and
+   its four quarters read 1.015 / 1.004 / 1.009 / 1.016 ns (build/unit/line_kick4_tt) with no keeper. The
+   keeper's load on out (second cut, item 19) went with it.
+9. **Figures of the taken unit (11 devices: restore, XCA, switch, cascode, three starvers, NOR; estimated
+   wire loads a 0.8 fF, s 0.5 fF, out 1.2 fF).**
+   - lsb_ratio: tt 3.9565 (fine 1.0300 ns, coarse 4.0750), ss_cold 3.9208 (1.1538 / 4.5238), ff_hot 4.0719
+     (1.0545 / 4.2937) (build/unit/lsb_ratio4_tt, lsb_ratio6_ss_cold, lsb_ratio6_ff_hot). The 8-unit line
+     read 2.3% long against the converter's calibration on main, so the converter's fine LSB should be near
+     1.007 ns (not run: no whole-converter run was made on this cut).
+   - history: spread_pct tt 0.095 (64.127 / 64.131 / 64.128 / 64.070 ns), ss_cold 0.022 (72.954 / 72.966 /
+     72.955 / 72.950), ff_hot 0.031 (65.798 / 65.819 / 65.799 / 65.800); unit 1's m at 0 V (under 0.1 mV)
+     before every firing (build/unit/hist5_tt, _ss_cold, _ff_hot; hold 2595 ns).
+   - unit bench at tt: unit 0.9485 ns fine, 3.910 coarse (ratio 4.123 on an unloaded bias), window 1.186 V
+     fine, 1.016 V coarse, trip 0.605 / 0.778 V; a holds about 4.7 fF (5.84 uA x 0.9485 ns / 1.186 V), against
+     about 1.9 fF before (build/unit/unit6_tt).
+   - bias: item 7. BIAS_SETTLE_NS is now 1730 (rtl/guetra_capture.sv), the holds 2.6 us; benches/handshake.sp's
+     pulses moved 760 ns earlier with it (not rerun).
+10. **Line kick not met (V3).** line_kick at tt: -0.735% (32-unit line 32.481 ns alone, 32.242 beside the
+   running 64-unit line; vbn +1.79 mV, vbp +0.84 mV; build/unit/line_kick4_tt), against main's -0.97%; row
+   line_kick (limit 0.3%) fails. The cause is unchanged (second cut, item 7): a running unit's starvers go
+   from triode to saturation and give gate charge back to vbn, about 2/(3N) of the current a running unit
+   whatever the sizes, and the bias's gm (2 uA on fine) corrects it over about 100 ns, longer than a line's
+   run. A vbn capacitor large enough (about 2.5x the starvers' gates) would cost the settling, which has
+   about 15% of room now (1.73 us against 2 us at ss_cold).
+11. **Power (estimate, not run).** A firing now draws a's charge (about 4.7 fF x 1.8 V = 8.5 fC, against about
+   3.4 fC) and a larger out load (the restore PMOS's gate 0.42/2 against 0.42/1.35, less the keeper, plus the
+   1.2 fF estimate): about +11 fC a unit, x 1.8 V x about 130 units x 2 MS/s = +5 uW on the lines; the bias's
+   static current goes from 3.1 to 5.6 uA: +4.5 uW. The converter's 37.3 uW at tt would become about 47 uW
+   (limit 60, design budget 48).
+12. **Wire loads (W1): estimated, the layout not redrawn.** layout/guetra_unit.tcl still draws main's unit (the
+   switch below the cascode, the keeper XMQ, no capacitor), so `signoff run signoff/guetra_stage8.toml --only
+   drc,lvs` will fail LVS against this netlist until the unit is redrawn; no extraction of the new unit
+   exists. The schematic carries estimates with their basis in spice/guetra_unit.spice (a 0.8 fF from main's
+   extracted 0.51 fF plus the capacitor's strap; s 0.5 fF and out 1.2 fF from main's drawn wire lengths at
+   0.12 fF a um). With about 4.7 fF on a, an error of 0.3 fF on a's wiring moves the LSB about 6%, against
+   about 16% with main's 1.9 fF.
