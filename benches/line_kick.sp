@@ -1,7 +1,7 @@
 line_kick: the 32-unit line alone, then beside a running 64-unit line, both on one guetra_bias (V3)
 * Two copies of the same circuit, each with its own guetra_bias (IREF = 1 uA, fine) carrying a guetra_line32,
 * a guetra_line64 and the rest of the converter's load on vbn and vbp (37 of its 134 units: their starvers'
-* and cascodes' gates, and the gates of their vbp keepers, idle with out low: benches/lib/guetra_bias_load.sp),
+* and cascodes' gates, idle: benches/lib/guetra_bias_load.sp),
 * so each bias sees the converter's load. In copy A the 64-unit line
 * stays idle; in copy B its input rises 10 ns before the 32-unit line's, so it runs through the whole of the
 * 32-unit line's run.

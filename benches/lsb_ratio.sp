@@ -7,7 +7,7 @@ lsb_ratio: coarse over fine LSB on the 8-unit line of guetra_stage8
 * The ratio is coarse LSB over fine LSB.  Each stage's dout is loaded by a next stage's residue
 * generator, and its glue nets by estimated wire loads.
 * Each bias also carries the rest of the converter's load on vbn and vbp (125 of its 134 units: their starvers'
-* and cascodes' gates, and the gates of their vbp keepers, idle with out low), as in the converter: the units'
+* and cascodes' gates, idle), as in the converter: the units'
 * switching kicks and the bias's settling depend on that load (V3, V4): benches/lib/guetra_bias_load.sp.
 .option num_threads=1 klu
 .include spice/guetra_chain1.spice
