@@ -2,15 +2,18 @@
 # Both cells are 7.30 um tall (VSS rail at y = 0, VDD rail at y = 7.06) and abut in one row, one
 # orientation: a cell's output leaves on m1 at y = 0.86 through its right edge and is the next
 # cell's input, which runs under the NMOS row to the poly contact of its input gates.
-# The starved node a is kept tiny: the NMOS and PMOS rows stand 0.61 um apart (the least that the
-# poly contacts between them allow), the cascode's drain contact and the restore PMOS's drain contact
-# face each other across that gap, joined by one short li strap with a short li branch to the poly
-# contact of the NOR's a gates (XNA, XPA share one vertical poly line). No metal runs on a or over it.
+# The starved node a is kept short: the NMOS and PMOS rows stand 0.61 um apart (the least that the
+# poly contacts between them allow); the switch's drain contact (a) and the restore PMOS's drain contact
+# are joined by li straps in that gap, with an li branch to the poly contact of the NOR's a gates (XNA,
+# XPA on one vertical poly line, the capacitor XCA's gate joined to it on a poly bar in the gap). No
+# metal runs on a or over it. Device order in the first NMOS strip: starvers, s, cascode MK, m, switch
+# MS, a (spice/guetra_unit.spice); MK's gate reaches the vbp line under the row, MS's the input wire,
+# which passes under MK's vbp contact at y = 0.47.
 # Bias lines run along the row on m3 (drawn in the top cell), away from a: vbn under the VSS rail
 # (y = -0.80, far from every swinging line: s running beside it kicked it 70 mV, clr's drops crossing it
-# 14 mV), vbp under the NMOS row (y = 0.86, where MK's and XMQ's gates meet on a poly bar), clr
-# over the VDD rail (y = 7.06); vbn and clr reach their poly contacts in the gap on m2.
-set UNIT_W 10.40
+# 14 mV), vbp under the NMOS row (y = 0.86), clr over the VDD rail (y = 7.06); vbn and clr reach their
+# poly contacts in the gap on m2.
+set UNIT_W 11.80
 set DRV_W 2.40
 set YNB 1.40          ;# NMOS diffusion bottom
 set YPB 2.46          ;# PMOS diffusion bottom
@@ -76,12 +79,11 @@ proc draw_unit {} {
     set n0 $YNB; set n1 [expr {$YNB + 0.45}]; set nm [expr {$YNB + 0.42}]
     set p0 $YPB; set p1 [expr {$YPB + 0.42}]; set p2 [expr {$YPB + 4.0}]
     set ym [expr {$n0 + 0.21}]
-    # ---- NMOS strip: [VSS] N3 [s] N2 [VSS] N1 [s] MS [m] MK [a]. Starvers 0.45/1.8, MS 0.42/0.15 lvt,
-    # MK 0.45/0.18. The strip is 0.42 tall around MS (its width), 0.45 elsewhere; MS stands 0.6 um
-    # from its neighbours' gates (the lvt implant's spacing)
-    r ndiff 0.20 $n0 6.70 $n1
-    r ndiff 6.70 $n0 7.50 $nm
-    r ndiff 7.50 $n0 8.265 $n1
+    # ---- NMOS strip: [VSS] N3 [s] N2 [VSS] N1 [s] MK [m] MS [a]. Starvers 0.45/1.8, MK 0.45/0.18,
+    # MS 0.42/0.15 lvt. The strip is 0.45 tall up to 7.55 and 0.42 around MS (its width); MS stands
+    # 0.6 um from MK's gate (the lvt implant's spacing)
+    r ndiff 0.20 $n0 7.55 $n1
+    r ndiff 7.55 $n0 8.265 $nm
     foreach {gx0 gx1} {0.49 2.29 2.57 4.37 4.65 6.45} { r poly $gx0 [expr {$n0 - 0.13}] $gx1 2.10 }
     # vbn: the starvers' gates joined on a poly bar in the gap; down on m2 to the vbn line under the
     # VSS rail, away from every line that swings
@@ -95,79 +97,86 @@ proc draw_unit {} {
     dcon ndc 2.345 [expr {$n0 + 0.06}] [expr {$n1 - 0.06}]
     r ndc 4.425 [expr {$n0 + 0.06}] 4.595 [expr {$n1 - 0.06}]
     r li 4.345 [expr {$n0 + 0.06}] 4.675 [expr {$n1 - 0.06}]
-    dcon ndc 6.505 [expr {$n0 + 0.06}] [expr {$nm - 0.06}]
-    dcon ndc 8.035 [expr {$n0 + 0.06}] [expr {$n1 - 0.06}]
+    dcon ndc 6.505 [expr {$n0 + 0.06}] [expr {$n1 - 0.06}]
+    dcon ndc 8.035 [expr {$n0 + 0.06}] [expr {$nm - 0.06}]
     # VSS straps down to the rail; the two s contacts joined on m1 over the row
     r li 0.26 0 0.43 [expr {$n0 + 0.3}]
     r li 4.425 0 4.595 [expr {$n0 + 0.3}]
     mcon_at 2.43 $ym
     mcon_at 6.59 $ym
     r m1 2.285 [expr {$ym - 0.115}] 6.735 [expr {$ym + 0.115}]
+    # MK (vbp): its poly down to its contact under the row, up to the vbp line (m3 at y = YIN)
+    r poly 7.05 [expr {$YIN - 0.165}] 7.23 [expr {$n1 + 0.13}]
+    pcon 7.14 $YIN
+    stack_li_m3 7.14 $YIN
     # MS (in): its poly from the input contact under the row up to XMP's gate
-    r poly 7.05 [expr {$YIN - 0.165}] 7.20 $p0
-    r nfetlvt 7.05 $n0 7.20 $nm
-    pcon 7.125 $YIN
-    mcon_at 7.125 $YIN
-    r m1 6.995 [expr {$YIN - 0.165}] 7.255 [expr {$YIN + 0.165}]
-    # the input arrives on m1 at y = YIN from the cell's left edge
-    r m1 0 [expr {$YIN - 0.07}] 7.255 [expr {$YIN + 0.07}]
-    # MK (vbp) down to the vbp poly bar under the row
-    r poly 7.80 [expr {$YIN - 0.165}] 7.98 [expr {$n1 + 0.13}]
-    # ---- NMOS island 2: [out] XNA(a) [VSS] XNC(clr) [out] XMQ(vbp) [out], 0.42/0.15 each but XNA,
-    # 0.46/0.15 (the LSB's trim, spice/guetra_unit.spice): its part of the island is 0.02 um taller at
-    # each side, up to 0.265 um past its gate (poly.7)
-    set d0 8.535
-    r ndiff $d0 $n0 [expr {$d0 + 1.665}] $nm
+    r poly 7.83 [expr {$YIN - 0.165}] 7.98 $p0
+    r nfetlvt 7.83 $n0 7.98 $nm
+    pcon 7.905 $YIN
+    mcon_at 7.905 $YIN
+    r m1 7.775 [expr {$YIN - 0.165}] 8.035 [expr {$YIN + 0.165}]
+    # the input arrives on m1 at y = YIN from the cell's left edge and passes under MK's vbp contact at
+    # y = 0.47 (0.16 over the VSS rail) to MS's contact
+    r m1 0 [expr {$YIN - 0.07}] 6.64 [expr {$YIN + 0.07}]
+    r m1 6.50 0.40 6.64 [expr {$YIN + 0.07}]
+    r m1 6.50 0.40 7.975 0.54
+    r m1 7.835 0.40 7.975 $YIN
+    # ---- NMOS island 2: [out] XNA(a) [VSS] XCA(a) [VSS] XNC(clr) [out]. XNA 0.46/0.15 (the LSB's trim,
+    # spice/guetra_unit.spice): its part of the island is 0.02 um taller at each side, up to 0.265 um past
+    # its gate (poly.7); XCA, the capacitor on a, 0.42/0.55 with both sides on VSS; XNC 0.42/0.15
+    set d0 9.25
+    r ndiff $d0 $n0 [expr {$d0 + 2.165}] $nm
     r ndiff $d0 [expr {$n0 - 0.02}] [expr {$d0 + 0.70}] [expr {$nm + 0.02}]
-    foreach cx {0.06 0.575 1.005 1.435} { dcon ndc [expr {$d0 + $cx}] [expr {$n0 + 0.06}] [expr {$nm - 0.06}] }
+    foreach cx {0.06 0.575 1.455 1.935} { dcon ndc [expr {$d0 + $cx}] [expr {$n0 + 0.06}] [expr {$nm - 0.06}] }
     r li [expr {$d0 + 0.575}] 0 [expr {$d0 + 0.745}] $n0
-    foreach cx {0.145 1.09 1.52} { mcon_at [expr {$d0 + $cx}] $ym }
+    r li [expr {$d0 + 1.455}] 0 [expr {$d0 + 1.625}] $n0
+    foreach cx {0.145 2.02} { mcon_at [expr {$d0 + $cx}] $ym }
     # out: m1 over the island's out contacts, up to XPA's drain, down to y = YIN at the right edge
     r m1 $d0 [expr {$ym - 0.115}] $UNIT_W [expr {$ym + 0.115}]
     r m1 [expr {$UNIT_W - 0.30}] [expr {$YIN - 0.07}] $UNIT_W [expr {$ym + 0.115}]
-    # vbp bar: MK and XMQ gates joined under the row, contact at (7.89, YIN)
-    r poly 7.80 [expr {$YIN - 0.165}] [expr {$d0 + 1.38}] [expr {$YIN + 0.165}]
-    r poly [expr {$d0 + 1.23}] [expr {$YIN - 0.165}] [expr {$d0 + 1.38}] [expr {$nm + 0.13}]
-    pcon 7.89 $YIN
-    stack_li_m3 7.89 $YIN
-    # a: XNA and XPA on one vertical poly line, its contact in the gap
+    # a: XNA and XPA on one vertical poly line, its contact in the gap; XCA's gate joins it on a poly bar
+    # in the gap (the bar stays below the PMOS row's xp diffusion)
     set ax0 [expr {$d0 + 0.285}]; set ax1 [expr {$d0 + 0.435}]; set axc [expr {$d0 + 0.30}]
-    r poly $ax0 [expr {$n0 - 0.15}] $ax1 [expr {$p1 + 0.13}]
+    r poly $ax0 [expr {$n0 - 0.15}] $ax1 [expr {$p0 + 1.26 + 0.13}]
+    r poly [expr {$d0 + 0.80}] [expr {$n0 - 0.13}] [expr {$d0 + 1.35}] [expr {$YPC + 0.165}]
+    r poly $ax0 [expr {$YPC - 0.165}] [expr {$d0 + 1.35}] [expr {$YPC + 0.165}]
     pcon $axc $YPC 1
     # clr: XNC and XPC on one vertical poly line, its contact in the gap, up on m2 to the clr line
-    set cx0 [expr {$d0 + 0.80}]; set cx1 [expr {$d0 + 0.95}]; set cxc [expr {$d0 + 0.875}]
+    set cx0 [expr {$d0 + 1.73}]; set cx1 [expr {$d0 + 1.88}]; set cxc [expr {$d0 + 1.805}]
     r poly $cx0 [expr {$n0 - 0.13}] $cx1 [expr {$p2 + 0.13}]
     pcon $cxc $YPC 1
     stack_li_m2v $cxc $YPC
     r m2 [expr {$cxc - 0.07}] $YPC [expr {$cxc + 0.07}] $YVDD
     stack_m2_m3 $cxc $YVDD
-    # ---- PMOS: XMP [VDD] (in, 0.42/1.35) [a]; island 2 [out] XPA(a) [xp] XPC(clr) [VDD],
-    # XPA 0.42/0.15, XPC 4/0.15
-    r pdiff 6.345 $p0 8.265 $p1
-    r poly 6.63 [expr {$p0 - 0.13}] 7.98 [expr {$p1 + 0.13}]
+    # ---- PMOS: XMP [VDD] (in, 0.42/2) [a]; island 2 [out] XPA(a) [xp] XPC(clr) [VDD],
+    # XPA 1.26/0.15, XPC 4/0.15
+    r pdiff 6.345 $p0 8.915 $p1
+    r poly 6.63 [expr {$p0 - 0.13}] 8.63 [expr {$p1 + 0.13}]
     dcon pdc 6.405 [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
-    dcon pdc 8.035 [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
+    dcon pdc 8.685 [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
     r li 6.405 $p1 6.575 $YVDD
-    # a: one li strap across the gap from MK's drain to XMP's drain, and a branch to the a contact
-    r li 8.035 [expr {$n1 - 0.06}] 8.205 [expr {$p0 + 0.06}]
+    # a: li from MS's drain up into the gap, along the gap to the a contact, and down from XMP's drain
+    r li 8.035 [expr {$nm - 0.06}] 8.205 [expr {$YPC + 0.085}]
     r li 8.035 [expr {$YPC - 0.085}] [expr {$axc + 0.175}] [expr {$YPC + 0.085}]
+    r li 8.685 [expr {$YPC - 0.085}] 8.855 [expr {$p0 + 0.06}]
     # island 2
-    r pdiff $d0 $p0 [expr {$d0 + 0.515}] $p1
-    r pdiff [expr {$d0 + 0.515}] $p0 [expr {$d0 + 1.235}] $p2
-    dcon pdc [expr {$d0 + 0.06}] [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
-    dcon pdc [expr {$d0 + 1.005}] [expr {$p0 + 0.06}] [expr {$p2 - 0.06}]
-    r li [expr {$d0 + 1.005}] $p2 [expr {$d0 + 1.175}] $YVDD
+    set pa [expr {$p0 + 1.26}]
+    r pdiff $d0 $p0 [expr {$d0 + 1.445}] $pa
+    r pdiff [expr {$d0 + 1.445}] $p0 [expr {$d0 + 2.165}] $p2
+    dcon pdc [expr {$d0 + 0.06}] [expr {$p0 + 0.06}] [expr {$pa - 0.06}]
+    dcon pdc [expr {$d0 + 1.935}] [expr {$p0 + 0.06}] [expr {$p2 - 0.06}]
+    r li [expr {$d0 + 1.935}] $p2 [expr {$d0 + 2.105}] $YVDD
     # out: m1 from the NMOS out contacts up to XPA's drain
     mcon_at [expr {$d0 + 0.145}] [expr {$p0 + 0.21}]
     r m1 $d0 $ym [expr {$d0 + 0.29}] [expr {$p0 + 0.21 + 0.115}]
     # labels for the extraction (not ports: the top cell has the stage's)
     lab in m1 0.2 $YIN
     lab out m1 [expr {$UNIT_W - 0.15}] $YIN
-    lab a li 8.12 [expr {$YPC + 0.2}]
+    lab a li 8.12 [expr {$YPC + 0.0}]
     lab VSS m1 1 0
     lab VDD m1 1 $YVDD
     lab vbn m3 3.47 $YVBN
-    lab vbp m3 7.89 $YIN
+    lab vbp m3 7.14 $YIN
     lab clr m3 $cxc $YVDD
     # the cell's box is its abutment box (origin at the VSS rail's centre), as the kit's cells have
     property FIXED_BBOX "0 0 [expr {round($UNIT_W * 200)}] [expr {round($YVDD * 200)}]"

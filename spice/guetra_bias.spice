@@ -11,10 +11,10 @@
 * drain sits a little above a unit starver's drain. Fingers 2..4 are switched in by series NMOS above their
 * cascodes (no DC across the switches). vbn is the array's drain node itself: the earlier always-on NMOS
 * between them (gate VDD) was nearly off at ss_cold with vbn at 0.8 V and held power-up 13.7% off at 2.95 us.
-* vbp, the units' cascode gate: about a third of XP0's current on fine (XP2 + XP3, 0.64 uA), a sixteenth on
+* vbp, the units' cascode gate: about 0.6 uA on fine (XP2 + XP3), a sixteenth on
 * coarse (XP2; XP3 switched off by XQ3), into a long NMOS diode.
-* Static: 1 (IREF) + 2 (XP0) + 2 (array) + 0.64 (vbp) = 5.6 uA on fine, 5.1 uA on coarse (bias bench: 5.61 at
-* tt, 5.47 at ss_cold). Nothing is self-biased and there is no amplifier: no stability or start-up row.
+* Static: 1 (IREF) + 2 (XP0) + 2 (array) + 0.6 (vbp) = 5.6 uA on fine, 5.1 uA on coarse (bias bench: about 5.6
+* at tt, 5.5 at ss_cold). Nothing is self-biased and there is no amplifier: no stability or start-up row.
 .subckt guetra_bias IREF rng vbn vbp VDD VSS
 * ---- gain of 2: IREF's diode and two copies of it (1.0/4 each: 4 um2 for matching, a low IREF pin) ----
 XN0 IREF IREF VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -36,12 +36,12 @@ XS4 vbn rng c4 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 XMC4 c4 vbp d4 VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XF4 d4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 * ---- vbp: legs of XP0's current into a long NMOS diode (two 0.42/16 in series on one gate, strong
-* inversion; one 0.42/16 left the starvers in triode on fine), 0.64 uA on fine and 0.125 uA on coarse, so
+* inversion; one 0.42/16 left the starvers in triode on fine), about 0.6 uA on fine and 0.125 uA on coarse, so
 * that vbp follows the range as the units' cascode VGS does. XP3's width is the ratio's trim: the starver's
 * drain, and so the charge that s takes from a at the switch's step, is higher on fine (lsb_ratio at tt:
-* XP3 1.0 3.98, 2.0 4.03, 2.05 3.96 with the final capacitor; design notes) ----
+* XP3 1.0 3.98, 2.0 4.03 on earlier sizes; 1.9 with the final unit: 3.96; design notes) ----
 XP2 vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
-XP3 p3 pg VDD VDD sky130_fd_pr__pfet_01v8 w=2.05 l=16 ad=0.5945 as=0.5945 pd=4.68 ps=4.68
+XP3 p3 pg VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=16 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XQ3 vbp rng p3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMV vbp vbp xv VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW xv vbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

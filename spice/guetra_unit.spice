@@ -1,5 +1,5 @@
 * guetra_unit: current-starved unit delay (one LSB) with no memory, 11 device instances
-* (and three estimated wire loads).
+* (and five wire loads from the drawn unit's extraction).
 * A rising step on `in` (the conversion edge) reaches `out` one unit later; the lines carry a step, held high
 * until clear, so only the rising edge is starved. One starved node a, NMOS-starved (R7), device order
 * a - switch - m - cascode - s - starvers (W2):
@@ -20,9 +20,10 @@
 * ratio at ff_hot (L=1.35 read 4.21 there, L=0.5 4.37-4.49); its gate is most of the previous unit's out load.
 XMP a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * timed capacitance on a: a kit NMOS used as a gate capacitor (source, drain and body at VSS), inverted over
-* a's window (a stays above about 0.6 V until the trip); 0.5/0.5 (about 2 fF) sets the fine LSB at 1.03 ns
-* in lsb_ratio's 8-unit line (tt). With it a holds about 6.5 fF at 6 uA, against about 2 fF at 3 uA before
-XCA VSS a VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* a's window (a stays above about 0.6 V until the trip); 0.42/0.55 (about 2 fF) sets the fine LSB at 1.025 ns
+* in lsb_ratio's 8-unit line (tt), about 1.00 ns in the converter. With it a holds about 5 fF at 6 uA, against
+* about 2 fF at 3 uA before. Its width is the row's (drawn in the NOR's NMOS island)
+XCA VSS a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.55 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * switch, lvt, on a's side: with in high it is deep in the linear region (m follows a), so it adds no
 * current-dependent VGS; its source m is at 0 V when it closes
 XMS a in m VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -36,21 +37,23 @@ XMK m vbp s VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.4
 XMN1 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XMN2 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
 XMN3 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
-* out = NOR(a, clr). Small a-side devices: the a-side gates are a's load. The clr PMOS is wide (it loads only
-* clr) so the a-side PMOS sees a stiff source and out rises quickly (the edge that starts the next unit)
+* out = NOR(a, clr). The a-side PMOS is 1.26 wide: out (2.9 fF of drawn wiring and the next unit's input
+* gates) rises quickly, so the fixed part of the delay, which pulls the coarse/fine ratio down most at ss_cold,
+* stays small (0.84 wide: ratio 3.87 at ss_cold); its gate on a is now a small part of a's capacitance. The
+* a-side NMOS (0.46) is kept from the earlier cut. The clr PMOS is wide (it loads only clr) so the a-side PMOS
+* sees a stiff source
 XPC xp clr VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XPA out a xp VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XPA out a xp VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
 XNA out a VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1334 as=0.1334 pd=1.5 ps=1.5
 XNC out clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* estimated wire loads (W1), to VSS; the unit is not yet redrawn as this netlist, so each is an estimate:
-* a: 0.51 fF extracted on main's drawn unit (docs/notes-layout.md, the stage8 run at f276523) plus about
-*   3 um of li to the capacitor XCA (about 0.1 fF a um): 0.8 fF
-* s: the m1 strap joining the starvers' drains over the row, about 4.2 um on main's drawn unit, at about
-*   0.12 fF a um (the fit in docs/notes-layout.md, 0.14 fF a um of track): 0.5 fF
-* out: the NOR's out on m1 to the cell's edge and the next unit's input under the NMOS row, about 9.5 um on
-*   main's drawn unit, at 0.12 fF a um: 1.2 fF
-* m and xp are shared diffusion between two devices (no wire): none
-Cw_a a VSS 0.8f
-Cw_s s VSS 0.5f
-Cw_out out VSS 1.2f
+* wire loads (W1), each the sum of the wiring capacitors on the net of a middle unit (unit 3) in the
+* extraction of the drawn weight-8 stage (layout/guetra_unit.tcl as of this netlist; `signoff run
+* signoff/guetra_stage8.toml --only drc,lvs,pex` on a scratch copy whose unit carries no wire loads, since LVS
+* refuses ideal elements; design notes, unit third cut), to every other net, lumped to VSS here. out is
+* the net from this unit's NOR to the next unit's input gates (the extracted chain net between units).
+Cw_a a VSS 0.82f
+Cw_m m VSS 0.02f
+Cw_s s VSS 0.80f
+Cw_xp xp VSS 0.20f
+Cw_out out VSS 2.87f
 .ends guetra_unit
