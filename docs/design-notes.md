@@ -940,7 +940,7 @@ only in the sizes named. Nothing here is from a layout.
    restore PMOS's off-leakage into a at 125 C against the 1.5 uA coarse current. Restore 0.42/1.35, XCA
    0.7/0.7, legs 0.375 uA, estimated wire loads: 3.751 at tt, 3.952 at ff_hot, 1.247 ns (v5); XCA 0.6/0.6,
    legs 0.64 uA: 4.028 / 3.969 / 4.215, 0.993 ns (v6); restore 0.42/2: 4.034 at ff_hot (v7); restore 0.42/2,
-   XCA 0.5/0.5: 3.947 / 3.911 / 4.061, 1.032 ns (v8). Taken v8 with the legs' switched PMOS XP3 at 2.05 wide
+   XCA 0.5/0.5: 3.947 / 3.911 / 4.061, 1.032 ns (v8). Kept for the next steps (items 7 to 10): v8 with the legs' switched PMOS XP3 at 2.05 wide
    (2.0 and 2.1 bracketed it: 2.1 read 3.969 / 3.929 / 4.082).
 7. **The bias's always-on NMOS between the array's node and vbn held power-up (found by the bias bench at
    ss_cold).** settle_to_fine 2892 ns and power-up 13.7% off at 2.95 us (build/unit/bias3_ss_cold). Scratch
@@ -954,36 +954,56 @@ only in the sizes named. Nothing here is from a layout.
    vbp, so a fired unit holds no lasting charge from vbp; line_kick's 64-unit line moved vbp by +0.59 mV and
    its four quarters read 1.015 / 1.004 / 1.009 / 1.016 ns (build/unit/line_kick4_tt) with no keeper. The
    keeper's load on out (second cut, item 19) went with it.
-9. **Figures of the taken unit (11 devices: restore, XCA, switch, cascode, three starvers, NOR; estimated
-   wire loads a 0.8 fF, s 0.5 fF, out 1.2 fF).**
-   - lsb_ratio: tt 3.9565 (fine 1.0300 ns, coarse 4.0750), ss_cold 3.9208 (1.1538 / 4.5238), ff_hot 4.0719
-     (1.0545 / 4.2937) (build/unit/lsb_ratio4_tt, lsb_ratio6_ss_cold, lsb_ratio6_ff_hot). The 8-unit line
-     read 2.3% long against the converter's calibration on main, so the converter's fine LSB should be near
-     1.007 ns (not run: no whole-converter run was made on this cut).
-   - history: spread_pct tt 0.095 (64.127 / 64.131 / 64.128 / 64.070 ns), ss_cold 0.022 (72.954 / 72.966 /
-     72.955 / 72.950), ff_hot 0.031 (65.798 / 65.819 / 65.799 / 65.800); unit 1's m at 0 V (under 0.1 mV)
-     before every firing (build/unit/hist5_tt, _ss_cold, _ff_hot; hold 2595 ns).
-   - unit bench at tt: unit 0.9485 ns fine, 3.910 coarse (ratio 4.123 on an unloaded bias), window 1.186 V
-     fine, 1.016 V coarse, trip 0.605 / 0.778 V; a holds about 4.7 fF (5.84 uA x 0.9485 ns / 1.186 V), against
-     about 1.9 fF before (build/unit/unit6_tt).
-   - bias: item 7. BIAS_SETTLE_NS is now 1730 (rtl/guetra_capture.sv), the holds 2.6 us; benches/handshake.sp's
-     pulses moved 760 ns earlier with it (not rerun).
-10. **Line kick not met (V3).** line_kick at tt: -0.735% (32-unit line 32.481 ns alone, 32.242 beside the
-   running 64-unit line; vbn +1.79 mV, vbp +0.84 mV; build/unit/line_kick4_tt), against main's -0.97%; row
-   line_kick (limit 0.3%) fails. The cause is unchanged (second cut, item 7): a running unit's starvers go
-   from triode to saturation and give gate charge back to vbn, about 2/(3N) of the current a running unit
-   whatever the sizes, and the bias's gm (2 uA on fine) corrects it over about 100 ns, longer than a line's
-   run. A vbn capacitor large enough (about 2.5x the starvers' gates) would cost the settling, which has
-   about 15% of room now (1.73 us against 2 us at ss_cold).
-11. **Power (estimate, not run).** A firing now draws a's charge (about 4.7 fF x 1.8 V = 8.5 fC, against about
-   3.4 fC) and a larger out load (the restore PMOS's gate 0.42/2 against 0.42/1.35, less the keeper, plus the
-   1.2 fF estimate): about +11 fC a unit, x 1.8 V x about 130 units x 2 MS/s = +5 uW on the lines; the bias's
-   static current goes from 3.1 to 5.6 uA: +4.5 uW. The converter's 37.3 uW at tt would become about 47 uW
-   (limit 60, design budget 48).
-12. **Wire loads (W1): estimated, the layout not redrawn.** layout/guetra_unit.tcl still draws main's unit (the
-   switch below the cascode, the keeper XMQ, no capacitor), so `signoff run signoff/guetra_stage8.toml --only
-   drc,lvs` will fail LVS against this netlist until the unit is redrawn; no extraction of the new unit
-   exists. The schematic carries estimates with their basis in spice/guetra_unit.spice (a 0.8 fF from main's
-   extracted 0.51 fF plus the capacitor's strap; s 0.5 fF and out 1.2 fF from main's drawn wire lengths at
-   0.12 fF a um). With about 4.7 fF on a, an error of 0.3 fF on a's wiring moves the LSB about 6%, against
-   about 16% with main's 1.9 fF.
+9. **The unit drawn anew (W1).** layout/guetra_unit.tcl now draws this unit: first NMOS strip starvers, s,
+   cascode, m, lvt switch, a (the cascode's gate down to the vbp line under the row, the switch's up to the
+   restore PMOS, the input wire passing under the cascode's vbp contact at y = 0.47); the restore PMOS 0.42/2
+   in the PMOS row; the NOR's NMOS island [out] XNA [VSS] XCA [VSS] XNC [out], XCA's gate joined to the a
+   gate line by a poly bar in the gap; no keeper. The unit is 11.80 um wide (10.40 before). `make layout`
+   then `signoff run signoff/guetra_stage8.toml --only drc,lvs`: DRC clean, LVS clean, on a scratch copy
+   (build/unit/v/lay, not committed) whose unit file has no wire-load lines. **On the committed tree LVS fails**:
+   signoff refuses ideal elements in a drawn cell's schematic ("the schematic holds ideal elements, which
+   can't be drawn: xline/XC/X1/X1/X1/X1/Cw_a ..."; run on this branch before the redraw), and the wire loads
+   are C elements in spice/guetra_unit.spice, which guetra_stage8.toml lists as the stage's schematic. Open:
+   the wire loads need a place that the simulated schematic reads and the drawn stage's LVS does not.
+10. **Wire loads from the extraction.** `signoff run signoff/guetra_stage8.toml --only drc,lvs,pex` on that
+   scratch copy; each net's wiring is the sum of its wiring capacitors in the extracted netlist
+   (build/signoff/guetra_stage8/netlists/guetra_stage8.spice of the copy), for unit 3
+   (xline_xc_x1_x1_x2_x1_*): a 0.821 fF, m 0.022, s 0.795, xp 0.195 fF, and the net between two units (a
+   unit's out and the next one's input, xline_xc_x1_x1_mid) 2.868 fF; every middle unit reads the same. They are
+   in spice/guetra_unit.spice as capacitors to VSS. My estimates before (a 0.8, s 0.5, out 1.2 fF from main's
+   drawn lengths) were short on out: the input wire's detour under the vbp contact and the longer cell.
+11. **Retrim with the drawn loads (lsb_ratio tt / ss_cold / ff_hot, fine LSB at tt).** Loads of item 10 on the
+   item-6 unit (XCA then 0.42/0.6, the row's width): 3.915 / 3.866 / 4.074, 1.043 ns (build/unit/lr8_*): out's
+   larger load is a delay that does not scale, worst at ss_cold. a-side PMOS 1.26 (was 0.84), XCA 0.42/0.5:
+   4.002 / 3.971 / 4.107, 0.988 ns (v11); XCA 0.42/0.6 and vbp leg XP3 1.9: 3.957 / 3.931 / 4.059, 1.054 ns
+   (v12); XCA 0.42/0.55: 3.964 / 3.936 / 4.065, 1.025 ns (v13). Taken v13, redrawn (XPA 1.26 tall, XCA 0.55
+   long; DRC and LVS clean on the scratch copy again) and its loads re-extracted (a 0.821, xp 0.195, out 2.868 fF).
+12. **Figures of the taken unit (11 devices: restore 0.42/2, XCA 0.42/0.55, lvt switch 0.42/0.15, cascode
+   0.45/0.18, three starvers 0.45/1.8, NOR with XPA 1.26, XPC 4, XNA 0.46, XNC 0.42; drawn wire loads).**
+   - lsb_ratio: tt 3.9513 (fine 1.0277 ns, coarse 4.0609), ss_cold 3.9252 (1.1696 / 4.5908), ff_hot 4.0590
+     (1.0314 / 4.1865) (build/unit/lr10_tt, _ss_cold, _ff_hot). The 8-unit line read 2.3% long against the
+     converter's calibration on main, so the converter's fine LSB should be near 1.004 ns. The fine LSB spans
+     -0% to +14% of tt's over the three corners.
+   - history: spread_pct tt 0.032 (64.293 / 64.313 / 64.293 / 64.300 ns), ss_cold 0.037 (74.219 / 74.238 /
+     74.219 / 74.210), ff_hot 0.034 (64.381 / 64.403 / 64.382 / 64.390) (build/unit/hist9_*; hold 2595 ns);
+     on the item-6 unit it read 0.095 / 0.022 / 0.031 (hist5_*), with unit 1's m under 0.1 mV before every firing.
+   - unit bench at tt: unit 0.946 ns fine, 3.894 coarse (ratio 4.116 on an unloaded bias), window 1.153 V
+     fine, 0.978 V coarse, trip 0.642 / 0.804 V, starver probe 5.83 / 1.44 uA (4.044); a holds about 4.8 fF
+     (5.83 uA x 0.946 ns / 1.153 V), against about 1.9 fF before (build/unit/unit11_tt).
+   - bias at ss_cold: power-up 1722 ns, back to fine 977 ns, to coarse 680 ns, IREF pin 0.791 V, static 5.44 uA
+     (build/unit/bias11_ss_cold). BIAS_SETTLE_NS is 1730 (rtl/guetra_capture.sv), the holds 2.6 us;
+     benches/handshake.sp's pulses moved 760 ns earlier with it (not rerun).
+13. **Line kick not met (V3).** line_kick at tt: -0.794% (32-unit line 32.472 ns alone, 32.214 beside the running
+   64-unit line; vbn +1.80 mV, vbp +0.88 mV; build/unit/line_kick11_tt; -0.735% on the item-6 unit), against
+   main's -0.97%; row line_kick (limit 0.3%) fails. The cause is unchanged (second cut, item 7): a running
+   unit's starvers go from triode to saturation and give gate charge back to vbn, about 2/(3N) of the current a
+   running unit whatever the sizes, and the bias's finger (2 uA on fine) corrects it over about 100 ns, longer
+   than a line's run. A 4x larger vbp capacitor moved it only to -0.712% (v10, vbp +0.62 mV), so vbn carries it.
+   A vbn capacitor large enough (about 2.5x the starvers' gates) would cost the settling, which has about 14%
+   of room (1.72 us against 2 us at ss_cold). Open: a unit whose starvers hold the same gate charge running and
+   idle, or a charge that cancels it, within the 12 devices.
+14. **Power (estimate, not run).** A firing now draws a's charge (about 4.8 fF x 1.8 V = 8.6 fC, against about
+   3.4 fC) and a larger out load (2.9 fF of drawn wiring, the restore PMOS's gate 0.42/2 against 0.42/1.35 and a
+   1.26 a-side PMOS, less the keeper): about +14 fC a unit, x 1.8 V x about 130 units x 2 MS/s = +6.5 uW on the
+   lines; the bias's static current goes from 3.1 to 5.6 uA: +4.5 uW. The converter's 37.3 uW at tt would be
+   about 48 uW (limit 60, design budget 48). The power bench was not run.
