@@ -964,7 +964,12 @@ only in the sizes named. Nothing here is from a layout.
    signoff refuses ideal elements in a drawn cell's schematic ("the schematic holds ideal elements, which
    can't be drawn: xline/XC/X1/X1/X1/X1/Cw_a ..."; run on this branch before the redraw), and the wire loads
    are C elements in spice/guetra_unit.spice, which guetra_stage8.toml lists as the stage's schematic. Open:
-   the wire loads need a place that the simulated schematic reads and the drawn stage's LVS does not.
+   the wire loads need a place that the simulated schematic reads and the drawn stage's LVS does not. One way
+   was tried on a scratch copy (build/unit/v/lay2, not committed): the loads in a subcircuit
+   guetra_unit_wires that the unit instantiates, and guetra_stage8.toml's schematic list given an empty
+   definition of it; DRC and LVS then pass. Not taken here: every command bench's cell list in
+   guetra.toml would have to list the new leaf, and the stage8 configuration's `--schematic` runs would lose
+   the loads.
 10. **Wire loads from the extraction.** `signoff run signoff/guetra_stage8.toml --only drc,lvs,pex` on that
    scratch copy; each net's wiring is the sum of its wiring capacitors in the extracted netlist
    (build/signoff/guetra_stage8/netlists/guetra_stage8.spice of the copy), for unit 3
