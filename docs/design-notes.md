@@ -1012,3 +1012,18 @@ only in the sizes named. Nothing here is from a layout.
    1.26 a-side PMOS, less the keeper): about +14 fC a unit, x 1.8 V x about 130 units x 2 MS/s = +6.5 uW on the
    lines; the bias's static current goes from 3.1 to 5.6 uA: +4.5 uW. The converter's 37.3 uW at tt would be
    about 48 uW (limit 60, design budget 48). The power bench was not run.
+15. **Schematic with the drawn loads against the extracted stage (W1): not within 2%.** `signoff sim
+   signoff/guetra_stage8.toml dead_zone --corner tt`, the extracted stage, and the same with `--schematic` (the
+   unit with its extracted wire loads), on the committed tree: units8_ns 8.264 extracted against 7.507 schematic
+   (+10.1%), line8_ns 8.658 against 7.686 (build/unit/dz_ext_tt, dz_sch_tt). Main's drawn line read 39% over
+   its schematic (no wire loads then). Not yet traced. Seen in the extracted netlist: a couples 0.155 fF to its
+   own out (a Miller load that the lumped capacitor to VSS halves); the vbp line couples 1.9 fF to the units'
+   out/in nets, 1.3 fF to clri and 5.5 fF to vbn, and the vbn line 0.8 fF to out/in nets; dead_zone's bias is
+   loaded by the stage's 9 units only (vbp about 80 fF), so a clear or a firing moves vbp there several times
+   as far as in the converter (W3). The bench's other figures on the extracted stage (the drawn logic block, not
+   this unit): no dz_ns printed, idle_fail 68, stage_delay_ns 2.44 against 1.03 on the schematic (W3, W4).
+16. **Completion at tt on this unit (the one whole-converter run of this cut).** `signoff sim signoff/guetra.toml
+   completion --corner tt`: met, 6.507 ns, calibrated fine LSB 1.00034 ns, 3,616 devices (5 more than main: the
+   bias), 351 s of ngspice, peak 2,681 MB (build/unit/compl2_tt). The residue generator's copy of the dummy load
+   unit's input gates (XMrlp 0.42/1.35 in spice/guetra_resgen.spice) was not changed to the restore PMOS's new
+   0.42/2; dead_zone's weight_err_ps on the schematic read +74 ps at tt (build/unit/dz_sch_tt).
