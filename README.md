@@ -74,13 +74,25 @@ calibration and one fine conversion in one process) took 470 s of ngspice on one
 2.68 GB (budget 2.5 GB: over); code_fine (calibration and eight conversions) 1,575 s; the burst at tt
 1,918 s of ngspice in five processes (b1, `signoff sim`, before the capture logic's timescale change).
 
-Block figures that no row reads (`signoff sim` on the earlier cut's netlists, a-side NMOS 0.42, not in CI:
-signoff runs no bench that no row uses): unit 11 devices, window 1.56 V fine, starvers 3.0 uA fine
-and 0.75 uA coarse; fine LSB in the 8-unit line 0.998 ns (tt), 1.046 (ss_cold), 1.021 (ff_hot);
-line_kick -0.97% (target 0.3%); bias settling after power-up 2.18 us (tt), 2.23 us (ss_cold), static
-3.1 uA, IREF pin 0.75 / 0.81 V; dead_zone trigger margin 64 to 73 ps; handshake on the last three
-real stages at tt: five conversions, one VALID each, code within 1, ACK 0.22 ns after DONE, DONE
-1.79 ns after e7, no state node left set at any CLR fall. The crossings are in docs/long-runs.md.
+Unit and bias, third cut (branch `unit`; schematic with the drawn unit's extracted wire loads, `signoff
+sim` at the corner named, not in CI; docs/design-notes.md, "Unit without memory, third cut"): unit 11
+devices (switch on a's side, so m and s idle at VSS; a kit MOS capacitor on a; no vbp keeper), starvers
+6 uA fine and 1.5 uA coarse from a bias gain of 2; lsb_ratio 3.951 (tt), 3.925 (ss_cold), 4.059 (ff_hot),
+fine LSB in the 8-unit line 1.028 ns at tt; history (64-unit line after a settled start, 500 ns and 5 us
+after a firing, after a range change) spread 0.032 / 0.037 / 0.034% (main's unit: 0.19 / 2.53 / 0.25%);
+line_kick -0.79% (limit 0.3%: unmet); bias settling at ss_cold 1.72 us after power-up, static 5.44 uA,
+IREF pin 0.79 V; completion at tt 6.507 ns, calibrated LSB 1.0003 ns. The drawn unit is DRC and LVS clean
+only against a unit netlist without its wire-load capacitors (LVS refuses ideal elements), and the
+extracted 8-unit line reads 10% slower than its schematic (dead_zone at tt).
+
+Block figures of the second cut that no row reads (`signoff sim` on the earlier cut's netlists, a-side
+NMOS 0.42, not in CI: signoff runs no bench that no row uses): unit 11 devices, window 1.56 V fine,
+starvers 3.0 uA fine and 0.75 uA coarse; fine LSB in the 8-unit line 0.998 ns (tt), 1.046 (ss_cold),
+1.021 (ff_hot); line_kick -0.97% (target 0.3%); bias settling after power-up 2.18 us (tt), 2.23 us
+(ss_cold), static 3.1 uA, IREF pin 0.75 / 0.81 V; dead_zone trigger margin 64 to 73 ps; handshake on
+the last three real stages at tt: five conversions, one VALID each, code within 1, ACK 0.22 ns after
+DONE, DONE 1.79 ns after e7, no state node left set at any CLR fall. The crossings are in
+docs/long-runs.md.
 
 ## Sign-off
 
