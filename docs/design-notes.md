@@ -1027,3 +1027,7 @@ only in the sizes named. Nothing here is from a layout.
    bias), 351 s of ngspice, peak 2,681 MB (build/unit/compl2_tt). The residue generator's copy of the dummy load
    unit's input gates (XMrlp 0.42/1.35 in spice/guetra_resgen.spice) was not changed to the restore PMOS's new
    0.42/2; dead_zone's weight_err_ps on the schematic read +74 ps at tt (build/unit/dz_sch_tt).
+17. **line_match at tt (30 fixed-seed samples, once).** msb_minus_rest_lsb sigma 0.387 LSB (limit 0.5, design
+   target 0.35: not reached; main's lines 0.487), mean -1.06 LSB; lsb_ns mean 1.0029 ns, sigma 0.0437 ns (4.35%,
+   V8 target 5%) (`signoff sim -j 3 signoff/guetra.toml line_match --corner tt`, build/unit/lm12_tt). The
+   bias's gain stage (four more devices in series with every LSB) is in these samples.
