@@ -1,12 +1,13 @@
 line_kick: the 32-unit line alone, then beside a running 64-unit line, both on one guetra_bias (V3)
 * Two copies of the same circuit, each with its own guetra_bias (IREF = 1 uA, fine) carrying a guetra_line32,
 * a guetra_line64 and the rest of the converter's load on vbn and vbp (37 of its 134 units: their starvers'
-* and cascodes' gates, and the gates of their vbp keepers, idle with out low: benches/lib/guetra_bias_load.sp),
+* and cascodes' gates, idle: benches/lib/guetra_bias_load.sp),
 * so each bias sees the converter's load. In copy A the 64-unit line
 * stays idle; in copy B its input rises 10 ns before the 32-unit line's, so it runs through the whole of the
 * 32-unit line's run.
 * Delay of the 32-unit line: from its chain input (after the dummy driver, c0) to its out, at VDD/2.
-* Figures: delay32_alone_ns, delay32_beside_ns, kick_pct = 100 (beside - alone) / alone (V3: |kick_pct| <= 0.3).
+* Figures: delay32_alone_ns, delay32_beside_ns, kick_pct = 100 (beside - alone) / alone, and its magnitude
+* kick_abs_pct (V3: at most 0.3, the row line_kick).
 .option num_threads=1 klu
 .include spice/guetra_chain1.spice
 .include spice/guetra_chain2.spice
@@ -75,6 +76,8 @@ echo "vbp_shift_mv = $&dvpm"
 echo "delay32_alone_ns = $&da"
 echo "delay32_beside_ns = $&db"
 echo "kick_pct = $&kp"
+let kpa = abs(kp)
+echo "kick_abs_pct = $&kpa"
 echo "line64_after_ns = $&late"
 * droop along the running 64-unit line (copy B): vbp before it starts and when it ends, and the mean unit
 * delay of each quarter of it (units 1-16, 17-32, 33-48, 49-64)

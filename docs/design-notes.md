@@ -1191,3 +1191,142 @@ copy of a signoff run's deck in build/logicw/scratch (not kept).
    more (a weight-1 check behind stage 7, W6), which is not on this branch.
 9. Not run: code_fine, lsb_ratio (its deck can't read the new residue generator, item 6c),
    handshake, dead_zone on an extracted stage of this cut (no drawing), other whole-converter benches.
+
+## Unit without memory, third cut (W1, W2, V3)
+
+Schematic runs at the corner named, `signoff sim signoff/guetra.toml BENCH --corner C --out build/unit/RUN`
+on the committed files, or on scratch copies of the worktree in build/unit/v/NAME (not committed) that differ
+only in the sizes named. Nothing here is from a layout.
+
+1. **The memory, measured (main's unit, before any change).** A new bench, benches/history.sp: one
+   guetra_line64 on one guetra_bias loaded as in the converter (69 more idle units from
+   benches/lib/guetra_bias_load.sp), fired from the operating point, 500 ns after that firing, 5 us after
+   the next, and after a fine-coarse-fine change made while the line is held clear (each change followed by
+   the capture logic's settle hold, then the clear falls), with 3 ns clears as the converter gives them.
+   spread_pct (row "history", limit 0.3): tt 0.192 (64.100 / 64.202 / 64.223 / 64.120 ns), **ss_cold 2.527**
+   (66.401 / 64.723 / 65.963 / 65.720 ns), ff_hot 0.254 (build/unit/hist_main_tt, _ss_cold, _ff_hot; hold
+   3345 ns, main's BIAS_SETTLE_NS). Unit 1's m before each firing: 0.839 / 0.757 / 0.818 / 0.804 V at tt,
+   0.682 / 0.614 / 0.662 / 0.650 V at ss_cold: m floats, charged from above only, and the line is 2.5% faster
+   500 ns after a firing at ss_cold. So main fails the row at ss_cold; at tt and ff_hot it passes this
+   bench, which holds no coarse conversion (the burst's coarse 100 LSB read 95-97 after fine ones).
+2. **The way taken: switch on a's side (a - switch - m - cascode - s - starvers) with a kit capacitor on a.**
+   Idle (in low) the switch is open and the starvers pull s, and m through the cascode, to VSS; a fired unit
+   also ends with a, m and s at VSS. So m and s start every conversion at 0 V whatever came before: no node
+   floats. This order collapsed a's window in the unit's first round (second cut, item 10: 0.29 V, 0.20 ns),
+   when a held about 2 fF; a now carries an nfet_01v8 gate capacitor (XCA) and the starvers 6 uA fine, so the
+   charge that m and s take at the switch's step is small against a's timed charge. The other way (m driven
+   from a low-impedance replica level through the whole idle time) was not built: it needs a device on m
+   switched by a signal that is high only at idle (the unit has in, a, out and clr; none fits without a
+   12th and 13th device), and the replica level would have to hold at every corner and in both ranges;
+   the device order needs nothing extra and removes the floating node itself.
+3. **Current: a gain of 2 in the bias, every starver still identical to a reference finger.** IREF's diode
+   (1.0/4) and two copies pull 2 uA from a PMOS diode, whose mirror pushes 2 uA into the reference array: each
+   0.45/1.8 finger and each unit starver carries 2 uA fine, 0.5 uA coarse (unit 6 / 1.5 uA; the unit bench's
+   probe reads 5.84 / 1.44 uA, ratio 4.047, build/unit/unit6_tt). The gain is common to both ranges, so it
+   sets only the LSB's size; it doubles the current that charges vbn's 2.7 pF at power-up.
+4. **First cut of it: the ratio far off.** XCA 1/1, restore PMOS 0.42/1.35, vbp fixed (a quarter of the
+   gain's current into one 0.42/16 diode): lsb_ratio at tt fine 2.02 ns, ratio 3.30 (build/unit/lr1_tt).
+   The unit bench showed why (build/unit/u1_tt): starver probe 5.62 / 1.46 uA (ratio 3.84: the starvers' drain
+   sat too low on fine, in triode), trip 0.61 V fine against 0.74 V coarse, and a's start 0.11 V lower on
+   coarse (with vbp fixed, s climbs higher on coarse, so more of a's charge goes to s).
+5. **vbp follows the range again.** Legs of the gain's PMOS current into the vbp diode, one of them switched
+   off on coarse by a PMOS (XQ3): about 0.64 uA fine and 0.125 uA coarse. One 0.42/16 diode left the starvers
+   in triode on fine (probe 5.20 / 1.22 uA, coarse line not finished in 80 ns; v1); two 0.42/16 in series on
+   one gate gave 5.82 / 1.44 uA (ratio 4.03; v2). A single 0.42/24 diode has no model bin at that width.
+6. **Restore PMOS and the capacitor; the ratio over the corners (lsb_ratio, tt / ss_cold / ff_hot, fine LSB
+   at tt).** With the restore PMOS at 0.42/0.5: XCA 0.8/0.8, vbp legs 0.5 uA fine: 4.133 / 3.971 / 4.489,
+   1.000 ns (v3); legs 0.375 uA: 3.975 at tt, 4.371 at ff_hot, 1.040 ns (v4). ff_hot's coarse is slow: the
+   restore PMOS's off-leakage into a at 125 C against the 1.5 uA coarse current. Restore 0.42/1.35, XCA
+   0.7/0.7, legs 0.375 uA, estimated wire loads: 3.751 at tt, 3.952 at ff_hot, 1.247 ns (v5); XCA 0.6/0.6,
+   legs 0.64 uA: 4.028 / 3.969 / 4.215, 0.993 ns (v6); restore 0.42/2: 4.034 at ff_hot (v7); restore 0.42/2,
+   XCA 0.5/0.5: 3.947 / 3.911 / 4.061, 1.032 ns (v8). Kept for the next steps (items 7 to 10): v8 with the legs' switched PMOS XP3 at 2.05 wide
+   (2.0 and 2.1 bracketed it: 2.1 read 3.969 / 3.929 / 4.082).
+7. **The bias's always-on NMOS between the array's node and vbn held power-up (found by the bias bench at
+   ss_cold).** settle_to_fine 2892 ns and power-up 13.7% off at 2.95 us (build/unit/bias3_ss_cold). Scratch
+   copy with vbn, vbp and the array's node printed (v9): the array's node at 1.53 V, vbn creeping from 0.77 V
+   at 2 us to 0.81 V at 8.95 us. At ss_cold, with vbn at 0.8 V (the finger now carries 2 uA), the NMOS (gate at
+   VDD, 1.62 V) was in subthreshold. Fix: vbn is the array's node itself (one device less). After: power-up
+   1726 ns, back to fine 975 ns, to coarse 683 ns, IREF pin 0.791 V, static 5.47 uA (build/unit/bias4_ss_cold);
+   at tt power-up 1724 ns, to fine 1010 ns, static 5.61 uA, IREF pin 0.741 V (build/unit/bias3_tt, before the
+   fix: the fix moved nothing at tt that the bench prints but static).
+8. **The vbp keeper is gone.** Idle and fired, the cascode now has its source and drain at 0 V and its gate at
+   vbp, so a fired unit holds no lasting charge from vbp; line_kick's 64-unit line moved vbp by +0.59 mV and
+   its four quarters read 1.015 / 1.004 / 1.009 / 1.016 ns (build/unit/line_kick4_tt) with no keeper. The
+   keeper's load on out (second cut, item 19) went with it.
+9. **The unit drawn anew (W1).** layout/guetra_unit.tcl now draws this unit: first NMOS strip starvers, s,
+   cascode, m, lvt switch, a (the cascode's gate down to the vbp line under the row, the switch's up to the
+   restore PMOS, the input wire passing under the cascode's vbp contact at y = 0.47); the restore PMOS 0.42/2
+   in the PMOS row; the NOR's NMOS island [out] XNA [VSS] XCA [VSS] XNC [out], XCA's gate joined to the a
+   gate line by a poly bar in the gap; no keeper. The unit is 11.80 um wide (10.40 before). `make layout`
+   then `signoff run signoff/guetra_stage8.toml --only drc,lvs`: DRC clean, LVS clean, on a scratch copy
+   (build/unit/v/lay, not committed) whose unit file has no wire-load lines. **On the committed tree LVS fails**:
+   signoff refuses ideal elements in a drawn cell's schematic ("the schematic holds ideal elements, which
+   can't be drawn: xline/XC/X1/X1/X1/X1/Cw_a ..."; run on this branch before the redraw), and the wire loads
+   are C elements in spice/guetra_unit.spice, which guetra_stage8.toml lists as the stage's schematic. Open:
+   the wire loads need a place that the simulated schematic reads and the drawn stage's LVS does not. One way
+   was tried on a scratch copy (build/unit/v/lay2, not committed): the loads in a subcircuit
+   guetra_unit_wires that the unit instantiates, and guetra_stage8.toml's schematic list given an empty
+   definition of it; DRC and LVS then pass. Not taken here: every command bench's cell list in
+   guetra.toml would have to list the new leaf, and the stage8 configuration's `--schematic` runs would lose
+   the loads.
+10. **Wire loads from the extraction.** `signoff run signoff/guetra_stage8.toml --only drc,lvs,pex` on that
+   scratch copy; each net's wiring is the sum of its wiring capacitors in the extracted netlist
+   (build/signoff/guetra_stage8/netlists/guetra_stage8.spice of the copy), for unit 3
+   (xline_xc_x1_x1_x2_x1_*): a 0.821 fF, m 0.022, s 0.795, xp 0.195 fF, and the net between two units (a
+   unit's out and the next one's input, xline_xc_x1_x1_mid) 2.868 fF; every middle unit reads the same. They are
+   in spice/guetra_unit.spice as capacitors to VSS. My estimates before (a 0.8, s 0.5, out 1.2 fF from main's
+   drawn lengths) were short on out: the input wire's detour under the vbp contact and the longer cell.
+11. **Retrim with the drawn loads (lsb_ratio tt / ss_cold / ff_hot, fine LSB at tt).** Loads of item 10 on the
+   item-6 unit (XCA then 0.42/0.6, the row's width): 3.915 / 3.866 / 4.074, 1.043 ns (build/unit/lr8_*): out's
+   larger load is a delay that does not scale, worst at ss_cold. a-side PMOS 1.26 (was 0.84), XCA 0.42/0.5:
+   4.002 / 3.971 / 4.107, 0.988 ns (v11); XCA 0.42/0.6 and vbp leg XP3 1.9: 3.957 / 3.931 / 4.059, 1.054 ns
+   (v12); XCA 0.42/0.55: 3.964 / 3.936 / 4.065, 1.025 ns (v13). Taken v13, redrawn (XPA 1.26 tall, XCA 0.55
+   long; DRC and LVS clean on the scratch copy again) and its loads re-extracted (a 0.821, xp 0.195, out 2.868 fF).
+12. **Figures of the taken unit (11 devices: restore 0.42/2, XCA 0.42/0.55, lvt switch 0.42/0.15, cascode
+   0.45/0.18, three starvers 0.45/1.8, NOR with XPA 1.26, XPC 4, XNA 0.46, XNC 0.42; drawn wire loads).**
+   - lsb_ratio: tt 3.9513 (fine 1.0277 ns, coarse 4.0609), ss_cold 3.9252 (1.1696 / 4.5908), ff_hot 4.0590
+     (1.0314 / 4.1865) (build/unit/lr10_tt, _ss_cold, _ff_hot). The 8-unit line read 2.3% long against the
+     converter's calibration on main, so the converter's fine LSB should be near 1.004 ns. The fine LSB spans
+     -0% to +14% of tt's over the three corners.
+   - history: spread_pct tt 0.032 (64.293 / 64.313 / 64.293 / 64.300 ns), ss_cold 0.037 (74.219 / 74.238 /
+     74.219 / 74.210), ff_hot 0.034 (64.381 / 64.403 / 64.382 / 64.390) (build/unit/hist9_*; hold 2595 ns);
+     on the item-6 unit it read 0.095 / 0.022 / 0.031 (hist5_*), with unit 1's m under 0.1 mV before every firing.
+   - unit bench at tt: unit 0.946 ns fine, 3.894 coarse (ratio 4.116 on an unloaded bias), window 1.153 V
+     fine, 0.978 V coarse, trip 0.642 / 0.804 V, starver probe 5.83 / 1.44 uA (4.044); a holds about 4.8 fF
+     (5.83 uA x 0.946 ns / 1.153 V), against about 1.9 fF before (build/unit/unit11_tt).
+   - bias at ss_cold: power-up 1722 ns, back to fine 977 ns, to coarse 680 ns, IREF pin 0.791 V, static 5.44 uA
+     (build/unit/bias11_ss_cold). BIAS_SETTLE_NS is 1730 (rtl/guetra_capture.sv), the holds 2.6 us;
+     benches/handshake.sp's pulses moved 760 ns earlier with it (not rerun).
+13. **Line kick not met (V3).** line_kick at tt: -0.794% (32-unit line 32.472 ns alone, 32.214 beside the running
+   64-unit line; vbn +1.80 mV, vbp +0.88 mV; build/unit/line_kick11_tt; -0.735% on the item-6 unit), against
+   main's -0.97%; row line_kick (limit 0.3%) fails. The cause is unchanged (second cut, item 7): a running
+   unit's starvers go from triode to saturation and give gate charge back to vbn, about 2/(3N) of the current a
+   running unit whatever the sizes, and the bias's finger (2 uA on fine) corrects it over about 100 ns, longer
+   than a line's run. A 4x larger vbp capacitor moved it only to -0.712% (v10, vbp +0.62 mV), so vbn carries it.
+   A vbn capacitor large enough (about 2.5x the starvers' gates) would cost the settling, which has about 14%
+   of room (1.72 us against 2 us at ss_cold). Open: a unit whose starvers hold the same gate charge running and
+   idle, or a charge that cancels it, within the 12 devices.
+14. **Power (estimate, not run).** A firing now draws a's charge (about 4.8 fF x 1.8 V = 8.6 fC, against about
+   3.4 fC) and a larger out load (2.9 fF of drawn wiring, the restore PMOS's gate 0.42/2 against 0.42/1.35 and a
+   1.26 a-side PMOS, less the keeper): about +14 fC a unit, x 1.8 V x about 130 units x 2 MS/s = +6.5 uW on the
+   lines; the bias's static current goes from 3.1 to 5.6 uA: +4.5 uW. The converter's 37.3 uW at tt would be
+   about 48 uW (limit 60, design budget 48). The power bench was not run.
+15. **Schematic with the drawn loads against the extracted stage (W1): not within 2%.** `signoff sim
+   signoff/guetra_stage8.toml dead_zone --corner tt`, the extracted stage, and the same with `--schematic` (the
+   unit with its extracted wire loads), on the committed tree: units8_ns 8.264 extracted against 7.507 schematic
+   (+10.1%), line8_ns 8.658 against 7.686 (build/unit/dz_ext_tt, dz_sch_tt). Main's drawn line read 39% over
+   its schematic (no wire loads then). Not yet traced. Seen in the extracted netlist: a couples 0.155 fF to its
+   own out (a Miller load that the lumped capacitor to VSS halves); the vbp line couples 1.9 fF to the units'
+   out/in nets, 1.3 fF to clri and 5.5 fF to vbn, and the vbn line 0.8 fF to out/in nets; dead_zone's bias is
+   loaded by the stage's 9 units only (vbp about 80 fF), so a clear or a firing moves vbp there several times
+   as far as in the converter (W3). The bench's other figures on the extracted stage (the drawn logic block, not
+   this unit): no dz_ns printed, idle_fail 68, stage_delay_ns 2.44 against 1.03 on the schematic (W3, W4).
+16. **Completion at tt on this unit (the one whole-converter run of this cut).** `signoff sim signoff/guetra.toml
+   completion --corner tt`: met, 6.507 ns, calibrated fine LSB 1.00034 ns, 3,616 devices (5 more than main: the
+   bias), 351 s of ngspice, peak 2,681 MB (build/unit/compl2_tt). The residue generator's copy of the dummy load
+   unit's input gates (XMrlp 0.42/1.35 in spice/guetra_resgen.spice) was not changed to the restore PMOS's new
+   0.42/2; dead_zone's weight_err_ps on the schematic read +74 ps at tt (build/unit/dz_sch_tt).
+17. **line_match at tt (30 fixed-seed samples, once).** msb_minus_rest_lsb sigma 0.387 LSB (limit 0.5, design
+   target 0.35: not reached; main's lines 0.487), mean -1.06 LSB; lsb_ns mean 1.0029 ns, sigma 0.0437 ns (4.35%,
+   V8 target 5%) (`signoff sim -j 3 signoff/guetra.toml line_match --corner tt`, build/unit/lm12_tt). The
+   bias's gain stage (four more devices in series with every LSB) is in these samples.
