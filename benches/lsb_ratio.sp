@@ -6,8 +6,9 @@ lsb_ratio: coarse over fine LSB on the 8-unit line of guetra_stage8
 * driver's overhead is matched by the residue generator's a path and is not part of the weight.
 * The ratio is coarse LSB over fine LSB.  Each stage's dout is loaded by a next stage's residue
 * generator, and its glue nets by estimated wire loads.
-* Each bias also carries the rest of the converter's load on vbn and vbp (125 of its 134 units: their starvers'
-* and cascodes' gates, idle), as in the converter: the units'
+* Each bias also carries the rest of the converter's load on vbn and vbp (the other 146 of its 160
+* units, beside the stage's 12 and the next residue generator's 2 in each copy: their starvers' and
+* cascodes' gates, idle), as in the converter: the units'
 * switching kicks and the bias's settling depend on that load (V3, V4): benches/lib/guetra_bias_load.sp.
 .option num_threads=1 klu
 .include spice/guetra_chain1.spice
@@ -33,13 +34,13 @@ VBIN binh 0 {vdd}
 I1 VDD iref_f 1u
 XBF iref_f rngf vbn_f vbp_f VDD VSS guetra_bias
 XSF din binh clr VSS doutf boutf koutf zf ef idlef vbn_f vbp_f VDD VSS guetra_stage8
-XLDF vbn_f vbp_f VDD VSS guetra_bias_load n=125
-XNF doutf VSS clr snf anf bnf fnf dnf pnf nnf VDD VSS guetra_resgen
+XLDF vbn_f vbp_f VDD VSS guetra_bias_load n=146
+XNF doutf VSS clr snf anf bnf fnf dnf pnf nnf vbn_f vbp_f VDD VSS guetra_resgen
 I2 VDD iref_c 1u
 XBCR iref_c rngc vbn_c vbp_c VDD VSS guetra_bias
 XSC din binh clr VSS doutc boutc koutc zc ec idlec vbn_c vbp_c VDD VSS guetra_stage8
-XLDC vbn_c vbp_c VDD VSS guetra_bias_load n=125
-XNC doutc VSS clr snc anc bnc fnc dnc pnc nnc VDD VSS guetra_resgen
+XLDC vbn_c vbp_c VDD VSS guetra_bias_load n=146
+XNC doutc VSS clr snc anc bnc fnc dnc pnc nnc vbn_c vbp_c VDD VSS guetra_resgen
 Cw_din din 0 3f
 Cw_clr clr 0 5f
 Cw_df doutf 0 2f
