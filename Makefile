@@ -108,7 +108,7 @@ signoff: rtl layout
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1;; esac; \
 	  [ "$$(cat build/signoff-$$name.rc)" = 0 ] || status=1; \
 	done; \
-	$(MAKE) --no-print-directory pending; \
+	echo "== signoff/pending (open items, each with its reason)"; cat signoff/pending; \
 	exit $$status
 
 # Crossings, outside CI: each block's shortest bench at the crossings of the specification's ranges
