@@ -1022,6 +1022,15 @@ only in the sizes named. Nothing here is from a layout.
    loaded by the stage's 9 units only (vbp about 80 fF), so a clear or a firing moves vbp there several times
    as far as in the converter (W3). The bench's other figures on the extracted stage (the drawn logic block, not
    this unit): no dz_ns printed, idle_fail 68, stage_delay_ns 2.44 against 1.03 on the schematic (W3, W4).
+   Split by two scratch runs (not committed): the extracted deck with every wiring capacitor on a line net
+   removed (the devices as extracted) read units8_ns 6.772 (build/unit/dzdiag2, plain ngspice on the run's own
+   deck), and the schematic with no wire loads 6.427 (build/unit/dz_sch_nowire_tt, scratch copy
+   build/unit/v/lay); with the bias lines' couplings to signal nets moved to VSS the extracted stage read 8.346
+   (dzdiag). So of the +10.1%: the extracted devices (junction areas and perimeters as drawn, e.g. the 1.2 um2 xp
+   diffusion) give about +5%, and the wiring adds 1.49 ns where the lumped loads add 1.08 ns (coupling between
+   nets that move together or against each other, such as a to out, counts more than its value to VSS). The
+   bias lines' coupling is not the cause. Open: the schematic's junction areas from the drawing, and the
+   coupling capacitors as Miller-weighted loads (or between the nets), then the 2% target.
 16. **Completion at tt on this unit (the one whole-converter run of this cut).** `signoff sim signoff/guetra.toml
    completion --corner tt`: met, 6.507 ns, calibrated fine LSB 1.00034 ns, 3,616 devices (5 more than main: the
    bias), 351 s of ngspice, peak 2,681 MB (build/unit/compl2_tt). The residue generator's copy of the dummy load
