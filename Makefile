@@ -7,14 +7,14 @@ SHELL := /bin/bash
 PYTHON ?= python3
 SIGNOFF ?= signoff
 # Processes at once, from the machine's cores and memory (benches/guetra_jobs.py holds the rule and
-# its tests; a whole-converter ngspice process peaks at about 2.9 GiB): procs = floor((MemTotal - 3 GiB)
-# / 2.9 GiB); SIGNOFF_JOBS = min(procs, cores - 1) benches at a time in signoff/guetra.toml, each running
+# its tests; a whole-converter ngspice process peaks at about 3.0 GiB): procs = floor((MemTotal - 3 GiB)
+# / 3.1 GiB); SIGNOFF_JOBS = min(procs, cores - 1) benches at a time in signoff/guetra.toml, each running
 # one ngspice process at a time (a block deck, or a whole-converter bench's first process), so any mix
 # of benches fits; the last core runs the block-level configurations beside it. The burst runs up to
 # GUETRA_BURST_JOBS = min(3, procs, cores - 1) processes, each beyond its first only when
 # /proc/meminfo shows room for two more whole-converter processes and fewer ngspice processes run than
 # cores. The code benches keep GUETRA_JOBS = 1 (each further process would pay its own calibration).
-# On 8 cores and 23.4 GiB: 7, 3 and 1. Eight whole-converter processes of 2.6 GB beside line samples ran
+# On 8 cores and 23.4 GiB: 6, 3 and 1. Eight whole-converter processes of 2.6 GB beside line samples ran
 # the machine out of memory once (docs/design-notes.md, whole converter, second cut, note 4).
 PLAN := $(shell $(PYTHON) benches/guetra_jobs.py plan)
 ifeq ($(PLAN),)

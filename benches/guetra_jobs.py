@@ -4,9 +4,9 @@
     guetra_jobs.py signoff_jobs | burst_jobs | plan
 
 The rule (the Makefile reads it, so CI follows `nproc` and /proc/meminfo; a whole-converter ngspice
-process peaks at about 2.9 GiB with the OVR stage, docs/design-notes.md; GB here are GiB as
+process peaks at about 3.0 GiB (4,132 devices), docs/design-notes.md; GB here are GiB as
 /proc/meminfo's kB / 1048576):
-- procs = floor((MemTotal - 3 GB) / 2.9 GB): the whole-converter processes that the memory holds, with
+- procs = floor((MemTotal - 3 GB) / 3.1 GB): the whole-converter processes that the memory holds, with
   3 GB left for the system, the stage-8 configuration's one job beside, Icarus and Python.
 - SIGNOFF_JOBS = min(procs, cores - 1) (at least 1; with fewer than 4 cores, min(procs, cores)): each
   of signoff's jobs runs one ngspice process at a time (a block deck, or a whole-converter bench's
@@ -31,7 +31,8 @@ import sys
 import threading
 import time
 
-WHOLE_GB = 2.9        # GiB: a whole-converter process's peak, 2,918 MiB with the OVR stage (3,943 devices, completion at tt)
+WHOLE_GB = 3.1        # GiB: a whole-converter process's peak, 3,059 MiB with the weight-exact stages and the OVR stage
+                      # (4,132 devices, completion at tt), and about 4% over it for the corners' differences
 RESERVE_GB = 3.0      # the system, the stage-8 configuration's job, Icarus, Python
 GROW_S = 60.0         # a whole-converter process reaches its size within its setup (about 30 s at tt)
 POLL_S = 10.0

@@ -25,17 +25,17 @@ def test_meminfo_known_answer_and_bad_input():
 
 
 def test_plan_this_kind_of_machine_and_a_small_one():
-    # 8 cores, 23.39 GB: (23.39 - 3) / 2.9 = 7.03 -> 7 whole-converter processes
+    # 8 cores, 23.39 GB: (23.39 - 3) / 3.1 = 6.58 -> 6 whole-converter processes
     p = gj.plan(8, 24523908 / 1048576)
-    assert p == {"procs": 7, "signoff_jobs": 7, "burst_jobs": 3, "guetra_jobs": 1}
+    assert p == {"procs": 6, "signoff_jobs": 6, "burst_jobs": 3, "guetra_jobs": 1}
     # 2 cores, 8 GB: one process fits; signoff one job, the burst one process
     assert gj.plan(2, 8.0) == {"procs": 1, "signoff_jobs": 1, "burst_jobs": 1, "guetra_jobs": 1}
     # 2 cores and plenty of memory: both cores to signoff, the burst one process
     assert gj.plan(2, 64.0)["signoff_jobs"] == 2 and gj.plan(2, 64.0)["burst_jobs"] == 1
     # 32 cores, 23.4 GB: the memory limits, not the cores
-    assert gj.plan(32, 24523908 / 1048576)["signoff_jobs"] == 7
-    # 3 + 2 x 20.3 GB holds twice the processes (a factor of 2 is caught)
-    assert gj.plan(64, 3 + 2 * 20.3)["procs"] == 14
+    assert gj.plan(32, 24523908 / 1048576)["signoff_jobs"] == 6
+    # 3 + 2 x 21.7 GB holds twice the processes (a factor of 2 is caught)
+    assert gj.plan(64, 3 + 2 * 21.7)["procs"] == 14
 
 
 def test_plan_refuses_a_machine_too_small_or_garbled():
@@ -45,8 +45,8 @@ def test_plan_refuses_a_machine_too_small_or_garbled():
 
 
 def test_may_start_extra_needs_both_memory_and_a_core():
-    assert gj.may_start_extra(6.0, 3, 8)
-    assert not gj.may_start_extra(5.7, 3, 8)       # under two whole-converter processes of memory
+    assert gj.may_start_extra(6.2, 3, 8)
+    assert not gj.may_start_extra(6.1, 3, 8)       # under two whole-converter processes of memory
     assert not gj.may_start_extra(20.0, 8, 8)      # every core has an ngspice
     assert gj.may_start_extra(20.0, 7, 8)
 
