@@ -17,7 +17,7 @@
 `timescale 1ns / 10ps
 
 module capture_reset_tb;
-    localparam int SETTLE = 335;    // the logic's hold: 1.5 x 2.23 us at 100 MHz
+    localparam int SETTLE = 260;    // the logic's hold: 1.5 x 1.73 us (the bias's settling at ss_cold) at 100 MHz
     localparam int WATCH  = 141;    // the logic's watchdog, in clocks
 
     logic       clk = 1'b0;
