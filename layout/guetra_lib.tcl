@@ -2,9 +2,10 @@
 # Hand-written geometry: rectangles in um, one MOSFET island, the kit's standard cells with a
 # table of pin points, and m1 tracks in two channels: a local one between an NMOS row and a PMOS row,
 # and a global one over the VDD rail for the runs over 20 um.
-# No router: devices stand in the order that their SPICE files list them (an NMOS may share its x with
-# a PMOS among the next six; such a pair's gates meet on one poly strap across the local channel, and a
-# source/drain that both share on one li strap), every other terminal rises or falls straight on m2 to
+# No router: devices (and the unit cells that a SPICE file calls, guetra_unit.tcl) stand in the order
+# that their SPICE files list them (an NMOS may share its x with a PMOS among the next six; such a
+# pair's gates meet on one poly strap across the local channel, and a source/drain that both share
+# on one li strap), every other terminal rises or falls straight on m2 to
 # its net's track, and each net's track is one straight run, given the first free track of its channel
 # in the order of the runs' left ends.
 
@@ -249,7 +250,7 @@ proc pairable {a b} {
 # place every device (left to right); with DRY set, only the columns are recorded
 proc place_devices {devs x0} {
     global KITPORTS YN YT GLOBAL
-    set x [expr {$x0 + 1.2}]; set lastkit 0
+    set x [expr {$x0 + 1.2}]; set lastkit 0; set lastout ""
     set n [llength $devs]
     set used {}
     for {set i 0} {$i < $n} {incr i} {
@@ -257,9 +258,22 @@ proc place_devices {devs x0} {
         set d [lindex $devs $i]
         lassign $d kind name nets params
         array unset p; array set p $params
+        # a unit cell (guetra_unit.tcl): the drawn cell itself, not its devices; 0.6 um clear after it
+        if {$kind eq "sub"} {
+            if {$p(model) ne "guetra_unit"} { error "place_devices: no drawing for $name ($p(model))" }
+            if {$lastout ne ""} { set x [expr {$x - 0.6}] }
+            set x [expr {[unit_in_block $nets $x $lastout] + 0.6}]
+            set lastout [lindex $nets 1]; set lastkit 0
+            continue
+        }
+        set afterunit [expr {$lastout ne ""}]; set lastout ""
         if {$kind eq "kit"} {
             set pins {}
             foreach port $KITPORTS($p(model)) nn $nets { lappend pins $port $nn }
+            # a kit cell's well reaches down to 1.3 um, the unit's to 2.2: one well across the gap
+            # (nwell.2a: 1.27 um between wells), 1 um into the kit cell so that the step between the
+            # two wells' edges is no narrow corner (nwell.1: 0.84 um)
+            if {$afterunit} { r nwell [expr {$x - 0.6}] 2.20 [expr {$x + 1.3}] [expr {$::YVDD + 0.45}] }
             if {!$lastkit} { set x [expr {$x + 0.3}] }
             set x [kit $p(model) $x $pins]
             set lastkit 1

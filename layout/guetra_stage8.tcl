@@ -1,11 +1,11 @@
 # guetra_stage8.tcl: draws the GUETRA weight-8 stage (spice/guetra_stage8.spice) in Magic and
 # writes build/layout/guetra_stage8.gds.  Run from the project's root by `make layout`:
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/guetra_stage8.tcl
-# Floorplan: one row on one VSS rail. On the left the line row: the dummy driver, 8 unit cells and the
-# dummy load unit, abutted, one orientation (guetra_unit.tcl). On the right the logic block: residue
-# generator, the stage's kit glue, triggers (an NMOS row on the VSS rail, a channel of m1 tracks for
-# the short nets, a PMOS row under a VDD rail, a second channel over that rail for the nets over 20 um;
-# guetra_lib.tcl). docs/notes-layout.md has the floorplan and its figures.
+# Floorplan: one row on one VSS rail. On the left the line row: the dummy driver unit, 8 unit cells and
+# the dummy load unit, ten alike, abutted, one orientation (guetra_unit.tcl). On the right the logic
+# block: residue generator (with its a path's two unit cells where its SPICE calls them), the stage's
+# kit glue, triggers (an NMOS row on the VSS rail, a channel of m1 tracks for the short nets, a PMOS
+# row under a VDD rail, a second channel over that rail for the nets over 20 um; guetra_lib.tcl). docs/notes-layout.md has the floorplan and its figures.
 set ROOT [pwd]
 set ST $ROOT/spice
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
@@ -19,7 +19,8 @@ foreach f [glob -nocomplain *.mag] { file delete $f }
 # ---- the devices of the stage, less its line, from the SPICE ----
 # In the order: residue generator (guetra_resgen), the stage's kit glue, triggers (guetra_trig): the
 # residue generator's outputs meet the triggers' inputs across the glue, and its s and dd latches sit
-# next to the line's taps at the block's left end.
+# next to the line's taps at the block's left end. The residue generator's guetra_unit calls (XRU, XRL)
+# stay in its list and are placed as unit cells (unit_in_block, guetra_unit.tcl).
 set part(trig) {}; set part(glue) {}; set part(resgen) {}
 foreach d [spice_devices $ST/guetra_stage8.spice guetra_stage8 {} ""] {
     lassign $d kind name nets params
@@ -34,9 +35,8 @@ foreach d [spice_devices $ST/guetra_stage8.spice guetra_stage8 {} ""] {
 }
 set devs [concat $part(resgen) $part(glue) $part(trig)]
 
-# ---- unit cell and dummy driver cell (guetra_unit.tcl) ----
+# ---- the unit cell (guetra_unit.tcl) ----
 draw_unit
-draw_driver
 
 # ---- top cell ----
 load guetra_stage8 -force
@@ -44,17 +44,17 @@ set PORTS {din bin clr kin dout bout kout z e idle vbn vbp VDD VSS}
 set ext {din bin clr kin dout bout kout z e idle s dd clri}
 # the line row stands left of the logic block on the same VSS rail; its taps reach the block's
 # first tracks in the 3.2 um between them: clri (drop at -2.4), s (-1.6), dd (from inside the load unit)
-set XL0 [expr {- 8 * $UNIT_W - $DRV_W - $UNIT_W - 3.2}]
+set XL0 [expr {- 10 * $UNIT_W - 3.2}]
 set XR0 $XL0
-set XLOAD [expr {$XR0 + $DRV_W + 8 * $UNIT_W}]
+set XLOAD [expr {$XR0 + 9 * $UNIT_W}]
 set XEND [expr {$XLOAD + $UNIT_W}]
 set XC [expr {$XEND + 0.8}]
 set XS [expr {$XEND + 1.6}]
 set XV [expr {$XEND + 2.4}]
-set XDD [expr {$XLOAD + 1.0}]
+set XDD [expr {$XLOAD + $UNIT_TAPX}]
 lassign [logic_block $devs $ext [list dd [expr {$XDD}] clri [expr {$XC}] s [expr {$XS}]] 0] LX LTOP
 
-# ---- the line row: driver, u1..u8, load unit, abutted, one orientation ----
+# ---- the line row: driver unit, u1..u8, load unit, abutted, one orientation ----
 set RY 0
 # getcell puts the cell's FIXED_BBOX (its origin: guetra_unit.tcl) at the box
 proc place_cell {name x y id} {
@@ -62,15 +62,16 @@ proc place_cell {name x y id} {
     getcell $name
     identify $id
 }
-place_cell guetra_drv $XR0 $RY xdrv
+place_cell guetra_unit $XR0 $RY xdrv
 for {set i 1} {$i <= 8} {incr i} {
-    place_cell guetra_unit [expr {$XR0 + $DRV_W + ($i - 1) * $UNIT_W}] $RY xu$i
+    place_cell guetra_unit [expr {$XR0 + $i * $UNIT_W}] $RY xu$i
 }
 place_cell guetra_unit $XLOAD $RY xld
 
 # bias and clear lines along the row on m3, over the units only:
-# vbp under the NMOS row, vbn under the VSS rail, clr over the VDD rail (guetra_unit.tcl)
-set XB0 [expr {$XR0 + $DRV_W + 0.1}]
+# vbp under the NMOS row, vbn under the VSS rail, clr over the VDD rail (guetra_unit.tcl); they start
+# 1.5 um into the driver unit, clear of s's m3 riser at its input tap
+set XB0 [expr {$XR0 + 1.5}]
 set YVBP [expr {$RY + $YIN}]
 set YVBN [expr {$RY + $YVBN}]
 set YCLR [expr {$RY + $YVDD}]
@@ -91,17 +92,21 @@ drop_to_track $XC $TRACKY(clri)
 via12 $XDD [expr {$RY + $YIN}]
 r m2 [expr {$XDD - 0.07}] [expr {$RY + $YIN}] [expr {$XDD + 0.07}] $TRACKY(dd)
 via12 $XDD $TRACKY(dd)
-# s: from the driver's input (m3 at (0.565, YIN)) up over the row, along to the gap, down to its track
-# (its long run on m4, 1.2 um over the VDD rail, far from vbn and vbp, which it would kick)
+# s: from the driver unit's input (m1 at y = YIN, tapped at UNIT_TAPX as dd is on the load unit) up on
+# m3 over the row, along to the gap, down to its track (its long run on m4, 1.2 um over the VDD rail,
+# far from vbn and vbp, which it would kick)
 set YS [expr {$RY + $YVDD + 1.2}]
 proc via34 {x y} {
     r m3 [expr {$x - 0.19}] [expr {$y - 0.22}] [expr {$x + 0.19}] [expr {$y + 0.22}]
     r via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
     r m4 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
 }
-r m3 [expr {$XR0 + 0.4}] [expr {$RY + $YIN}] [expr {$XR0 + 0.73}] $YS
-via34 [expr {$XR0 + 0.565}] $YS
-r m4 [expr {$XR0 + 0.565}] [expr {$YS - 0.15}] $XS [expr {$YS + 0.15}]
+set XSD [expr {$XR0 + $UNIT_TAPX}]
+via12 $XSD [expr {$RY + $YIN}]
+via23 $XSD [expr {$RY + $YIN}]
+r m3 [expr {$XSD - 0.165}] [expr {$RY + $YIN}] [expr {$XSD + 0.165}] $YS
+via34 $XSD $YS
+r m4 $XSD [expr {$YS - 0.15}] $XS [expr {$YS + 0.15}]
 via34 $XS $YS
 r m3 [expr {$XS - 0.165}] $TRACKY(s) [expr {$XS + 0.165}] $YS
 drop_to_track $XS $TRACKY(s)
@@ -113,6 +118,29 @@ r m1 [expr {$XV - 0.2}] [expr {$LTOP - 0.24}] 0 [expr {$LTOP + 0.24}]
 via12 $XV $YVDD
 via12 $XV $LTOP
 r m2 [expr {$XV - 0.07}] $YVDD [expr {$XV + 0.07}] $LTOP
+
+# vbn and vbp to the residue generator's a-path unit cells in the logic block (BLOCKUNITS, placed by
+# unit_in_block): vbn's line runs on from the row under the VSS rail; vbp leaves the row's line in the
+# gap on m2, crosses under vbn and runs on m3 0.7 um below it (no swinging wire beside either), and
+# rises on m2 to the vbp pad of the block's first unit; over the block's units vbp, vbn and clr lie as
+# over the line's (clr on m3 at YVDD, reached from clri's track through each unit's column)
+if {[llength $BLOCKUNITS]} {
+    set UX0 [lindex $BLOCKUNITS 0 0]
+    set UX1 [expr {[lindex $BLOCKUNITS end 0] + $UNIT_W}]
+    set YVBP2 [expr {$YVBN - 0.70}]
+    set XVP [expr {$XEND + 0.4}]
+    r m3 [expr {$XEND - 0.2}] [expr {$YVBN - 0.165}] [expr {$UX1 - 0.1}] [expr {$YVBN + 0.165}]
+    r m3 [expr {$XEND - 0.2}] [expr {$YVBP - 0.165}] [expr {$XVP + 0.165}] [expr {$YVBP + 0.165}]
+    via23 $XVP $YVBP
+    r m2 [expr {$XVP - 0.07}] $YVBP2 [expr {$XVP + 0.07}] $YVBP
+    via23 $XVP $YVBP2
+    set XVR [expr {$UX0 + $UNIT_VBPX}]
+    r m3 $XVP [expr {$YVBP2 - 0.165}] $XVR [expr {$YVBP2 + 0.165}]
+    via23 $XVR $YVBP2
+    r m2 [expr {$XVR - 0.07}] $YVBP2 [expr {$XVR + 0.07}] $YVBP
+    r m3 [expr {$UX0 + 1.5}] [expr {$YVBP - 0.165}] [expr {$UX1 - 0.1}] [expr {$YVBP + 0.165}]
+    r m3 [expr {$UX0 + 1.5}] [expr {$YCLR - 0.165}] [expr {$UX1 - 0.1}] [expr {$YCLR + 0.165}]
+}
 
 # ---- ports and probe labels, in the top cell, on metal ----
 set k 0

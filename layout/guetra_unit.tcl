@@ -1,7 +1,9 @@
-# guetra_unit.tcl: the unit cell (spice/guetra_unit.spice) and the line's dummy driver, drawn by hand.
-# Both cells are 7.30 um tall (VSS rail at y = 0, VDD rail at y = 7.06) and abut in one row, one
+# guetra_unit.tcl: the unit cell (spice/guetra_unit.spice), drawn by hand, and its placement among the
+# logic block's devices (the residue generator's a-path copies of the line's driver and load unit).
+# The cell is 7.30 um tall (VSS rail at y = 0, VDD rail at y = 7.06); units abut in one row, one
 # orientation: a cell's output leaves on m1 at y = 0.86 through its right edge and is the next
-# cell's input, which runs under the NMOS row to the poly contact of its input gates.
+# cell's input, which runs under the NMOS row to the poly contact of its input gates. The line's dummy
+# driver and dummy load are this same cell, so every unit of the line sees a unit's edge and load.
 # The starved node a is kept short: the NMOS and PMOS rows stand 0.61 um apart (the least that the
 # poly contacts between them allow); the switch's drain contact (a) and the restore PMOS's drain contact
 # are joined by li straps in that gap, with an li branch to the poly contact of the NOR's a gates (XNA,
@@ -14,13 +16,16 @@
 # 14 mV), vbp under the NMOS row (y = 0.86), clr over the VDD rail (y = 7.06); vbn and clr reach their
 # poly contacts in the gap on m2.
 set UNIT_W 11.80
-set DRV_W 2.40
 set YNB 1.40          ;# NMOS diffusion bottom
 set YPB 2.46          ;# PMOS diffusion bottom
 set YVDD 7.06         ;# VDD rail
 set YPC 2.13          ;# poly contacts in the gap between the rows
 set YIN 0.86          ;# the cell's input and output wire (m1) and the vbp line
 set YVBN -0.80        ;# the vbn line (m3), under the VSS rail
+# pin points of the drawn cell (as draw_unit draws them), for the wiring outside it
+set UNIT_TAPX 1.0     ;# where a tap meets the input wire (m1 at y = YIN): s, dd, ax and ay alike
+set UNIT_VBPX 7.14    ;# vbp's m3 pad at y = YIN (MK's gate)
+set UNIT_CLRX 11.055  ;# clr's m3 pad at y = YVDD (XNC and XPC's gate line)
 
 # rails, taps and well of a cell of width w
 proc cell_rails {w} {
@@ -183,50 +188,36 @@ proc draw_unit {} {
     save guetra_unit
 }
 
-# the dummy driver: two inverters, PMOS 1.5/0.15, NMOS 0.42/0.15. in on m3 at (0.565, YIN) under the
-# NMOS row; out (c0) on m1 at y = YIN through the right edge, as a unit's out
-proc draw_driver {} {
-    global DRV_W YNB YPB YVDD YPC YIN
-    load guetra_drv -force
-    cell_rails $DRV_W
-    set n0 $YNB; set nm [expr {$YNB + 0.42}]; set p0 $YPB; set p1 [expr {$YPB + 1.5}]
-    # first inverter: [dn] gate [rail], its rail contact 0.2 um further out (room for the input contact)
-    r ndiff 0.20 $n0 1.08 $nm
-    r pdiff 0.20 $p0 1.08 $p1
-    r poly 0.49 [expr {$YIN - 0.165}] 0.64 [expr {$p1 + 0.13}]
-    dcon ndc 0.26 [expr {$n0 + 0.06}] [expr {$nm - 0.06}]
-    dcon ndc 0.85 [expr {$n0 + 0.06}] [expr {$nm - 0.06}]
-    dcon pdc 0.26 [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
-    dcon pdc 0.85 [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
-    r li 0.85 0 1.02 $n0
-    r li 0.85 $p1 1.02 $YVDD
-    pcon 0.565 $YIN
-    stack_li_m3 0.565 $YIN
-    # dn: li strap between the first inverter's drains, branch to the second gate's contact
-    r li 0.26 [expr {$nm - 0.06}] 0.43 [expr {$p0 + 0.06}]
-    r li 0.26 [expr {$YPC - 0.085}] 1.89 [expr {$YPC + 0.085}]
-    # second inverter: [rail] gate [c0]
-    r ndiff 1.35 $n0 2.075 $nm
-    r pdiff 1.35 $p0 2.075 $p1
-    r poly 1.64 [expr {$n0 - 0.13}] 1.79 [expr {$p1 + 0.13}]
-    dcon ndc 1.41 [expr {$n0 + 0.06}] [expr {$nm - 0.06}]
-    dcon ndc 1.845 [expr {$n0 + 0.06}] [expr {$nm - 0.06}]
-    dcon pdc 1.41 [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
-    dcon pdc 1.845 [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
-    r li 1.41 0 1.58 $n0
-    r li 1.41 $p1 1.58 $YVDD
-    pcon 1.715 $YPC 1
-    # c0: second inverter's drains on m1, out through the right edge at y = YIN
-    set ym [expr {$n0 + 0.21}]
-    mcon_at 1.93 $ym
-    mcon_at 1.93 [expr {$p0 + 0.21}]
-    r m1 1.785 [expr {$ym - 0.115}] 2.075 [expr {$p0 + 0.21 + 0.165}]
-    r m1 1.785 [expr {$YIN - 0.07}] 2.075 $ym
-    r m1 1.785 [expr {$YIN - 0.07}] $DRV_W [expr {$YIN + 0.07}]
-    lab in m3 0.565 $YIN
-    lab out m1 [expr {$DRV_W - 0.1}] $YIN
-    lab VSS m1 0.5 0
-    lab VDD m1 0.5 $YVDD
-    property FIXED_BBOX "0 0 [expr {round($DRV_W * 200)}] [expr {round($YVDD * 200)}]"
-    save guetra_drv
+# ---- a unit cell among the logic block's devices (place_devices in guetra_lib.tcl) ----
+# The residue generator's a path holds the line's driver and load as unit cells (XRU, XRL); they stand
+# where the SPICE lists them, between the ax inverter and the a latch, so that ax and ay stay a few um
+# long, on the logic block's VSS rail, abutted when one's output is the next one's input (as in the
+# line). Their wiring, as in the line row: the input tapped at UNIT_TAPX on m2 up to its net's track
+# (as dd is from the line's load unit), clr's pad up on m2 to clri's track, the VDD rail (7.06) strapped
+# on m1 to the block's (the block's rows are taller than the unit), vbn and vbp on m3 lines that the
+# top cell draws under the block (BLOCKUNITS); an output that nothing else uses is left open, as the
+# line's load unit leaves its own. Returns the x where the next device may start.
+set BLOCKUNITS {}     ;# {x in out} of each unit placed in the logic block
+proc unit_in_block {nets x prevout} {
+    global UNIT_W UNIT_TAPX UNIT_CLRX YIN YVDD YT DRY BLOCKUNITS NOTAP
+    lassign $nets in out clr vbn vbp vdd vss
+    # abut the previous unit when it drives this one; else stand 0.6 um clear of the last device
+    set ux [expr {$in eq $prevout ? $x : $x + 0.6}]
+    if {!$DRY} {
+        box [g $ux]um 0um [g $ux]um 0um
+        getcell guetra_unit
+        identify xbu[llength $BLOCKUNITS]
+        lappend BLOCKUNITS [list $ux $in $out]
+        # the input's tap: m1 -> m2; the column to the track is drawn with the others
+        via12 [expr {$ux + $UNIT_TAPX}] $YIN
+        # VDD: two m1 straps from the cell's rail up to the block's rail (YT + 0.6)
+        foreach sx {0.60 5.60} {
+            r m1 [expr {$ux + $sx}] $YVDD [expr {$ux + $sx + 0.3}] [expr {$YT + 0.6}]
+        }
+    }
+    col $in [expr {$ux + $UNIT_TAPX}] $YIN
+    col $clr [expr {$ux + $UNIT_CLRX}] $YVDD
+    # the block's tap strip stops short of the cell, which has its own
+    lappend NOTAP [list [expr {$ux - 0.3}] [expr {$ux + $UNIT_W + 0.3}]]
+    return [expr {$ux + $UNIT_W}]
 }
