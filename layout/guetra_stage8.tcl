@@ -122,8 +122,9 @@ r m2 [expr {$XV - 0.07}] $YVDD [expr {$XV + 0.07}] $LTOP
 # vbn and vbp to the residue generator's a-path unit cells in the logic block (BLOCKUNITS, placed by
 # unit_in_block): vbn's line runs on from the row under the VSS rail; vbp leaves the row's line in the
 # gap on m2, crosses under vbn and runs on m3 0.7 um below it (no swinging wire beside either), and
-# rises on m2 to the vbp pad of the block's first unit; over the block's units vbp, vbn and clr lie as
-# over the line's (clr on m3 at YVDD, reached from clri's track through each unit's column)
+# rises on m2 to the vbp pad of the block's first unit; over the block's units vbp and vbn lie as over
+# the line's. No clr line here: each unit's clr pad rises on its own column to clri's track (a clr
+# line over them added 1.9 fF to clri and moved the timed unit's a by 0.01 fF)
 if {[llength $BLOCKUNITS]} {
     set UX0 [lindex $BLOCKUNITS 0 0]
     set UX1 [expr {[lindex $BLOCKUNITS end 0] + $UNIT_W}]
@@ -139,7 +140,6 @@ if {[llength $BLOCKUNITS]} {
     via23 $XVR $YVBP2
     r m2 [expr {$XVR - 0.07}] $YVBP2 [expr {$XVR + 0.07}] $YVBP
     r m3 [expr {$UX0 + 1.5}] [expr {$YVBP - 0.165}] [expr {$UX1 - 0.1}] [expr {$YVBP + 0.165}]
-    r m3 [expr {$UX0 + 1.5}] [expr {$YCLR - 0.165}] [expr {$UX1 - 0.1}] [expr {$YCLR + 0.165}]
 }
 
 # ---- ports and probe labels, in the top cell, on metal ----
