@@ -174,3 +174,69 @@ every logic wiring capacitor halved the clear took 1.74 ns.
 - First cut: `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --schematic --out build/sim/dz_tt_sch`.
 - Not run: the schematic bench after main's XNA change, the main configuration with the drawn stage
   (its `layout` key is not set), lsb_ratio on the drawn line, mismatch samples, any whole-converter bench.
+
+## Third cut: unit-cell driver and a-path units
+
+The schematic changed under the drawing: the line's dummy driver is a `guetra_unit` (spice/guetra_line8.spice),
+and the residue generator's a path copies the line's driver and load with two `guetra_unit` cells (XRU, XRL)
+and an inv_1 copy of the idle sense (xrl2), on new ports vbn, vbp. The drawing now follows it.
+
+- **Line row**: ten drawn unit cells alike, abutted, one orientation: the driver unit (xdrv), u1..u8, the load
+  unit (xld), 118 um. The old two-inverter cell (`guetra_drv`, `draw_driver`) is gone. s taps the driver
+  unit's input wire 1.0 um into the cell (`UNIT_TAPX`, where dd taps the load unit's), m1 -> m3, and rises to
+  its m4 run over the VDD rail as before; the row's vbp, vbn and clr lines start 1.5 um into the driver
+  unit, clear of that riser.
+- **Logic block**: XRU and XRL are the drawn unit cell, placed by `place_devices` where the residue
+  generator's SPICE lists them (between the ax inverter and the a latch: x = 24.6 and 36.4 um from the
+  block's left end), abutted (XRU's out is XRL's in, as in the line), on the block's VSS rail
+  (`unit_in_block`, guetra_unit.tcl). Each input is tapped at 1.0 um on m2 up to its local track (ax, ay),
+  each clr pad rises on its own m2 column to clri's track over the VDD rail, the cells' VDD rail is
+  strapped on m1 to the block's (the block's rows are taller), and the block's tap strip stops short of
+  them. XRL's output is left open, as the load unit's is. xrl2 is a kit cell after XRL, as any kit cell.
+- **Bias to the block's units**: vbn's m3 line runs on from the row under the VSS rail to XRL's end;
+  vbp leaves the row's line in the gap on m2, crosses under vbn, runs on m3 0.7 um below it and rises on
+  m2 to XRU's vbp pad; an m3 vbp line lies over both units at y = 0.86, as over the line's units.
+- The logic's MOSFETs are still placed from the SPICE files as before; spice/ and the Makefile unchanged.
+
+Figures, from the extracted layout: `signoff run signoff/guetra_stage8.toml --only drc,lvs,pex` at 91e21dd
+(log build/logs/final_drc_lvs_pex.log, not committed). "Before" is the same command on a scratch export of
+3491c04 (the third-cut unit, the old driver cell, the residue generator without unit cells; there LVS
+refused the schematic's wire loads, pex ran). A net's wiring is the sum of its wiring capacitors in
+build/signoff/guetra_stage8/netlists/guetra_stage8.spice, as above.
+
+| figure | value | run |
+|---|---|---|
+| DRC (KLayout deck and Magic full rules) | no violation | 91e21dd (extracted layout) |
+| LVS | 384 devices and 14 ports match | 91e21dd |
+| area (bounding box) | 6562 um2 (351.5 x 18.67 um); before 5724 um2 | 91e21dd; 3491c04 |
+| wiring, whole stage | 781.1 fF; before 704.9 fF | 91e21dd; 3491c04 (extracted layout) |
+| long nets, wiring, before -> after | a 28.66 -> 28.88, b 26.23 -> 26.43, se 21.63 -> 23.60, clri 40.87 -> 48.19, e 23.00 -> 23.19, z 26.50 -> 26.71, s 27.00 -> 31.59, dd 21.71 -> 23.85 fF | 3491c04 -> 91e21dd (extracted layout) |
+| a path's copies of s and dd | ax 3.55, ay 9.01 fF (s 31.59, dd 23.85) | 91e21dd (extracted layout) |
+| unit's starved node a, wiring | u1..u8 0.821, driver unit 0.822, load unit 0.839, XRU 0.832, XRL 0.836 fF; XRU's a has 0.020 fF to dd, whose local track passes over the block's units | 91e21dd (extracted layout) |
+| bias lines, wiring | vbn 44.6 fF (29.9 before), vbp 27.0 (16.0), mostly to the rails and to each other (10.7); from swinging nets: vbn 0.48 clri, 0.34 dd; vbp 1.48 clri, 0.38 dd | 3491c04 -> 91e21dd (extracted layout) |
+| planted fault `stage8_dd_clri_short` | the patch's context was moved (bar and header unchanged); applied to a scratch copy, LVS fails: 190 nets in the layout, 192 in the schematic, dd and clri joined to VDD | `signoff run signoff/guetra_stage8.toml --only lvs` on the copy (log build/logs/fault_lvs.log) |
+
+`docs/layout-stage8.png` is redrawn from the 91e21dd layout (`$PYTHON_EXE layout/plot_layout.py`).
+
+Failures met:
+
+1. **`make layout`: "can't read p(w)".** `place_devices` took every device of the residue generator for a
+   MOSFET and met its guetra_unit calls. Fix: a subcircuit call of guetra_unit is placed as the drawn cell
+   (`unit_in_block`); any other subcircuit stops the script with its name.
+2. **DRC nwell.2a (1.27 um between wells)**: XRL's well (from y = 2.20) and the next kit cell's (from 1.305)
+   stood 0.71 um apart. Fix: one well across the gap. It then failed **nwell.1 (0.84 um width)** at the step
+   between the two wells' edges (0.74 um corner to corner): the joining well now runs 1 um into the kit cell.
+3. **Tried, not kept**: an m3 clr line over the block's units, as over the line's: +1.9 fF on clri; without
+   it XRU's a moved 0.840 -> 0.832 fF (the line's units 0.821).
+
+Open (not done in this cut):
+
+- The a path's copy is drawn but not matched in wiring: the driver unit's input s carries 31.6 fF (its run
+  from the residue generator to the line's far end), XRU's input ax 3.6 fF; dd 23.9 fF, ay 9.0 fF. The
+  residue generator's header asks ax and ay to carry the same wiring as s and dd, and a unit's delay
+  depends on its input edge. Either the driver unit beside the s latch or equal wire on ax and ay is
+  later work; no bench has measured it yet.
+- The two units stand inside the spans of se, clri, s and dd, so each is about 23.6 um longer (se +2.0,
+  clri +7.3 with its longer line clear line and two columns, s +4.6, dd +2.1 fF); a, b, e, z moved 0.2 fF.
+- dd's local track passes over XRU (0.020 fF onto its a); a rule that sends runs crossing a unit to the
+  channel over the VDD rail was not tried.
