@@ -237,6 +237,6 @@ Open (not done in this cut):
   depends on its input edge. Either the driver unit beside the s latch or equal wire on ax and ay is
   later work; no bench has measured it yet.
 - The two units stand inside the spans of se, clri, s and dd, so each is about 23.6 um longer (se +2.0,
-  clri +7.3 with its longer line clear line and two columns, s +4.6, dd +2.1 fF); a, b, e, z moved 0.2 fF.
+  clri +7.3 with the clear line over the driver unit and the two columns, s +4.6, dd +2.1 fF); a, b, e, z moved 0.2 fF.
 - dd's local track passes over XRU (0.020 fF onto its a); a rule that sends runs crossing a unit to the
   channel over the VDD rail was not tried.
