@@ -262,7 +262,7 @@ proc place_devices {devs x0} {
         if {$kind eq "sub"} {
             if {$p(model) ne "guetra_unit"} { error "place_devices: no drawing for $name ($p(model))" }
             if {$lastout ne ""} { set x [expr {$x - 0.6}] }
-            set x [expr {[unit_in_block $nets $x $lastout] + 0.6}]
+            set x [expr {[unit_in_block $name $nets $x $lastout] + 0.6}]
             set lastout [lindex $nets 1]; set lastkit 0
             continue
         }

@@ -5,7 +5,8 @@
 # the dummy load unit, ten alike, abutted, one orientation (guetra_unit.tcl). On the right the logic
 # block: residue generator (with its a path's two unit cells where its SPICE calls them), the stage's
 # kit glue, triggers (an NMOS row on the VSS rail, a channel of m1 tracks for the short nets, a PMOS
-# row under a VDD rail, a second channel over that rail for the nets over 20 um; guetra_lib.tcl). docs/notes-layout.md has the floorplan and its figures.
+# row under a VDD rail, a second channel over that rail for the nets over 20 um; guetra_lib.tcl).
+# docs/notes-layout.md has the floorplan and its figures.
 set ROOT [pwd]
 set ST $ROOT/spice
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag

@@ -198,7 +198,7 @@ proc draw_unit {} {
 # top cell draws under the block (BLOCKUNITS); an output that nothing else uses is left open, as the
 # line's load unit leaves its own. Returns the x where the next device may start.
 set BLOCKUNITS {}     ;# {x in out} of each unit placed in the logic block
-proc unit_in_block {nets x prevout} {
+proc unit_in_block {name nets x prevout} {
     global UNIT_W UNIT_TAPX UNIT_CLRX YIN YVDD YT DRY BLOCKUNITS NOTAP
     lassign $nets in out clr vbn vbp vdd vss
     # abut the previous unit when it drives this one; else stand 0.6 um clear of the last device
@@ -206,7 +206,7 @@ proc unit_in_block {nets x prevout} {
     if {!$DRY} {
         box [g $ux]um 0um [g $ux]um 0um
         getcell guetra_unit
-        identify xbu[llength $BLOCKUNITS]
+        identify [string tolower $name]
         lappend BLOCKUNITS [list $ux $in $out]
         # the input's tap: m1 -> m2; the column to the track is drawn with the others
         via12 [expr {$ux + $UNIT_TAPX}] $YIN
