@@ -198,7 +198,7 @@ and an inv_1 copy of the idle sense (xrl2), on new ports vbn, vbp. The drawing n
   m2 to XRU's vbp pad; an m3 vbp line lies over both units at y = 0.86, as over the line's units.
 - The logic's MOSFETs are still placed from the SPICE files as before; spice/ and the Makefile unchanged.
 
-Figures, from the extracted layout: `signoff run signoff/guetra_stage8.toml --only drc,lvs,pex` at 91e21dd
+Figures, from the extracted layout: `signoff run signoff/guetra_stage8.toml --only drc,lvs,pex` at 64db4a9
 (log build/logs/final_drc_lvs_pex.log, not committed). "Before" is the same command on a scratch export of
 3491c04 (the third-cut unit, the old driver cell, the residue generator without unit cells; there LVS
 refused the schematic's wire loads, pex ran). A net's wiring is the sum of its wiring capacitors in
@@ -206,17 +206,17 @@ build/signoff/guetra_stage8/netlists/guetra_stage8.spice, as above.
 
 | figure | value | run |
 |---|---|---|
-| DRC (KLayout deck and Magic full rules) | no violation | 91e21dd (extracted layout) |
-| LVS | 384 devices and 14 ports match | 91e21dd |
-| area (bounding box) | 6562 um2 (351.5 x 18.67 um); before 5724 um2 | 91e21dd; 3491c04 |
-| wiring, whole stage | 781.1 fF; before 704.9 fF | 91e21dd; 3491c04 (extracted layout) |
-| long nets, wiring, before -> after | a 28.66 -> 28.88, b 26.23 -> 26.43, se 21.63 -> 23.60, clri 40.87 -> 48.19, e 23.00 -> 23.19, z 26.50 -> 26.71, s 27.00 -> 31.59, dd 21.71 -> 23.85 fF | 3491c04 -> 91e21dd (extracted layout) |
-| a path's copies of s and dd | ax 3.55, ay 9.01 fF (s 31.59, dd 23.85) | 91e21dd (extracted layout) |
-| unit's starved node a, wiring | u1..u8 0.821, driver unit 0.822, load unit 0.839, XRU 0.832, XRL 0.836 fF; XRU's a has 0.020 fF to dd, whose local track passes over the block's units | 91e21dd (extracted layout) |
-| bias lines, wiring | vbn 44.6 fF (29.9 before), vbp 27.0 (16.0), mostly to the rails and to each other (10.7); from swinging nets: vbn 0.48 clri, 0.34 dd; vbp 1.48 clri, 0.38 dd | 3491c04 -> 91e21dd (extracted layout) |
+| DRC (KLayout deck and Magic full rules) | no violation | 64db4a9 (extracted layout) |
+| LVS | 384 devices and 14 ports match | 64db4a9 |
+| area (bounding box) | 6562 um2 (351.5 x 18.67 um); before 5724 um2 | 64db4a9; 3491c04 |
+| wiring, whole stage | 781.1 fF; before 704.9 fF | 64db4a9; 3491c04 (extracted layout) |
+| long nets, wiring, before -> after | a 28.66 -> 28.88, b 26.23 -> 26.43, se 21.63 -> 23.60, clri 40.87 -> 48.19, e 23.00 -> 23.19, z 26.50 -> 26.71, s 27.00 -> 31.59, dd 21.71 -> 23.85 fF | 3491c04 -> 64db4a9 (extracted layout) |
+| a path's copies of s and dd | ax 3.55, ay 9.01 fF (s 31.59, dd 23.85) | 64db4a9 (extracted layout) |
+| unit's starved node a, wiring | u1..u8 0.821, driver unit 0.822, load unit 0.839, XRU 0.832, XRL 0.836 fF; XRU's a has 0.020 fF to dd, whose local track passes over the block's units | 64db4a9 (extracted layout) |
+| bias lines, wiring | vbn 44.6 fF (29.9 before), vbp 27.0 (16.0), mostly to the rails and to each other (10.7); from swinging nets: vbn 0.48 clri, 0.34 dd; vbp 1.48 clri, 0.38 dd | 3491c04 -> 64db4a9 (extracted layout) |
 | planted fault `stage8_dd_clri_short` | the patch's context was moved (bar and header unchanged); applied to a scratch copy, LVS fails: 190 nets in the layout, 192 in the schematic, dd and clri joined to VDD | `signoff run signoff/guetra_stage8.toml --only lvs` on the copy (log build/logs/fault_lvs.log) |
 
-`docs/layout-stage8.png` is redrawn from the 91e21dd layout (`$PYTHON_EXE layout/plot_layout.py`).
+`docs/layout-stage8.png` is redrawn from the 64db4a9 layout (`$PYTHON_EXE layout/plot_layout.py`).
 
 Failures met:
 
@@ -227,7 +227,7 @@ Failures met:
    stood 0.71 um apart. Fix: one well across the gap. It then failed **nwell.1 (0.84 um width)** at the step
    between the two wells' edges (0.74 um corner to corner): the joining well now runs 1 um into the kit cell.
 3. **Tried, not kept**: an m3 clr line over the block's units, as over the line's: +1.9 fF on clri; without
-   it XRU's a moved 0.840 -> 0.832 fF (the line's units 0.821).
+   it XRU's a moved 0.84 -> 0.832 fF (the line's units 0.821).
 
 Open (not done in this cut):
 
