@@ -90,6 +90,7 @@ other nets.
 | trig_margin_ps | tt +498, ss_cold -361, ff_hot +230 | final run (extracted layout) |
 | same bench at tt, before this cut (7bdfd9e) | line8_ns 10.445, weight_err_ps +126.0, dz_lo/hi -0.21/+0.26, stage_delay_ns 1.753, idle_fail 56, 52 bit errors | `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --out build/sim/dz_merge_tt` (extracted layout) |
 | dead_zone on the schematic at tt | dz_ns 0.1875, stage_delay_ns 0.93, weight_err_ps -1.9, idle_fail 0 | `--schematic` run above (schematic, earlier cut) |
+| dead_zone at tt | dz_ns 0.422 (row met: at most 0.7), dz_lo/hi -0.223 / +0.198 ns, bit_errors 0, idle_fail 0, stage_delay_ns 3.44, trig_margin_ps +248, line8_ns 9.173, lsb_fine_ns 1.113, lsb_coarse_ns 4.333, weight_err_ps +289.8 fine (0.26 LSB), +374.3 coarse (0.086 LSB) | `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --out build/sim/dz_l3_tt` on the 91e21dd drawing (the same as 64db4a9 but for the two units' instance names; extracted layout); ss_cold and ff_hot not run |
 | planted fault `stage8_dd_clri_short` | caught by lvs | final run |
 
 Scratch deck (build/t2/t_clr.sp, not committed: the final run's extracted netlist with `guetra_bias`
@@ -235,7 +236,8 @@ Open (not done in this cut):
   from the residue generator to the line's far end), XRU's input ax 3.6 fF; dd 23.9 fF, ay 9.0 fF. The
   residue generator's header asks ax and ay to carry the same wiring as s and dd, and a unit's delay
   depends on its input edge. Either the driver unit beside the s latch or equal wire on ax and ay is
-  later work; no bench has measured it yet.
+  later work. dead_zone at tt reads weight_err_ps +289.8 on fine (+374.3 coarse): the drawn weight is
+  not W units; the unequal edges are a likely cause, not checked.
 - The two units stand inside the spans of se, clri, s and dd, so each is about 23.6 um longer (se +2.0,
   clri +7.3 with the clear line over the driver unit and the two columns, s +4.6, dd +2.1 fF); a, b, e, z moved 0.2 fF.
 - dd's local track passes over XRU (0.020 fF onto its a); a rule that sends runs crossing a unit to the
