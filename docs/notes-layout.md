@@ -90,7 +90,6 @@ other nets.
 | trig_margin_ps | tt +498, ss_cold -361, ff_hot +230 | final run (extracted layout) |
 | same bench at tt, before this cut (7bdfd9e) | line8_ns 10.445, weight_err_ps +126.0, dz_lo/hi -0.21/+0.26, stage_delay_ns 1.753, idle_fail 56, 52 bit errors | `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --out build/sim/dz_merge_tt` (extracted layout) |
 | dead_zone on the schematic at tt | dz_ns 0.1875, stage_delay_ns 0.93, weight_err_ps -1.9, idle_fail 0 | `--schematic` run above (schematic, earlier cut) |
-| dead_zone at tt | dz_ns 0.422 (row met: at most 0.7), dz_lo/hi -0.223 / +0.198 ns, bit_errors 0, idle_fail 0, stage_delay_ns 3.44, trig_margin_ps +248, line8_ns 9.173, lsb_fine_ns 1.113, lsb_coarse_ns 4.333, weight_err_ps +289.8 fine (0.26 LSB), +374.3 coarse (0.086 LSB) | `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --out build/sim/dz_l3_tt` on the 91e21dd drawing (the same as 64db4a9 but for the two units' instance names; extracted layout); ss_cold and ff_hot not run |
 | planted fault `stage8_dd_clri_short` | caught by lvs | final run |
 
 Scratch deck (build/t2/t_clr.sp, not committed: the final run's extracted netlist with `guetra_bias`
@@ -215,6 +214,7 @@ build/signoff/guetra_stage8/netlists/guetra_stage8.spice, as above.
 | a path's copies of s and dd | ax 3.55, ay 9.01 fF (s 31.59, dd 23.85) | 64db4a9 (extracted layout) |
 | unit's starved node a, wiring | u1..u8 0.821, driver unit 0.822, load unit 0.839, XRU 0.832, XRL 0.836 fF; XRU's a has 0.020 fF to dd, whose local track passes over the block's units | 64db4a9 (extracted layout) |
 | bias lines, wiring | vbn 44.6 fF (29.9 before), vbp 27.0 (16.0), mostly to the rails and to each other (10.7); from swinging nets: vbn 0.48 clri, 0.34 dd; vbp 1.48 clri, 0.38 dd | 3491c04 -> 64db4a9 (extracted layout) |
+| dead_zone at tt | dz_ns 0.422 (row met: at most 0.7), dz_lo/hi -0.223 / +0.198 ns, bit_errors 0, idle_fail 0, stage_delay_ns 3.44, trig_margin_ps +248, line8_ns 9.173, lsb_fine_ns 1.113, lsb_coarse_ns 4.333, weight_err_ps +289.8 fine (0.26 LSB), +374.3 coarse (0.086 LSB) | `signoff sim signoff/guetra_stage8.toml dead_zone --corner tt --out build/sim/dz_l3_tt` on the 91e21dd drawing (the same as 64db4a9 but for the two units' instance names; extracted layout); ss_cold and ff_hot not run |
 | planted fault `stage8_dd_clri_short` | the patch's context was moved (bar and header unchanged); applied to a scratch copy, LVS fails: 190 nets in the layout, 192 in the schematic, dd and clri joined to VDD | `signoff run signoff/guetra_stage8.toml --only lvs` on the copy (log build/logs/fault_lvs.log) |
 
 `docs/layout-stage8.png` is redrawn from the 64db4a9 layout (`$PYTHON_EXE layout/plot_layout.py`).
