@@ -17,27 +17,45 @@ Using Time-Domain Subtraction", Sections II and III.
  IREF 1uA ───────────────────────►┌────────────┐ vbn, vbp: one starving bias pair for every unit cell
                     ┌── rng ─────►│ guetra_bias│───────────────────────────────┐
                     │             └────────────┘                               ▼
- RANGE ─►┌──────────┴─┐ d0 ┌─────────┐ d1 ┌─────────┐       ┌─────────┐ d7 (sub-LSB residue, dropped)
- TIN ───►│guetra_front│───►│ stage64 │───►│ stage32 │─ ... ─►│ stage1  │──►
-         └────────────┘    └─────────┘    └─────────┘       └─────────┘
-        armed edge       bin=1 ─► b6 ───► b5 ... ───────────► b0     (bits held in each stage)
-        capture, BUSY    z1,e1,idle1     z2,e2,idle2         z7,e7,idle7
-                         └── kill chain: a zero in stage k holds stages k+1..7 clear ──►
+ RANGE ─►┌──────────┴─┐ d0 ┌─────────┐ d1 ┌─────────┐       ┌─────────┐ d7 ┌───────────┐ d8 (dropped)
+ TIN ───►│guetra_front│───►│ stage64 │───►│ stage32 │─ ... ─►│ stage1  │───►│ stage1:   │──►
+         └────────────┘    └─────────┘    └─────────┘       └─────────┘    │ OVR check │
+        armed edge       bin=1 ─► b6 ───► b5 ... ───────────► b0 ────────► └───────────┘ bit8
+        capture, BUSY    z1,e1,idle1     z2,e2,idle2         z7,e7,idle7    z8,e8,idle8
+                         └── kill chain: a zero in stage k holds stages k+1..8 clear ──►
                                            ┌─────────────┐
-        z1..z7, e7, idle1..7, front idle ─►│ guetra_done │─► DONE (bundled with B[6:0], OVR)
-                                           └─────────────┘
+    z1..z7, t7, idle1..8, front idle ─────►│ guetra_done │─► DONE (bundled with B[6:0], OVR)
+    t7 = every event positive ? z8 | e8 : e7 delayed          └─────────────┘
+    OVR = B[6:0] all 1, e7 and bit8 (the input was 128 LSB or more)
  CLR ◄─┌────────────────┐◄─ DONE, B[6:0], OVR, BUSY, RANGE    CLK, RST_N (controller)
        │ guetra_capture │─► CODE[6:0], OVR, VALID, TIMEOUT  (two-flop synchroniser into CLK)
        └────────────────┘   SystemVerilog; in benches through ngspice's d_cosim with Icarus
 ```
 
-Blocks, one subcircuit a file in `spice/`: `guetra_bias`, `guetra_unit`, `guetra_chainW` and
-`guetra_lineW` (W = 1 to 64), `guetra_resgen`, `guetra_trig`, `guetra_stageW`, `guetra_front`,
-`guetra_done`, `guetra_core`. The capture logic is `rtl/guetra_capture.sv`. Benches are in
-`benches/` (plain ngspice decks; `guetra_deck.py` writes the whole-converter decks, and one short
-script a bench runs them: `completion.py`, `power.py`, `burst.py`, `code.py`), test inputs in
-`tests/cases/`, design notes in `docs/design-notes.md`, the project's review table in
-`docs/review.md`.
+## Blocks
+
+One subcircuit a file in `spice/` (hand-written; the reason for each size beside the device, the history
+of a size in `docs/design-notes.md`). Ports in order; every block ends with VDD VSS.
+
+| block | ports | what it does |
+|---|---|---|
+| guetra_bias | IREF rng vbn vbp | IREF (1 uA from outside) through a gain of 2 into four identical 0.45/1.8 reference fingers, 1 on fine (rng = 0), 4 on coarse: every unit starver, a copy of a finger, carries 2 uA fine and 0.5 uA coarse (4.00x by identical fingers, no trim); vbn is the fingers' gate, vbp the units' cascode gate, which follows the range. Static 5.4 to 5.6 uA; settles within 1.73 us after power-up at ss_cold |
+| guetra_unit | in out clr vbn vbp | one LSB: a rising step on in reaches out one unit later. Device order a - switch - m - cascode - s - starvers, so m and s idle at VSS and every conversion starts from one state; a carries a kit MOS capacitor (about 4.8 fF in all) and falls at 6 uA fine, 1.5 uA coarse to the trip point of out = NOR(a, clr); clr high forces out low and restores a. 11 devices and the drawn unit's extracted wire loads |
+| guetra_chainW, guetra_lineW (W = 1 to 64) | in out clr vbn vbp | chainW: W units in series; lineW: a dummy driver unit, chainW and a dummy load unit, so every unit sees a unit's edge and a unit's load |
+| guetra_resgen | din dd clr s a b f dout pos neg vbn vbp | s set by din rising; a = din has fallen, through a copy of the line's driver and load (two unit cells), b = dd latched the same way, so the weight is W units; filter pulse f = s and not (a and b); residue dout high from the first of a, b to the second (|w - W|); pos (b first, AND event) and neg (a first, NOR event) to the triggers. Estimated wire loads at the drawn logic's budget (3 fF local, 12 fF on a, b, se) |
+| guetra_trig | pos neg a b bin clr z e bout | pulse-filtered set-dominant SR triggers on pos and neg; a mutex between "a trigger fired" and "a and b both came" (through a replica of the trigger path) grants e or z, set until clear; the bit bin ? not neg : not pos held by the bit latch that the grant closes; bout = z or (e and bit). Wire loads 3 fF local, 12 fF on e and z |
+| guetra_stageW | din bin clr kin dout bout kout z e idle vbn vbp | resgen, trig and lineW; internal clear clri = clr or kin; kout = kin or z; idle high when no node of the stage is set |
+| guetra_front | TIN RANGE CLR d0 rng busy fidle | armed edge capture: arms only while CLR, TIN and busy are low; d0 is the TIN pulse, stretched to at least 0.5 ns; busy = a conversion started; rng = RANGE through a latch open while CLR is high |
+| guetra_done | z1..z7 e7 idle1..idle7 fidle clr DONE | DONE rises on any z or the last stage's completion term, after a four-gate bundling delay, while clr is low; it falls only while clr is high and every idle input is high. In guetra_core the e7 port takes t7 and the idle7 port idle7 and idle8 |
+| guetra_core | TIN RANGE IREF CLR B6..B0 OVR DONE BUSY | the converter: bias, front end, seven stages, the weight-1 OVR check (an eighth stage1 on d7), the completion detector and the kit glue; 4,132 kit device instances |
+| guetra_capture (rtl/) | clk rst_n done b[6:0] ovr busy range_req and outputs clr rng code[6:0] ovr_q valid timeout | four-phase ACK, capture register, two-flop synchroniser into CLK, BUSY watchdog, the core's range register with its settle hold, and the reset hold (1.5x the bias's settling: 2.6 us); four-state flops with asynchronous reset |
+
+Benches are in `benches/` (plain ngspice decks; `guetra_deck.py` writes the whole-converter decks, and
+one short script a bench runs them: `completion.py`, `power.py`, `burst.py`, `code.py`, `carries.py`;
+`guetra_jobs.py` plans how many ngspice processes run at once from the cores and the memory,
+`ci_cost.py` sums CI's ngspice time), test inputs in `tests/cases/`, planted faults in `tests/faults/`,
+design notes in `docs/design-notes.md`, the layout's notes in `docs/notes-layout.md`, the project's
+review table in `docs/review.md`.
 
 ## Results
 

@@ -1339,3 +1339,41 @@ only in the sizes named. Nothing here is from a layout.
    target 0.35: not reached; main's lines 0.487), mean -1.06 LSB; lsb_ns mean 1.0029 ns, sigma 0.0437 ns (4.35%,
    V8 target 5%) (`signoff sim -j 3 signoff/guetra.toml line_match --corner tt`, build/unit/lm12_tt). The
    bias's gain stage (four more devices in series with every LSB) is in these samples.
+
+## The third cut assembled (W1 to W6 together)
+
+Main after the merges of the unit (switch on a's side, capacitor on a, bias gain of 2), the stage logic
+(wire loads, weights exact by construction, the dead_zone bench), the OVR check (a weight-1 stage
+behind stage 7) and the redrawn stage (unit-cell driver and a-path units). Schematic runs, `signoff sim
+signoff/guetra.toml BENCH --corner tt --out build/m/BENCH_tt`, one thread each, on the merged tree
+(b9c4773 to edc7d04; the later commits there change no netlist). Not run outside CI at ss_cold or
+ff_hot: CI's figures are in the README.
+
+1. **Figures at tt.** lsb_ratio 3.895 (fine 1.026 ns, coarse 3.997 ns in the 8-unit line; 3.951 on the
+   unit before the merge: the line's driver unit and the a-path units came with the weight fix, and the
+   bias load counts grew to the 160-unit converter). dead_zone 0.281 ns, trig_margin 170 ps, weight error
+   +4.6 ps fine (+0.005 LSB), -1.5 ps coarse (-0.000 LSB), stage delay 2.70 ns, idle back within 1.75 ns,
+   every check clean. history 0.130% (64.301 / 64.384 / 64.377 / 64.300 ns; unit 1's m under 0.1 mV before
+   each firing). line_kick -0.680% (unmet). line_match 0.411 LSB (30 samples; LSB spread 4.6%).
+   completion: 127 LSB reads 127 without OVR, 15.76 ns (stage 8 is waited for when every event is
+   positive), LSB 1.0008 ns, 4,132 devices, 486 s, 3,059 MB. code_fine 0.420 LSB (codes 2 18 33 48 64 79
+   100 118, gain 0.996; 1,749 s). code_coarse 0.244 LSB (gain 1.000; 1,369 s). power 52.29 uW (bias 8.26,
+   stages 40.58, front 0.73, done 0.62, glue 0.31, IREF 1.80; the split adds up). burst: 0 failures, code
+   error 1 LSB, 1,063 s wall with 3 processes, 2,727 s of ngspice.
+2. **The bias-load counts followed the converter.** With a unit as each line's driver, two in each
+   residue generator's a path and five in the OVR stage, the converter holds 160 units (134 before); the
+   benches' fixture counts were set to the units each bench does not hold itself: lsb_ratio and dead_zone
+   146, line_kick 60, history 94.
+3. **The first burst run of the merged tree stopped at once:** burst.py found no build/rtl/guetra_capture.vvp
+   in the work tree (signoff sim does not run `make rtl`; CI's `make test` does). The calibrations had
+   already run (6 minutes of two processes). Rerun after `make rtl`.
+4. **The reset test expected the old hold.** tests/capture_reset_tb.sv counted 335 cycles (1.5 x 2.23 us);
+   with BIAS_SETTLE_NS at 1730 the logic holds 260, and five checks failed. The test's own figure now
+   follows the settling it names (260); it passes.
+5. **`make -n signoff` ran the whole sign-off.** The signoff recipe called `$(MAKE) pending` inside its one
+   shell line, and make runs a line that holds `$(MAKE)` even under -n: a dry run started `signoff run -j 7`
+   with six whole-converter processes beside other runs, and memory fell to 1 GB before it was stopped by
+   its id. The recipe now prints the pending list itself.
+6. **The process plan's memory figure.** A whole-converter process now peaks at 3,059 MiB (4,132 devices;
+   2,918 MiB at 3,943). benches/guetra_jobs.py takes 3.1 GiB a process, so CI runs 6 benches at a time on
+   8 cores and 23.4 GiB (7 at 2.9 GiB would plan 21.7 GiB of whole-converter processes).
