@@ -40,9 +40,16 @@ def main():
         sim_dir = gd.env("SIGNOFF_DIR")
         widths = sorted({w for s in args.sweep for w in gm.sweep_widths(s)})
         indexed = list(enumerate(widths))
-        print(f"# {len(widths)} widths, {args.range}, in up to {gd.JOBS} ngspice processes", flush=True)
-        lsb, got, _ = code_bench.convert(sim_dir, args.range, indexed)
-        print(f"lsb_ns = {lsb * 1e9:.5f}")
+        groups = [indexed[j::gd.JOBS] for j in range(gd.JOBS) if indexed[j::gd.JOBS]]
+        print(f"# {len(widths)} widths, {args.range}, in {len(groups)} ngspice processes", flush=True)
+        results = gd.parallel([(code_bench.run_group, (sim_dir, args.range, g)) for g in groups])
+        lsbs = [r[2] for r in results]
+        if max(lsbs) - min(lsbs) > 1e-4 * max(lsbs):
+            raise gd.BenchError(f"the processes measured different LSBs: {lsbs}")
+        got = {}
+        for r in results:
+            got.update(r[3])
+        print(f"lsb_ns = {lsbs[0] * 1e9:.5f}")
         codes = [got[k][0] for k, _ in indexed]
         ovrs = [got[k][1] for k, _ in indexed]
         notes = []

@@ -33,21 +33,6 @@ def run_group(sim_dir, rng, group):
     return run, devices, lsb, codes
 
 
-def convert(sim_dir, rng, indexed):
-    """Each (index, width) of indexed converted in its own transient, GUETRA_JOBS processes at once,
-    each with its own calibration; the processes must agree on the LSB. Returns the LSB in seconds, a
-    dict index -> (code, ovr, late) and the number of processes."""
-    groups = [indexed[j::gd.JOBS] for j in range(gd.JOBS) if indexed[j::gd.JOBS]]
-    results = gd.parallel([(run_group, (sim_dir, rng, g)) for g in groups])
-    lsbs = [r[2] for r in results]
-    if max(lsbs) - min(lsbs) > 1e-4 * max(lsbs):
-        raise gd.BenchError(f"the processes measured different LSBs: {lsbs}")
-    codes = {}
-    for r in results:
-        codes.update(r[3])
-    return lsbs[0], codes, len(groups)
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--range", choices=["fine", "coarse"], required=True)
@@ -58,8 +43,15 @@ def main():
         sim_dir = gd.env("SIGNOFF_DIR")
         widths = gm.read_widths(args.cases)
         indexed = list(enumerate(widths))
-        lsb, codes, _ = convert(sim_dir, args.range, indexed)
-        print(f"lsb_ns = {lsb * 1e9:.5f}")
+        groups = [indexed[j::gd.JOBS] for j in range(gd.JOBS) if indexed[j::gd.JOBS]]
+        results = gd.parallel([(run_group, (sim_dir, args.range, g)) for g in groups])
+        lsbs = [r[2] for r in results]
+        if max(lsbs) - min(lsbs) > 1e-4 * max(lsbs):
+            raise gd.BenchError(f"the processes measured different LSBs: {lsbs}")
+        codes = {}
+        for r in results:
+            codes.update(r[3])
+        print(f"lsb_ns = {lsbs[0] * 1e9:.5f}")
         bad = []
         for k, w in indexed:
             code, ovr, late = codes[k]
