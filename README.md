@@ -59,58 +59,51 @@ review table in `docs/review.md`.
 
 ## Results
 
-Figures are from the schematic unless marked "extracted" (the drawn weight-8 stage, in
-signoff/guetra_stage8.toml); nothing is from the model. "CI" is `.ci/run` (`make test`) on a clean
-clone of f12edb1 with an empty HOME: `signoff run -j 7 signoff/guetra.toml` and, beside it, `signoff
-run -j 1 signoff/guetra_stage8.toml`; both ended SIGNOFF OPEN (exit 0), the planted circuit and layout
-faults were caught, and CI took 81 min 3 s on 8 cores, over its 60-minute budget (signoff/pending,
-ci-time). What is open, with its reason, is `signoff/pending`.
+Figures are from the schematic (with its estimated wire loads) unless marked "extracted" (the drawn
+weight-8 stage, in signoff/guetra_stage8.toml); nothing is from the model. The specification judges
+lsb_ratio, dead_zone and the four code-error rows on the extracted stage; the layout key of
+signoff/guetra.toml is not set, so the figures of those rows in signoff/guetra.toml are the
+schematic's, and the whole converter with the extracted stage has not been run. "CI" is `.ci/run`
+(`make test`) on a clean clone of edc7d04 with an empty HOME: `signoff run -j 6 signoff/guetra.toml`
+and, beside it, `signoff run -j 1 signoff/guetra_stage8.toml`. That run ended SIGNOFF FAIL in signoff/guetra.toml for one reason only: the pending rows of function_tt and function had nothing failing under them (the burst met both at every corner), and signoff fails a pending row that nothing fails; the two rows were then removed, with no other change to what CI runs but the burst's time-out guard (50 to 65 minutes a corner). Every other failure stood in signoff/pending; signoff/guetra_stage8.toml ended SIGNOFF OPEN; both planted faults were caught. CI took 77 min 33 s on 8 cores, over its 60-minute budget (pending, ci-time). What is open, with its
+reason, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| lsb_ratio (8-unit line of guetra_stage8) | 3.80 to 4.20 | 3.978 | 4.040 | 4.044 | CI | met |
-| dead_zone, ns (guetra_stage8) | at most 0.7 | 0.188 | 0.278 | 0.153 | CI | met |
-| dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | withheld (idle_fail 68) | withheld (idle_fail 68) | 0.300 | CI | unmet at tt and ss_cold (pending: the drawn logic block is about 2x slow) |
-| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.469 | - | - | CI | met |
-| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 5.89 (code 126) | 8.88 (126) | 4.94 (126) | CI | met, no OVR |
-| power, uW (fine, 2 MS/s) | at most 60 | 37.26 | - | - | CI | met (bias 3.75, stages 30.01, front 0.72, done 0.63, glue 0.36, IREF 1.80; the split adds up) |
-| code_error_fine_tt, LSB | at most 1.0 | 0.661 (gain 0.989) | - | - | CI | met |
-| code_error_fine, LSB | at most 1.5 | 0.661 | 0.680 (gain 0.996) | 0.414 (gain 1.001) | CI | met |
-| code_error_coarse_tt, LSB | at most 1.0 | 0.029 (gain 0.989) | - | - | CI | met |
-| code_error_coarse, LSB | at most 1.5 | 0.029 | 0.656 (gain 0.993) | 0.244 (gain 1.000) | CI | met |
-| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 4 (b3 at tt, `signoff sim`, judged again by the DONE-based judge) | - | - | see pending | unmet (a unit's node m remembers the range and the last conversion) |
-| function, burst failures | 0 | timed out (50 min) | 1 | timed out (50 min) | CI | unmet (ss_cold: 64.289 LSB reads 65, 64.000 reads 64; the 100-LSB coarse pulse reads 98) |
+| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.895 | 3.878 | 4.011 | CI | met (the architecture's 4.00 +/- 2% not at tt and ss_cold: pending) |
+| dead_zone, ns (guetra_stage8, schematic) | at most 0.7 | 0.281 | 0.428 | 0.228 | CI | met; trig_margin 170 / 189 / 161 ps; weight error fine +0.005 / +0.026 / +0.006 LSB, coarse -0.000 / +0.002 / +0.006 LSB |
+| dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | 0.422 | not measured (4 kout-fall measures found nothing) | 0.322 | CI | unmet at ss_cold (pending); weight error fine +0.26 / +0.58 / +0.16 LSB |
+| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.411 | - | - | CI | met (design target 0.35 not: pending) |
+| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.76 (code 127) | 20.00 (126) | 14.02 (127) | CI | met, no OVR |
+| power, uW (fine, 2 MS/s) | at most 60 | 52.29 | - | - | CI | met (bias 8.26, stages 40.58, front 0.73, done 0.62, glue 0.31, IREF 1.80; the split adds up) |
+| code_error_fine_tt, LSB | at most 1.0 | 0.420 (gain 0.996) | - | - | CI | met |
+| code_error_fine, LSB | at most 1.5 | 0.420 | 0.453 (gain 1.000) | 0.453 (gain 1.000) | CI | met |
+| code_error_coarse_tt, LSB | at most 1.0 | 0.244 (gain 1.000) | - | - | CI | met |
+| code_error_coarse, LSB | at most 1.5 | 0.244 | 0.244 (gain 1.000) | 0.244 (gain 1.000) | CI | met |
+| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 1 | - | - | CI | met |
+| function, burst failures | 0 | 0 | 0 | 0 | CI | met (9 conversions a corner; codes 64 63 64 127 (OVR), 40, after_ack ignored, 37; coarse 99 37 at each corner) |
+| history, % (project's own row, W2) | at most 0.3 | 0.130 | 0.025 | 0.023 | CI | met |
+| line_kick, % (project's own row, V3) | at most 0.3 | 0.680 | 0.429 | 0.926 | CI | unmet (pending) |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
-The fine conversion at tt reads codes 3 18 33 47 64 79 99 118 for 2.37 17.61 33.29 47.83 64.0 79.47
-100.0 118.71 LSB (CI). The LSB at tt is 1.003 ns fine (CI, completion's calibration at a 0.25 ns
-step) and 0.999 fine, 4.010 ns coarse at the logic decks' 2 ns step.
+The fine conversion at tt reads codes 2 18 33 48 64 79 100 118 for 2.37 17.61 33.29 47.83 64.0 79.47
+100.0 118.71 LSB, the coarse one 5 41 86 119 (CI). The LSB, from each bench's calibration conversion, is
+1.0008 ns fine and 3.994 ns coarse at tt, 1.144 / 4.543 ns at ss_cold, 1.008 / 4.099 ns at ff_hot (CI).
+On the drawn stage (extracted, CI) the 8-unit line reads 8.903 ns (units8, dead_zone) at tt against
+8.083 ns on the schematic with its wire loads (+10.1%, target 2%): the schematic's wire loads do not yet
+match the drawing (pending unit-wire-loads).
 
-Cost of a run (CI, tt): the core has 3,611 kit device instances (11 a unit); completion (the
-calibration and one fine conversion in one process) took 470 s of ngspice on one thread and peaked at
-2.68 GB (budget 2.5 GB: over); code_fine (calibration and eight conversions) 1,575 s; the burst at tt
-1,918 s of ngspice in five processes (b1, `signoff sim`, before the capture logic's timescale change).
+Cost of a run (CI, tt): the core has 4,132 kit device instances (11 a unit; 160 units); completion (the
+calibration and one fine conversion in one process) took 528 s of ngspice on one thread and peaked at
+3,059 MB (budget 2.5 GB: over); code_fine (calibration and eight conversions) 1,865 s; the burst (two calibrations and three sequences, up to 3 processes at once) 3,098 s of ngspice at tt in 32 minutes of wall time (39 at ss_cold, 21 at ff_hot).
+CI summed 476.7 core-minutes of ngspice (benches/ci_cost.py; aim 200: unmet).
 
-Unit and bias, third cut (branch `unit`; schematic with the drawn unit's extracted wire loads, `signoff
-sim` at the corner named, not in CI; docs/design-notes.md, "Unit without memory, third cut"): unit 11
-devices (switch on a's side, so m and s idle at VSS; a kit MOS capacitor on a; no vbp keeper), starvers
-6 uA fine and 1.5 uA coarse from a bias gain of 2; lsb_ratio 3.951 (tt), 3.925 (ss_cold), 4.059 (ff_hot),
-fine LSB in the 8-unit line 1.028 ns at tt; history (64-unit line after a settled start, 500 ns and 5 us
-after a firing, after a range change) spread 0.032 / 0.037 / 0.034% (main's unit: 0.19 / 2.53 / 0.25%);
-line_kick -0.79% (limit 0.3%: unmet); bias settling at ss_cold 1.72 us after power-up, static 5.44 uA,
-IREF pin 0.79 V; completion at tt 6.507 ns, calibrated LSB 1.0003 ns. The drawn unit is DRC and LVS clean
-only against a unit netlist without its wire-load capacitors (LVS refuses ideal elements), and the
-extracted 8-unit line reads 10% slower than its schematic (dead_zone at tt).
-
-Block figures of the second cut that no row reads (`signoff sim` on the earlier cut's netlists, a-side
-NMOS 0.42, not in CI: signoff runs no bench that no row uses): unit 11 devices, window 1.56 V fine,
-starvers 3.0 uA fine and 0.75 uA coarse; fine LSB in the 8-unit line 0.998 ns (tt), 1.046 (ss_cold),
-1.021 (ff_hot); line_kick -0.97% (target 0.3%); bias settling after power-up 2.18 us (tt), 2.23 us
-(ss_cold), static 3.1 uA, IREF pin 0.75 / 0.81 V; dead_zone trigger margin 64 to 73 ps; handshake on
-the last three real stages at tt: five conversions, one VALID each, code within 1, ACK 0.22 ns after
-DONE, DONE 1.79 ns after e7, no state node left set at any CLR fall. The crossings are in
-docs/long-runs.md.
+Block figures that no row reads (`signoff sim`, third cut before the merge of its parts, not in CI:
+signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, window 1.15 V fine and
+0.98 V coarse, starvers 5.8 uA fine and 1.44 uA coarse; bias settling after power-up 1.72 us at ss_cold
+(limit 2 us), static 5.44 uA, IREF pin 0.79 V at ss_cold; the handshake bench was not rerun on the
+third cut. The crossings (second cut) are in docs/long-runs.md.
 
 ## Sign-off
 
@@ -126,8 +119,15 @@ any row stands there.
 
 On a fresh machine with the tools above:
 
-    make          # compiles the capture logic and converts a short burst at typical, printing the codes
+    make          # compiles the capture logic and converts a burst at typical (9 conversions through the
+                  # capture logic, about 20 minutes with 3 free cores and 9 GB, about 45 one process at a
+                  # time); it says so at the start and prints each sequence's codes as it ends
     make test     # unit tests of the measurement code, the capture logic's reset test, then signoff
                   # run on every configuration in signoff/, and the pending list
+    make plan     # how many ngspice processes run at once here (from nproc and /proc/meminfo)
+    make layout   # draws the weight-8 stage in Magic (build/layout/guetra_stage8.gds)
+    make carries  # outside CI: the whole converter across 64 (both ranges), 32 and 96 (fine) in 0.2 LSB
+                  # steps at tt and ss_cold; results go to docs/long-runs.md
 
-`make test` is what CI runs (`.ci/run`, which installs what is missing first).
+`make test` is what CI runs (`.ci/run`, which installs what is missing first, and prints the machine's
+cores, its wall time and the sum of the ngspice time of every run).

@@ -1377,3 +1377,11 @@ ff_hot: CI's figures are in the README.
 6. **The process plan's memory figure.** A whole-converter process now peaks at 3,059 MiB (4,132 devices;
    2,918 MiB at 3,943). benches/guetra_jobs.py takes 3.1 GiB a process, so CI runs 6 benches at a time on
    8 cores and 23.4 GiB (7 at 2.9 GiB would plan 21.7 GiB of whole-converter processes).
+7. **CI on a clean clone of edc7d04 (77 min 33 s, 476.7 core-minutes of ngspice).** Every row met at
+   every corner but line_kick (0.680 / 0.429 / 0.926%) and the rows not built; the extracted stage's
+   dead_zone met at tt (0.422 ns) and ff_hot (0.322) and was withheld at ss_cold (four kout-fall measures
+   found nothing). signoff/guetra.toml ended SIGNOFF FAIL only because the pending rows of function_tt
+   and function had nothing failing under them: signoff fails such a row ("remove the row"), so a row
+   is listed only while it fails. The two rows were removed. The burst's corners took 32 / 39 / 21
+   minutes with up to 3 processes; one at a time the sum of its runs at ss_cold is about 51 minutes, so its
+   guard went from 50 to 65 minutes a corner.
