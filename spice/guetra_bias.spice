@@ -39,7 +39,9 @@ XF4 d4 vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.1305 as=0.1305 pd=1
 * inversion; one 0.42/16 left the starvers in triode on fine), about 0.6 uA on fine and 0.125 uA on coarse, so
 * that vbp follows the range as the units' cascode VGS does. XP3's width is the ratio's trim: the starver's
 * drain, and so the charge that s takes from a at the switch's step, is higher on fine (lsb_ratio at tt:
-* XP3 1.0 3.98, 2.0 4.03 on earlier sizes; 1.9 with the final unit: 3.96; design notes) ----
+* XP3 1.0 3.98, 2.0 4.03 on earlier sizes; 1.9 with the final unit: 3.96 with the lines' inverter
+* driver, 3.895 / 3.878 / 4.011 at tt / ss_cold / ff_hot once the driver and the a path became unit cells;
+* design notes) ----
 XP2 vbp pg VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=16 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XP3 p3 pg VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=16 ad=0.551 as=0.551 pd=4.38 ps=4.38
 XQ3 vbp rng p3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
