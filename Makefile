@@ -13,8 +13,9 @@ SIGNOFF ?= signoff
 # of benches fits; the last core runs the block-level configurations beside it. The burst runs up to
 # GUETRA_BURST_JOBS = min(3, procs, cores - 1) processes, each beyond its first only when
 # /proc/meminfo shows room for two more whole-converter processes and fewer ngspice processes run than
-# cores. The code benches keep GUETRA_JOBS = 1 (each further process would pay its own calibration).
-# On 8 cores and 23.4 GiB: 6, 3 and 1. Eight whole-converter processes of 2.6 GB beside line samples ran
+# cores. The code benches and the carry sweeps calibrate in one process, then convert in up to
+# GUETRA_JOBS = GUETRA_BURST_JOBS processes given that LSB, started as the burst's are.
+# On 8 cores and 23.4 GiB: 6, 3 and 3. Eight whole-converter processes of 2.6 GB beside line samples ran
 # the machine out of memory once (docs/design-notes.md, whole converter, second cut, note 4).
 PLAN := $(shell $(PYTHON) benches/guetra_jobs.py plan)
 ifeq ($(PLAN),)
@@ -22,7 +23,7 @@ $(error benches/guetra_jobs.py could not plan the processes from nproc and /proc
 endif
 SIGNOFF_JOBS ?= $(patsubst signoff_jobs=%,%,$(filter signoff_jobs=%,$(PLAN)))
 GUETRA_BURST_JOBS ?= $(patsubst burst_jobs=%,%,$(filter burst_jobs=%,$(PLAN)))
-GUETRA_JOBS ?= 1
+GUETRA_JOBS ?= $(patsubst guetra_jobs=%,%,$(filter guetra_jobs=%,$(PLAN)))
 export GUETRA_JOBS GUETRA_BURST_JOBS
 CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))

@@ -103,17 +103,6 @@ def schedule(cases, lsb_ns, settle_ns, first_ns):
     return pulses, range_pts, pulses[-1]["end_est"] + 300.0
 
 
-def burst_jobs():
-    """The burst's own process count: GUETRA_BURST_JOBS (the Makefile sets it from the machine,
-    benches/guetra_jobs.py), else the machine's plan."""
-    val = os.environ.get("GUETRA_BURST_JOBS")
-    if val is None:
-        return gj.machine_plan()["burst_jobs"]
-    if not val.isdigit() or int(val) < 1:
-        raise gd.BenchError(f"GUETRA_BURST_JOBS={val!r}: a whole number of processes, 1 or more")
-    return int(val)
-
-
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--cases", required=True)
@@ -123,7 +112,7 @@ def main():
         sim_dir = gd.env("SIGNOFF_DIR")
         v = gd.vdd()
         try:
-            jobs = burst_jobs()
+            jobs = gj.jobs_from_env("GUETRA_BURST_JOBS", "burst_jobs")
         except gj.PlanError as exc:
             raise gd.BenchError(str(exc)) from exc
         cases = gm.read_burst_cases(args.cases)

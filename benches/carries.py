@@ -4,9 +4,9 @@
     carries.py --range fine --sweep 62.0:66.0:0.2 [--sweep ...]
 
 Outside CI (`make carries`, benches/extra/guetra_carries.toml).  The machinery of the code benches
-(benches/code.py's run_group): the widths, in LSB of the corner's own LSB, are shared out over
-GUETRA_JOBS ngspice processes, each of which first calibrates the LSB on the converter itself, then
-converts each width in a separate transient from its own operating point.  Prints each width's code
+(benches/code.py's convert): one process calibrates the LSB on the converter itself, then the widths,
+in LSB of that corner's own LSB, are converted each in a separate transient from its own operating
+point, shared out over up to GUETRA_JOBS processes given that LSB.  Prints each width's code
 and OVR, each transition (midway between the two widths around it, so within half a step), the
 width of each code whose both transitions lie in the sweep, the widest and narrowest of them, and
 failures: codes going down as widths go up, codes missing, OVR at 127.5 LSB or under or missing
@@ -20,6 +20,7 @@ import os
 import sys
 
 import guetra_deck as gd
+import guetra_jobs as gj
 import guetra_meas as gm
 
 # benches/code.py by its path: `import code` could find Python's own module of that name
@@ -39,21 +40,17 @@ def main():
     def body():
         sim_dir = gd.env("SIGNOFF_DIR")
         widths = sorted({w for s in args.sweep for w in gm.sweep_widths(s)})
-        indexed = list(enumerate(widths))
-        groups = [indexed[j::gd.JOBS] for j in range(gd.JOBS) if indexed[j::gd.JOBS]]
-        print(f"# {len(widths)} widths, {args.range}, in {len(groups)} ngspice processes", flush=True)
-        results = gd.parallel([(code_bench.run_group, (sim_dir, args.range, g)) for g in groups])
-        lsbs = [r[2] for r in results]
-        if max(lsbs) - min(lsbs) > 1e-4 * max(lsbs):
-            raise gd.BenchError(f"the processes measured different LSBs: {lsbs}")
-        got = {}
-        for r in results:
-            got.update(r[3])
-        print(f"lsb_ns = {lsbs[0] * 1e9:.5f}")
-        codes = [got[k][0] for k, _ in indexed]
-        ovrs = [got[k][1] for k, _ in indexed]
+        try:
+            jobs = gj.jobs_from_env("GUETRA_JOBS", "guetra_jobs")
+        except gj.PlanError as exc:
+            raise gd.BenchError(str(exc)) from exc
+        res = code_bench.convert(sim_dir, args.range, widths, jobs, f"carries_{args.range}")
+        got = res["codes"]
+        print(f"lsb_ns = {res['lsb'] * 1e9:.5f}")
+        codes = [got[k][0] for k in range(len(widths))]
+        ovrs = [got[k][1] for k in range(len(widths))]
         notes = []
-        for (k, w), c, o in zip(indexed, codes, ovrs):
+        for k, (w, c, o) in enumerate(zip(widths, codes, ovrs)):
             late = got[k][2]
             print(f"# width {w:8.3f} LSB -> code {c:3d} ovr {o}{'  NOT SETTLED AT DONE: ' + late if late else ''}")
             if late:
@@ -75,7 +72,8 @@ def main():
         for n in notes:
             print(f"# {n}")
         print(f"failures = {len(notes)}")
-        gd.print_cost(results[0][1], [r[0] for r in results])
+        print(f"wall_s = {res['wall_s']:.1f}")
+        gd.print_cost(res["devices"], res["runs"])
 
     return gd.main_guard("carries.py", body)
 

@@ -22,7 +22,6 @@ instances in the core (`devices`), elapsed seconds summed over its ngspice runs 
 each) and the largest resident memory (`peak_mb`).
 """
 
-import concurrent.futures
 import os
 import re
 import signal
@@ -57,9 +56,6 @@ LOGIC_TMAX_NS = float(os.environ.get("GUETRA_LOGIC_TMAX_NS", "2"))
 # they came 46 to 180 ps apart and the bit read 0 (docs/design-notes.md, whole converter, second cut)
 TRTOL = os.environ.get("GUETRA_TRTOL", "1")
 SIM_TIMEOUT_S = int(os.environ.get("GUETRA_SIM_TIMEOUT_S", "3000"))
-# ngspice processes at once inside one bench (each whole-converter run takes its own memory, and
-# signoff runs benches side by side): one unless GUETRA_JOBS says otherwise
-JOBS = max(1, int(os.environ.get("GUETRA_JOBS", "1")))
 LINK_LOCK = threading.Lock()
 # kit cells that the benches themselves use (drivers of TIN, RANGE, CLR and reset)
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1",
@@ -249,6 +245,29 @@ def core_lines(range_net="RANGE", trtol=None):
 # ---------------------------------------------------------------- clear decks (several runs a process)
 
 CAL_NODES = {"s64": "xcore.xs1.s", "dd64": "xcore.xs1.dd", "s1": "xcore.xs7.s", "dd1": "xcore.xs7.dd"}
+# The stages weighed in a calibration run that asks for it (the code benches'): name, instance in
+# guetra_core, weight in units, and the core's net that feeds its din.  In the over-range pulse every
+# stage's event is positive and each stage's a and b both come, a after b.
+WEIGHED_STAGES = [("s64", "xs1", 64, "d0"), ("s32", "xs2", 32, "d1"), ("s16", "xs3", 16, "d2"),
+                  ("s8", "xs4", 8, "d3"), ("s4", "xs5", 4, "d4"), ("s2", "xs6", 2, "d5"),
+                  ("s1", "xs7", 1, "d6"), ("s1ovr", "xs8", 1, "d7")]
+WEIGHT_EDGES = ("dr", "df", "a", "b")
+# How long the weighing calibration runs past TIN's fall: the residue's end passes eight stages, each
+# in its a path's delay (two units, 1.6 ns fine and 6.4 coarse at tt) and a gate, before stage 8's a
+# comes: 14.5 ns after TIN's fall at tt, fine (code_fine's calibration); about 17 ns fine and 61 ns
+# coarse with ss_cold's LSB (1.14 and 4.54 ns)
+WEIGHT_TAIL_NS = {"fine": 30.0, "coarse": 90.0}
+
+
+def weight_nodes():
+    """{(stage, edge): (node, rising)} of the weighing calibration's measures."""
+    out = {}
+    for name, inst, _units, din in WEIGHED_STAGES:
+        out[(name, "dr")] = (f"xcore.{din}", True)
+        out[(name, "df")] = (f"xcore.{din}", False)
+        out[(name, "a")] = (f"xcore.{inst}.a", True)
+        out[(name, "b")] = (f"xcore.{inst}.b", True)
+    return out
 
 
 class Conversion:
@@ -303,11 +322,13 @@ def conversion_control(conv, k, tmax):
     return out
 
 
-def calibration_control(rng, tmax):
+def calibration_control(rng, tmax, weigh=False):
     """.control lines of the calibration run of range rng: an over-range pulse; prints the four edge
-    times as edge_RNG_NAME = seconds and defines lsb_RNG in the control language."""
+    times as edge_RNG_NAME = seconds and defines lsb_RNG in the control language.  With weigh, the
+    run goes on until the residue's end has passed the eight stages, and prints each stage's din rise
+    and fall and its a and b rises as wedge_RNG_STAGE_EDGE = seconds (stage_weights reads them)."""
     w = CAL_WIDTH_NOMINAL_LSB * NOMINAL_LSB_NS[rng]
-    tstop = T_PULSE_NS + w + 10
+    tstop = T_PULSE_NS + w + (WEIGHT_TAIL_NS[rng] if weigh else 10)
     out = [f"* ---- calibration of the {rng} range: stage 1's and stage 7's lines, s to dd",
            f"alter @vrange[dc] = {'$vhi' if rng == 'coarse' else '0'}",
            f"alter @vtin[pwl] = [ 0 0 {T_PULSE_NS}n 0 {T_PULSE_NS + 0.1}n $vhi {T_PULSE_NS + w}n $vhi "
@@ -318,20 +339,49 @@ def calibration_control(rng, tmax):
     for key, node in CAL_NODES.items():
         out += [f"meas tran cal_{rng}_{key} when v({node})=$vhalf rise=1",
                 f'echo "edge_{rng}_{key} = $&cal_{rng}_{key}"']
+    if weigh:
+        # echo prints six digits: din's rise as a time, the rest as spans from an edge before them
+        # (0.1 ps or finer), so that the weight keeps its picoseconds
+        for (name, edge), (node, rising) in weight_nodes().items():
+            out.append(f"meas tran wg_{rng}_{name}_{edge} when v({node})=$vhalf {'rise' if rising else 'fall'}=1")
+        for name, _, _, _ in WEIGHED_STAGES:
+            g = f"wg_{rng}_{name}"
+            out += [f"let {g}_in = {g}_df - {g}_dr", f"let {g}_sa = {g}_a - {g}_df", f"let {g}_sb = {g}_b - {g}_dr",
+                    f'echo "wedge_{rng}_{name}_dr = $&{g}_dr"',
+                    f'echo "wspan_{rng}_{name}_din = $&{g}_in"',
+                    f'echo "wspan_{rng}_{name}_a = $&{g}_sa"',
+                    f'echo "wspan_{rng}_{name}_b = $&{g}_sb"']
     out += [f"let lsb_{rng} = ((cal_{rng}_dd64 - cal_{rng}_s64) - (cal_{rng}_dd1 - cal_{rng}_s1)) / 63",
             f'set lsb_{rng}_v = "$&lsb_{rng}"',
             f'echo "lsb_{rng}_s = $lsb_{rng}_v"']
     return out
 
 
-def clear_deck(title, ranges, conversions, extra_saves=(), currents=(), tmax_ns=None, trtol=None):
+def given_lsb_control(rng, lsb_s):
+    """.control lines that set the LSB of range rng to a value that the bench's calibration process
+    measured (the later processes of a bench convert in that LSB, with no calibration of their own)."""
+    if not lsb_s > 0:
+        raise BenchError(f"a {rng} LSB of {lsb_s!r} s is no time")
+    return [f"* the {rng} LSB that this bench's calibration process measured on the converter",
+            f'set lsb_{rng}_v = "{lsb_s:.10g}"',
+            f'echo "lsb_{rng}_s = $lsb_{rng}_v"']
+
+
+def clear_deck(title, ranges, conversions, extra_saves=(), currents=(), tmax_ns=None, trtol=None,
+               weigh=False, lsb_given=None):
     """A deck that calibrates each range in ranges, then runs each Conversion.  Returns (lines,
-    devices).  tmax_ns and trtol default to TMAX_NS and TRTOL."""
+    devices).  tmax_ns and trtol default to TMAX_NS and TRTOL.  weigh: the calibrations also time each
+    stage's weight (calibration_control).  lsb_given: {range: seconds}, the ranges whose LSB another
+    process of the bench measured; these are not calibrated again."""
     tmax = tmax_ns or TMAX_NS
+    lsb_given = dict(lsb_given or {})
+    if weigh and set(lsb_given) >= set(ranges):
+        raise BenchError("weighing the stages needs a calibration run in the deck")
     v = vdd()
     lines, devices = header(title, with_harness=False)
+    weighing = {n for n, _ in weight_nodes().values()} if weigh else set()
     saves = sorted({s for c in conversions for s in c.saves} | set(CAL_NODES.values())
-                   | set(extra_saves), key=str.lower)
+                   | set(extra_saves) | weighing, key=str.lower)
     lines += core_lines(trtol=trtol) + [
         "* RANGE and CLR from the bench, through kit cells (the capture logic is not in this deck)",
         "Vtin tin_src 0 PWL(0 0 1n 0)",
@@ -349,7 +399,10 @@ def clear_deck(title, ranges, conversions, extra_saves=(), currents=(), tmax_ns=
         f"set vhalf = {v / 2}",
     ]
     for rng in ranges:
-        lines += calibration_control(rng, tmax)
+        if rng in lsb_given:
+            lines += given_lsb_control(rng, lsb_given[rng])
+        else:
+            lines += calibration_control(rng, tmax, weigh)
     for k, conv in enumerate(conversions):
         if conv.rng not in ranges:
             raise BenchError(f"{conv.name}: its range {conv.rng} is not calibrated in this deck")
@@ -492,13 +545,6 @@ def run_deck(sim_dir, name, lines, on_start=None):
     return Run(name, text, elapsed, gm.peak_rss_mb(text))
 
 
-def parallel(jobs, at_once=None):
-    """Run (function, args) jobs, JOBS (or at_once) at a time; results in order."""
-    with concurrent.futures.ThreadPoolExecutor(max_workers=max(1, at_once or JOBS)) as pool:
-        futs = [pool.submit(f, *a) for f, a in jobs]
-        return [f.result() for f in futs]
-
-
 def calibrated_lsb(run, rng):
     """The LSB of range rng in seconds from a clear deck's calibration run, checked against the
     value the deck's own control language used for its widths."""
@@ -508,6 +554,25 @@ def calibrated_lsb(run, rng):
     if abs(used - lsb) > 2e-5 * lsb:  # the control language keeps six digits
         raise BenchError(f"{run.name}: the deck used an LSB of {used:g} s, the edges give {lsb:g} s")
     return lsb
+
+
+def given_lsb(run, rng, lsb):
+    """Checks that a deck given the LSB (clear_deck's lsb_given) used it; returns it."""
+    used = run.printed(f"lsb_{rng}_s")
+    if abs(used - lsb) > 1e-6 * lsb:
+        raise BenchError(f"{run.name}: the deck used an LSB of {used:g} s, the calibration gave {lsb:g} s")
+    return lsb
+
+
+def stage_weights(run, rng, lsb):
+    """Each stage's weight error from a weighing calibration run (gm.stage_weight_errors): the edges
+    from din's rise and the spans printed (din's width, din's fall to a, din's rise to b)."""
+    edges = {}
+    for name, _, _, _ in WEIGHED_STAGES:
+        dr = run.printed(f"wedge_{rng}_{name}_dr")
+        din, sa, sb = (run.printed(f"wspan_{rng}_{name}_{x}") for x in ("din", "a", "b"))
+        edges[name] = (dr, dr + din, dr + din + sa, dr + sb)
+    return gm.stage_weight_errors(edges, lsb, {name: units for name, _, units, _ in WEIGHED_STAGES})
 
 
 def wave(sim_dir, name, saves):

@@ -20,8 +20,9 @@ process peaks at about 3.0 GiB (4,132 devices), docs/design-notes.md; GB here ar
   through a machine-wide lock that each holds until its process has grown (GROW_S), so two never
   count the same free memory.  Where no room comes, the burst runs its processes one after another
   on its first, as it did with one process.
-- GUETRA_JOBS (the code benches' processes) stays 1: each process of a code bench pays its own
-  calibration, so more would cost more core time for the same rows.
+- GUETRA_JOBS = GUETRA_BURST_JOBS: the code benches' (and the carry sweeps') processes.  One process
+  calibrates the LSB; the widths then go to up to GUETRA_JOBS processes given that LSB (none
+  calibrates again), each beyond the first started as the burst's are.
 """
 
 import fcntl
@@ -74,11 +75,22 @@ def plan(cores, mem_total_gb):
     return {"procs": procs,
             "signoff_jobs": max(1, min(procs, spare)),
             "burst_jobs": max(1, min(3, procs, cores - 1)),
-            "guetra_jobs": 1}
+            "guetra_jobs": max(1, min(3, procs, cores - 1))}
 
 
 def machine_plan():
     return plan(os.cpu_count() or 1, meminfo_kb(read_meminfo(), "MemTotal") / 1048576.0)
+
+
+def jobs_from_env(var, key):
+    """A bench's process count: the environment's var (the Makefile sets it from this plan), else the
+    machine's plan[key].  A value that is not a whole number of 1 or more is an error."""
+    val = os.environ.get(var)
+    if val is None:
+        return machine_plan()[key]
+    if not val.isdigit() or int(val) < 1:
+        raise PlanError(f"{var}={val!r}: a whole number of processes, 1 or more")
+    return int(val)
 
 
 def may_start_extra(mem_available_gb, ngspice_running, cores):

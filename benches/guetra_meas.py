@@ -211,6 +211,41 @@ def lsb_from_stage_lines(s64, dd64, s1, dd1):
     return lsb_from_lines(dd64 - s64, 64, dd1 - s1, 1)
 
 
+
+def stage_weight(din_rise, din_fall, a_rise, b_rise):
+    """A stage's weight as its residue generator takes it, from one conversion: the din width at
+    which its a and b events would come together, W = (b - din rise) - (a - din fall): b is din's
+    rise through the line (dd) and the b latch, a is din's fall through the a path's copy of the
+    line's driver and load (as the dead_zone bench defines it on the weight-8 stage)."""
+    if not (din_fall > din_rise >= 0):
+        raise MeasureError(f"din falls at {din_fall:g} s, not after its rise at {din_rise:g} s")
+    if not b_rise > din_rise:
+        raise MeasureError(f"b at {b_rise:g} s does not follow din's rise at {din_rise:g} s")
+    if not a_rise > din_fall:
+        raise MeasureError(f"a at {a_rise:g} s does not follow din's fall at {din_fall:g} s")
+    return (b_rise - din_rise) - (a_rise - din_fall)
+
+
+def stage_weight_errors(edges, lsb, weights):
+    """Each stage's weight error against its binary weight in the given LSB (seconds).
+
+    edges: {stage: (din_rise, din_fall, a_rise, b_rise)}; weights: {stage: units}.  Returns a list of
+    (stage, units, weight_s, err_s, err_lsb) in the order of weights, and the stage with the largest
+    magnitude of err_lsb (the first of equal ones).  A stage without its four edges is an error."""
+    if not lsb > 0:
+        raise MeasureError(f"LSB {lsb!r} is not a positive time")
+    if not weights:
+        raise MeasureError("no stage to weigh")
+    rows = []
+    for stage, units in weights.items():
+        if stage not in edges or len(edges[stage]) != 4:
+            raise MeasureError(f"stage {stage}: its din rise and fall, a and b edges are not all there")
+        w = stage_weight(*edges[stage])
+        rows.append((stage, units, w, w - units * lsb, (w - units * lsb) / lsb))
+    worst = max(rows, key=lambda r: abs(r[4]))
+    return rows, worst[0]
+
+
 # ---------------------------------------------------------------- codes at the core's pins
 
 def codes_at_done(wave, vdd, bits=("B6", "B5", "B4", "B3", "B2", "B1", "B0"), flag="OVR",

@@ -4,7 +4,10 @@ guetra line match: 64-unit line against the six lower lines and one unit cell in
 * Figures: msb_minus_rest_lsb = (delay64 - delay_rest)/LSB, LSB = delay64/64; lsb_ns.
 * The mean holds six more dummy drivers on path B (their overhead); the sigma over samples is the figure judged.
 * The time step is held to 0.1 ns: with the default (tstop/50) the crossings were interpolated over 1-5 ns
-* steps and some samples read +-1 LSB from that alone.
+* steps and some samples read +-1 LSB from that alone. The run ends at 140 ns: the latest output
+* edge of the 30 samples at tt came at 101 ns (CI on edc7d04); a run to 260 ns spent its last 120 ns
+* at the 0.1 ns step with nothing moving, and sample 1 read the same ta, tb and figure to 7 digits
+* both ways (docs/design-notes.md).
 .option num_threads=1
 .include spice/guetra_chain1.spice
 .include spice/guetra_chain2.spice
@@ -48,7 +51,7 @@ XOB outb VSS VSS VDD VDD obb sky130_fd_sc_hd__inv_1
 .save v(VDD) v(in) v(outa) v(outb)
 .control
 set num_threads=1
-tran 0.05n 260n 0 0.1n
+tran 0.05n 140n 0 0.1n
 meas tran vdv find v(VDD) at=25n
 let vh = vdv/2
 meas tran tin when v(in)=vh rise=1

@@ -368,3 +368,106 @@ def test_burst_sequences_merge_after_only_with_fewer_processes(tmp_path):
         p.write_text(bad)
         with pytest.raises(gm.MeasureError):
             gm.read_burst_cases(p)
+
+
+# ---- each stage's weight from a calibration conversion
+
+def test_stage_weight_known_answer():
+    # din 180 ns wide from 30 ns; b 64 units of 1.0 ns + 1.5 ns after din's rise, a 1.5 ns after its
+    # fall: the weight is 64 ns; a 0.2 ns later a path reads 0.2 ns short
+    assert gm.stage_weight(30e-9, 210e-9, 211.5e-9, 95.5e-9) == pytest.approx(64e-9)
+    assert gm.stage_weight(30e-9, 210e-9, 211.7e-9, 95.5e-9) == pytest.approx(63.8e-9)
+
+
+def test_stage_weight_refuses_swapped_edges():
+    with pytest.raises(gm.MeasureError):   # din's rise and fall swapped
+        gm.stage_weight(210e-9, 30e-9, 211.5e-9, 95.5e-9)
+    with pytest.raises(gm.MeasureError):   # a before din's fall (a and b swapped)
+        gm.stage_weight(30e-9, 210e-9, 95.5e-9, 211.5e-9)
+    with pytest.raises(gm.MeasureError):   # b before din's rise
+        gm.stage_weight(30e-9, 210e-9, 211.5e-9, 20e-9)
+
+
+def test_stage_weight_errors_known_answer_sign_and_worst_in_both_orders():
+    lsb = 1.0e-9
+    # stage p: 32 units, 31.98 ns (-0.02 LSB); stage q: 2 units, 2.05 ns (+0.05 LSB)
+    edges = {"p": (0.0, 100e-9, 101e-9, 32.98e-9), "q": (0.0, 100e-9, 101e-9, 3.05e-9)}
+    rows, worst = gm.stage_weight_errors(edges, lsb, {"p": 32, "q": 2})
+    assert [r[0] for r in rows] == ["p", "q"]
+    assert rows[0][3] == pytest.approx(-0.02e-9) and rows[0][4] == pytest.approx(-0.02)
+    assert rows[1][3] == pytest.approx(0.05e-9) and rows[1][4] == pytest.approx(0.05)
+    assert worst == "q"
+    rows, worst = gm.stage_weight_errors(edges, lsb, {"q": 2, "p": 32})
+    assert worst == "q" and [r[0] for r in rows] == ["q", "p"]
+    # the larger magnitude wins whatever its sign: -0.08 against +0.05
+    edges["p"] = (0.0, 100e-9, 101e-9, 32.92e-9)
+    assert gm.stage_weight_errors(edges, lsb, {"q": 2, "p": 32})[1] == "p"
+    # an LSB twice as long halves the error in LSB: a factor of 2 is caught
+    rows, _ = gm.stage_weight_errors({"q": (0.0, 100e-9, 101e-9, 5.1e-9)}, 2e-9, {"q": 2})
+    assert rows[0][4] == pytest.approx(0.05)
+
+
+def test_stage_weight_errors_refuses_missing_or_garbled_input():
+    with pytest.raises(gm.MeasureError):   # a stage with no edges
+        gm.stage_weight_errors({"p": (0.0, 100e-9, 101e-9, 32.98e-9)}, 1e-9, {"p": 32, "q": 2})
+    with pytest.raises(gm.MeasureError):   # three edges only
+        gm.stage_weight_errors({"p": (0.0, 100e-9, 101e-9)}, 1e-9, {"p": 32})
+    with pytest.raises(gm.MeasureError):   # no LSB
+        gm.stage_weight_errors({"p": (0.0, 100e-9, 101e-9, 32.98e-9)}, 0.0, {"p": 32})
+    with pytest.raises(gm.MeasureError):   # nothing to weigh
+        gm.stage_weight_errors({}, 1e-9, {})
+
+
+def test_weighed_stages_follow_the_core():
+    # every stage of guetra_core, in order, fed by the net before it, with its binary weight
+    assert [s[2] for s in gd.WEIGHED_STAGES] == [64, 32, 16, 8, 4, 2, 1, 1]
+    assert [s[1] for s in gd.WEIGHED_STAGES] == [f"xs{k}" for k in range(1, 9)]
+    assert [s[3] for s in gd.WEIGHED_STAGES] == [f"d{k}" for k in range(8)]
+    core = open(os.path.join(os.path.dirname(__file__), "..", "spice", "guetra_core.spice")).read()
+    for _, inst, units, din in gd.WEIGHED_STAGES:
+        line = [ln for ln in core.splitlines() if ln.split()[:1] == [inst]]
+        assert line and line[0].split()[1] == din and line[0].split()[-1] == f"guetra_stage{units}"
+
+
+def test_given_lsb_control_and_its_check():
+    lines = gd.given_lsb_control("fine", 1.00078e-9)
+    assert 'set lsb_fine_v = "1.00078e-09"' in lines
+    with pytest.raises(gd.BenchError):
+        gd.given_lsb_control("fine", 0.0)
+    run = gd.Run("r", "lsb_fine_s = 1.00078e-09\n", 1.0, 1.0)
+    assert gd.given_lsb(run, "fine", 1.00078e-9) == pytest.approx(1.00078e-9)
+    with pytest.raises(gd.BenchError):     # the deck used another LSB
+        gd.given_lsb(run, "fine", 1.002e-9)
+    with pytest.raises(gm.MeasureError):   # the deck printed none
+        gd.given_lsb(gd.Run("r", "", 1.0, 1.0), "fine", 1.00078e-9)
+
+
+def test_weighing_calibration_measures_every_edge_once():
+    lines = gd.calibration_control("coarse", 0.25, weigh=True)
+    meas = [ln for ln in lines if ln.startswith("meas tran wg_")]
+    assert len(meas) == 4 * len(gd.WEIGHED_STAGES)
+    assert len([ln for ln in lines if ln.startswith('echo "wspan_coarse_')]) == 3 * len(gd.WEIGHED_STAGES)
+    assert "meas tran wg_coarse_s8_df when v(xcore.d3)=$vhalf fall=1" in lines
+    assert "meas tran wg_coarse_s8_a when v(xcore.xs4.a)=$vhalf rise=1" in lines
+    # the weighing run goes on past TIN's fall; the plain one does not
+    tran = [ln for ln in lines if ln.startswith("tran ")][0]
+    plain = [ln for ln in gd.calibration_control("coarse", 0.25) if ln.startswith("tran ")][0]
+    assert float(tran.split()[2][:-1]) == pytest.approx(float(plain.split()[2][:-1]) + 80)
+
+
+def test_stage_weights_from_printed_spans():
+    # stage 32 of the fine calibration at tt (code_fine's run): b 33.6797 ns after din's rise, a
+    # 1.5950 ns after its fall: 32.0847 ns; the others exact at 1.00078 ns
+    lsb = 1.00078e-9
+    text = []
+    for name, _, units, _ in gd.WEIGHED_STAGES:
+        sb = 33.6797e-9 if name == "s32" else units * lsb + 1.5950e-9
+        text += [f"wedge_fine_{name}_dr = 3.02926E-08", f"wspan_fine_{name}_din = 1.79996E-07",
+                 f"wspan_fine_{name}_a = 1.5950E-09", f"wspan_fine_{name}_b = {sb:.6E}"]
+    rows, worst = gd.stage_weights(gd.Run("cal", "\n".join(text) + "\n", 1.0, 1.0), "fine", lsb)
+    assert worst == "s32"
+    s32 = [r for r in rows if r[0] == "s32"][0]
+    assert s32[2] == pytest.approx(32.0847e-9, abs=1e-15)
+    assert s32[4] == pytest.approx((32.0847 - 32 * 1.00078) / 1.00078, abs=1e-4)
+    with pytest.raises(gm.MeasureError):   # a span missing
+        gd.stage_weights(gd.Run("cal", "\n".join(text[:-1]) + "\n", 1.0, 1.0), "fine", lsb)

@@ -27,9 +27,11 @@ def test_meminfo_known_answer_and_bad_input():
 def test_plan_this_kind_of_machine_and_a_small_one():
     # 8 cores, 23.39 GB: (23.39 - 3) / 3.1 = 6.58 -> 6 whole-converter processes
     p = gj.plan(8, 24523908 / 1048576)
-    assert p == {"procs": 6, "signoff_jobs": 6, "burst_jobs": 3, "guetra_jobs": 1}
-    # 2 cores, 8 GB: one process fits; signoff one job, the burst one process
+    assert p == {"procs": 6, "signoff_jobs": 6, "burst_jobs": 3, "guetra_jobs": 3}
+    # 2 cores, 8 GB: one process fits; signoff one job, the burst and the code benches one process
     assert gj.plan(2, 8.0) == {"procs": 1, "signoff_jobs": 1, "burst_jobs": 1, "guetra_jobs": 1}
+    # 4 cores, 16 GB: (16 - 3) / 3.1 = 4 processes; the code benches as the burst, cores - 1
+    assert gj.plan(4, 16.0)["guetra_jobs"] == 3 and gj.plan(3, 16.0)["guetra_jobs"] == 2
     # 2 cores and plenty of memory: both cores to signoff, the burst one process
     assert gj.plan(2, 64.0)["signoff_jobs"] == 2 and gj.plan(2, 64.0)["burst_jobs"] == 1
     # 32 cores, 23.4 GB: the memory limits, not the cores
@@ -142,3 +144,29 @@ def test_run_items_refuses_unknown_needs_and_twice_named():
     items[3]["name"] = "zero"
     with pytest.raises(gj.PlanError):
         gj.run_items(items, 2, FakeStart)
+
+
+def test_code_groups_share_widths_round_the_list():
+    import importlib.util
+    spec = importlib.util.spec_from_file_location("guetra_code_bench", os.path.join(
+        os.path.dirname(__file__), "..", "benches", "code.py"))
+    code = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(code)
+    idx = list(enumerate([2.37, 17.61, 33.29, 47.83, 64.0, 79.47, 100.0, 118.71]))
+    g = code.groups_of(idx, 3)
+    assert [[k for k, _ in x] for x in g] == [[0, 3, 6], [1, 4, 7], [2, 5]]
+    assert code.groups_of(idx[:2], 3) == [[idx[0]], [idx[1]]]      # no empty group
+    assert code.groups_of(idx, 1) == [idx]
+    with pytest.raises(Exception):
+        code.groups_of(idx, 0)
+
+
+def test_jobs_from_env_reads_the_variable_or_the_plan(monkeypatch):
+    monkeypatch.setenv("GUETRA_TEST_JOBS", "2")
+    assert gj.jobs_from_env("GUETRA_TEST_JOBS", "burst_jobs") == 2
+    monkeypatch.delenv("GUETRA_TEST_JOBS")
+    assert gj.jobs_from_env("GUETRA_TEST_JOBS", "burst_jobs") == gj.machine_plan()["burst_jobs"]
+    for bad in ("0", "-1", "two", "1.5", ""):
+        monkeypatch.setenv("GUETRA_TEST_JOBS", bad)
+        with pytest.raises(gj.PlanError):
+            gj.jobs_from_env("GUETRA_TEST_JOBS", "burst_jobs")

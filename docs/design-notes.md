@@ -1385,3 +1385,48 @@ ff_hot: CI's figures are in the README.
    is listed only while it fails. The two rows were removed. The burst's corners took 32 / 39 / 21
    minutes with up to 3 processes; one at a time the sum of its runs at ss_cold is about 51 minutes, so its
    guard went from 50 to 65 minutes a corner.
+
+## CI time and each stage's weight (third cut, after CI on edc7d04)
+
+Runs: `signoff sim signoff/guetra.toml BENCH --corner tt --out /work/dev/BENCH` (outside the project's
+tree), one thread each, on the third cut's netlists (unchanged since edc7d04), while the carry sweeps
+ran beside them (7 to 8 ngspice processes on 8 cores, so their seconds are slower than CI's).
+
+1. **Where CI's time goes (CI on edc7d04, benches/ci_cost.py).** Of 476.7 core-minutes of ngspice, the
+   whole-converter benches took 362: the burst 153.5 (three corners), code_fine 94.0, code_coarse 72.9,
+   completion 26.5, power 15.3. The rest: line_match 42.7 (30 samples), the extracted stage's dead_zone
+   33.5, dead_zone 18.1, history 16.4, line_kick 2.8, lsb_ratio 1.5. In code_fine at tt (1,865 s) the
+   transient took 1,787 s: 26,143 time points (7,127 rejected) and 105,153 Newton iterations, of which the
+   device load took 1,358 s (73%), about 13 ms an iteration for 4,132 device instances; setup 15 s,
+   the nine operating points about 60 s. Each fine conversion costs about 200 s whatever its width: every
+   stage's line fires in full whenever its stage gets a pulse.
+2. **Memory binds before the cores.** A whole-converter process peaks at 3.0 GiB, so 23.4 GiB holds six
+   at once beside the small decks; 362 core-minutes over six processes is 60 minutes even perfectly
+   packed. On this machine CI under 60 minutes needs fewer whole-converter core-minutes (fewer device
+   instances a conversion, or cheaper ones), not a better schedule. Scheduling can only shorten the tail.
+3. **Tried and dropped: ngspice's device bypass.** `.option bypass=1` on line_kick at tt ran 45 s against
+   51 s, but the 32-unit line alone moved from 32.434 to 32.348 ns and the kick from -0.680% to -1.559%:
+   it moves edges, so it is not used.
+4. **line_match ended 160 ns after its last edge.** Its deck ran to 260 ns at a 0.1 ns largest step; the
+   latest output edge of the 30 samples at tt came at 101 ns (CI on edc7d04). It now ends at 140 ns.
+   Sample 1 of CI's run, rerun to 140 ns with signoff's start-up file: ta 95.42182 ns, tb 100.6336 ns,
+   msb_minus_rest_lsb -5.11029, the same to the digits printed; 61 s against 84 s in CI (beside the
+   carry sweeps). The step control does not look at tstop here (the first step is set by the 0.05 ns
+   print step), so the edges cannot move.
+5. **The code benches calibrate once.** code_fine ran its calibration and eight conversions in one
+   process (31 minutes at tt), and a second process would have calibrated again. Now one process
+   calibrates; the widths go round the list into up to GUETRA_JOBS groups (3 on 8 cores and 23.4 GiB,
+   as the burst's processes), each a process given that LSB (`set lsb_fine_v`, checked against what the
+   process echoes); each group process beyond the first starts only when the machine has room
+   (benches/guetra_jobs.py), and with no room one worker runs the groups one after another. That costs
+   a setup (about 15 s) a group over the one process before, and saves the wall time of the tail: at
+   tt with room, about 5 minutes of calibration and then three groups of at most three conversions side
+   by side. The carry sweeps use the same machinery (benches/code.py's `convert`).
+6. **Each stage's weight, from the calibration.** The code benches' calibration (an over-range pulse of
+   180 nominal LSB: every stage's event positive, a after b) now runs 30 ns (fine) or 90 ns (coarse)
+   past TIN's fall, until the residue's end has passed stage 8, and times at each stage din's rise and
+   fall and its a and b rises: W = (b - din rise) - (a - din fall), as the dead_zone bench defines it
+   (there a and b come together; here a comes (residue - W) after b). The error is against W units of
+   the calibration's LSB (the slope of stage 1's line against stage 7's). echo prints six digits, so
+   the deck prints din's rise and three spans (din's width, din's fall to a, din's rise to b) to keep the
+   picoseconds. The fine LSB read 1.00078 ns as in CI: the longer run does not move it.
