@@ -7,13 +7,16 @@ GUETRA handshake on real stages: front end, the last three stages (weights 4, 2,
 *   - five conversions on real stages: P1 5.5 ns, P2 0.2 ns (stretched to >= 0.5 ns, code 0),
 *     P3 2.5 ns with a second 1 ns pulse inside its conversion (starts nothing), P4 40 ns (over
 *     range: 7 with OVR; the still-high TIN starts nothing), P5 3.5 ns. One VALID per pulse; each
-*     code within 1 of floor(width / LSB), the LSB measured in P1 from stage 5's and stage 7's
-*     lines (s to dd; the slope of 4 and 1 units removes the line's fixed overhead);
-*   - ACK (DONE to CLR) delay; DONE at least 1.2 ns after e7 (bundling); DONE falls only after
+*     code within 1 of floor(width / LSB), the LSB measured from stage 5's line in P1 and stage 7's
+*     in the first conversion that fires it to dd (in P1 at ss_cold, not at tt), each s to dd
+*     (the slope of 4 and 1 units removes the line's fixed overhead);
+*   - ACK (DONE to CLR) delay; DONE at least 1.2 ns after the first e7 (bundling); DONE falls only after
 *     CLR rose (done_after_clr_ns) and after every idle report is high;
 *   - at each CLR fall (the reset hold's end and the five ACKs), every state node listed below is
 *     at its idle level within 10% of VDD (restore_failures, restore_worst_pct): the lines' inner
-*     nodes (each unit's starved node a, each unit output, the dummy driver and load), the resgen's
+*     nodes (each unit's starved node a, each unit output, the dummy driver unit and the load unit;
+*     m and s, at VSS when idle, of each line's first unit, its driver unit and the a path's first
+*     unit), the a path's two units (a), the resgen's
 *     latches and C-element (s, a, b, their latch nodes, ab/cb, f, pn/nn, pos/neg), the trigger
 *     latches, replica latch and mutex (posf/negf, tp/tn/tr and their qb, r1/r2, g1/g2, e, z), and
 *     the front end's busy latch and stretch.
@@ -96,16 +99,21 @@ cw_vbp vbp 0 50f
 + v(xs7.xtr.negf) v(xs7.xtr.tp) v(xs7.xtr.tn) v(xs7.xtr.tr) v(xs7.xtr.r1) v(xs7.xtr.r2)
 + v(xs7.xtr.g1) v(xs7.xtr.g2) v(z7) v(e7) v(xfront.s) v(xfront.sd1) v(xfront.sdel) v(busy)
 + v(d0) v(xs5.xline.xc.x1.x1.x1.a) v(xs5.xline.xc.x1.x2.x1.a) v(xs5.xline.xc.x2.x1.x1.a)
-+ v(xs5.xline.xc.x2.x2.x1.a) v(xs5.xline.xld.a) v(xs5.xline.dn) v(xs5.xrg.qbs) v(xs5.xrg.qba1)
++ v(xs5.xline.xc.x2.x2.x1.a) v(xs5.xline.xld.a) v(xs5.xline.xdu.a) v(xs5.xrg.qbs) v(xs5.xrg.qba1)
 + v(xs5.xrg.qba) v(xs5.xrg.qbb) v(xs5.xrg.cb) v(xs5.xrg.pn) v(xs5.xrg.nn) v(xs5.xtr.qbtp)
 + v(xs5.xtr.qbtn) v(xs5.xtr.qbtr) v(xs5.xtr.qbe) v(xs5.xtr.qbz) v(xs5.xtr.g1b) v(xs5.xtr.g2b)
-+ v(xs6.xline.xc.x1.x1.a) v(xs6.xline.xc.x2.x1.a) v(xs6.xline.xld.a) v(xs6.xline.dn) v(xs6.xrg.qbs)
++ v(xs6.xline.xc.x1.x1.a) v(xs6.xline.xc.x2.x1.a) v(xs6.xline.xld.a) v(xs6.xline.xdu.a) v(xs6.xrg.qbs)
 + v(xs6.xrg.qba1) v(xs6.xrg.qba) v(xs6.xrg.qbb) v(xs6.xrg.cb) v(xs6.xrg.pn) v(xs6.xrg.nn)
 + v(xs6.xtr.qbtp) v(xs6.xtr.qbtn) v(xs6.xtr.qbtr) v(xs6.xtr.qbe) v(xs6.xtr.qbz) v(xs6.xtr.g1b)
-+ v(xs6.xtr.g2b) v(xs7.xline.xc.x1.a) v(xs7.xline.xld.a) v(xs7.xline.dn) v(xs7.xrg.qbs)
++ v(xs6.xtr.g2b) v(xs7.xline.xc.x1.a) v(xs7.xline.xld.a) v(xs7.xline.xdu.a) v(xs7.xrg.qbs)
 + v(xs7.xrg.qba1) v(xs7.xrg.qba) v(xs7.xrg.qbb) v(xs7.xrg.cb) v(xs7.xrg.pn) v(xs7.xrg.nn)
 + v(xs7.xtr.qbtp) v(xs7.xtr.qbtn) v(xs7.xtr.qbtr) v(xs7.xtr.qbe) v(xs7.xtr.qbz) v(xs7.xtr.g1b)
 + v(xs7.xtr.g2b) v(xfront.sx)
+* the third cut's unit: a line's first unit, its dummy driver and the a path's first unit have m and s
+* at VSS when idle (W2); the a path's two units have a high
+.save v(xs5.xline.xc.x1.x1.x1.m) v(xs5.xline.xc.x1.x1.x1.s) v(xs5.xline.xdu.m) v(xs5.xline.xdu.s) v(xs5.xrg.xru.m) v(xs5.xrg.xru.s) v(xs6.xline.xc.x1.x1.m) v(xs6.xline.xc.x1.x1.s) v(xs6.xline.xdu.m)
++ v(xs6.xline.xdu.s) v(xs6.xrg.xru.m) v(xs6.xrg.xru.s) v(xs7.xline.xc.x1.m) v(xs7.xline.xc.x1.s) v(xs7.xline.xdu.m) v(xs7.xline.xdu.s) v(xs7.xrg.xru.m) v(xs7.xrg.xru.s)
++ v(xs5.xrg.xru.a) v(xs5.xrg.xrl.a) v(xs6.xrg.xru.a) v(xs6.xrg.xrl.a) v(xs7.xrg.xru.a) v(xs7.xrg.xrl.a)
 * the time step is bounded by the truncation error and the logic's events; tmax 1 ns keeps the
 * 3.99 us run from taking 20 ps steps through the idle reset hold
 .tran 0.1n 3990n 0 1n
@@ -124,10 +132,16 @@ meas tran w_d03 trig v(d0) val=$&half rise=1 td=3290n targ v(d0) val=$&half fall
 meas tran w_d05 trig v(d0) val=$&half rise=1 td=3690n targ v(d0) val=$&half fall=1 td=3690n
 meas tran t_s5 when v(xs5.s)=$&half rise=1 td=2890n
 meas tran t_dd5 when v(xs5.dd)=$&half rise=1 td=2890n
-meas tran t_s7 when v(xs7.s)=$&half rise=1 td=2890n
+* stage 7's line from the first conversion in which it fires to dd: a zero granted in stage 6 clears
+* stage 7's line after its s rose (P1 at tt, third cut), so s is taken as its last rise before that dd
 meas tran t_dd7 when v(xs7.dd)=$&half rise=1 td=2890n
+let td_s7 = t_dd7 - 3n
+meas tran t_s7 when v(xs7.s)=$&half rise=1 td=$&td_s7
 meas tran t_ack trig v(done) val=$&half rise=1 td=2890n targ v(clr) val=$&half rise=1 td=2890n
-meas tran t_bundle trig v(e7) val=$&half rise=1 td=2890n targ v(done) val=$&half rise=1 td=2890n
+* bundling: from e7's first rise to the DONE rise that follows it (a conversion whose stage 7 grants z
+* has no e7; some pulse here grants e7: P4 over range at least)
+meas tran t_e7 when v(e7)=$&half rise=1 td=2890n
+meas tran t_bundle trig v(e7) val=$&half rise=1 td=2890n targ v(done) val=$&half rise=1 td=$&t_e7
 meas tran t_done_fall when v(done)=$&half fall=1 td=2890n
 meas tran t_clr_rise when v(clr)=$&half rise=1 td=2890n
 meas tran t_idle5 when v(idle5)=$&half rise=1 td=2890n
@@ -201,13 +215,16 @@ set lownodes = ( $lownodes xs7.xline.c0 xs7.s xs7.xrg.se xs7.xrg.a1e xs7.xrg.ax 
 set lownodes = ( $lownodes xs7.xrg.ab xs7.f xs7.pos xs7.neg xs7.xtr.posf xs7.xtr.negf xs7.xtr.tp xs7.xtr.tn )
 set lownodes = ( $lownodes xs7.xtr.tr xs7.xtr.r1 xs7.xtr.r2 xs7.xtr.g1 xs7.xtr.g2 z7 e7 xfront.s )
 set lownodes = ( $lownodes xfront.sd1 xfront.sdel busy d0 )
-set highnodes = ( xs5.xline.xc.x1.x1.x1.a xs5.xline.xc.x1.x2.x1.a xs5.xline.xc.x2.x1.x1.a xs5.xline.xc.x2.x2.x1.a xs5.xline.xld.a xs5.xline.dn xs5.xrg.qbs xs5.xrg.qba1 )
+set lownodes = ( $lownodes xs5.xline.xc.x1.x1.x1.m xs5.xline.xc.x1.x1.x1.s xs5.xline.xdu.m xs5.xline.xdu.s xs5.xrg.xru.m xs5.xrg.xru.s xs6.xline.xc.x1.x1.m xs6.xline.xc.x1.x1.s xs6.xline.xdu.m )
+set lownodes = ( $lownodes xs6.xline.xdu.s xs6.xrg.xru.m xs6.xrg.xru.s xs7.xline.xc.x1.m xs7.xline.xc.x1.s xs7.xline.xdu.m xs7.xline.xdu.s xs7.xrg.xru.m xs7.xrg.xru.s )
+set highnodes = ( xs5.xline.xc.x1.x1.x1.a xs5.xline.xc.x1.x2.x1.a xs5.xline.xc.x2.x1.x1.a xs5.xline.xc.x2.x2.x1.a xs5.xline.xld.a xs5.xline.xdu.a xs5.xrg.qbs xs5.xrg.qba1 )
 set highnodes = ( $highnodes xs5.xrg.qba xs5.xrg.qbb xs5.xrg.cb xs5.xrg.pn xs5.xrg.nn xs5.xtr.qbtp xs5.xtr.qbtn xs5.xtr.qbtr )
-set highnodes = ( $highnodes xs5.xtr.qbe xs5.xtr.qbz xs5.xtr.g1b xs5.xtr.g2b xs6.xline.xc.x1.x1.a xs6.xline.xc.x2.x1.a xs6.xline.xld.a xs6.xline.dn )
+set highnodes = ( $highnodes xs5.xtr.qbe xs5.xtr.qbz xs5.xtr.g1b xs5.xtr.g2b xs6.xline.xc.x1.x1.a xs6.xline.xc.x2.x1.a xs6.xline.xld.a xs6.xline.xdu.a )
 set highnodes = ( $highnodes xs6.xrg.qbs xs6.xrg.qba1 xs6.xrg.qba xs6.xrg.qbb xs6.xrg.cb xs6.xrg.pn xs6.xrg.nn xs6.xtr.qbtp )
 set highnodes = ( $highnodes xs6.xtr.qbtn xs6.xtr.qbtr xs6.xtr.qbe xs6.xtr.qbz xs6.xtr.g1b xs6.xtr.g2b xs7.xline.xc.x1.a xs7.xline.xld.a )
-set highnodes = ( $highnodes xs7.xline.dn xs7.xrg.qbs xs7.xrg.qba1 xs7.xrg.qba xs7.xrg.qbb xs7.xrg.cb xs7.xrg.pn xs7.xrg.nn )
+set highnodes = ( $highnodes xs7.xline.xdu.a xs7.xrg.qbs xs7.xrg.qba1 xs7.xrg.qba xs7.xrg.qbb xs7.xrg.cb xs7.xrg.pn xs7.xrg.nn )
 set highnodes = ( $highnodes xs7.xtr.qbtp xs7.xtr.qbtn xs7.xtr.qbtr xs7.xtr.qbe xs7.xtr.qbz xs7.xtr.g1b xs7.xtr.g2b xfront.sx )
+set highnodes = ( $highnodes xs5.xrg.xru.a xs5.xrg.xrl.a xs6.xrg.xru.a xs6.xrg.xrl.a xs7.xrg.xru.a xs7.xrg.xrl.a )
 let restore_failures = 0
 let restore_worst_pct = 0
 set worst_node = none

@@ -2,7 +2,7 @@ GUETRA power-up: the whole core and the capture logic from VDD = 0, reset, then 
 * V6: VDD and IREF ramp from 0 (uic: every node, latch and the bias start at 0 V), RST_N is released
 * soon after, while the bias is still starting, and TIN pulses of 40.4 ns (40.4 LSB at the nominal
 * 1 ns LSB, fine range) come every 500 ns (2 MS/s) from 0.25 us on. The reset hold keeps CLR high
-* for the logic's settle hold (3 us, 1.5x the bias's settling) and until DONE is low, so every
+* for the logic's settle hold (2.6 us, 1.5x the bias's settling) and until DONE is low, so every
 * pulse inside it starts nothing; the first pulse after it converts. The first code must be within
 * 1 of floor(width / LSB), the LSB measured in that conversion from stage 1's and stage 2's lines
 * (s to dd: 64 and 32 units with the same overhead, so the slope removes it). Both stages start for
@@ -39,8 +39,10 @@ Iref vdd iref pwl(0 0 1n 0 101n 1u)
 * RST_N: an edge at 1 ns for the asynchronous reset, released at 150 ns
 vrst rst_n 0 pwl(0 {vdd} 1n {vdd} 1.05n 0 150n 0 150.1n {vdd})
 * TIN: 40.4 ns pulses every 500 ns from 250 ns, through a kit inverter pair on VDD; the reset hold ends
-* near 3.55 us (3.36 us of hold after the release at 150 ns, plus the bench clock's sync), so the pulse
-* at 3.75 us is the first to convert (it ends within 127 LSB + 7 stages)
+* near 2.8 us (65 cycles of the bench's 40 ns clock, 2.6 us, for BIAS_SETTLE_NS = 1730 in
+* rtl/guetra_capture.sv, after RST_N's release at 150 ns and the clock's sync), so the pulse at
+* 2.75 us starts nothing (inside the hold, or still high when it ends) and the one at 3.25 us is the
+* first to convert; the run ends 400 ns later (the conversion, VALID 2 to 3 bench clocks after DONE)
 vtin tins 0 pulse(0 {vdd} 250n 50p 50p 40.35n 500n 8)
 xtin1 tins 0 0 vdd vdd tinx sky130_fd_sc_hd__inv_1
 xtin2 tinx 0 0 vdd vdd tin sky130_fd_sc_hd__inv_2
@@ -55,7 +57,7 @@ xcap rst_n done b6 b5 b4 b3 b2 b1 b0 ovr busy lo clr rng code6 code5 code4 code3
 .save v(vdd) v(tin) v(rst_n) v(clr) v(done) v(busy) v(valid) v(timeout) v(ovr_q)
 + v(code6) v(code5) v(code4) v(code3) v(code2) v(code1) v(code0)
 + v(xcore.vbp) v(xcore.d0) v(xcore.vbn) v(xcore.xs1.s) v(xcore.xs1.dd) v(xcore.xs2.s) v(xcore.xs2.dd)
-.tran 0.1n 4050n 0 1n uic
+.tran 0.1n 3650n 0 1n uic
 
 .control
 set num_threads=1
@@ -103,7 +105,7 @@ let release_after_rst_ns = (t_release - t_rst) * 1e9
 let tin_after_release_ns = (t_tin - t_release) * 1e9
 let vbn_drift_pct = (vbn_pre - vbn_rel) / vbn_pre * 100
 let vbp_drift_pct = (vbp_pre - vbp_rel) / vbp_pre * 100
-let failures = (code_err gt 1) + ovr_first + abs(valid_count - 1) + (timeout_count gt 0) + (release_after_rst_ns lt 3000) + (lsb_ns le 0)
+let failures = (code_err gt 1) + ovr_first + abs(valid_count - 1) + (timeout_count gt 0) + (release_after_rst_ns lt 2595) + (lsb_ns le 0)
 echo "first conversion: d0 $&width_ns ns, LSB $&lsb_ns ns, expected $&code_expected, got $&code_first"
 echo "lsb_ns = $&lsb_ns"
 echo "width_ns = $&width_ns"

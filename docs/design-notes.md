@@ -1430,3 +1430,46 @@ ran beside them (7 to 8 ngspice processes on 8 cores, so their seconds are slowe
    the calibration's LSB (the slope of stage 1's line against stage 7's). echo prints six digits, so
    the deck prints din's rise and three spans (din's width, din's fall to a, din's rise to b) to keep the
    picoseconds. The fine LSB read 1.00078 ns as in CI: the longer run does not move it.
+7. **Each stage's weight at tt (code_fine's and code_coarse's calibrations, dev runs).** Fine, LSB
+   1.00078 ns: stage 1 (64) -0.001, stage 2 (32) +0.060, stage 3 (16) +0.038, stage 4 (8) +0.028, stage 5
+   (4) +0.021, stage 6 (2) +0.011, stage 7 (1) +0.013, the OVR stage (1) +0.012 LSB (from the spans
+   printed at six digits; the bench prints them to 0.1 ps). Coarse, LSB 3.99425 ns: -0.0055, +0.1063,
+   +0.0758, +0.0386, +0.0140, +0.0056, +0.0051, +0.0029 LSB. The budget is +/- 0.02 LSB: stages 2 to 4
+   (and 5 in fine) are long. The dead_zone bench reads the weight-8 stage alone as +0.005 LSB fine at tt;
+   here the same stage reads +0.028 after stages 1 to 3 have fired. The error grows with how many units
+   fired just before a line runs (stage 2's line starts as stage 1's 64 units end) and is larger in
+   coarse: the after-effect of V3's line kick (the bias's vbn and vbp recover over about 100 ns after a
+   line's starvers go from triode to saturation and back), now with the opposite sign to the kick beside
+   a running line. The fix is the one line_kick waits for (a vbn held by a faster bias); it is a circuit
+   change, not made here. The carry sweeps (docs/long-runs.md) show what it costs the codes.
+8. **The first carry sweep timed out in coarse.** carries_coarse64 at tt and ss_cold ran its eleven
+   widths and the calibration in one ngspice process, as the code benches then did; beside seven other
+   processes a coarse conversion took about 330 s, and the process passed benches/guetra_deck.py's
+   3,000 s time-out of one ngspice run at its ninth width: both corners stopped with no figure (50
+   minutes of two processes). Rerun on the new machinery (one calibration, then groups of at most four
+   widths a process), which keeps each process far under the time-out.
+9. **The handshake bench on the third cut (tt, ss_cold).** Its first run stopped on a node that no longer
+   exists: the line's dummy driver (`dn`) is a unit cell since the weights were made exact, so the
+   driver's node is `xdu.a`. With that mended, P1 (5.5 ns) at tt does not fire stage 7's line to dd (stage
+   6 grants a zero and its kill clears stage 7's line after s rose), so the LSB read -64.7 ns, and no e7
+   came in P1 at either corner, so the bundling measure took a later e7 (-399 ns). The bench now takes
+   stage 7's line from the first conversion that fires it to dd (s as its rise 3 ns before) and the
+   bundling from the first e7 to the DONE rise after it, and its restore list holds the third cut's unit
+   (m and s of a line's first unit, the driver unit and the a path's first unit; the a path's two units'
+   a). Rerun: every check met at tt and ss_cold (5 VALIDs, codes within 1, ack 0.26 / 0.32 ns, bundling
+   1.80 / 1.62 ns, DONE 1.94 / 3.25 ns after CLR) but one: the restore. At each CLR fall after a
+   conversion, node a of a line's units, its driver and load units and the a path's units stands 12 to
+   39% of VDD under VDD at tt (84 node-clears) and up to 35% at ss_cold (29): the capacitor that W1 put on
+   a (about 4.8 fF against 1.9) is restored through the 0.42/2 PMOS in longer than the clear lasts
+   (CLR high about 2 ns). m and s are at VSS at every clear. a keeps restoring after CLR falls (the
+   PMOS stays on while the unit's input is low), so at 2 MS/s the next conversion starts restored (the
+   burst met function at every corner); a TIN within a few nanoseconds of CLR's fall would start with
+   short units. Open (signoff/pending, unit-restore): a stronger restore, with its gate load on the
+   previous unit counted in the unit's delay, or the stage's idle report waiting for the line's a.
+10. **Power-up on the third cut (`make powerup`, tt and ss_cold).** The deck's pulses and its check of
+   the hold followed the 3.36 us hold; the hold is 2.6 us (65 cycles of the bench's 40 ns clock for
+   BIAS_SETTLE_NS = 1730). The check is now release at least 2,595 ns after RST_N and the run ends at
+   3.65 us. The first code after the hold: 40 for 40.41 ns at tt (LSB 0.9964 ns, expected 40) and 35 for
+   40.42 ns at ss_cold (LSB 1.1434 ns, expected 35); one VALID, no TIMEOUT, release 2,630 ns after RST_N,
+   vbn and vbp move at most 0.0025% between the release and the first TIN; failures 0 at both corners
+   (4,158 devices with the harness, 727 s and 779 s of ngspice).

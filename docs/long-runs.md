@@ -30,12 +30,20 @@ at the ss and high-supply ff points (signoff/pending, crossings-lsb).
 
 ## Power-up (`make powerup`)
 
-`signoff sim benches/extra/guetra_powerup.toml powerup --corner tt,ss_cold`: the whole core and the
-capture logic from VDD = 0 with uic. Run on the earlier 8-device unit only (before the range
-register's hold followed the bias's measured settling): at tt the first code read 37 against 31
-expected, at ss_cold 36 against 40; from a settled start at tt the same width read 35 against 29, so
-the error was the converter's, not power-up's; vbn and vbp moved at most 0.002% between the release
-and the first TIN at ss_cold. Not rerun on the final unit (signoff/pending, powerup).
+`signoff sim benches/extra/guetra_powerup.toml powerup --corner tt,ss_cold -j 2 --out
+build/powerup/run`: the whole core (4,158 devices with the harness) and the capture logic from VDD = 0
+with uic, on the third cut (the 11-device unit with m and s idle at VSS; the hold 2.6 us), run once
+beside the carry sweeps.
+
+| corner | release after RST_N, ns | first TIN after release, ns | width, ns | LSB, ns | expected | first code | VALIDs | vbn / vbp drift, % | failures | ngspice, s |
+|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 2,630 | 470 | 40.41 | 0.9964 | 40 | 40 | 1 | 0.0025 / 0.0002 | 0 | 727 |
+| ss_cold | 2,630 | 470 | 40.42 | 1.1434 | 35 | 35 | 1 | 0.0020 / 0.0001 | 0 | 779 |
+
+Met at both corners. On the earlier 8-device unit the first code read 37 against 31 at tt and 36 against
+40 at ss_cold, the converter's own error then (the same width from a settled start read 35 against 29).
+The deck's check of the hold and its run's length were set for the 3.36 us hold and now follow 2.6 us
+(docs/design-notes.md, CI time and each stage's weight, note 10).
 
 ## Carry sweeps (`make carries`, W6)
 

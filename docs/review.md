@@ -47,7 +47,7 @@ is the `signoff run` of `.ci/run` whose figures the README's table gives (SIGNOF
 | V7 | lsb_ratio 3.67 / 4.38 | four identical reference fingers, no trim; `lsb_ratio` at three corners and the crossings | yes | 3.979 (tt), 4.049 (ss_cold), 4.046 (ff_hot); crossings in docs/long-runs.md |
 | V8 | one small reference finger sets every LSB | 0.45/1.8 reference fingers with their cascodes; `line_match` prints lsb_ns sigma/mean | yes (tt) | 5.8% (target 5%: unmet); the watchdog is 141 cycles (1.5 x 508 ns x 1.15 x 1.15 + 40) |
 | V9 | an unknown in the capture register passes the reset test | four-state flops with asynchronous reset; the harness gives RST_N an edge; the reset test fails on any unknown output | yes | unknown_outputs = 0; mutants (a reset dropped from tog, code, hold_req or rng) each fail the test, run by hand; the planted logic fault is not built (no logic bench yet) |
-| V10 | a trigger accepts a residue the next stage misses; idle does not cover every state node | `dead_zone` prints trig_margin_ps at every corner; `handshake` on the last three real stages checks 140 state nodes at each CLR fall | dead_zone: three corners (CI) and the crossings; handshake: tt after the fix (signoff sim; CI runs no bench that no row reads) | trig_margin_ps 64 (tt), 73 (ss_cold, ff_hot), 73 to 89 at the crossings (>= 30: met); handshake at ss_cold found the residue generator's C-element stuck at 0.45 V (36 nodes): keepers lengthened to L = 4; at tt after the fix no state node was left set at any CLR fall (restore_failures = 0); not rerun at ss_cold after the fix |
+| V10 | a trigger accepts a residue the next stage misses; idle does not cover every state node | `dead_zone` prints trig_margin_ps at every corner; `handshake` on the last three real stages checks 140 state nodes at each CLR fall | dead_zone: three corners (CI) and the crossings; handshake: tt after the fix (signoff sim; CI runs no bench that no row reads) | trig_margin_ps 64 (tt), 73 (ss_cold, ff_hot), 73 to 89 at the crossings (>= 30: met); handshake at ss_cold found the residue generator's C-element stuck at 0.45 V (36 nodes): keepers lengthened to L = 4; at tt after the fix no state node was left set at any CLR fall (restore_failures = 0). Third cut, handshake at tt and ss_cold (`signoff sim`, the bench's restore list now with the unit's m and s and the a path's units): every check met but the restore: node a of the units stands up to 39% / 35% of VDD below VDD at the CLR falls (the MOS capacitor on a restores slower than the clear lasts; m and s at VSS): open, signoff/pending unit-restore |
 | V11 | benches import each other; one file does everything | `benches/guetra_deck.py` writes and runs converter decks; one short script a bench (code, completion, power, burst); measurement in `benches/guetra_meas.py` | read | no bench script imports another |
 
 ## Findings of the review of the second cut
