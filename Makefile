@@ -133,7 +133,8 @@ powerup: rtl
 
 # Carry sweeps (W6), outside CI: the whole converter across 64 LSB in both ranges and across 32 and 96
 # LSB in fine, in steps of 0.2 LSB, at tt and ss_cold (benches/extra/guetra_carries.toml, benches/
-# carries.py on benches/code.py's machinery), SIGNOFF_JOBS benches at a time, one process each. Each
+# carries.py on benches/code.py's machinery), SIGNOFF_JOBS benches at a time, each one calibration and
+# then up to GUETRA_JOBS processes (each further one when the machine has room). Each
 # code, the widest and narrowest code and the failures are recorded in docs/long-runs.md.
 # `make carries-short`: fine across 64, 63.0 to 65.0 LSB at tt, to show the machinery works.
 CARRIES ?= carries_fine64 carries_coarse64 carries_fine32 carries_fine96

@@ -6,8 +6,9 @@
 Each width (in LSB of the corner's own LSB, from the cases file) is a separate transient run of the
 transistor-level converter from its own operating point.  One ngspice process first calibrates the
 LSB on the converter itself (stage 1's and stage 7's lines in an over-range conversion) and, in the
-same run, times each stage's weight; then the widths, shared out round the list over up to
-GUETRA_JOBS processes, are converted in that LSB (each process is given it and calibrates nothing).
+same run, times each stage's weight; then the widths, shared out round the list into GUETRA_JOBS
+groups (more where a group would hold over four widths), are converted in that LSB, a process a
+group (each process is given it and calibrates nothing).
 The first process starts at once, each further one only when the machine has room
 (benches/guetra_jobs.py); with no room, one process takes the groups one after another.  The code is
 read from B[6:0] when DONE rises.  Prints lsb_ns, each stage's weight error in ps and LSB with the
@@ -27,11 +28,18 @@ import guetra_meas as gm
 SAVES = ["TIN", "DONE", "CLR", "OVR"] + gd.BITS
 
 
-def groups_of(indexed, jobs):
-    """The widths shared out round the list over at most jobs groups, none empty."""
-    if jobs < 1:
-        raise gd.BenchError(f"{jobs} processes can convert nothing")
-    return [indexed[j::jobs] for j in range(jobs) if indexed[j::jobs]]
+# widths in one ngspice process at most: a coarse conversion took up to 330 s beside other runs, and
+# one process has benches/guetra_deck.py's 3,000 s time-out (eleven coarse widths in one process passed it)
+MOST_A_PROCESS = 4
+
+
+def groups_of(indexed, jobs, most=MOST_A_PROCESS):
+    """The widths shared out round the list over jobs groups, or more where a group would hold more
+    than most widths; none empty."""
+    if jobs < 1 or most < 1:
+        raise gd.BenchError(f"{jobs} processes of {most} widths can convert nothing")
+    k = max(jobs, -(-len(indexed) // most))
+    return [indexed[j::k] for j in range(k) if indexed[j::k]]
 
 
 def convert(sim_dir, rng, widths, jobs, name, weigh=False, say=print):

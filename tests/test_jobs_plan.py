@@ -156,7 +156,10 @@ def test_code_groups_share_widths_round_the_list():
     g = code.groups_of(idx, 3)
     assert [[k for k, _ in x] for x in g] == [[0, 3, 6], [1, 4, 7], [2, 5]]
     assert code.groups_of(idx[:2], 3) == [[idx[0]], [idx[1]]]      # no empty group
-    assert code.groups_of(idx, 1) == [idx]
+    # one worker: at most four widths a process, so two groups of four
+    assert [[k for k, _ in x] for x in code.groups_of(idx, 1)] == [[0, 2, 4, 6], [1, 3, 5, 7]]
+    assert [len(x) for x in code.groups_of(list(enumerate(range(11))), 3)] == [4, 4, 3]
+    assert code.groups_of(idx, 1, most=8) == [idx]
     with pytest.raises(Exception):
         code.groups_of(idx, 0)
 

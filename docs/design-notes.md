@@ -1415,8 +1415,9 @@ ran beside them (7 to 8 ngspice processes on 8 cores, so their seconds are slowe
    print step), so the edges cannot move.
 5. **The code benches calibrate once.** code_fine ran its calibration and eight conversions in one
    process (31 minutes at tt), and a second process would have calibrated again. Now one process
-   calibrates; the widths go round the list into up to GUETRA_JOBS groups (3 on 8 cores and 23.4 GiB,
-   as the burst's processes), each a process given that LSB (`set lsb_fine_v`, checked against what the
+   calibrates; the widths go round the list into GUETRA_JOBS groups (3 on 8 cores and 23.4 GiB, as
+   the burst's processes; more where a group would hold over four widths, note 8), each a process given
+   that LSB (`set lsb_fine_v`, checked against what the
    process echoes); each group process beyond the first starts only when the machine has room
    (benches/guetra_jobs.py), and with no room one worker runs the groups one after another. That costs
    a setup (about 15 s) a group over the one process before, and saves the wall time of the tail: at
@@ -1446,8 +1447,9 @@ ran beside them (7 to 8 ngspice processes on 8 cores, so their seconds are slowe
    widths and the calibration in one ngspice process, as the code benches then did; beside seven other
    processes a coarse conversion took about 330 s, and the process passed benches/guetra_deck.py's
    3,000 s time-out of one ngspice run at its ninth width: both corners stopped with no figure (50
-   minutes of two processes). Rerun on the new machinery (one calibration, then groups of at most four
-   widths a process), which keeps each process far under the time-out.
+   minutes of two processes). Rerun on the new machinery (one calibration, then three processes of at
+   most four widths), which keeps each process far under the time-out; benches/code.py now makes more
+   groups where one would hold over four widths, so one worker alone (GUETRA_JOBS = 1) does the same.
 9. **The handshake bench on the third cut (tt, ss_cold).** Its first run stopped on a node that no longer
    exists: the line's dummy driver (`dn`) is a unit cell since the weights were made exact, so the
    driver's node is `xdu.a`. With that mended, P1 (5.5 ns) at tt does not fire stage 7's line to dd (stage

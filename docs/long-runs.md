@@ -47,26 +47,34 @@ The deck's check of the hold and its run's length were set for the 3.36 us hold 
 
 ## Carry sweeps (`make carries`, W6)
 
-`signoff sim benches/extra/guetra_carries.toml carries_fine64 carries_coarse64 carries_fine32
-carries_fine96 --corner tt,ss_cold -j SIGNOFF_JOBS --out build/carries/run`: the whole converter (core
-with the OVR stage, 3,943 devices, schematic) across 64 LSB in both ranges and across 32 and 96 LSB in
-fine, 62 to 66 LSB (30 to 34, 94 to 98) of the corner's own LSB in steps of 0.2 LSB, each width a
-separate conversion after one calibration (benches/carries.py on benches/code.py's machinery). Code
-widths come from the transitions found (midway between neighbouring widths, so within the step).
+The whole converter (core with the OVR stage, 4,132 devices, schematic with its estimated wire loads,
+the third cut) across 64 LSB in both ranges and across 32 and 96 LSB in fine, 63.0 to 65.0 LSB (31 to
+33, 95 to 97) of the corner's own LSB in steps of 0.2 LSB, at tt and ss_cold; each width a separate
+conversion from its own operating point after one calibration (benches/carries.py). Code widths come
+from the transitions found (midway between neighbouring widths, so within +/- 0.1 LSB).
 
-**Full sweep: not run yet** (168 conversions, about 5 to 6 core-hours); it is to be run on the final
-circuit (exact weights, the unit's node m fixed).
+Runs: the fine sweeps by `make carries SIGNOFF_JOBS=6 CARRIES="carries_coarse64 carries_fine64
+carries_fine32 carries_fine96"` on c16f468 (one process a bench, calibration and eleven conversions
+in it); there both coarse sweeps stopped at the 3,000 s time-out of one ngspice process, with no
+figure (docs/design-notes.md, CI time and each stage's weight, note 8). The coarse sweep again by `make
+carries CARRIES=carries_coarse64 SIGNOFF_JOBS=2 GUETRA_JOBS=3` on the same netlists with benches/code.py's
+new machinery (one calibration, then three processes given its LSB).
 
-Short version, `make carries-short` (carries_fine64_short: fine, 63.0 to 65.0 LSB, tt), run with
-GUETRA_JOBS=3 on the core with the OVR stage and main's unit and weights (LSB 1.00735 ns; sim_s 2,545.7
-s in three processes, peak 2,920 MiB):
+| sweep | corner | LSB, ns | codes from the first width up (0.2 LSB steps) | transitions, LSB | code widths, LSB | failures |
+|---|---|---|---|---|---|---|
+| fine, 63 to 65 | tt | 1.00078 | 63 63 63 63 64 64 64 64 65 65 65 | 63.7, 64.5 | 64: 0.8 | 0 |
+| fine, 63 to 65 | ss_cold | 1.14402 | 63 63 63 63 64 64 64 64 64 65 65 | 63.7, 64.7 | 64: 1.0 | 0 |
+| coarse, 63 to 65 | tt | 3.99425 | 63 63 63 63 63 64 64 64 64 64 65 | 63.9, 64.9 | 64: 1.0 | 0 |
+| coarse, 63 to 65 | ss_cold | 4.54310 | 63 63 63 63 63 64 64 64 64 64 65 | 63.9, 64.9 | 64: 1.0 | 0 |
+| fine, 31 to 33 | tt | 1.00078 | 31 31 31 32 32 32 32 32 33 33 33 | 31.5, 32.5 | 32: 1.0 | 0 |
+| fine, 31 to 33 | ss_cold | 1.14402 | 30 31 31 31 32 32 32 32 32 33 33 | 31.1, 31.7, 32.7 | 31: 0.6, 32: 1.0 | 0 |
+| fine, 95 to 97 | tt | 1.00078 | 95 95 95 95 96 96 96 96 96 97 97 | 95.7, 96.7 | 96: 1.0 | 0 |
+| fine, 95 to 97 | ss_cold | 1.14402 | 95 95 95 95 96 96 96 96 96 96 97 | 95.7, 96.9 | 96: 1.2 | 0 |
 
-| width, LSB | 63.0 | 63.2 | 63.4 | 63.6 | 63.8 | 64.0 | 64.2 | 64.4 | 64.6 | 64.8 | 65.0 |
-|---|---|---|---|---|---|---|---|---|---|---|---|
-| code | 62 | 62 | 62 | 63 | 63 | 64 | 64 | 65 | 65 | 65 | 65 |
-
-No OVR. Transitions 62 -> 63 at 63.5, 63 -> 64 at 63.9, 64 -> 65 at 64.3 LSB: codes 63 and 64 are each
-0.4 LSB wide (widest and narrowest 0.4 LSB, +/- 0.2), against 1 LSB ideal; 63.4 LSB reads 62 and 64.4 reads
-65, as in W6 (the weights long and stage 2's short, the line kick). failures = 0 by the sweep's own
-judgement (no code missing, none going down). A first attempt with GUETRA_JOBS=2 was killed by the
-kernel for memory while other runs filled the machine (docs/design-notes.md, third cut, note 13).
+No missing code and none going down at tt or ss_cold, and no OVR: the codes on either side of each carry
+are 0.6 to 1.2 LSB wide (before the weights were made exact, codes 63 and 64 read 0.4 LSB wide in fine at
+tt on the second cut's unit, and near 64 in coarse they never came). The narrowest, code 31 at ss_cold
+(0.6 LSB: 31.0 LSB reads 30), sits beside the 32 carry, where stage 2 decides; stage 2's weight is the
+longest (docs/design-notes.md, note 7). ngspice: fine about 2,300 to 2,500 s a sweep in one process;
+coarse 3,152 s (tt) and 3,412 s (ss_cold) in four processes, 37 and 24 minutes of wall time, beside
+other runs.
