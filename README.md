@@ -64,14 +64,17 @@ weight-8 stage, in signoff/guetra_stage8.toml); nothing is from the model. The s
 lsb_ratio, dead_zone and the four code-error rows on the extracted stage; the layout key of
 signoff/guetra.toml is not set, so the figures of those rows in signoff/guetra.toml are the
 schematic's, and the whole converter with the extracted stage has not been run. "CI" is `.ci/run`
-(`make test`) on a clean clone of edc7d04 with an empty HOME: `signoff run -j 6 signoff/guetra.toml`
-and, beside it, `signoff run -j 1 signoff/guetra_stage8.toml`. That run ended SIGNOFF FAIL in signoff/guetra.toml for one reason only: the pending rows of function_tt and function had nothing failing under them (the burst met both at every corner), and signoff fails a pending row that nothing fails; the two rows were then removed, with no other change to what CI runs but the burst's time-out guard (50 to 65 minutes a corner). Every other failure stood in signoff/pending; signoff/guetra_stage8.toml ended SIGNOFF OPEN; both planted faults were caught. CI took 77 min 33 s on 8 cores, over its 60-minute budget (pending, ci-time). What is open, with its
-reason, is `signoff/pending`.
+(`make test`) on a clean clone of 57382a7 with an empty HOME: `signoff run -j 6 signoff/guetra.toml`
+and, beside it, `signoff run -j 1 signoff/guetra_stage8.toml`. Both ended SIGNOFF OPEN (every failure
+stands in signoff/pending) and both planted faults were caught; the figures are those of the run of
+edc7d04 to the digits printed (no netlist changed between them). CI took 72 min 31 s on 8 cores, over
+its 60-minute budget (pending, ci-time). What is open, with its reason, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
 | lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.895 | 3.878 | 4.011 | CI | met (the architecture's 4.00 +/- 2% not at tt and ss_cold: pending) |
 | dead_zone, ns (guetra_stage8, schematic) | at most 0.7 | 0.281 | 0.428 | 0.228 | CI | met; trig_margin 170 / 189 / 161 ps; weight error fine +0.005 / +0.026 / +0.006 LSB, coarse -0.000 / +0.002 / +0.006 LSB |
+| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.059, coarse up to +0.106 (stage 2) | fine +0.081, coarse +0.055 (stage 2) | fine +0.053, coarse +0.142 (stage 2) | CI | unmet (pending weights-each-stage; every stage at every corner there) |
 | dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | 0.422 | not measured (4 kout-fall measures found nothing) | 0.322 | CI | unmet at ss_cold (pending); weight error fine +0.26 / +0.58 / +0.16 LSB |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.411 | - | - | CI | met (design target 0.35 not: pending) |
 | completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.76 (code 127) | 20.00 (126) | 14.02 (127) | CI | met, no OVR |
@@ -96,14 +99,19 @@ match the drawing (pending unit-wire-loads).
 
 Cost of a run (CI, tt): the core has 4,132 kit device instances (11 a unit; 160 units); completion (the
 calibration and one fine conversion in one process) took 528 s of ngspice on one thread and peaked at
-3,059 MB (budget 2.5 GB: over); code_fine (calibration and eight conversions) 1,865 s; the burst (two calibrations and three sequences, up to 3 processes at once) 3,098 s of ngspice at tt in 32 minutes of wall time (39 at ss_cold, 21 at ff_hot).
-CI summed 476.7 core-minutes of ngspice (benches/ci_cost.py; aim 200: unmet).
+3,059 MB (budget 2.5 GB: over); code_fine (one calibration, then eight conversions in three processes
+of up to three) 1,907 s of ngspice and 30 minutes of wall time; the burst (two calibrations and three
+sequences, up to 3 processes at once) 3,195 s of ngspice at tt in 39 minutes of wall time (34 at
+ss_cold, 22 at ff_hot). CI summed 471.4 core-minutes of ngspice (benches/ci_cost.py; aim 200: unmet).
 
 Block figures that no row reads (`signoff sim`, third cut before the merge of its parts, not in CI:
 signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, window 1.15 V fine and
 0.98 V coarse, starvers 5.8 uA fine and 1.44 uA coarse; bias settling after power-up 1.72 us at ss_cold
-(limit 2 us), static 5.44 uA, IREF pin 0.79 V at ss_cold; the handshake bench was not rerun on the
-third cut. The crossings (second cut) are in docs/long-runs.md.
+(limit 2 us), static 5.44 uA, IREF pin 0.79 V at ss_cold. The handshake bench on the third cut (tt,
+ss_cold): five VALIDs, codes within 1, ACK 0.26 / 0.32 ns, bundling 1.80 / 1.62 ns, but node a of the
+units not back within 10% of VDD at the CLR falls (up to 39% / 35%: pending unit-restore). Power-up
+(tt, ss_cold): first code 40 / 35 as expected. The carry sweeps at tt and ss_cold: no missing code.
+Both in docs/long-runs.md with the crossings (second cut).
 
 ## Sign-off
 
