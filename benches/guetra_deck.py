@@ -251,7 +251,6 @@ CAL_NODES = {"s64": "xcore.xs1.s", "dd64": "xcore.xs1.dd", "s1": "xcore.xs7.s", 
 WEIGHED_STAGES = [("s64", "xs1", 64, "d0"), ("s32", "xs2", 32, "d1"), ("s16", "xs3", 16, "d2"),
                   ("s8", "xs4", 8, "d3"), ("s4", "xs5", 4, "d4"), ("s2", "xs6", 2, "d5"),
                   ("s1", "xs7", 1, "d6"), ("s1ovr", "xs8", 1, "d7")]
-WEIGHT_EDGES = ("dr", "df", "a", "b")
 # How long the weighing calibration runs past TIN's fall: the residue's end passes eight stages, each
 # in its a path's delay (two units, 1.6 ns fine and 6.4 coarse at tt) and a gate, before stage 8's a
 # comes: 14.5 ns after TIN's fall at tt, fine (code_fine's calibration); about 17 ns fine and 61 ns
@@ -326,7 +325,8 @@ def calibration_control(rng, tmax, weigh=False):
     """.control lines of the calibration run of range rng: an over-range pulse; prints the four edge
     times as edge_RNG_NAME = seconds and defines lsb_RNG in the control language.  With weigh, the
     run goes on until the residue's end has passed the eight stages, and prints each stage's din rise
-    and fall and its a and b rises as wedge_RNG_STAGE_EDGE = seconds (stage_weights reads them)."""
+    as wedge_RNG_STAGE_dr and, as wspan_RNG_STAGE_din, _a and _b, din's width, din's fall to a and din's
+    rise to b, in seconds (stage_weights reads them)."""
     w = CAL_WIDTH_NOMINAL_LSB * NOMINAL_LSB_NS[rng]
     tstop = T_PULSE_NS + w + (WEIGHT_TAIL_NS[rng] if weigh else 10)
     out = [f"* ---- calibration of the {rng} range: stage 1's and stage 7's lines, s to dd",
