@@ -97,7 +97,7 @@ def convert(sim_dir, rng, widths, jobs, name, weigh=False, say=print):
             "runs": [runs["cal"]] + [runs[j] for j in range(len(groups))], "wall_s": time.monotonic() - t0}
 
 
-def print_weights(rng, weights):
+def print_weights(weights):
     """Each stage's weight error (gm.stage_weight_errors' result) as printed figures."""
     rows, worst = weights
     for stage, units, w, err_s, err_lsb in rows:
@@ -126,7 +126,7 @@ def main():
         print(f"lsb_ns = {res['lsb'] * 1e9:.5f}")
         print(f"# each stage's weight in the calibration (over-range: a after b), against its units of "
               f"this LSB (budget +/- 0.02 LSB; stage 8 is the weight-1 OVR check)")
-        print_weights(args.range, res["weights"])
+        print_weights(res["weights"])
         bad = []
         for k, w in enumerate(widths):
             code, ovr, late = codes[k]

@@ -133,7 +133,8 @@ meas tran w_d05 trig v(d0) val=$&half rise=1 td=3690n targ v(d0) val=$&half fall
 meas tran t_s5 when v(xs5.s)=$&half rise=1 td=2890n
 meas tran t_dd5 when v(xs5.dd)=$&half rise=1 td=2890n
 * stage 7's line from the first conversion in which it fires to dd: a zero granted in stage 6 clears
-* stage 7's line after its s rose (P1 at tt, third cut), so s is taken as its last rise before that dd
+* stage 7's line after its s rose (P1 at tt, third cut), so s is taken as its rise in the 3 ns before
+* that dd (one unit, about 1 ns fine, before it)
 meas tran t_dd7 when v(xs7.dd)=$&half rise=1 td=2890n
 let td_s7 = t_dd7 - 3n
 meas tran t_s7 when v(xs7.s)=$&half rise=1 td=$&td_s7

@@ -1479,8 +1479,9 @@ ran beside them (7 to 8 ngspice processes on 8 cores, so their seconds are slowe
    configurations ended SIGNOFF OPEN, both planted faults caught; every figure as on edc7d04 (no netlist
    changed). The code benches' calibrations also printed each stage's weight at every corner
    (signoff/pending, weights-each-stage: stage 2 up to +0.142 LSB coarse at ff_hot). Their processes:
-   code_fine ran two groups at once at ss_cold only, and took 22 to 30 minutes of wall time a corner
-   (31 before), code_coarse 24 to 26 (25 before); with six benches' first processes in 23.4 GiB the
-   further processes seldom found room, as note 2 expected. line_match took 27.1 core-minutes (42.7) for
+   code_fine ran two of its groups side by side for part of its run at each corner (its third group
+   started before its second ended), and took 22 to 30 minutes of wall time a corner (31 before);
+   code_coarse ran its groups one after another at every corner, 24 to 26 minutes (25 before): with six
+   benches' first processes in 23.4 GiB the further processes seldom found room, as note 2 expected. line_match took 27.1 core-minutes (42.7) for
    the same msb_match (0.4109 LSB). The burst took 39, 34 and 22 minutes of wall time at tt, ss_cold and
    ff_hot and started about 35 minutes in. Five minutes saved in all: still over 60 (pending, ci-time).
