@@ -14,7 +14,9 @@ SIGNOFF ?= signoff
 # GUETRA_BURST_JOBS = min(3, procs, cores - 1) processes, each beyond its first only when
 # /proc/meminfo shows room for two more whole-converter processes and fewer ngspice processes run than
 # cores. The code benches and the carry sweeps calibrate in one process, then convert in up to
-# GUETRA_JOBS = GUETRA_BURST_JOBS processes given that LSB, started as the burst's are.
+# GUETRA_JOBS = GUETRA_BURST_JOBS processes given that LSB, started as the burst's are. However the
+# benches' starts fall, no more than procs whole-converter processes run at once: each holds one of
+# procs machine-wide slots (lock files under GUETRA_SLOT_DIR, /tmp) while its ngspice runs.
 # On 8 cores and 23.4 GiB: 6, 3 and 3. Eight whole-converter processes of 2.6 GB beside line samples ran
 # the machine out of memory once (docs/design-notes.md, whole converter, second cut, note 4).
 PLAN := $(shell $(PYTHON) benches/guetra_jobs.py plan)

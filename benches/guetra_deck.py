@@ -29,6 +29,7 @@ import subprocess
 import threading
 import time
 
+import guetra_jobs as gj
 import guetra_meas as gm
 
 ROOT = os.getcwd()
@@ -519,23 +520,30 @@ class Run:
 
 def run_deck(sim_dir, name, lines, on_start=None):
     """Write NAME.sp into sim_dir, run it in ngspice (one thread) and return a Run.  on_start, if
-    given, is called once the process has started (benches/guetra_jobs.py's start lock)."""
+    given, is called once the process has started (benches/guetra_jobs.py's start lock).  Every deck
+    run here is a whole-converter one: the process waits for, holds and gives back one of the
+    machine's whole-converter slots (guetra_jobs.WholeSlot)."""
     deck = os.path.join(sim_dir, name + ".sp")
     with open(deck, "w") as fh:
         fh.write("\n".join(lines) + "\n")
     log = os.path.join(sim_dir, name + ".log")
-    t0 = time.monotonic()
-    proc = subprocess.Popen(["/usr/bin/time", "-v", "ngspice", "-b", deck], stdout=subprocess.PIPE,
-                            stderr=subprocess.PIPE, text=True, cwd=sim_dir, start_new_session=True)
-    if on_start:
-        on_start()
     try:
-        out, err = proc.communicate(timeout=SIM_TIMEOUT_S)
-    except subprocess.TimeoutExpired as exc:
-        os.killpg(proc.pid, signal.SIGKILL)   # /usr/bin/time and its ngspice
-        proc.communicate()
-        raise BenchError(f"ngspice timed out after {SIM_TIMEOUT_S} s on {deck}") from exc
-    elapsed = time.monotonic() - t0
+        slot = gj.WholeSlot()
+    except gj.PlanError as exc:
+        raise BenchError(str(exc)) from exc
+    with slot:   # one of the machine's whole-converter slots while the process runs (guetra_jobs.py)
+        t0 = time.monotonic()
+        proc = subprocess.Popen(["/usr/bin/time", "-v", "ngspice", "-b", deck], stdout=subprocess.PIPE,
+                                stderr=subprocess.PIPE, text=True, cwd=sim_dir, start_new_session=True)
+        if on_start:
+            on_start()
+        try:
+            out, err = proc.communicate(timeout=SIM_TIMEOUT_S)
+        except subprocess.TimeoutExpired as exc:
+            os.killpg(proc.pid, signal.SIGKILL)   # /usr/bin/time and its ngspice
+            proc.communicate()
+            raise BenchError(f"ngspice timed out after {SIM_TIMEOUT_S} s on {deck}") from exc
+        elapsed = time.monotonic() - t0
     text = out + err
     with open(log, "w") as fh:
         fh.write(text)

@@ -23,6 +23,12 @@ process peaks at about 3.0 GiB (4,132 devices), docs/design-notes.md; GB here ar
 - GUETRA_JOBS = GUETRA_BURST_JOBS: the code benches' (and the carry sweeps') processes.  One process
   calibrates the LSB; the widths then go to up to GUETRA_JOBS processes given that LSB (none
   calibrates again), each beyond the first started as the burst's are.
+- Whatever the jobs and the room seen at a start, no more than procs whole-converter processes run on
+  the machine at once: each takes one of procs machine-wide slots (`WholeSlot`, a lock file each
+  under GUETRA_SLOT_DIR) before its ngspice starts and gives it back when it ends, waiting for one
+  where none is free.  The room check alone let a bench's further processes start while signoff's
+  other jobs ran small decks, and those jobs' next benches then start whole-converter processes of
+  their own, past what the memory holds.
 """
 
 import fcntl
@@ -38,6 +44,8 @@ RESERVE_GB = 3.0      # the system, the stage-8 configuration's job, Icarus, Pyt
 GROW_S = 60.0         # a whole-converter process reaches its size within its setup (about 30 s at tt)
 POLL_S = 10.0
 LOCK_PATH = os.environ.get("GUETRA_START_LOCK", "/tmp/guetra-ngspice-start.lock")
+SLOT_DIR = os.environ.get("GUETRA_SLOT_DIR", "/tmp")
+SLOT_POLL_S = 5.0
 
 
 class PlanError(Exception):
@@ -93,9 +101,78 @@ def jobs_from_env(var, key):
     return int(val)
 
 
-def may_start_extra(mem_available_gb, ngspice_running, cores):
+def may_start_extra(mem_available_gb, ngspice_running, cores, free_slots=1):
     """Whether a bench may start a further whole-converter process now."""
-    return mem_available_gb >= 2 * WHOLE_GB and ngspice_running < cores
+    return mem_available_gb >= 2 * WHOLE_GB and ngspice_running < cores and free_slots >= 1
+
+
+def slot_count():
+    """The machine-wide whole-converter slots: GUETRA_WHOLE_SLOTS, else the plan's procs."""
+    return jobs_from_env("GUETRA_WHOLE_SLOTS", "procs")
+
+
+def _slot_path(i, slot_dir):
+    return os.path.join(slot_dir, f"guetra-whole-slot-{i}.lock")
+
+
+def free_slots(n=None, slot_dir=None):
+    """How many of the n slots no process holds at this moment (each tried and let go at once)."""
+    n = slot_count() if n is None else n
+    slot_dir = slot_dir or SLOT_DIR
+    free = 0
+    for i in range(n):
+        fd = os.open(_slot_path(i, slot_dir), os.O_CREAT | os.O_RDWR, 0o666)
+        try:
+            fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+            free += 1
+        except BlockingIOError:
+            pass
+        finally:
+            os.close(fd)
+    return free
+
+
+class WholeSlot:
+    """One of the n machine-wide slots of a whole-converter process, held from `take()` (which waits,
+    polling every SLOT_POLL_S, until a slot is free; `take(wait=False)` returns False at once where
+    none is) to `give()`.  A slot is an flock on its own file, so the system lets it go if its holder
+    dies.  Also a context manager that takes and gives."""
+
+    def __init__(self, n=None, slot_dir=None):
+        self.n = slot_count() if n is None else n
+        if self.n < 1:
+            raise PlanError(f"{self.n} whole-converter slots: 1 or more")
+        self.slot_dir, self.fd, self.index = slot_dir or SLOT_DIR, None, None
+
+    def take(self, wait=True):
+        if self.fd is not None:
+            raise PlanError("a slot taken twice by one holder")
+        while True:
+            for i in range(self.n):
+                fd = os.open(_slot_path(i, self.slot_dir), os.O_CREAT | os.O_RDWR, 0o666)
+                try:
+                    fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+                except BlockingIOError:
+                    os.close(fd)
+                    continue
+                self.fd, self.index = fd, i
+                return True
+            if not wait:
+                return False
+            time.sleep(SLOT_POLL_S)
+
+    def give(self):
+        fd, self.fd, self.index = self.fd, None, None
+        if fd is not None:
+            os.close(fd)
+
+    def __enter__(self):
+        self.take()
+        return self
+
+    def __exit__(self, *exc):
+        self.give()
+        return False
 
 
 def ngspice_running():
@@ -126,7 +203,7 @@ class ExtraStart:
             fd = os.open(LOCK_PATH, os.O_CREAT | os.O_RDWR, 0o666)
             fcntl.flock(fd, fcntl.LOCK_EX)
             avail = meminfo_kb(read_meminfo(), "MemAvailable") / 1048576.0
-            if may_start_extra(avail, ngspice_running(), os.cpu_count() or 1):
+            if may_start_extra(avail, ngspice_running(), os.cpu_count() or 1, free_slots()):
                 self.fd = fd
                 return True
             os.close(fd)

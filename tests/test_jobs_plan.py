@@ -173,3 +173,58 @@ def test_jobs_from_env_reads_the_variable_or_the_plan(monkeypatch):
         monkeypatch.setenv("GUETRA_TEST_JOBS", bad)
         with pytest.raises(gj.PlanError):
             gj.jobs_from_env("GUETRA_TEST_JOBS", "burst_jobs")
+
+
+def test_may_start_extra_needs_a_free_slot():
+    assert gj.may_start_extra(20.0, 3, 8, free_slots=1)
+    assert not gj.may_start_extra(20.0, 3, 8, free_slots=0)
+
+
+def test_whole_slots_hold_at_most_n_processes_and_come_back(tmp_path):
+    d = str(tmp_path)
+    a, b, c = (gj.WholeSlot(n=2, slot_dir=d) for _ in range(3))
+    assert gj.free_slots(2, d) == 2
+    assert a.take(wait=False) and b.take(wait=False)
+    assert {a.index, b.index} == {0, 1}
+    assert gj.free_slots(2, d) == 0
+    assert not c.take(wait=False)             # a third process waits: two slots, not four
+    b.give()
+    assert gj.free_slots(2, d) == 1
+    assert c.take(wait=False) and c.index == 1
+    with pytest.raises(gj.PlanError):
+        c.take(wait=False)                    # one holder, one slot
+    a.give(), c.give()
+    assert gj.free_slots(2, d) == 2
+
+
+def test_whole_slot_waits_until_one_is_given_back(tmp_path, monkeypatch):
+    monkeypatch.setattr(gj, "SLOT_POLL_S", 0.05)
+    d = str(tmp_path)
+    first = gj.WholeSlot(n=1, slot_dir=d)
+    first.take()
+    got = []
+
+    def second():
+        with gj.WholeSlot(n=1, slot_dir=d) as s:
+            got.append(s.index)
+
+    t = threading.Thread(target=second)
+    t.start()
+    time.sleep(0.3)
+    assert got == []                          # still waiting while the slot is held
+    first.give()
+    t.join(timeout=5)
+    assert got == [0]
+
+
+def test_whole_slot_count_from_env_and_bad_counts(monkeypatch, tmp_path):
+    monkeypatch.setenv("GUETRA_WHOLE_SLOTS", "4")
+    assert gj.slot_count() == 4 and gj.WholeSlot(slot_dir=str(tmp_path)).n == 4
+    monkeypatch.delenv("GUETRA_WHOLE_SLOTS")
+    assert gj.slot_count() == gj.machine_plan()["procs"]
+    for bad in ("0", "x", ""):
+        monkeypatch.setenv("GUETRA_WHOLE_SLOTS", bad)
+        with pytest.raises(gj.PlanError):
+            gj.slot_count()
+    with pytest.raises(gj.PlanError):
+        gj.WholeSlot(n=0, slot_dir=str(tmp_path))

@@ -1485,3 +1485,17 @@ ran beside them (7 to 8 ngspice processes on 8 cores, so their seconds are slowe
    benches' first processes in 23.4 GiB the further processes seldom found room, as note 2 expected. line_match took 27.1 core-minutes (42.7) for
    the same msb_match (0.4109 LSB). The burst took 39, 34 and 22 minutes of wall time at tt, ss_cold and
    ff_hot and started about 35 minutes in. Five minutes saved in all: still over 60 (pending, ci-time).
+12. **CI on the CI machine failed on bc0b6c3 (exit 2 after 4,249 s; `make signoff` exited 1).** The part
+   of its output on record ends with the pending list and the cost, so the failing row is not in it;
+   what it shows: code_coarse at ff_hot ran 2 ngspice processes in 8.0 minutes where every other run of
+   that bench (here and at the other corners there) ran 4 in 24 to 31, so one of its group processes
+   ended early. Cause, read from the plan (not reproduced here): the room check for a further process
+   (note 2) reads MemAvailable at its start only. A bench's further processes could start while
+   signoff's other jobs ran small decks (line_match samples, history, dead_zone), and when those jobs
+   ended signoff started whole-converter benches in their place, whose first processes do not wait for
+   room: more than the six processes that 23.4 GiB holds could then run at once, and the kernel ends
+   one. Fix: a whole-converter process (every run of benches/guetra_deck.py's run_deck) now waits for,
+   holds and gives back one of procs machine-wide slots, flock'ed lock files (guetra_jobs.WholeSlot,
+   tests in tests/test_jobs_plan.py), and a further process starts only where a slot is free as well.
+   `.ci/run` now also prints, last, each configuration's verdict and every failure that no pending row
+   holds, so that the end of CI's output names a failing row.
