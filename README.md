@@ -64,11 +64,12 @@ weight-8 stage, in signoff/guetra_stage8.toml); nothing is from the model. The s
 lsb_ratio, dead_zone and the four code-error rows on the extracted stage; the layout key of
 signoff/guetra.toml is not set, so the figures of those rows in signoff/guetra.toml are the
 schematic's, and the whole converter with the extracted stage has not been run. "CI" is `.ci/run`
-(`make test`) on a clean clone of 57382a7 with an empty HOME: `signoff run -j 6 signoff/guetra.toml`
+(`make test`) on a clean clone of fb273e2 with an empty HOME: `signoff run -j 6 signoff/guetra.toml`
 and, beside it, `signoff run -j 1 signoff/guetra_stage8.toml`. Both ended SIGNOFF OPEN (every failure
 stands in signoff/pending) and both planted faults were caught; the figures are those of the run of
-edc7d04 to the digits printed (no netlist changed between them). CI took 72 min 31 s on 8 cores, over
-its 60-minute budget (pending, ci-time). What is open, with its reason, is `signoff/pending`.
+edc7d04 to the digits printed (no netlist changed between them). CI took 87 min 0 s on 8 cores, over
+its 60-minute budget (pending, ci-time; 72 min 31 s on 57382a7, before every whole-converter process
+held one of the machine's six slots: docs/design-notes.md, CI time and each stage's weight, note 12). What is open, with its reason, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
@@ -98,11 +99,13 @@ On the drawn stage (extracted, CI) the 8-unit line reads 8.903 ns (units8, dead_
 match the drawing (pending unit-wire-loads).
 
 Cost of a run (CI, tt): the core has 4,132 kit device instances (11 a unit; 160 units); completion (the
-calibration and one fine conversion in one process) took 528 s of ngspice on one thread and peaked at
+calibration and one fine conversion in one process) took 573 s of ngspice on one thread and peaked at
 3,059 MB (budget 2.5 GB: over); code_fine (one calibration, then eight conversions in three processes
-of up to three) 1,907 s of ngspice and 30 minutes of wall time; the burst (two calibrations and three
-sequences, up to 3 processes at once) 3,195 s of ngspice at tt in 39 minutes of wall time (34 at
-ss_cold, 22 at ff_hot). CI summed 471.4 core-minutes of ngspice (benches/ci_cost.py; aim 200: unmet).
+of up to three) 2,410 s of ngspice and 40 minutes of wall time; the burst (two calibrations and three
+sequences, up to 3 processes at once) 3,454 s of ngspice at tt in 26 minutes of wall time (41 at
+ss_cold, 28 at ff_hot). CI summed 555.2 core-minutes of ngspice (benches/ci_cost.py; aim 200: unmet;
+471.4 on 57382a7: with six whole-converter processes side by side for most of the run each ran 15 to
+20% longer).
 
 Block figures that no row reads (`signoff sim`, third cut before the merge of its parts, not in CI:
 signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, window 1.15 V fine and

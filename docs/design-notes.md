@@ -1499,3 +1499,14 @@ ran beside them (7 to 8 ngspice processes on 8 cores, so their seconds are slowe
    tests in tests/test_jobs_plan.py), and a further process starts only where a slot is free as well.
    `.ci/run` now also prints, last, each configuration's verdict and every failure that no pending row
    holds, so that the end of CI's output names a failing row.
+   Run: CI on a clean clone of fb273e2 (empty HOME, CI=true): green, both configurations SIGNOFF OPEN,
+   both planted faults caught, every figure as on 57382a7 to the digits printed. A record of the
+   machine every 30 s (ngspice processes, slots held, MemAvailable; a shell loop outside the project)
+   showed at most 6 slots held and at least 4.5 GiB available. The cost: 87 min 0 s and 555.2
+   core-minutes (72 min 31 s and 471.4 on 57382a7). With six whole-converter processes side by side for
+   most of the run, each ran 15 to 20% longer (code_fine 39 to 40 core-minutes a corner against 31 to
+   37, the burst 58 to 60 against 48 to 56), code_fine's further processes found no free slot (its wall
+   time, 39 to 40 minutes a corner, equals its ngspice time), and the burst, which signoff starts about
+   47 minutes in (26, 41 and 28 minutes of wall time at tt, ss_cold and ff_hot), ended last. Still over 60
+   minutes (pending, ci-time).
+
