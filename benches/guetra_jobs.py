@@ -111,24 +111,30 @@ def slot_count():
     return jobs_from_env("GUETRA_WHOLE_SLOTS", "procs")
 
 
-def _slot_path(i, slot_dir):
-    return os.path.join(slot_dir, f"guetra-whole-slot-{i}.lock")
+def _try_slot(i, slot_dir):
+    """Slot i's lock file, locked, as an open descriptor; None where another process holds it."""
+    path = os.path.join(slot_dir, f"guetra-whole-slot-{i}.lock")
+    try:
+        fd = os.open(path, os.O_CREAT | os.O_RDWR, 0o666)
+    except OSError as exc:
+        raise PlanError(f"cannot open the slot file {path}: {exc}") from exc
+    try:
+        fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
+    except BlockingIOError:
+        os.close(fd)
+        return None
+    return fd
 
 
 def free_slots(n=None, slot_dir=None):
     """How many of the n slots no process holds at this moment (each tried and let go at once)."""
     n = slot_count() if n is None else n
-    slot_dir = slot_dir or SLOT_DIR
     free = 0
     for i in range(n):
-        fd = os.open(_slot_path(i, slot_dir), os.O_CREAT | os.O_RDWR, 0o666)
-        try:
-            fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
-            free += 1
-        except BlockingIOError:
-            pass
-        finally:
+        fd = _try_slot(i, slot_dir or SLOT_DIR)
+        if fd is not None:
             os.close(fd)
+            free += 1
     return free
 
 
@@ -149,14 +155,10 @@ class WholeSlot:
             raise PlanError("a slot taken twice by one holder")
         while True:
             for i in range(self.n):
-                fd = os.open(_slot_path(i, self.slot_dir), os.O_CREAT | os.O_RDWR, 0o666)
-                try:
-                    fcntl.flock(fd, fcntl.LOCK_EX | fcntl.LOCK_NB)
-                except BlockingIOError:
-                    os.close(fd)
-                    continue
-                self.fd, self.index = fd, i
-                return True
+                fd = _try_slot(i, self.slot_dir)
+                if fd is not None:
+                    self.fd, self.index = fd, i
+                    return True
             if not wait:
                 return False
             time.sleep(SLOT_POLL_S)

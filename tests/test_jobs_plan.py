@@ -228,3 +228,11 @@ def test_whole_slot_count_from_env_and_bad_counts(monkeypatch, tmp_path):
             gj.slot_count()
     with pytest.raises(gj.PlanError):
         gj.WholeSlot(n=0, slot_dir=str(tmp_path))
+
+
+def test_whole_slot_in_a_folder_that_cannot_hold_it_fails(tmp_path):
+    missing = str(tmp_path / "no-such-folder")
+    with pytest.raises(gj.PlanError):
+        gj.WholeSlot(n=1, slot_dir=missing).take(wait=False)
+    with pytest.raises(gj.PlanError):
+        gj.free_slots(1, missing)
