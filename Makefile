@@ -63,10 +63,11 @@ plan:
 unit:
 	$(PYTHON) -m pytest -q tests
 
-# The weight-8 stage drawn by layout/guetra_stage8.tcl (Magic, batch), from the stage's SPICE files
+# The weight-8 stage drawn by layout/guetra_stage8.tcl (Magic, batch) with its cells' scripts; they read
+# no SPICE file (sizes are typed in; LVS holds the drawing to spice/)
 MAGIC ?= magic
 LAYOUT_SRC := layout/guetra_stage8.tcl layout/guetra_lib.tcl layout/guetra_unit.tcl \
-	spice/guetra_stage8.spice spice/guetra_resgen.spice spice/guetra_trig.spice
+	layout/guetra_resgen.tcl layout/guetra_trig.tcl
 # The drawn stage's schematic for LVS (signoff/guetra_stage8.toml): its SPICE files with the estimated
 # wire loads (capacitor lines, which no drawing has as devices: the extraction gives the drawn wiring)
 # left out; every device line is copied unchanged.

@@ -165,7 +165,9 @@ while run gt 0.5
   * ---------------- choose the point ----------------
   let rngv = 0
   if ph eq 0
-    let wset = 10e-9
+    * 12 ns: a residue of 1.5 ns or more at every corner, so that dout's fall times the pass delay (at
+    * 10 ns the drawn stage's weight, 10.1 ns at ss_cold, left no residue and no dout pulse)
+    let wset = 12e-9
     let bn = 1
   end
   if ph eq 5

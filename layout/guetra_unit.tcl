@@ -1,5 +1,5 @@
-# guetra_unit.tcl: the unit cell (spice/guetra_unit.spice), drawn by hand, and its placement among the
-# logic block's devices (the residue generator's a-path copies of the line's driver and load unit).
+# guetra_unit.tcl: the unit cell (spice/guetra_unit.spice), drawn by hand: the line's units, its dummy
+# driver and load, and the residue generator's a-path copies of them (XRU, XRL) are all this cell.
 # The cell is 7.30 um tall (VSS rail at y = 0, VDD rail at y = 7.06); units abut in one row, one
 # orientation: a cell's output leaves on m1 at y = 0.86 through its right edge and is the next
 # cell's input, which runs under the NMOS row to the poly contact of its input gates. The line's dummy
@@ -183,41 +183,8 @@ proc draw_unit {} {
     lab vbn m3 3.47 $YVBN
     lab vbp m3 7.14 $YIN
     lab clr m3 $cxc $YVDD
-    # the cell's box is its abutment box (origin at the VSS rail's centre), as the kit's cells have
-    property FIXED_BBOX "0 0 [expr {round($UNIT_W * 200)}] [expr {round($YVDD * 200)}]"
+    # the cell's box is its abutment box (origin at the VSS rail's centre), as the kit's cells have;
+    # Magic reads the property in its 10 nm units (x100 an um; at x200 the GDS boundary came out twice the size)
+    property FIXED_BBOX "0 0 [expr {round($UNIT_W * 100)}] [expr {round($YVDD * 100)}]"
     save guetra_unit
-}
-
-# ---- a unit cell among the logic block's devices (place_devices in guetra_lib.tcl) ----
-# The residue generator's a path holds the line's driver and load as unit cells (XRU, XRL); they stand
-# where the SPICE lists them, between the ax inverter and the a latch, so that ax and ay stay a few um
-# long, on the logic block's VSS rail, abutted when one's output is the next one's input (as in the
-# line). Their wiring, as in the line row: the input tapped at UNIT_TAPX on m2 up to its net's track
-# (as dd is from the line's load unit), clr's pad up on m2 to clri's track, the VDD rail (7.06) strapped
-# on m1 to the block's (the block's rows are taller than the unit), vbn and vbp on m3 lines that the
-# top cell draws under the block (BLOCKUNITS); an output that nothing else uses is left open, as the
-# line's load unit leaves its own. Returns the x where the next device may start.
-set BLOCKUNITS {}     ;# {x in out} of each unit placed in the logic block
-proc unit_in_block {name nets x prevout} {
-    global UNIT_W UNIT_TAPX UNIT_CLRX YIN YVDD YT DRY BLOCKUNITS NOTAP
-    lassign $nets in out clr vbn vbp vdd vss
-    # abut the previous unit when it drives this one; else stand 0.6 um clear of the last device
-    set ux [expr {$in eq $prevout ? $x : $x + 0.6}]
-    if {!$DRY} {
-        box [g $ux]um 0um [g $ux]um 0um
-        getcell guetra_unit
-        identify [string tolower $name]
-        lappend BLOCKUNITS [list $ux $in $out]
-        # the input's tap: m1 -> m2; the column to the track is drawn with the others
-        via12 [expr {$ux + $UNIT_TAPX}] $YIN
-        # VDD: two m1 straps from the cell's rail up to the block's rail (YT + 0.6)
-        foreach sx {0.60 5.60} {
-            r m1 [expr {$ux + $sx}] $YVDD [expr {$ux + $sx + 0.3}] [expr {$YT + 0.6}]
-        }
-    }
-    col $in [expr {$ux + $UNIT_TAPX}] $YIN
-    col $clr [expr {$ux + $UNIT_CLRX}] $YVDD
-    # the block's tap strip stops short of the cell, which has its own
-    lappend NOTAP [list [expr {$ux - 0.3}] [expr {$ux + $UNIT_W + 0.3}]]
-    return [expr {$ux + $UNIT_W}]
 }

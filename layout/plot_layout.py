@@ -1,4 +1,9 @@
-"""Draws docs/layout-stage8.png from build/layout/guetra_stage8.gds (KLayout in batch: $PYTHON_EXE)."""
+"""Draws docs/layout-stage8.png from build/layout/guetra_stage8.gds (KLayout in batch: $PYTHON_EXE).
+
+    $PYTHON_EXE layout/plot_layout.py [GDS [PNG [X0 X1]]]
+
+With X0 and X1 (um) it draws only that span of the stage at full height (the logic block:
+docs/layout-stage8-logic.png, X0 = -3, X1 = 100)."""
 import sys
 import klayout.db as db
 import klayout.lay as lay
@@ -24,8 +29,13 @@ while not it.at_end():
     view.set_layer_properties(it, lp)
     it.next()
 box = view.active_cellview().cell.dbbox()
+if len(sys.argv) > 4:
+    x0, x1 = float(sys.argv[3]), float(sys.argv[4])
+    if not x0 < x1:
+        sys.exit(f"plot_layout.py: the span {x0} .. {x1} um is empty")
+    box = db.DBox(max(box.left, x0), box.bottom, min(box.right, x1), box.top)
 margin = 2.0
 view.zoom_box(db.DBox(box.left - margin, box.bottom - margin, box.right + margin, box.top + margin))
-width = 1800
+width = 1800 if len(sys.argv) <= 4 else 1400
 view.save_image(png, width, int(width * (box.height() + 2 * margin) / (box.width() + 2 * margin)) + 40)
 print("wrote", png)

@@ -76,7 +76,7 @@ held one of the machine's six slots: docs/design-notes.md, CI time and each stag
 | lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.895 | 3.878 | 4.011 | CI | met (the architecture's 4.00 +/- 2% not at tt and ss_cold: pending) |
 | dead_zone, ns (guetra_stage8, schematic) | at most 0.7 | 0.281 | 0.428 | 0.228 | CI | met; trig_margin 170 / 189 / 161 ps; weight error fine +0.005 / +0.026 / +0.006 LSB, coarse -0.000 / +0.002 / +0.006 LSB |
 | each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.059, coarse up to +0.106 (stage 2) | fine +0.081, coarse +0.055 (stage 2) | fine +0.053, coarse +0.142 (stage 2) | CI | unmet (pending weights-each-stage; every stage at every corner there) |
-| dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | 0.422 | not measured (4 kout-fall measures found nothing) | 0.322 | CI | unmet at ss_cold (pending); weight error fine +0.26 / +0.58 / +0.16 LSB |
+| dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | 0.447 | 0.613 | 0.356 | dev run of signoff/guetra_stage8.toml on the gate-cell drawing (not yet CI) | met; trig_margin 186 / 220 / 173 ps; stage delay 2.77 / 3.69 / 2.43 ns; weight error fine +0.027 / +0.171 / +0.023 LSB, coarse +0.021 / +0.086 / +0.022 LSB |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.411 | - | - | CI | met (design target 0.35 not: pending) |
 | completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.76 (code 127) | 20.00 (126) | 14.02 (127) | CI | met, no OVR |
 | power, uW (fine, 2 MS/s) | at most 60 | 52.29 | - | - | CI | met (bias 8.26, stages 40.58, front 0.73, done 0.62, glue 0.31, IREF 1.80; the split adds up) |
@@ -94,9 +94,11 @@ held one of the machine's six slots: docs/design-notes.md, CI time and each stag
 The fine conversion at tt reads codes 2 18 33 48 64 79 100 118 for 2.37 17.61 33.29 47.83 64.0 79.47
 100.0 118.71 LSB, the coarse one 5 41 86 119 (CI). The LSB, from each bench's calibration conversion, is
 1.0008 ns fine and 3.994 ns coarse at tt, 1.144 / 4.543 ns at ss_cold, 1.008 / 4.099 ns at ff_hot (CI).
-On the drawn stage (extracted, CI) the 8-unit line reads 8.903 ns (units8, dead_zone) at tt against
-8.083 ns on the schematic with its wire loads (+10.1%, target 2%): the schematic's wire loads do not yet
-match the drawing (pending unit-wire-loads).
+On the drawn stage (extracted) the 8-unit line reads 8.867 ns (units8, dead_zone, dev run of the
+gate-cell drawing; 8.903 ns in CI on the one-row drawing) at tt against 8.083 ns on the schematic with
+its wire loads (+9.7%, target 2%): the schematic's wire loads do not yet match the drawing (pending
+unit-wire-loads). The logic block is drawn as hand-placed gate cells in two rows (docs/notes-layout.md,
+docs/layout-stage8.png and docs/layout-stage8-logic.png); the main configuration does not simulate it yet.
 
 Cost of a run (CI, tt): the core has 4,132 kit device instances (11 a unit; 160 units); completion (the
 calibration and one fine conversion in one process) took 573 s of ngspice on one thread and peaked at

@@ -1,4 +1,84 @@
-# Weight-8 stage layout: notes (second cut)
+# Weight-8 stage layout: notes
+
+The stage `spice/guetra_stage8.spice` drawn in Magic by `layout/guetra_stage8.tcl` (the floorplan and the
+stage's glue), `layout/guetra_resgen.tcl` (the residue generator's gate cells, cell `guetra_rgen`),
+`layout/guetra_trig.tcl` (the triggers' gate cells, cell `guetra_trig`), `layout/guetra_unit.tcl` (the
+unit cell) and `layout/guetra_lib.tcl` (shape helpers, the kit cells' pin points); `make layout` writes
+`build/layout/guetra_stage8.gds`. No script reads a SPICE file: sizes are typed in, and LVS holds them to
+spice/. Sign-off: `signoff/guetra_stage8.toml`. Pictures (extracted layout's drawing, KLayout,
+`$PYTHON_EXE layout/plot_layout.py`): `docs/layout-stage8.png` (the whole stage) and
+`docs/layout-stage8-logic.png` (x from -3 to 100 um: the line row's end, the logic block).
+The main configuration `signoff/guetra.toml` still simulates the schematic stage (no `layout` key).
+
+## Floorplan (gate cells, fourth cut)
+
+```
+x (um): -188  -132.2     -119.4                      -1.4 0        45.3  46.3   62.0 66.3     100.7
+          |ay stub| XRL |1.0| load u8 u7 ... u1 drv |1.4| guetra_rgen |1.0| glue |jogs| guetra_trig |
+ row 1 (VDD 3.53 .. VSS 7.06):                         clrn b-latch | XRU | C-element bbar nn neg |    | replica, tr, r2, mutex g2b, g2, z, gopen, dlygate
+ row 0 (VSS 0 .. VDD 3.53):                            s-latch i0 a1 |     | xrl2 a-latch fb f abar pn pos dout | kit glue | clrn, filters, tp, tn, r1, mutex g1b, g1, e, a21o, dlxtp
+```
+- The line row: ten unit cells alike (dummy driver, u1..u8, dummy load), abutted, one orientation,
+  mirrored (a unit's input enters its right edge), so that the line's input s meets the residue
+  generator's left edge (s: 14.4 fF with its run to the idle sense) and its output dd is taken in the
+  load unit at the far end.
+- The a path's copies: XRU (the driver's copy) stands inside guetra_rgen, 2 um from the a1 latch; XRL (the
+  load's copy) stands 1.0 um beyond the line's load unit, so that ay runs on m4 beside dd over the row.
+  The two pairs are matched by m4 stubs: ax has a stub over the row as long as s's run to the idle sense
+  and its riser plus 46 um, and ay's run goes on 67 um past XRL's tap; the extraction then gives dd 31.60
+  and ay 31.60 fF, s 14.44 and ax 14.41 fF (with no stubs: ay 26.42 against dd 30.75, ax 10.01 against
+  s 14.44). Because XRL is out of the cell, the cell is named guetra_rgen, not guetra_resgen: LVS flattens
+  both and matches the stage flat.
+- The logic block: two rows level with the line row, VSS at 0, VDD at 3.53 (shared), VSS at 7.06, one
+  nwell band 1.765 to 5.295. Each gate is a hand-written proc with coordinates (series stacks on shared
+  diffusion, inner nets on li, inputs on poly contacts in the gap between a row's NMOS and PMOS).
+  guetra_rgen: 45.3 um, 98 devices and XRU; guetra_trig: 34.4 um, 143 devices with its kit cells (the
+  mutex halves one over the other, the residue generator's C-element at its right edge, the triggers'
+  inputs at the left edge). The stage's glue (the clear OR, the kill OR, the idle sense: two nor4, an
+  inverter, an and3) stands in row 0 between them, each kit pin taken up on m2 from a hand-picked point
+  to its net's m3 lane (pos 1.70, a 2.96, neg 5.36, b 6.00, clri 7.06, local nets 3.60 to 4.25 and -0.60)
+  or m4 run (ay 8.26, dd 9.06, s 9.86, the ax stub 10.66, z 11.46, e -2.20). a, b, pos and neg cross the
+  glue on their lanes and meet the triggers' pins through five m2 jogs.
+- Bias and clear lines along the row on m3 as before: vbn at -0.80, vbp at 0.86, clri at 7.06, over XRL,
+  the line and XRU.
+
+## Figures (extracted layout of this drawing; dev runs of `signoff run -j 3 signoff/guetra_stage8.toml`)
+
+| figure | value |
+|---|---|
+| DRC (KLayout deck and Magic full rules), LVS, extraction | clean, matched, done; the planted fault (a stray via2 from dd to clri) caught by LVS |
+| area (bounding box) | 4095 um2 with the stubs (3297 um2 without them; 6562 um2 for the one-row drawing) |
+| wiring, whole stage | 460.6 fF (781 fF for the one-row drawing) |
+| long nets (budget 12 fF) | clri 37.1 (the line's clear line), b 14.9, a 11.4, z 10.5, e 8.4, se 8.2 |
+| matched pairs | dd 31.60 and ay 31.60; s 14.44 and ax 14.41 |
+| local nets over 3 fF | neg 8.4 and pos 6.2 (across the glue), the triggers' clrn 7.4 (five latches over 22 um), bitd 4.1, tp 3.9, the glue's n1 3.4; every other local net 3.0 fF or less |
+| dead_zone dz_ns (limit 0.7) | 0.447 / 0.613 / 0.356 ns at tt / ss_cold / ff_hot: met at every corner |
+| trig_margin | 186 / 220 / 173 ps (at least 30) |
+| stage delay | 2.77 / 3.69 / 2.43 ns (budget 3 ns; 5.97 ns at ss_cold on the one-row drawing) |
+| weight error, fine | +0.027 / +0.171 / +0.023 LSB (+0.26 / +0.58 / +0.16 on the one-row drawing) |
+| weight error, coarse | +0.021 / +0.086 / +0.022 LSB |
+| 8-unit line (units8) at tt | 8.867 ns, against 8.083 ns on the schematic (+9.7%) |
+| every other dead_zone check | no bit error, hang, missing grant, idle failure or kout runt at any corner |
+
+## Failures of this cut, causes, fixes
+
+1. **A cell placed 0.965 um too high, its VDD split from the port's.** getcell puts a cell's FIXED_BBOX
+   at the box, and the residue generator's box started under its origin; Magic also reads the property
+   in 10 nm units, so boxes set at 200 an um came out twice the size in the GDS. Fix: every cell's box
+   starts at its origin and is set at 100 an um (guetra_unit, guetra_rgen, guetra_trig).
+2. **m3 and m4 spacing and m3 area at the via stacks.** Lanes 0.50 um apart with 0.33 um via pads, m4
+   runs 0.6 um apart with 0.4 um pads, and via stacks with no m3 run under the least m3 area. Fix: m4
+   runs 0.8 um apart, lanes at least 0.64 apart, an m3 pad of 0.25 um2 on every stack.
+3. **dead_zone gave no value at ss_cold.** Its weight run used a 10 ns pulse, and the drawn stage's weight
+   at ss_cold is 10.18 ns: no residue, no dout pulse to time the pass delay, and every later run's
+   schedule rests on it. Fix (benches/dead_zone.sp): the weight run's pulse is 12 ns, so a residue of
+   1.5 ns or more comes at every corner. On the schematic at tt the bench reads dz_ns 0.281 and weight
+   error +0.005 LSB as before (dev run).
+4. **The weight at ss_cold is still long** (+0.171 LSB fine, 213 ps): the a path and the line are matched
+   in wiring, so the rest is in the devices' loads (the idle sense's nor4 on s, which ax lacks, as on the
+   schematic) and the corner. Open, with weights-each-stage.
+
+## Earlier cuts (the one-row logic block, replaced by the gate cells)
 
 The stage `spice/guetra_stage8.spice` drawn in Magic by `layout/guetra_stage8.tcl` (with
 `layout/guetra_lib.tcl` and `layout/guetra_unit.tcl`); `make layout` writes
@@ -7,7 +87,7 @@ The stage `spice/guetra_stage8.spice` drawn in Magic by `layout/guetra_stage8.tc
 The main configuration `signoff/guetra.toml` is unchanged: it still simulates the schematic stage with
 its estimated wire loads (no `layout` key), since the drawn stage does not meet its row yet.
 
-## Floorplan
+### Floorplan
 
 ```
  y
@@ -61,7 +141,7 @@ its estimated wire loads (no `layout` key), since the drawn stage does not meet 
 - Device sizes are read from the SPICE files (`spice_devices` in `guetra_lib.tcl`); only the unit and
   the driver are drawn from hand-written coordinates.
 
-## Figures
+### Figures
 
 All from the extracted layout unless said; "schematic" rows are the same bench on the schematic. The
 final run is `signoff run -j 3 signoff/guetra_stage8.toml` at commit f276523 (log kept locally as
@@ -106,7 +186,7 @@ same extracted run z was granted 1.35 ns after b (a and b 0.07 ns apart). The ea
 run (same kind of deck, its own netlist): z 1.93 ns after a and b, idle 2.47 ns after the clear; with
 every logic wiring capacitor halved the clear took 1.74 ns.
 
-## Failures, causes, fixes
+### Failures, causes, fixes
 
 1. **Starved node, first drawing.** The unit's NMOS and PMOS rows stood 1.8 um apart with the vbn and
    clr m3 lines and their contacts in the gap: 0.82 fF of wiring on `a`, 0.12 fF of it to clr (the
@@ -162,7 +242,7 @@ every logic wiring capacitor halved the clear took 1.74 ns.
    strap from the NMOS out contact to XPA's drain crosses a's li branch and reaches 5 nm over the edge of a's poly line).
    Rerouting out around the PMOS island was not tried in this cut.
 
-## Runs
+### Runs
 
 - `make layout` (Magic 8.3.629, batch): `build/layout/guetra_stage8.gds`, log `build/layout/magic.log`
   (it prints the channels: 90 local runs on 6 tracks, 15 global runs on 19 tracks).
@@ -175,7 +255,7 @@ every logic wiring capacitor halved the clear took 1.74 ns.
 - Not run: the schematic bench after main's XNA change, the main configuration with the drawn stage
   (its `layout` key is not set), lsb_ratio on the drawn line, mismatch samples, any whole-converter bench.
 
-## Third cut: unit-cell driver and a-path units
+### Third cut: unit-cell driver and a-path units
 
 The schematic changed under the drawing: the line's dummy driver is a `guetra_unit` (spice/guetra_line8.spice),
 and the residue generator's a path copies the line's driver and load with two `guetra_unit` cells (XRU, XRL)
