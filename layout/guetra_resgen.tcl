@@ -370,10 +370,10 @@ proc rs_vm2 {x y0 y1} { rs_wire m2 0.14 $x $y0 $x $y1 }                 ;# m2 co
 proc rs_hm3 {y x0 x1} { rs_wire m3 0.30 $x0 $y $x1 $y }                 ;# m3 run
 
 proc draw_resgen {} {
-    global UNIT_W UNIT_TAPX YIN YVBN YVDD RESGEN_W PIN_guetra_resgen GP RS_PC
+    global UNIT_W UNIT_TAPX YIN YVBN YVBP YVDD RESGEN_W PIN_guetra_resgen GP RS_PC
     array unset GP
     load guetra_rgen -force
-    # m3 tracks (absolute y), 0.63 apart (a via's 0.33 pad to the next run): vbn -0.80, vbp 0.86, clr 7.06
+    # m3 tracks (absolute y), 0.63 apart (a via's 0.33 pad to the next run): vbn -0.80, vbp 0 (over the VSS rail), clr 7.06
     # (the stage's lines, carried on over the units); din and pos 1.70 and dd and neg 5.36 (the rows' gap
     # rows, where the pins' contacts stand), ay 2.33, s and a 2.96, se 4.22, b 6.00 (ay at 3.59, beside
     # se, took 1.5 fF from se)
@@ -456,7 +456,7 @@ proc draw_resgen {} {
     r m1 $xUE 6.82 [rs_f {$xUE + 0.85}] 7.30
     # bias and clear lines on m3 from the cell's left edge over the unit (its pads lie on them)
     rs_hm3 $YVBN 0.15 [rs_f {$xUE - 0.1}]
-    rs_hm3 $YIN 0.15 [rs_f {$xUE - 0.1}]
+    rs_hm3 $YVBP 0.15 [rs_f {$xUE - 0.1}]
     rs_hm3 $YVDD 0.15 [rs_f {$xUE - 0.1}]
     # ay: XRU's output, on m1 at y = 0.86 out of its right edge to a tap 0.40 um into the gap, up on m2
     # to its m3 run (the ay pin; the stage carries ay on m4 to XRL)
@@ -573,7 +573,7 @@ proc draw_resgen {} {
         a m3 [rs_f {$xE - 0.20}] $Ya  b m3 [rs_f {$xE - 0.20}] $Yb \
         f m2 [rs_px fi.out] -0.60  dout m2 [rs_px do.out] -0.60 \
         pos m3 [rs_f {$xE - 0.20}] $Ypos  neg m3 [rs_f {$xE - 0.20}] $Yneg \
-        vbn m3 0.20 $YVBN  vbp m3 0.20 $YIN  VDD m1 0.20 3.53  VSS m1 0.20 0  ay m3 $xt $Yay]
+        vbn m3 0.20 $YVBN  vbp m3 0.20 $YVBP  VDD m1 0.20 3.53  VSS m1 0.20 0  ay m3 $xt $Yay]
     set k 0
     foreach {pn ly lx lyy} $pins {
         incr k

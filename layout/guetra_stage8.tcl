@@ -13,9 +13,10 @@
 #   (layout/guetra_resgen.tcl), the stage's kit glue in row 0 (the clear OR, the kill OR and the idle
 #   sense), the triggers (layout/guetra_trig.tcl). a, b, pos and neg cross the glue on m3 lanes.
 # - Bias and clear lines on m3 along the row, as the unit cell expects (guetra_unit.tcl): vbn at y = -0.80,
-#   vbp at 0.86, the clear clri at 7.06; they run on into guetra_rgen over XRU.
-# - Long runs on m4 over the row, above the cells (y over 8): ay and dd, and s with the stub that gives ax
-#   the same wire. docs/notes-layout.md has the floorplan and its figures.
+#   vbp at 0 (over the VSS rail), the clear clri at 7.06; they run on into guetra_rgen over XRU.
+# - Long runs on m4 over the row, above the cells (y over 8): ay and dd, s with the stub that gives ax
+#   the same wire, and z; e runs on m4 under the row (y = -2.20) from the triggers to the idle sense.
+#   docs/notes-layout.md has the floorplan and its figures.
 set ROOT [pwd]
 addpath $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/mag
 source $ROOT/layout/guetra_lib.tcl
@@ -86,7 +87,7 @@ r m1 $xg0 -0.24 $XLOAD 0.24
 r m1 $xg0 [expr {$YVDD - 0.24}] $XLOAD [expr {$YVDD + 0.24}]
 r nwell $xg0 2.20 $XLOAD [expr {$YVDD + 0.45}]
 # bias and clear lines on m3 from XRL's left end into guetra_rgen's (which start at its x = 0.15)
-foreach y [list $YVBN $YIN $YVDD] { m3h $y [expr {$XRL + 0.3}] 0.3 }
+foreach y [list $YVBN $YVBP $YVDD] { m3h $y [expr {$XRL + 0.3}] 0.3 }
 # the VSS rails meet across the gap to guetra_rgen; the row's VDD rail (7.06) runs 1 um into the gap
 # and an m2 strap takes it down to the logic block's VDD rail (3.53)
 r m1 [expr {-$G2}] -0.24 0.2 0.24
@@ -331,7 +332,7 @@ portpad z m4 $zx $Y4Z 8
 portpad e m4 $ex $Y4E 9
 lassign [kup $AND3 $X4 X] x y; portpad idle m2 $x $y 10
 lab vbn m3 [expr {$XRL + 1.0}] $YVBN 11
-lab vbp m3 [expr {$XRL + 1.0}] $YIN 12
+lab vbp m3 [expr {$XRL + 1.0}] $YVBP 12
 lab VDD m1 -0.9 $YVDD 13
 lab VSS m1 -0.7 0 14
 lab s m3 [expr {$XS + 1.0}] $sy

@@ -2,29 +2,40 @@
 # driver and load, and the residue generator's a-path copies of them (XRU, XRL) are all this cell.
 # The cell is 7.30 um tall (VSS rail at y = 0, VDD rail at y = 7.06); units abut in one row, one
 # orientation: a cell's output leaves on m1 at y = 0.86 through its right edge and is the next
-# cell's input, which runs under the NMOS row to the poly contact of its input gates. The line's dummy
+# cell's input, which rises at the cell's left end and runs over the empty well above the starvers
+# (y = 3.35) to the poly contact of its input gates on XMP's gate. The line's dummy
 # driver and dummy load are this same cell, so every unit of the line sees a unit's edge and load.
 # The starved node a is kept short: the NMOS and PMOS rows stand 0.61 um apart (the least that the
 # poly contacts between them allow); the switch's drain contact (a) and the restore PMOS's drain contact
 # are joined by li straps in that gap, with an li branch to the poly contact of the NOR's a gates (XNA,
 # XPA on one vertical poly line, the capacitor XCA's gate joined to it on a poly bar in the gap). No
 # metal runs on a or over it. Device order in the first NMOS strip: starvers, s, cascode MK, m, switch
-# MS, a (spice/guetra_unit.spice); MK's gate reaches the vbp line under the row, MS's the input wire,
-# which passes under MK's vbp contact at y = 0.47.
+# MS, a (spice/guetra_unit.spice); MK's gate reaches the vbp line under the row, MS's gate is XMP's
+# poly carried down across the gap.
 # Bias lines run along the row on m3 (drawn in the top cell), away from a: vbn under the VSS rail
 # (y = -0.80, far from every swinging line: s running beside it kicked it 70 mV, clr's drops crossing it
-# 14 mV), vbp under the NMOS row (y = 0.86), clr over the VDD rail (y = 7.06); vbn and clr reach their
-# poly contacts in the gap on m2.
+# 14 mV), vbp over the VSS rail (y = 0), clr over the VDD rail (y = 7.06); vbn, vbp and clr reach their
+# poly contacts on m2. Each unit's out rises once a conversion and stays high, so its coupling to a bias
+# line is charge that adds up over a line: with vbp over the input wire (y = 0.86) and the input passing
+# under MK's vbp contact, out took 0.26 fF from vbp, and 64 units firing lifted vbp 126 mV (line_kick,
+# tt); with vbp over the rail and the input over the well, 0.07 fF and 31 mV (docs/design-notes.md). a's
+# li runs over the starvers' vbn poly bar, and a li finger of a stands beside MK's vbp contact, so that a,
+# which falls by VDD as out rises, gives each bias line back the charge that out puts on it (A_VBN_X0 and
+# A_VBP_Y0 set them: a to vbn 0.121 fF against out's 0.117, a to vbp 0.060 against 0.061).
 set UNIT_W 11.80
 set YNB 1.40          ;# NMOS diffusion bottom
 set YPB 2.46          ;# PMOS diffusion bottom
 set YVDD 7.06         ;# VDD rail
 set YPC 2.13          ;# poly contacts in the gap between the rows
-set YIN 0.86          ;# the cell's input and output wire (m1) and the vbp line
+set YIN 0.86          ;# the cell's input and output wire (m1)
+set YVBP 0.0          ;# the vbp line (m3), over the VSS rail
+set YINU 3.35         ;# the input wire's run inside the cell (m1), over the well
 set YVBN -0.80        ;# the vbn line (m3), under the VSS rail
+set A_VBP_Y0 0.85     ;# lower end of a's li finger beside MK's vbp contact
+set A_VBN_X0 4.55    ;# left end of a's li over the vbn poly bar (0.17 from the bar's contact pad)
 # pin points of the drawn cell (as draw_unit draws them), for the wiring outside it
 set UNIT_TAPX 1.0     ;# where a tap meets the input wire (m1 at y = YIN): s, dd, ax and ay alike
-set UNIT_VBPX 7.14    ;# vbp's m3 pad at y = YIN (MK's gate)
+set UNIT_VBPX 7.14    ;# vbp's m3 pad at y = YVBP (MK's gate)
 set UNIT_CLRX 11.055  ;# clr's m3 pad at y = YVDD (XNC and XPC's gate line)
 
 # rails, taps and well of a cell of width w
@@ -78,7 +89,7 @@ proc stack_li_m3 {x y} {
 proc mcon_at {x y} { r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
 
 proc draw_unit {} {
-    global UNIT_W YNB YPB YVDD YPC YIN YVBN
+    global UNIT_W YNB YPB YVDD YPC YIN YVBN YVBP YINU A_VBN_X0 A_VBP_Y0
     load guetra_unit -force
     cell_rails $UNIT_W
     set n0 $YNB; set n1 [expr {$YNB + 0.45}]; set nm [expr {$YNB + 0.42}]
@@ -110,25 +121,25 @@ proc draw_unit {} {
     mcon_at 2.43 $ym
     mcon_at 6.59 $ym
     r m1 2.285 [expr {$ym - 0.115}] 6.735 [expr {$ym + 0.115}]
-    # MK (vbp): its poly down to its contact under the row, up to the vbp line (m3 at y = YIN)
+    # MK (vbp): its poly down to its contact under the row, down on m2 to the vbp line (m3 at y = YVBP)
     r poly 7.05 [expr {$YIN - 0.165}] 7.23 [expr {$n1 + 0.13}]
     pcon 7.14 $YIN
-    stack_li_m3 7.14 $YIN
-    # MS (in): its poly from the input contact under the row up to XMP's gate
-    r poly 7.83 [expr {$YIN - 0.165}] 7.98 $p0
+    stack_li_m2v 7.14 $YIN
+    r m2 7.07 $YVBP 7.21 $YIN
+    stack_m2_m3 7.14 $YVBP
+    # MS (in): its poly from under the row up to XMP's gate, which carries the input's contact
+    r poly 7.83 [expr {$n0 - 0.13}] 7.98 $p0
     r nfetlvt 7.83 $n0 7.98 $nm
-    pcon 7.905 $YIN
-    mcon_at 7.905 $YIN
-    r m1 7.775 [expr {$YIN - 0.165}] 8.035 [expr {$YIN + 0.165}]
-    # the input arrives on m1 at y = YIN from the cell's left edge and passes under MK's vbp contact at
-    # y = 0.47 (0.16 over the VSS rail) to MS's contact
-    r m1 0 [expr {$YIN - 0.07}] 6.64 [expr {$YIN + 0.07}]
-    r m1 6.50 0.40 6.64 [expr {$YIN + 0.07}]
-    r m1 6.50 0.40 7.975 0.54
-    r m1 7.835 0.40 7.975 $YIN
+    # the input arrives on m1 at y = YIN from the cell's left edge (the stage's taps meet it at x = 1.0),
+    # rises at the left end, before the starvers' gates, to y = YINU over the empty well above the starvers, and
+    # runs to a poly contact on XMP's gate: far from the bias lines and from s (under MK's vbp contact at
+    # y = 0.47 it took about 0.16 fF from vbp a unit, and beside s's strap 0.25 fF from s)
+    r m1 0 [expr {$YIN - 0.07}] 1.15 [expr {$YIN + 0.07}]
+    r m1 0.20 [expr {$YIN - 0.07}] 0.34 [expr {$YINU + 0.07}]
+    r m1 0.20 [expr {$YINU - 0.07}] 7.50 [expr {$YINU + 0.07}]
     # ---- NMOS island 2: [out] XNA(a) [VSS] XCA(a) [VSS] XNC(clr) [out]. XNA 0.46/0.15 (the LSB's trim,
     # spice/guetra_unit.spice): its part of the island is 0.02 um taller at each side, up to 0.265 um past
-    # its gate (poly.7); XCA, the capacitor on a, 0.42/0.55 with both sides on VSS; XNC 0.42/0.15
+    # its gate (poly.7); XCA, the capacitor on a, 0.42/0.52 with both sides on VSS; XNC 0.42/0.15
     set d0 9.25
     r ndiff $d0 $n0 [expr {$d0 + 2.165}] $nm
     r ndiff $d0 [expr {$n0 - 0.02}] [expr {$d0 + 0.70}] [expr {$nm + 0.02}]
@@ -143,8 +154,8 @@ proc draw_unit {} {
     # in the gap (the bar stays below the PMOS row's xp diffusion)
     set ax0 [expr {$d0 + 0.285}]; set ax1 [expr {$d0 + 0.435}]; set axc [expr {$d0 + 0.30}]
     r poly $ax0 [expr {$n0 - 0.15}] $ax1 [expr {$p0 + 1.26 + 0.13}]
-    r poly [expr {$d0 + 0.80}] [expr {$n0 - 0.13}] [expr {$d0 + 1.35}] [expr {$YPC + 0.165}]
-    r poly $ax0 [expr {$YPC - 0.165}] [expr {$d0 + 1.35}] [expr {$YPC + 0.165}]
+    r poly [expr {$d0 + 0.80}] [expr {$n0 - 0.13}] [expr {$d0 + 1.32}] [expr {$YPC + 0.165}]
+    r poly $ax0 [expr {$YPC - 0.165}] [expr {$d0 + 1.32}] [expr {$YPC + 0.165}]
     pcon $axc $YPC 1
     # clr: XNC and XPC on one vertical poly line, its contact in the gap, up on m2 to the clr line
     set cx0 [expr {$d0 + 1.73}]; set cx1 [expr {$d0 + 1.88}]; set cxc [expr {$d0 + 1.805}]
@@ -153,15 +164,26 @@ proc draw_unit {} {
     stack_li_m2v $cxc $YPC
     r m2 [expr {$cxc - 0.07}] $YPC [expr {$cxc + 0.07}] $YVDD
     stack_m2_m3 $cxc $YVDD
-    # ---- PMOS: XMP [VDD] (in, 0.42/2) [a]; island 2 [out] XPA(a) [xp] XPC(clr) [VDD],
+    # ---- PMOS: XMP [VDD] (in, 0.42/1.5) [a]; island 2 [out] XPA(a) [xp] XPC(clr) [VDD],
     # XPA 1.26/0.15, XPC 4/0.15
-    r pdiff 6.345 $p0 8.915 $p1
-    r poly 6.63 [expr {$p0 - 0.13}] 8.63 [expr {$p1 + 0.13}]
-    dcon pdc 6.405 [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
+    r pdiff 6.845 $p0 8.915 $p1
+    r poly 7.13 [expr {$p0 - 0.13}] 8.63 [expr {$p1 + 0.13}]
+    dcon pdc 6.905 [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
     dcon pdc 8.685 [expr {$p0 + 0.06}] [expr {$p1 - 0.06}]
-    r li 6.405 $p1 6.575 $YVDD
+    r li 6.905 $p1 7.075 $YVDD
+    # in: XMP's gate goes on up past its diffusion to the input's poly contact, clear of the VDD strap
+    r poly 7.365 $p1 7.635 $YINU
+    pcon 7.50 $YINU
+    mcon_at 7.50 $YINU
+    r m1 7.355 [expr {$YINU - 0.165}] 7.645 [expr {$YINU + 0.165}]
     # a: li from MS's drain up into the gap, along the gap to the a contact, and down from XMP's drain
     r li 8.035 [expr {$nm - 0.06}] 8.205 [expr {$YPC + 0.085}]
+    # a's li also runs left along the gap over the starvers' vbn poly bar, up to the bar's contact: a
+    # falls by VDD when the unit fires as out rises by VDD, so this coupling to vbn gives back the
+    # charge that out's coupling to vbn puts on it, and a fired unit leaves vbn where it was
+    r li $A_VBN_X0 [expr {$YPC - 0.085}] 8.205 [expr {$YPC + 0.085}]
+    # and, for vbp, a li finger of a down between MK's gate and MS's, beside MK's vbp contact
+    r li 7.395 $A_VBP_Y0 7.565 [expr {$YPC + 0.085}]
     r li 8.035 [expr {$YPC - 0.085}] [expr {$axc + 0.175}] [expr {$YPC + 0.085}]
     r li 8.685 [expr {$YPC - 0.085}] 8.855 [expr {$p0 + 0.06}]
     # island 2
@@ -181,7 +203,7 @@ proc draw_unit {} {
     lab VSS m1 1 0
     lab VDD m1 1 $YVDD
     lab vbn m3 3.47 $YVBN
-    lab vbp m3 7.14 $YIN
+    lab vbp m3 7.14 $YVBP
     lab clr m3 $cxc $YVDD
     # the cell's box is its abutment box (origin at the VSS rail's centre), as the kit's cells have;
     # Magic reads the property in its 10 nm units (x100 an um; at x200 the GDS boundary came out twice the size)

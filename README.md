@@ -40,7 +40,7 @@ of a size in `docs/design-notes.md`). Ports in order; every block ends with VDD 
 | block | ports | what it does |
 |---|---|---|
 | guetra_bias | IREF rng vbn vbp | IREF (1 uA from outside) through a gain of 2 into four identical 0.45/1.8 reference fingers, 1 on fine (rng = 0), 4 on coarse: every unit starver, a copy of a finger, carries 2 uA fine and 0.5 uA coarse (4.00x by identical fingers, no trim); vbn is the fingers' gate, vbp the units' cascode gate, which follows the range. Static 5.4 to 5.6 uA; settles within 1.73 us after power-up at ss_cold |
-| guetra_unit | in out clr vbn vbp | one LSB: a rising step on in reaches out one unit later. Device order a - switch - m - cascode - s - starvers, so m and s idle at VSS and every conversion starts from one state; a carries a kit MOS capacitor (about 4.8 fF in all) and falls at 6 uA fine, 1.5 uA coarse to the trip point of out = NOR(a, clr); clr high forces out low and restores a. 11 devices and the drawn unit's extracted wire loads |
+| guetra_unit | in out clr vbn vbp | one LSB: a rising step on in reaches out one unit later. Device order a - switch - m - cascode - s - starvers, so m and s idle at VSS and every conversion starts from one state; a carries a kit MOS capacitor (about 4.8 fF in all) and falls at 6 uA fine, 1.5 uA coarse to the trip point of out = NOR(a, clr); clr high forces out low and restores a. 11 devices, and every wiring capacitor of the drawn unit between the nets it joins (its input wire drawn clear of the bias lines, whose charge from each fired unit's out adds up over a line) |
 | guetra_chainW, guetra_lineW (W = 1 to 64) | in out clr vbn vbp | chainW: W units in series; lineW: a dummy driver unit, chainW and a dummy load unit, so every unit sees a unit's edge and a unit's load |
 | guetra_resgen | din dd clr s a b f dout pos neg vbn vbp | s set by din rising; a = din has fallen, through a copy of the line's driver and load (two unit cells), b = dd latched the same way, so the weight is W units; filter pulse f = s and not (a and b); residue dout high from the first of a, b to the second (|w - W|); pos (b first, AND event) and neg (a first, NOR event) to the triggers. Estimated wire loads at the drawn logic's budget (3 fF local, 12 fF on a, b, se) |
 | guetra_trig | pos neg a b bin clr z e bout | pulse-filtered set-dominant SR triggers on pos and neg; a mutex between "a trigger fired" and "a and b both came" (through a replica of the trigger path) grants e or z, set until clear; the bit bin ? not neg : not pos held by the bit latch that the grant closes; bout = z or (e and bit). Wire loads 3 fF local, 12 fF on e and z |
@@ -70,34 +70,40 @@ stands in signoff/pending) and both planted faults were caught; the figures are 
 edc7d04 to the digits printed (no netlist changed between them). CI took 87 min 0 s on 8 cores, over
 its 60-minute budget (pending, ci-time; 72 min 31 s on 57382a7, before every whole-converter process
 held one of the machine's six slots: docs/design-notes.md, CI time and each stage's weight, note 12). What is open, with its reason, is `signoff/pending`.
+After that run the unit was redrawn and its schematic given every wiring capacitor of the drawing
+between the nets it joins (docs/design-notes.md, fourth cut): figures marked "dev" come from `signoff
+sim` runs on this commit's netlists; figures marked "CI" are fb273e2's, on the previous unit, and have
+not been rerun on this one.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.895 | 3.878 | 4.011 | CI | met (the architecture's 4.00 +/- 2% not at tt and ss_cold: pending) |
-| dead_zone, ns (guetra_stage8, schematic) | at most 0.7 | 0.281 | 0.428 | 0.228 | CI | met; trig_margin 170 / 189 / 161 ps; weight error fine +0.005 / +0.026 / +0.006 LSB, coarse -0.000 / +0.002 / +0.006 LSB |
-| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.059, coarse up to +0.106 (stage 2) | fine +0.081, coarse +0.055 (stage 2) | fine +0.053, coarse +0.142 (stage 2) | CI | unmet (pending weights-each-stage; every stage at every corner there) |
-| dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | 0.447 | 0.613 | 0.356 | dev run of signoff/guetra_stage8.toml on the gate-cell drawing (not yet CI) | met; trig_margin 186 / 220 / 173 ps; stage delay 2.77 / 3.69 / 2.43 ns; weight error fine +0.027 / +0.171 / +0.023 LSB, coarse +0.021 / +0.086 / +0.022 LSB |
-| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.411 | - | - | CI | met (design target 0.35 not: pending) |
-| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.76 (code 127) | 20.00 (126) | 14.02 (127) | CI | met, no OVR |
-| power, uW (fine, 2 MS/s) | at most 60 | 52.29 | - | - | CI | met (bias 8.26, stages 40.58, front 0.73, done 0.62, glue 0.31, IREF 1.80; the split adds up) |
-| code_error_fine_tt, LSB | at most 1.0 | 0.420 (gain 0.996) | - | - | CI | met |
-| code_error_fine, LSB | at most 1.5 | 0.420 | 0.453 (gain 1.000) | 0.453 (gain 1.000) | CI | met |
-| code_error_coarse_tt, LSB | at most 1.0 | 0.244 (gain 1.000) | - | - | CI | met |
-| code_error_coarse, LSB | at most 1.5 | 0.244 | 0.244 (gain 1.000) | 0.244 (gain 1.000) | CI | met |
-| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 1 | - | - | CI | met |
-| function, burst failures | 0 | 0 | 0 | 0 | CI | met (9 conversions a corner; codes 64 63 64 127 (OVR), 40, after_ack ignored, 37; coarse 99 37 at each corner) |
-| history, % (project's own row, W2) | at most 0.3 | 0.130 | 0.025 | 0.023 | CI | met |
-| line_kick, % (project's own row, V3) | at most 0.3 | 0.680 | 0.429 | 0.926 | CI | unmet (pending) |
+| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.925 | 3.881 | 4.096 | dev | met (the architecture's 4.00 +/- 2% not at tt and ss_cold: pending) |
+| lsb_ratio (8-unit line of guetra_stage8, extracted: the specification's source) | 3.80 to 4.20 | 3.870 | 3.839 | 4.040 | dev (lsb_ratio's deck with the stage given its layout, a scratch configuration; not in CI until the layout key is set) | met (4.00 +/- 2% not at tt and ss_cold: pending) |
+| dead_zone, ns (guetra_stage8, schematic) | at most 0.7 | 0.281 | 0.428 | 0.225 | dev | met; trig_margin 170 / 195 / 164 ps; stage delay 2.71 / 3.64 / 2.37 ns; weight error fine +0.000 / +0.020 / +0.004 LSB, coarse -0.005 / -0.005 / +0.001 LSB |
+| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.059, coarse up to +0.106 (stage 2) | fine +0.081, coarse +0.055 (stage 2) | fine +0.053, coarse +0.142 (stage 2) | CI (previous unit); fine at tt on this unit +0.004 +0.057 +0.044 +0.026 +0.020 +0.017 +0.014 +0.014 (stages 1 to 7 and OVR; code_fine's calibration, dev) | unmet (pending weights-each-stage; every stage at every corner there) |
+| dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | 0.453 | 0.616 | 0.363 | dev (signoff sim of signoff/guetra_stage8.toml's dead_zone at each corner) | met; trig_margin 183 / 217 / 173 ps; stage delay 2.69 / 3.64 / 2.33 ns; weight error fine +0.014 / +0.166 / +0.011 LSB, coarse -0.003 / +0.049 / +0.004 LSB |
+| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.411 | - | - | CI (previous unit) | met (design target 0.35 not: pending) |
+| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.85 (code 127; dev) | 20.00 (126) | 14.02 (127) | tt dev; ss_cold, ff_hot CI (previous unit) | met, no OVR |
+| power, uW (fine, 2 MS/s) | at most 60 | 52.29 | - | - | CI (previous unit) | met (bias 8.26, stages 40.58, front 0.73, done 0.62, glue 0.31, IREF 1.80; the split adds up) |
+| code_error_fine_tt, LSB | at most 1.0 | 0.468 (gain 0.991) | - | - | dev | met |
+| code_error_fine, LSB | at most 1.5 | 0.468 (dev) | 0.453 (gain 1.000) | 0.453 (gain 1.000) | tt dev; ss_cold, ff_hot CI (previous unit) | met |
+| code_error_coarse_tt, LSB | at most 1.0 | 0.244 (gain 1.000) | - | - | CI (previous unit) | met |
+| code_error_coarse, LSB | at most 1.5 | 0.244 | 0.244 (gain 1.000) | 0.244 (gain 1.000) | CI (previous unit) | met |
+| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 1 | - | - | CI (previous unit) | met |
+| function, burst failures | 0 | 0 | 0 | 0 | CI (previous unit) | met (9 conversions a corner; codes 64 63 64 127 (OVR), 40, after_ack ignored, 37; coarse 99 37 at each corner) |
+| history, % (project's own row, W2) | at most 0.3 | 0.174 | 0.007 | 0.006 | dev | met |
+| line_kick, % (project's own row, V3) | at most 0.3 | 0.729 | 0.404 | 0.963 | dev | unmet (pending) |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
 The fine conversion at tt reads codes 2 18 33 48 64 79 100 118 for 2.37 17.61 33.29 47.83 64.0 79.47
-100.0 118.71 LSB, the coarse one 5 41 86 119 (CI). The LSB, from each bench's calibration conversion, is
-1.0008 ns fine and 3.994 ns coarse at tt, 1.144 / 4.543 ns at ss_cold, 1.008 / 4.099 ns at ff_hot (CI).
-On the drawn stage (extracted) the 8-unit line reads 8.867 ns (units8, dead_zone, dev run of the
-gate-cell drawing; 8.903 ns in CI on the one-row drawing) at tt against 8.083 ns on the schematic with
-its wire loads (+9.7%, target 2%): the schematic's wire loads do not yet match the drawing (pending
-unit-wire-loads). The logic block is drawn as hand-placed gate cells in two rows (docs/notes-layout.md,
+100.0 118.71 LSB (3 18 33 48 64 79 100 118 on this unit, dev), the coarse one 5 41 86 119 (CI). The LSB, from each bench's calibration conversion, is
+1.0008 ns fine (1.0054 on this unit, dev) and 3.994 ns coarse at tt, 1.144 / 4.543 ns at ss_cold, 1.008 / 4.099 ns at ff_hot (CI).
+The unit's schematic carries every wiring capacitor of the drawn unit between the nets it joins; the
+8-unit line on the schematic reads 1.032 ns a unit at tt against 1.069 extracted (-3.5%), all of it from
+the line's output dd, 31.1 fF as drawn against the schematic's 3 fF budget: with dd and ay at 31.6 fF the
+schematic reads 1.0693 against 1.0693 ns fine and 4.117 against 4.138 ns coarse (dev runs; pending
+weight-8-layout; docs/design-notes.md, fourth cut). The logic block is drawn as hand-placed gate cells in two rows (docs/notes-layout.md,
 docs/layout-stage8.png and docs/layout-stage8-logic.png); the main configuration does not simulate it yet.
 
 Cost of a run (CI, tt): the core has 4,132 kit device instances (11 a unit; 160 units); completion (the

@@ -1510,3 +1510,92 @@ ran beside them (7 to 8 ngspice processes on 8 cores, so their seconds are slowe
    47 minutes in (26, 41 and 28 minutes of wall time at tt, ss_cold and ff_hot), ended last. Still over 60
    minutes (pending, ci-time).
 
+
+## The unit's wiring between nets, its input off the bias lines, and charge-balanced couplings (fourth cut, W1)
+
+Runs: `signoff sim signoff/guetra.toml BENCH --corner C --out /work/dev/NAME` (outside the project's
+tree), one thread each, several at once; the drawn stage by `make layout` and `signoff run
+signoff/guetra_stage8.toml --only drc,lvs,pex` (each drawing below: DRC clean, LVS matched); "extracted
+line" is lsb_ratio's deck with guetra_stage8 given its layout (a scratch configuration under build/ that
+copies the main one's library and sets `layout` and `parasitics = "c"` on the stage, as
+signoff/guetra_stage8.toml does). Scratch copies of the tree (/work/dev/v_*) hold each variant; none is
+kept. The unit's capacitors are read from the extraction by the nets of unit 4 of the drawn line.
+Figures of items 2 to 6 come from runs before the benches' bias-load fixture carried an idle unit's
+wiring (item 4) unless said; with it lsb_ratio moved by 0.002 at most.
+
+1. **Lumped wire loads hid how the unit's nets couple (what failed).** The third cut's unit carried five
+   wire loads, each net's wiring capacitors summed and lumped to VSS, with generic junction areas; the
+   drawn line read 10.1% slower than the schematic at tt (unit third cut, item 15). Cause: the junctions
+   (shared diffusions, the 2.4 um2 xp) and the topology: a capacitor between two nets that move apart
+   (a and out) or together (in steps s and a up as a unit starts) loads each by more or less than its
+   value, and one to a bias line puts charge on that line. Fix: spice/guetra_unit.spice carries every
+   wiring capacitor of a middle unit between the two nets it joins, and each device's ad, as, pd and ps
+   as extracted.
+2. **With its exact loads the unit was 10% slow.** On the unit as first drawn (its input under the NMOS
+   row), XMP 0.42/2 and XCA 0.42/0.55, lsb_ratio's line read a fine LSB of 1.121 ns at tt (ratio 3.845);
+   XMP's gate is most of the previous unit's out load. XMP L 1.6, 1.65, 1.7 at XCA 0.55 read 1.010,
+   1.021, 1.036 ns; 1.6 with XCA 0.58 read 1.025 ns, ratio 3.887 / 3.835 / 4.065 at tt / ss_cold / ff_hot.
+3. **The exact loads showed the units kicking the bias lines.** On that drawing line_kick read -3.63%
+   at tt (-0.680% on the lumped unit in CI): vbp rose 126 mV while the 64-unit line fired and its last
+   quarter ran 7.3% faster than its first. With 1 nF on both vbn and vbp (scratch copies) the kick read
+   -0.006%, so all of it came through the bias lines; 1 nF on vbp alone -1.36%, on vbn alone -2.15%.
+   Cause: out rises once a conversion and stays high until the clear, so its coupling to a bias line is
+   charge that adds up over a line: out to vbp was 0.264 fF a unit (64 x 0.264 fF x 1.8 V = 30 fC on
+   about 0.24 pF of vbp: 126 mV), out to vbn 0.115 fF. The schematic with those two at 0.02 fF read
+   -0.91% (the last quarter +0.33%). Where it came from, by moving shapes and extracting again: vbp's m3
+   line ran over the input wire (m1 at y = 0.86); moved over the VSS rail, out to vbp fell to 0.210 fF
+   only, and with the line 1.8 um away still 0.158, so most of it was the input wire's dip under MK's
+   vbp contact. Fix (layout/guetra_unit.tcl): vbp's line over the VSS rail, and the input wire rising at
+   the cell's left end and running on m1 over the empty well above the starvers to a poly contact on
+   XMP's gate (MS's gate is XMP's poly carried down across the gap). Extracted: out to vbp 0.069 fF, out
+   to vbn 0.121, in to s 0.110 (0.249 before: the input ran beside s's strap). line_kick then read -2.08
+   / -1.76 / -2.44% at tt / ss_cold / ff_hot (vbp 31 mV, vbn 4.3 mV at tt; the last quarter 3.55% fast);
+   with 1 nF on vbn -0.70%, on vbp -1.37%. Tried and not taken: the input's run at y = 5.0 (out to vbn
+   0.082 fF, but 0.47 fF more to VDD): -1.79%, the ratio down from 3.896 to 3.878 at tt; vbn's m3 line
+   2.2 um further away changed out to vbn not at all (the coupling is local); the input's riser at the
+   cell's very edge gained 0.005 fF.
+4. **Charge-balanced couplings.** A fired unit's a falls by VDD as its out rises by VDD (and both come
+   back at the clear), so a coupling of a to a bias line equal to out's leaves no charge on that line
+   once the unit has fired. Drawn: a's li runs left along the gap over the starvers' vbn poly bar
+   (A_VBN_X0, from 4.55 um: a to vbn 0.121 fF against out's 0.117; from 3.815 it read 0.165), and a li
+   finger of a stands between MK's and MS's gates beside MK's vbp contact (A_VBP_Y0 0.85: a to vbp 0.060
+   against 0.061; 0.6, 0.8, 1.0, 1.2 read 0.079, 0.066, 0.044, 0.038). They add about 0.35 fF to a, so
+   the unit was retuned (item 5). With vbn's balance alone line_kick read -1.13 / -0.74 / -1.26% (vbn 1.9
+   mV, vbp 17 mV at tt; last quarter against first -0.04 / -0.26 / +0.02%); with both, -0.74 / -0.41 /
+   -0.97% (vbn 1.5 mV, vbp 1.1 mV; last quarter +0.65 / +0.51 / +0.85%), the lumped unit's level; with
+   the benches' bias-load fixture also carrying an idle unit's wiring to vbn and vbp (0.482 and 0.151 fF
+   a unit, benches/lib/guetra_bias_load.sp) -0.73 / -0.40 / -0.96%.
+   Open (pending, line_kick): the rest is the starvers' own gate charge while a unit runs, which the
+   bias's gm corrects over about 100 ns.
+5. **Retuned.** On the drawing with vbn's balance: XMP L and XCA L (um) 1.6 / 0.45 read 1.013 ns fine at
+   tt, 1.6 / 0.40 0.983, 1.5 / 0.45 0.982, 1.7 / 0.40 1.014, 1.6 / 0.35 0.955; at three corners (ratio tt /
+   ss_cold / ff_hot) 1.5 / 0.52 1.020 ns, 3.924 / 3.874 / 4.091; 1.5 / 0.55 1.037 ns, 3.917 / 3.870 /
+   4.092; 1.6 / 0.48 1.028 ns, 3.905 / 3.867 / 4.068. A shorter XMP (less out load, a smaller fixed part)
+   raises the ratio; its leakage raises it most at ff_hot. Taken: 1.5 / 0.52. With both balances:
+   lsb_ratio on the schematic 3.925 / 3.881 / 4.096, fine LSB 1.032 / 1.205 / 1.013 ns; on the extracted
+   line 3.870 / 3.839 / 4.040 with the fixture's wiring, fine LSB 1.069 / 1.251 / 1.042 ns (the specification's row is the
+   extracted line's: met at every corner; the architecture's 4.00 +/- 2% not at tt and ss_cold).
+6. **The 8-unit line, schematic against extracted (W1's 2%).** At tt the schematic line reads 1.032 ns a
+   unit against 1.069 extracted (-3.5%), all of it from one net: the line's output dd carries 31.1 fF as
+   drawn (its m4 run along the row, matched by ay's 31.2) against the schematic's 3 fF budget. The
+   schematic with dd and the residue generator's ay at 31.6 fF (scratch copy; the figure of the previous
+   unit's drawing) reads 1.0693 against 1.0693 ns fine
+   and 4.117 against 4.138 ns coarse (-0.5%) at tt; ratio 3.850 / 3.806 / 4.030 against the extracted
+   3.870 / 3.839 / 4.040. So the unit's loads match the drawing; dd and ay stay at the budget in the
+   schematic until the drawn stage goes back into the converter (pending, weight-8-layout).
+7. **The converter and the block benches on this unit (dev runs, tt unless said).** completion: 127 LSB
+   of the corner's LSB reads 127 without OVR, 15.85 ns after TIN falls; fine LSB 1.0054 ns from its
+   calibration conversion; 4,132 device instances, 958 s of ngspice and 3,060 MB (on a machine running
+   other benches). code_fine: codes 3 18 33 48 64 79 100 118, gain 0.991, code error 0.468 LSB (0.420 on
+   the previous unit in CI); each stage's weight from its calibration +0.004 +0.057 +0.044 +0.026 +0.020
+   +0.017 +0.014 +0.014 LSB (stages 1 to 7 and OVR), as before (pending weights-each-stage). With a's
+   balance to vbn only (item 4), completion's calibration read a fine LSB of 0.9856 ns; with no balance,
+   the 127-LSB input read OVR: the kick through the bias lines shortens the later stages' weights. history
+   with the fixture's wiring: 0.174 / 0.0065 / 0.0059% at tt / ss_cold / ff_hot (limit 0.3). dead_zone on
+   the schematic at tt / ss_cold / ff_hot: 0.281 / 0.428 / 0.225 ns, trig_margin 170 / 195 / 164 ps,
+   stage delay 2.71 / 3.64 / 2.37 ns, weight error fine +0.000 / +0.020 / +0.004 and coarse -0.005 /
+   -0.005 / +0.001 LSB, no bit error, hang or idle failure; on the extracted stage (signoff/guetra_stage8.toml)
+   0.453 / 0.616 / 0.363 ns, as before this item's last change. Cost: dead_zone (72 transients) took 7 min 8 s of wall time at tt with six other
+   ngspice runs on the 8 cores, history 5 min 9 s; an earlier run of dead_zone at tt with twelve processes
+   on the 8 cores (four over the cores) hit its 20-minute guard, so the guard stays at 20 minutes and dev
+   runs keep to the core count.

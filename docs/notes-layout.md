@@ -39,25 +39,31 @@ x (um): -188  -132.2     -119.4                      -1.4 0        45.3  46.3   
   to its net's m3 lane (pos 1.70, a 2.96, neg 5.36, b 6.00, clri 7.06, local nets 3.60 to 4.25 and -0.60)
   or m4 run (ay 8.26, dd 9.06, s 9.86, the ax stub 10.66, z 11.46, e -2.20). a, b, pos and neg cross the
   glue on their lanes and meet the triggers' pins through five m2 jogs.
-- Bias and clear lines along the row on m3 as before: vbn at -0.80, vbp at 0.86, clri at 7.06, over XRL,
-  the line and XRU.
+- Bias and clear lines along the row on m3: vbn at -0.80, vbp at 0 (over the VSS rail; it was at 0.86,
+  over the units' input wire), clri at 7.06, over XRL, the line and XRU.
+- The unit (layout/guetra_unit.tcl): its input enters on m1 at y = 0.86 (where the stage's taps meet it),
+  rises at the cell's left end and runs over the empty well above the starvers to a poly contact on XMP's
+  gate; a's li runs over the starvers' vbn poly bar and a li finger of a stands beside MK's vbp contact, so
+  that a's couplings to vbn and vbp equal out's (a falls as out rises: a fired unit leaves no charge on
+  the bias lines). Extracted for unit 4: out to vbp 0.061 fF (0.264 on the earlier drawing), out to vbn
+  0.117, a to vbn 0.121, a to vbp 0.060, in to s 0.109 (0.249). docs/design-notes.md, fourth cut.
 
-## Figures (extracted layout of this drawing; dev runs of `signoff run -j 3 signoff/guetra_stage8.toml`)
+## Figures (extracted layout of this drawing; dev runs of `signoff sim signoff/guetra_stage8.toml dead_zone` at each corner, on the unit of this commit)
 
 | figure | value |
 |---|---|
 | DRC (KLayout deck and Magic full rules), LVS, extraction | clean, matched, done; the planted fault (a stray via2 from dd to clri) caught by LVS |
 | area (bounding box) | 4095 um2 with the stubs (3297 um2 without them; 6562 um2 for the one-row drawing) |
-| wiring, whole stage | 460.6 fF (781 fF for the one-row drawing) |
+| wiring, whole stage | 466.7 fF (460.6 with the previous unit, 781 fF for the one-row drawing) |
 | long nets (budget 12 fF) | clri 37.1 (the line's clear line), b 14.9, a 11.4, z 10.5, e 8.4, se 8.2 |
-| matched pairs | dd 31.60 and ay 31.60; s 14.44 and ax 14.41 |
+| matched pairs | dd 31.11 and ay 31.21; s 14.02 and ax 14.03 (31.60 and 31.60, 14.44 and 14.41 with the previous unit) |
 | local nets over 3 fF | neg 8.4 and pos 6.2 (across the glue), the triggers' clrn 7.4 (five latches over 22 um), bitd 4.1, tp 3.9, the glue's n1 3.4; every other local net 3.0 fF or less |
-| dead_zone dz_ns (limit 0.7) | 0.447 / 0.613 / 0.356 ns at tt / ss_cold / ff_hot: met at every corner |
-| trig_margin | 186 / 220 / 173 ps (at least 30) |
-| stage delay | 2.77 / 3.69 / 2.43 ns (budget 3 ns; 5.97 ns at ss_cold on the one-row drawing) |
-| weight error, fine | +0.027 / +0.171 / +0.023 LSB (+0.26 / +0.58 / +0.16 on the one-row drawing) |
-| weight error, coarse | +0.021 / +0.086 / +0.022 LSB |
-| 8-unit line (units8) at tt | 8.867 ns, against 8.083 ns on the schematic (+9.7%) |
+| dead_zone dz_ns (limit 0.7) | 0.453 / 0.616 / 0.363 ns at tt / ss_cold / ff_hot: met at every corner (0.447 / 0.613 / 0.356 on the previous unit) |
+| trig_margin | 183 / 217 / 173 ps (at least 30) |
+| stage delay | 2.69 / 3.64 / 2.33 ns (budget 3 ns; 5.97 ns at ss_cold on the one-row drawing) |
+| weight error, fine | +0.014 / +0.166 / +0.011 LSB (+0.26 / +0.58 / +0.16 on the one-row drawing) |
+| weight error, coarse | -0.003 / +0.049 / +0.004 LSB |
+| 8-unit line (units8) | 8.149 / 9.533 / 8.045 ns; lsb_ratio's line at tt 1.069 ns a unit against 1.032 on the schematic, all of it from dd (31.6 fF against the schematic's 3 fF; docs/design-notes.md, fourth cut, item 6) |
 | every other dead_zone check | no bit error, hang, missing grant, idle failure or kout runt at any corner |
 
 ## Failures of this cut, causes, fixes
