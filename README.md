@@ -64,41 +64,39 @@ weight-8 stage, in signoff/guetra_stage8.toml); nothing is from the model. The s
 lsb_ratio, dead_zone and the four code-error rows on the extracted stage; the layout key of
 signoff/guetra.toml is not set, so the figures of those rows in signoff/guetra.toml are the
 schematic's, and the whole converter with the extracted stage has not been run. "CI" is `.ci/run`
-(`make test`) on a clean clone of fb273e2 with an empty HOME: `signoff run -j 6 signoff/guetra.toml`
-and, beside it, `signoff run -j 1 signoff/guetra_stage8.toml`. Both ended SIGNOFF OPEN (every failure
-stands in signoff/pending) and both planted faults were caught; the figures are those of the run of
-edc7d04 to the digits printed (no netlist changed between them). CI took 87 min 0 s on 8 cores, over
-its 60-minute budget (pending, ci-time; 72 min 31 s on 57382a7, before every whole-converter process
-held one of the machine's six slots: docs/design-notes.md, CI time and each stage's weight, note 12). What is open, with its reason, is `signoff/pending`.
-After that run the unit was redrawn and its schematic given every wiring capacitor of the drawing
-between the nets it joins (docs/design-notes.md, fourth cut): figures marked "dev" come from `signoff
-sim` runs on this commit's netlists; figures marked "CI" are fb273e2's, on the previous unit, and have
-not been rerun on this one.
+(`make test`) on a clean clone of 8acb455 with an empty HOME: `signoff run -j 6 signoff/guetra.toml`
+and, beside it, `signoff run -j 1 signoff/guetra_stage8.toml`. guetra ended SIGNOFF OPEN (every failure
+stands in signoff/pending), guetra_stage8 SIGNOFF PASS (DRC, LVS, extraction, dead_zone at three
+corners, its layout fault), and both planted faults were caught. CI took 71 min 25 s on 8 cores, over
+its 60-minute budget (pending, ci-time). "dev" marks `signoff sim` runs of single benches on the
+netlists of 8acb455 (docs/design-notes.md, fourth cut). What is open, with its reason, is
+`signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.925 | 3.881 | 4.096 | dev | met (the architecture's 4.00 +/- 2% not at tt and ss_cold: pending) |
+| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.925 | 3.881 | 4.096 | CI | met (the architecture's 4.00 +/- 2% not at tt and ss_cold: pending) |
 | lsb_ratio (8-unit line of guetra_stage8, extracted: the specification's source) | 3.80 to 4.20 | 3.870 | 3.839 | 4.040 | dev (lsb_ratio's deck with the stage given its layout, a scratch configuration; not in CI until the layout key is set) | met (4.00 +/- 2% not at tt and ss_cold: pending) |
-| dead_zone, ns (guetra_stage8, schematic) | at most 0.7 | 0.281 | 0.428 | 0.225 | dev | met; trig_margin 170 / 195 / 164 ps; stage delay 2.71 / 3.64 / 2.37 ns; weight error fine +0.000 / +0.020 / +0.004 LSB, coarse -0.005 / -0.005 / +0.001 LSB |
-| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.059, coarse up to +0.106 (stage 2) | fine +0.081, coarse +0.055 (stage 2) | fine +0.053, coarse +0.142 (stage 2) | CI (previous unit); fine at tt on this unit +0.004 +0.057 +0.044 +0.026 +0.020 +0.017 +0.014 +0.014 (stages 1 to 7 and OVR; code_fine's calibration, dev) | unmet (pending weights-each-stage; every stage at every corner there) |
-| dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | 0.453 | 0.616 | 0.363 | dev (signoff sim of signoff/guetra_stage8.toml's dead_zone at each corner) | met; trig_margin 183 / 217 / 173 ps; stage delay 2.69 / 3.64 / 2.33 ns; weight error fine +0.014 / +0.166 / +0.011 LSB, coarse -0.003 / +0.049 / +0.004 LSB |
-| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.411 | - | - | CI (previous unit) | met (design target 0.35 not: pending) |
-| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.85 (code 127; dev) | 20.00 (126) | 14.02 (127) | tt dev; ss_cold, ff_hot CI (previous unit) | met, no OVR |
-| power, uW (fine, 2 MS/s) | at most 60 | 52.29 | - | - | CI (previous unit) | met (bias 8.26, stages 40.58, front 0.73, done 0.62, glue 0.31, IREF 1.80; the split adds up) |
-| code_error_fine_tt, LSB | at most 1.0 | 0.468 (gain 0.991) | - | - | dev | met |
-| code_error_fine, LSB | at most 1.5 | 0.468 (dev) | 0.453 (gain 1.000) | 0.453 (gain 1.000) | tt dev; ss_cold, ff_hot CI (previous unit) | met |
-| code_error_coarse_tt, LSB | at most 1.0 | 0.244 (gain 1.000) | - | - | CI (previous unit) | met |
-| code_error_coarse, LSB | at most 1.5 | 0.244 | 0.244 (gain 1.000) | 0.244 (gain 1.000) | CI (previous unit) | met |
-| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 1 | - | - | CI (previous unit) | met |
-| function, burst failures | 0 | 0 | 0 | 0 | CI (previous unit) | met (9 conversions a corner; codes 64 63 64 127 (OVR), 40, after_ack ignored, 37; coarse 99 37 at each corner) |
-| history, % (project's own row, W2) | at most 0.3 | 0.174 | 0.007 | 0.006 | dev | met |
-| line_kick, % (project's own row, V3) | at most 0.3 | 0.729 | 0.404 | 0.963 | dev | unmet (pending) |
+| dead_zone, ns (guetra_stage8, schematic) | at most 0.7 | 0.281 | 0.428 | 0.225 | CI; the other figures dev | met; trig_margin 170 / 195 / 164 ps; stage delay 2.71 / 3.64 / 2.37 ns; weight error fine +0.000 / +0.020 / +0.004 LSB, coarse -0.005 / -0.005 / +0.001 LSB |
+| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.057, coarse up to +0.121 (stage 2) | fine +0.041 (stage 3), coarse +0.063 (stage 2) | fine +0.072, coarse +0.161 (stage 2) | CI | unmet (pending weights-each-stage; every stage at every corner there) |
+| dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | 0.453 | 0.616 | 0.363 | CI (signoff/guetra_stage8.toml); the other figures dev | met; trig_margin 183 / 217 / 173 ps; stage delay 2.69 / 3.64 / 2.33 ns; weight error fine +0.014 / +0.166 / +0.011 LSB, coarse -0.003 / +0.049 / +0.004 LSB |
+| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.410 | - | - | CI | met (design target 0.35 not: pending) |
+| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.85 (code 127) | 19.57 (127) | 14.02 (127) | CI | met, no OVR |
+| power, uW (fine, 2 MS/s) | at most 60 | 52.14 | - | - | CI | met (bias 8.26, stages 40.42, front 0.73, done 0.62, glue 0.31, IREF 1.80; the split adds up) |
+| code_error_fine_tt, LSB | at most 1.0 | 0.468 (gain 0.991) | - | - | CI | met |
+| code_error_fine, LSB | at most 1.5 | 0.468 | 0.453 (gain 1.000) | 0.453 (gain 1.000) | CI | met |
+| code_error_coarse_tt, LSB | at most 1.0 | 0.244 (gain 1.000) | - | - | CI | met |
+| code_error_coarse, LSB | at most 1.5 | 0.244 | 0.244 (gain 1.000) | 0.244 (gain 1.000) | CI | met |
+| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 2 | - | - | CI | met, at the limit: coarse 100 LSB of the corner's LSB (406.3 ns, 101.6 nominal LSB of 4 ns) reads 99; the coarse LSB at tt is 4.063 ns in the burst's calibration (3.994 on the previous unit, where this read 1) |
+| function, burst failures | 0 | 0 | 0 | 0 | CI | met (9 conversions a corner; at tt codes 64 63 64 127 (OVR), 40, after_ack ignored, 37; coarse 99 37) |
+| history, % (project's own row, W2) | at most 0.3 | 0.174 | 0.007 | 0.006 | CI | met |
+| line_kick, % (project's own row, V3) | at most 0.3 | 0.729 | 0.404 | 0.963 | CI | unmet (pending) |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
-The fine conversion at tt reads codes 2 18 33 48 64 79 100 118 for 2.37 17.61 33.29 47.83 64.0 79.47
-100.0 118.71 LSB (3 18 33 48 64 79 100 118 on this unit, dev), the coarse one 5 41 86 119 (CI). The LSB, from each bench's calibration conversion, is
-1.0008 ns fine (1.0054 on this unit, dev) and 3.994 ns coarse at tt, 1.144 / 4.543 ns at ss_cold, 1.008 / 4.099 ns at ff_hot (CI).
+The fine conversion at tt reads codes 3 18 33 48 64 79 100 118 for 2.37 17.61 33.29 47.83 64.0 79.47
+100.0 118.71 LSB, the coarse one 5 41 86 119 (CI). The LSB, from each bench's calibration conversion, is
+1.0054 ns fine and 4.047 ns coarse at tt, 1.185 / 4.651 ns at ss_cold, 1.001 / 4.165 ns at ff_hot (code
+benches, CI).
 The unit's schematic carries every wiring capacitor of the drawn unit between the nets it joins; the
 8-unit line on the schematic reads 1.032 ns a unit at tt against 1.069 extracted (-3.5%), all of it from
 the line's output dd, 31.1 fF as drawn against the schematic's 3 fF budget: with dd and ay at 31.6 fF the
@@ -107,13 +105,12 @@ weight-8-layout; docs/design-notes.md, fourth cut). The logic block is drawn as 
 docs/layout-stage8.png and docs/layout-stage8-logic.png); the main configuration does not simulate it yet.
 
 Cost of a run (CI, tt): the core has 4,132 kit device instances (11 a unit; 160 units); completion (the
-calibration and one fine conversion in one process) took 573 s of ngspice on one thread and peaked at
-3,059 MB (budget 2.5 GB: over); code_fine (one calibration, then eight conversions in three processes
-of up to three) 2,410 s of ngspice and 40 minutes of wall time; the burst (two calibrations and three
-sequences, up to 3 processes at once) 3,454 s of ngspice at tt in 26 minutes of wall time (41 at
-ss_cold, 28 at ff_hot). CI summed 555.2 core-minutes of ngspice (benches/ci_cost.py; aim 200: unmet;
-471.4 on 57382a7: with six whole-converter processes side by side for most of the run each ran 15 to
-20% longer).
+calibration and one fine conversion in one process) took 503 s of ngspice on one thread and peaked at
+3,060 MB (budget 2.5 GB: over); code_fine (one calibration, then eight conversions in three processes)
+1,941 s of ngspice (284 s the calibration, 469 to 602 s a group of up to three conversions); the burst
+(two calibrations and three sequences, up to 3 processes at once) 2,930 s of ngspice at tt in 20
+minutes of wall time (33 at ss_cold, 24 at ff_hot). CI summed 469.4 core-minutes of ngspice
+(benches/ci_cost.py; aim 200: unmet), 364.1 of them in whole-converter runs.
 
 Block figures that no row reads (`signoff sim`, third cut before the merge of its parts, not in CI:
 signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, window 1.15 V fine and

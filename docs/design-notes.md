@@ -1599,3 +1599,15 @@ wiring (item 4) unless said; with it lsb_ratio moved by 0.002 at most.
    ngspice runs on the 8 cores, history 5 min 9 s; an earlier run of dead_zone at tt with twelve processes
    on the 8 cores (four over the cores) hit its 20-minute guard, so the guard stays at 20 minutes and dev
    runs keep to the core count.
+8. **CI on 8acb455 (this unit).** `.ci/run` on a clean clone: 71 min 25 s on 8 cores, 469.4 core-minutes
+   of ngspice (364.1 in whole-converter runs; 87 min 0 s and 555.2 on fb273e2 with the previous unit and
+   the same process plan; not traced which runs gained). guetra SIGNOFF OPEN, guetra_stage8 SIGNOFF
+   PASS. Every figure of items 5 to 7 that CI repeats came out to the digit (lsb_ratio, dead_zone,
+   history, line_kick, completion at tt, code_fine at tt); new: completion 19.57 / 14.02 ns at ss_cold /
+   ff_hot (code 127, no OVR), power 52.14 uW, msb_match 0.410 LSB, code_error_fine 0.453 at ss_cold and
+   ff_hot, code_error_coarse 0.244 at each corner, the burst 0 failures at each corner. function_tt
+   reads 2 LSB, at its limit (1 on the previous unit): the burst's coarse 100 LSB of the corner's LSB is
+   406.3 ns, 101.6 LSB of the nominal 4 ns, and reads 99; the coarse LSB at tt is 4.063 ns in the burst's
+   calibration (4.047 in code_coarse's; 3.994 on the previous unit): the unit's coarse delay came out
+   1.2 to 1.6% long when it was retuned on the fine LSB and the ratio (item 5). Each stage's weight: stage
+   2 still long (pending weights-each-stage).
