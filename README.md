@@ -118,7 +118,7 @@ signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, 
 (limit 2 us), static 5.44 uA, IREF pin 0.79 V at ss_cold. The handshake bench on the third cut (tt,
 ss_cold): five VALIDs, codes within 1, ACK 0.26 / 0.32 ns, bundling 1.80 / 1.62 ns, but node a of the
 units not back within 10% of VDD at the CLR falls (up to 39% / 35%: pending unit-restore). Power-up
-(tt, ss_cold): first code 40 / 35 as expected. The carry sweeps at tt and ss_cold: no missing code.
+(tt, ss_cold): first code 40 / 35 as expected. The carry sweeps at tt and ss_cold, run again on 8acb455: no missing code, codes beside the carries 0.8 to 1.0 LSB wide.
 Both in docs/long-runs.md with the crossings (second cut).
 
 ## Sign-off

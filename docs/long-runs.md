@@ -47,34 +47,34 @@ The deck's check of the hold and its run's length were set for the 3.36 us hold 
 
 ## Carry sweeps (`make carries`, W6)
 
-The whole converter (core with the OVR stage, 4,132 devices, schematic with its estimated wire loads,
-the third cut) across 64 LSB in both ranges and across 32 and 96 LSB in fine, 63.0 to 65.0 LSB (31 to
-33, 95 to 97) of the corner's own LSB in steps of 0.2 LSB, at tt and ss_cold; each width a separate
-conversion from its own operating point after one calibration (benches/carries.py). Code widths come
-from the transitions found (midway between neighbouring widths, so within +/- 0.1 LSB).
+The whole converter (core with the OVR stage, 4,132 devices, schematic with its estimated wire loads)
+across 64 LSB in both ranges and across 32 and 96 LSB in fine, 63.0 to 65.0 LSB (31 to 33, 95 to 97) of
+the corner's own LSB in steps of 0.2 LSB, at tt and ss_cold; each width a separate conversion from its
+own operating point after one calibration (benches/carries.py). Code widths come from the transitions
+found (midway between neighbouring widths, so within +/- 0.1 LSB).
 
-Runs: the fine sweeps by `make carries SIGNOFF_JOBS=6 CARRIES="carries_coarse64 carries_fine64
-carries_fine32 carries_fine96"` on c16f468 (one process a bench, calibration and eleven conversions
-in it); there both coarse sweeps stopped at the 3,000 s time-out of one ngspice process, with no
-figure (docs/design-notes.md, CI time and each stage's weight, note 8). The coarse sweep again by `make
-carries CARRIES=carries_coarse64 SIGNOFF_JOBS=2 GUETRA_JOBS=3` on the same netlists with benches/code.py's
-new machinery (one calibration, then three processes given its LSB).
+Run: `make carries SIGNOFF_JOBS=6` on 8acb455 (the fourth cut's unit, with every wiring capacitor of its
+drawing), 8 cores, nothing else running: 66 min 10 s of wall time; each bench one calibration, then up
+to three processes given its LSB, each further one when the machine has room (six whole-converter
+processes at once at most).
 
 | sweep | corner | LSB, ns | codes from the first width up (0.2 LSB steps) | transitions, LSB | code widths, LSB | failures |
 |---|---|---|---|---|---|---|
-| fine, 63 to 65 | tt | 1.00078 | 63 63 63 63 64 64 64 64 65 65 65 | 63.7, 64.5 | 64: 0.8 | 0 |
-| fine, 63 to 65 | ss_cold | 1.14402 | 63 63 63 63 64 64 64 64 64 65 65 | 63.7, 64.7 | 64: 1.0 | 0 |
-| coarse, 63 to 65 | tt | 3.99425 | 63 63 63 63 63 64 64 64 64 64 65 | 63.9, 64.9 | 64: 1.0 | 0 |
-| coarse, 63 to 65 | ss_cold | 4.54310 | 63 63 63 63 63 64 64 64 64 64 65 | 63.9, 64.9 | 64: 1.0 | 0 |
-| fine, 31 to 33 | tt | 1.00078 | 31 31 31 32 32 32 32 32 33 33 33 | 31.5, 32.5 | 32: 1.0 | 0 |
-| fine, 31 to 33 | ss_cold | 1.14402 | 30 31 31 31 32 32 32 32 32 33 33 | 31.1, 31.7, 32.7 | 31: 0.6, 32: 1.0 | 0 |
-| fine, 95 to 97 | tt | 1.00078 | 95 95 95 95 96 96 96 96 96 97 97 | 95.7, 96.7 | 96: 1.0 | 0 |
-| fine, 95 to 97 | ss_cold | 1.14402 | 95 95 95 95 96 96 96 96 96 96 97 | 95.7, 96.9 | 96: 1.2 | 0 |
+| fine, 63 to 65 | tt | 1.00537 | 63 63 63 63 64 64 64 64 65 65 65 | 63.7, 64.5 | 64: 0.8 | 0 |
+| fine, 63 to 65 | ss_cold | 1.18541 | 63 63 63 63 64 64 64 64 65 65 65 | 63.7, 64.5 | 64: 0.8 | 0 |
+| coarse, 63 to 65 | tt | 4.04658 | 63 63 63 63 63 64 64 64 64 64 65 | 63.9, 64.9 | 64: 1.0 | 0 |
+| coarse, 63 to 65 | ss_cold | 4.65144 | 63 63 63 63 63 64 64 64 64 64 65 | 63.9, 64.9 | 64: 1.0 | 0 |
+| fine, 31 to 33 | tt | 1.00537 | 31 31 31 31 32 32 32 32 33 33 33 | 31.7, 32.5 | 32: 0.8 | 0 |
+| fine, 31 to 33 | ss_cold | 1.18541 | 31 31 31 31 32 32 32 32 32 33 33 | 31.7, 32.7 | 32: 1.0 | 0 |
+| fine, 95 to 97 | tt | 1.00537 | 95 95 95 95 96 96 96 96 96 97 97 | 95.7, 96.7 | 96: 1.0 | 0 |
+| fine, 95 to 97 | ss_cold | 1.18541 | 95 95 95 95 96 96 96 96 96 97 97 | 95.7, 96.7 | 96: 1.0 | 0 |
 
-No missing code and none going down at tt or ss_cold, and no OVR: the codes on either side of each carry
-are 0.6 to 1.2 LSB wide (before the weights were made exact, codes 63 and 64 read 0.4 LSB wide in fine at
-tt on the second cut's unit, and near 64 in coarse they never came). The narrowest, code 31 at ss_cold
-(0.6 LSB: 31.0 LSB reads 30), sits beside the 32 carry, where stage 2 decides; stage 2's weight is the
-longest (docs/design-notes.md, note 7). ngspice: fine about 2,300 to 2,500 s a sweep in one process;
-coarse 3,152 s (tt) and 3,412 s (ss_cold) in four processes, 37 and 24 minutes of wall time, beside
-other runs.
+No missing code and none going down at tt or ss_cold, and no OVR: the codes between the carries are 0.8
+to 1.0 LSB wide; the narrowest, codes 64 and 32 in fine (0.8 LSB: 64.6 reads 65, 32.6 reads 33), follow
+the long weight of stage 2 (pending weights-each-stage). ngspice: fine about 2,430 to 2,530 s a sweep,
+coarse 3,541 s (tt) and 3,706 s (ss_cold).
+
+On the third cut's unit (c16f468, with lumped wire loads; the coarse sweep run again with the code
+benches' machinery) the same sweeps read the same transitions but for fine 64 at ss_cold (63.7, 64.7),
+fine 32 at ss_cold (31.1, 31.7, 32.7: code 31 0.6 LSB wide), fine 32 at tt (31.5, 32.5) and fine 96 at
+ss_cold (95.7, 96.9); no missing code there either.

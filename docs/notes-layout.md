@@ -48,7 +48,7 @@ x (um): -188  -132.2     -119.4                      -1.4 0        45.3  46.3   
   the bias lines). Extracted for unit 4: out to vbp 0.061 fF (0.264 on the earlier drawing), out to vbn
   0.117, a to vbn 0.121, a to vbp 0.060, in to s 0.109 (0.249). docs/design-notes.md, fourth cut.
 
-## Figures (extracted layout of this drawing; dev runs of `signoff sim signoff/guetra_stage8.toml dead_zone` at each corner, on the unit of this commit)
+## Figures (extracted layout of this drawing; dev runs of `signoff sim signoff/guetra_stage8.toml dead_zone` at each corner on 8acb455, whose dz_ns, DRC, LVS and layout fault CI on 8acb455 repeated)
 
 | figure | value |
 |---|---|
