@@ -115,7 +115,8 @@ minutes of wall time (33 at ss_cold, 24 at ff_hot). CI summed 469.4 core-minutes
 Block figures that no row reads (`signoff sim`, third cut before the merge of its parts, not in CI:
 signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, window 1.15 V fine and
 0.98 V coarse, starvers 5.8 uA fine and 1.44 uA coarse; bias settling after power-up 1.72 us at ss_cold
-(limit 2 us), static 5.44 uA, IREF pin 0.79 V at ss_cold. The handshake bench on the third cut (tt,
+(limit 2 us; 1.81 us on 8acb455, dev, while the capture logic's holds still follow 1.73 us: pending
+bias-settle-hold), static 5.44 uA, IREF pin 0.79 V at ss_cold. The handshake bench on the third cut (tt,
 ss_cold): five VALIDs, codes within 1, ACK 0.26 / 0.32 ns, bundling 1.80 / 1.62 ns, but node a of the
 units not back within 10% of VDD at the CLR falls (up to 39% / 35%: pending unit-restore). Power-up
 (tt, ss_cold): first code 40 / 35 as expected. The carry sweeps at tt and ss_cold, run again on 8acb455: no missing code, codes beside the carries 0.8 to 1.0 LSB wide.

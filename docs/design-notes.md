@@ -1611,3 +1611,16 @@ wiring (item 4) unless said; with it lsb_ratio moved by 0.002 at most.
    calibration (4.047 in code_coarse's; 3.994 on the previous unit): the unit's coarse delay came out
    1.2 to 1.6% long when it was retuned on the fine LSB and the ratio (item 5). Each stage's weight: stage
    2 still long (pending weights-each-stage).
+9. **The bias's settling on this unit, and what a stiffer vbn would cost (dev runs, after CI).** The bias
+   bench at ss_cold (`signoff sim signoff/guetra.toml bias --corner ss_cold`, not in CI: no row reads
+   it): power-up settling 1,806 ns (1,722 on the third cut's unit), back to fine 1,029 ns, to coarse
+   757 ns, static 5.44 uA, IREF pin 0.791 V. The architecture's 2 us is met, but rtl/guetra_capture.sv
+   still sets its holds at 1.5x of 1,730 ns (2.6 us, 1.44x of 1,806): pending bias-settle-hold. For the
+   line kick (pending line_kick), ideal capacitors added to the bias's outputs in scratch copies (not
+   kept), line_kick at tt: +3 pF on vbn 0.444%, +6 pF 0.324%, 1 nF 0.126%; +1 pF on vbp 0.616%, 1 nF on
+   vbp 0.593%; +6 pF on vbn with +1 pF on vbp 0.231 / 0.124 / 0.327% at tt / ss_cold / ff_hot; +10 pF
+   with +2 pF 0.184% at tt, 0.225% at ff_hot. So most of the kick is vbn's, and about 10 pF more on vbn
+   (vbn carries about 3 pF of starver gates now) meets 0.3% at every corner. But with +6 pF / +1 pF the
+   bias bench's power-up settling did not end inside its 3 us window at ss_cold (no figure): the
+   added capacitance needs the reference finger's gm scaled with it (more current: the power row has
+   about 8 uW of room at tt) or a bias amplifier, with its stability and start-up shown.
