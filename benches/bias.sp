@@ -1,6 +1,6 @@
 guetra bias: power-up and RANGE-change settling of vbn/vbp with about 140 units of starvers, IREF pin, static current
 * guetra_bias (IREF = 1 uA from the bench) loaded by guetra_line64 + guetra_line32 + guetra_line32 + guetra_line8
-* (136 units + 4 dummy loads = 140 units), held idle by clr. The delay error is read from a probe: one unit's
+* (136 units + 4 dummy loads = 140 units), held cleared (clrb low). The delay error is read from a probe: one unit's
 * cascode (vbp) and starver (vbn) in series, drain at VDD/2. A unit's delay goes as 1/I, so settled =
 * |I/I_final - 1| < 0.5% (the probe carries both vbn's and vbp's settling).
 * Times: power-up at 0 (fine), RANGE 0->1 at 3 us (coarse), 1->0 at 6 us (fine). settle_fine_ns is the worse of
@@ -26,10 +26,10 @@ VRS rngs 0 PWL(0 0 3u 0 3.001u {vdd} 6u {vdd} 6.001u 0)
 XBR rngs VSS VSS VDD VDD rng sky130_fd_sc_hd__buf_1
 Cwr rng 0 2f
 XB iref rng vbn vbp VDDB VSS guetra_bias
-XL1 VSS o1 VDD vbn vbp VDD VSS guetra_line64
-XL2 VSS o2 VDD vbn vbp VDD VSS guetra_line32
-XL3 VSS o3 VDD vbn vbp VDD VSS guetra_line32
-XL4 VSS o4 VDD vbn vbp VDD VSS guetra_line8
+XL1 VSS o1 VSS vbn vbp VDD VSS guetra_line64
+XL2 VSS o2 VSS vbn vbp VDD VSS guetra_line32
+XL3 VSS o3 VSS vbn vbp VDD VSS guetra_line32
+XL4 VSS o4 VSS vbn vbp VDD VSS guetra_line8
 * probe (bench only): one unit's cascode (gate vbp) and starver (gate vbn), drain held at VDD/2
 VPN pn 0 {vdd/2}
 XPK pn vbp ps VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48

@@ -67,10 +67,11 @@ xbb bins VSS VSS VDD VDD bin sky130_fd_sc_hd__buf_1
 
 * the stage under test (kin = 0)
 x1 din bin clr VSS dout bout kout z e idle vbn vbp VDD VSS guetra_stage8
-* the next stage's input: its residue generator (sn = its s); its bin and kin loads
-xn dout VSS clr sn an bn fn doutn posn negn vbn vbp VDD VSS guetra_resgen
+* the next stage's input: its residue generator (sn = its s), cleared by that stage's clear NOR of clr and this
+* stage's kout (the kill), which is also kout's load; its bin load
+xn dout VSS clrbn sn an bn fn doutn posn negn vbn vbp VDD VSS guetra_resgen
 xlb bout VSS VSS VDD VDD nc_lb sky130_fd_sc_hd__inv_1
-xlk kout VSS VSS VSS VDD VDD nc_lk sky130_fd_sc_hd__or2_4
+xlk clr kout VSS VSS VDD VDD clrbn sky130_fd_sc_hd__nor2_4
 * estimated wire loads of the glue nets between blocks (the converter's, outside the stage)
 Cw_din din VSS 2f
 Cw_dout dout VSS 2f

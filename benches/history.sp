@@ -40,15 +40,15 @@ VIN ins 0 PWL(0 0 60n 0 60.1n {vdd} 140.3n {vdd} 140.4n 0 560n 0 560.1n {vdd} 64
 * RANGE (the logic's range register, inside the hold): coarse at 5650 ns, fine one hold later
 VRS rngs 0 PWL(0 0 5650n 0 5650.1n {vdd} {5650e-9+hold} {vdd} {5650.1e-9+hold} 0)
 XBR rngs VSS VSS VDD VDD rng sky130_fd_sc_hd__buf_1
-XBC clrs VSS VSS VDD VDD clr sky130_fd_sc_hd__buf_4
+XBC clrs VSS VSS VDD VDD clrb sky130_fd_sc_hd__inv_4
 XB1 ins VSS VSS VDD VDD inb sky130_fd_sc_hd__inv_1
 XB2 inb VSS VSS VDD VDD in sky130_fd_sc_hd__inv_2
-Cw1 clr 0 4f
+Cw1 clrb 0 4f
 Cw2 in 0 2f
 Cw3 rng 0 2f
 I1 VDD iref 1u
 XB iref rng vbn vbp VDD VSS guetra_bias
-XL in out clr vbn vbp VDD VSS guetra_line64
+XL in out clrb vbn vbp VDD VSS guetra_line64
 XLD vbn vbp VDD VSS guetra_bias_load n=94
 .save v(VDD) v(xl.c0) v(out) v(vbn) v(vbp) v(xl.xc.x1.x1.x1.x1.x1.x1.x1.m)
 .control

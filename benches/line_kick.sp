@@ -26,25 +26,25 @@ VCLR clrs 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
 * the 32-unit line's input at 40 ns; the 64-unit line's (copy B only) at 30 ns
 VIN ins 0 PWL(0 0 40n 0 40.1n {vdd})
 VIN64 ins64 0 PWL(0 0 30n 0 30.1n {vdd})
-XBC clrs VSS VSS VDD VDD clr sky130_fd_sc_hd__buf_4
+XBC clrs VSS VSS VDD VDD clrb sky130_fd_sc_hd__inv_4
 XB1 ins VSS VSS VDD VDD inb sky130_fd_sc_hd__inv_1
 XB2 inb VSS VSS VDD VDD in sky130_fd_sc_hd__inv_2
 XB3 ins64 VSS VSS VDD VDD inb64 sky130_fd_sc_hd__inv_1
 XB4 inb64 VSS VSS VDD VDD in64 sky130_fd_sc_hd__inv_2
-Cw1 clr 0 4f
+Cw1 clrb 0 4f
 Cw2 in 0 2f
 Cw3 in64 0 2f
 * copy A: the 64-unit line idle (input held low)
 I1 VDD irefa 1u
 XBA irefa rng vbna vbpa VDD VSS guetra_bias
-XA32 in outa clr vbna vbpa VDD VSS guetra_line32
-XA64 VSS oa64 clr vbna vbpa VDD VSS guetra_line64
+XA32 in outa clrb vbna vbpa VDD VSS guetra_line32
+XA64 VSS oa64 clrb vbna vbpa VDD VSS guetra_line64
 XLDA vbna vbpa VDD VSS guetra_bias_load n=60
 * copy B: the 64-unit line running
 I2 VDD irefb 1u
 XBB irefb rng vbnb vbpb VDD VSS guetra_bias
-XB32 in outb clr vbnb vbpb VDD VSS guetra_line32
-XB64 in64 ob64 clr vbnb vbpb VDD VSS guetra_line64
+XB32 in outb clrb vbnb vbpb VDD VSS guetra_line32
+XB64 in64 ob64 clrb vbnb vbpb VDD VSS guetra_line64
 XLDB vbnb vbpb VDD VSS guetra_bias_load n=60
 .save v(VDD) v(xa32.c0) v(outa) v(xb32.c0) v(outb) v(in64) v(ob64) v(vbna) v(vbnb) v(vbpa) v(vbpb)
 .save v(xb64.c0) v(xb64.xc.x1.mid) v(xb64.xc.mid) v(xb64.xc.x2.mid)

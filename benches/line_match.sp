@@ -28,25 +28,25 @@ VSS VSS 0 0
 VRF rng 0 0
 VCLR clrs 0 PWL(0 {vdd} 20n {vdd} 20.1n 0)
 VIN ins 0 PWL(0 0 30n 0 30.1n {vdd})
-XBC clrs VSS VSS VDD VDD clr sky130_fd_sc_hd__buf_4
+XBC clrs VSS VSS VDD VDD clrb sky130_fd_sc_hd__inv_4
 XB1 ins VSS VSS VDD VDD inb sky130_fd_sc_hd__inv_1
 XB2 inb VSS VSS VDD VDD in sky130_fd_sc_hd__inv_2
-Cw1 clr 0 4f
+Cw1 clrb 0 4f
 Cw2 in 0 2f
 I1 VDD iref 1u
 XB iref rng vbn vbp VDD VSS guetra_bias
 * path A
-XA in outa clr vbn vbp VDD VSS guetra_line64
+XA in outa clrb vbn vbp VDD VSS guetra_line64
 XOA outa VSS VSS VDD VDD oab sky130_fd_sc_hd__inv_1
 * path B
-XR32 in r1 clr vbn vbp VDD VSS guetra_line32
-XR16 r1 r2 clr vbn vbp VDD VSS guetra_line16
-XR8 r2 r3 clr vbn vbp VDD VSS guetra_line8
-XR4 r3 r4 clr vbn vbp VDD VSS guetra_line4
-XR2 r4 r5 clr vbn vbp VDD VSS guetra_line2
-XR1 r5 r6 clr vbn vbp VDD VSS guetra_line1
-XU r6 outb clr vbn vbp VDD VSS guetra_unit
-XUL outb nc_ul clr vbn vbp VDD VSS guetra_unit
+XR32 in r1 clrb vbn vbp VDD VSS guetra_line32
+XR16 r1 r2 clrb vbn vbp VDD VSS guetra_line16
+XR8 r2 r3 clrb vbn vbp VDD VSS guetra_line8
+XR4 r3 r4 clrb vbn vbp VDD VSS guetra_line4
+XR2 r4 r5 clrb vbn vbp VDD VSS guetra_line2
+XR1 r5 r6 clrb vbn vbp VDD VSS guetra_line1
+XU r6 outb clrb vbn vbp VDD VSS guetra_unit
+XUL outb nc_ul clrb vbn vbp VDD VSS guetra_unit
 XOB outb VSS VSS VDD VDD obb sky130_fd_sc_hd__inv_1
 .save v(VDD) v(in) v(outa) v(outb)
 .control

@@ -35,12 +35,16 @@ I1 VDD iref_f 1u
 XBF iref_f rngf vbn_f vbp_f VDD VSS guetra_bias
 XSF din binh clr VSS doutf boutf koutf zf ef idlef vbn_f vbp_f VDD VSS guetra_stage8
 XLDF vbn_f vbp_f VDD VSS guetra_bias_load n=146
-XNF doutf VSS clr snf anf bnf fnf dnf pnf nnf vbn_f vbp_f VDD VSS guetra_resgen
+* the next stage's clear NOR (clr, kill) and its residue generator, the stage's load
+XKF clr koutf VSS VSS VDD VDD clrbf sky130_fd_sc_hd__nor2_4
+XNF doutf VSS clrbf snf anf bnf fnf dnf pnf nnf vbn_f vbp_f VDD VSS guetra_resgen
 I2 VDD iref_c 1u
 XBCR iref_c rngc vbn_c vbp_c VDD VSS guetra_bias
 XSC din binh clr VSS doutc boutc koutc zc ec idlec vbn_c vbp_c VDD VSS guetra_stage8
 XLDC vbn_c vbp_c VDD VSS guetra_bias_load n=146
-XNC doutc VSS clr snc anc bnc fnc dnc pnc nnc vbn_c vbp_c VDD VSS guetra_resgen
+* the same for the coarse copy
+XKC clr koutc VSS VSS VDD VDD clrbc sky130_fd_sc_hd__nor2_4
+XNC doutc VSS clrbc snc anc bnc fnc dnc pnc nnc vbn_c vbp_c VDD VSS guetra_resgen
 Cw_din din 0 3f
 Cw_clr clr 0 5f
 Cw_df doutf 0 2f

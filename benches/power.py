@@ -4,11 +4,11 @@
     power.py
 
 One ngspice process: a calibration run gives the corner's fine LSB, then a separate run converts two
-126.5-LSB pulses 500 ns apart (in range, and every line runs: no stage sees a zero), CLR from the
-bench.  Power is the average over one period, the second, of the converter's supply; the split
-comes from the core's 0 V supply meters (Vi_* in spice/guetra_core.spice) and the meter of the 1 uA
-reference.  Prints each part, their sum and the total; fails when they differ by more than 2% or
-a conversion was not read.
+127-LSB pulses 500 ns apart, CLR from the bench.  Power is the average over one period, the second, of
+the converter's supply; the split comes from the core's 0 V supply meters (Vi_* in
+spice/guetra_core.spice) and the meter of the 1 uA reference.  Prints each part, their sum and the
+total; fails when they differ by more than 2%, a conversion was not read, or a stage before the last
+saw a zero (stage 7 did not start), which would leave lines and logic idle and the figure low.
 """
 
 import re
@@ -18,10 +18,19 @@ import guetra_deck as gd
 import guetra_meas as gm
 
 PERIOD_NS = 500.0          # 2 MS/s
-# in range with a margin (126.5 LSB read over range in the second conversion of a train on the
-# 8-device unit: the LSB of a conversion that follows another is shorter than the calibrated one), and
-# no integer: no stage sees a zero, so every line runs
-WIDTH_LSB = 120.5
+# The largest time step of this bench's transients (its calibration too): 0.1 ns, against the converter
+# benches' 0.25 ns (guetra_deck.TMAX_NS). Power is the sum of every node's charge, and at 0.25 ns ngspice
+# stepped over part of it: on the cut before the clear moved to a, 52.14 uW at 0.25 ns (CI) against 68.136 uW
+# at 0.1 ns; with the clear on a, 0.05 ns read 0.07% under 0.1 ns (docs/design-notes.md, power, item 1). The
+# timing rows keep 0.25 ns, where their edges converged.
+TMAX_NS = 0.1
+# Full scale, in range. Every stage's residue is then at least 1 LSB up to stage 6 (63, 31, 15, 7, 3, 1), so
+# stages 1 to 7 start and run their lines whatever the weight errors; stage 7's residue is about 0 (a zero:
+# bit 0 reads 1, and the weight-1 OVR stage stays cleared). No width in range keeps every residue clear of
+# the dead zone: with half an LSB left over (120.5, as this bench had it), the cut with the clear on a
+# granted a zero at stage 4 (0.5 LSB) and stages 5 to 8 never started, which read 45.4 uW for about 60
+# (docs/design-notes.md, power)
+WIDTH_LSB = 127.0
 SAVES = ["TIN", "DONE", "CLR", "OVR"] + gd.BITS + list(gd.CAL_NODES.values())
 
 
@@ -48,7 +57,7 @@ def main():
         conv = gd.Conversion("power_run", "fine", [((s, 0.0), (0.0, WIDTH_LSB)) for s in starts],
                              [((s + 20.0, 135.0), 30.0) for s in starts], (t1 + 5.0, 0.0), SAVES, meas)
         lines, devices = gd.clear_deck("GUETRA power, fine, 2 MS/s", ["fine"], [conv],
-                                       currents=list(probes.values()))
+                                       currents=list(probes.values()), tmax_ns=TMAX_NS)
         run = gd.run_deck(sim_dir, "power", lines)
         lsb = gd.calibrated_lsb(run, "fine")
         w = gd.wave(sim_dir, conv.name, SAVES)
@@ -73,6 +82,9 @@ def main():
         gd.print_cost(devices, [run])
         if not ok:
             raise gd.BenchError(f"the parts add up to {s:.3f} uW against a total of {total:.3f} uW (> 2%)")
+        if len(edges["s1"]) != len(starts):
+            raise gd.BenchError(f"stage 7 started {len(edges['s1'])} times in {len(starts)} conversions: a stage "
+                                "before it saw a zero, and the lines and logic behind it did not run")
         if len(caps) != len(starts) or any(o for _, _, o in caps):
             raise gd.BenchError(f"{len(caps)} conversions read (OVR {[o for _, _, o in caps]}), "
                                 f"{len(starts)} in range expected: the input was not in range")

@@ -19,19 +19,19 @@ VRC rngc 0 {vdd}
 VCLR clrs 0 PWL(0 {vdd} 0.9u {vdd} 0.9001u 0)
 VIN ins 0 PWL(0 0 1u 0 1.0001u {vdd})
 * inputs through kit cells (real edges and source impedance)
-XBC clrs VSS VSS VDD VDD clr sky130_fd_sc_hd__buf_2
+XBC clrs VSS VSS VDD VDD clrb sky130_fd_sc_hd__inv_2
 XB1 ins VSS VSS VDD VDD inb sky130_fd_sc_hd__inv_1
 XB2 inb VSS VSS VDD VDD in sky130_fd_sc_hd__inv_2
-Cw1 clr 0 2f
+Cw1 clrb 0 2f
 Cw2 in 0 1f
 * fine
 I1 VDD iref_f 1u
 XBF iref_f rngf vbn_f vbp_f VDD VSS guetra_bias
-XLF in outf clr vbn_f vbp_f VDD VSS guetra_line8
+XLF in outf clrb vbn_f vbp_f VDD VSS guetra_line8
 * coarse
 I2 VDD iref_c 1u
 XBCR iref_c rngc vbn_c vbp_c VDD VSS guetra_bias
-XLC in outc clr vbn_c vbp_c VDD VSS guetra_line8
+XLC in outc clrb vbn_c vbp_c VDD VSS guetra_line8
 * starver probes (bench only): a unit's cascode and starver, drain held at VDD/2
 VPF pf 0 {vdd/2}
 XPKF pf vbp_f psf VSS sky130_fd_pr__nfet_01v8 w=0.45 l=0.18 ad=0.1305 as=0.1305 pd=1.48 ps=1.48

@@ -42,13 +42,13 @@ proc via23 {x y} {
 # pin {x y [via_y]}: via_y where the via sits if the mcon is too near a rail for it
 array set KITPINS {
     sky130_fd_sc_hd__inv_1         {A {0.485 1.195} Y {0.935 1.9}}
-    sky130_fd_sc_hd__or2_4         {A {1.05 1.16} B {0.22 1.05} X {2.0 1.92}}
+    sky130_fd_sc_hd__nor2_4        {A {0.60 1.175} B {2.60 1.175} Y {3.855 1.175}}
     sky130_fd_sc_hd__or2_1         {A {1.14 1.05} B {0.32 1.05} X {2.02 1.33}}
     sky130_fd_sc_hd__nor4_1        {A {2.085 1.16} B {1.575 1.8} C {1.1575 1.9} D {0.2 1.2} Y {0.62 0.74}}
     sky130_fd_sc_hd__and3_1        {A {0.36 0.83} B {0.95 2.21 1.85} C {1.39 1.0} X {2.13 1.25}}
 }
 array set KITW {
-    sky130_fd_sc_hd__inv_1 1.38 sky130_fd_sc_hd__or2_4 3.22 sky130_fd_sc_hd__or2_1 2.30
+    sky130_fd_sc_hd__inv_1 1.38 sky130_fd_sc_hd__nor2_4 4.14 sky130_fd_sc_hd__or2_1 2.30
     sky130_fd_sc_hd__nor4_1 2.30 sky130_fd_sc_hd__and3_1 2.30 sky130_fd_sc_hd__dlygate4sd1_1 3.22
     sky130_fd_sc_hd__dlxtp_1 5.52 sky130_fd_sc_hd__a21o_1 2.76 sky130_fd_sc_hd__tapvpwrvgnd_1 0.46
 }

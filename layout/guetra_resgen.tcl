@@ -13,13 +13,13 @@
 # are poly contacts there, its output an li column across that gap, and a net between neighbours runs
 # on li along it. Taps: columns of rail taps (rs_tap) at most 12.3 um apart; the units carry their own.
 # Floorplan, left to right (x in um):
-#   row 1: tap clrn b-latch                 |     |  tap C-element(cb keepers ab)  tap bbar nn neg  tap
+#   row 1: tap (clrb) b-latch               |     |  tap C-element(cb keepers ab)  tap bbar nn neg  tap
 #   row 0: tap s-latch(+s) i0 a1-latch(+ax) tap | XRU | tap xrl2 a-latch fb f  tap abar pn pos dout  tap
 #          0 ........................... 13.0 | 14.4 .. 26.2 | 27.5 ...................................... 45.3
 # XRU (guetra_unit, 11.80 x 7.06, VSS at 0 and VDD at 7.06) stands between the two sections, 1.3 um
 # clear of the rows' wells, its VDD strapped on m1 to the rows' 3.53 in each gap; ax reaches XRU's
 # input on m1 at y = 0.86, and ay leaves its output on m1 at y = 0.86 to a tap in the gap after it, the
-# ay pin (m3), where the stage takes ay on to XRL. The vbn (y = -0.80), vbp (0.86) and clr (7.06) m3
+# ay pin (m3), where the stage takes ay on to XRL. The vbn (y = -0.80), vbp (0.86) and clrb (7.06) m3
 # lines run from the cell's left edge over the unit, as along the stage's line row. m3 runs (absolute
 # y): din 1.70, s 2.96, dd 5.36 to the left edge pads (x = 0); pos 1.70, a 2.96, neg 5.36, b 6.00 to the
 # right edge pads; se 4.22 and b 6.00 span the block, ay 2.33 from its tap; m2 drops to the gates. dout
@@ -373,7 +373,7 @@ proc draw_resgen {} {
     global UNIT_W UNIT_TAPX YIN YVBN YVBP YVDD RESGEN_W PIN_guetra_resgen GP RS_PC
     array unset GP
     load guetra_rgen -force
-    # m3 tracks (absolute y), 0.63 apart (a via's 0.33 pad to the next run): vbn -0.80, vbp 0 (over the VSS rail), clr 7.06
+    # m3 tracks (absolute y), 0.63 apart (a via's 0.33 pad to the next run): vbn -0.80, vbp 0 (over the VSS rail), clrb 7.06
     # (the stage's lines, carried on over the units); din and pos 1.70 and dd and neg 5.36 (the rows' gap
     # rows, where the pins' contacts stand), ay 2.33, s and a 2.96, se 4.22, b 6.00 (ay at 3.59, beside
     # se, took 1.5 fF from se)
@@ -384,13 +384,14 @@ proc draw_resgen {} {
     set xL1 13.02
     rs_rails 0 $xL1
     rs_tap 0.30; rs_tap 12.30
-    # row 0: s latch (x = din, en = clrn, q = se, out2 = s), i0, a1 latch (x = dn, en = se, q = a1e, out2 = ax)
+    # row 0: s latch (x = din, en = clrb, q = se, out2 = s), i0, a1 latch (x = dn, en = se, q = a1e, out2 = ax)
     set x [gate_latch sl 1.02 0 1.0 0.42 0.42 0.64 1.26 0.42 0.84]
     set x [gate_inv i0 [rs_f {$x + 0.27}] 0 1.0 2.0 2]
     set x [gate_latch a1 [rs_f {$x + 0.27}] 0 1.4 0.42 0.42 0.64 1.26 0.42 0.84]
-    # row 1: clrn inverter, b latch (x = dd, en = se, q = b)
-    set x [gate_inv icn 1.02 1 0.42 0.84]
-    set x [gate_latch bl [rs_f {$x + 0.27}] 1 1.0 0.42 0.42 0.5 1.0]
+    # row 1: b latch (x = dd, en = se, q = b), where it stood beside the clear inverter of the earlier cut (the
+    # clear now comes active low from the stage: 1.02 .. 1.83 holds only the clear's m2 drop), so that b's
+    # wiring stays as extracted
+    set x [gate_latch bl [rs_f {1.83 + 0.27}] 1 1.0 0.42 0.42 0.5 1.0]
 
     # din: left edge pad on m3, down to the s latch's set gate and i0's input
     rs_stk3 sl.x; rs_stk3 i0.in
@@ -402,16 +403,12 @@ proc draw_resgen {} {
     rs_mc [rs_px a1.x] $RS_PC
     rs_wire m1 0.14 [rs_px i0.out] $yd [rs_px a1.x] $yd
     rs_wire m1 0.14 [rs_px a1.x] $RS_PC [rs_px a1.x] $yd
-    # clr: from the m3 line at 7.06 down to the clrn inverter's input
-    rs_stk icn.in
-    rs_vm2 [rs_px icn.in] [rs_py icn.in] 7.06
-    rs_at_m3 [rs_px icn.in] 7.06
-    # clrn: from its li column (row 1) on m2 down to the s latch's enable
-    set yc 4.30
-    rs_at_m2 [rs_px icn.out] $yc
+    # clrb: from the m3 line at 7.06 down on m2 to the s latch's enable
+    set xcb 1.685
+    rs_at_m3 $xcb 7.06
     rs_stk sl.en
-    rs_vm2 [rs_px icn.out] $yc 2.30
-    rs_wire m2 0.14 [rs_px sl.en] 2.30 [rs_px icn.out] 2.30
+    rs_vm2 $xcb 7.06 2.30
+    rs_wire m2 0.14 [rs_px sl.en] 2.30 $xcb 2.30
     rs_vm2 [rs_px sl.en] [rs_py sl.en] 2.30
     # s: the line's input, from the second inverter up on m2 to m3 and out at the left edge
     rs_at_m2 [rs_px sl.out2] $Ys
@@ -569,7 +566,7 @@ proc draw_resgen {} {
     set RESGEN_W [g $xE]
     array unset PIN_guetra_resgen
     set pins [list \
-        din m3 0.20 $Ydin  dd m3 0.20 $Ydd  clr m3 0.20 $YVDD  s m3 0.20 $Ys \
+        din m3 0.20 $Ydin  dd m3 0.20 $Ydd  clrb m3 0.20 $YVDD  s m3 0.20 $Ys \
         a m3 [rs_f {$xE - 0.20}] $Ya  b m3 [rs_f {$xE - 0.20}] $Yb \
         f m2 [rs_px fi.out] -0.60  dout m2 [rs_px do.out] -0.60 \
         pos m3 [rs_f {$xE - 0.20}] $Ypos  neg m3 [rs_f {$xE - 0.20}] $Yneg \

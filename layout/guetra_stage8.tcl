@@ -13,7 +13,8 @@
 #   (layout/guetra_resgen.tcl), the stage's kit glue in row 0 (the clear OR, the kill OR and the idle
 #   sense), the triggers (layout/guetra_trig.tcl). a, b, pos and neg cross the glue on m3 lanes.
 # - Bias and clear lines on m3 along the row, as the unit cell expects (guetra_unit.tcl): vbn at y = -0.80,
-#   vbp at 0 (over the VSS rail), the clear clri at 7.06; they run on into guetra_rgen over XRU.
+#   vbp at 0 (over the VSS rail), the internal clear clrb (active low) at 7.06; they run on into guetra_rgen
+#   over XRU.
 # - Long runs on m4 over the row, above the cells (y over 8): ay and dd, s with the stub that gives ax
 #   the same wire, and z; e runs on m4 under the row (y = -2.20) from the triggers to the idle sense.
 #   docs/notes-layout.md has the floorplan and its figures.
@@ -134,11 +135,11 @@ tap_to_m4 $XAY $Y4AY
 
 # ---- the stage's glue: kit cells in row 0, right of guetra_rgen ----
 # [tap] xi1 (nor4: s a b f -> n1) xi3 (inv: dd -> n3) xi4 (and3: n1 n2 n3 -> idle) [tap] xi2 (nor4:
-# pos neg e z -> n2) [tap] xclr (or2_4: clr kin -> clri) xko (or2_1: kin z -> kout) [tap]
+# pos neg e z -> n2) [tap] xclr (nor2_4: clr kin -> clrb) xko (or2_1: kin z -> kout) [tap]
 # Row 1 over the glue holds no device; its rails and the well band go on. Each kit pin is taken up on
 # m2 from a hand-picked point inside its li shape (KITPINS, guetra_lib.tcl) to the m3 lane or m4 run
-# of its net: the lanes (m3) pos 1.70, a 2.96, n3 and kin 3.60, n1 4.25, neg 5.36, b 6.00, clri 7.06,
-# f and n2 -0.60 and clri's way to the triggers -1.60; the m4 runs s 9.86, z 11.46, e -2.20.
+# of its net: the lanes (m3) pos 1.70, a 2.96, n3 and kin 3.60, n1 4.25, neg 5.36, b 6.00, clrb 7.06,
+# f and n2 -0.60 and clrb's way to the triggers -1.60; the m4 runs s 9.86, z 11.46, e -2.20.
 set XG0 [expr {$RESGEN_W + 1.0}]
 proc kitcell {model x id} {
     box [g $x]um 0um [g $x]um 0um
@@ -185,7 +186,7 @@ proc kto4 {model x pin y} {
 set NOR4 sky130_fd_sc_hd__nor4_1
 set INV sky130_fd_sc_hd__inv_1
 set AND3 sky130_fd_sc_hd__and3_1
-set OR24 sky130_fd_sc_hd__or2_4
+set NOR24 sky130_fd_sc_hd__nor2_4
 set OR21 sky130_fd_sc_hd__or2_1
 set x $XG0
 tapcell $x tg0;             set x [expr {$x + 0.46}]
@@ -195,7 +196,7 @@ set X4 $x; kitcell $AND3 $X4 xi4; set x [expr {$x + 2.30}]
 tapcell $x tg1;             set x [expr {$x + 0.46}]
 set X2 $x; kitcell $NOR4 $X2 xi2; set x [expr {$x + 2.30}]
 tapcell $x tg2;             set x [expr {$x + 0.46}]
-set XC $x; kitcell $OR24 $XC xclr; set x [expr {$x + 3.22}]
+set XC $x; kitcell $NOR24 $XC xclr; set x [expr {$x + 4.14}]
 set XK $x; kitcell $OR21 $XK xko;  set x [expr {$x + 2.30}]
 tapcell $x tg3;             set x [expr {$x + 0.46}]
 set XGE $x
@@ -263,16 +264,16 @@ set c1 [kto3 $NOR4 $X1 Y 4.25]; set c2 [kto3 $AND3 $X4 A 4.25]; m3h 4.25 $c1 $c2
 set c1 [kto3 $NOR4 $X2 Y -0.60]; set c2 [kto3 $AND3 $X4 B -0.60]; m3h -0.60 $c1 $c2
 set c1 [kto3 $INV $X3 Y 3.60];  set c2 [kto3 $AND3 $X4 C 3.60]; m3h 3.60 $c1 $c2
 # kin to both ORs
-set c1 [kto3 $OR24 $XC B 3.60]; set c2 [kto3 $OR21 $XK A 3.60]; m3h 3.60 $c1 $c2
-# clri: the OR's output up to the clear line (7.06, guetra_rgen's, carried on from XRU's end) and down
-# to -1.60, along under the row to the last jog, up on m2 to the triggers' clr pin (m2)
-set cc [kto3 $OR24 $XC X $YVDD]
+set c1 [kto3 $NOR24 $XC B 3.60]; set c2 [kto3 $OR21 $XK A 3.60]; m3h 3.60 $c1 $c2
+# clrb: the NOR's output up to the clear line (7.06, guetra_rgen's, carried on from XRU's end) and down
+# to -1.60, along under the row to the last jog, up on m2 to the triggers' clrb pin (m2)
+set cc [kto3 $NOR24 $XC Y $YVDD]
 m3h $YVDD 26.0 $cc
-m2v $cc -1.60 [lindex [kpin $OR24 $XC X] 2]
+m2v $cc -1.60 [lindex [kpin $NOR24 $XC Y] 2]
 via23 $cc -1.60
 m3h -1.60 $cc $XJC
 via23 $XJC -1.60
-lassign [trpin clr] tcx tcy
+lassign [trpin clrb] tcx tcy
 m2v $XJC -1.60 $tcy
 wire_on m2 0.14 $XJC $tcy $tcx $tcy
 # dd: its m4 run goes on from the gap over guetra_rgen to the idle sense's inverter
@@ -323,8 +324,8 @@ proc portpad {name layer x y k} {
 }
 lassign [rgpin din] x y;  portpad din m3 $x $y 1
 lassign [trpin bin] x y;  portpad bin m2 $x $y 2
-lassign [kup $OR24 $XC A] x y; portpad clr m2 $x $y 3
-lassign [kpin $OR24 $XC B] x y vy; portpad kin m2 $x $vy 4
+lassign [kup $NOR24 $XC A] x y; portpad clr m2 $x $y 3
+lassign [kpin $NOR24 $XC B] x y vy; portpad kin m2 $x $vy 4
 lassign [rgpin dout] x y; portpad dout m2 $x $y 5
 lassign [trpin bout] x y; portpad bout m2 $x $y 6
 lassign [kup $OR21 $XK X] x y; portpad kout m2 $x $y 7
@@ -337,7 +338,7 @@ lab VDD m1 -0.9 $YVDD 13
 lab VSS m1 -0.7 0 14
 lab s m3 [expr {$XS + 1.0}] $sy
 lab dd m4 [expr {$XDD + 2.0}] $Y4DD
-lab clri m3 [expr {$XRL + 1.0}] $YVDD
+lab clrb m3 [expr {$XRL + 1.0}] $YVDD
 
 save guetra_stage8
 select top cell

@@ -5,13 +5,13 @@
 # 1.765..5.295; NMOS from y = 0.47 up, PMOS from 3.095 down (row-local y; row 1 is y -> 7.06 - y).
 # In each gate the NMOS and PMOS of one input share a vertical poly line with its contact at y = 1.70
 # (some moved to 1.26, 1.89 or 2.25 so that a wire can pass), outputs cross on li, inner nets on li/m1.
-# Floorplan, left to right (ports pos neg a b clr at the left edge):
+# Floorplan, left to right (ports pos neg a b clrb at the left edge):
 #   row 1: replica NAND(a,b) | inv | filter (long-L inv, inv) | tr latch | r2 NOR | inv | binb inv | AOI22 bitd |
 #          mutex NAND g2b | grant filter g2 | z latch | gopen NOR |   | kit dlygate (upside down)
-#   row 0: clr inv (clrn) | pos filter | tp latch | neg filter | tn latch | r1 NOR | inv |
+#   row 0: clrb's way up | pos filter | tp latch | neg filter | tn latch | r1 NOR | inv |
 #          mutex NAND g1b | grant filter g1 | e latch |   | kit a21o | kit dlxtp (mirrored)
 # The AOI stands over tn's latch (tn rises straight to it), the two mutex halves over each other (g1b and
-# g2b cross on m2 columns and one m3 hop). Long nets: clrn on an m3 spine over the VDD rail with m2 drops
+# g2b cross on m2 columns and one m3 hop). Long nets: clrb on an m3 spine over the VDD rail with m2 drops
 # to each latch's clear gate; tp (y = 1.95), e (2.3), z (4.76), bitd (6.75) and neg (1.0) on m3 lanes.
 # Sets PIN_guetra_trig(port) = {layer x y} and TRIG_W (the cell's width).
 
@@ -182,10 +182,10 @@ proc trig_nor2 {row x wn wp} {
     return [list $xr $ga $gb $o]
 }
 # trigger latch (set-dominant, set from a phase; tp, tn, tr) and its output inverter, columns s (set),
-# f (feedback q), c (clrn), i (inverter, gate qb):
+# f (feedback q), c (clrb), i (inverter, gate qb):
 #   n: VSS|s|qb|f|m|c|VSS|i|q          p: qb|s|k|f|VDD|c|k   VDD|i|q
 # qb on m1 (n row level, up to the p contact left of s and to i's gate), k on m1 at the p row's top,
-# q back to f's gate on m1 at y = 2.25 (f's contact above the row's contact line), clrn's contact at the
+# q back to f's gate on m1 at y = 2.25 (f's contact above the row's contact line), clrb's contact at the
 # contact row with an m2 stack. Widths: n s f c i, p s f c i. Returns {xr gs gf gc gi o}
 proc trig_tlatch {row x wns wnf wnc wni wps wpf wpc wpi} {
     set yf 2.25
@@ -240,13 +240,13 @@ proc trig_tlatch {row x wns wnf wnc wni wps wpf wpc wpi} {
     trig_mc $row $gf $yf
     trig_mc $row [expr {$o + 0.085}] $yf
     trig_m1h $row $gf [expr {$o + 0.085}] $yf
-    # clrn: an m2 stack on c's contact (the spine's drop lands on it)
+    # clrb: an m2 stack on c's contact (the spine's drop lands on it)
     trig_st $row $gc $::TRIG_YC
     return [list $xr $gs $gf $gc $gi $o]
 }
 
 # grant latch (e, z: set by a grant, held until the clear) and its output inverter, columns f (feedback q),
-# s (set, the grant), c (clrn), i:
+# s (set, the grant), c (clrb), i:
 #   n: m|f|qb|s|m|c|VSS|i|q            p: VDD|f|k|s|qb|c|VDD|i|q
 # m on m1 along the n row; qb on li (n contact up to the contact row, along it under s's contact, up to
 # the p contact), then on m1 along the p row's top to i's gate; q back to f's gate (contact low, at
@@ -301,7 +301,7 @@ proc trig_glatch {row x wnf wns wnc wni wpf wps wpc wpi} {
     trig_mc $row $gf $yfl
     trig_mc $row [expr {$o + 0.085}] [expr {$yfl - 0.06}]
     trig_m1h $row $gf [expr {$o + 0.085}] $yfl
-    # clrn's m2 stack; the grant's m1 pad on s's contact
+    # clrb's m2 stack; the grant's m1 pad on s's contact
     trig_st $row $gc $::TRIG_YC
     trig_mc $row $gs $ysh
     return [list $xr $gf $gs $gc $gi $o]
@@ -383,10 +383,12 @@ proc draw_trig {} {
     set yc $TRIG_YC
     set sp 0.27
     # ---------------- row 0: clear, pos filter, tp, neg filter, tn, r1 ----------------
-    # sizes from spice/guetra_trig.spice: Micn 0.64, Micp 1.26 (two 0.63 fingers); filters Mf*1n 0.42/1.5,
+    # sizes from spice/guetra_trig.spice: filters Mf*1n 0.42/1.5,
     # Mf*1p 0.84, Mf*2 0.42/0.84; trigger latches n s f c i 0.84 0.42 0.42 0.5, p 0.84 0.42 0.42 1.0;
     # request NORs n 0.42, p 0.84; their inverters 0.42/0.84
-    lassign [trig_inv2 0 0.5 0.64 0.63] x ci_g ci_o
+    # the row starts where it did beside the clear inverter of the earlier cut (0.5 .. 1.91, now only the
+    # clear's way up to its spine; the clear comes active low from the stage)
+    set x 1.91
     lassign [trig_inv 0 [expr {$x + $sp}] 1.5 0.42 0.15 0.84] x fp1_g fp1_o
     lassign [trig_inv 0 [expr {$x + $sp}] 0.15 0.42 0.15 0.84] x fp2_g fp2_o
     lassign [trig_tlatch 0 [expr {$x + $sp}] 0.84 0.42 0.42 0.5 0.84 0.42 0.42 1.0] x tp_s tp_f tp_c tp_i tp_o
@@ -514,13 +516,13 @@ proc draw_trig {} {
     via12 [expr {$W - 0.3}] 7.06
     trig_m2v [expr {$W - 0.3}] 0 7.06
     # ---------------- long nets and inputs ----------------
-    # clr: port pad at the left edge, li to the clear inverter
-    trig_st 0 0.25 $yc
-    trig_lane 0 0.25 $ci_g
-    # clrn: up from the inverter to the m3 spine over the VDD rail, down on m2 to each latch's clear gate
-    set xcn [expr {$ci_o + 0.085}]
-    trig_st 0 $xcn 2.9
-    trig_m2v $xcn 2.9 3.53
+    # clrb: port pad (m2) at the left edge, on m2 to x = 1.205, up on m3 to the spine over the VDD rail,
+    # down on m2 to each latch's clear gate
+    set xcn 1.205
+    r m2 0.12 [expr {$yc - 0.16}] 0.38 [expr {$yc + 0.16}]
+    r m2 0.12 [expr {$yc - 0.07}] $xcn [expr {$yc + 0.07}]
+    via23 $xcn $yc
+    r m3 [expr {$xcn - 0.15}] $yc [expr {$xcn + 0.15}] 3.53
     via23 $xcn 3.53
     set drops [list [list 0 $tp_c] [list 0 $tn_c] [list 1 $tr_c] [list 0 $e_c] [list 1 $z_c]]
     set xmax $xcn
@@ -548,7 +550,7 @@ proc draw_trig {} {
     trig_m2h 0.25 $ra_b 4.6
     trig_m2v $ra_b 4.6 [trig_ay 1 $yc]
     r m2 0.1 4.45 0.4 4.75
-    # tp: from its strap (stack at the p contact, y = 2.75) down to an m3 lane (y = 1.95, clear of clrn's spine), down to r1's gate b, up to the AOI's tp gate
+    # tp: from its strap (stack at the p contact, y = 2.75) down to an m3 lane (y = 1.95, clear of clrb's spine), down to r1's gate b, up to the AOI's tp gate
     set xtp [expr {$tp_o + 0.085}]; set ytp 1.95
     trig_st 0 $xtp 2.75
     r m2 [expr {$xtp - 0.13}] $ytp [expr {$xtp + 0.13}] 2.75
@@ -622,12 +624,12 @@ proc draw_trig {} {
     r m2 [expr {$bx - 0.15}] 0.05 [expr {$bx + 0.15}] 0.35
     # ---------------- ports ----------------
     foreach {p l px py} [list pos m2 0.25 2.45 neg m3 0.3 1.0 a m2 0.25 [trig_ay 1 $yc] b m2 0.25 4.6 \
-            clr m2 0.25 $yc bin m2 $bb_g 6.9 e m3 [expr {$xeo + 0.5}] 2.3 z m3 [expr {$xzo + 0.5}] $yz \
+            clrb m2 0.25 $yc bin m2 $bb_g 6.9 e m3 [expr {$xeo + 0.5}] 2.3 z m3 [expr {$xzo + 0.5}] $yz \
             bout m2 $bx 0.2 VDD m1 [expr {$W / 2}] 3.53 VSS m1 [expr {$W / 2}] 0] {
         set PIN_guetra_trig($p) [list $l [g $px] [g $py]]
     }
     set k 0
-    foreach p {pos neg a b bin clr z e bout VDD VSS} {
+    foreach p {pos neg a b bin clrb z e bout VDD VSS} {
         incr k
         lassign $PIN_guetra_trig($p) l px py
         lab $p $l $px $py $k

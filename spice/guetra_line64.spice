@@ -4,13 +4,13 @@
 * driving unit 1's input); the residue generator's a path holds the same unit on the same edge, into the
 * same load as out, so the weight is 64 units by construction.
 * The `out` port is the last unit's out, loaded by the dummy unit and whatever the stage hangs on it.
-.subckt guetra_line64 in out clr vbn vbp VDD VSS
+.subckt guetra_line64 in out clrb vbn vbp VDD VSS
 * dummy driver: a unit cell. A unit's delay depends on its input edge (its out rises with its starved
 * ramp, so the next unit's switch opens before its input crosses VDD/2): behind plain inverters unit 1 ran
 * about 0.17 unit long, which the a path's inverter copy did not hold (docs/design-notes.md, whole
 * converter second cut, note 7). Here unit 1 sees a unit's edge in both ranges and at every corner.
-XDU in c0 clr vbn vbp VDD VSS guetra_unit
-XC c0 out clr vbn vbp VDD VSS guetra_chain64
+XDU in c0 clrb vbn vbp VDD VSS guetra_unit
+XC c0 out clrb vbn vbp VDD VSS guetra_chain64
 * dummy load: one unit cell on the last output, its own output left open
-XLD out nc_ld clr vbn vbp VDD VSS guetra_unit
+XLD out nc_ld clrb vbn vbp VDD VSS guetra_unit
 .ends guetra_line64

@@ -1,9 +1,9 @@
 * guetra_resgen: residue generator of one GUETRA stage (time-domain subtraction).
-* Ports: din dd clr s a b f dout pos neg vbn vbp VDD VSS
+* Ports: din dd clrb s a b f dout pos neg vbn vbp VDD VSS
 *   din  in   the stage's input pulse (width w)
 *   dd   in   the line output: s delayed by the weight W (plus the line's fixed overhead)
-*   clr  in   internal clear (clr or kill), active high: every node idle low
-*   s    out  set by din rising, held until clr; drives the line input
+*   clrb in   internal clear (not (clr or kill)), active low: every node idle low
+*   s    out  set by din rising, held until the clear; drives the line input
 *   a    out  latched: din has fallen (after the a path's copy of s latch + overhead + b latch)
 *   b    out  latched dd, through the same latch and buffer as a
 *   f    out  filter pulse: s and not (a and b)
@@ -23,18 +23,16 @@
 * Wire loads (the Cw_ capacitors at the end): the budget that the redrawn logic block must meet
 * (architecture, wire loads; design review W1, W4), not an extraction: 3 fF on every net inside a gate
 * or between neighbouring gates, 12 fF on the long nets a, b and se.
-.subckt guetra_resgen din dd clr s a b f dout pos neg vbn vbp VDD VSS
-* clear, inverted for the latches' enables
-XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ small: clr only gates the enables
-XMicp clrn clr VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+.subckt guetra_resgen din dd clrb s a b f dout pos neg vbn vbp VDD VSS
+* the clear comes active low (clrb, the stage's NOR) and is the s latch's enable itself
 * din inverted: the a path starts from din falling
 XMi0n dn din VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ strong: only the a path has this inverter; at 1.0/2.0 the a path (din fall to ax) is within 2 ps of the s path (din rise to s) at tt and ff_hot, 19 ps faster at ss_cold (scratch decks; design notes, third cut)
 XMi0p dn din VDD VDD sky130_fd_pr__pfet_01v8 w=2.0 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * s: set by din rising, held until clear. Two output inverters: se (enables, feedback) and s (the line input)
 XMsnx qbs din s_m VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ wide: din's rising edge sets s quickly, so short residues still latch (set)
 XMsnf qbs se s_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback: only holds the set state
-XMsne s_m clrn VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable: on all conversion long
-XMspe qbs clrn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset: en low pulls qb high
+XMsne s_m clrb VSS VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ enable: on all conversion long
+XMspe qbs clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ reset: en low pulls qb high
 XMspx qbs din s_k VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper pull-up: holds qb high while idle
 XMspf s_k se VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMson se qbs VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ output inverter
@@ -55,8 +53,8 @@ XMalp ax qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 
 * copy of the line's fixed overhead: its dummy driver, a guetra_unit on the same bias, driven by ax as the
 * line's driver unit is by s; ay is loaded as dd is: a unit's input (the line's dummy load unit, here a
 * unit with its output open) and a copy of the stage's idle sense (inv_1); a sees the same edge as b
-XRU ax ay clr vbn vbp VDD VSS guetra_unit
-XRL ay nc_rl clr vbn vbp VDD VSS guetra_unit
+XRU ax ay clrb vbn vbp VDD VSS guetra_unit
+XRL ay nc_rl clrb vbn vbp VDD VSS guetra_unit
 xrl2 ay VSS VSS VDD VDD ay_nc2 sky130_fd_sc_hd__inv_1  $ copy of the stage's idle sense (inv_1) on dd
 * a: the a path's end latch, same as the b latch (set by ay after s)
 XManx qba ay a_m VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the b latch (set)
@@ -117,7 +115,6 @@ XMfnpb fb se VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 XMfon f fb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ filter pulse output
 XMfop f fb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * estimated wire loads (budget of the redrawn logic block, not an extraction; see the header)
-Cw_clrn clrn VSS 3f
 Cw_dn dn VSS 3f
 Cw_qbs qbs VSS 3f
 Cw_s_m s_m VSS 3f

@@ -1,10 +1,10 @@
 * guetra_trig: event triggers, mutex decision and bitOut latch of one GUETRA stage.
-* Ports: pos neg a b bin clr z e bout VDD VSS
+* Ports: pos neg a b bin clrb z e bout VDD VSS
 *   pos, neg  in   AND and NOR phases from guetra_resgen
 *   a, b      in   latched a and b from guetra_resgen (both came = a & b)
 *   bin       in   bit of the previous stage (1 for the first stage)
-*   clr       in   internal clear (clr or kill), active high
-*   z, e      out  zero / event, exactly one per started stage, set-only until clr
+*   clrb      in   internal clear (not (clr or kill)), active low
+*   z, e      out  zero / event, exactly one per started stage, set-only until the clear
 *   bout      out  z | (e & bit), bit = bin ? not neg : not pos, held from the grant on; 0 while idle
 * The mutex arbitrates between "a trigger fired" (r1) and "a and b both came" through a replica of the
 * trigger path (r2); a trigger that fires late (near the dead-zone edge) loses to r2 and gives z,
@@ -12,11 +12,9 @@
 * Wire loads (the Cw_ capacitors at the end): the budget that the redrawn logic block must meet
 * (architecture, wire loads; design review W1, W4), not an extraction: 3 fF on every net inside a gate
 * or between neighbouring gates, 12 fF on the long nets e and z. The inputs' wiring is counted where
-* they are driven (pos, neg, a, b in guetra_resgen; clr in guetra_stageW).
-.subckt guetra_trig pos neg a b bin clr z e bout VDD VSS
-* clear, inverted
-XMicn clrn clr VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86  $ drives the clear of seven latches
-XMicp clrn clr VDD VDD sky130_fd_pr__pfet_01v8 w=1.26 l=0.15 ad=0.3654 as=0.3654 pd=3.1 ps=3.1
+* they are driven (pos, neg, a, b in guetra_resgen; clrb in guetra_stageW).
+.subckt guetra_trig pos neg a b bin clrb z e bout VDD VSS
+* the clear comes active low (clrb, the stage's NOR) and drives the seven latches' clear gates itself
 * pulse filter in front of each trigger: an inverter with a long-L (1.5) pull-down, then a plain one;
 * it swallows the narrowest phases, so a trigger needs |w - W| wider than the next stage's s latch does:
 * 170, 192 and 164 ps at tt, ss_cold and ff_hot with the estimated wire loads (dead_zone trig_margin_ps,
@@ -32,18 +30,18 @@ XMfn2p negf fn_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.24
 * event triggers: set-dominant SR latches set straight from the phases
 XMtpnx qbtp posf VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ AND-phase trigger (set)
 XMtpnf qbtp tp tp_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback holds the set state
-XMtpnc tp_m clrn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear opens the feedback
+XMtpnc tp_m clrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear opens the feedback
 XMtppx qbtp posf tp_k VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pull-up path only when set is low
 XMtppf tp_k tp VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMtppc tp_k clrn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear: pulls qb high
+XMtppc tp_k clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear: pulls qb high
 XMtpon tp qbtp VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ output inverter
 XMtpop tp qbtp VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMtnnx qbtn negf VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ NOR-phase trigger (set)
 XMtnnf qbtn tn tn_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback holds the set state
-XMtnnc tn_m clrn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear opens the feedback
+XMtnnc tn_m clrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear opens the feedback
 XMtnpx qbtn negf tn_k VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pull-up path only when set is low
 XMtnpf tn_k tn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMtnpc tn_k clrn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear: pulls qb high
+XMtnpc tn_k clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear: pulls qb high
 XMtnon tn qbtn VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ output inverter
 XMtnop tn qbtn VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * request 1: a trigger fired
@@ -66,10 +64,10 @@ XMfr2n rabf fr_i VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.12
 XMfr2p rabf fr_i VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 XMtrnx qbtr rabf VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ replica trigger latch (set)
 XMtrnf qbtr tr tr_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback holds the set state
-XMtrnc tr_m clrn VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear opens the feedback
+XMtrnc tr_m clrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear opens the feedback
 XMtrpx qbtr rabf tr_k VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ pull-up path only when set is low
 XMtrpf tr_k tr VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMtrpc tr_k clrn VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear: pulls qb high
+XMtrpc tr_k clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ clear: pulls qb high
 XMtron tr qbtr VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ output inverter
 XMtrop tr qbtr VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMr2na r2b tr VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ replica of the request NOR
@@ -95,16 +93,16 @@ XMf2n g2 g2b VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * e and z: set by the grant, held until clear
 XMenx qbe g1 e_m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ event latch (reset PMOS 0.84: clears within 0.3 ns at ss_cold) (set)
 XMenf qbe e e_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback: only holds the set state
-XMene e_m clrn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ enable: on all conversion long
-XMepe qbe clrn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ reset: en low pulls qb high
+XMene e_m clrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ enable: on all conversion long
+XMepe qbe clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ reset: en low pulls qb high
 XMepx qbe g1 e_k VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper pull-up: holds qb high while idle
 XMepf e_k e VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMeon e qbe VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ output inverter
 XMeop e qbe VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMznx qbz g2 z_m VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ zero latch (reset PMOS 0.84: clears within 0.3 ns at ss_cold) (set)
 XMznf qbz z z_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ feedback: only holds the set state
-XMzne z_m clrn VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ enable: on all conversion long
-XMzpe qbz clrn VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ reset: en low pulls qb high
+XMzne z_m clrb VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ enable: on all conversion long
+XMzpe qbz clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ reset: en low pulls qb high
 XMzpx qbz g2 z_k VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ keeper pull-up: holds qb high while idle
 XMzpf z_k z VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMzon z qbz VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ output inverter
@@ -135,7 +133,6 @@ xbl bitd gopend VSS VSS VDD VDD bq sky130_fd_sc_hd__dlxtp_1  $ bitOut latch (kit
 * bout = z | (e & bq): a zero always reports bit 1 (z is set-only, no race); 0 while neither grant (idle, killed)
 xbo e bq z VSS VSS VDD VDD bout sky130_fd_sc_hd__a21o_1  $ kit glue
 * estimated wire loads (budget of the redrawn logic block, not an extraction; see the header)
-Cw_clrn clrn VSS 3f
 Cw_fp_i fp_i VSS 3f
 Cw_posf posf VSS 3f
 Cw_fn_i fn_i VSS 3f

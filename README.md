@@ -40,14 +40,14 @@ of a size in `docs/design-notes.md`). Ports in order; every block ends with VDD 
 | block | ports | what it does |
 |---|---|---|
 | guetra_bias | IREF rng vbn vbp | IREF (1 uA from outside) through a gain of 2 into four identical 0.45/1.8 reference fingers, 1 on fine (rng = 0), 4 on coarse: every unit starver, a copy of a finger, carries 2 uA fine and 0.5 uA coarse (4.00x by identical fingers, no trim); vbn is the fingers' gate, vbp the units' cascode gate, which follows the range. Static 5.4 to 5.6 uA; settles within 1.73 us after power-up at ss_cold |
-| guetra_unit | in out clr vbn vbp | one LSB: a rising step on in reaches out one unit later. Device order a - switch - m - cascode - s - starvers, so m and s idle at VSS and every conversion starts from one state; a carries a kit MOS capacitor (about 4.8 fF in all) and falls at 6 uA fine, 1.5 uA coarse to the trip point of out = NOR(a, clr); clr high forces out low and restores a. 11 devices, and every wiring capacitor of the drawn unit between the nets it joins (its input wire drawn clear of the bias lines, whose charge from each fired unit's out adds up over a line) |
-| guetra_chainW, guetra_lineW (W = 1 to 64) | in out clr vbn vbp | chainW: W units in series; lineW: a dummy driver unit, chainW and a dummy load unit, so every unit sees a unit's edge and a unit's load |
-| guetra_resgen | din dd clr s a b f dout pos neg vbn vbp | s set by din rising; a = din has fallen, through a copy of the line's driver and load (two unit cells), b = dd latched the same way, so the weight is W units; filter pulse f = s and not (a and b); residue dout high from the first of a, b to the second (|w - W|); pos (b first, AND event) and neg (a first, NOR event) to the triggers. Estimated wire loads at the drawn logic's budget (3 fF local, 12 fF on a, b, se) |
-| guetra_trig | pos neg a b bin clr z e bout | pulse-filtered set-dominant SR triggers on pos and neg; a mutex between "a trigger fired" and "a and b both came" (through a replica of the trigger path) grants e or z, set until clear; the bit bin ? not neg : not pos held by the bit latch that the grant closes; bout = z or (e and bit). Wire loads 3 fF local, 12 fF on e and z |
-| guetra_stageW | din bin clr kin dout bout kout z e idle vbn vbp | resgen, trig and lineW; internal clear clri = clr or kin; kout = kin or z; idle high when no node of the stage is set |
+| guetra_unit | in out clrb vbn vbp | one LSB: a rising step on in reaches out one unit later. Device order a - switch - m - cascode - s - starvers, so m and s idle at VSS and every conversion starts from one state; a carries a kit MOS capacitor (about 5 fF in all) and falls at 6 uA fine, 1.5 uA coarse to the trip point of out = NOT a; clrb low restores a through a least-size PMOS, so out falls (the clear line carries one small gate a unit). 10 devices, and every wiring capacitor of the drawn unit between the nets it joins (its input wire drawn clear of the bias lines, whose charge from each fired unit's out adds up over a line) |
+| guetra_chainW, guetra_lineW (W = 1 to 64) | in out clrb vbn vbp | chainW: W units in series; lineW: a dummy driver unit, chainW and a dummy load unit, so every unit sees a unit's edge and a unit's load |
+| guetra_resgen | din dd clrb s a b f dout pos neg vbn vbp | s set by din rising; a = din has fallen, through a copy of the line's driver and load (two unit cells), b = dd latched the same way, so the weight is W units; filter pulse f = s and not (a and b); residue dout high from the first of a, b to the second (|w - W|); pos (b first, AND event) and neg (a first, NOR event) to the triggers. Estimated wire loads at the drawn logic's budget (3 fF local, 12 fF on a, b, se) |
+| guetra_trig | pos neg a b bin clrb z e bout | pulse-filtered set-dominant SR triggers on pos and neg; a mutex between "a trigger fired" and "a and b both came" (through a replica of the trigger path) grants e or z, set until clear; the bit bin ? not neg : not pos held by the bit latch that the grant closes; bout = z or (e and bit). Wire loads 3 fF local, 12 fF on e and z |
+| guetra_stageW | din bin clr kin dout bout kout z e idle vbn vbp | resgen, trig and lineW; internal clear, active low, clrb = not (clr or kin) (one kit nor2_4 drives every unit's clear PMOS and the logic's latch clears); kout = kin or z; idle high when no node of the stage is set |
 | guetra_front | TIN RANGE CLR d0 rng busy fidle | armed edge capture: arms only while CLR, TIN and busy are low; d0 is the TIN pulse, stretched to at least 0.5 ns; busy = a conversion started; rng = RANGE through a latch open while CLR is high |
 | guetra_done | z1..z7 e7 idle1..idle7 fidle clr DONE | DONE rises on any z or the last stage's completion term, after a four-gate bundling delay, while clr is low; it falls only while clr is high and every idle input is high. In guetra_core the e7 port takes t7 and the idle7 port idle7 and idle8 |
-| guetra_core | TIN RANGE IREF CLR B6..B0 OVR DONE BUSY | the converter: bias, front end, seven stages, the weight-1 OVR check (an eighth stage1 on d7), the completion detector and the kit glue; 4,132 kit device instances |
+| guetra_core | TIN RANGE IREF CLR B6..B0 OVR DONE BUSY | the converter: bias, front end, seven stages, the weight-1 OVR check (an eighth stage1 on d7), the completion detector and the kit glue; 3,972 kit device instances |
 | guetra_capture (rtl/) | clk rst_n done b[6:0] ovr busy range_req and outputs clr rng code[6:0] ovr_q valid timeout | four-phase ACK, capture register, two-flop synchroniser into CLK, BUSY watchdog, the core's range register with its settle hold, and the reset hold (1.5x the bias's settling: 2.6 us); four-state flops with asynchronous reset |
 
 Benches are in `benches/` (plain ngspice decks; `guetra_deck.py` writes the whole-converter decks, and
@@ -81,7 +81,7 @@ netlists of 8acb455 (docs/design-notes.md, fourth cut). What is open, with its r
 | dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | 0.453 | 0.616 | 0.363 | CI (signoff/guetra_stage8.toml); the other figures dev | met; trig_margin 183 / 217 / 173 ps; stage delay 2.69 / 3.64 / 2.33 ns; weight error fine +0.014 / +0.166 / +0.011 LSB, coarse -0.003 / +0.049 / +0.004 LSB |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.410 | - | - | CI | met (design target 0.35 not: pending) |
 | completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.85 (code 127) | 19.57 (127) | 14.02 (127) | CI | met, no OVR |
-| power, uW (fine, 2 MS/s) | at most 60 | 52.14 | - | - | CI | met (bias 8.26, stages 40.42, front 0.73, done 0.62, glue 0.31, IREF 1.80; the split adds up) |
+| power, uW (fine, 2 MS/s; two 127-LSB conversions, 0.1 ns largest step) | at most 60 | 58.10 | - | - | dev (fifth cut) | met (bias 8.26, stages 46.23, front 0.73, done 0.63, glue 0.46, IREF 1.80; the split adds up; 0.05 ns read within 0.07% on the cut before the nor2_4; 68.14 on 8acb455 at 0.1 ns, where the bench's 0.25 ns read 52.14) |
 | code_error_fine_tt, LSB | at most 1.0 | 0.468 (gain 0.991) | - | - | CI | met |
 | code_error_fine, LSB | at most 1.5 | 0.468 | 0.453 (gain 1.000) | 0.453 (gain 1.000) | CI | met |
 | code_error_coarse_tt, LSB | at most 1.0 | 0.244 (gain 1.000) | - | - | CI | met |

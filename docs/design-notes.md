@@ -1624,3 +1624,73 @@ wiring (item 4) unless said; with it lsb_ratio moved by 0.002 at most.
    bias bench's power-up settling did not end inside its 3 us window at ss_cold (no figure): the
    added capacitance needs the reference finger's gm scaled with it (more current: the power row has
    about 8 uW of room at tt) or a bias amplifier, with its stability and start-up shown.
+
+## Power: the power bench's step, and the unit's clear moved onto a (fifth cut)
+
+All runs at tt (1.8 V, 27 C), fine range, schematic, `signoff sim` unless said; "stage energy" is a scratch
+deck (build/scratch, not kept): one guetra_stage8 on its loaded bias, din 12 ns (a 4 ns positive residue),
+the clear at 40 ns for 10 ns, each block on its own 0 V meter, energy from VDD over the conversion and over
+the clear, and per device the current of each PMOS whose source is VDD.
+
+1. **The power bench did not converge in time step.** The bench (120.5 LSB twice, 500 ns apart, the second
+   period averaged) read 52.14 uW at its 0.25 ns largest step in CI on 8acb455, and 68.136 uW at 0.1 ns (same
+   deck, `GUETRA_TMAX_NS=0.1`; stages 56.12 uW), over the 60 uW limit. A 0.05 ns run of that deck ran past
+   the bench's 25-minute guard and gave no figure. Fix: benches/power.py runs its own transients at 0.1 ns
+   (the other converter benches keep 0.25 ns, where their edges converged), with a 45-minute guard. On the
+   cut of item 4 with its first clear NOR (nor2_2) and the bench of item 5: 57.900 uW at 0.1 ns and 57.860 at
+   0.05 ns (-0.07%; 1,898 and 2,571 s of ngspice on a loaded machine), and 45.39 at 0.25 ns (120.5 LSB)
+   against 45.45 at 0.1 ns: the step the old cut needed was the slow restore of a, which the clear on a
+   removed.
+2. **Where a stage's energy goes (stage energy, the cut of 8acb455).** 2,763 fJ a conversion: the line's
+   ten units 645 (64.5 fJ a unit), the residue generator 1,022 (its two units 136), the triggers 695 (the
+   kit cells 82, the replica path 195), the clear OR (clri) 308, all of it at the clear. A unit's supply
+   drew 33.9 fJ through the NOR's series pull-up when it fired (out and the next unit's XMP gate), and at the
+   clear 21.2 fJ through XMP (a restored) and 17.3 fJ through XPC (the series node xp, drained each
+   conversion, and the NOR's current while a was still low after the clear); the clear line carried each
+   unit's 4 um XPC gate and XNC, about 12 fJ a unit from the OR. The 160 units and eight stages' logic
+   scale these to the whole converter.
+3. **Attempts on the unit's clear (lsb_ratio at tt / ss_cold / ff_hot, stage energy).** (a) XPC 4 -> 1.26 um:
+   -187 fJ a stage, but the slower out lengthens the fixed part of the delay: ratio 3.846 / 3.756 / 4.057
+   (ss_cold under 3.80). XPC and XPA both 1.9: 3.920 / 3.861 / 4.079, -63 fJ; XPC 2.5: 3.903 / 3.849 / 4.083,
+   -99 fJ. (b) XPC 1.26 with XMP L 1.5 -> 1.0 (less load on out): fine LSB 0.93 ns, ratio 3.948 / 3.811 /
+   4.292 (ff_hot over 4.20: XMP's pull on a while in rises, longer against the coarse current). (c) The clear
+   on a (kept, item 4). (d) Studied, not kept: a without XMP, held by a clear PMOS whose gate follows the
+   stage's s, so that out drives only the next switch: fine LSB 0.68 ns, ratio 4.569 / 4.263 / 4.653; with
+   XCA 0.42/1.1 and XPA 0.5 um, 4.187 / 3.995 / 4.333; the corner spread grew to 0.3, and the larger XCA
+   that restores the LSB costs back most of the saving.
+4. **Fix: the clear acts on a.** spice/guetra_unit.spice: out = NOT a (XPA 1.26 and XNA 0.46, no series
+   device), and a least-size clear PMOS XPR (0.42/0.15) from VDD to a with its gate on the active-low clear
+   clrb; XPC and XNC are gone (10 devices a unit). Each stage makes clrb = NOR(clr, kin) with one kit cell,
+   which the residue generator and the triggers now take as their latches' clear (their clear inverters are
+   gone). The drawn unit holds XPR left of XMP on its diffusion (layout/guetra_unit.tcl); a's li over the vbn
+   bar starts at 4.80 instead of 4.55, since XPR's drain strap added 0.011 fF between a and vbn (a to vbn 0.120
+   fF against out's 0.117). The unit's wiring capacitors are those of the new extraction (unit 4). Results:
+   lsb_ratio 3.968 / 3.943 / 4.114 (fine LSB 1.062 / 1.236 / 1.038 ns); stage energy 2,482 fJ (-281: the clear
+   line 105 fJ, the logic's clear inverters gone); dead_zone 0.281 / 0.431 / 0.228 ns (trig_margin 170 / 189
+   / 161 ps); history 0.029% at tt; line_kick 0.715% at tt (still over 0.3%); completion 15.80 ns at tt; the
+   handshake bench at tt: every check met, and node a of every unit back within 0.97% of VDD at each CLR
+   fall (restore_failures 0; 84 node-clears over 10% on the cut before).
+5. **The bench's width left stages idle.** On the cut of item 4, 120.5 LSB read 45.4 uW at 0.1 ns: stage 4's
+   residue is 0.5 LSB, stage 4 granted a zero in both conversions and stages 5 to 8 never started (a
+   0.25 ns run with their nodes saved: z4 rose, d4 to d6 stayed low). No width in range keeps every residue
+   clear of the dead zone (with half an LSB left over the last stages see 0.5 LSB). Fix: the bench converts
+   127 LSB, whose residues are at least 1 LSB up to stage 6 (stage 7 grants a zero, bit 0 reads 1, the OVR
+   stage stays cleared), and fails when stage 7 did not start in every conversion.
+6. **The clear's release is a NOR's rise.** With the drawn stage the clear line carries 43.5 fF; the
+   extracted stage at ss_cold (signoff/guetra_stage8.toml) read a stage weight error of +0.52 LSB fine
+   (+0.17 on the cut before), and the schematic with 43.5 fF on clrb +0.48 LSB: in the dead_zone bench din
+   rises 0.65 ns after CLR falls, and the nor2_2's two series PMOS had not yet raised clrb, the s latch's
+   enable. With a nor2_4, +0.066 LSB (schematic, 43.5 fF, ss_cold); kept. The extracted stage with it
+   (`signoff run -j 3 signoff/guetra_stage8.toml`, dev): SIGNOFF PASS, dead_zone 0.453 / 0.609 / 0.356 ns,
+   weight error fine +0.030 / +0.123 / +0.025 LSB, trig_margin 180 / 211 / 177 ps, the layout fault caught.
+   The clear's release still takes longer on a longer line (stage 1's clear line is about six times
+   stage 8's); the converter's benches start TIN 20 ns after CLR falls.
+7. **Power on the final cut (nor2_4; 127 LSB, 0.1 ns, dev).** 58.099 uW: bias 8.255, stages 46.227, front
+   0.727, done 0.633, glue 0.457, IREF 1.800 (the split adds up); codes 127, each conversion's own LSB 1.049
+   and 1.050 ns; 3,972 device instances, 1,345 s of ngspice, 2,937 MB. The limit is 60 uW: met with 1.9 uW
+   to spare on the schematic; the extracted stage's larger wiring is not in this figure (the layout key is
+   not set).
+8. **The restore of a (pending unit-restore on the cut before).** The handshake bench (stages 4, 2, 1 with
+   the front end, completion and capture logic) at tt and ss_cold: every check met, node a of every unit back
+   within 0.97% / 0.34% of VDD at each CLR fall (restore_failures 0; on the cut before up to 39% / 35%,
+   84 / 29 node-clears over 10%). Not run at ff_hot.

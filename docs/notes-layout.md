@@ -10,13 +10,13 @@ spice/. Sign-off: `signoff/guetra_stage8.toml`. Pictures (extracted layout's dra
 `docs/layout-stage8-logic.png` (x from -3 to 100 um: the line row's end, the logic block).
 The main configuration `signoff/guetra.toml` still simulates the schematic stage (no `layout` key).
 
-## Floorplan (gate cells, fourth cut)
+## Floorplan (gate cells, fifth cut)
 
 ```
 x (um): -188  -132.2     -119.4                      -1.4 0        45.3  46.3   62.0 66.3     100.7
           |ay stub| XRL |1.0| load u8 u7 ... u1 drv |1.4| guetra_rgen |1.0| glue |jogs| guetra_trig |
- row 1 (VDD 3.53 .. VSS 7.06):                         clrn b-latch | XRU | C-element bbar nn neg |    | replica, tr, r2, mutex g2b, g2, z, gopen, dlygate
- row 0 (VSS 0 .. VDD 3.53):                            s-latch i0 a1 |     | xrl2 a-latch fb f abar pn pos dout | kit glue | clrn, filters, tp, tn, r1, mutex g1b, g1, e, a21o, dlxtp
+ row 1 (VDD 3.53 .. VSS 7.06):                         (clrb) b-latch | XRU | C-element bbar nn neg |    | replica, tr, r2, mutex g2b, g2, z, gopen, dlygate
+ row 0 (VSS 0 .. VDD 3.53):                            s-latch i0 a1 |     | xrl2 a-latch fb f abar pn pos dout | kit glue | (clrb), filters, tp, tn, r1, mutex g1b, g1, e, a21o, dlxtp
 ```
 - The line row: ten unit cells alike (dummy driver, u1..u8, dummy load), abutted, one orientation,
   mirrored (a unit's input enters its right edge), so that the line's input s meets the residue
@@ -34,36 +34,40 @@ x (um): -188  -132.2     -119.4                      -1.4 0        45.3  46.3   
   diffusion, inner nets on li, inputs on poly contacts in the gap between a row's NMOS and PMOS).
   guetra_rgen: 45.3 um, 98 devices and XRU; guetra_trig: 34.4 um, 143 devices with its kit cells (the
   mutex halves one over the other, the residue generator's C-element at its right edge, the triggers'
-  inputs at the left edge). The stage's glue (the clear OR, the kill OR, the idle sense: two nor4, an
+  inputs at the left edge). The stage's glue (the clear NOR, the kill OR, the idle sense: two nor4, an
   inverter, an and3) stands in row 0 between them, each kit pin taken up on m2 from a hand-picked point
-  to its net's m3 lane (pos 1.70, a 2.96, neg 5.36, b 6.00, clri 7.06, local nets 3.60 to 4.25 and -0.60)
+  to its net's m3 lane (pos 1.70, a 2.96, neg 5.36, b 6.00, clrb 7.06, local nets 3.60 to 4.25 and -0.60)
   or m4 run (ay 8.26, dd 9.06, s 9.86, the ax stub 10.66, z 11.46, e -2.20). a, b, pos and neg cross the
   glue on their lanes and meet the triggers' pins through five m2 jogs.
 - Bias and clear lines along the row on m3: vbn at -0.80, vbp at 0 (over the VSS rail; it was at 0.86,
-  over the units' input wire), clri at 7.06, over XRL, the line and XRU.
+  over the units' input wire), the clear clrb (active low) at 7.06, over XRL, the line and XRU; the residue
+  generator and the triggers take clrb as their latches' clear where their clear inverters stood (the rows
+  keep their places, so their other wiring is as before).
 - The unit (layout/guetra_unit.tcl): its input enters on m1 at y = 0.86 (where the stage's taps meet it),
   rises at the cell's left end and runs over the empty well above the starvers to a poly contact on XMP's
   gate; a's li runs over the starvers' vbn poly bar and a li finger of a stands beside MK's vbp contact, so
   that a's couplings to vbn and vbp equal out's (a falls as out rises: a fired unit leaves no charge on
-  the bias lines). Extracted for unit 4: out to vbp 0.061 fF (0.264 on the earlier drawing), out to vbn
-  0.117, a to vbn 0.121, a to vbp 0.060, in to s 0.109 (0.249). docs/design-notes.md, fourth cut.
+  the bias lines). The clear PMOS XPR stands left of XMP on its diffusion, its gate contact at y = 4.20 under
+  the clear line; out = NOT a (no clear devices on out). Extracted for unit 4: out to vbp 0.061 fF (0.264 on
+  an earlier drawing), out to vbn 0.117, a to vbn 0.120, a to vbp 0.061, in to s 0.109 (0.249).
+  docs/design-notes.md, fourth cut and power.
 
-## Figures (extracted layout of this drawing; dev runs of `signoff sim signoff/guetra_stage8.toml dead_zone` at each corner on 8acb455, whose dz_ns, DRC, LVS and layout fault CI on 8acb455 repeated)
+## Figures (extracted layout of this drawing, the fifth cut; a dev run of `signoff run -j 3 signoff/guetra_stage8.toml`: SIGNOFF PASS; not yet repeated by CI)
 
 | figure | value |
 |---|---|
-| DRC (KLayout deck and Magic full rules), LVS, extraction | clean, matched, done; the planted fault (a stray via2 from dd to clri) caught by LVS |
-| area (bounding box) | 4095 um2 with the stubs (3297 um2 without them; 6562 um2 for the one-row drawing) |
-| wiring, whole stage | 466.7 fF (460.6 with the previous unit, 781 fF for the one-row drawing) |
-| long nets (budget 12 fF) | clri 37.1 (the line's clear line), b 14.9, a 11.4, z 10.5, e 8.4, se 8.2 |
-| matched pairs | dd 31.11 and ay 31.21; s 14.02 and ax 14.03 (31.60 and 31.60, 14.44 and 14.41 with the previous unit) |
-| local nets over 3 fF | neg 8.4 and pos 6.2 (across the glue), the triggers' clrn 7.4 (five latches over 22 um), bitd 4.1, tp 3.9, the glue's n1 3.4; every other local net 3.0 fF or less |
-| dead_zone dz_ns (limit 0.7) | 0.453 / 0.616 / 0.363 ns at tt / ss_cold / ff_hot: met at every corner (0.447 / 0.613 / 0.356 on the previous unit) |
-| trig_margin | 183 / 217 / 173 ps (at least 30) |
-| stage delay | 2.69 / 3.64 / 2.33 ns (budget 3 ns; 5.97 ns at ss_cold on the one-row drawing) |
-| weight error, fine | +0.014 / +0.166 / +0.011 LSB (+0.26 / +0.58 / +0.16 on the one-row drawing) |
-| weight error, coarse | -0.003 / +0.049 / +0.004 LSB |
-| 8-unit line (units8) | 8.149 / 9.533 / 8.045 ns; lsb_ratio's line at tt 1.069 ns a unit against 1.032 on the schematic, all of it from dd (31.6 fF against the schematic's 3 fF; docs/design-notes.md, fourth cut, item 6) |
+| DRC (KLayout deck and Magic full rules), LVS, extraction | clean, matched, done; the planted fault (a stray via2 from dd to clrb) caught by LVS |
+| area (bounding box) | 4108 um2 with the stubs (4095 on the fourth cut, whose glue held an or2_4 where the nor2_4 stands; 6562 um2 for the one-row drawing) |
+| capacitors in the extraction, whole stage | 467.9 fF (466.7 on the fourth cut, 781 fF for the one-row drawing) |
+| long nets (budget 12 fF) | clrb 44.5 (the line's clear line and the logic's latch clears; clri 37.1 and the triggers' clrn 7.4 on the fourth cut), b 15.1, a 11.4, z 10.8, e 8.5, se 8.2 |
+| matched pairs | dd 31.00 and ay 31.14; s 14.03 and ax 14.05 |
+| local nets over 3 fF | neg 8.6 and pos 6.3 (across the glue), bitd 4.1, tp 3.9, the glue's n1 3.4; every other local net 3.0 fF or less |
+| dead_zone dz_ns (limit 0.7) | 0.453 / 0.609 / 0.356 ns at tt / ss_cold / ff_hot: met at every corner (0.453 / 0.616 / 0.363 on the fourth cut) |
+| trig_margin | 180 / 211 / 177 ps (at least 30) |
+| stage delay | 2.69 / 3.62 / 2.33 ns (budget 3 ns; 5.97 ns at ss_cold on the one-row drawing) |
+| weight error, fine | +0.030 / +0.123 / +0.025 LSB (+0.014 / +0.166 / +0.011 on the fourth cut; +0.52 at ss_cold with a nor2_2 for the clear, docs/design-notes.md, power, item 6) |
+| weight error, coarse | +0.008 / +0.045 / +0.013 LSB |
+| 8-unit line (units8) | 8.291 / 9.664 / 8.138 ns (fifth cut); on the fourth cut lsb_ratio's line at tt read 1.069 ns a unit extracted against 1.032 on the schematic, all of it from dd (31.6 fF against the schematic's 3 fF; docs/design-notes.md, fourth cut, item 6) |
 | every other dead_zone check | no bit error, hang, missing grant, idle failure or kout runt at any corner |
 
 ## Failures of this cut, causes, fixes

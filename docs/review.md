@@ -29,7 +29,7 @@ from the model. "Not run" means what it says.
 | S2 | a RANGE change while idle is ignored until after the next conversion | fixed in the capture logic: it takes RANGE, and when the synchronised RANGE differs from the range last settled and the core is not busy, it holds CLR for 1 us (100 cycles), so the core takes the new range at once on a settling bias. The reset test shows the hold; the burst changes range without a reset. The bias itself settles in 1.10 to 1.77 us at tt, over the 1 us (pending). |
 | S3 | the front end re-arms during a conversion; a second TIN edge corrupts the code | fixed: ARM sets only while CLR, TIN and BUSY are all low. The handshake bench sends a second pulse inside a conversion: it starts nothing, at three corners. The burst does not carry that case (each whole-converter conversion costs about 13 minutes of ngspice). |
 | S4 | code benches are not told to use the extracted weight-8 stage | already handled in the configuration: guetra_stage8 is a library cell of signoff/guetra.toml, so once its layout key is set every bench that includes it (lsb_ratio, dead_zone, and the whole-converter benches through their cell lists) simulates the extracted stage. The stage is drawn (layout/, signoff/guetra_stage8.toml: DRC and LVS clean, its dead_zone row pending on the extracted stage); the layout key is not set, so signoff/guetra.toml stays on the schematic. |
-| S5 | the power bench has no set width; a zero halves the converter | fixed: the power bench converts 126.5 and 0.5 LSB (both end on e7, every line runs) and reports the larger. |
+| S5 | the power bench has no set width; a zero halves the converter | fixed: the power bench converts 127 LSB twice (residues of at least 1 LSB up to stage 6, so stages 1 to 7 run their lines) and fails when stage 7 did not start in every conversion (P1). |
 
 ## Findings of the review of the first cut
 
@@ -71,3 +71,9 @@ against 64.000 reading 64 (not 64.289); the code-error rows were met on the sche
 specification's run with the extracted stage has not been made (the layout key is not set); the
 configuration's comment now says that signoff starts benches in the locked rows' order, so the burst
 starts late; the device count is the core's, now 4,132 (3,611 at 6738fa8).
+
+## Later findings
+
+| id | case | test or run that shows it | run? | result |
+|---|---|---|---|---|
+| P1 | power at tt 68.1 uW once the step converges (the bench's 0.25 ns read 52.1) | power bench at 0.1 ns, 127 LSB, failing if stage 7 never started; the unit's clear moved onto a | dev runs; CI: README | 57.90 uW (0.05 ns: 57.86) |
