@@ -56,12 +56,12 @@ module guetra_capture #(
     output logic       valid,
     output logic       timeout
 );
-    // Bias settling at ss_cold, the longer of power-up (1.73 us) and a RANGE change
-    // (0.97 us back to fine, 0.68 us to coarse), measured by benches/bias.sp on the
-    // schematic (signoff sim signoff/guetra.toml bias --corner ss_cold, the bias with its
-    // gain of 2 in front of the reference fingers); the architecture's limit is 2 us.
+    // The settling figure the holds are set from: 1,730 ns, a bias bench run of an earlier cut
+    // at ss_cold (benches/bias.sp, its bias loaded by 140 units, not the converter's 160);
+    // the architecture's limit is 2 us. The bias's settling under the converter's full load
+    // has not been measured here, so the holds' margin over it is not known.
     localparam int BIAS_SETTLE_NS = 1730;
-    // Every hold lasts 1.5x the settling: 260 cycles for 1.73 us.
+    // Every hold lasts 3/2 of BIAS_SETTLE_NS: 260 cycles (2.6 us at 100 MHz).
     localparam int SETTLE_HOLD_CYCLES = (3 * BIAS_SETTLE_NS + 2 * CLK_PERIOD_NS - 1) / (2 * CLK_PERIOD_NS);
     // Watchdog: 1.5x the coarse full scale (127 x 4 ns) at the longest LSB, +15%
     // over corners and +3 sigma (5% each) die to die, plus 40 cycles:

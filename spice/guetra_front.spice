@@ -6,8 +6,10 @@
 * sn   = NAND(TIN, ARM): the pulse itself while armed (active low).
 * S    set by sn low, reset by CLR: the conversion has started (BUSY).
 * pb   = NAND(S, not S delayed): a low pulse from S rising (dlygate4sd3, whose delay
-*      moves little over corners, and dlygate4sd2), so any pulse, however short,
-*      gives d0 of at least 0.5 ns at ff_hot, and well under 1 LSB at tt.
+*      moves little over corners, and dlygate4sd2), the stretch: a TIN shorter than it
+*      reads as the stretch (a 0.2 ns source pulse through kit inv_1 and inv_2 gave d0
+*      0.77 ns wide at tt in the handshake bench). A TIN too short to set S starts
+*      nothing: no BUSY, DONE or VALID.
 * d0   = NAND(sn, pb) = TIN.ARM + stretch. Both edges of a long pulse pass the
 *      same two NAND2 cells in turn (rise: n1 falls, n3 rises; fall: n1 rises,
 *      n3 falls), so their rise/fall asymmetries cancel and d0's width follows TIN.

@@ -8,7 +8,10 @@ subtraction (an XNOR of the pulse with a copy delayed by the weight, made by a C
 generator gated by a filter pulse), reads the sign from AND and NOR events, applies the
 absolute-value bit rule, and passes the residue |w - W| on as a narrower pulse; a completion
 detector ends the conversion. RANGE selects a 1 ns LSB (127 ns full scale, 2 MS/s) or a 4 ns LSB
-(508 ns, 500 kS/s). The algorithm is that of "An Asynchronous Pipelined Time-to-Digital Converter
+(508 ns, 500 kS/s); these are nominal at typical. There is no trim, and the LSB follows process, supply
+and temperature: the weight-8 stage's 8-unit line (lsb_ratio's deck, schematic) reads 0.808 ns fine and
+3.224 ns coarse at ff, 1.62 V, 125 C, so there an input of 103 ns fine or 413 ns coarse (128 such LSBs)
+reads OVR, and 1.236 ns fine at ss_cold. The algorithm is that of "An Asynchronous Pipelined Time-to-Digital Converter
 Using Time-Domain Subtraction", Sections II and III.
 
 ## Block diagram
@@ -39,16 +42,16 @@ of a size in `docs/design-notes.md`). Ports in order; every block ends with VDD 
 
 | block | ports | what it does |
 |---|---|---|
-| guetra_bias | IREF rng vbn vbp | IREF (1 uA from outside) through a gain of 2 into four identical 0.45/1.8 reference fingers, 1 on fine (rng = 0), 4 on coarse: every unit starver, a copy of a finger, carries 2 uA fine and 0.5 uA coarse (4.00x by identical fingers, no trim); vbn is the fingers' gate, vbp the units' cascode gate, which follows the range. Static 5.4 to 5.6 uA; settles within 1.73 us after power-up at ss_cold |
+| guetra_bias | IREF rng vbn vbp | IREF (1 uA from outside) through a gain of 2 into four identical 0.45/1.8 reference fingers, 1 on fine (rng = 0), 4 on coarse: every unit starver, a copy of a finger, carries 2 uA fine and 0.5 uA coarse (4.00x by identical fingers, no trim); vbn is the fingers' gate, vbp the units' cascode gate, which follows the range. Static 5.4 to 5.6 uA. Its settling after power-up has been measured only with the bias bench's 140 units on vbn and vbp, not with the converter's 160 |
 | guetra_unit | in out clrb vbn vbp | one LSB: a rising step on in reaches out one unit later. Device order a - switch - m - cascode - s - starvers, so m and s idle at VSS and every conversion starts from one state; a carries a kit MOS capacitor (about 5 fF in all) and falls at 6 uA fine, 1.5 uA coarse to the trip point of out = NOT a; clrb low restores a through a least-size PMOS, so out falls (the clear line carries one small gate a unit). 10 devices, and every wiring capacitor of the drawn unit between the nets it joins (its input wire drawn clear of the bias lines, whose charge from each fired unit's out adds up over a line) |
 | guetra_chainW, guetra_lineW (W = 1 to 64) | in out clrb vbn vbp | chainW: W units in series; lineW: a dummy driver unit, chainW and a dummy load unit, so every unit sees a unit's edge and a unit's load |
 | guetra_resgen | din dd clrb s a b f dout pos neg vbn vbp | s set by din rising; a = din has fallen, through a copy of the line's driver and load (two unit cells), b = dd latched the same way, so the weight is W units; filter pulse f = s and not (a and b); residue dout high from the first of a, b to the second (|w - W|); pos (b first, AND event) and neg (a first, NOR event) to the triggers. Estimated wire loads at the drawn logic's budget (3 fF local, 12 fF on a, b, se) |
 | guetra_trig | pos neg a b bin clrb z e bout | pulse-filtered set-dominant SR triggers on pos and neg; a mutex between "a trigger fired" and "a and b both came" (through a replica of the trigger path) grants e or z, set until clear; the bit bin ? not neg : not pos held by the bit latch that the grant closes; bout = z or (e and bit). Wire loads 3 fF local, 12 fF on e and z |
 | guetra_stageW | din bin clr kin dout bout kout z e idle vbn vbp | resgen, trig and lineW; internal clear, active low, clrb = not (clr or kin) (one kit nor2_4 drives every unit's clear PMOS and the logic's latch clears); kout = kin or z; idle high when no node of the stage is set |
-| guetra_front | TIN RANGE CLR d0 rng busy fidle | armed edge capture: arms only while CLR, TIN and busy are low; d0 is the TIN pulse, stretched to at least 0.5 ns; busy = a conversion started; rng = RANGE through a latch open while CLR is high |
+| guetra_front | TIN RANGE CLR d0 rng busy fidle | armed edge capture: arms only while CLR, TIN and busy are low; d0 is the TIN pulse, stretched: a TIN shorter than the stretch reads as the stretch (in the handshake bench a 0.2 ns source pulse through kit inv_1 and inv_2 gave d0 0.77 ns wide at tt, 0.91 at ss_cold), and a TIN too short to set the start latch starts nothing, with no BUSY, DONE or VALID; busy = a conversion started; rng = RANGE through a latch open while CLR is high |
 | guetra_done | z1..z7 e7 idle1..idle7 fidle clr DONE | DONE rises on any z or the last stage's completion term, after a four-gate bundling delay, while clr is low; it falls only while clr is high and every idle input is high. In guetra_core the e7 port takes t7 and the idle7 port idle7 and idle8 |
 | guetra_core | TIN RANGE IREF CLR B6..B0 OVR DONE BUSY | the converter: bias, front end, seven stages, the weight-1 OVR check (an eighth stage1 on d7), the completion detector and the kit glue; 3,972 kit device instances |
-| guetra_capture (rtl/) | clk rst_n done b[6:0] ovr busy range_req and outputs clr rng code[6:0] ovr_q valid timeout | four-phase ACK, capture register, two-flop synchroniser into CLK, BUSY watchdog, the core's range register with its settle hold, and the reset hold (1.5x the bias's settling: 2.6 us); four-state flops with asynchronous reset |
+| guetra_capture (rtl/) | clk rst_n done b[6:0] ovr busy range_req and outputs clr rng code[6:0] ovr_q valid timeout | four-phase ACK, capture register, two-flop synchroniser into CLK, BUSY watchdog, the core's range register with its settle hold, and the reset hold (both 260 cycles, 2.6 us at 100 MHz; how far they exceed the bias's settling under the converter's full load has not been measured); four-state flops with asynchronous reset. OVR comes with VALID for an input of 128 LSB or more that ends in time; a TIN still high when BUSY has lasted 141 CLK cycles (WATCH_CYCLES, 1.41 us at 100 MHz) ends with CLR and TIMEOUT and no VALID, not with OVR, as a coarse on-time that long does |
 
 Benches are in `benches/` (plain ngspice decks; `guetra_deck.py` writes the whole-converter decks, and
 one short script a bench runs them: `completion.py`, `power.py`, `burst.py`, `code.py`, `carries.py`;
@@ -76,9 +79,9 @@ netlists of 8acb455 (docs/design-notes.md, fourth cut). What is open, with its r
 |---|---|---|---|---|---|---|
 | lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.925 | 3.881 | 4.096 | CI | met (the architecture's 4.00 +/- 2% not at tt and ss_cold: pending) |
 | lsb_ratio (8-unit line of guetra_stage8, extracted: the specification's source) | 3.80 to 4.20 | 3.870 | 3.839 | 4.040 | dev (lsb_ratio's deck with the stage given its layout, a scratch configuration; not in CI until the layout key is set) | met (4.00 +/- 2% not at tt and ss_cold: pending) |
-| dead_zone, ns (guetra_stage8, schematic) | at most 0.7 | 0.281 | 0.428 | 0.225 | CI; the other figures dev | met; trig_margin 170 / 195 / 164 ps; stage delay 2.71 / 3.64 / 2.37 ns; weight error fine +0.000 / +0.020 / +0.004 LSB, coarse -0.005 / -0.005 / +0.001 LSB |
+| dead_zone, ns (guetra_stage8, schematic, fine range) | at most 0.7 | 0.281 | 0.428 | 0.225 | CI; the other figures dev | met; trig_margin 170 / 195 / 164 ps; stage delay 2.71 / 3.64 / 2.37 ns; weight error fine +0.000 / +0.020 / +0.004 LSB, coarse -0.005 / -0.005 / +0.001 LSB |
 | each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.057, coarse up to +0.121 (stage 2) | fine +0.041 (stage 3), coarse +0.063 (stage 2) | fine +0.072, coarse +0.161 (stage 2) | CI | unmet (pending weights-each-stage; every stage at every corner there) |
-| dead_zone, ns (guetra_stage8, extracted) | at most 0.7 | 0.453 | 0.616 | 0.363 | CI (signoff/guetra_stage8.toml); the other figures dev | met; trig_margin 183 / 217 / 173 ps; stage delay 2.69 / 3.64 / 2.33 ns; weight error fine +0.014 / +0.166 / +0.011 LSB, coarse -0.003 / +0.049 / +0.004 LSB |
+| dead_zone, ns (guetra_stage8, extracted, fine range) | at most 0.7 | 0.453 | 0.616 | 0.363 | CI (signoff/guetra_stage8.toml); the other figures dev | met; trig_margin 183 / 217 / 173 ps; stage delay 2.69 / 3.64 / 2.33 ns; weight error fine +0.014 / +0.166 / +0.011 LSB, coarse -0.003 / +0.049 / +0.004 LSB |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.410 | - | - | CI | met (design target 0.35 not: pending) |
 | completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.85 (code 127) | 19.57 (127) | 14.02 (127) | CI | met, no OVR |
 | power, uW (fine, 2 MS/s; two 127-LSB conversions, 0.1 ns largest step) | at most 60 | 58.10 | - | - | dev (fifth cut) | met (bias 8.26, stages 46.23, front 0.73, done 0.63, glue 0.46, IREF 1.80; the split adds up; 0.05 ns read within 0.07% on the cut before the nor2_4; 68.14 on 8acb455 at 0.1 ns, where the bench's 0.25 ns read 52.14) |
@@ -115,7 +118,7 @@ minutes of wall time (33 at ss_cold, 24 at ff_hot). CI summed 469.4 core-minutes
 Block figures that no row reads (`signoff sim`, third cut before the merge of its parts, not in CI:
 signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, window 1.15 V fine and
 0.98 V coarse, starvers 5.8 uA fine and 1.44 uA coarse; bias settling after power-up 1.72 us at ss_cold
-(limit 2 us; 1.81 us on 8acb455, dev, while the capture logic's holds still follow 1.73 us: pending
+(limit 2 us; 1.81 us on 8acb455, dev; both with the bench's 140 units, not the converter's 160: pending
 bias-settle-hold), static 5.44 uA, IREF pin 0.79 V at ss_cold. The handshake bench on the third cut (tt,
 ss_cold): five VALIDs, codes within 1, ACK 0.26 / 0.32 ns, bundling 1.80 / 1.62 ns, but node a of the
 units not back within 10% of VDD at the CLR falls (up to 39% / 35%: pending unit-restore). Power-up
