@@ -1667,7 +1667,7 @@ the clear, and per device the current of each PMOS whose source is VDD.
    fF against out's 0.117). The unit's wiring capacitors are those of the new extraction (unit 4). Results:
    lsb_ratio 3.968 / 3.943 / 4.114 (fine LSB 1.062 / 1.236 / 1.038 ns); stage energy 2,482 fJ (-281: the clear
    line 105 fJ, the logic's clear inverters gone); dead_zone 0.281 / 0.431 / 0.228 ns (trig_margin 170 / 189
-   / 161 ps); history 0.029% at tt; line_kick 0.715% at tt (still over 0.3%); completion 15.80 ns at tt; the
+   / 161 ps); history 0.026 / 0.007 / 0.060% (nor2_4); msb_match 0.388 LSB at tt (30 samples; 0.410 in CI on 8acb455); line_kick 0.715% at tt (still over 0.3%); completion 15.80 ns at tt; the
    handshake bench at tt: every check met, and node a of every unit back within 0.97% of VDD at each CLR
    fall (restore_failures 0; 84 node-clears over 10% on the cut before).
 5. **The bench's width left stages idle.** On the cut of item 4, 120.5 LSB read 45.4 uW at 0.1 ns: stage 4's
