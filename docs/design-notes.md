@@ -1689,7 +1689,9 @@ the clear, and per device the current of each PMOS whose source is VDD.
    0.727, done 0.633, glue 0.457, IREF 1.800 (the split adds up); codes 127, each conversion's own LSB 1.049
    and 1.050 ns; 3,972 device instances, 1,345 s of ngspice, 2,937 MB. The limit is 60 uW: met with 1.9 uW
    to spare on the schematic; the extracted stage's larger wiring is not in this figure (the layout key is
-   not set).
+   not set). The same bench on the cut of 8acb455 (a work tree of it, dev): 64.607 uW (stages 52.728),
+   4,132 instances; there 120.5 LSB read 68.136, since every stage ran (stage 8 too) while 127 LSB ends on a
+   zero at stage 7.
 8. **The restore of a (pending unit-restore on the cut before).** The handshake bench (stages 4, 2, 1 with
    the front end, completion and capture logic) at tt and ss_cold: every check met, node a of every unit back
    within 0.97% / 0.34% of VDD at each CLR fall (restore_failures 0; on the cut before up to 39% / 35%,
