@@ -67,32 +67,34 @@ weight-8 stage, in signoff/guetra_stage8.toml); nothing is from the model. The s
 lsb_ratio, dead_zone and the four code-error rows on the extracted stage; the layout key of
 signoff/guetra.toml is not set, so the figures of those rows in signoff/guetra.toml are the
 schematic's, and the whole converter with the extracted stage has not been run. "CI" is `.ci/run`
-(`make test`) on a clean clone of 8acb455 with an empty HOME: `signoff run -j 6 signoff/guetra.toml`
-and, beside it, `signoff run -j 1 signoff/guetra_stage8.toml`. guetra ended SIGNOFF OPEN (every failure
-stands in signoff/pending), guetra_stage8 SIGNOFF PASS (DRC, LVS, extraction, dead_zone at three
-corners, its layout fault), and both planted faults were caught. CI took 71 min 25 s on 8 cores, over
+(`make test`) on a clean clone of f5a9c9f (the fifth cut: the unit's clear on a) with an empty HOME:
+`signoff run -j 6 signoff/guetra.toml` and, beside it, `signoff run -j 1 signoff/guetra_stage8.toml`.
+guetra_stage8 ended SIGNOFF PASS (DRC, LVS, extraction, dead_zone at three corners, its layout fault);
+guetra ended SIGNOFF FAIL on one row, function_tt (6 LSB at tt, limit 2), which then went into
+signoff/pending (the LSB at tt is about 4% long since the clear moved onto a; its trim is not done); every
+other failure stands there too, and both planted faults were caught. CI took 83 min 35 s on 8 cores, over
 its 60-minute budget (pending, ci-time). "dev" marks `signoff sim` runs of single benches on the
-netlists of 8acb455 (docs/design-notes.md, fourth cut). What is open, with its reason, is
+netlists of the fifth cut (docs/design-notes.md, power). What is open, with its reason, is
 `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.925 | 3.881 | 4.096 | CI | met (the architecture's 4.00 +/- 2% not at tt and ss_cold: pending) |
-| lsb_ratio (8-unit line of guetra_stage8, extracted: the specification's source) | 3.80 to 4.20 | 3.870 | 3.839 | 4.040 | dev (lsb_ratio's deck with the stage given its layout, a scratch configuration; not in CI until the layout key is set) | met (4.00 +/- 2% not at tt and ss_cold: pending) |
-| dead_zone, ns (guetra_stage8, schematic, fine range) | at most 0.7 | 0.281 | 0.428 | 0.225 | CI; the other figures dev | met; trig_margin 170 / 195 / 164 ps; stage delay 2.71 / 3.64 / 2.37 ns; weight error fine +0.000 / +0.020 / +0.004 LSB, coarse -0.005 / -0.005 / +0.001 LSB |
-| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.057, coarse up to +0.121 (stage 2) | fine +0.041 (stage 3), coarse +0.063 (stage 2) | fine +0.072, coarse +0.161 (stage 2) | CI | unmet (pending weights-each-stage; every stage at every corner there) |
-| dead_zone, ns (guetra_stage8, extracted, fine range) | at most 0.7 | 0.453 | 0.616 | 0.363 | CI (signoff/guetra_stage8.toml); the other figures dev | met; trig_margin 183 / 217 / 173 ps; stage delay 2.69 / 3.64 / 2.33 ns; weight error fine +0.014 / +0.166 / +0.011 LSB, coarse -0.003 / +0.049 / +0.004 LSB |
-| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.410 | - | - | CI | met (design target 0.35 not: pending) |
-| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.85 (code 127) | 19.57 (127) | 14.02 (127) | CI | met, no OVR |
-| power, uW (fine, 2 MS/s; two 127-LSB conversions, 0.1 ns largest step) | at most 60 | 58.10 | - | - | dev (fifth cut) | met (bias 8.26, stages 46.23, front 0.73, done 0.63, glue 0.46, IREF 1.80; the split adds up; 0.05 ns read within 0.07% on the cut before the nor2_4; 68.14 on 8acb455 at 0.1 ns, where the bench's 0.25 ns read 52.14) |
-| code_error_fine_tt, LSB | at most 1.0 | 0.468 (gain 0.991) | - | - | CI | met |
-| code_error_fine, LSB | at most 1.5 | 0.468 | 0.453 (gain 1.000) | 0.453 (gain 1.000) | CI | met |
-| code_error_coarse_tt, LSB | at most 1.0 | 0.244 (gain 1.000) | - | - | CI | met |
-| code_error_coarse, LSB | at most 1.5 | 0.244 | 0.244 (gain 1.000) | 0.244 (gain 1.000) | CI | met |
-| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 2 | - | - | CI | met, at the limit: coarse 100 LSB of the corner's LSB (406.3 ns, 101.6 nominal LSB of 4 ns) reads 99; the coarse LSB at tt is 4.063 ns in the burst's calibration (3.994 on the previous unit, where this read 1) |
+| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.968 | 3.943 | 4.114 | CI | met (the architecture's 4.00 +/- 2% not at ff_hot: pending) |
+| lsb_ratio (8-unit line of guetra_stage8, extracted: the specification's source) | 3.80 to 4.20 | 3.870 | 3.839 | 4.040 | dev on the fourth cut (lsb_ratio's deck with the stage given its layout, a scratch configuration; not rerun on the fifth cut, not in CI until the layout key is set) | met there |
+| dead_zone, ns (guetra_stage8, schematic, fine range) | at most 0.7 | 0.281 | 0.431 | 0.225 | CI | met; trig_margin 170 / 189 / 164 ps; stage delay 2.73 / 3.65 / 2.39 ns; weight error fine +0.013 / +0.014 / +0.016 LSB |
+| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.052, coarse up to +0.114 (stage 2) | fine up to +0.147 (stage 3; +0.041 on the cut before), coarse +0.064 (stage 2) | fine +0.069, coarse +0.143 (stage 2) | CI | unmet (pending weights-each-stage) |
+| dead_zone, ns (guetra_stage8, extracted, fine range) | at most 0.7 | 0.453 | 0.609 | 0.356 | CI (signoff/guetra_stage8.toml); the other figures dev | met; trig_margin 180 / 211 / 177 ps; stage delay 2.69 / 3.62 / 2.33 ns; weight error fine +0.030 / +0.123 / +0.025 LSB, coarse +0.008 / +0.045 / +0.013 LSB |
+| msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.388 | - | - | CI | met (design target 0.35 not: pending) |
+| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.89 (code 127) | 20.32 (127) | 14.17 (127) | CI | met, no OVR |
+| power, uW (fine, 2 MS/s; two 127-LSB conversions, 0.1 ns largest step) | at most 60 | 58.10 | - | - | CI | met (bias 8.26, stages 46.23, front 0.73, done 0.63, glue 0.46, IREF 1.80; the split adds up; 0.05 ns read 0.07% lower, dev, on the cut before the nor2_4; the cut of 8acb455 reads 64.61 on this bench, dev, and read 68.14 at 0.1 ns on its 120.5-LSB bench, where its 0.25 ns read 52.14) |
+| code_error_fine_tt, LSB | at most 1.0 | 0.468 | - | - | CI | met |
+| code_error_fine, LSB | at most 1.5 | 0.468 (worst corner) | | | CI | met |
+| code_error_coarse_tt, LSB | at most 1.0 | 0.244 | - | - | CI | met |
+| code_error_coarse, LSB | at most 1.5 | 0.244 (worst corner) | | | CI | met |
+| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 6 | - | - | CI | unmet (pending): coarse 100 LSB of the corner's LSB (422.5 ns, 105.6 nominal LSB) reads 99; the LSB at tt is 1.039 / 4.225 ns in the burst's calibration (1.005 / 4.063 on the cut before, where this read 2) |
 | function, burst failures | 0 | 0 | 0 | 0 | CI | met (9 conversions a corner; at tt codes 64 63 64 127 (OVR), 40, after_ack ignored, 37; coarse 99 37) |
-| history, % (project's own row, W2) | at most 0.3 | 0.174 | 0.007 | 0.006 | CI | met |
-| line_kick, % (project's own row, V3) | at most 0.3 | 0.729 | 0.404 | 0.963 | CI | unmet (pending) |
+| history, % (project's own row, W2) | at most 0.3 | 0.026 | 0.007 | 0.060 | CI | met |
+| line_kick, % (project's own row, V3) | at most 0.3 | 0.700 | 0.434 | 1.006 | CI | unmet (pending) |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
@@ -107,13 +109,11 @@ schematic reads 1.0693 against 1.0693 ns fine and 4.117 against 4.138 ns coarse 
 weight-8-layout; docs/design-notes.md, fourth cut). The logic block is drawn as hand-placed gate cells in two rows (docs/notes-layout.md,
 docs/layout-stage8.png and docs/layout-stage8-logic.png); the main configuration does not simulate it yet.
 
-Cost of a run (CI, tt): the core has 4,132 kit device instances (11 a unit; 160 units); completion (the
-calibration and one fine conversion in one process) took 503 s of ngspice on one thread and peaked at
-3,060 MB (budget 2.5 GB: over); code_fine (one calibration, then eight conversions in three processes)
-1,941 s of ngspice (284 s the calibration, 469 to 602 s a group of up to three conversions); the burst
-(two calibrations and three sequences, up to 3 processes at once) 2,930 s of ngspice at tt in 20
-minutes of wall time (33 at ss_cold, 24 at ff_hot). CI summed 469.4 core-minutes of ngspice
-(benches/ci_cost.py; aim 200: unmet), 364.1 of them in whole-converter runs.
+Cost of a run (CI on f5a9c9f, tt): the core has 3,972 kit device instances (10 a unit; 160 units);
+completion (the calibration and one fine conversion in one process) took 536 s of ngspice on one thread
+and peaked at 2,934 MB (budget 2.5 GB: over); code_fine (one calibration, then eight conversions in
+three processes) 2,236 s of ngspice; power (its calibration and two conversions at a 0.1 ns step)
+1,145 s. CI summed 518.1 core-minutes of ngspice (benches/ci_cost.py; aim 200: unmet).
 
 Block figures that no row reads (`signoff sim`, third cut before the merge of its parts, not in CI:
 signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, window 1.15 V fine and

@@ -1696,3 +1696,10 @@ the clear, and per device the current of each PMOS whose source is VDD.
    the front end, completion and capture logic) at tt and ss_cold: every check met, node a of every unit back
    within 0.97% / 0.34% of VDD at each CLR fall (restore_failures 0; on the cut before up to 39% / 35%,
    84 / 29 node-clears over 10%). Not run at ff_hot.
+9. **Missed: function_tt (CI on f5a9c9f).** The burst at tt read a code error of 6 LSB against the nominal
+   LSB (limit 2; 2 on 8acb455): coarse 100 LSB of the corner's LSB (422.5 ns, 105.6 nominal LSB) read 99,
+   fine 64.0 LSB (66.5 ns) read 64. The clear on a left the LSB at tt longer (the burst's calibration 1.0392
+   ns fine and 4.2246 ns coarse, against 1.0054 and 4.063 on the cut before), and this row judges codes
+   against the nominal 1 and 4 ns. It was found in CI, after the circuit work; the trim of a's capacitor
+   (XCA 0.42/0.52 to about 0.42/0.45, item 5 of the fourth cut: 0.07 um of L moved the LSB 3.7%) and the
+   runs after it are not done: pending guetra:spec:function_tt. The burst's failures stay 0 at every corner.
