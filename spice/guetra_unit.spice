@@ -16,8 +16,8 @@
 * clrb (active low) clears the unit at a: the clear PMOS pulls a to VDD, so out falls; the next unit's in falls
 * with it and opens its switch. The clear acts on a, not on out: a NOR(a, clr) output stage put a 4 um clear
 * PMOS in series with the output PMOS and its gate (and that of the clear NMOS) on the clear line, which cost
-* every unit about 12 fJ a conversion in clear-line charge and drained the series node each time (power,
-* docs/design-notes.md, fifth cut); and a is now back at VDD within the clear, not after it.
+* every unit about 12 fJ a conversion in clear-line charge and drained the series node each time
+* (docs/design-notes.md, power); and a is now back at VDD within the clear, not after it.
 * The starvers carry 2 uA each on fine (0.5 uA coarse): guetra_bias's reference fingers carry twice IREF.
 .subckt guetra_unit in out clrb vbn vbp VDD VSS
 * Junction areas and perimeters (ad as pd ps) are the drawn unit's, as its extraction gives them for a middle
@@ -48,8 +48,9 @@ XMN2 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.063 as=0.063 pd=0.7
 XMN3 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.063 as=0.1305 pd=0.73 ps=1.48
 * clear: a kit PMOS from VDD to a, gate clrb. 0.42/0.15, the least device: its gate is all it puts on the clear
 * line, and it restores a (about 6 fF) in well under the clear. While in is still high it meets the starvers'
-* 6 uA through the switch until the previous unit's out falls. Off, it leaks into a as the restore PMOS does:
-* lsb_ratio at ff_hot moved from 4.096 to 4.12 with it (docs/design-notes.md, fifth cut)
+* 6 uA through the switch until the previous unit's out falls. Off, it leaks into a as the restore PMOS does.
+* lsb_ratio with this output stage and clear: 3.968 / 3.943 / 4.114 at tt / ss_cold / ff_hot (3.925 / 3.881 /
+* 4.096 with the NOR; docs/design-notes.md, power)
 XPR a clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.0588 pd=1.41 ps=0.7
 * out = NOT a. The PMOS is 1.26 wide: out (about 2.1 fF of drawn wiring and the next unit's input gates) rises
 * quickly, so the fixed part of the delay, which pulls the coarse/fine ratio down most at ss_cold, stays small;
