@@ -22,7 +22,7 @@
 # (line_kick, tt); with vbp over the rail and the input over the well, 0.07 fF and 31 mV
 # (docs/design-notes.md). a's li runs over the starvers' vbn poly bar, and a li finger of a stands beside
 # MK's vbp contact, so that a, which falls by VDD as out rises, gives each bias line back the charge that
-# out puts on it (A_VBN_X0 and A_VBP_Y0 set them: a to vbn 0.120 fF against out's 0.117, a to vbp 0.061
+# out puts on it (A_VBN_X0 and A_VBP_Y0 set them: a to vbn 0.120 fF against out's 0.117, a to vbp 0.060
 # against 0.061; with XPR drawn, a's li from 4.55 read 0.132 against 0.117).
 set UNIT_W 11.80
 set YNB 1.40          ;# NMOS diffusion bottom
@@ -35,6 +35,7 @@ set YINU 3.35         ;# the input wire's run inside the cell (m1), over the wel
 set YVBN -0.80        ;# the vbn line (m3), under the VSS rail
 set A_VBP_Y0 0.85     ;# lower end of a's li finger beside MK's vbp contact
 set A_VBN_X0 4.80    ;# left end of a's li over the vbn poly bar
+set XCA_L 0.43        ;# the capacitor XCA's length (its gate from d0 + 0.80), as spice/guetra_unit.spice
 # pin points of the drawn cell (as draw_unit draws them), for the wiring outside it
 set UNIT_TAPX 1.0     ;# where a tap meets the input wire (m1 at y = YIN): s, dd, ax and ay alike
 set UNIT_VBPX 7.14    ;# vbp's m3 pad at y = YVBP (MK's gate)
@@ -91,7 +92,7 @@ proc stack_li_m3 {x y} {
 proc mcon_at {x y} { r mcon [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.085}] [expr {$y + 0.085}] }
 
 proc draw_unit {} {
-    global UNIT_W YNB YPB YVDD YPC YIN YVBN YVBP YINU A_VBN_X0 A_VBP_Y0 UNIT_CLRX
+    global UNIT_W YNB YPB YVDD YPC YIN YVBN YVBP YINU A_VBN_X0 A_VBP_Y0 UNIT_CLRX XCA_L
     load guetra_unit -force
     cell_rails $UNIT_W
     set n0 $YNB; set n1 [expr {$YNB + 0.45}]; set nm [expr {$YNB + 0.42}]
@@ -141,7 +142,7 @@ proc draw_unit {} {
     r m1 0.20 [expr {$YINU - 0.07}] 7.50 [expr {$YINU + 0.07}]
     # ---- NMOS island 2: [out] XNA(a) [VSS] XCA(a) [VSS]. XNA 0.46/0.15 (the LSB's trim,
     # spice/guetra_unit.spice): its part of the island is 0.02 um taller at each side, up to 0.265 um past
-    # its gate (poly.7); XCA, the capacitor on a, 0.42/0.52 with both sides on VSS
+    # its gate (poly.7); XCA, the capacitor on a, 0.42/XCA_L with both sides on VSS
     set d0 9.25
     r ndiff $d0 $n0 [expr {$d0 + 1.685}] $nm
     r ndiff $d0 [expr {$n0 - 0.02}] [expr {$d0 + 0.70}] [expr {$nm + 0.02}]
@@ -156,8 +157,8 @@ proc draw_unit {} {
     # in the gap
     set ax0 [expr {$d0 + 0.285}]; set ax1 [expr {$d0 + 0.435}]; set axc [expr {$d0 + 0.30}]
     r poly $ax0 [expr {$n0 - 0.15}] $ax1 [expr {$p0 + 1.26 + 0.13}]
-    r poly [expr {$d0 + 0.80}] [expr {$n0 - 0.13}] [expr {$d0 + 1.32}] [expr {$YPC + 0.165}]
-    r poly $ax0 [expr {$YPC - 0.165}] [expr {$d0 + 1.32}] [expr {$YPC + 0.165}]
+    r poly [expr {$d0 + 0.80}] [expr {$n0 - 0.13}] [expr {$d0 + 0.80 + $XCA_L}] [expr {$YPC + 0.165}]
+    r poly $ax0 [expr {$YPC - 0.165}] [expr {$d0 + 0.80 + $XCA_L}] [expr {$YPC + 0.165}]
     pcon $axc $YPC 1
     # ---- PMOS: island 1 [a] XPR (clrb, 0.42/0.15) [VDD] XMP (in, 0.42/1.5) [a]; island 2 [out] XPA(a)
     # [VDD], XPA 1.26/0.15

@@ -28,11 +28,12 @@
 * unit's out load, is a fixed part of the delay, so a shorter L raises the ratio
 XMP a in VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1.5 ad=0.1197 as=0.0588 pd=1.41 ps=0.7
 * timed capacitance on a: a kit NMOS used as a gate capacitor (source, drain and body at VSS), inverted over
-* a's window (a stays above about 0.6 V until the trip); 0.42/0.52 (about 2 fF) with XMP's 1.5 sets the fine
-* LSB at 1.06 ns in lsb_ratio's 8-unit line (tt, with the drawn wiring). With it and the drawn wiring a
+* a's window (a stays above about 0.6 V until the trip); 0.42/0.43 (about 1.5 fF, oxide times area) with
+* XMP's 1.5 sets the fine LSB at 1.010 ns in lsb_ratio's 8-unit line (tt, with the drawn wiring) and 0.989 ns
+* in the burst's calibration conversion (0.42/0.52 read 1.062 and 1.039). With it and the drawn wiring a
 * holds about 5 fF at 6 uA. Its width is the row's (drawn in the inverter's NMOS island, whose VSS contact
 * beside it allows L up to 0.60)
-XCA VSS a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.52 ad=0.1533 as=0 pd=1.57 ps=0
+XCA VSS a VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.43 ad=0.1911 as=0 pd=1.75 ps=0
 * switch, lvt, on a's side: with in high it is deep in the linear region (m follows a), so it adds no
 * current-dependent VGS; its source m is at 0 V when it closes
 XMS a in m VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.1197 as=0.1308 pd=1.41 ps=1.05
@@ -49,8 +50,8 @@ XMN3 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.063 as=0.1305 pd=0.
 * clear: a kit PMOS from VDD to a, gate clrb. 0.42/0.15, the least device: its gate is all it puts on the clear
 * line, and it restores a (about 6 fF) in well under the clear. While in is still high it meets the starvers'
 * 6 uA through the switch until the previous unit's out falls. Off, it leaks into a as the restore PMOS does.
-* lsb_ratio with this output stage and clear: 3.968 / 3.943 / 4.114 at tt / ss_cold / ff_hot (3.925 / 3.881 /
-* 4.096 with the NOR; docs/design-notes.md, power)
+* lsb_ratio with this output stage and clear: 3.968 / 3.943 / 4.114 at tt / ss_cold / ff_hot with XCA 0.52
+* (3.925 / 3.881 / 4.096 with the NOR), 3.968 / 3.948 / 4.127 with XCA 0.43 (docs/design-notes.md, power)
 XPR a clrb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1197 as=0.0588 pd=1.41 ps=0.7
 * out = NOT a. The PMOS is 1.26 wide: out (about 2.1 fF of drawn wiring and the next unit's input gates) rises
 * quickly, so the fixed part of the delay, which pulls the coarse/fine ratio down most at ss_cold, stays small;
@@ -68,12 +69,12 @@ XNA out a VSS VSS sky130_fd_pr__nfet_01v8 w=0.46 l=0.15 ad=0.1311 as=0.08195 pd=
 * bar, and a li finger of a stands beside MK's vbp contact): a falls by VDD as out rises by VDD when the unit
 * fires, so a fired unit leaves no charge on the bias lines (without them vbn rose 4.3 mV and vbp 31 mV over a
 * 64-unit line, and its last quarter ran 3.6% fast; docs/design-notes.md, fourth cut)
-Cw_a_vdd a VDD 0.377f
-Cw_a_vss a VSS 0.446f
+Cw_a_vdd a VDD 0.371f
+Cw_a_vss a VSS 0.430f
 Cw_a_clrb a clrb 0.024f
 Cw_a_vbn a vbn 0.120f
-Cw_a_vbp a vbp 0.061f
-Cw_a_out a out 0.162f
+Cw_a_vbp a vbp 0.060f
+Cw_a_out a out 0.157f
 Cw_a_in a in 0.129f
 Cw_a_m a m 0.018f
 Cw_a_s a s 0.068f
@@ -91,7 +92,7 @@ Cw_s_out s out 0.004f
 Cw_s_in s in 0.109f
 * out: the next unit's input wire runs on m1 over the well (to VDD), clear of vbp and s (layout/guetra_unit.tcl)
 Cw_out_vdd out VDD 1.017f
-Cw_out_vss out VSS 0.631f
+Cw_out_vss out VSS 0.633f
 Cw_out_clrb out clrb 0.074f
 Cw_out_vbn out vbn 0.117f
 Cw_out_vbp out vbp 0.061f

@@ -1700,6 +1700,30 @@ the clear, and per device the current of each PMOS whose source is VDD.
    LSB (limit 2; 2 on 8acb455): coarse 100 LSB of the corner's LSB (422.5 ns, 105.6 nominal LSB) read 99,
    fine 64.0 LSB (66.5 ns) read 64. The clear on a left the LSB at tt longer (the burst's calibration 1.0392
    ns fine and 4.2246 ns coarse, against 1.0054 and 4.063 on the cut before), and this row judges codes
-   against the nominal 1 and 4 ns. It was found in CI, after the circuit work; the trim of a's capacitor
-   (XCA 0.42/0.52 to about 0.42/0.45, item 5 of the fourth cut: 0.07 um of L moved the LSB 3.7%) and the
-   runs after it are not done: pending guetra:spec:function_tt. The burst's failures stay 0 at every corner.
+   against the nominal 1 and 4 ns. It was found in CI, after the circuit work. The burst's failures stayed
+   0 at every corner. Fix: item 10.
+10. **The trim of a's capacitor (sixth cut).** XCA 0.42/0.52 -> 0.42/0.43 in spice/guetra_unit.spice and
+   layout/guetra_unit.tcl (its gate bar ends 0.09 um sooner; the island and its contacts are unchanged). Two
+   scratch copies of the schematic (before the re-extraction), lsb_ratio at tt / ss_cold / ff_hot: L 0.45
+   fine LSB 1.0235 ns, ratio 3.976 / 3.945 / 4.121; L 0.43 1.0155 ns, 3.966 / 3.947 / 4.124 (0.52 read
+   1.062 ns). A burst calibration of 1.039 ns fine and 4.225 ns coarse needed about -5% for the coarse 100
+   LSB to read within 1 LSB of floor(width / 4 ns) with fine 64 LSB within 1 of floor(width / 1 ns): 0.43
+   taken. The unit's wiring capacitors are those of the new extraction (unit 4: a to VDD 0.371, a to VSS
+   0.430, a to out 0.157, a to vbp 0.060, out to VSS 0.633 fF; the rest as before). Results (dev, `signoff
+   sim` at the corner named; extracted: `signoff run -j 3 signoff/guetra_stage8.toml`):
+   - lsb_ratio 3.968 / 3.948 / 4.127 (fine LSB 1.0102 / 1.1751 / 0.9861 ns).
+   - function_tt 1 LSB at tt (limit 2): calibration 0.98915 ns fine and 4.02496 ns coarse; coarse 100 LSB
+     (402.5 ns) reads 99, fine 64.0 LSB (63.3 ns) reads 64; function 0 failures at tt (9 conversions, 1,226 s
+     wall, 3,174 s of ngspice in up to 3 processes, 2,954 MB a process).
+   - power 56.885 uW at tt (bias 8.255, stages 45.004, front 0.729, done 0.638, glue 0.457, IREF 1.800;
+     1,251 s of ngspice, 2,936 MB), 1.2 uW under the cut before: a's smaller charge.
+   - dead_zone, schematic, fine: 0.281 / 0.428 / 0.228 ns (trig_margin 170 / 189 / 161 ps, stage delay 2.67
+     / 3.59 / 2.34 ns, weight error fine +0.014 / +0.021 / +0.014 LSB).
+   - extracted stage: SIGNOFF PASS (DRC, LVS, extraction, the layout fault caught); dead_zone 0.450 / 0.606
+     / 0.359 ns, weight error fine +0.029 / +0.121 / +0.026 LSB, coarse +0.007 / +0.022 / +0.011 LSB,
+     trig_margin 183 / 214 / 173 ps, stage delay 2.63 / 3.56 / 2.27 ns.
+   - the dead zone in the coarse range (the dead_zone bench runs the fine range only): a scratch copy of
+     the deck (build/scratch, not kept) with its sweep and bisections in the coarse range, the coarse weight
+     in place of the fine one and the a path's delay from the coarse weight run: extracted stage 0.406 / 0.631 /
+     0.322 ns (dz_lo / dz_hi at ss_cold -0.283 / +0.348 ns; trig_margin 205 / 295 / 177 ps), schematic at
+     ss_cold 0.431 ns; no bit error, runt, hang or missing grant at any point (68 points a run). Limit 0.7.

@@ -49,25 +49,25 @@ x (um): -188  -132.2     -119.4                      -1.4 0        45.3  46.3   
   that a's couplings to vbn and vbp equal out's (a falls as out rises: a fired unit leaves no charge on
   the bias lines). The clear PMOS XPR stands left of XMP on its diffusion, its gate contact at y = 4.20 under
   the clear line; out = NOT a (no clear devices on out). Extracted for unit 4: out to vbp 0.061 fF (0.264 on
-  an earlier drawing), out to vbn 0.117, a to vbn 0.120, a to vbp 0.061, in to s 0.109 (0.249).
+  an earlier drawing), out to vbn 0.117, a to vbn 0.120, a to vbp 0.060, in to s 0.109 (0.249).
   docs/design-notes.md, fourth cut and power.
 
-## Figures (extracted layout of this drawing, the fifth cut; a dev run of `signoff run -j 3 signoff/guetra_stage8.toml`: SIGNOFF PASS; not yet repeated by CI)
+## Figures (extracted layout of this drawing, the sixth cut: the fifth with a's capacitor 0.42/0.43; a dev run of `signoff run -j 3 signoff/guetra_stage8.toml`: SIGNOFF PASS; not yet repeated by CI)
 
 | figure | value |
 |---|---|
 | DRC (KLayout deck and Magic full rules), LVS, extraction | clean, matched, done; the planted fault (a stray via2 from dd to clrb) caught by LVS |
 | area (bounding box) | 4108 um2 with the stubs (4095 on the fourth cut, whose glue held an or2_4 where the nor2_4 stands; 6562 um2 for the one-row drawing) |
-| capacitors in the extraction, whole stage | 467.9 fF (466.7 on the fourth cut, 781 fF for the one-row drawing) |
+| capacitors in the extraction, whole stage | 467.7 fF (467.9 on the fifth cut, 466.7 on the fourth, 781 fF for the one-row drawing) |
 | long nets (budget 12 fF) | clrb 44.5 (the line's clear line and the logic's latch clears; clri 37.1 and the triggers' clrn 7.4 on the fourth cut), b 15.1, a 11.4, z 10.8, e 8.5, se 8.2 |
 | matched pairs | dd 31.00 and ay 31.14; s 14.03 and ax 14.05 |
 | local nets over 3 fF | neg 8.6 and pos 6.3 (across the glue), bitd 4.1, tp 3.9, the glue's n1 3.4; every other local net 3.0 fF or less |
-| dead_zone dz_ns (limit 0.7) | 0.453 / 0.609 / 0.356 ns at tt / ss_cold / ff_hot: met at every corner (0.453 / 0.616 / 0.363 on the fourth cut) |
-| trig_margin | 180 / 211 / 177 ps (at least 30) |
-| stage delay | 2.69 / 3.62 / 2.33 ns (budget 3 ns; 5.97 ns at ss_cold on the one-row drawing) |
-| weight error, fine | +0.030 / +0.123 / +0.025 LSB (+0.014 / +0.166 / +0.011 on the fourth cut; +0.52 at ss_cold with a nor2_2 for the clear, docs/design-notes.md, power, item 6) |
-| weight error, coarse | +0.008 / +0.045 / +0.013 LSB |
-| 8-unit line (units8) | 8.291 / 9.664 / 8.138 ns (fifth cut); on the fourth cut lsb_ratio's line at tt read 1.069 ns a unit extracted against 1.032 on the schematic, all of it from dd (31.6 fF against the schematic's 3 fF; docs/design-notes.md, fourth cut, item 6) |
+| dead_zone dz_ns (limit 0.7) | 0.450 / 0.606 / 0.359 ns at tt / ss_cold / ff_hot: met at every corner (0.453 / 0.609 / 0.356 on the fifth cut); in the coarse range 0.406 / 0.631 / 0.322 ns (a scratch copy of the deck, docs/design-notes.md, power, item 10) |
+| trig_margin | 183 / 214 / 173 ps (at least 30) |
+| stage delay | 2.63 / 3.56 / 2.27 ns (budget 3 ns; 5.97 ns at ss_cold on the one-row drawing) |
+| weight error, fine | +0.029 / +0.121 / +0.026 LSB (+0.030 / +0.123 / +0.025 on the fifth cut, +0.014 / +0.166 / +0.011 on the fourth; +0.52 at ss_cold with a nor2_2 for the clear, docs/design-notes.md, power, item 6) |
+| weight error, coarse | +0.007 / +0.022 / +0.011 LSB |
+| 8-unit line (units8) | 7.877 / 9.193 / 7.728 ns (8.291 / 9.664 / 8.138 on the fifth cut); on the fourth cut lsb_ratio's line at tt read 1.069 ns a unit extracted against 1.032 on the schematic, all of it from dd (31.6 fF against the schematic's 3 fF; docs/design-notes.md, fourth cut, item 6) |
 | every other dead_zone check | no bit error, hang, missing grant, idle failure or kout runt at any corner |
 
 ## Failures of this cut, causes, fixes
