@@ -9,9 +9,9 @@ generator gated by a filter pulse), reads the sign from AND and NOR events, appl
 absolute-value bit rule, and passes the residue |w - W| on as a narrower pulse; a completion
 detector ends the conversion. RANGE selects a 1 ns LSB (127 ns full scale, 2 MS/s) or a 4 ns LSB
 (508 ns, 500 kS/s); these are nominal at typical. There is no trim, and the LSB follows process, supply
-and temperature: the weight-8 stage's 8-unit line (lsb_ratio's deck, schematic) reads 0.808 ns fine and
-3.224 ns coarse at ff, 1.62 V, 125 C, so there an input of 103 ns fine or 413 ns coarse (128 such LSBs)
-reads OVR, and 1.236 ns fine at ss_cold. The algorithm is that of "An Asynchronous Pipelined Time-to-Digital Converter
+and temperature: the weight-8 stage's 8-unit line (lsb_ratio's deck, schematic) reads 0.765 ns fine and
+3.062 ns coarse at ff, 1.62 V, 125 C, so there an input of 98 ns fine or 392 ns coarse (128 such LSBs)
+reads OVR, and 1.175 ns fine at ss_cold. The algorithm is that of "An Asynchronous Pipelined Time-to-Digital Converter
 Using Time-Domain Subtraction", Sections II and III.
 
 ## Block diagram
@@ -67,40 +67,39 @@ weight-8 stage, in signoff/guetra_stage8.toml); nothing is from the model. The s
 lsb_ratio, dead_zone and the four code-error rows on the extracted stage; the layout key of
 signoff/guetra.toml is not set, so the figures of those rows in signoff/guetra.toml are the
 schematic's, and the whole converter with the extracted stage has not been run. "CI" is `.ci/run`
-(`make test`) on a clean clone of f5a9c9f (the fifth cut: the unit's clear on a) with an empty HOME:
-`signoff run -j 6 signoff/guetra.toml` and, beside it, `signoff run -j 1 signoff/guetra_stage8.toml`.
-guetra_stage8 ended SIGNOFF PASS (DRC, LVS, extraction, dead_zone at three corners, its layout fault);
-guetra ended SIGNOFF FAIL on one row, function_tt (6 LSB at tt, limit 2), which then went into
-signoff/pending (the LSB at tt is about 4% long since the clear moved onto a; its trim is not done); every
-other failure stands there too, and both planted faults were caught. CI took 83 min 35 s on 8 cores, over
-its 60-minute budget (pending, ci-time). "dev" marks `signoff sim` runs of single benches on the
-netlists of the fifth cut (docs/design-notes.md, power). What is open, with its reason, is
+(`make test`) on a clean clone of c1e861c (the sixth cut: the unit's clear on a, a's capacitor 0.42/0.43)
+with an empty HOME: `signoff run -j 6 signoff/guetra.toml` and, beside it, `signoff run -j 1
+signoff/guetra_stage8.toml`. guetra_stage8 ended SIGNOFF PASS (DRC, LVS, extraction, dead_zone at three
+corners, its layout fault); guetra ended SIGNOFF OPEN: every failure stands in signoff/pending (line_kick
+and the rows of parts not built yet), and both planted faults were caught. CI took 75 min 14 s on 8 cores,
+over its 60-minute budget (pending, ci-time). "dev" marks `signoff sim` runs of single benches on the
+netlists of the sixth cut (docs/design-notes.md, power, item 10). What is open, with its reason, is
 `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.968 | 3.943 | 4.114 | CI | met (the architecture's 4.00 +/- 2% not at ff_hot: pending) |
-| lsb_ratio (8-unit line of guetra_stage8, extracted: the specification's source) | 3.80 to 4.20 | 3.870 | 3.839 | 4.040 | dev on the fourth cut (lsb_ratio's deck with the stage given its layout, a scratch configuration; not rerun on the fifth cut, not in CI until the layout key is set) | met there |
-| dead_zone, ns (guetra_stage8, schematic, fine range) | at most 0.7 | 0.281 | 0.431 | 0.225 | CI | met; trig_margin 170 / 189 / 164 ps; stage delay 2.73 / 3.65 / 2.39 ns; weight error fine +0.013 / +0.014 / +0.016 LSB |
-| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.052, coarse up to +0.114 (stage 2) | fine up to +0.147 (stage 3; +0.041 on the cut before), coarse +0.064 (stage 2) | fine +0.069, coarse +0.143 (stage 2) | CI | unmet (pending weights-each-stage) |
-| dead_zone, ns (guetra_stage8, extracted, fine range) | at most 0.7 | 0.453 | 0.609 | 0.356 | CI (signoff/guetra_stage8.toml); the other figures dev | met; trig_margin 180 / 211 / 177 ps; stage delay 2.69 / 3.62 / 2.33 ns; weight error fine +0.030 / +0.123 / +0.025 LSB, coarse +0.008 / +0.045 / +0.013 LSB |
+| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.968 | 3.948 | 4.127 | CI | met (the architecture's 4.00 +/- 2% not at ff_hot: pending) |
+| lsb_ratio (8-unit line of guetra_stage8, extracted: the specification's source) | 3.80 to 4.20 | 3.870 | 3.839 | 4.040 | dev on the fourth cut (lsb_ratio's deck with the stage given its layout, a scratch configuration; not rerun on the fifth or sixth cut, not in CI until the layout key is set) | met there |
+| dead_zone, ns (guetra_stage8, schematic, fine range) | at most 0.7 | 0.281 | 0.428 | 0.228 | CI | met; trig_margin 170 / 189 / 161 ps; stage delay 2.67 / 3.59 / 2.34 ns; weight error fine +0.014 / +0.021 / +0.014 LSB; coarse range at ss_cold 0.431 ns (dev, a scratch copy of the deck; not in CI) |
+| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.061, coarse up to +0.121 (stage 2) | fine up to +0.117 (stage 2; stages 3 to 6 +0.108 to +0.073), coarse +0.067 (stage 2) | fine +0.045, coarse +0.145 (stage 2) | CI | unmet (pending weights-each-stage) |
+| dead_zone, ns (guetra_stage8, extracted, fine range) | at most 0.7 | 0.450 | 0.606 | 0.359 | CI (signoff/guetra_stage8.toml) | met; trig_margin 183 / 214 / 173 ps; stage delay 2.63 / 3.56 / 2.27 ns; weight error fine +0.029 / +0.121 / +0.026 LSB, coarse +0.007 / +0.022 / +0.011 LSB; in the coarse range 0.406 / 0.631 / 0.322 ns (dev, a scratch copy of the deck; not in CI) |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.388 | - | - | CI | met (design target 0.35 not: pending) |
-| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.89 (code 127) | 20.32 (127) | 14.17 (127) | CI | met, no OVR |
-| power, uW (fine, 2 MS/s; two 127-LSB conversions, 0.1 ns largest step) | at most 60 | 58.10 | - | - | CI | met (bias 8.26, stages 46.23, front 0.73, done 0.63, glue 0.46, IREF 1.80; the split adds up; 0.05 ns read 0.07% lower, dev, on the cut before the nor2_4; the cut of 8acb455 reads 64.61 on this bench, dev, and read 68.14 at 0.1 ns on its 120.5-LSB bench, where its 0.25 ns read 52.14) |
-| code_error_fine_tt, LSB | at most 1.0 | 0.468 | - | - | CI | met |
-| code_error_fine, LSB | at most 1.5 | 0.468 (worst corner) | | | CI | met |
+| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.57 (code 127) | 19.90 (126) | 13.72 (127) | CI | met, no OVR |
+| power, uW (fine, 2 MS/s; two 127-LSB conversions, 0.1 ns largest step) | at most 60 | 56.89 | - | - | CI | met (bias 8.26, stages 45.00, front 0.73, done 0.64, glue 0.46, IREF 1.80; the split adds up; 0.05 ns read 0.07% lower than 0.1 ns, dev, on the fifth cut with a nor2_2 for the clear; the cut of 8acb455 reads 64.61 on this bench, dev, and read 68.14 at 0.1 ns on its 120.5-LSB bench, where its 0.25 ns read 52.14) |
+| code_error_fine_tt, LSB | at most 1.0 | 0.420 | - | - | CI | met |
+| code_error_fine, LSB | at most 1.5 | 0.453 (worst corner, ff_hot) | | | CI | met |
 | code_error_coarse_tt, LSB | at most 1.0 | 0.244 | - | - | CI | met |
 | code_error_coarse, LSB | at most 1.5 | 0.244 (worst corner) | | | CI | met |
-| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 6 | - | - | CI | unmet (pending): coarse 100 LSB of the corner's LSB (422.5 ns, 105.6 nominal LSB) reads 99; the LSB at tt is 1.039 / 4.225 ns in the burst's calibration (1.005 / 4.063 on the cut before, where this read 2) |
-| function, burst failures | 0 | 0 | 0 | 0 | CI | met (9 conversions a corner; at tt codes 64 63 64 127 (OVR), 40, after_ack ignored, 37; coarse 99 37) |
-| history, % (project's own row, W2) | at most 0.3 | 0.026 | 0.007 | 0.060 | CI | met |
-| line_kick, % (project's own row, V3) | at most 0.3 | 0.700 | 0.434 | 1.006 | CI | unmet (pending) |
+| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 1 | - | - | CI | met: the LSB at tt is 0.989 / 4.025 ns in the burst's calibration; coarse 100 LSB of it (402.5 ns) reads 99, fine 64.0 LSB (63.3 ns) 64 (the row holds tt only: 13 LSB at ss_cold and 3 at ff_hot against the nominal LSB, where the LSB is 1.132 / 4.532 and 0.973 / 4.087 ns) |
+| function, burst failures | 0 | 0 | 0 | 0 | CI | met (9 conversions a corner; at tt codes 64 64 64 127 (OVR), 41, after_ack ignored, 37; coarse 99 37) |
+| history, % (project's own row, W2) | at most 0.3 | 0.005 | 0.020 | 0.077 | CI | met |
+| line_kick, % (project's own row, V3) | at most 0.3 | 0.805 | 0.467 | 0.995 | CI | unmet (pending) |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
-The fine conversion at tt reads codes 3 18 33 48 64 79 100 118 for 2.37 17.61 33.29 47.83 64.0 79.47
+The fine conversion at tt reads codes 2 18 33 48 64 79 100 118 for 2.37 17.61 33.29 47.83 64.0 79.47
 100.0 118.71 LSB, the coarse one 5 41 86 119 (CI). The LSB, from each bench's calibration conversion, is
-1.0054 ns fine and 4.047 ns coarse at tt, 1.185 / 4.651 ns at ss_cold, 1.001 / 4.165 ns at ff_hot (code
+0.984 ns fine and 4.006 ns coarse at tt, 1.131 / 4.614 ns at ss_cold, 0.974 / 4.082 ns at ff_hot (code
 benches, CI).
 The unit's schematic carries every wiring capacitor of the drawn unit between the nets it joins; the
 8-unit line on the schematic reads 1.032 ns a unit at tt against 1.069 extracted (-3.5%), all of it from
@@ -109,11 +108,11 @@ schematic reads 1.0693 against 1.0693 ns fine and 4.117 against 4.138 ns coarse 
 weight-8-layout; docs/design-notes.md, fourth cut). The logic block is drawn as hand-placed gate cells in two rows (docs/notes-layout.md,
 docs/layout-stage8.png and docs/layout-stage8-logic.png); the main configuration does not simulate it yet.
 
-Cost of a run (CI on f5a9c9f, tt): the core has 3,972 kit device instances (10 a unit; 160 units);
-completion (the calibration and one fine conversion in one process) took 536 s of ngspice on one thread
+Cost of a run (CI on c1e861c, tt): the core has 3,972 kit device instances (10 a unit; 160 units);
+completion (the calibration and one fine conversion in one process) took 512 s of ngspice on one thread
 and peaked at 2,934 MB (budget 2.5 GB: over); code_fine (one calibration, then eight conversions in
-three processes) 2,236 s of ngspice; power (its calibration and two conversions at a 0.1 ns step)
-1,145 s. CI summed 518.1 core-minutes of ngspice (benches/ci_cost.py; aim 200: unmet).
+three processes) 2,006 s of ngspice; power (its calibration and two conversions at a 0.1 ns step)
+1,063 s. CI summed 462.6 core-minutes of ngspice (benches/ci_cost.py; aim 200: unmet).
 
 Block figures that no row reads (`signoff sim`, third cut before the merge of its parts, not in CI:
 signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, window 1.15 V fine and
@@ -121,7 +120,8 @@ signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, 
 (limit 2 us; 1.81 us on 8acb455, dev; both with the bench's 140 units, not the converter's 160: pending
 bias-settle-hold), static 5.44 uA, IREF pin 0.79 V at ss_cold. The handshake bench on the third cut (tt,
 ss_cold): five VALIDs, codes within 1, ACK 0.26 / 0.32 ns, bundling 1.80 / 1.62 ns, but node a of the
-units not back within 10% of VDD at the CLR falls (up to 39% / 35%: pending unit-restore). Power-up
+units not back within 10% of VDD at the CLR falls (up to 39% / 35%; on the fifth cut, with the clear on a,
+every node back within 0.97% / 0.34%: docs/design-notes.md, power, item 8). Power-up
 (tt, ss_cold): first code 40 / 35 as expected. The carry sweeps at tt and ss_cold, run again on 8acb455: no missing code, codes beside the carries 0.8 to 1.0 LSB wide.
 Both in docs/long-runs.md with the crossings (second cut).
 

@@ -1727,3 +1727,9 @@ the clear, and per device the current of each PMOS whose source is VDD.
      in place of the fine one and the a path's delay from the coarse weight run: extracted stage 0.406 / 0.631 /
      0.322 ns (dz_lo / dz_hi at ss_cold -0.283 / +0.348 ns; trig_margin 205 / 295 / 177 ps), schematic at
      ss_cold 0.431 ns; no bit error, runt, hang or missing grant at any point (68 points a run). Limit 0.7.
+   - the crossings (lsb_ratio with `--at`): fine LSB 0.765 ns at ff, 1.62 V, 125 C (coarse 3.062 ns, ratio
+     4.004) and 0.867 ns at ss, 1.62 V, 125 C (ratio 4.014); 0.808 and 0.915 ns before the trim.
+   CI on a clean clone of c1e861c (75 min 14 s, 462.6 core-minutes): guetra SIGNOFF OPEN (every failure in
+   signoff/pending), guetra_stage8 SIGNOFF PASS; function_tt 1 LSB, power 56.885 uW, and every row that
+   held on f5a9c9f held again (figures in the README). line_kick, unmet before, read 0.805% at tt (0.700 on
+   f5a9c9f), 0.467 at ss_cold and 0.995 at ff_hot.
