@@ -48,7 +48,7 @@ XMN1 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.135 as=0.063 pd=1.0
 XMN2 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.063 as=0.063 pd=0.73 ps=0.73
 XMN3 s vbn VSS VSS sky130_fd_pr__nfet_01v8 w=0.45 l=1.8 ad=0.063 as=0.1305 pd=0.73 ps=1.48
 * clear: a kit PMOS from VDD to a, gate clrb. 0.42/0.15, the least device: its gate is all it puts on the clear
-* line, and it restores a (about 6 fF) in well under the clear. While in is still high it meets the starvers'
+* line, and it restores a (about 5 fF) in well under the clear. While in is still high it meets the starvers'
 * 6 uA through the switch until the previous unit's out falls. Off, it leaks into a as the restore PMOS does.
 * lsb_ratio with this output stage and clear: 3.968 / 3.943 / 4.114 at tt / ss_cold / ff_hot with XCA 0.52
 * (3.925 / 3.881 / 4.096 with the NOR), 3.968 / 3.948 / 4.127 with XCA 0.43 (docs/design-notes.md, power)

@@ -4,11 +4,11 @@
 * (0.45/0.18, source and drain at VSS as at idle: fully on). Each group is one kit device with nf fingers of
 * the unit's finger width (one instance, not n). It copies guetra_unit's devices on vbn and vbp, and the
 * drawn wiring of an idle unit's nets to them (spice/guetra_unit.spice: a, out and s to vbn 0.120 + 0.117 +
-* 0.245 fF; a, out, s and m to vbp 0.061 + 0.061 + 0.019 + 0.002 fF), taken to VSS since those
+* 0.245 fF; a, out, s and m to vbp 0.060 + 0.061 + 0.019 + 0.002 fF), taken to VSS since those
 * nets stand still at idle (a at VDD, the rest at VSS): change both together.
 .subckt guetra_bias_load vbn vbp VDD VSS n=125
 XLN VSS vbn VSS VSS sky130_fd_pr__nfet_01v8 w={0.45*3*n} l=1.8 nf={3*n} ad={0.1305*3*n} as={0.1305*3*n} pd={1.2*3*n} ps={1.2*3*n}
 XLK VSS vbp VSS VSS sky130_fd_pr__nfet_01v8 w={0.45*n} l=0.18 nf={n} ad={0.1305*n} as={0.1305*n} pd={1.48*n} ps={1.48*n}
 CWN vbn VSS {0.482e-15*n}
-CWP vbp VSS {0.143e-15*n}
+CWP vbp VSS {0.142e-15*n}
 .ends guetra_bias_load
