@@ -8,16 +8,18 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 # Processes at once, from the machine's cores and memory (benches/guetra_jobs.py holds the rule and
 # its tests; a whole-converter ngspice process peaks at about 3.0 GiB): procs = floor((MemTotal - 3 GiB)
-# / 3.1 GiB); SIGNOFF_JOBS = min(procs, cores - 1) benches at a time in signoff/guetra.toml, each running
-# one ngspice process at a time (a block deck, or a whole-converter bench's first process), so any mix
-# of benches fits; the last core runs the block-level configurations beside it. The burst runs up to
+# / 3.1 GiB); SIGNOFF_JOBS = min(procs + 1, cores - 1) benches at a time in signoff/guetra.toml, each
+# running one ngspice process at a time (a block deck, or a whole-converter bench's first process, which
+# waits for a slot), so any mix of benches fits and one block deck runs beside six whole-converter ones; the block-level configurations run beside it, BLOCK_JOBS benches at a time each (at
+# nice BLOCK_NICE). The burst runs up to
 # GUETRA_BURST_JOBS = min(3, procs, cores - 1) processes, each beyond its first only when
-# /proc/meminfo shows room for two more whole-converter processes and fewer ngspice processes run than
-# cores. The code benches and the carry sweeps calibrate in one process, then convert in up to
+# /proc/meminfo shows room for two more whole-converter processes, a slot is free and no more ngspice
+# processes than cores run at the bench's CPU priority or above (the niced stage-8 decks don't
+# count). The code benches and the carry sweeps calibrate in one process, then convert in up to
 # GUETRA_JOBS = GUETRA_BURST_JOBS processes given that LSB, started as the burst's are. However the
 # benches' starts fall, no more than procs whole-converter processes run at once: each holds one of
 # procs machine-wide slots (lock files under GUETRA_SLOT_DIR, /tmp) while its ngspice runs.
-# On 8 cores and 23.4 GiB: 6, 3 and 3. Eight whole-converter processes of 2.6 GB beside line samples ran
+# On 8 cores and 23.4 GiB: 7, 3 and 3 (BLOCK_JOBS 3). Eight whole-converter processes of 2.6 GB beside line samples ran
 # the machine out of memory once (docs/design-notes.md, whole converter, second cut, note 4).
 PLAN := $(shell $(PYTHON) benches/guetra_jobs.py plan)
 ifeq ($(PLAN),)
@@ -26,7 +28,18 @@ endif
 SIGNOFF_JOBS ?= $(patsubst signoff_jobs=%,%,$(filter signoff_jobs=%,$(PLAN)))
 GUETRA_BURST_JOBS ?= $(patsubst burst_jobs=%,%,$(filter burst_jobs=%,$(PLAN)))
 GUETRA_JOBS ?= $(patsubst guetra_jobs=%,%,$(filter guetra_jobs=%,$(PLAN)))
+BLOCK_JOBS ?= $(patsubst block_jobs=%,%,$(filter block_jobs=%,$(PLAN)))
+BLOCK_NICE ?= 10
 export GUETRA_JOBS GUETRA_BURST_JOBS
+# Transparent huge pages for every process that make starts (ngspice above all): glibc's malloc asks
+# the kernel for them (madvise) on its heap. A whole-converter ngspice process holds about 3 GB, most of
+# it the kit's model bins copied into every MOSFET instance, and each Newton iteration reads one bin of
+# each of about 4,000 instances spread over it; with 2 MB pages the same completion deck at tt ran in
+# 772 s of analysis instead of 856 s and line_match's sample 1 in 59 s instead of 74 s, with the same
+# iterations, the same figures to every printed digit and the same peak memory (dev runs of CI's decks
+# of 8fa79fd, docs/design-notes.md, "CI time on a slower machine"). Where the kernel gives no huge pages the setting
+# does nothing, and no figure depends on it.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 CONFIGS := $(wildcard signoff/guetra*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 VVP := build/rtl/guetra_capture.vvp
@@ -94,16 +107,22 @@ logic-reset:
 	@grep -q '^failures = 0$$' build/tests/capture_reset.log && grep -q '^unknown_outputs = 0$$' build/tests/capture_reset.log
 
 # Every configuration, whole, side by side: signoff/guetra.toml with SIGNOFF_JOBS benches at a time and
-# each other configuration (block-level, small) with one, so CI's wall time is the longest one's, not
-# their sum. Only SIGNOFF PASS is signed off, SIGNOFF OPEN means all that failed is listed in
-# signoff/pending. Anything else fails.
+# each other configuration (block-level, small) with BLOCK_JOBS, so CI's wall time is the longest one's,
+# not their sum. signoff/guetra_stage8.toml's three corners of dead_zone on the extracted stage are
+# plain decks of about 0.4 GB each (an estimate from their 520-odd device instances at about 0.74 MB each,
+# not measured): one at a time they took 119 minutes one after another in CI on
+# 8fa79fd (22.8, 48.4 and 48.0), past every other bench's end, so they run side by side, at a lower CPU
+# priority (nice BLOCK_NICE): the whole-converter processes, no more than the memory's slots (6 here),
+# set CI's length, and keep a core each while the block decks take the cores left over. Only SIGNOFF
+# PASS is signed off, SIGNOFF OPEN means all that failed is listed in signoff/pending. Anything else fails.
 signoff: rtl layout
 	@echo "== cores $$(nproc), $$(awk '/^MemTotal:/ {printf "%.1f GiB", $$2 / 1048576}' /proc/meminfo): SIGNOFF_JOBS=$(SIGNOFF_JOBS) GUETRA_BURST_JOBS=$(GUETRA_BURST_JOBS) GUETRA_JOBS=$(GUETRA_JOBS)"
 	@mkdir -p build; status=0; \
 	for cfg in $(CONFIGS); do \
-	  name=$$(basename $$cfg .toml); jobs=1; [ "$$name" = guetra ] && jobs=$(SIGNOFF_JOBS); \
-	  echo "== signoff run -j $$jobs $$cfg (log build/signoff-$$name.log)"; \
-	  ( $(SIGNOFF) run -j $$jobs $$cfg > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc ) & \
+	  name=$$(basename $$cfg .toml); jobs=$(BLOCK_JOBS); prio=$(BLOCK_NICE); \
+	  [ "$$name" = guetra ] && { jobs=$(SIGNOFF_JOBS); prio=0; }; \
+	  echo "== signoff run -j $$jobs $$cfg (nice $$prio; log build/signoff-$$name.log)"; \
+	  ( nice -n $$prio $(SIGNOFF) run -j $$jobs $$cfg > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc ) & \
 	done; wait; \
 	for cfg in $(CONFIGS); do \
 	  name=$$(basename $$cfg .toml); \

@@ -1,6 +1,7 @@
 guetra bias: power-up and RANGE-change settling of vbn/vbp with about 140 units of starvers, IREF pin, static current
 * guetra_bias (IREF = 1 uA from the bench) loaded by guetra_line64 + guetra_line32 + guetra_line32 + guetra_line8
-* (136 units + 4 dummy loads = 140 units), held cleared (clrb low). The delay error is read from a probe: one unit's
+* (136 units + 4 dummy loads = 140 units on vbn; 136 on vbp, the dummy loads' cascode gates being on VSS), held
+* cleared (clrb low). The delay error is read from a probe: one unit's
 * cascode (vbp) and starver (vbn) in series, drain at VDD/2. A unit's delay goes as 1/I, so settled =
 * |I/I_final - 1| < 0.5% (the probe carries both vbn's and vbp's settling).
 * Times: power-up at 0 (fine), RANGE 0->1 at 3 us (coarse), 1->0 at 6 us (fine). settle_fine_ns is the worse of

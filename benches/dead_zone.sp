@@ -4,7 +4,8 @@ dead_zone: residue dead zone, decision and bit of the weight-8 stage (guetra_sta
 * rest of the converter's idle units on vbn and vbp (benches/lib/guetra_bias_load.sp), as in the
 * converter: 160 units there (127 line units; in each of the 7 stages the line's dummy driver and
 * load units and the a path's two units; the weight-1 OVR stage's 5), less the 14 in this deck (12 in
-* the stage, 2 in the next residue generator): n = 146 (V3, W3).
+* the stage, 2 in the next residue generator): n = 146 on vbn; on vbp 144 (the dummy loads XLD and XRL
+* have their cascode's gate on VSS), less this deck's 11: np = 133 (V3, W3).
 * Run 0 measures the stage's own weight in this run, fine: W8 = (b - din rise) - (a - din fall), the din
 * width at which a and b come together (8 units of this corner, the a-path copy of the fixed overhead
 * cancelling the line's); weight_err compares it with 8 unit delays, the slope of the chain from unit 1's
@@ -54,7 +55,7 @@ IREF VDD iref 1u
 Vrng rngs 0 {rng*vdd}
 xbr rngs VSS VSS VDD VDD rng sky130_fd_sc_hd__buf_1
 xbias iref rng vbn vbp VDD VSS guetra_bias
-xbl vbn vbp VDD VSS guetra_bias_load n=146
+xbl vbn vbp VDD VSS guetra_bias_load n=146 np=133
 * clear until 0.8 ns, released, taken again at tc2 (0.2 ns after the look, placed from run 0's figures)
 * and held to the run's end (10 ns): the stage must report idle within it
 Vclr clrs 0 PWL(0 {vdd} 0.8n {vdd} 0.85n 0 {tc2} 0 {tc2+0.05n} {vdd})

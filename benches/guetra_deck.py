@@ -56,7 +56,9 @@ LOGIC_TMAX_NS = float(os.environ.get("GUETRA_LOGIC_TMAX_NS", "2"))
 # inside 40 ps in an order no circuit has, and bit 5 of a 17.61-LSB conversion read 1; at trtol 1
 # they came 46 to 180 ps apart and the bit read 0 (docs/design-notes.md, whole converter, second cut)
 TRTOL = os.environ.get("GUETRA_TRTOL", "1")
-SIM_TIMEOUT_S = int(os.environ.get("GUETRA_SIM_TIMEOUT_S", "3000"))
+# one ngspice process's time-out: the longest, the power bench's (a calibration and two conversions at a
+# 0.1 ns step), took 2,103 s at tt in CI on 8fa79fd (about 39 ms a Newton iteration on the whole converter)
+SIM_TIMEOUT_S = int(os.environ.get("GUETRA_SIM_TIMEOUT_S", "4500"))
 LINK_LOCK = threading.Lock()
 # kit cells that the benches themselves use (drivers of TIN, RANGE, CLR and reset)
 BENCH_CELLS = ["sky130_fd_sc_hd__inv_1", "sky130_fd_sc_hd__inv_2", "sky130_fd_sc_hd__buf_1",

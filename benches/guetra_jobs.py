@@ -7,16 +7,33 @@ The rule (the Makefile reads it, so CI follows `nproc` and /proc/meminfo; a whol
 process peaks at about 3.0 GiB (4,132 devices), docs/design-notes.md; GB here are GiB as
 /proc/meminfo's kB / 1048576):
 - procs = floor((MemTotal - 3 GB) / 3.1 GB): the whole-converter processes that the memory holds, with
-  3 GB left for the system, the stage-8 configuration's one job beside, Icarus and Python.
-- SIGNOFF_JOBS = min(procs, cores - 1) (at least 1; with fewer than 4 cores, min(procs, cores)): each
-  of signoff's jobs runs one ngspice process at a time (a block deck, or a whole-converter bench's
-  first process), so they fit the memory whatever mix of benches signoff starts; the last core is
-  the stage-8 configuration's.
+  3 GB left for the system, the stage-8 configuration's jobs beside (plain decks of about 0.4 GB each, an
+  estimate from their device count, not measured),
+  Icarus and Python.
+- SIGNOFF_JOBS = min(procs + 1, cores - 1) (at least 1; with fewer than 4 cores, min(procs, cores)):
+  each of signoff's jobs runs one ngspice process at a time (a block deck, the largest line_match at 1.1 GB
+  measured, or a
+  whole-converter bench's first process, which waits for a slot), so one job more than the slots runs
+  a block deck on a core that the whole-converter processes leave free: while six code benches hold the
+  six slots, the dead_zone and line_match decks that signoff takes next start beside them, and fewer of
+  them are left to hold jobs when the whole-converter benches after them come (completion, power and the
+  burst started 44 to 46 minutes into CI on 22e3e55, 73 to 76 on 8fa79fd with six jobs and a slower
+  ngspice).
+- BLOCK_JOBS = min(3, cores - 1) (at least 1): each block-level configuration's benches at a time
+  (signoff/guetra_stage8.toml: its three corners of dead_zone, side by side; one after another they
+  took 119 minutes in CI on 8fa79fd, past every other bench's end).
 - GUETRA_BURST_JOBS = min(3, procs, cores - 1) (at least 1): the burst's processes (its calibrations,
   then its sequences).  Its first process starts as any job's does; each further one starts only
   when the machine has room at that moment (`may_start_extra`): MemAvailable of at least two
-  whole-converter processes (the new one, and one more job that signoff may start meanwhile) and
-  fewer ngspice processes running than cores.  Starts of further processes are taken one at a time
+  whole-converter processes (the new one, and one more job that signoff may start meanwhile), a free
+  slot, and no more ngspice processes at the bench's CPU priority or above than cores, so that the
+  new one makes at most one beyond them; the stage-8 configuration's decks, at nice 10, are not
+  counted.  With fewer than cores counted, every ngspice alike, slots stood empty while the stage-8
+  decks, line_match's samples or the history decks ran: at the hand-over from the code benches to
+  completion, power and the burst (CI on 22e3e55 and on 0ea844c: two to four of six slots held for 6
+  to 10 minutes, code_fine's conversions one at a time), and under the burst's calibrations, which
+  ran one after the other beside five whole-converter processes and three history decks (0ea844c;
+  docs/design-notes.md, CI time: what the plan can reach).  Starts of further processes are taken one at a time
   through a machine-wide lock that each holds until its process has grown (GROW_S), so two never
   count the same free memory.  Where no room comes, the burst runs its processes one after another
   on its first, as it did with one process.
@@ -81,9 +98,10 @@ def plan(cores, mem_total_gb):
                         f"({WHOLE_GB} GB and {RESERVE_GB} GB left for the rest)")
     spare = cores - 1 if cores >= 4 else cores
     return {"procs": procs,
-            "signoff_jobs": max(1, min(procs, spare)),
+            "signoff_jobs": max(1, min(procs + 1, spare) if cores >= 4 else min(procs, spare)),
             "burst_jobs": max(1, min(3, procs, cores - 1)),
-            "guetra_jobs": max(1, min(3, procs, cores - 1))}
+            "guetra_jobs": max(1, min(3, procs, cores - 1)),
+            "block_jobs": max(1, min(3, cores - 1))}
 
 
 def machine_plan():
@@ -102,8 +120,9 @@ def jobs_from_env(var, key):
 
 
 def may_start_extra(mem_available_gb, ngspice_running, cores, free_slots=1):
-    """Whether a bench may start a further whole-converter process now."""
-    return mem_available_gb >= 2 * WHOLE_GB and ngspice_running < cores and free_slots >= 1
+    """Whether a bench may start a further whole-converter process now: ngspice_running counts the
+    ngspice processes at the bench's CPU priority or above (`ngspice_running()`)."""
+    return mem_available_gb >= 2 * WHOLE_GB and ngspice_running <= cores and free_slots >= 1
 
 
 def slot_count():
@@ -177,18 +196,38 @@ class WholeSlot:
         return False
 
 
-def ngspice_running():
-    """ngspice processes running on the machine, from /proc/*/comm."""
-    n = 0
+def stat_nice(text):
+    """The nice value (field 19) of a /proc/PID/stat line; a garbled line is an error."""
+    try:
+        fields = text[text.rindex(")") + 2:].split()   # from field 3 (the state) on
+        return int(fields[16])
+    except (ValueError, IndexError) as exc:
+        raise PlanError(f"unreadable /proc stat line: {text[:80]!r}") from exc
+
+
+def count_running(procs, max_nice):
+    """The ngspice processes among (comm, nice) pairs whose nice is at most max_nice."""
+    return sum(1 for comm, nice in procs if comm == "ngspice" and nice <= max_nice)
+
+
+def ngspice_running(max_nice=None):
+    """ngspice processes running on the machine at nice max_nice or below (default: this process's
+    nice), from /proc/*/comm and /proc/*/stat; a process that ends while it is read is not counted."""
+    if max_nice is None:
+        max_nice = os.nice(0)
+    procs = []
     for pid in os.listdir("/proc"):
         if pid.isdigit():
             try:
                 with open(f"/proc/{pid}/comm") as fh:
-                    if fh.read().strip() == "ngspice":
-                        n += 1
+                    comm = fh.read().strip()
+                if comm != "ngspice":
+                    continue
+                with open(f"/proc/{pid}/stat") as fh:
+                    procs.append((comm, stat_nice(fh.read())))
             except OSError:
                 pass
-    return n
+    return count_running(procs, max_nice)
 
 
 class ExtraStart:
@@ -204,8 +243,13 @@ class ExtraStart:
         while not self.stop():
             fd = os.open(LOCK_PATH, os.O_CREAT | os.O_RDWR, 0o666)
             fcntl.flock(fd, fcntl.LOCK_EX)
-            avail = meminfo_kb(read_meminfo(), "MemAvailable") / 1048576.0
-            if may_start_extra(avail, ngspice_running(), os.cpu_count() or 1, free_slots()):
+            try:
+                avail = meminfo_kb(read_meminfo(), "MemAvailable") / 1048576.0
+                room = may_start_extra(avail, ngspice_running(), os.cpu_count() or 1, free_slots())
+            except BaseException:
+                os.close(fd)      # an unreadable /proc file: give the start lock back, then fail
+                raise
+            if room:
                 self.fd = fd
                 return True
             os.close(fd)
@@ -277,7 +321,12 @@ def run_items(items, workers, extra_start=ExtraStart):
                     while not errors and pending and not ready():
                         cond.wait()
                 gate = extra_start(nothing_left)
-                if not gate.wait():
+                try:
+                    room = gate.wait()
+                except Exception as exc:  # noqa: BLE001 - a room check that can't run fails the run
+                    finish(None, exc=exc)
+                    return
+                if not room:
                     return
             if gate is None:
                 it = take()
@@ -323,7 +372,8 @@ if __name__ == "__main__":
         elif what in p:
             print(p[what])
         else:
-            raise PlanError(f"unknown item {what}: signoff_jobs, burst_jobs, guetra_jobs, procs or plan")
+            raise PlanError(f"unknown item {what}: signoff_jobs, burst_jobs, guetra_jobs, block_jobs, procs "
+                            "or plan")
     except PlanError as exc:
         print(f"guetra_jobs: {exc}", file=sys.stderr)
         sys.exit(1)

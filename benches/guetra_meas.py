@@ -345,6 +345,39 @@ def power_split(total_uw, parts_uw, tolerance=0.02):
     return s, abs(s - total_uw) <= tolerance * total_uw
 
 
+def stages_run_failures(wave, vdd, starts_s, period_s, stages):
+    """Why a run did not start every stage and grant it an event in every conversion: one string a
+    miss.  stages: (label, s node, e node, z node) for each stage; each conversion is the window from
+    its start to the start plus period_s.  A stage passes a conversion when its s and its e each rise
+    once inside the window and its z does not rise.  A node missing from the wave, no conversion, or
+    a window that leaves the record is an error."""
+    if not starts_s or not stages or not period_s > 0:
+        raise MeasureError("stages_run_failures needs conversions, stages and a positive period")
+    t = wave.get("time")
+    if not t:
+        raise MeasureError("the wave has no time")
+    out = []
+    for label, *nodes in stages:
+        rises = []
+        for node in nodes:
+            if node not in wave:
+                raise MeasureError(f"{node} is not in the wave")
+            rises.append(crossings(t, wave[node], vdd / 2))
+        s_r, e_r, z_r = rises
+        for j, t0 in enumerate(starts_s):
+            t1 = t0 + period_s
+            if t0 < t[0] or t1 > t[-1]:
+                raise MeasureError(f"conversion {j} ({t0:g} to {t1:g} s) is outside the record")
+            n_s, n_e, n_z = (sum(t0 <= x < t1 for x in r) for r in (s_r, e_r, z_r))
+            if n_z:
+                out.append(f"conversion {j}: stage {label} granted a zero")
+            if n_s != 1:
+                out.append(f"conversion {j}: stage {label} started {n_s} times")
+            if n_e != 1:
+                out.append(f"conversion {j}: stage {label} granted {n_e} events")
+    return out
+
+
 # ---------------------------------------------------------------- the conversion's timing (ideal)
 
 def conversion_end_lsb(width_lsb, weights=(64, 32, 16, 8, 4, 2, 1)):

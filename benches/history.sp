@@ -1,7 +1,7 @@
 history: the 64-unit line's delay after a settled start, 500 ns and 5 us after a firing, and after a range change (W2)
 * One guetra_line64 on one guetra_bias (IREF = 1 uA, fine), the bias loaded by the rest of the converter's
-* units (94 idle units, benches/lib/guetra_bias_load.sp: the line's 66 + 94 = 160 units on vbn and vbp, as
-* in the converter). One sequence, fine throughout except where said:
+* units (idle units, benches/lib/guetra_bias_load.sp: the line's 66 + 94 = 160 units on vbn and its 65 + 79
+* = 144 on vbp, where the dummy loads are not, as in the converter). One sequence, fine throughout except where said:
 *   A   the line fires from the operating point (settled start), at 60 ns;
 *   B   500 ns after A (2 MS/s), after A's clear;
 *   C   5 us after B, after B's clear;
@@ -49,7 +49,7 @@ Cw3 rng 0 2f
 I1 VDD iref 1u
 XB iref rng vbn vbp VDD VSS guetra_bias
 XL in out clrb vbn vbp VDD VSS guetra_line64
-XLD vbn vbp VDD VSS guetra_bias_load n=94
+XLD vbn vbp VDD VSS guetra_bias_load n=94 np=79
 .save v(VDD) v(xl.c0) v(out) v(vbn) v(vbp) v(xl.xc.x1.x1.x1.x1.x1.x1.x1.m)
 .control
 set num_threads=1

@@ -1,7 +1,8 @@
 line_kick: the 32-unit line alone, then beside a running 64-unit line, both on one guetra_bias (V3)
 * Two copies of the same circuit, each with its own guetra_bias (IREF = 1 uA, fine) carrying a guetra_line32,
-* a guetra_line64 and the rest of the converter's load on vbn and vbp (the other 60 of its 160 units,
-* beside the two lines' 100: their starvers' and cascodes' gates, idle: benches/lib/guetra_bias_load.sp),
+* a guetra_line64 and the rest of the converter's load on vbn and vbp (the other 60 of its 160 units on vbn,
+* beside the two lines' 100, and 46 of its 144 on vbp, beside the lines' 98, the dummy loads' cascode gates
+* being on VSS: their starvers' and cascodes' gates, idle: benches/lib/guetra_bias_load.sp),
 * so each bias sees the converter's load. In copy A the 64-unit line
 * stays idle; in copy B its input rises 10 ns before the 32-unit line's, so it runs through the whole of the
 * 32-unit line's run.
@@ -39,13 +40,13 @@ I1 VDD irefa 1u
 XBA irefa rng vbna vbpa VDD VSS guetra_bias
 XA32 in outa clrb vbna vbpa VDD VSS guetra_line32
 XA64 VSS oa64 clrb vbna vbpa VDD VSS guetra_line64
-XLDA vbna vbpa VDD VSS guetra_bias_load n=60
+XLDA vbna vbpa VDD VSS guetra_bias_load n=60 np=46
 * copy B: the 64-unit line running
 I2 VDD irefb 1u
 XBB irefb rng vbnb vbpb VDD VSS guetra_bias
 XB32 in outb clrb vbnb vbpb VDD VSS guetra_line32
 XB64 in64 ob64 clrb vbnb vbpb VDD VSS guetra_line64
-XLDB vbnb vbpb VDD VSS guetra_bias_load n=60
+XLDB vbnb vbpb VDD VSS guetra_bias_load n=60 np=46
 .save v(VDD) v(xa32.c0) v(outa) v(xb32.c0) v(outb) v(in64) v(ob64) v(vbna) v(vbnb) v(vbpa) v(vbpb)
 .save v(xb64.c0) v(xb64.xc.x1.mid) v(xb64.xc.mid) v(xb64.xc.x2.mid)
 .control

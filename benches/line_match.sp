@@ -8,7 +8,10 @@ guetra line match: 64-unit line against the six lower lines and one unit cell in
 * edge of the 30 samples at tt came at 101 ns (CI on edc7d04); a run to 260 ns spent its last 120 ns
 * at the 0.1 ns step with nothing moving, and sample 1 read the same ta, tb and figure to 7 digits
 * both ways (docs/design-notes.md).
-.option num_threads=1
+* KLU as the sparse solver (as every other deck here): sample 1 at tt printed the same msb_minus_rest_lsb
+* and lsb_ns (six digits) with and without it, in the same 4,925 iterations, and took 81 s instead of 157 s
+* (dev runs of CI's sample-1 deck on 8fa79fd: the factor and solve times fell from 59 s to 8 s).
+.option num_threads=1 klu
 .include spice/guetra_chain1.spice
 .include spice/guetra_chain2.spice
 .include spice/guetra_chain4.spice

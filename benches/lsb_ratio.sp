@@ -7,8 +7,9 @@ lsb_ratio: coarse over fine LSB on the 8-unit line of guetra_stage8
 * The ratio is coarse LSB over fine LSB.  Each stage's dout is loaded by a next stage's residue
 * generator, and its glue nets by estimated wire loads.
 * Each bias also carries the rest of the converter's load on vbn and vbp (the other 146 of its 160
-* units, beside the stage's 12 and the next residue generator's 2 in each copy: their starvers' and
-* cascodes' gates, idle), as in the converter: the units'
+* units on vbn, beside the stage's 12 and the next residue generator's 2 in each copy, and the other 133
+* of its 144 on vbp, where the dummy loads are not: their starvers' and cascodes' gates, idle), as in the
+* converter: the units'
 * switching kicks and the bias's settling depend on that load (V3, V4): benches/lib/guetra_bias_load.sp.
 .option num_threads=1 klu
 .include spice/guetra_chain1.spice
@@ -34,14 +35,14 @@ VBIN binh 0 {vdd}
 I1 VDD iref_f 1u
 XBF iref_f rngf vbn_f vbp_f VDD VSS guetra_bias
 XSF din binh clr VSS doutf boutf koutf zf ef idlef vbn_f vbp_f VDD VSS guetra_stage8
-XLDF vbn_f vbp_f VDD VSS guetra_bias_load n=146
+XLDF vbn_f vbp_f VDD VSS guetra_bias_load n=146 np=133
 * the next stage's clear NOR (clr, kill) and its residue generator, the stage's load
 XKF clr koutf VSS VSS VDD VDD clrbf sky130_fd_sc_hd__nor2_4
 XNF doutf VSS clrbf snf anf bnf fnf dnf pnf nnf vbn_f vbp_f VDD VSS guetra_resgen
 I2 VDD iref_c 1u
 XBCR iref_c rngc vbn_c vbp_c VDD VSS guetra_bias
 XSC din binh clr VSS doutc boutc koutc zc ec idlec vbn_c vbp_c VDD VSS guetra_stage8
-XLDC vbn_c vbp_c VDD VSS guetra_bias_load n=146
+XLDC vbn_c vbp_c VDD VSS guetra_bias_load n=146 np=133
 * the same for the coarse copy
 XKC clr koutc VSS VSS VDD VDD clrbc sky130_fd_sc_hd__nor2_4
 XNC doutc VSS clrbc snc anc bnc fnc dnc pnc nnc vbn_c vbp_c VDD VSS guetra_resgen

@@ -4,11 +4,13 @@
     power.py
 
 One ngspice process: a calibration run gives the corner's fine LSB, then a separate run converts two
-127-LSB pulses 500 ns apart, CLR from the bench.  Power is the average over one period, the second, of
-the converter's supply; the split comes from the core's 0 V supply meters (Vi_* in
-spice/guetra_core.spice) and the meter of the 1 uA reference.  Prints each part, their sum and the
-total; fails when they differ by more than 2%, a conversion was not read, or a stage before the last
-saw a zero (stage 7 did not start), which would leave lines and logic idle and the figure low.
+14.4-LSB pulses 500 ns apart, CLR from the bench.  At this width no stage grants a zero, so every stage,
+the OVR-check stage too, runs its line and its logic: the conversion that costs the most (a zero at a
+stage keeps the later stages cleared).  Power is the average over one period, the second, of the
+converter's supply; the split comes from the core's 0 V supply meters (Vi_* in spice/guetra_core.spice)
+and the meter of the 1 uA reference.  Prints each part, their sum and the total; fails when they differ by
+more than 2%, a conversion was not read, or any stage did not start and grant an event in every
+conversion, which would leave lines and logic idle and the figure low.
 """
 
 import re
@@ -24,14 +26,18 @@ PERIOD_NS = 500.0          # 2 MS/s
 # at 0.1 ns; with the clear on a, 0.05 ns read 0.07% under 0.1 ns (docs/design-notes.md, power, item 1). The
 # timing rows keep 0.25 ns, where their edges converged.
 TMAX_NS = 0.1
-# Full scale, in range. Every stage's residue is then at least 1 LSB up to stage 6 (63, 31, 15, 7, 3, 1), so
-# stages 1 to 7 start and run their lines whatever the weight errors; stage 7's residue is about 0 (a zero:
-# bit 0 reads 1, and the weight-1 OVR stage stays cleared). No width in range keeps every residue clear of
-# the dead zone: with half an LSB left over (120.5, as this bench had it), the cut with the clear on a
-# granted a zero at stage 4 (0.5 LSB) and stages 5 to 8 never started, which read 45.4 uW for about 60
-# (docs/design-notes.md, power)
-WIDTH_LSB = 127.0
-SAVES = ["TIN", "DONE", "CLR", "OVR"] + gd.BITS + list(gd.CAL_NODES.values())
+# The input: every stage's input differs from its weight by about half an LSB or more, so that no stage
+# grants a zero and all eight run. With w = 14.4 LSB the residues are 49.6, 17.6, 1.6, 6.4, 2.4, 0.4, 0.6
+# and 0.4 LSB (stages 1 to 7 and the OVR stage), and with the weight errors of each stage at tt (CI on
+# c1e861c, +0.06 LSB at most) each stage's input stays at least 0.49 LSB from its weight, twice the dead
+# zone (0.28 ns at tt), and at least 0.43 with those errors doubled (10.3 LSB: 0.44 and 0.44). No width in
+# range keeps the last stages more than half an LSB from their weights. A width whose residue at some stage
+# is near zero (127 LSB: stage 7; 120.5 LSB on an earlier cut: stage 4) ends on a zero there and costs
+# less: on the sixth cut 127 LSB read 56.9 uW (docs/design-notes.md, power).
+WIDTH_LSB = 14.4
+STAGES = [(str(k), f"xcore.xs{k}.s", f"xcore.e{k}", f"xcore.z{k}") for k in range(1, 9)]
+SAVES = (["TIN", "DONE", "CLR", "OVR"] + gd.BITS + list(gd.CAL_NODES.values())
+         + sorted({n for _, *nodes in STAGES for n in nodes} - set(gd.CAL_NODES.values())))
 
 
 def core_meters():
@@ -82,9 +88,13 @@ def main():
         gd.print_cost(devices, [run])
         if not ok:
             raise gd.BenchError(f"the parts add up to {s:.3f} uW against a total of {total:.3f} uW (> 2%)")
-        if len(edges["s1"]) != len(starts):
-            raise gd.BenchError(f"stage 7 started {len(edges['s1'])} times in {len(starts)} conversions: a stage "
-                                "before it saw a zero, and the lines and logic behind it did not run")
+        # each conversion's window is a period from 20 ns before its TIN (the second is the averaged one)
+        ran = gm.stages_run_failures(w, v, [(x - 20.0) * 1e-9 for x in starts], PERIOD_NS * 1e-9, STAGES)
+        for r in ran:
+            print(f"# not every stage ran: {r}")
+        if ran:
+            raise gd.BenchError(f"{len(ran)} misses of a stage's start or event: the input did not run every "
+                                "stage, and the figure is not the conversion that costs the most")
         if len(caps) != len(starts) or any(o for _, _, o in caps):
             raise gd.BenchError(f"{len(caps)} conversions read (OVR {[o for _, _, o in caps]}), "
                                 f"{len(starts)} in range expected: the input was not in range")

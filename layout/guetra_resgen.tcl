@@ -280,20 +280,28 @@ proc gate_latch {name x0 row wx wf wp wno wpo {wn2 0} {wp2 0}} {
     return $xe
 }
 
-# Muller C-element cb = C(a, b) inverted, with weak keepers (L = lk) from ab = !cb, and its output
-# inverter ab. Pins a, b (poly contacts in the gap, reach from above or below on m2), cb (li column;
-# the gap run towards the output inverter), ab (li column). Columns:
-#   N  [VSS] b (cb_n) a [cb]  |  [cb] keeper(ab) [VSS]  |  [VSS] cb [ab]
-#   P  [cb]  b (cb_m) a [VDD] |  [cb] keeper(ab) [VDD]  |  [VDD] cb [ab]
-# cb's PMOS contacts joined on m1 over the PMOS; ab back to the keepers' contact over the PMOS on m1.
+# Muller C-element cb = C(a, b) inverted, with weak keepers and its output inverter ab. Each keeper is a
+# least-size switch S on ab at cb and, at the rail, a long device R (L = lk) whose gate is on the other rail,
+# so always on: R makes the keeper weak and takes no charge from ab. Pins a, b (poly contacts in the gap,
+# reach from above or below on m2), cb (li column; the gap run towards the output inverter), ab (li
+# column). Columns:
+#   N  [VSS] b (cb_n) a [cb]  |  [cb] S(ab) (ck_n) R(VDD) [VSS]  |  R_p's strip  |  [VSS] cb [ab]
+#   P  [cb]  b (cb_m) a [VDD] |  [cb] S(ab) (ck_p) R(VSS) [VDD]  |  R_p's strip  |  [VDD] cb [ab]
+# S's gates: one poly column, contact over the PMOS (y = 2.86), where ab comes back on m1 from the output
+# inverter. R_n's gate: a poly contact under its island, up on m2 to the VDD rail (3.53). R_p's gate: a
+# poly strip over the top of its island, down past the islands' right end to a contact under the NMOS
+# island, whose li joins the R_n rail contact's li to VSS. cb's PMOS contacts joined on m1 over the PMOS.
 proc gate_celem {name x0 row wn wp wk lk wno wpo} {
     global RS_ROW RS_NT RS_PB RS_PC
     set RS_ROW $row
     set c0 [rs_f {$x0 + 0.145}]; set c2 [rs_f {$c0 + 1.04}]
     set L0 [rs_f {$c0 + 0.26}]; set L1 [rs_f {$c0 + 0.78}]
-    set c3 [rs_f {$c2 + 0.56}]; set Lk [rs_f {$c3 + 0.185 + $lk / 2.0}]; set c4 [rs_f {$Lk + 0.185 + $lk / 2.0}]
-    set c5 [rs_f {$c4 + 0.56}]; set g5 [rs_f {$c5 + 0.26}]; set c6 [rs_f {$c5 + 0.52}]
+    set c3 [rs_f {$c2 + 0.56}]; set Ls [rs_f {$c3 + 0.26}]
+    set Rl [rs_f {$Ls + 0.075 + 0.30}]; set Rr [rs_f {$Rl + $lk}]; set c4 [rs_f {$Rr + 0.185}]
+    set xst [rs_f {$c4 + 0.30}]
+    set c5 [rs_f {$c4 + 0.96}]; set g5 [rs_f {$c5 + 0.26}]; set c6 [rs_f {$c5 + 0.52}]
     set yq 2.86
+    set ylo 0.62
     # series stacks
     rs_nd $x0 [rs_f {$c2 + 0.145}] $wn; rs_pd $x0 [rs_f {$c2 + 0.145}] $wp
     rs_nc $c0 $wn VSS
@@ -303,25 +311,39 @@ proc gate_celem {name x0 row wn wp wk lk wno wpo} {
     set ny [rs_f {$RS_NT - $wn - 0.13}]; set pt [rs_f {$RS_PB + $wp + 0.13}]
     rs_gp $L0 0.15 $ny $pt; rs_gp $L1 0.15 $ny $pt
     rs_pcg $L0 $RS_PC; rs_pcg $L1 $RS_PC
-    # keepers
+    # keepers: islands [cb] S (ck) R [rail]
+    set kn0 [rs_f {$RS_NT - $wk}]; set kp1 [rs_f {$RS_PB + $wk}]
     rs_nd [rs_f {$c3 - 0.145}] [rs_f {$c4 + 0.145}] $wk; rs_pd [rs_f {$c3 - 0.145}] [rs_f {$c4 + 0.145}] $wk
     set nk [rs_nc $c3 $wk cb]
     rs_licol $c3 $nk [rs_pcn $c3 $wk cb]
-    rs_nc $c4 $wk VSS; rs_pcn $c4 $wk VDD
-    # the keepers' gates: one block over each island, joined by a 0.35 um neck at the right end (no
-    # wide poly under cb's run along the gap), contact over the PMOS by the neck
-    set kx0 [rs_f {$Lk - $lk / 2.0}]; set kx1 [rs_f {$Lk + $lk / 2.0}]; set kc [rs_f {$kx1 - 0.20}]
-    rs_R poly $kx0 [rs_f {$RS_NT - $wk - 0.13}] $kx1 [rs_f {$RS_NT + 0.13}]
-    rs_R poly $kx0 [rs_f {$RS_PB - 0.13}] $kx1 [rs_f {$RS_PB + $wk + 0.13}]
-    rs_R poly [rs_f {$kx1 - 0.35}] $RS_NT $kx1 $yq
-    rs_pcg $kc $yq
+    set nv [rs_nc $c4 $wk VSS]; rs_pcn $c4 $wk VDD
+    # S: one column over both islands, its contact over the PMOS (ab)
+    rs_gp $Ls 0.15 [rs_f {$kn0 - 0.13}] [rs_f {$yq + 0.165}]
+    rs_pcg $Ls $yq
+    # R_n (gate VDD): a block over the NMOS island, a pad under it, m2 up to the VDD rail
+    set xrn [rs_f {$Rl + 0.50}]
+    rs_R poly $Rl [rs_f {$kn0 - 0.13}] $Rr [rs_f {$RS_NT + 0.13}]
+    rs_R poly [rs_f {$xrn - 0.135}] [rs_f {$ylo - 0.165}] [rs_f {$xrn + 0.135}] [rs_f {$kn0 - 0.13}]
+    rs_pcg $xrn $ylo
+    rs_mc $xrn $ylo
+    set ya [g [rs_ry $ylo]]; set yv [g [rs_ry 3.53]]
+    via12 $xrn $ya; via12 $xrn $yv
+    rs_vm2 $xrn $ya $yv
+    # R_p (gate VSS): a block over the PMOS island, a bar over its top to the strip right of the islands,
+    # the strip down to a contact under the NMOS island, li to the R_n rail contact's VSS li
+    set ytb [rs_f {$kp1 + 0.13}]
+    rs_R poly $Rl [rs_f {$RS_PB - 0.13}] $Rr $ytb
+    rs_R poly [rs_f {$Rr - 0.30}] $ytb [rs_f {$xst + 0.075}] [rs_f {$ytb + 0.15}]
+    rs_R poly [rs_f {$xst - 0.075}] [rs_f {$ylo - 0.165}] [rs_f {$xst + 0.075}] [rs_f {$ytb + 0.15}]
+    rs_pcg $xst $ylo
+    rs_R li [rs_f {$c4 - 0.085}] [rs_f {$ylo - 0.175}] $xst [rs_f {$ylo + 0.175}]
     # cb: NMOS contacts bridged on li, PMOS contacts on m1
     rs_R li [rs_f {$c2 - 0.085}] [lindex $nk 0] [rs_f {$c3 + 0.085}] [lindex $nk 1]
     set ym 2.23
     rs_mc $c0 $ym; rs_mc $c3 $ym
     rs_R m1 $c0 [rs_f {$ym - 0.07}] $c3 [rs_f {$ym + 0.07}]
-    # output inverter, ab back to the keepers' gates
-    set xe [rs_outinv $c5 $c6 $g5 $wno $wpo $c3 $kc $yq]
+    # output inverter, ab back to S's contact
+    set xe [rs_outinv $c5 $c6 $g5 $wno $wpo $c3 $Ls $yq]
     rs_pin $name b $L0 $RS_PC
     rs_pin $name a $L1 $RS_PC
     rs_pin $name cb $c3 $RS_PC

@@ -87,8 +87,17 @@ set xg0 [expr {$XLOAD - $G1}]
 r m1 $xg0 -0.24 $XLOAD 0.24
 r m1 $xg0 [expr {$YVDD - 0.24}] $XLOAD [expr {$YVDD + 0.24}]
 r nwell $xg0 2.20 $XLOAD [expr {$YVDD + 0.45}]
-# bias and clear lines on m3 from XRL's left end into guetra_rgen's (which start at its x = 0.15)
-foreach y [list $YVBN $YVBP $YVDD] { m3h $y [expr {$XRL + 0.3}] 0.3 }
+# bias and clear lines on m3 from XRL's left end into guetra_rgen's (which start at its x = 0.15); vbp
+# from unit u8 on: the dummy loads XRL and XLD have their cascode's gate on VSS (spice/guetra_line8.spice),
+# so their vbp stacks land on an m3 piece of their own over the VSS rail, taken down to it in the gap
+# between them
+foreach y [list $YVBN $YVDD] { m3h $y [expr {$XRL + 0.3}] 0.3 }
+set XVBP0 [expr {$XLOAD + $UNIT_W + 0.35}]
+m3h $YVBP $XVBP0 0.3
+m3h $YVBP [expr {$XRL + 0.3}] [expr {$XLOAD + $UNIT_W - 0.35}]
+set XDV [expr {$XLOAD - $G1 / 2.0}]
+via23 $XDV $YVBP
+via12 $XDV $YVBP
 # the VSS rails meet across the gap to guetra_rgen; the row's VDD rail (7.06) runs 1 um into the gap
 # and an m2 strap takes it down to the logic block's VDD rail (3.53)
 r m1 [expr {-$G2}] -0.24 0.2 0.24
@@ -333,7 +342,7 @@ portpad z m4 $zx $Y4Z 8
 portpad e m4 $ex $Y4E 9
 lassign [kup $AND3 $X4 X] x y; portpad idle m2 $x $y 10
 lab vbn m3 [expr {$XRL + 1.0}] $YVBN 11
-lab vbp m3 [expr {$XRL + 1.0}] $YVBP 12
+lab vbp m3 [expr {$XVBP0 + 1.0}] $YVBP 12
 lab VDD m1 -0.9 $YVDD 13
 lab VSS m1 -0.7 0 14
 lab s m3 [expr {$XS + 1.0}] $sy

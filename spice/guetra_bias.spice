@@ -47,7 +47,10 @@ XP3 p3 pg VDD VDD sky130_fd_pr__pfet_01v8 w=1.9 l=16 ad=0.551 as=0.551 pd=4.38 p
 XQ3 vbp rng p3 VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMV vbp vbp xv VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMW xv vbp VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* vbp: a small kit MOS capacitor (3x3 um, about 0.07 pF) against coupling; the units' cascode gates are most
-* of its capacitance
-XCP VSS vbp VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* vbp: a small kit MOS capacitor (3x3.7 um, about 0.09 pF) against coupling; the units' cascode gates are most
+* of its capacitance. 3x3 until the dummy loads' cascode gates left vbp (16 units, about 17 fF with their
+* wiring): 3.7 gives that back, and each stage's weight error in the whole converter at ss_cold with it (fine,
+* the code benches' calibration, dev) is at most +0.112 LSB (+0.137 with 3x3, +0.117 before the change;
+* docs/design-notes.md, seventh cut)
+XCP VSS vbp VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=3.7 ad=0.87 as=0.87 pd=6.58 ps=6.58
 .ends guetra_bias

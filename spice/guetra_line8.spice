@@ -11,6 +11,11 @@
 * converter second cut, note 7). Here unit 1 sees a unit's edge in both ranges and at every corner.
 XDU in c0 clrb vbn vbp VDD VSS guetra_unit
 XC c0 out clrb vbn vbp VDD VSS guetra_chain8
-* dummy load: one unit cell on the last output, its own output left open
-XLD out nc_ld clrb vbn vbp VDD VSS guetra_unit
+* dummy load: one unit cell on the last output, its own output left open. Its cascode's gate is on VSS,
+* not vbp: it never fires, and its input (XMP's and the switch's gates) is the load the last unit drives. A
+* firing load cost about 50 fJ a conversion (a restored, its out and the clear's current through its switch;
+* stage energy at tt, docs/design-notes.md, seventh cut); the residue generator's copy XRL does the same. Its
+* starvers stay on vbn, in the idle units' state (drain s at VSS), so vbn carries the same load as before;
+* its node m takes charge from a through the switch (a stays near VDD) and keeps it between conversions.
+XLD out nc_ld clrb vbn VSS VDD VSS guetra_unit
 .ends guetra_line8

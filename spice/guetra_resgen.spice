@@ -17,7 +17,8 @@
 * s and i0 is strong, to absorb the one inverter (i0) that only the a path has (a rising and a falling
 * edge of din start the two paths, so no gate copy can cancel it), so the weight is W units and nothing else.
 * The a path's copy of the line's overhead is made of guetra_unit cells on the same bias, as the line's
-* dummy driver and load are: the weight is then W units by construction, in both ranges, at every corner
+* dummy driver and load are (the load's copy, like the line's load, with its cascode gate on VSS): the
+* weight is then W units by construction, in both ranges, at every corner
 * and for any unit design (no gate trims a unit's excess); only i0's share is sized, logic against logic.
 * Its nets ax and ay must carry the same wiring as s and dd.
 * Wire loads (the Cw_ capacitors at the end): the budget that the redrawn logic block must meet
@@ -52,9 +53,10 @@ XMaln ax qba1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 XMalp ax qba1 VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 * copy of the line's fixed overhead: its dummy driver, a guetra_unit on the same bias, driven by ax as the
 * line's driver unit is by s; ay is loaded as dd is: a unit's input (the line's dummy load unit, here a
-* unit with its output open) and a copy of the stage's idle sense (inv_1); a sees the same edge as b
+* unit with its output open and its cascode's gate on VSS, as the line's load is: it never fires) and a copy
+* of the stage's idle sense (inv_1); a sees the same edge as b
 XRU ax ay clrb vbn vbp VDD VSS guetra_unit
-XRL ay nc_rl clrb vbn vbp VDD VSS guetra_unit
+XRL ay nc_rl clrb vbn VSS VDD VSS guetra_unit
 xrl2 ay VSS VSS VDD VDD ay_nc2 sky130_fd_sc_hd__inv_1  $ copy of the stage's idle sense (inv_1) on dd
 * a: the a path's end latch, same as the b latch (set by ay after s)
 XManx qba ay a_m VSS sky130_fd_pr__nfet_01v8 w=1.0 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ same as the b latch (set)
@@ -106,8 +108,17 @@ XMcna cb a cb_n VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd
 XMcnb cb_n b VSS VSS sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
 XMcon ab cb VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ C-element output
 XMcop ab cb VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMckn cb ab VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper, L=4: at L=1 it held cb at 0.45 V against the series PMOS at ss_cold (-40 C, 1.62 V), so the element stuck after a and b fell
-XMckp cb ab VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ weak keeper, L=4 as the NMOS keeper; still far above the leakage it holds cb against at 125 C
+* weak keepers: each a least-size switch on ab at cb and a 0.42/4 device, gate on the rail that keeps it on,
+* at the supply. The long device makes the keeper weak: with L=1 the NMOS keeper held cb at 0.45 V against
+* the series PMOS at ss_cold (-40 C, 1.62 V), so the element stuck after a and b fell. Its gate on a rail
+* takes no charge from ab: with the long devices' gates on ab, ab carried about 24 fF and the stage's residue
+* generator drew 71 fJ more a conversion (stage energy at tt, docs/design-notes.md, seventh cut). The long
+* device stands at the supply, so its channel stays at the rail and does not load cb. Junctions as drawn
+* (layout/guetra_resgen.tcl: the shared diffusion between S and R split in halves, as the extraction gives it).
+XMckn cb ab ck_n VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1386 as=0.063 pd=1.5 ps=0.72  $ keeper switch (ab high: cb held low)
+XMckr ck_n VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4.0 ad=0.063 as=0.1386 pd=0.72 ps=1.5  $ keeper's weak device, always on
+XMckp cb ab ck_p VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1386 as=0.063 pd=1.5 ps=0.72  $ keeper switch (ab low: cb held high); the weak pair is still far above the leakage it holds cb against at 125 C
+XMckq ck_p VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4.0 ad=0.063 as=0.1386 pd=0.72 ps=1.5  $ keeper's weak device, always on
 XMfnna fb cb fn_m VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ f = s & !ab
 XMfnnb fn_m se VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMfnpa fb cb VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -148,6 +159,8 @@ Cw_do_m do_m VSS 3f
 Cw_cb_m cb_m VSS 3f
 Cw_cb cb VSS 3f
 Cw_cb_n cb_n VSS 3f
+Cw_ck_n ck_n VSS 3f
+Cw_ck_p ck_p VSS 3f
 Cw_ab ab VSS 3f
 Cw_fb fb VSS 3f
 Cw_fn_m fn_m VSS 3f

@@ -6,7 +6,7 @@
 *   idle (in low) the switch is open, a is held at VDD by the restore PMOS, and the starvers pull s, and m
 *   through the cascode, to VSS. A fired unit ends with a, m and s at VSS too, so m and s start every
 *   conversion at 0 V whatever the range, the last conversion or the time since the clear: there is no
-*   floating node. When in rises, a shares charge with m and with s (up to vbp - VGS of the cascode); a's
+*   floating node (in a timed unit; a line's dummy load, whose cascode gate is on VSS, keeps m charged). When in rises, a shares charge with m and with s (up to vbp - VGS of the cascode); a's
 *   timed charge is large against that step because a carries a kit MOS capacitor (XCA), and a then falls at
 *   the starvers' current to the trip point of out = NOT a.
 * The inverter's trip point is set by its own devices, not by the current, so 4x less current is about 4x the ramp.

@@ -128,6 +128,62 @@ def test_fit_gain_failure_both_sides():
     assert gm.fit_gain_failure(2.0) is not None
 
 
+# ---- every stage started and granted an event (the power bench's input)
+
+def _level(edges, t):
+    """A logic level at time t: high for 30 ns from each rise in edges (0.1 ns edges)."""
+    for r in edges:
+        if r < t <= r + 30e-9:
+            return VDD * min(1.0, (t - r) / 0.1e-9)
+    return 0.0
+
+
+def _stage_wave(s_edges, e_edges, z_edges, t_end=1000e-9):
+    """s, e and z of one stage on one time axis: 1 ns samples plus each edge's ends."""
+    edges = s_edges + e_edges + z_edges
+    t = sorted({k * 1e-9 for k in range(int(t_end * 1e9) + 1)} | {r + d for r in edges for d in (0.0, 0.1e-9)})
+    return {"time": t, **{n: [_level(ed, x) for x in t] for n, ed in (("s", s_edges), ("e", e_edges),
+                                                                       ("z", z_edges))}}
+
+
+STAGE = [("1", "s", "e", "z")]
+
+
+def test_stages_run_every_conversion_passes():
+    w = _stage_wave([10e-9, 510e-9], [40e-9, 560e-9], [])
+    assert gm.stages_run_failures(w, VDD, [0.0, 500e-9], 500e-9, STAGE) == []
+
+
+def test_stages_run_sees_a_zero_a_missing_event_and_a_missing_start():
+    w = _stage_wave([10e-9, 510e-9], [40e-9], [560e-9])  # the second conversion granted a zero
+    got = gm.stages_run_failures(w, VDD, [0.0, 500e-9], 500e-9, STAGE)
+    assert got == ["conversion 1: stage 1 granted a zero", "conversion 1: stage 1 granted 0 events"]
+    w = _stage_wave([510e-9], [40e-9, 560e-9], [])  # the first conversion's stage did not start
+    assert gm.stages_run_failures(w, VDD, [0.0, 500e-9], 500e-9, STAGE) == ["conversion 0: stage 1 started 0 times"]
+    # both orders: the miss in the first or the second window is told apart
+    w = _stage_wave([10e-9, 510e-9], [560e-9], [])
+    assert gm.stages_run_failures(w, VDD, [0.0, 500e-9], 500e-9, STAGE) == ["conversion 0: stage 1 granted 0 events"]
+
+
+def test_stages_run_counts_by_window_not_in_total():
+    # two events in the first window and none in the second: the total (2) is right, the windows not
+    w = _stage_wave([10e-9, 510e-9], [40e-9, 80e-9], [])
+    got = gm.stages_run_failures(w, VDD, [0.0, 500e-9], 500e-9, STAGE)
+    assert got == ["conversion 0: stage 1 granted 2 events", "conversion 1: stage 1 granted 0 events"]
+
+
+def test_stages_run_refuses_missing_nodes_windows_and_input():
+    w = _stage_wave([10e-9], [40e-9], [])
+    with pytest.raises(gm.MeasureError):
+        gm.stages_run_failures({k: v for k, v in w.items() if k != "e"}, VDD, [0.0], 500e-9, STAGE)
+    with pytest.raises(gm.MeasureError):  # the second window ends past the record (1 us)
+        gm.stages_run_failures(w, VDD, [0.0, 600e-9], 500e-9, STAGE)
+    with pytest.raises(gm.MeasureError):
+        gm.stages_run_failures(w, VDD, [], 500e-9, STAGE)
+    with pytest.raises(gm.MeasureError):
+        gm.stages_run_failures(w, VDD, [0.0], 500e-9, [])
+
+
 def test_power_split_sum_and_tolerance():
     s, ok = gm.power_split(40.0, {"bias": 7.0, "stages": 30.0, "iref": 1.8, "glue": 1.0})
     assert s == pytest.approx(39.8) and ok

@@ -27,15 +27,21 @@ def test_meminfo_known_answer_and_bad_input():
 def test_plan_this_kind_of_machine_and_a_small_one():
     # 8 cores, 23.39 GB: (23.39 - 3) / 3.1 = 6.58 -> 6 whole-converter processes
     p = gj.plan(8, 24523908 / 1048576)
-    assert p == {"procs": 6, "signoff_jobs": 6, "burst_jobs": 3, "guetra_jobs": 3}
-    # 2 cores, 8 GB: one process fits; signoff one job, the burst and the code benches one process
-    assert gj.plan(2, 8.0) == {"procs": 1, "signoff_jobs": 1, "burst_jobs": 1, "guetra_jobs": 1}
+    assert p == {"procs": 6, "signoff_jobs": 7, "burst_jobs": 3, "guetra_jobs": 3, "block_jobs": 3}
+    # 2 cores, 8 GB: one process fits; signoff one job, the burst and the code benches one process, the
+    # block-level configurations one bench at a time
+    assert gj.plan(2, 8.0) == {"procs": 1, "signoff_jobs": 1, "burst_jobs": 1, "guetra_jobs": 1,
+                               "block_jobs": 1}
+    # 3 cores: the block-level configurations two benches at a time, whatever the memory
+    assert gj.plan(3, 16.0)["block_jobs"] == 2 and gj.plan(3, 6.5)["block_jobs"] == 2
     # 4 cores, 16 GB: (16 - 3) / 3.1 = 4 processes; the code benches as the burst, cores - 1
     assert gj.plan(4, 16.0)["guetra_jobs"] == 3 and gj.plan(3, 16.0)["guetra_jobs"] == 2
     # 2 cores and plenty of memory: both cores to signoff, the burst one process
     assert gj.plan(2, 64.0)["signoff_jobs"] == 2 and gj.plan(2, 64.0)["burst_jobs"] == 1
-    # 32 cores, 23.4 GB: the memory limits, not the cores
-    assert gj.plan(32, 24523908 / 1048576)["signoff_jobs"] == 6
+    # 32 cores, 23.4 GB: the memory limits, not the cores (six slots and one job for a block deck)
+    assert gj.plan(32, 24523908 / 1048576)["signoff_jobs"] == 7
+    # 4 cores, 16 GB: four slots, but three jobs (cores - 1)
+    assert gj.plan(4, 16.0)["signoff_jobs"] == 3
     # 3 + 2 x 21.7 GB holds twice the processes (a factor of 2 is caught)
     assert gj.plan(64, 3 + 2 * 21.7)["procs"] == 14
 
@@ -49,8 +55,30 @@ def test_plan_refuses_a_machine_too_small_or_garbled():
 def test_may_start_extra_needs_both_memory_and_a_core():
     assert gj.may_start_extra(6.2, 3, 8)
     assert not gj.may_start_extra(6.1, 3, 8)       # under two whole-converter processes of memory
-    assert not gj.may_start_extra(20.0, 8, 8)      # every core has an ngspice
+    assert gj.may_start_extra(20.0, 8, 8)          # as many as the cores: the new one makes one beyond
+    assert not gj.may_start_extra(20.0, 9, 8)      # already one beyond the cores
+    assert not gj.may_start_extra(20.0, 16, 8)     # twice the cores
     assert gj.may_start_extra(20.0, 7, 8)
+
+
+def test_stat_nice_known_answers_and_garbled_lines():
+    line = "4242 (ngspice) R 1 4242 4242 0 -1 4194304 10 0 0 0 5 1 0 0 {prio} {nice} 1 0 99 12345 678"
+    assert gj.stat_nice(line.format(prio=20, nice=0)) == 0
+    assert gj.stat_nice(line.format(prio=30, nice=10)) == 10
+    assert gj.stat_nice(line.format(prio=15, nice=-5)) == -5
+    # a command name with spaces and brackets: the fields are counted from the last ")"
+    assert gj.stat_nice("7 (a) b (c)) S 1 7 7 0 -1 0 0 0 0 0 0 0 0 0 25 5 1 0") == 5
+    for bad in ("", "4242 (ngspice) R 1 2", "no brackets at all", "1 (x) S 1 1 1 0 -1 0 0 0 0 0 0 0 0 0 20 nine"):
+        with pytest.raises(gj.PlanError):
+            gj.stat_nice(bad)
+
+
+def test_count_running_takes_ngspice_at_the_priority_or_above():
+    procs = [("ngspice", 0), ("ngspice", 10), ("ngspice", 0), ("python3", 0), ("ngspice", -2), ("vvp", 10)]
+    assert gj.count_running(procs, 0) == 3          # the two at 0 and the one at -2, not the niced deck
+    assert gj.count_running(procs, 10) == 4         # at nice 10 every ngspice counts
+    assert gj.count_running(procs[::-1], 0) == 3    # order does not matter
+    assert gj.count_running([], 0) == 0
 
 
 class FakeStart:
@@ -236,3 +264,17 @@ def test_whole_slot_in_a_folder_that_cannot_hold_it_fails(tmp_path):
         gj.WholeSlot(n=1, slot_dir=missing).take(wait=False)
     with pytest.raises(gj.PlanError):
         gj.free_slots(1, missing)
+
+
+class BrokenStart(FakeStart):
+    """A room check that can't run (an unreadable /proc file)."""
+
+    def wait(self):
+        raise gj.PlanError("unreadable /proc stat line")
+
+
+def test_run_items_fails_when_the_room_check_cannot_run():
+    log = []
+    cost = {n: 0.01 for n in ("cal_fine", "cal_coarse", "zero", "toggle", "coarse")}
+    with pytest.raises(gj.PlanError):
+        gj.run_items(_items(log, cost), 3, BrokenStart)

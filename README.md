@@ -42,15 +42,15 @@ of a size in `docs/design-notes.md`). Ports in order; every block ends with VDD 
 
 | block | ports | what it does |
 |---|---|---|
-| guetra_bias | IREF rng vbn vbp | IREF (1 uA from outside) through a gain of 2 into four identical 0.45/1.8 reference fingers, 1 on fine (rng = 0), 4 on coarse: every unit starver, a copy of a finger, carries 2 uA fine and 0.5 uA coarse (4.00x by identical fingers, no trim); vbn is the fingers' gate, vbp the units' cascode gate, which follows the range. Static 5.4 to 5.6 uA. Its settling after power-up has been measured only with the bias bench's 140 units on vbn and vbp, not with the converter's 160 |
+| guetra_bias | IREF rng vbn vbp | IREF (1 uA from outside) through a gain of 2 into four identical 0.45/1.8 reference fingers, 1 on fine (rng = 0), 4 on coarse: every unit starver, a copy of a finger, carries 2 uA fine and 0.5 uA coarse (4.00x by identical fingers, no trim); vbn is the fingers' gate, vbp the units' cascode gate, which follows the range. Static 5.4 to 5.6 uA. Its settling after power-up has been measured only with the bias bench's 140 units on vbn (136 on vbp), not with the converter's 160 (144 on vbp) |
 | guetra_unit | in out clrb vbn vbp | one LSB: a rising step on in reaches out one unit later. Device order a - switch - m - cascode - s - starvers, so m and s idle at VSS and every conversion starts from one state; a carries a kit MOS capacitor (about 5 fF in all) and falls at 6 uA fine, 1.5 uA coarse to the trip point of out = NOT a; clrb low restores a through a least-size PMOS, so out falls (the clear line carries one small gate a unit). 10 devices, and every wiring capacitor of the drawn unit between the nets it joins (its input wire drawn clear of the bias lines, whose charge from each fired unit's out adds up over a line) |
-| guetra_chainW, guetra_lineW (W = 1 to 64) | in out clrb vbn vbp | chainW: W units in series; lineW: a dummy driver unit, chainW and a dummy load unit, so every unit sees a unit's edge and a unit's load |
-| guetra_resgen | din dd clrb s a b f dout pos neg vbn vbp | s set by din rising; a = din has fallen, through a copy of the line's driver and load (two unit cells), b = dd latched the same way, so the weight is W units; filter pulse f = s and not (a and b); residue dout high from the first of a, b to the second (|w - W|); pos (b first, AND event) and neg (a first, NOR event) to the triggers. Estimated wire loads at the drawn logic's budget (3 fF local, 12 fF on a, b, se) |
+| guetra_chainW, guetra_lineW (W = 1 to 64) | in out clrb vbn vbp | chainW: W units in series; lineW: a dummy driver unit, chainW and a dummy load unit, so every unit sees a unit's edge and a unit's load; the load's cascode gate is on VSS, so it never fires (its starvers stay on vbn) |
+| guetra_resgen | din dd clrb s a b f dout pos neg vbn vbp | s set by din rising; a = din has fallen, through a copy of the line's driver and load (two unit cells, the load's cascode gate on VSS as the line's), b = dd latched the same way, so the weight is W units; a and b meet in a C-element whose weak keepers take their weakness from 0.42/4 devices gated by the rails (no long gate on its output); filter pulse f = s and not (a and b); residue dout high from the first of a, b to the second (|w - W|); pos (b first, AND event) and neg (a first, NOR event) to the triggers. Estimated wire loads at the drawn logic's budget (3 fF local, 12 fF on a, b, se) |
 | guetra_trig | pos neg a b bin clrb z e bout | pulse-filtered set-dominant SR triggers on pos and neg; a mutex between "a trigger fired" and "a and b both came" (through a replica of the trigger path) grants e or z, set until clear; the bit bin ? not neg : not pos held by the bit latch that the grant closes; bout = z or (e and bit). Wire loads 3 fF local, 12 fF on e and z |
 | guetra_stageW | din bin clr kin dout bout kout z e idle vbn vbp | resgen, trig and lineW; internal clear, active low, clrb = not (clr or kin) (one kit nor2_4 drives every unit's clear PMOS and the logic's latch clears); kout = kin or z; idle high when no node of the stage is set |
 | guetra_front | TIN RANGE CLR d0 rng busy fidle | armed edge capture: arms only while CLR, TIN and busy are low; d0 is the TIN pulse, stretched: a TIN shorter than the stretch reads as the stretch (in the handshake bench a 0.2 ns source pulse through kit inv_1 and inv_2 gave d0 0.77 ns wide at tt, 0.91 at ss_cold), and a TIN too short to set the start latch starts nothing, with no BUSY, DONE or VALID; busy = a conversion started; rng = RANGE through a latch open while CLR is high |
 | guetra_done | z1..z7 e7 idle1..idle7 fidle clr DONE | DONE rises on any z or the last stage's completion term, after a four-gate bundling delay, while clr is low; it falls only while clr is high and every idle input is high. In guetra_core the e7 port takes t7 and the idle7 port idle7 and idle8 |
-| guetra_core | TIN RANGE IREF CLR B6..B0 OVR DONE BUSY | the converter: bias, front end, seven stages, the weight-1 OVR check (an eighth stage1 on d7), the completion detector and the kit glue; 3,972 kit device instances |
+| guetra_core | TIN RANGE IREF CLR B6..B0 OVR DONE BUSY | the converter: bias, front end, seven stages, the weight-1 OVR check (an eighth stage1 on d7), the completion detector and the kit glue; 3,988 kit device instances |
 | guetra_capture (rtl/) | clk rst_n done b[6:0] ovr busy range_req and outputs clr rng code[6:0] ovr_q valid timeout | four-phase ACK, capture register, two-flop synchroniser into CLK, BUSY watchdog, the core's range register with its settle hold, and the reset hold (both 260 cycles, 2.6 us at 100 MHz; how far they exceed the bias's settling under the converter's full load has not been measured); four-state flops with asynchronous reset. OVR comes with VALID for an input of 128 LSB or more that ends in time; a TIN still high when BUSY has lasted 141 CLK cycles (WATCH_CYCLES, 1.41 us at 100 MHz) ends with CLR and TIMEOUT and no VALID, not with OVR, as a coarse on-time that long does |
 
 Benches are in `benches/` (plain ngspice decks; `guetra_deck.py` writes the whole-converter decks, and
@@ -67,39 +67,42 @@ weight-8 stage, in signoff/guetra_stage8.toml); nothing is from the model. The s
 lsb_ratio, dead_zone and the four code-error rows on the extracted stage; the layout key of
 signoff/guetra.toml is not set, so the figures of those rows in signoff/guetra.toml are the
 schematic's, and the whole converter with the extracted stage has not been run. "CI" is `.ci/run`
-(`make test`) on a clean clone of c1e861c (the sixth cut: the unit's clear on a, a's capacitor 0.42/0.43)
-with an empty HOME: `signoff run -j 6 signoff/guetra.toml` and, beside it, `signoff run -j 1
-signoff/guetra_stage8.toml`. guetra_stage8 ended SIGNOFF PASS (DRC, LVS, extraction, dead_zone at three
-corners, its layout fault); guetra ended SIGNOFF OPEN: every failure stands in signoff/pending (line_kick
-and the rows of parts not built yet), and both planted faults were caught. CI took 75 min 14 s on 8 cores,
-over its 60-minute budget (pending, ci-time). "dev" marks `signoff sim` runs of single benches on the
-netlists of the sixth cut (docs/design-notes.md, power, item 10). What is open, with its reason, is
-`signoff/pending`.
+(`make test`) on a clean clone of 94a1511 (the seventh cut: the dummy loads never fire and the
+C-element's keepers are gated by the rails, docs/design-notes.md, seventh cut; every figure as in CI on
+22e3e55, its first CI) with an empty HOME, on this
+machine (8 cores at 2.0 GHz, 23.5 GiB): `signoff run -j 7 signoff/guetra.toml` and, beside it, `signoff
+run -j 3 signoff/guetra_stage8.toml` at nice 10. guetra_stage8 ended SIGNOFF PASS (DRC, LVS, extraction,
+dead_zone at three corners, its layout fault); guetra ended SIGNOFF OPEN: every failure stands in
+signoff/pending (line_kick and the rows of parts not built yet), and both planted faults were caught. CI
+took 112 min 31 s (95 min 48 s on 22e3e55, on a faster day), over its 60-minute budget and within 8
+minutes of the CI machine's 120, which it passed on 0ea844c (pending, ci-time). "dev" marks `signoff sim` runs of single
+benches on the netlists of the sixth cut (docs/design-notes.md, power, item 10), or of the seventh where a
+row says so. What is open, with its reason, is `signoff/pending`.
 
 | row | limit | tt | ss_cold | ff_hot | run | status |
 |---|---|---|---|---|---|---|
-| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.968 | 3.948 | 4.127 | CI | met (the architecture's 4.00 +/- 2% not at ff_hot: pending) |
+| lsb_ratio (8-unit line of guetra_stage8, schematic) | 3.80 to 4.20 | 3.969 | 3.949 | 4.130 | CI | met (the architecture's 4.00 +/- 2% not at ff_hot: pending) |
 | lsb_ratio (8-unit line of guetra_stage8, extracted: the specification's source) | 3.80 to 4.20 | 3.870 | 3.839 | 4.040 | dev on the fourth cut (lsb_ratio's deck with the stage given its layout, a scratch configuration; not rerun on the fifth or sixth cut, not in CI until the layout key is set) | met there |
-| dead_zone, ns (guetra_stage8, schematic, fine range) | at most 0.7 | 0.281 | 0.428 | 0.228 | CI | met; trig_margin 170 / 189 / 161 ps; stage delay 2.67 / 3.59 / 2.34 ns; weight error fine +0.014 / +0.021 / +0.014 LSB; coarse range at ss_cold 0.431 ns (dev, a scratch copy of the deck; not in CI) |
-| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.061, coarse up to +0.121 (stage 2) | fine up to +0.117 (stage 2; stages 3 to 6 +0.108 to +0.073), coarse +0.067 (stage 2) | fine +0.045, coarse +0.145 (stage 2) | CI | unmet (pending weights-each-stage) |
-| dead_zone, ns (guetra_stage8, extracted, fine range) | at most 0.7 | 0.450 | 0.606 | 0.359 | CI (signoff/guetra_stage8.toml) | met; trig_margin 183 / 214 / 173 ps; stage delay 2.63 / 3.56 / 2.27 ns; weight error fine +0.029 / +0.121 / +0.026 LSB, coarse +0.007 / +0.022 / +0.011 LSB; in the coarse range 0.406 / 0.631 / 0.322 ns (dev, a scratch copy of the deck; not in CI) |
+| dead_zone, ns (guetra_stage8, schematic, fine range) | at most 0.7 | 0.281 | 0.428 | 0.228 | CI | met; trig_margin 170 / 189 / 161 ps; stage delay 2.67 / 3.58 / 2.33 ns; weight error fine +0.014 / +0.021 / +0.014 LSB; coarse range at ss_cold 0.431 ns (dev on the sixth cut, a scratch copy of the deck; not in CI) |
+| each stage's weight error, LSB (whole converter, the code benches' calibration; no row reads it) | budget +/- 0.02 | fine up to +0.063, coarse up to +0.122 (stage 2) | fine up to +0.112 (stage 3; stage 2 +0.095, stages 4 to 6 +0.058 to +0.054), coarse +0.062 (stage 2) | fine +0.072, coarse +0.147 (stage 2) | CI | unmet (pending weights-each-stage) |
+| dead_zone, ns (guetra_stage8, extracted, fine range) | at most 0.7 | 0.453 | 0.603 | 0.363 | CI (signoff/guetra_stage8.toml) | met; trig_margin 183 / 208 / 167 ps; stage delay 2.63 / 3.60 / 2.27 ns; weight error fine +0.032 / +0.123 / +0.028 LSB, coarse +0.006 / +0.023 / +0.011 LSB; in the coarse range at ss_cold 0.631 ns (dev, a scratch copy of the deck; not in CI) |
 | msb_match, sigma in LSB (30 fixed-seed samples) | at most 0.5 | 0.388 | - | - | CI | met (design target 0.35 not: pending) |
-| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.57 (code 127) | 19.90 (126) | 13.72 (127) | CI | met, no OVR |
-| power, uW (fine, 2 MS/s; two 127-LSB conversions, 0.1 ns largest step) | at most 60 | 56.89 | - | - | CI | met (bias 8.26, stages 45.00, front 0.73, done 0.64, glue 0.46, IREF 1.80; the split adds up; 0.05 ns read 0.07% lower than 0.1 ns, dev, on the fifth cut with a nor2_2 for the clear; the cut of 8acb455 reads 64.61 on this bench, dev, and read 68.14 at 0.1 ns on its 120.5-LSB bench, where its 0.25 ns read 52.14) |
+| completion, ns after TIN falls (127 LSB of the corner's LSB) | at most 300 | 15.59 (code 127) | 19.90 (126) | 13.81 (127) | CI | met, no OVR |
+| power, uW (fine, 2 MS/s; two 14.4-LSB conversions, at which every stage and the OVR-check stage runs; 0.1 ns largest step) | at most 60 | 58.52 | - | - | CI | met (bias 8.26, stages 46.58, front 0.73, done 0.63, glue 0.53, IREF 1.80; the split adds up; every stage granted an event in both conversions). This input is the conversion that costs the most: a width whose residue at some stage is near zero ends on a zero there and keeps the later stages cleared. The sixth cut read 61.25 here (dev, missed) and 56.89 on two 127-LSB conversions (CI on c1e861c), where stage 7 grants a zero |
 | code_error_fine_tt, LSB | at most 1.0 | 0.420 | - | - | CI | met |
 | code_error_fine, LSB | at most 1.5 | 0.453 (worst corner, ff_hot) | | | CI | met |
 | code_error_coarse_tt, LSB | at most 1.0 | 0.244 | - | - | CI | met |
 | code_error_coarse, LSB | at most 1.5 | 0.244 (worst corner) | | | CI | met |
-| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 1 | - | - | CI | met: the LSB at tt is 0.989 / 4.025 ns in the burst's calibration; coarse 100 LSB of it (402.5 ns) reads 99, fine 64.0 LSB (63.3 ns) 64 (the row holds tt only: 13 LSB at ss_cold and 3 at ff_hot against the nominal LSB, where the LSB is 1.132 / 4.532 and 0.973 / 4.087 ns) |
-| function, burst failures | 0 | 0 | 0 | 0 | CI | met (9 conversions a corner; at tt codes 64 64 64 127 (OVR), 41, after_ack ignored, 37; coarse 99 37) |
-| history, % (project's own row, W2) | at most 0.3 | 0.005 | 0.020 | 0.077 | CI | met |
-| line_kick, % (project's own row, V3) | at most 0.3 | 0.805 | 0.467 | 0.995 | CI | unmet (pending) |
+| function_tt, burst code error in LSB (nominal LSB) | at most 2.0 | 1 | - | - | CI | met: the LSB at tt is 0.988 / 4.025 ns in the burst's calibration; coarse 100 LSB of it (402.5 ns) reads 99, fine 64.0 LSB (63.2 ns) 64 (the row holds tt only: 13 LSB at ss_cold and 3 at ff_hot against the nominal LSB, where the LSB is 1.135 / 4.498 and 0.973 / 4.088 ns) |
+| function, burst failures | 0 | 0 | 0 | 0 | CI | met (9 conversions a corner; at tt codes 64 63 64 127 (OVR), 40, after_ack ignored, 37; coarse 99 37) |
+| history, % (project's own row, W2) | at most 0.3 | 0.0003 | 0.021 | 0.062 | CI | met |
+| line_kick, % (project's own row, V3) | at most 0.3 | 0.797 | 0.464 | 0.999 | CI | unmet (pending) |
 | logic_reset, unknown outputs after reset (Icarus) | 0 | 0 | - | - | CI | met |
 | enob, model_agreement, logic_bench, logic flow rows | - | - | - | - | - | not built yet |
 
 The fine conversion at tt reads codes 2 18 33 48 64 79 100 118 for 2.37 17.61 33.29 47.83 64.0 79.47
 100.0 118.71 LSB, the coarse one 5 41 86 119 (CI). The LSB, from each bench's calibration conversion, is
-0.984 ns fine and 4.006 ns coarse at tt, 1.131 / 4.614 ns at ss_cold, 0.974 / 4.082 ns at ff_hot (code
+0.984 ns fine and 4.005 ns coarse at tt, 1.131 / 4.614 ns at ss_cold, 0.973 / 4.081 ns at ff_hot (code
 benches, CI).
 The unit's schematic carries every wiring capacitor of the drawn unit between the nets it joins; the
 8-unit line on the schematic reads 1.032 ns a unit at tt against 1.069 extracted (-3.5%), all of it from
@@ -108,11 +111,18 @@ schematic reads 1.0693 against 1.0693 ns fine and 4.117 against 4.138 ns coarse 
 weight-8-layout; docs/design-notes.md, fourth cut). The logic block is drawn as hand-placed gate cells in two rows (docs/notes-layout.md,
 docs/layout-stage8.png and docs/layout-stage8-logic.png); the main configuration does not simulate it yet.
 
-Cost of a run (CI on c1e861c, tt): the core has 3,972 kit device instances (10 a unit; 160 units);
-completion (the calibration and one fine conversion in one process) took 512 s of ngspice on one thread
-and peaked at 2,934 MB (budget 2.5 GB: over); code_fine (one calibration, then eight conversions in
-three processes) 2,006 s of ngspice; power (its calibration and two conversions at a 0.1 ns step)
-1,063 s. CI summed 462.6 core-minutes of ngspice (benches/ci_cost.py; aim 200: unmet).
+Cost of a run (CI on 22e3e55, tt): the core has 3,988 kit device instances (10 a unit; 160 units);
+completion (the calibration and one fine conversion in one process) took 623 s of ngspice on one thread
+and peaked at 2,948 MB (budget 2.5 GB: over); code_fine (one calibration, then eight conversions in
+three processes, here one after another) 2,690 s of ngspice, about 270 s a fine conversion (budget 5
+minutes: met); power (its calibration and two conversions at a 0.1 ns step) 1,289 s; the burst 3,949 s in
+up to 3 processes, 50 minutes of wall time, peak 2,971 MB. CI summed 723.4 core-minutes of ngspice
+(benches/ci_cost.py; aim 200: unmet), CI on 94a1511 974.9 (completion at tt 803.7 s), CI on c1e861c
+462.6, with completion at tt in 512 s on the machine of that day: the machine's speed moves most for
+the whole converter, whose processes slow each other through the memory (docs/design-notes.md, CI time:
+what the plan can reach). make exports GLIBC_TUNABLES=glibc.malloc.hugetlb=1, so that ngspice's heap
+gets transparent huge pages (about 10% off a whole-converter run, no figure changed:
+docs/design-notes.md, CI time on a slower machine).
 
 Block figures that no row reads (`signoff sim`, third cut before the merge of its parts, not in CI:
 signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, window 1.15 V fine and

@@ -1733,3 +1733,277 @@ the clear, and per device the current of each PMOS whose source is VDD.
    signoff/pending), guetra_stage8 SIGNOFF PASS; function_tt 1 LSB, power 56.885 uW, and every row that
    held on f5a9c9f held again (figures in the README). line_kick, unmet before, read 0.805% at tt (0.700 on
    f5a9c9f), 0.467 at ss_cold and 0.995 at ff_hot.
+
+## Power with every stage running: the dummy loads and the C-element's keepers (seventh cut)
+
+All runs at tt (1.8 V, 27 C), fine range, schematic, `signoff sim` unless said. "Stage energy" is a scratch
+deck (build/scratch, not kept): one guetra_stage8 on its bias and the loaded fixture (146 units), din
+5.5 ns (a negative residue of about 2.5 ns, as at most stages of a 14.4-LSB input), the clear at 40 ns for
+20 ns, the line, the residue generator, the triggers and the stage's kit glue each on its own 0 V meter;
+energy from VDD over the conversion and the clear, and per device the charge of each PMOS whose source is
+VDD (and of the unit's devices).
+
+1. **Missed: power when every stage runs.** The power bench converted 127 LSB, where stage 7's residue is
+   about zero: stage 7 granted a zero and the OVR-check stage never started (item 5 of the fifth cut's
+   section chose that width). A conversion's energy depends on how many stages run before one grants a
+   zero, since the kill keeps the later stages cleared; with no zero all eight run. Fix of the bench:
+   benches/power.py converts 14.4 LSB twice and fails unless every stage, the OVR-check stage included,
+   starts and grants an event in each conversion (benches/guetra_meas.py, stages_run_failures). 10.3 LSB
+   granted a zero at stage 6 in the second conversion on the schematic (dev run of a scratch copy of the
+   bench): with the weight errors of each stage at tt (CI on c1e861c) its inputs come within 0.44 LSB of a
+   weight, 14.4 LSB's within 0.49. On the sixth cut 14.4 LSB read **61.246 uW** (stages 49.307, bias 8.255,
+   front 0.728, done 0.628, glue 0.528, IREF 1.800; 1,915 s of ngspice, 2,943 MB), against 56.885 for 127 LSB.
+2. **Where the energy goes (stage energy, sixth cut).** 2,632 fJ a conversion for the weight-8 stage:
+   line 603 (ten units, about 60 fJ each: a unit's output PMOS 31.5 fJ as it fires, its clear PMOS 31.3 at
+   the clear, of which about 16 is a's charge and the rest the starvers' current through the switch until
+   the unit's input falls), residue generator 1,010 (its two units included), triggers 712, the stage's
+   kit glue 307 (the clear NOR's clrb, 200 of it at the clear). The largest single loads in the residue
+   generator: a and b (86 and 84 fJ, each a 12 fF long net and the gates of the phases, the C-element, the
+   triggers' replica and the idle sense), the C-element's output ab (77 fJ: its two keepers' 0.42/4 gates,
+   about 24 fF), se (74 fJ). The stage's two dummy loads (the line's XLD and the a path's XRL) fire like
+   every unit though nothing reads their output.
+3. **Attempts (stage energy, residue generator and line).** (a) The C-element's keepers at L = 2: -35 fJ.
+   (b) No NMOS keeper: -56 fJ (cb would float low between a's and b's fall at the clear; not kept). (c) Each
+   keeper a least-size switch on ab at cb and a 0.42/4 device at the rail with its gate on the other rail
+   (always on): -71 fJ, kept. (d) The dummy loads' starvers on VSS, so that they never fire: line -47 fJ,
+   residue generator -47 fJ, din-to-e time -5 ps; with (c), 58.529 uW on the power bench (stages 46.590;
+   2,165 s of ngspice). Not kept: line_kick rose to 0.884 / 0.506 / 1.067% at tt / ss_cold / ff_hot (0.805 /
+   0.467 / 0.995 in CI on c1e861c; +9.9% at tt), since vbn lost 16 units' starver gates, about a tenth of its
+   capacitance. (e) The dummy loads' cascode gate on VSS instead, their starvers left on vbn in the idle
+   units' state: with (c), line -50 fJ and residue generator -116 fJ against the sixth cut (2,466 fJ the
+   stage, -166), line_kick 0.812 / 0.469 / 1.006% (vbp loses 16 cascode gates, a small part of its
+   load); kept. (f) The bias's gain of 2 from one NMOS copy into a PMOS diode of half the width (XN2 gone,
+   XP0 1/4, XP1 two 1/4 devices; bias bench, scratch tree): static 4.49 uA for 5.59 at tt (-1.98 uW), but
+   the coarse starver current moved -1.4% at tt and -3.0% at ss_cold (the vbp legs' mirror from a narrower
+   diode) and power-up settling at ss_cold rose from 1,807 to 1,885 ns; with XP0 kept 2/4 at 1 uA and every
+   leg doubled instead, 1,807 to 2,039 ns (limit 2 us) and +4.4% coarse current at ss_cold. Not kept: the
+   LSB in the coarse range would move against the trims of the sixth cut.
+4. **Fix (seventh cut).** spice/guetra_line*.spice: the dummy load XLD has its cascode's gate on VSS (port
+   vbp tied to VSS); spice/guetra_resgen.spice: XRL likewise, and the C-element's keepers as in 3(c) (two
+   devices more a stage: 3,988 device instances in the core). The weight stays W units: the line's load and
+   the a path's copy change together. A dummy load's a stays near VDD (it shares charge with m only), and
+   m keeps its charge between conversions. The converter has 160 units on vbn and 144 on vbp; the
+   bias-load fixture takes both counts (benches/lib/guetra_bias_load.sp, n and np) and the benches that use
+   it give them (dead_zone and lsb_ratio n 146, np 133; history 94 and 79; line_kick 60 and 46). The drawn
+   stage: layout/guetra_stage8.tcl starts the vbp line at unit u8 and takes the dummies' vbp stacks down to
+   the VSS rail in the gap between them; layout/guetra_resgen.tcl draws each keeper as [cb] S (ck) R [rail],
+   R_n's gate up on m2 to VDD, R_p's over its island and down a poly strip past the islands to a contact
+   whose li joins R_n's rail contact (the C-element 0.85 um wider). spice/guetra_bias.spice: the vbp
+   capacitor XCP 3x3 -> 3x3.7 um (item 5).
+5. **Each stage's weight in the whole converter (a scratch script, build/scratch, not kept: the code benches'
+   calibration conversion alone, `gd.clear_deck(..., weigh=True)`, fine, LSB).** At ss_cold, stages 1 to 7
+   and the OVR stage, before the change (CI on c1e861c): +0.023 +0.117 +0.108 +0.091 +0.085 +0.073 +0.033
+   +0.033. With 3(c) and 3(e): +0.029 +0.137 +0.096 +0.064 +0.052 +0.063 +0.041 +0.041 (stage 2 +17%); with
+   3(c) alone (scratch tree): +0.027 +0.121 +0.109 +0.094 +0.068 +0.046 +0.039 +0.041; with 3(c), 3(e) and
+   XCP 3x3.7, which gives vbp back the 16 dummies' cascode gates and their wiring (about 17 fF): +0.026
+   +0.095 +0.112 +0.058 +0.054 +0.055 +0.035 +0.039 (worst +0.112), kept. The figures move by about 0.02
+   between cuts that change no line (stage 2 and 3 trade places). At tt with 3(c) and 3(e) (before XCP):
+   fine +0.006 +0.056 +0.047 +0.023 +0.022 +0.009 +0.013 +0.016 (worst +0.061 before), coarse +0.002 +0.123
+   +0.068 +0.036 +0.023 +0.014 +0.008 +0.008 (+0.121 before); coarse at ss_cold -0.002 +0.063 +0.030 +0.017
+   +0.007 +0.007 +0.003 +0.005 (+0.067 before); with XCP, fine at tt +0.005 +0.063 +0.049 +0.025 +0.006
+   +0.010 +0.014 +0.015. With XCP: line_kick 0.797 / 0.464 / 0.999% (0.805 / 0.467 /
+   0.995 before); bias bench at ss_cold: power-up settling 1,806 ns (1,807 before), to coarse 792 ns (752),
+   static 5.44 uA.
+6. **Results of the seventh cut (dev; `signoff sim` at the corner named, extracted: `signoff run -j 3
+   signoff/guetra_stage8.toml`).** XCP's change came after the power, dead_zone, lsb_ratio and extracted
+   runs (it adds no current and no device; CI runs them all on the final netlists).
+   - power **58.525 uW** at tt on the 14.4-LSB bench, every stage and the OVR-check stage granting an event
+     in both conversions (codes 14, 14): bias 8.255, stages 46.590, front 0.728, done 0.627, glue 0.525,
+     IREF 1.800; 3,988 devices, 2,212 s of ngspice (with eight other processes), 2,956 MB.
+   - lsb_ratio 3.969 / 3.948 / 4.130 (fine LSB 1.0094 / 1.1749 / 0.9851 ns).
+   - dead_zone, schematic, fine: 0.281 / 0.428 / 0.228 ns (trig_margin 170 / 189 / 161 ps, stage delay 2.67
+     / 3.58 / 2.33 ns, weight error +0.014 / +0.021 / +0.015 LSB). Each run took over 20 minutes with eight
+     other processes on the machine, past the bench's 20-minute guard (a scratch configuration with 60
+     minutes gave the figures); the sixth cut's netlists in the same deck, run beside it from a copy of the
+     last commit, had not finished either after 19 minutes of ngspice (stopped there).
+   - extracted stage: SIGNOFF PASS (DRC, LVS, extraction, the layout fault caught); dead_zone 0.450 / 0.603
+     / 0.363 ns, trig_margin 183 / 214 / 167 ps, stage delay 2.63 / 3.61 / 2.27 ns, weight error fine +0.032
+     / +0.125 / +0.028, coarse +0.006 / +0.022 / +0.011 LSB; 468.6 fF of wiring, area 4120 um2.
+   - the dead zone in the coarse range, extracted stage at ss_cold (the scratch copy of the deck that the
+     power section's item 10 describes, made again: build/scratch, not kept): 0.631 ns (dz_lo / dz_hi -0.277 /
+     +0.355 ns, trig_margin 292 ps); no bit error, runt, hang or missing grant in 68 points. Limit 0.7.
+7. **CI on a clean clone of 8fa79fd (this machine).** guetra_stage8 SIGNOFF PASS (dead_zone 0.453 / 0.603 /
+   0.363 ns extracted); lsb_ratio 3.969 / 3.949 / 4.130, dead_zone 0.281 / 0.428 / 0.228 ns, completion
+   15.59 / 19.90 / 13.81 ns, power **58.515 uW** (stages 46.576; every stage granted an event in both
+   conversions; 2,103 s of ngspice), history 0.0003 / 0.021 / 0.062%, line_kick 0.797 / 0.464 / 0.999%; the burst at tt 0 failures,
+   function_tt 1 LSB (calibration 0.98801 / 4.02461 ns). The code benches ran their
+   conversions one process at a time and ended past their guards with no figure: ngspice took about 39 ms
+   a Newton iteration on the whole converter on this machine (completion at tt: 26,218 iterations in
+   1,033 s), about three times the 13 ms of 8acb455's runs (the power bench's iterations were the same on
+   the sixth and seventh cuts: 53,078 and 53,213). The burst at ss_cold ran past its 65-minute guard; guetra ended SIGNOFF FAIL on these
+   time-outs after 142 min 10 s (guetra_stage8 SIGNOFF PASS).
+
+## CI time on a slower machine (after CI on 8fa79fd)
+
+CI on 8fa79fd ran 142 minutes on this machine (8 cores at 2.0 GHz, 23.5 GiB) and past the CI machine's
+120-minute limit. Runs below: plain ngspice on copies of the decks that CI's run folders of 8fa79fd hold
+(build/signoff/guetra/spec/BENCH/CORNER, a clean clone outside the project's tree), with signoff's start-up
+file (SPICE_USERINIT_DIR), one thread, at most four processes on the machine; or `signoff sim` where said.
+
+1. **The machine, not the cut.** `signoff sim signoff/guetra.toml completion --corner tt` on the sixth cut
+   (a worktree of c1e861c) and on the seventh, side by side on an idle machine: 913.1 s and 940.1 s of
+   ngspice (26,154 and 26,218 transient iterations, 3,972 and 3,988 devices), about 35 ms an iteration; the
+   same bench took 512 s in CI on c1e861c beside five other whole-converter processes. The seventh cut
+   costs what the sixth did; the machine runs ngspice about twice as slowly as it did then.
+2. **Where CI's time went on 8fa79fd (benches/ci_cost.py, and the run folders' logs).** 901.9 core-minutes
+   were summed; the code benches' processes that their guards ended are not in it (code_fine needs about 68
+   minutes a corner one process at a time: its calibration 631 s, a conversion about 430 s; code_coarse
+   about 54: 800 s and about 610 s), so the whole-converter benches needed about 730 core-minutes and the
+   plain decks about 300 (the extracted stage's dead_zone 119, dead_zone 73, line_match 90, history 42). A
+   whole-converter process peaks at 3.0 GB, so 23.5 GiB holds six at once: 730 / 6 is about 120 minutes
+   however the benches are ordered. signoff took the six code benches first (row order), each in one
+   process (no room for a second), for about 50 minutes; the dead_zone and line_match decks came next in
+   the six jobs, and completion, power and the burst started only 73 to 76 minutes in. signoff/
+   guetra_stage8.toml ran its three dead_zone corners one after another: 119 minutes.
+3. **Huge pages for ngspice's heap (kept).** A whole-converter process holds about 3 GB, most of it the
+   kit's model bins copied into each of about 4,000 MOSFET instances, and every Newton iteration reads one
+   bin of each: a page-table walk per device on 4 kB pages. With `GLIBC_TUNABLES=glibc.malloc.hugetlb=1`
+   glibc asks for transparent huge pages on its heap (the kernel's setting here is madvise): the
+   completion deck at tt took 772.5 s of analysis against 856.1 s (795 against 878 s elapsed, both run side
+   by side), with the same 26,218 iterations, every printed figure equal, and the same peak memory (3,019
+   and 3,017 MB); line_match's sample 1 (with KLU) 59.2 s against 74.0 s. The Makefile exports it to every
+   process that make starts; signoff passes it on to ngspice (seen in /proc/PID/environ of a `signoff sim`
+   run, whose ngspice then held 800 MB of huge pages).
+4. **line_match with KLU (kept).** The one deck that ran on ngspice's default sparse solver: sample 1 took
+   157.2 s (factor 38.5 s, solve 21.0 s) and 81.5 s with KLU (6.1 and 1.7 s), in the same 4,925 iterations,
+   with msb_minus_rest_lsb -4.88648 and lsb_ns 1.08179 both ways.
+5. **The extracted stage's corners side by side (kept).** The Makefile runs each block-level
+   configuration with BLOCK_JOBS = min(3, cores - 1) benches at a time, at nice 10: the six
+   whole-converter processes, which the memory caps and which set CI's length, keep a core each, and the
+   three dead_zone decks (about 0.4 GB each, estimated from their device count, not measured) share what is
+   left.
+6. **One signoff job beyond the slots (kept).** SIGNOFF_JOBS = min(procs + 1, cores - 1): 7 here. While
+   the six code benches hold the six slots, the seventh job runs the plain decks that come next in row
+   order (dead_zone, line_match), so fewer of them are left to hold jobs when completion, power and the
+   burst come.
+7. **Guards from that run.** The burst 100 minutes a corner (ss_cold waited 16 minutes for its first slot
+   and ran past 65), code_fine 90 and code_coarse 75 (one process at a time, item 2), power 60 (2,103 s of
+   ngspice), completion 30, dead_zone 45, history 30, the extracted stage's dead_zone 75; one
+   whole-converter ngspice process 4,500 s (benches/guetra_deck.py).
+8. **Tried and not kept.** ngspice's itl4 (the iterations a time point may take before the step is cut)
+   at 30 and at 100 on the completion deck: the same 26,218 iterations, 6,122 time points and 1,684
+   rejected, so the rejections are the truncation error's, and no time was saved.
+9. **What was not changed.** No netlist, tolerance, largest step, bench case or corner. A conversion's
+   cost stays where its edges are: in CI's records of code_fine at tt each fine conversion had about 2,000
+   accepted time points, 150 of them before TIN rose and 400 to 440 after DONE (the record runs to 218 ns
+   for every width; DONE came at 110 to 117 ns); a coarse conversion about 3,450, of which 290 to 1,210
+   after DONE. Ending each record 40 ns after DONE would save some of those idle points, which take fewer
+   iterations than the edges; not done here.
+10. **CI on a clean clone of 22e3e55 (this machine, empty HOME): green, 95 min 48 s, 723.4 core-minutes.**
+   guetra SIGNOFF OPEN (every failure in signoff/pending), guetra_stage8 SIGNOFF PASS (at about 47 minutes;
+   its three corners 45.0, 46.9 and 46.1 minutes side by side), both planted faults caught, every figure as
+   on 8fa79fd to the digits printed where both runs gave one (lsb_ratio, dead_zone, completion, power,
+   history, line_kick, the burst at tt); the code rows, which 8fa79fd's run left without a figure, read
+   fine 0.420 / 0.414 / 0.453 LSB and coarse 0.244 at every corner (fitted gains 0.996 to 1.001), the
+   function row 0 failures at every corner. The core-minutes: the burst 192.6, code_fine 135.9,
+   code_coarse 110.2, completion 30.4, power 21.5 (whole converter 490.6), the extracted stage's dead_zone
+   138.0, dead_zone 38.8, line_match 27.2, history 23.4, line_kick 3.2, lsb_ratio 2.4. The machine ran
+   faster than on 8fa79fd's run, by more than the huge pages give: code_fine's fine calibration took 407 to
+   423 s of ngspice (631 there), a fine conversion about 270 s (430), completion at tt 623 s (1,033). The
+   code benches ended 35 to 46 minutes in (each one process at a time, as before), completion, power and
+   the burst had started by about 45 minutes, and the last 10 minutes ran two burst sequences alone. Still
+   over 60 minutes (pending, ci-time).
+11. **A second CI on a clean clone of 876b021 (comments and docs only after 22e3e55), the same machine,
+   later the same day: slower.** Every bench but the burst had ended 93 minutes in, with the same figures
+   to the digits printed (code rows, completion, power 58.515 uW, dead_zone and the extracted stage's,
+   history, line_kick, msb_match's 30 samples; guetra_stage8 SIGNOFF PASS), but ngspice ran about 40%
+   slower than in item 10's run: completion at tt 889 s (623), power 1,910 s (1,289), code_fine at tt
+   3,373 s (2,690), the burst's calibrations 436 to 504 s (317 to 328). The bursts were still in their
+   sequences at 93 minutes (item 10's ended with its run, at 95 minutes); the run's end is not recorded here.
+   So CI's length on this kind of machine moves by a third from one run to the next, and at the slow end
+   it reaches the CI machine's 120-minute limit: the cost of a conversion has to come down (pending,
+   ci-time).
+
+## CI time: what the plan can reach (after CI on 0ea844c passed the CI machine's 7,200 s)
+
+CI on the CI machine, on a clean clone of 0ea844c (22e3e55's circuits, benches and plan; only comments and
+records after it), did not end within its 7,200 s: its log ends with make's "Terminated" after both
+signoff runs had started. Runs below: plain ngspice on copies of CI's decks (the run folders of a clean
+clone of 876b021, build/signoff/guetra/spec/BENCH/CORNER) with signoff's start-up file, one thread each,
+or `signoff sim` where said ("dev"); scratch decks and scripts outside the project, not kept.
+
+1. **The machine's speed moves, most for the whole converter.** dead_zone at tt: 12.8 minutes in the CI
+   on 876b021, 17.4 in the CI on 0ea844c here (item 5), 13.0 in a dev run on an otherwise idle machine
+   (the drawn stage's, extracted, 14.4 / 16.7 / 15.2 at tt / ss_cold / ff_hot). code_fine's process of three
+   fine conversions at tt: 1,156 s in the CI on 876b021; one of them (64 LSB, CI's deck cut to that
+   conversion) 162.7 s of analysis in a dev run beside three other ngspice processes, and 186 to 214 s
+   for each of six copies run at once on the 8 cores (1.24 times, with no core shared): whole-converter
+   processes slow each other through what they share, the memory and its cache. In the slow CI on
+   876b021 that code_fine process took about 2.2 times its dev time (three conversions and a setup),
+   dead_zone at tt its dev time.
+2. **Where a whole-converter process's 2.9 GiB goes.** 0.78 MB a kit MOSFET instance: 200 and 800
+   instances of nfet_01v8 (operating point only) peaked at 174,668 and 640,488 kB. With a scratch copy of
+   the kit's subcircuit that holds only the bin the size picks, 0.05 MB: each instance carries all 48 bins
+   of its type (the kit's model cards sit inside its subcircuit and read the instance's w and nf, so
+   ngspice copies them per instance). Mid-run, 2,969 MB of the heap's 3,073 MB were in use (glibc's
+   malloc_stats, called through gdb in a running code_fine deck): live data, nothing to trim. An
+   inverter chain of 4,000 MOSFETs, 2,222 iterations either way: load 39.9 s with the kit, 36.2 s with
+   the one-bin copy. The bins cost memory, and with it the slots; the project uses the kit's models as
+   signoff's header gives them. The load is most of a whole-converter run: 4.6 us a device and Newton
+   iteration in the 64-LSB run above (123 of its 163 s), 6.2 us for completion at tt in 876b021's CI (653
+   of 853 s).
+3. **A record's end after DONE.** The 64-LSB conversion of CI's code_fine deck run to 218 ns (as CI) and
+   to 140 ns (DONE at 98 ns): 6,709 against 5,773 iterations, 162.7 against 152.8 s of transient
+   analysis. The idle points are cheap: ending each code conversion 40 ns after DONE would save about 6%
+   of it. Not done.
+4. **dead_zone's reset.** A copy of the extracted stage's deck with three `alterparam` and `reset` and two
+   25 ns transients: about 1 s a reset against 11.4 s a transient. The transients are its cost.
+5. **CI's timelines** (the run folders' file times). On 876b021 (slow): code_coarse's corners ended 45 to
+   49 minutes in, code_fine's 56 to 59; signoff's seventh job ran dead_zone's three corners one after
+   another until 54 minutes; line_match's samples took the jobs that the code benches gave back (45 to
+   57 minutes); completion, power and the burst started 56 to 59 minutes in, and the burst's corners
+   ended 100 to 109 minutes in. On a clean clone of 0ea844c here (stopped at 91 minutes, item 7):
+   code_coarse ended 40 to 44 minutes in, code_fine 52 to 56, each bench's processes one at a time
+   (code_fine's wall time equal to its ngspice time, 2,375 to 2,600 s); dead_zone's corners 17.4, 18.6
+   and 17.5 minutes one after another; completion, power and the burst started 52.5 to 56 minutes in;
+   completion took 870 to 919 s of ngspice (623 in CI on 22e3e55), power 1,802 s (1,289).
+6. **A schedule model** (a scratch script): signoff's jobs in the locked rows' order, six slots, each
+   bench's processes with their needs (a calibration before its conversions, a bench's further processes
+   only where memory and cores allow), with the process times of 22e3e55's CI (a fast day) and of
+   876b021's (a slow one). With the plan as it is it ends at 90 and 122 minutes (CI: 96, and over 110).
+   More signoff jobs (8 to 60, memory aside), a line that serves the burst's and the power bench's
+   processes first, the drawn stage's corners one or three at a time, and seven or eight slots end it at
+   80 to 91 minutes on the fast day and 110 to 122 on the slow one: on the slow day the whole-converter
+   work alone fills six slots for 107 minutes (641 slot-minutes), and CI passes 120 minutes however it is
+   packed. Two changes were written with their tests and dropped before any CI: the line (in the model
+   at most a few minutes, and completion, with its 30-minute guard, would wait behind the burst's
+   processes), and eight signoff jobs (in the model about 5 minutes off the hand-over from the code
+   benches to completion, power and the burst, when only two to four slots were held for 6 to 10
+   minutes in CI on 22e3e55 and on 0ea844c here; but the drawn stage's three decks at nice 10, which now
+   take the eighth core in the first 45 minutes, would move to the second half, and their count of
+   ngspice processes would hold back the burst's further processes, which start only while fewer
+   ngspice processes run than cores). Neither was kept.
+7. **Further processes counted every ngspice (changed).** A bench's further whole-converter process
+   (`may_start_extra`) waited while fewer ngspice processes than cores were running, and the count took
+   the stage-8 configuration's three decks at nice 10 and every block deck. In the CI on 0ea844c here,
+   from 40 minutes in, code_coarse's three slots came free while four line_match samples and the three
+   stage-8 decks ran beside code_fine's three processes (ten ngspice): code_fine could not start its
+   further processes, two to five of the six slots were held for 13 minutes (40 to 53 minutes in), and
+   completion, power and the burst started only when code_fine ended. From 70 minutes in five slots were
+   held beside the three history decks (eight ngspice, 6.9 to 7.6 GiB free) for 11 of 12 minutes, and the
+   burst at tt and at ff_hot ran its coarse calibration after its fine one. At 91 minutes six of the
+   burst's nine sequences were running (started 69 to 76 minutes in, after the calibrations) and none had
+   ended; with the times of 876b021's sequences (19 to 26 minutes) the last three would have ended about
+   115 to 125 minutes in (an estimate). The run was stopped there, by its process ids. Now
+   (benches/guetra_jobs.py) the count takes only ngspice at the bench's nice or below, and a further
+   process may start while that count is at most the cores (one beyond them after its start); memory (6.2
+   GiB free) and a free slot are still required. CI on a clean clone of 94a1511: item 9.
+8. **What has to come down.** The whole-converter work. The calibrations (five a corner and the power
+   bench's: each bench measures its own LSB in its own run, R11) are about a fifth of it on the slow day,
+   the conversions the rest. A conversion costs its device instances (3,988; the
+   residue generator, triggers and glue are 274 of each stage's, 55% in all) times its Newton
+   iterations (about 6,700 for a fine conversion at tt, most on the units' edges at trtol 1 and the
+   0.25 ns step that the edges need). So the fix is a converter with fewer instances; not attempted in
+   this cut (pending ci-time).
+9. **CI on a clean clone of 94a1511 (this machine, empty HOME): green, rc 0, 112 min 31 s, 974.9
+   core-minutes** (whole converter 613.5: burst 237.2, code_fine 170.5, code_coarse 137.0, completion
+   39.8, power 29.0; dead_zone 60.8 and the drawn stage's 195.6, at nice 10 beside the rest; line_match
+   44.2; history 52.2). guetra SIGNOFF OPEN (every failure in signoff/pending), guetra_stage8 SIGNOFF
+   PASS; every figure as in CI on 22e3e55 to the digits printed (lsb_ratio, code rows, dead_zone and the
+   drawn stage's, msb_match, completion, power 58.515 uW, function, history, line_kick). The code benches
+   now ran further processes (code_fine at ff_hot: 2,292 s of wall time for 3,323 s of ngspice), but the
+   machine ran the whole converter about 15% slower than in the run of item 7 (the calibrations 456 to
+   675 s against 403 to 565), at the hand-over the free memory (3.7 to 5.5 GiB beside four line_match
+   samples) held the further processes back, completion, power and the burst started 53 to 58 minutes
+   in, and the burst's last sequences ended 112 minutes in. Under the CI machine's 120 minutes by 7.5
+   minutes: on a slower day CI passes it (items 6 and 8; pending ci-time).

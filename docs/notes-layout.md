@@ -7,13 +7,14 @@ unit cell) and `layout/guetra_lib.tcl` (shape helpers, the kit cells' pin points
 `build/layout/guetra_stage8.gds`. No script reads a SPICE file: sizes are typed in, and LVS holds them to
 spice/. Sign-off: `signoff/guetra_stage8.toml`. Pictures (extracted layout's drawing, KLayout,
 `$PYTHON_EXE layout/plot_layout.py`): `docs/layout-stage8.png` (the whole stage) and
-`docs/layout-stage8-logic.png` (x from -3 to 100 um: the line row's end, the logic block).
+`docs/layout-stage8-logic.png` (x from -3 to 100 um: the line row's end, the logic block); both drawn from
+the seventh cut's GDS.
 The main configuration `signoff/guetra.toml` still simulates the schematic stage (no `layout` key).
 
-## Floorplan (gate cells, fifth cut)
+## Floorplan (gate cells, fifth cut; x of the seventh cut's drawing)
 
 ```
-x (um): -188  -132.2     -119.4                      -1.4 0        45.3  46.3   62.0 66.3     100.7
+x (um): -188.6 -132.2    -119.4                      -1.4 0        46.2  47.2        68.0     102.4
           |ay stub| XRL |1.0| load u8 u7 ... u1 drv |1.4| guetra_rgen |1.0| glue |jogs| guetra_trig |
  row 1 (VDD 3.53 .. VSS 7.06):                         (clrb) b-latch | XRU | C-element bbar nn neg |    | replica, tr, r2, mutex g2b, g2, z, gopen, dlygate
  row 0 (VSS 0 .. VDD 3.53):                            s-latch i0 a1 |     | xrl2 a-latch fb f abar pn pos dout | kit glue | (clrb), filters, tp, tn, r1, mutex g1b, g1, e, a21o, dlxtp
@@ -29,10 +30,17 @@ x (um): -188  -132.2     -119.4                      -1.4 0        45.3  46.3   
   and ay 31.60 fF, s 14.44 and ax 14.41 fF (with no stubs: ay 26.42 against dd 30.75, ax 10.01 against
   s 14.44). Because XRL is out of the cell, the cell is named guetra_rgen, not guetra_resgen: LVS flattens
   both and matches the stage flat.
+- The dummy loads (seventh cut): XLD and XRL have their cascode's gate on VSS (they never fire). The vbp
+  line (m3 over the VSS rail) starts at unit u8; the two dummies' vbp stacks land on an m3 piece of their
+  own, taken down to the VSS rail by a via stack in the 1 um gap between them. vbn runs on under them.
+- The C-element's keepers (seventh cut): each keeper island is [cb] S (ck) R [rail], S a least-size gate
+  on ab (its contact over the PMOS, where ab comes back on m1), R a 0.42/4 gate on the other rail: R_n's
+  gate through a poly contact under its island and up on m2 to the VDD rail, R_p's over the top of its
+  island and down a poly strip beside the islands' right end to a contact whose li joins R_n's VSS contact.
 - The logic block: two rows level with the line row, VSS at 0, VDD at 3.53 (shared), VSS at 7.06, one
   nwell band 1.765 to 5.295. Each gate is a hand-written proc with coordinates (series stacks on shared
   diffusion, inner nets on li, inputs on poly contacts in the gap between a row's NMOS and PMOS).
-  guetra_rgen: 45.3 um, 98 devices and XRU; guetra_trig: 34.4 um, 143 devices with its kit cells (the
+  guetra_rgen: 46.2 um, 100 devices and XRU (45.3 um and 98 before the seventh cut's keepers); guetra_trig: 34.4 um, 143 devices with its kit cells (the
   mutex halves one over the other, the residue generator's C-element at its right edge, the triggers'
   inputs at the left edge). The stage's glue (the clear NOR, the kill OR, the idle sense: two nor4, an
   inverter, an and3) stands in row 0 between them, each kit pin taken up on m2 from a hand-picked point
@@ -40,7 +48,8 @@ x (um): -188  -132.2     -119.4                      -1.4 0        45.3  46.3   
   or m4 run (ay 8.26, dd 9.06, s 9.86, the ax stub 10.66, z 11.46, e -2.20). a, b, pos and neg cross the
   glue on their lanes and meet the triggers' pins through five m2 jogs.
 - Bias and clear lines along the row on m3: vbn at -0.80, vbp at 0 (over the VSS rail; it was at 0.86,
-  over the units' input wire), the clear clrb (active low) at 7.06, over XRL, the line and XRU; the residue
+  over the units' input wire; from u8 on, the dummies' piece being VSS), the clear clrb (active low) at
+  7.06, over XRL, the line and XRU; the residue
   generator and the triggers take clrb as their latches' clear where their clear inverters stood (the rows
   keep their places, so their other wiring is as before).
 - The unit (layout/guetra_unit.tcl): its input enters on m1 at y = 0.86 (where the stage's taps meet it),
@@ -52,22 +61,22 @@ x (um): -188  -132.2     -119.4                      -1.4 0        45.3  46.3   
   an earlier drawing), out to vbn 0.117, a to vbn 0.120, a to vbp 0.060, in to s 0.109 (0.249).
   docs/design-notes.md, fourth cut and power.
 
-## Figures (extracted layout of this drawing, the sixth cut: the fifth with a's capacitor 0.42/0.43; a dev run of `signoff run -j 3 signoff/guetra_stage8.toml`: SIGNOFF PASS; not yet repeated by CI)
+## Figures (extracted layout of this drawing, the seventh cut: the sixth with the dummy loads' cascode gates on VSS and the C-element's rail-gated keepers; a dev run of `signoff run -j 3 signoff/guetra_stage8.toml`: SIGNOFF PASS; not yet repeated by CI)
 
 | figure | value |
 |---|---|
 | DRC (KLayout deck and Magic full rules), LVS, extraction | clean, matched, done; the planted fault (a stray via2 from dd to clrb) caught by LVS |
-| area (bounding box) | 4108 um2 with the stubs (4095 on the fourth cut, whose glue held an or2_4 where the nor2_4 stands; 6562 um2 for the one-row drawing) |
-| capacitors in the extraction, whole stage | 467.7 fF (467.9 on the fifth cut, 466.7 on the fourth, 781 fF for the one-row drawing) |
-| long nets (budget 12 fF) | clrb 44.5 (the line's clear line and the logic's latch clears; clri 37.1 and the triggers' clrn 7.4 on the fourth cut), b 15.1, a 11.4, z 10.8, e 8.5, se 8.2 |
-| matched pairs | dd 31.00 and ay 31.14; s 14.03 and ax 14.05 |
-| local nets over 3 fF | neg 8.6 and pos 6.3 (across the glue), bitd 4.1, tp 3.9, the glue's n1 3.4; every other local net 3.0 fF or less |
-| dead_zone dz_ns (limit 0.7) | 0.450 / 0.606 / 0.359 ns at tt / ss_cold / ff_hot: met at every corner (0.453 / 0.609 / 0.356 on the fifth cut); in the coarse range 0.406 / 0.631 / 0.322 ns (a scratch copy of the deck, docs/design-notes.md, power, item 10) |
-| trig_margin | 183 / 214 / 173 ps (at least 30) |
-| stage delay | 2.63 / 3.56 / 2.27 ns (budget 3 ns; 5.97 ns at ss_cold on the one-row drawing) |
-| weight error, fine | +0.029 / +0.121 / +0.026 LSB (+0.030 / +0.123 / +0.025 on the fifth cut, +0.014 / +0.166 / +0.011 on the fourth; +0.52 at ss_cold with a nor2_2 for the clear, docs/design-notes.md, power, item 6) |
-| weight error, coarse | +0.007 / +0.022 / +0.011 LSB |
-| 8-unit line (units8) | 7.877 / 9.193 / 7.728 ns (8.291 / 9.664 / 8.138 on the fifth cut); on the fourth cut lsb_ratio's line at tt read 1.069 ns a unit extracted against 1.032 on the schematic, all of it from dd (31.6 fF against the schematic's 3 fF; docs/design-notes.md, fourth cut, item 6) |
+| area (bounding box) | 4120 um2 with the stubs (4108 on the sixth cut; 6562 um2 for the one-row drawing) |
+| capacitors in the extraction, whole stage | 468.6 fF (467.7 on the sixth cut, 781 fF for the one-row drawing) |
+| long nets (budget 12 fF) | clrb 44.6 (the line's clear line and the logic's latch clears), b 15.2, a 11.5, z 10.8, e 8.5, se 8.4 |
+| matched pairs | dd 31.13 and ay 31.14; s 14.14 and ax 14.13 |
+| local nets over 3 fF | neg 8.6 and pos 6.3 (across the glue), bitd 4.1, tp 3.9, the glue's n1 3.4; every other local net 3.0 fF or less (the C-element's ab 1.7, the keepers' inner nodes 0.02) |
+| dead_zone dz_ns (limit 0.7) | 0.450 / 0.603 / 0.363 ns at tt / ss_cold / ff_hot: met at every corner (0.450 / 0.606 / 0.359 on the sixth cut); in the coarse range at ss_cold 0.631 ns (a scratch copy of the deck, docs/design-notes.md, seventh cut) |
+| trig_margin | 183 / 214 / 167 ps (at least 30) |
+| stage delay | 2.63 / 3.61 / 2.27 ns (budget 3 ns; 5.97 ns at ss_cold on the one-row drawing) |
+| weight error, fine | +0.032 / +0.125 / +0.028 LSB (+0.029 / +0.121 / +0.026 on the sixth cut; +0.52 at ss_cold with a nor2_2 for the clear, docs/design-notes.md, power, item 6) |
+| weight error, coarse | +0.006 / +0.022 / +0.011 LSB |
+| 8-unit line (units8) | 7.881 / 9.194 / 7.731 ns (7.877 / 9.193 / 7.728 on the sixth cut); on the fourth cut lsb_ratio's line at tt read 1.069 ns a unit extracted against 1.032 on the schematic, all of it from dd (31.6 fF against the schematic's 3 fF; docs/design-notes.md, fourth cut, item 6) |
 | every other dead_zone check | no bit error, hang, missing grant, idle failure or kout runt at any corner |
 
 ## Failures of this cut, causes, fixes
