@@ -67,15 +67,14 @@ weight-8 stage, in signoff/guetra_stage8.toml); nothing is from the model. The s
 lsb_ratio, dead_zone and the four code-error rows on the extracted stage; the layout key of
 signoff/guetra.toml is not set, so the figures of those rows in signoff/guetra.toml are the
 schematic's, and the whole converter with the extracted stage has not been run. "CI" is `.ci/run`
-(`make test`) on a clean clone of 94a1511 (the seventh cut: the dummy loads never fire and the
-C-element's keepers are gated by the rails, docs/design-notes.md, seventh cut; every figure as in CI on
-22e3e55, its first CI) with an empty HOME, on this
-machine (8 cores at 2.0 GHz, 23.5 GiB): `signoff run -j 7 signoff/guetra.toml` and, beside it, `signoff
+(`make test`) on a clean clone of bda4eac (the seventh cut: the dummy loads never fire and the
+C-element's keepers are gated by the rails, docs/design-notes.md, seventh cut) with an empty HOME, on this
+machine (8 cores of a 2.60 GHz Xeon, 23.5 GiB): `signoff run -j 7 signoff/guetra.toml` and, beside it, `signoff
 run -j 3 signoff/guetra_stage8.toml` at nice 10. guetra_stage8 ended SIGNOFF PASS (DRC, LVS, extraction,
 dead_zone at three corners, its layout fault); guetra ended SIGNOFF OPEN: every failure stands in
 signoff/pending (line_kick and the rows of parts not built yet), and both planted faults were caught. CI
-took 112 min 31 s (95 min 48 s on 22e3e55, on a faster day), over its 60-minute budget and within 8
-minutes of the CI machine's 120, which it passed on 0ea844c (pending, ci-time). "dev" marks `signoff sim` runs of single
+took 69 min 8 s, over its 60-minute budget; on 2.0 GHz machines the same work took 96 to 113 minutes and
+passed the CI machine's 120 (pending, ci-time; every figure the same to the digits printed). "dev" marks `signoff sim` runs of single
 benches on the netlists of the sixth cut (docs/design-notes.md, power, item 10), or of the seventh where a
 row says so. What is open, with its reason, is `signoff/pending`.
 
@@ -117,8 +116,8 @@ and peaked at 2,948 MB (budget 2.5 GB: over); code_fine (one calibration, then e
 three processes, here one after another) 2,690 s of ngspice, about 270 s a fine conversion (budget 5
 minutes: met); power (its calibration and two conversions at a 0.1 ns step) 1,289 s; the burst 3,949 s in
 up to 3 processes, 50 minutes of wall time, peak 2,971 MB. CI summed 723.4 core-minutes of ngspice
-(benches/ci_cost.py; aim 200: unmet), CI on 94a1511 974.9 (completion at tt 803.7 s), CI on c1e861c
-462.6, with completion at tt in 512 s on the machine of that day: the machine's speed moves most for
+(benches/ci_cost.py; aim 200: unmet), CI on 94a1511 974.9 (completion at tt 803.7 s), CI on bda4eac
+546.4 on a 2.60 GHz machine (completion at tt 529.6 s), CI on c1e861c 462.6, with completion at tt in 512 s on the machine of that day: the machine's speed moves most for
 the whole converter, whose processes slow each other through the memory (docs/design-notes.md, CI time:
 what the plan can reach). make exports GLIBC_TUNABLES=glibc.malloc.hugetlb=1, so that ngspice's heap
 gets transparent huge pages (about 10% off a whole-converter run, no figure changed:

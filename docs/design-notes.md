@@ -2007,3 +2007,35 @@ or `signoff sim` where said ("dev"); scratch decks and scripts outside the proje
    samples) held the further processes back, completion, power and the burst started 53 to 58 minutes
    in, and the burst's last sequences ended 112 minutes in. Under the CI machine's 120 minutes by 7.5
    minutes: on a slower day CI passes it (items 6 and 8; pending ci-time).
+
+## CI on the machine of bda4eac (after the CI machine's 7,200 s passed again)
+
+The CI runs that these notes name on 8fa79fd, 22e3e55, 876b021, 0ea844c and 94a1511 were made on work
+whose CI on the CI machine did not end in time, so those commits never landed; their work (94a1511's
+circuits, benches and plan, with the mend of the room check after it) is one commit, bda4eac. No
+circuit, bench, tolerance, step, case or plan was changed for the runs below.
+
+1. **The machine.** 8 cores of an Intel Xeon at 2.60 GHz (lscpu: model 106, under KVM) and 23.5 GiB,
+   against the 2.0 GHz machines of the runs above. `signoff sim signoff/guetra.toml completion --corner
+   tt` on an idle machine: 460.7 s of ngspice (447.7 s of analysis, 26,218 transient iterations, 4,438
+   accepted and 1,684 rejected time points, as in every run of the seventh cut; load 334.6 s, about 3.1 us
+   a device and iteration; the two operating points 10 s; setup 16 s), against 913 s on an idle 2.0 GHz
+   machine (CI time on a slower machine, item 1).
+2. **Device bypass again (not kept).** A copy of that deck with `.option bypass=1`, run side by side with
+   the unchanged copy: 354 s against 445 s, and it moved edges: the fine LSB 0.985553 ns against 0.984213
+   (+0.14%), so the 127-LSB input fell 0.17 ns later. As on the third cut, dropped.
+3. **CI on a clean clone of bda4eac (this machine, empty HOME): green, 69 min 8 s, 546.4 core-minutes**
+   (whole converter 360.8: burst 135.4, code_fine 101.6, code_coarse 80.5, completion 25.8, power 17.5;
+   dead_zone 28.4, the drawn stage's 101.7 at nice 10, history 28.9, line_match 22.3). guetra SIGNOFF OPEN
+   (every failure in signoff/pending), guetra_stage8 SIGNOFF PASS, both planted faults caught; every
+   figure as in CI on 94a1511 to the digits printed (power 58.515 uW, lsb_ratio worst 4.130, code_fine
+   0.420 at tt and 0.453 at worst, code_coarse 0.244, dead_zone worst 0.428 and the drawn stage's 0.603,
+   msb_match 0.388, completion worst 19.897 ns, function 0, function_tt 1, history worst 0.062%,
+   line_kick 0.999%). The code benches and the drawn stage's decks ended 33 to 34 minutes in, and
+   completion, power and the burst's calibrations had started by then (the monitor's counts, once a
+   minute, and the run folders' file times); from there on six whole-converter processes held the six
+   slots, beside the three history decks from about 40 to 52 minutes and with cores idle otherwise (the
+   memory, not the cores, set the pace), and in the last 10 minutes four, then two burst sequences ran.
+   Completion at tt took 529.6 s of ngspice beside five other whole-converter processes (623 s on 22e3e55,
+   803.7 on 94a1511). On the 2.0 GHz machines of the runs above the same work took 96 to 113 minutes here
+   and passed 120 on the CI machine; the cost of a conversion is still the fix (pending ci-time).

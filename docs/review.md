@@ -63,7 +63,7 @@ whose figures the README's table gives. "Not run" means what it says.
 | W2 | a unit's node m floats at idle: codes depend on the conversion before (63.7 reads 65 after 64.0; coarse 100 reads 95 after fine) | device order a - switch - m - cascode - s - starvers, so m and s idle at VSS; `history` (64-unit line: settled start, 500 ns and 5 us after a firing, after a fine-coarse-fine change; row history <= 0.3%, project's own); the burst | history: tt (and three corners on the branch); burst: tt | history 0.130% at tt (second-cut unit 0.192 / 2.527 / 0.254% at tt / ss_cold / ff_hot, branch; third-cut unit before the merge 0.032 / 0.037 / 0.034%); burst at tt: 0 failures, code error 1 LSB (64.0 -> 64, 63.7 -> 63, 64.3 -> 64; coarse 100 -> 99); CI on edc7d04: the burst 0 failures at tt, ss_cold and ff_hot (function met), code error 1 LSB at tt (function_tt met); history 0.130 / 0.025 / 0.023%; CI on 8acb455 (the fourth cut's unit): history 0.174 / 0.007 / 0.006%, the burst 0 failures at every corner, function_tt 2 LSB (at its limit: coarse 100 LSB of a 4.063 ns LSB, 101.6 nominal LSB, reads 99) |
 | W3 | the dead_zone bench judges with windows the product does not impose; its bias is unloaded | the bench's bias carries the converter's other 146 idle units (benches/lib/guetra_bias_load.sp); the grant is read when DONE could first come (second event + 3.4 ns + three stage delays, the stage's own pass delay); the clear is held 10 ns and idle's return timed (idle_fail, idle_max_ns); hang, bit, one-hot, kout and margin checks kept | tt on main; three corners on the branch; the extracted stage at tt | tt: dz_ns 0.281, every check clean; branch: dz 0.284 / 0.425 / 0.225 ns, trig_margin 170 / 192 / 164 ps (>= 30: met), idle back within 1.76 / 2.92 / 1.32 ns; extracted third-cut stage at tt: 0.422 ns, no bit error, hang or idle failure; CI: see README |
 | W4 | the drawn logic block runs about 2x slow | the logic block redrawn as hand-placed gate cells in two rows level with the line row (layout/guetra_resgen.tcl, layout/guetra_trig.tcl, the glue in layout/guetra_stage8.tcl), no SPICE read; the line row mirrored so that s is short, XRL beside the line's load so that ay runs beside dd, m4 stubs matching ax to s and ay to dd | signoff/guetra_stage8.toml in full at tt, ss_cold and ff_hot (dev runs on the extracted layout, not yet CI) | DRC clean, LVS matched, the planted fault caught (on the drawing of this commit too: `signoff run signoff/guetra_stage8.toml --only faults`); wiring 460.6 fF (781 before), 466.7 with the unit of the fourth cut; stage delay 2.77 / 3.69 / 2.43 ns (5.97 at ss_cold before), 2.69 / 3.64 / 2.33 with the fourth cut's unit; dead_zone 0.447 / 0.613 / 0.356 ns, 0.453 / 0.616 / 0.363 with the fourth cut's unit (dev runs of signoff sim), met at every corner; long nets over budget: clri 37.1, b 14.9 fF (pending weight-8-layout); the main configuration does not simulate the drawn stage yet |
-| W5 | CI 69 to 81 min; the burst timed out | the burst's calibrations and sequences side by side (up to 3 processes, each further one only when the memory has room), most pulses first; processes planned from `nproc` and /proc/meminfo (benches/guetra_jobs.py: 7 benches at a time on 8 cores and 23.4 GiB, one beyond the memory's six whole-converter slots; the drawn stage's configuration 3 at a time at nice 10); `.ci/run` prints cores, wall time and the summed ngspice time (benches/ci_cost.py); `make` says how long the burst takes and prints each sequence's codes as it ends | burst at tt; CI | burst at tt 1,063 s wall with 3 processes (2,727 s of ngspice); CI on edc7d04: 77 min 33 s on 8 cores (budget 60: unmet), 476.7 core-minutes of ngspice (aim 200: unmet), the burst 32 / 39 / 21 minutes a corner; then the code benches calibrate once and convert in up to 3 processes, line_match's idle tail is cut: CI on 57382a7 72 min 31 s, 471.4 core-minutes (memory holds six whole-converter processes, whose benches alone are 374 core-minutes: pending ci-time); CI on the CI machine failed on bc0b6c3 (a code_coarse process ended early, likely memory), so every whole-converter process now holds one of six machine-wide slots: CI on fb273e2 87 min 0 s, 555.2 core-minutes, every figure unchanged; CI on 8acb455 (the fourth cut's unit) 71 min 25 s, 469.4 core-minutes (364.1 in whole-converter runs); on a slower machine CI on 8fa79fd ran 142 min and failed on time-outs, and with huge pages for ngspice's heap CI on 22e3e55 took 95 min 48 s, 723.4 core-minutes; CI on the CI machine did not end on 0ea844c within 7,200 s; with further processes counting only ngspice at their bench's priority, CI on 94a1511 112 min 31 s, 974.9 core-minutes (a slower day; the whole-converter work fills the six slots: pending ci-time) |
+| W5 | CI 69 to 81 min; the burst timed out | the burst's calibrations and sequences side by side (up to 3 processes, each further one only when the memory has room), most pulses first; processes planned from `nproc` and /proc/meminfo (benches/guetra_jobs.py: 7 benches at a time on 8 cores and 23.4 GiB, one beyond the memory's six whole-converter slots; the drawn stage's configuration 3 at a time at nice 10); `.ci/run` prints cores, wall time and the summed ngspice time (benches/ci_cost.py); `make` says how long the burst takes and prints each sequence's codes as it ends | burst at tt; CI | burst at tt 1,063 s wall with 3 processes (2,727 s of ngspice); CI on edc7d04: 77 min 33 s on 8 cores (budget 60: unmet), 476.7 core-minutes of ngspice (aim 200: unmet), the burst 32 / 39 / 21 minutes a corner; then the code benches calibrate once and convert in up to 3 processes, line_match's idle tail is cut: CI on 57382a7 72 min 31 s, 471.4 core-minutes (memory holds six whole-converter processes, whose benches alone are 374 core-minutes: pending ci-time); CI on the CI machine failed on bc0b6c3 (a code_coarse process ended early, likely memory), so every whole-converter process now holds one of six machine-wide slots: CI on fb273e2 87 min 0 s, 555.2 core-minutes, every figure unchanged; CI on 8acb455 (the fourth cut's unit) 71 min 25 s, 469.4 core-minutes (364.1 in whole-converter runs); on a slower machine CI on 8fa79fd ran 142 min and failed on time-outs, and with huge pages for ngspice's heap CI on 22e3e55 took 95 min 48 s, 723.4 core-minutes; CI on the CI machine did not end on 0ea844c within 7,200 s; with further processes counting only ngspice at their bench's priority, CI on 94a1511 112 min 31 s, 974.9 core-minutes (a slower day; the whole-converter work fills the six slots: pending ci-time); that work, unchanged, as bda4eac on a 2.60 GHz machine: CI 69 min 8 s, 546.4 core-minutes |
 | W6 | codes missing at the major carries: weights left long so that OVR (every event positive) spared 127 LSB; stage 2's weight short after stage 1 fired (line kick) | OVR only from 128 LSB (a weight-1 stage behind stage 7, guetra_core); weights exact by construction (each line's dummy driver and the residue generator's a-path copy of driver and load are unit cells; i0 1.0/2.0); dead_zone prints weight_err in both ranges; line_kick row (project's own, <= 0.3%); `make carries` | completion and code benches at tt; dead_zone three corners (branch); line_kick at tt; carries at tt and ss_cold; each stage's weight at three corners (CI) | completion at tt: 127 LSB reads 127 without OVR (15.76 ns); code_fine at tt 0.420 LSB (codes 2 18 33 48 64 79 100 118, gain 0.996), code_coarse at tt 0.244 LSB (gain 1.000); OVR at tt (branch, long weights): 128.5 reads 127 without OVR, 129.0 with; stage-8 weight error fine -10.8 / +11.4 / +9.3 ps, coarse +0.2 / -1.5 / +82.8 ps (branch; +/- 0.02 LSB met); line_kick -0.680% at tt (unmet, pending); `make carries` at tt and ss_cold on 8acb455 (docs/long-runs.md): no missing code, codes beside the carries 0.8 to 1.0 LSB wide (0.6 to 1.2 on the third cut's unit); each stage's weight from the code benches' calibration in CI on 57382a7: stage 2 long at every corner (fine +0.053 to +0.081, coarse +0.055 to +0.142 LSB; budget +/- 0.02: unmet, pending weights-each-stage) |
 
 Records the review found untrue at 6738fa8, mended: the burst's failing pair is 63.711 LSB reading 65
