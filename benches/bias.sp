@@ -1,6 +1,7 @@
-guetra bias: power-up and RANGE-change settling of vbn/vbp with about 140 units of starvers, IREF pin, static current
+guetra bias: power-up and RANGE-change settling of vbn/vbp with 144 units of starvers, IREF pin, static current
 * guetra_bias (IREF = 1 uA from the bench) loaded by guetra_line64 + guetra_line32 + guetra_line32 + guetra_line8
-* (136 units + 4 dummy loads = 140 units on vbn; 136 on vbp, the dummy loads' cascode gates being on VSS), held
+* (136 line units + 4 dummy drivers + 4 dummy loads = 144 units on vbn; 140 on vbp, the dummy loads' cascode gates
+* being on VSS), held
 * cleared (clrb low). The delay error is read from a probe: one unit's
 * cascode (vbp) and starver (vbn) in series, drain at VDD/2. A unit's delay goes as 1/I, so settled =
 * |I/I_final - 1| < 0.5% (the probe carries both vbn's and vbp's settling).

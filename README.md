@@ -42,7 +42,7 @@ of a size in `docs/design-notes.md`). Ports in order; every block ends with VDD 
 
 | block | ports | what it does |
 |---|---|---|
-| guetra_bias | IREF rng vbn vbp | IREF (1 uA from outside) through a gain of 2 into four identical 0.45/1.8 reference fingers, 1 on fine (rng = 0), 4 on coarse: every unit starver, a copy of a finger, carries 2 uA fine and 0.5 uA coarse (4.00x by identical fingers, no trim); vbn is the fingers' gate, vbp the units' cascode gate, which follows the range. Static 5.4 to 5.6 uA. Its settling after power-up has been measured only with the bias bench's 140 units on vbn (136 on vbp), not with the converter's 160 (144 on vbp) |
+| guetra_bias | IREF rng vbn vbp | IREF (1 uA from outside) through a gain of 2 into four identical 0.45/1.8 reference fingers, 1 on fine (rng = 0), 4 on coarse: every unit starver, a copy of a finger, carries 2 uA fine and 0.5 uA coarse (4.00x by identical fingers, no trim); vbn is the fingers' gate, vbp the units' cascode gate, which follows the range. Static 5.4 to 5.6 uA. Its settling after power-up has been measured only with the bias bench's 144 units on vbn (140 on vbp), not with the converter's 160 (144 on vbp) |
 | guetra_unit | in out clrb vbn vbp | one LSB: a rising step on in reaches out one unit later. Device order a - switch - m - cascode - s - starvers, so m and s idle at VSS and every conversion starts from one state; a carries a kit MOS capacitor (about 5 fF in all) and falls at 6 uA fine, 1.5 uA coarse to the trip point of out = NOT a; clrb low restores a through a least-size PMOS, so out falls (the clear line carries one small gate a unit). 10 devices, and every wiring capacitor of the drawn unit between the nets it joins (its input wire drawn clear of the bias lines, whose charge from each fired unit's out adds up over a line) |
 | guetra_chainW, guetra_lineW (W = 1 to 64) | in out clrb vbn vbp | chainW: W units in series; lineW: a dummy driver unit, chainW and a dummy load unit, so every unit sees a unit's edge and a unit's load; the load's cascode gate is on VSS, so it never fires (its starvers stay on vbn) |
 | guetra_resgen | din dd clrb s a b f dout pos neg vbn vbp | s set by din rising; a = din has fallen, through a copy of the line's driver and load (two unit cells, the load's cascode gate on VSS as the line's), b = dd latched the same way, so the weight is W units; a and b meet in a C-element whose weak keepers take their weakness from 0.42/4 devices gated by the rails (no long gate on its output); filter pulse f = s and not (a and b); residue dout high from the first of a, b to the second (|w - W|); pos (b first, AND event) and neg (a first, NOR event) to the triggers. Estimated wire loads at the drawn logic's budget (3 fF local, 12 fF on a, b, se) |
@@ -126,7 +126,7 @@ docs/design-notes.md, CI time on a slower machine).
 Block figures that no row reads (`signoff sim`, third cut before the merge of its parts, not in CI:
 signoff runs no bench that no row uses; docs/design-notes.md): unit 11 devices, window 1.15 V fine and
 0.98 V coarse, starvers 5.8 uA fine and 1.44 uA coarse; bias settling after power-up 1.72 us at ss_cold
-(limit 2 us; 1.81 us on 8acb455, dev; both with the bench's 140 units, not the converter's 160: pending
+(limit 2 us; 1.81 us on 8acb455, dev; both with the bench's 144 units, not the converter's 160: pending
 bias-settle-hold), static 5.44 uA, IREF pin 0.79 V at ss_cold. The handshake bench on the third cut (tt,
 ss_cold): five VALIDs, codes within 1, ACK 0.26 / 0.32 ns, bundling 1.80 / 1.62 ns, but node a of the
 units not back within 10% of VDD at the CLR falls (up to 39% / 35%; on the fifth cut, with the clear on a,

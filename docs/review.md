@@ -77,5 +77,5 @@ starts late; the device count is the core's, now 4,132 (3,611 at 6738fa8).
 | id | case | test or run that shows it | run? | result |
 |---|---|---|---|---|
 | P1 | power 68.1 uW at a converged step (0.25 ns read 52.1) | bench at 0.1 ns, 127 LSB, fails unless stage 7 starts; unit clear moved onto a; a's capacitor trimmed | dev; CI: README | 56.89 uW; function_tt 1 LSB |
-| P2 | documents: LSB claimed at every corner, settling from 140 units, 0.5 ns least d0, OVR for long TIN | README and comments | lsb_ratio ff 1.62 V 125 C; handshake | corrected: LSB 0.765 ns there (0.808 before the trim of a); d0 0.77 ns |
+| P2 | documents: LSB claimed at every corner, settling from the bias bench's 144 units, 0.5 ns least d0, OVR for long TIN | README and comments | lsb_ratio ff 1.62 V 125 C; handshake | corrected: LSB 0.765 ns there (0.808 before the trim of a); d0 0.77 ns |
 | P3 | power 61.2 uW when every stage runs; the 127-LSB bench ended on a zero | bench at 14.4 LSB, fails unless every stage grants e; dummy loads never fire; keepers' long devices gated by rails | dev; CI: README | 58.52 uW |
